@@ -1,0 +1,469 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {beta multiplier reference} 0 -10 0 0 0.35 0.35 {}
+C {nfet.sym} 100 90 0 0 {name=Nr1 model=nmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 120 60 0 1 {name=l1 lab=sense}
+C {lab_pin.sym} 80 90 0 0 {name=l2 lab=sense}
+C {lab_pin.sym} 120 120 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} 120 90 0 1 {name=l4 lab=vss}
+T {diode of the beta multiplier} 260 80 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 90 0 0 {name=Nr2 model=nmos_slvt l=40n nfin=8}
+C {lab_pin.sym} 1020 60 0 1 {name=l5 lab=kick}
+C {lab_pin.sym} 980 90 0 0 {name=l6 lab=sense}
+C {lab_pin.sym} 1020 120 0 1 {name=l7 lab=nrs}
+C {lab_pin.sym} 1020 90 0 1 {name=l8 lab=vss}
+T {4:1 area ratio sets the multiplier current with Rref} 1160 80 0 0 0.2 0.2 {}
+C {resistor.sym} 100 200 0 0 {name=Rref
+value=15k}
+C {lab_pin.sym} 100 170 0 1 {name=l9 lab=nrs}
+C {lab_pin.sym} 100 230 0 1 {name=l10 lab=vss}
+T {sets Iref near 3.5 uA at tt; ideal, the kit has no resistor} 260 190 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 200 0 0 {name=Npr1 model=pmos_slvt l=40n nfin=4}
+C {lab_pin.sym} 1020 170 0 1 {name=l11 lab=sense}
+C {lab_pin.sym} 980 200 0 0 {name=l12 lab=kick}
+C {lab_pin.sym} 1020 230 0 1 {name=l13 lab=vdd}
+C {lab_pin.sym} 1020 200 0 1 {name=l14 lab=vdd}
+T {1:1 PMOS mirror of the multiplier} 1160 190 0 0 0.2 0.2 {}
+C {pfet.sym} 100 310 0 0 {name=Npr2 model=pmos_slvt l=40n nfin=4}
+C {lab_pin.sym} 120 280 0 1 {name=l15 lab=kick}
+C {lab_pin.sym} 80 310 0 0 {name=l16 lab=kick}
+C {lab_pin.sym} 120 340 0 1 {name=l17 lab=vdd}
+C {lab_pin.sym} 120 310 0 1 {name=l18 lab=vdd}
+T {1:1 PMOS mirror of the multiplier} 260 300 0 0 0.2 0.2 {}
+T {band current, base and seven thermometer slices} 0 420 0 0 0.35 0.35 {}
+C {nfet.sym} 100 520 0 0 {name=Nbase model=nmos_slvt l=40n nfin=16}
+C {lab_pin.sym} 120 490 0 1 {name=l19 lab=ib}
+C {lab_pin.sym} 80 520 0 0 {name=l20 lab=sense}
+C {lab_pin.sym} 120 550 0 1 {name=l21 lab=vss}
+C {lab_pin.sym} 120 520 0 1 {name=l22 lab=vss}
+T {16 fins of Iref/2 give band 0} 260 510 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 520 0 0 {name=Ns0 model=nmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 1020 490 0 1 {name=l23 lab=s0}
+C {lab_pin.sym} 980 520 0 0 {name=l24 lab=sense}
+C {lab_pin.sym} 1020 550 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} 1020 520 0 1 {name=l26 lab=vss}
+T {band slice at Iref/2 per fin, fins follow the geometric steps} 1160 510 0 0 0.2 0.2 {}
+C {nfet.sym} 100 630 0 0 {name=Nw0a model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 120 600 0 1 {name=l27 lab=ib}
+C {lab_pin.sym} 80 630 0 0 {name=l28 lab=band0}
+C {lab_pin.sym} 120 660 0 1 {name=l29 lab=s0}
+C {lab_pin.sym} 120 630 0 1 {name=l30 lab=vss}
+T {slice switch, low density keeps its drop small} 260 620 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 630 0 0 {name=Nw0b model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 1020 600 0 1 {name=l31 lab=ib}
+C {lab_pin.sym} 980 630 0 0 {name=l32 lab=band1}
+C {lab_pin.sym} 1020 660 0 1 {name=l33 lab=s0}
+C {lab_pin.sym} 1020 630 0 1 {name=l34 lab=vss}
+T {slice switch, low density keeps its drop small} 1160 620 0 0 0.2 0.2 {}
+C {nfet.sym} 100 740 0 0 {name=Nw0c model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 120 710 0 1 {name=l35 lab=ib}
+C {lab_pin.sym} 80 740 0 0 {name=l36 lab=band2}
+C {lab_pin.sym} 120 770 0 1 {name=l37 lab=s0}
+C {lab_pin.sym} 120 740 0 1 {name=l38 lab=vss}
+T {slice switch, low density keeps its drop small} 260 730 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 740 0 0 {name=Ns1 model=nmos_slvt l=40n nfin=3}
+C {lab_pin.sym} 1020 710 0 1 {name=l39 lab=s1}
+C {lab_pin.sym} 980 740 0 0 {name=l40 lab=sense}
+C {lab_pin.sym} 1020 770 0 1 {name=l41 lab=vss}
+C {lab_pin.sym} 1020 740 0 1 {name=l42 lab=vss}
+T {band slice at Iref/2 per fin, fins follow the geometric steps} 1160 730 0 0 0.2 0.2 {}
+C {nfet.sym} 100 850 0 0 {name=Nw1a model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 120 820 0 1 {name=l43 lab=ib}
+C {lab_pin.sym} 80 850 0 0 {name=l44 lab=band1}
+C {lab_pin.sym} 120 880 0 1 {name=l45 lab=s1}
+C {lab_pin.sym} 120 850 0 1 {name=l46 lab=vss}
+T {slice switch, low density keeps its drop small} 260 840 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 850 0 0 {name=Nw1b model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 1020 820 0 1 {name=l47 lab=ib}
+C {lab_pin.sym} 980 850 0 0 {name=l48 lab=band2}
+C {lab_pin.sym} 1020 880 0 1 {name=l49 lab=s1}
+C {lab_pin.sym} 1020 850 0 1 {name=l50 lab=vss}
+T {slice switch, low density keeps its drop small} 1160 840 0 0 0.2 0.2 {}
+C {nfet.sym} 100 960 0 0 {name=Ns2 model=nmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 120 930 0 1 {name=l51 lab=s2}
+C {lab_pin.sym} 80 960 0 0 {name=l52 lab=sense}
+C {lab_pin.sym} 120 990 0 1 {name=l53 lab=vss}
+C {lab_pin.sym} 120 960 0 1 {name=l54 lab=vss}
+T {band slice at Iref/2 per fin, fins follow the geometric steps} 260 950 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 960 0 0 {name=Nw2a model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 1020 930 0 1 {name=l55 lab=ib}
+C {lab_pin.sym} 980 960 0 0 {name=l56 lab=band2}
+C {lab_pin.sym} 1020 990 0 1 {name=l57 lab=s2}
+C {lab_pin.sym} 1020 960 0 1 {name=l58 lab=vss}
+T {slice switch, low density keeps its drop small} 1160 950 0 0 0.2 0.2 {}
+C {nfet.sym} 100 1070 0 0 {name=Nw2b model=nmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 120 1040 0 1 {name=l59 lab=ib}
+C {lab_pin.sym} 80 1070 0 0 {name=l60 lab=band1}
+C {lab_pin.sym} 120 1100 0 1 {name=l61 lab=w2}
+C {lab_pin.sym} 120 1070 0 1 {name=l62 lab=vss}
+T {slice switch, low density keeps its drop small} 260 1060 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 1070 0 0 {name=Nw2c model=nmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 1020 1040 0 1 {name=l63 lab=w2}
+C {lab_pin.sym} 980 1070 0 0 {name=l64 lab=band0}
+C {lab_pin.sym} 1020 1100 0 1 {name=l65 lab=s2}
+C {lab_pin.sym} 1020 1070 0 1 {name=l66 lab=vss}
+T {slice switch, low density keeps its drop small} 1160 1060 0 0 0.2 0.2 {}
+C {nfet.sym} 100 1180 0 0 {name=Ns3 model=nmos_slvt l=40n nfin=3}
+C {lab_pin.sym} 120 1150 0 1 {name=l67 lab=s3}
+C {lab_pin.sym} 80 1180 0 0 {name=l68 lab=sense}
+C {lab_pin.sym} 120 1210 0 1 {name=l69 lab=vss}
+C {lab_pin.sym} 120 1180 0 1 {name=l70 lab=vss}
+T {band slice at Iref/2 per fin, fins follow the geometric steps} 260 1170 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 1180 0 0 {name=Nw3 model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 1020 1150 0 1 {name=l71 lab=ib}
+C {lab_pin.sym} 980 1180 0 0 {name=l72 lab=band2}
+C {lab_pin.sym} 1020 1210 0 1 {name=l73 lab=s3}
+C {lab_pin.sym} 1020 1180 0 1 {name=l74 lab=vss}
+T {slice switch, low density keeps its drop small} 1160 1170 0 0 0.2 0.2 {}
+C {nfet.sym} 100 1290 0 0 {name=Ns4 model=nmos_slvt l=40n nfin=4}
+C {lab_pin.sym} 120 1260 0 1 {name=l75 lab=s4}
+C {lab_pin.sym} 80 1290 0 0 {name=l76 lab=sense}
+C {lab_pin.sym} 120 1320 0 1 {name=l77 lab=vss}
+C {lab_pin.sym} 120 1290 0 1 {name=l78 lab=vss}
+T {band slice at Iref/2 per fin, fins follow the geometric steps} 260 1280 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 1290 0 0 {name=Nw4a model=nmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 1020 1260 0 1 {name=l79 lab=w4}
+C {lab_pin.sym} 980 1290 0 0 {name=l80 lab=band2}
+C {lab_pin.sym} 1020 1320 0 1 {name=l81 lab=s4}
+C {lab_pin.sym} 1020 1290 0 1 {name=l82 lab=vss}
+T {slice switch, low density keeps its drop small} 1160 1280 0 0 0.2 0.2 {}
+C {nfet.sym} 100 1400 0 0 {name=Nw4b model=nmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 120 1370 0 1 {name=l83 lab=ib}
+C {lab_pin.sym} 80 1400 0 0 {name=l84 lab=band1}
+C {lab_pin.sym} 120 1430 0 1 {name=l85 lab=w4}
+C {lab_pin.sym} 120 1400 0 1 {name=l86 lab=vss}
+T {slice switch, low density keeps its drop small} 260 1390 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 1400 0 0 {name=Nw4c model=nmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 1020 1370 0 1 {name=l87 lab=ib}
+C {lab_pin.sym} 980 1400 0 0 {name=l88 lab=band0}
+C {lab_pin.sym} 1020 1430 0 1 {name=l89 lab=w4}
+C {lab_pin.sym} 1020 1400 0 1 {name=l90 lab=vss}
+T {slice switch, low density keeps its drop small} 1160 1390 0 0 0.2 0.2 {}
+C {nfet.sym} 100 1510 0 0 {name=Ns5 model=nmos_slvt l=40n nfin=4}
+C {lab_pin.sym} 120 1480 0 1 {name=l91 lab=s5}
+C {lab_pin.sym} 80 1510 0 0 {name=l92 lab=sense}
+C {lab_pin.sym} 120 1540 0 1 {name=l93 lab=vss}
+C {lab_pin.sym} 120 1510 0 1 {name=l94 lab=vss}
+T {band slice at Iref/2 per fin, fins follow the geometric steps} 260 1500 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 1510 0 0 {name=Nw5a model=nmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 1020 1480 0 1 {name=l95 lab=w5}
+C {lab_pin.sym} 980 1510 0 0 {name=l96 lab=band2}
+C {lab_pin.sym} 1020 1540 0 1 {name=l97 lab=s5}
+C {lab_pin.sym} 1020 1510 0 1 {name=l98 lab=vss}
+T {slice switch, low density keeps its drop small} 1160 1500 0 0 0.2 0.2 {}
+C {nfet.sym} 100 1620 0 0 {name=Nw5b model=nmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 120 1590 0 1 {name=l99 lab=ib}
+C {lab_pin.sym} 80 1620 0 0 {name=l100 lab=band1}
+C {lab_pin.sym} 120 1650 0 1 {name=l101 lab=w5}
+C {lab_pin.sym} 120 1620 0 1 {name=l102 lab=vss}
+T {slice switch, low density keeps its drop small} 260 1610 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 1620 0 0 {name=Ns6 model=nmos_slvt l=40n nfin=4}
+C {lab_pin.sym} 1020 1590 0 1 {name=l103 lab=s6}
+C {lab_pin.sym} 980 1620 0 0 {name=l104 lab=sense}
+C {lab_pin.sym} 1020 1650 0 1 {name=l105 lab=vss}
+C {lab_pin.sym} 1020 1620 0 1 {name=l106 lab=vss}
+T {band slice at Iref/2 per fin, fins follow the geometric steps} 1160 1610 0 0 0.2 0.2 {}
+C {nfet.sym} 100 1730 0 0 {name=Nw6a model=nmos_slvt l=20n nfin=6}
+C {lab_pin.sym} 120 1700 0 1 {name=l107 lab=w6a}
+C {lab_pin.sym} 80 1730 0 0 {name=l108 lab=band2}
+C {lab_pin.sym} 120 1760 0 1 {name=l109 lab=s6}
+C {lab_pin.sym} 120 1730 0 1 {name=l110 lab=vss}
+T {slice switch, low density keeps its drop small} 260 1720 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 1730 0 0 {name=Nw6b model=nmos_slvt l=20n nfin=6}
+C {lab_pin.sym} 1020 1700 0 1 {name=l111 lab=w6b}
+C {lab_pin.sym} 980 1730 0 0 {name=l112 lab=band1}
+C {lab_pin.sym} 1020 1760 0 1 {name=l113 lab=w6a}
+C {lab_pin.sym} 1020 1730 0 1 {name=l114 lab=vss}
+T {slice switch, low density keeps its drop small} 1160 1720 0 0 0.2 0.2 {}
+C {nfet.sym} 100 1840 0 0 {name=Nw6c model=nmos_slvt l=20n nfin=6}
+C {lab_pin.sym} 120 1810 0 1 {name=l115 lab=ib}
+C {lab_pin.sym} 80 1840 0 0 {name=l116 lab=band0}
+C {lab_pin.sym} 120 1870 0 1 {name=l117 lab=w6b}
+C {lab_pin.sym} 120 1840 0 1 {name=l118 lab=vss}
+T {slice switch, low density keeps its drop small} 260 1830 0 0 0.2 0.2 {}
+T {steering pair} 0 1950 0 0 0.35 0.35 {}
+C {nfet.sym} 100 2050 0 0 {name=Nsf model=nmos_slvt l=40n nfin=16}
+C {lab_pin.sym} 120 2020 0 1 {name=l119 lab=pfast}
+C {lab_pin.sym} 80 2050 0 0 {name=l120 lab=vcp}
+C {lab_pin.sym} 120 2080 0 1 {name=l121 lab=ib}
+C {lab_pin.sym} 120 2050 0 1 {name=l122 lab=vss}
+T {low density, steers Ib over about +-0.1 V of Vd} 260 2040 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 2050 0 0 {name=Nss model=nmos_slvt l=40n nfin=16}
+C {lab_pin.sym} 1020 2020 0 1 {name=l123 lab=pslow}
+C {lab_pin.sym} 980 2050 0 0 {name=l124 lab=vcn}
+C {lab_pin.sym} 1020 2080 0 1 {name=l125 lab=ib}
+C {lab_pin.sym} 1020 2050 0 1 {name=l126 lab=vss}
+T {low density, steers Ib over about +-0.1 V of Vd} 1160 2040 0 0 0.2 0.2 {}
+C {pfet.sym} 100 2160 0 0 {name=Npdf model=pmos_slvt l=40n nfin=4}
+C {lab_pin.sym} 120 2130 0 1 {name=l127 lab=pfast}
+C {lab_pin.sym} 80 2160 0 0 {name=l128 lab=pfast}
+C {lab_pin.sym} 120 2190 0 1 {name=l129 lab=vdd}
+C {lab_pin.sym} 120 2160 0 1 {name=l130 lab=vdd}
+T {turns the fast share around} 260 2150 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 2160 0 0 {name=Npds model=pmos_slvt l=40n nfin=4}
+C {lab_pin.sym} 1020 2130 0 1 {name=l131 lab=pslow}
+C {lab_pin.sym} 980 2160 0 0 {name=l132 lab=pslow}
+C {lab_pin.sym} 1020 2190 0 1 {name=l133 lab=vdd}
+C {lab_pin.sym} 1020 2160 0 1 {name=l134 lab=vdd}
+T {turns the slow share around} 1160 2150 0 0 0.2 0.2 {}
+T {mirror diodes} 0 2220 0 0 0.35 0.35 {}
+C {pfet.sym} 100 2320 0 0 {name=Npmf model=pmos_slvt l=40n nfin=4}
+C {lab_pin.sym} 120 2290 0 1 {name=l135 lab=vbn_fast}
+C {lab_pin.sym} 80 2320 0 0 {name=l136 lab=pfast}
+C {lab_pin.sym} 120 2350 0 1 {name=l137 lab=vdd}
+C {lab_pin.sym} 120 2320 0 1 {name=l138 lab=vdd}
+T {1:1 into the fast diode} 260 2310 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 2320 0 0 {name=Npms model=pmos_slvt l=40n nfin=4}
+C {lab_pin.sym} 1020 2290 0 1 {name=l139 lab=vbn_slow}
+C {lab_pin.sym} 980 2320 0 0 {name=l140 lab=pslow}
+C {lab_pin.sym} 1020 2350 0 1 {name=l141 lab=vdd}
+C {lab_pin.sym} 1020 2320 0 1 {name=l142 lab=vdd}
+T {1:1 into the slow diode} 1160 2310 0 0 0.2 0.2 {}
+C {nfet.sym} 100 2430 0 0 {name=Ndf model=nmos_slvt l=40n nfin=8}
+C {lab_pin.sym} 120 2400 0 1 {name=l143 lab=vbn_fast}
+C {lab_pin.sym} 80 2430 0 0 {name=l144 lab=vbn_fast}
+C {lab_pin.sym} 120 2460 0 1 {name=l145 lab=vss}
+C {lab_pin.sym} 120 2430 0 1 {name=l146 lab=vss}
+T {fast diode, 1:1 with every fast tail} 260 2420 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 2430 0 0 {name=Nds model=nmos_slvt l=40n nfin=8}
+C {lab_pin.sym} 1020 2400 0 1 {name=l147 lab=vbn_slow}
+C {lab_pin.sym} 980 2430 0 0 {name=l148 lab=vbn_slow}
+C {lab_pin.sym} 1020 2460 0 1 {name=l149 lab=vss}
+C {lab_pin.sym} 1020 2430 0 1 {name=l150 lab=vss}
+T {slow diode, 1:1 with every slow tail} 1160 2420 0 0 0.2 0.2 {}
+T {slow offset caps the fast share at two thirds} 0 2490 0 0 0.35 0.35 {}
+C {pfet.sym} 100 2590 0 0 {name=Npof model=pmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 120 2560 0 1 {name=l151 lab=vbn_slow}
+C {lab_pin.sym} 80 2590 0 0 {name=l152 lab=pfast}
+C {lab_pin.sym} 120 2620 0 1 {name=l153 lab=vdd}
+C {lab_pin.sym} 120 2590 0 1 {name=l154 lab=vdd}
+T {slow offset, half of the fast share} 260 2580 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 2590 0 0 {name=Npos model=pmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 1020 2560 0 1 {name=l155 lab=vbn_slow}
+C {lab_pin.sym} 980 2590 0 0 {name=l156 lab=pslow}
+C {lab_pin.sym} 1020 2620 0 1 {name=l157 lab=vdd}
+C {lab_pin.sym} 1020 2590 0 1 {name=l158 lab=vdd}
+T {slow offset, half of the slow share} 1160 2580 0 0 0.2 0.2 {}
+T {buffer and pump bias, fast plus slow} 0 2650 0 0 0.35 0.35 {}
+C {pfet.sym} 100 2750 0 0 {name=Npcf model=pmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 120 2720 0 1 {name=l159 lab=vbn_cons}
+C {lab_pin.sym} 80 2750 0 0 {name=l160 lab=pfast}
+C {lab_pin.sym} 120 2780 0 1 {name=l161 lab=vdd}
+C {lab_pin.sym} 120 2750 0 1 {name=l162 lab=vdd}
+T {buffer bias, half of the fast share} 260 2740 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 2750 0 0 {name=Npcs model=pmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 1020 2720 0 1 {name=l163 lab=vbn_cons}
+C {lab_pin.sym} 980 2750 0 0 {name=l164 lab=pslow}
+C {lab_pin.sym} 1020 2780 0 1 {name=l165 lab=vdd}
+C {lab_pin.sym} 1020 2750 0 1 {name=l166 lab=vdd}
+T {buffer bias, half of the slow share} 1160 2740 0 0 0.2 0.2 {}
+C {nfet.sym} 100 2860 0 0 {name=Ndcons model=nmos_slvt l=40n nfin=4}
+C {lab_pin.sym} 120 2830 0 1 {name=l167 lab=vbn_cons}
+C {lab_pin.sym} 80 2860 0 0 {name=l168 lab=vbn_cons}
+C {lab_pin.sym} 120 2890 0 1 {name=l169 lab=vss}
+C {lab_pin.sym} 120 2860 0 1 {name=l170 lab=vss}
+T {buffer diode at Ib} 260 2850 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 2860 0 0 {name=Np1f model=pmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 1020 2830 0 1 {name=l171 lab=vbn_cp1}
+C {lab_pin.sym} 980 2860 0 0 {name=l172 lab=pfast}
+C {lab_pin.sym} 1020 2890 0 1 {name=l173 lab=vdd}
+C {lab_pin.sym} 1020 2860 0 1 {name=l174 lab=vdd}
+T {pump 1 bias, half of the fast share} 1160 2850 0 0 0.2 0.2 {}
+C {pfet.sym} 100 2970 0 0 {name=Np1s model=pmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 120 2940 0 1 {name=l175 lab=vbn_cp1}
+C {lab_pin.sym} 80 2970 0 0 {name=l176 lab=pslow}
+C {lab_pin.sym} 120 3000 0 1 {name=l177 lab=vdd}
+C {lab_pin.sym} 120 2970 0 1 {name=l178 lab=vdd}
+T {pump 1 bias, half of the slow share} 260 2960 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 2970 0 0 {name=Ndcp1 model=nmos_slvt l=40n nfin=4}
+C {lab_pin.sym} 1020 2940 0 1 {name=l179 lab=vbn_cp1}
+C {lab_pin.sym} 980 2970 0 0 {name=l180 lab=vbn_cp1}
+C {lab_pin.sym} 1020 3000 0 1 {name=l181 lab=vss}
+C {lab_pin.sym} 1020 2970 0 1 {name=l182 lab=vss}
+T {pump 1 diode at Ib} 1160 2960 0 0 0.2 0.2 {}
+C {pfet.sym} 100 3080 0 0 {name=Np2f model=pmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 120 3050 0 1 {name=l183 lab=vbn_cp2}
+C {lab_pin.sym} 80 3080 0 0 {name=l184 lab=pfast}
+C {lab_pin.sym} 120 3110 0 1 {name=l185 lab=vdd}
+C {lab_pin.sym} 120 3080 0 1 {name=l186 lab=vdd}
+T {pump 2 bias, half of the fast share} 260 3070 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 3080 0 0 {name=Np2s model=pmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 1020 3050 0 1 {name=l187 lab=vbn_cp2}
+C {lab_pin.sym} 980 3080 0 0 {name=l188 lab=pslow}
+C {lab_pin.sym} 1020 3110 0 1 {name=l189 lab=vdd}
+C {lab_pin.sym} 1020 3080 0 1 {name=l190 lab=vdd}
+T {pump 2 bias, half of the slow share} 1160 3070 0 0 0.2 0.2 {}
+C {nfet.sym} 100 3190 0 0 {name=Ndcp2 model=nmos_slvt l=40n nfin=4}
+C {lab_pin.sym} 120 3160 0 1 {name=l191 lab=vbn_cp2}
+C {lab_pin.sym} 80 3190 0 0 {name=l192 lab=vbn_cp2}
+C {lab_pin.sym} 120 3220 0 1 {name=l193 lab=vss}
+C {lab_pin.sym} 120 3190 0 1 {name=l194 lab=vss}
+T {pump 2 diode at Ib, same as pump 1} 260 3180 0 0 0.2 0.2 {}
+T {fixed bias for divider and buffer} 0 3300 0 0 0.35 0.35 {}
+C {pfet.sym} 100 3400 0 0 {name=Npvb model=pmos_slvt l=40n nfin=7}
+C {lab_pin.sym} 120 3370 0 1 {name=l195 lab=vbias}
+C {lab_pin.sym} 80 3400 0 0 {name=l196 lab=kick}
+C {lab_pin.sym} 120 3430 0 1 {name=l197 lab=vdd}
+C {lab_pin.sym} 120 3400 0 1 {name=l198 lab=vdd}
+T {about 6 uA fixed for divider and buffer} 260 3390 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 3400 0 0 {name=Ndvb model=nmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 1020 3370 0 1 {name=l199 lab=vbias}
+C {lab_pin.sym} 980 3400 0 0 {name=l200 lab=vbias}
+C {lab_pin.sym} 1020 3430 0 1 {name=l201 lab=vss}
+C {lab_pin.sym} 1020 3400 0 1 {name=l202 lab=vss}
+T {fixed bias diode} 1160 3390 0 0 0.2 0.2 {}
+T {swing reference} 0 3460 0 0 0.35 0.35 {}
+C {nfet.sym} 100 3560 0 0 {name=Nsw model=nmos_slvt l=40n nfin=1}
+C {lab_pin.sym} 120 3530 0 1 {name=l203 lab=vlowref}
+C {lab_pin.sym} 80 3560 0 0 {name=l204 lab=sense}
+C {lab_pin.sym} 120 3590 0 1 {name=l205 lab=vss}
+C {lab_pin.sym} 120 3560 0 1 {name=l206 lab=vss}
+T {Iref/2 into the swing reference} 260 3550 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 3560 0 0 {name=Npsw model=pmos_slvt l=40n nfin=1}
+C {lab_pin.sym} 1020 3530 0 1 {name=l207 lab=vlowref}
+C {lab_pin.sym} 980 3560 0 0 {name=l208 lab=vlowref}
+C {lab_pin.sym} 1020 3590 0 1 {name=l209 lab=vdd}
+C {lab_pin.sym} 1020 3560 0 1 {name=l210 lab=vdd}
+T {one-fin diode gives the 0.3 V swing reference} 1160 3550 0 0 0.2 0.2 {}
+T {replica half buffer} 0 3620 0 0 0.35 0.35 {}
+C {pfet.sym} 100 3720 0 0 {name=Nrld model=pmos_slvt l=40n nfin=4}
+C {lab_pin.sym} 120 3690 0 1 {name=l211 lab=vrep}
+C {lab_pin.sym} 80 3720 0 0 {name=l212 lab=vrep}
+C {lab_pin.sym} 120 3750 0 1 {name=l213 lab=vdd}
+C {lab_pin.sym} 120 3720 0 1 {name=l214 lab=vdd}
+T {replica half load, half of a ring side} 260 3710 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 3720 0 0 {name=Nrlb model=pmos_slvt l=40n nfin=4}
+C {lab_pin.sym} 1020 3690 0 1 {name=l215 lab=vrep}
+C {lab_pin.sym} 980 3720 0 0 {name=l216 lab=vbp}
+C {lab_pin.sym} 1020 3750 0 1 {name=l217 lab=vdd}
+C {lab_pin.sym} 1020 3720 0 1 {name=l218 lab=vdd}
+T {replica half load, half of a ring side} 1160 3710 0 0 0.2 0.2 {}
+C {nfet.sym} 100 3830 0 0 {name=Nrin model=nmos_slvt l=40n nfin=4}
+C {lab_pin.sym} 120 3800 0 1 {name=l219 lab=vrep}
+C {lab_pin.sym} 80 3830 0 0 {name=l220 lab=vdd}
+C {lab_pin.sym} 120 3860 0 1 {name=l221 lab=rcs}
+C {lab_pin.sym} 120 3830 0 1 {name=l222 lab=vss}
+T {fully on input device, half of a pair} 260 3820 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 3830 0 0 {name=Nrtf model=nmos_slvt l=40n nfin=4}
+C {lab_pin.sym} 1020 3800 0 1 {name=l223 lab=rcs}
+C {lab_pin.sym} 980 3830 0 0 {name=l224 lab=vbn_fast}
+C {lab_pin.sym} 1020 3860 0 1 {name=l225 lab=vss}
+C {lab_pin.sym} 1020 3830 0 1 {name=l226 lab=vss}
+T {half of a fast tail} 1160 3820 0 0 0.2 0.2 {}
+C {nfet.sym} 100 3940 0 0 {name=Nrts model=nmos_slvt l=40n nfin=4}
+C {lab_pin.sym} 120 3910 0 1 {name=l227 lab=rcs}
+C {lab_pin.sym} 80 3940 0 0 {name=l228 lab=vbn_slow}
+C {lab_pin.sym} 120 3970 0 1 {name=l229 lab=vss}
+C {lab_pin.sym} 120 3940 0 1 {name=l230 lab=vss}
+T {half of a slow tail} 260 3930 0 0 0.2 0.2 {}
+T {load bias amplifier} 0 4050 0 0 0.35 0.35 {}
+C {nfet.sym} 100 4150 0 0 {name=Nai1 model=nmos_slvt l=40n nfin=4}
+C {lab_pin.sym} 120 4120 0 1 {name=l231 lab=ad}
+C {lab_pin.sym} 80 4150 0 0 {name=l232 lab=vrep}
+C {lab_pin.sym} 120 4180 0 1 {name=l233 lab=acs}
+C {lab_pin.sym} 120 4150 0 1 {name=l234 lab=vss}
+T {weak-inversion input keeps the output range low} 260 4140 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 4150 0 0 {name=Nai2 model=nmos_slvt l=40n nfin=4}
+C {lab_pin.sym} 1020 4120 0 1 {name=l235 lab=vbp}
+C {lab_pin.sym} 980 4150 0 0 {name=l236 lab=vlowref}
+C {lab_pin.sym} 1020 4180 0 1 {name=l237 lab=acs}
+C {lab_pin.sym} 1020 4150 0 1 {name=l238 lab=vss}
+T {weak-inversion input keeps the output range low} 1160 4140 0 0 0.2 0.2 {}
+C {nfet.sym} 100 4260 0 0 {name=Nat model=nmos_slvt l=40n nfin=4}
+C {lab_pin.sym} 120 4230 0 1 {name=l239 lab=acs}
+C {lab_pin.sym} 80 4260 0 0 {name=l240 lab=sense}
+C {lab_pin.sym} 120 4290 0 1 {name=l241 lab=vss}
+C {lab_pin.sym} 120 4260 0 1 {name=l242 lab=vss}
+T {amplifier tail at Iref} 260 4250 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 4260 0 0 {name=Nal1 model=pmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 1020 4230 0 1 {name=l243 lab=ad}
+C {lab_pin.sym} 980 4260 0 0 {name=l244 lab=ad}
+C {lab_pin.sym} 1020 4290 0 1 {name=l245 lab=vdd}
+C {lab_pin.sym} 1020 4260 0 1 {name=l246 lab=vdd}
+T {mirror load} 1160 4250 0 0 0.2 0.2 {}
+C {pfet.sym} 100 4370 0 0 {name=Nal2 model=pmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 120 4340 0 1 {name=l247 lab=vbp}
+C {lab_pin.sym} 80 4370 0 0 {name=l248 lab=ad}
+C {lab_pin.sym} 120 4400 0 1 {name=l249 lab=vdd}
+C {lab_pin.sym} 120 4370 0 1 {name=l250 lab=vdd}
+T {mirror load} 260 4360 0 0 0.2 0.2 {}
+C {cap.sym} 1000 4370 0 0 {name=Cvbp
+value=\{cscale*100f\}}
+C {lab_pin.sym} 1000 4340 0 1 {name=l251 lab=vbp}
+C {lab_pin.sym} 1000 4400 0 1 {name=l252 lab=vss}
+T {dominant pole of the swing servo} 1160 4360 0 0 0.2 0.2 {}
+T {common-mode reference and feedback} 0 4430 0 0 0.35 0.35 {}
+C {nfet.sym} 100 4530 0 0 {name=Ncmr model=nmos_slvt l=40n nfin=1}
+C {lab_pin.sym} 120 4500 0 1 {name=l253 lab=vcmref}
+C {lab_pin.sym} 80 4530 0 0 {name=l254 lab=sense}
+C {lab_pin.sym} 120 4560 0 1 {name=l255 lab=vss}
+C {lab_pin.sym} 120 4530 0 1 {name=l256 lab=vss}
+T {Iref/2 into the reference diode} 260 4520 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 4530 0 0 {name=Npcmr model=pmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 1020 4500 0 1 {name=l257 lab=vcmref}
+C {lab_pin.sym} 980 4530 0 0 {name=l258 lab=vcmref}
+C {lab_pin.sym} 1020 4560 0 1 {name=l259 lab=vdd}
+C {lab_pin.sym} 1020 4530 0 1 {name=l260 lab=vdd}
+T {near-threshold diode puts the common mode about 0.22 V below vdd} 1160 4520 0 0 0.2 0.2 {}
+C {nfet.sym} 100 4640 0 0 {name=Ncm1 model=nmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 120 4610 0 1 {name=l261 lab=cmd}
+C {lab_pin.sym} 80 4640 0 0 {name=l262 lab=vcp}
+C {lab_pin.sym} 120 4670 0 1 {name=l263 lab=ccs}
+C {lab_pin.sym} 120 4640 0 1 {name=l264 lab=vss}
+T {senses vcp} 260 4630 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 4640 0 0 {name=Ncm2 model=nmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 1020 4610 0 1 {name=l265 lab=cmd}
+C {lab_pin.sym} 980 4640 0 0 {name=l266 lab=vcn}
+C {lab_pin.sym} 1020 4670 0 1 {name=l267 lab=ccs}
+C {lab_pin.sym} 1020 4640 0 1 {name=l268 lab=vss}
+T {senses vcn} 1160 4630 0 0 0.2 0.2 {}
+C {nfet.sym} 100 4750 0 0 {name=Ncm3 model=nmos_slvt l=40n nfin=4}
+C {lab_pin.sym} 120 4720 0 1 {name=l269 lab=vbp_cp}
+C {lab_pin.sym} 80 4750 0 0 {name=l270 lab=vcmref}
+C {lab_pin.sym} 120 4780 0 1 {name=l271 lab=ccs}
+C {lab_pin.sym} 120 4750 0 1 {name=l272 lab=vss}
+T {reference side, twice a sense device} 260 4740 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 4750 0 0 {name=Ncmt model=nmos_slvt l=40n nfin=8}
+C {lab_pin.sym} 1020 4720 0 1 {name=l273 lab=ccs}
+C {lab_pin.sym} 980 4750 0 0 {name=l274 lab=sense}
+C {lab_pin.sym} 1020 4780 0 1 {name=l275 lab=vss}
+C {lab_pin.sym} 1020 4750 0 1 {name=l276 lab=vss}
+T {feedback tail at 4 Iref so the loop settles in a few ns} 1160 4740 0 0 0.2 0.2 {}
+C {pfet.sym} 100 4860 0 0 {name=Ncml1 model=pmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 120 4830 0 1 {name=l277 lab=cmd}
+C {lab_pin.sym} 80 4860 0 0 {name=l278 lab=cmd}
+C {lab_pin.sym} 120 4890 0 1 {name=l279 lab=vdd}
+C {lab_pin.sym} 120 4860 0 1 {name=l280 lab=vdd}
+T {mirror load} 260 4850 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 4860 0 0 {name=Ncml2 model=pmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 1020 4830 0 1 {name=l281 lab=vbp_cp}
+C {lab_pin.sym} 980 4860 0 0 {name=l282 lab=cmd}
+C {lab_pin.sym} 1020 4890 0 1 {name=l283 lab=vdd}
+C {lab_pin.sym} 1020 4860 0 1 {name=l284 lab=vdd}
+T {mirror load} 1160 4850 0 0 0.2 0.2 {}
+C {cap.sym} 100 4970 0 0 {name=Cvbpcp
+value=\{cscale*20f\}}
+C {lab_pin.sym} 100 4940 0 1 {name=l285 lab=vbp_cp}
+C {lab_pin.sym} 100 5000 0 1 {name=l286 lab=vss}
+T {adds to the pump source gates, which set the dominant pole} 260 4960 0 0 0.2 0.2 {}
+C {iopin.sym} -300 0 0 0 {name=p1 lab=vcp}
+C {iopin.sym} -300 20 0 0 {name=p2 lab=vcn}
+C {iopin.sym} -300 40 0 0 {name=p3 lab=vbn_fast}
+C {iopin.sym} -300 60 0 0 {name=p4 lab=vbn_slow}
+C {iopin.sym} -300 80 0 0 {name=p5 lab=vbn_cons}
+C {iopin.sym} -300 100 0 0 {name=p6 lab=vbp}
+C {iopin.sym} -300 120 0 0 {name=p7 lab=vbn_cp1}
+C {iopin.sym} -300 140 0 0 {name=p8 lab=vbn_cp2}
+C {iopin.sym} -300 160 0 0 {name=p9 lab=vbp_cp}
+C {iopin.sym} -300 180 0 0 {name=p10 lab=vbias}
+C {iopin.sym} -300 200 0 0 {name=p11 lab=band0}
+C {iopin.sym} -300 220 0 0 {name=p12 lab=band1}
+C {iopin.sym} -300 240 0 0 {name=p13 lab=band2}
+C {iopin.sym} -300 260 0 0 {name=p14 lab=kick}
+C {iopin.sym} -300 280 0 0 {name=p15 lab=sense}
+C {iopin.sym} -300 300 0 0 {name=p16 lab=vdd}
+C {iopin.sym} -300 320 0 0 {name=p17 lab=vss}

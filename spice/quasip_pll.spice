@@ -1,0 +1,27 @@
+* Quasip clock PLL
+
+* Ring taps and what hangs on them. The divider sits on tap 0 and the
+* output buffer on tap 2; the other taps carry dummy inputs of both.
+.subckt ring_loads ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n enable clkp clkn half vbias vdd vss
+xdivider ph0p ph0n half vbias vdd vss div2
+xbuffer ph2p ph2n enable clkp clkn vbias vdd vss outbuf
+xdummy_div1 ph1p ph1n vss tap_dummy nfin=4
+xdummy_div2 ph2p ph2n vss tap_dummy nfin=4
+xdummy_div3 ph3p ph3n vss tap_dummy nfin=4
+xdummy_buf0 ph0p ph0n vss tap_dummy nfin=3
+xdummy_buf1 ph1p ph1n vss tap_dummy nfin=3
+xdummy_buf3 ph3p ph3n vss tap_dummy nfin=3
+.ends ring_loads
+
+* Whole loop. Pump 1 charges the filter; pump 2 drives the mirror diodes
+* of the bias generator, which is the loop's proportional path.
+.subckt quasip_pll ref enable preset nsel0 nsel1 nsel2 band0 band1 band2 clkp clkn fb vcp vcn vdd vss
+xpfd ref fb enable up upb dn dnb vdd vss pfd
+xpump1 up upb dn dnb vcp vcn vbn_cp1 vbp_cp vdd vss cp
+xpump2 up upb dn dnb vbn_fast vbn_slow vbn_cp2 vbp_cp vdd vss cp
+xfilter vcp vcn preset vdd vss lpf
+xvco vcp vcn band0 band1 band2 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n
++ vbn_fast vbn_slow vbn_cp1 vbn_cp2 vbp_cp vbias vdd vss vco
+xloads ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n enable clkp clkn half vbias vdd vss ring_loads
+xcounter half nsel0 nsel1 nsel2 fb vdd vss tspc_div
+.ends quasip_pll

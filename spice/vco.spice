@@ -1,0 +1,20 @@
+* Quasip oscillator
+
+* Ring, bias generator and start-up. Taps ph0 to ph3 are the stage outputs;
+* stage 0 takes the crossed outputs of stage 3, so the ring has eight phases.
+.subckt vco vcp vcn band0 band1 band2 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n
++ vbn_fast vbn_slow vbn_cp1 vbn_cp2 vbp_cp vbias vdd vss
+xbias vcp vcn vbn_fast vbn_slow vbn_cons vbp vbn_cp1 vbn_cp2 vbp_cp vbias band0 band1 band2 kick sense vdd vss biasgen
+xstart kick sense vdd vss startup
+xstage0 ph3n ph3p ph0p ph0n vbn_fast vbn_slow vbn_cons vbp vdd vss vco_stage
+xstage1 ph0p ph0n ph1p ph1n vbn_fast vbn_slow vbn_cons vbp vdd vss vco_stage
+xstage2 ph1p ph1n ph2p ph2n vbn_fast vbn_slow vbn_cons vbp vdd vss vco_stage
+xstage3 ph2p ph2n ph3p ph3n vbn_fast vbn_slow vbn_cons vbp vdd vss vco_stage
+.ends vco
+
+* Tap dummy: the input gates of div2 or outbuf, with source and drain on vss,
+* so that every stage sees the same load.
+.subckt tap_dummy inp inn vss nfin=3
+Nd1 vss inp vss vss nmos_slvt l=20n nfin={nfin}
+Nd2 vss inn vss vss nmos_slvt l=20n nfin={nfin}
+.ends tap_dummy
