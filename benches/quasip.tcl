@@ -60,7 +60,8 @@ proc deck_head {setup title} {
 .include [file join $root spice vco.spice]
 .include [file join $root spice quasip_pll.spice]
 .param cwire=$cwire
-vsupply vdd 0 pwl(0 0 100p {vdd})
+.option chgtol=1e-16
+vsupply vdd 0 pwl(0 0 1n {vdd})
 "
 }
 
@@ -95,14 +96,13 @@ proc band_levels {band} {
     set text ""
     foreach bit {0 1 2} {
         set level [expr {($band >> $bit) & 1 ? "vdd" : "0"}]
-        append text "rband$bit band$bit $level 10\n"
+        append text "rband$bit band$bit $level 1k\n"
     }
     return $text
 }
 
 # Oscillator with its real loads at one band and control voltage
-proc vco_point {setup band vd} {
-    set common 0.47
+proc vco_point {setup band vd {common 0.457}} {
     set deck [deck_head $setup "* Quasip oscillator point"]
     append deck [band_levels $band]
     append deck "
@@ -118,30 +118,33 @@ cspinep clkp 0 40f
 cspinen clkn 0 40f
 xcounter half 0 0 0 fb vdd 0 tspc_div
 .ic v(vcp)=[expr {$common + $vd / 2.0}] v(vcn)=[expr {$common - $vd / 2.0}]
-.tran 1p 7n 0 4p
+.tran 1p 8n 0 4p
 "
-    set table [run_spice $setup vco_b${band}_[format %+.3f $vd] $deck "v(ph0p) v(ph0n) i(vsupply)"]
+    set table [run_spice $setup vco_b${band}_[format %+.3f $vd] $deck "v(ph0p) v(ph0n) v(xvco.xbias.vcmref)"]
     set times [dict get $table time]
     set plus [dict get $table v(ph0p)]
     set minus [dict get $table v(ph0n)]
     set difference {}
     foreach p $plus m $minus {lappend difference [expr {$p - $m}]}
-    set frequency [measure::frequency $times $difference 0.0 4e-9]
-    set swing [measure::swing $times $plus $minus 4e-9]
+    set frequency [measure::frequency $times $difference 0.0 5e-9]
+    set swing [measure::swing $times $plus $minus 5e-9]
+    set reference [lindex [dict get $table v(xvco.xbias.vcmref)] end]
     puts stderr [format "vco band %d vd %+.3f V: %.3f GHz, swing %.3f V" $band $vd [expr {$frequency / 1e9}] $swing]
-    return [list $frequency $swing]
+    return [list $frequency $swing $reference]
 }
 
 # Bench vco: every band over the control range
 proc bench_vco {} {
     set setup [corner]
+    set common [lindex [vco_point $setup 0 0.0] 2]
+    puts stderr [format "vco common-mode reference %.4f V" $common]
     set controls {-0.12 0.0 0.12}
     set bands {}
     set swings {}
     for {set band 0} {$band < 8} {incr band} {
         set frequencies {}
         foreach vd $controls {
-            lassign [vco_point $setup $band $vd] frequency swing
+            lassign [vco_point $setup $band $vd $common] frequency swing
             lappend frequencies $frequency
             if {$frequency >= 2.5e9 && $frequency <= 4.5e9} {lappend swings $swing}
         }
@@ -156,13 +159,13 @@ proc bench_vco {} {
 
 
 # Band and control voltage nearest a target frequency, from short open-loop runs
-proc preset_for {setup target} {
+proc preset_for {setup target common} {
     set low 0
     set high 7
     set best ""
     while {$low <= $high} {
         set band [expr {($low + $high) / 2}]
-        lassign [vco_point $setup $band 0.0] frequency
+        lassign [vco_point $setup $band 0.0 $common] frequency
         if {$best eq "" || abs($frequency - $target) < abs([lindex $best 1] - $target)} {
             set best [list $band $frequency]
         }
@@ -173,7 +176,7 @@ proc preset_for {setup target} {
     # Interpolate the control voltage on three points of that band
     set points [list [list 0.0 [lindex $best 1]]]
     foreach vd {-0.08 0.08} {
-        lassign [vco_point $setup $band $vd] frequency
+        lassign [vco_point $setup $band $vd $common] frequency
         lappend points [list $vd $frequency]
     }
     set points [lsort -real -index 1 $points]
@@ -187,19 +190,19 @@ proc preset_for {setup target} {
     }
     if {$target < [lindex $points 0 1]} {set vd [lindex $points 0 0]}
     if {$target > [lindex $points end 1]} {set vd [lindex $points end 0]}
-    puts stderr [format "loop preset: band %d, vd %+.4f V" $band $vd]
-    return [list $band $vd]
+    set slope [expr {([lindex $points end 1] - [lindex $points 0 1]) / ([lindex $points end 0] - [lindex $points 0 0])}]
+    puts stderr [format "loop preset: band %d, vd %+.4f V, %.3g Hz/V" $band $vd $slope]
+    return [list $band $vd $slope]
 }
 
 # Whole transistor loop deck
-proc loop_deck {setup ndiv band vd enable_at ref_delay stop} {
+proc loop_deck {setup ndiv band vd common enable_at ref_delay stop {pump_gate ""}} {
     set select [expr {$ndiv / 2 - 5}]
-    set common 0.47
     set deck [deck_head $setup "* Quasip loop at N = $ndiv"]
     append deck [band_levels $band]
     foreach bit {0 1 2} {
         set level [expr {($select >> $bit) & 1 ? "vdd" : "0"}]
-        append deck "rnsel$bit nsel$bit $level 10\n"
+        append deck "rnsel$bit nsel$bit $level 1k\n"
     }
     append deck "
 vreference refsource 0 pulse(0 {vdd} $ref_delay 20p 20p 1.98n 4n)
@@ -210,8 +213,8 @@ rpreset preset 0 1k
 xpll ref enable preset nsel0 nsel1 nsel2 band0 band1 band2 clkp clkn fb vcp vcn vdd 0 quasip_pll
 cspinep clkp 0 40f
 cspinen clkn 0 40f
-.ic v(vcp)=[expr {$common + $vd / 2.0}] v(vcn)=[expr {$common - $vd / 2.0}]
-.tran 2p $stop 0 [format %.3gp [expr {1e12 / ($ndiv * 250e6) / 55.0}]]
+.ic v(vcp)=[expr {$common + $vd / 2.0}] v(vcn)=[expr {$common - $vd / 2.0}][expr {$pump_gate eq "" ? "" : " v(xpll.vbp_cp)=$pump_gate"}]
+.tran 2p $stop 0 4p
 "
     return $deck
 }
@@ -223,15 +226,32 @@ proc bench_loop {} {
     set ndiv [measure::check_ndiv $env(SIGNOFF_NDIV)]
     set setup [corner]
     set target [expr {$ndiv * 250e6}]
-    set cycles [expr {[info exists env(QUASIP_LOOP_CYCLES)] ? $env(QUASIP_LOOP_CYCLES) : 120}]
+    set cycles [expr {[info exists env(QUASIP_LOOP_CYCLES)] ? $env(QUASIP_LOOP_CYCLES) : 70}]
     set window 20
     set bound 4e-12
-    lassign [preset_for $setup $target] band vd
+    set common [lindex [vco_point $setup 0 0.0] 2]
+    lassign [preset_for $setup $target $common] band vd slope
 
-    # Find the first divider edge with the detector held off
-    set probe [loop_deck $setup $ndiv $band $vd 1 1 16e-9]
-    set table [run_spice $setup loop_probe $probe "v(fb)"]
-    set edges [measure::crossings [dict get $table time] [dict get $table v(fb)] [expr {[dict get $setup vdd] / 2.0}] rise]
+    # Settle the pumps' common-mode loop with the detector held off, then
+    # correct the control voltage and start from the settled pump gate
+    set half [expr {[dict get $setup vdd] / 2.0}]
+    set probe [loop_deck $setup $ndiv $band $vd $common 1 1 40e-9]
+    set table [run_spice $setup loop_settle $probe "v(xpll.ph0p) v(xpll.ph0n) v(vcp) v(vcn) v(xpll.vbp_cp)"]
+    set times [dict get $table time]
+    set difference [lmap p [dict get $table v(xpll.ph0p)] m [dict get $table v(xpll.ph0n)] {expr {$p - $m}}]
+    set frequency [measure::frequency $times $difference 0.0 32e-9]
+    set pump_gate [lindex [dict get $table v(xpll.vbp_cp)] end]
+    set common [expr {([lindex [dict get $table v(vcp)] end] + [lindex [dict get $table v(vcn)] end]) / 2.0}]
+    puts stderr [format "loop settle: vd %+.4f V gives %.4f GHz, pump gate %.4f V, common mode %.4f V" $vd [expr {$frequency / 1e9}] $pump_gate $common]
+    set vd [expr {$vd + ($target - $frequency) / $slope}]
+
+    set probe [loop_deck $setup $ndiv $band $vd $common 1 1 16e-9 $pump_gate]
+    set table [run_spice $setup loop_probe $probe "v(fb) v(xpll.ph0p) v(xpll.ph0n)"]
+    set times [dict get $table time]
+    set difference [lmap p [dict get $table v(xpll.ph0p)] m [dict get $table v(xpll.ph0n)] {expr {$p - $m}}]
+    set frequency [measure::frequency $times $difference 0.0 8e-9]
+    puts stderr [format "loop probe: vd %+.4f V gives %.4f GHz" $vd [expr {$frequency / 1e9}]]
+    set edges [measure::crossings $times [dict get $table v(fb)] $half rise]
     set edges [lmap edge $edges {if {$edge > 12e-9} {set edge} else continue}]
     if {[llength $edges] < 1} {error "the divider gave no edge in the probe run"}
     set first [lindex $edges 0]
@@ -241,11 +261,10 @@ proc bench_loop {} {
     set ref_delay [expr {$first - 100e-12 - 10e-12}]
     set stop [expr {$ref_delay + $cycles * 4e-9 + 1e-9}]
     set started [clock seconds]
-    set table [run_spice $setup loop_n$ndiv [loop_deck $setup $ndiv $band $vd $enable_at $ref_delay $stop] "v(ref) v(fb) v(vcp) v(vcn) i(vsupply)"]
+    set table [run_spice $setup loop_n$ndiv [loop_deck $setup $ndiv $band $vd $common $enable_at $ref_delay $stop $pump_gate] "v(ref) v(fb) v(vcp) v(vcn) i(vsupply)"]
     puts stderr "loop run took [expr {[clock seconds] - $started}] s"
 
     set times [dict get $table time]
-    set half [expr {[dict get $setup vdd] / 2.0}]
     set ref_edges [measure::crossings $times [dict get $table v(ref)] $half rise]
     set fb_edges [measure::crossings $times [dict get $table v(fb)] $half rise]
     set offsets [measure::edge_offsets $ref_edges $fb_edges]

@@ -7,4 +7,4 @@ Once the real `div2`, `tspc_div` and `outbuf` loaded the ring, ngspice's operati
 The bias generator has two stable states (the beta multiplier's zero-current state and its running state), and the TSPC counter has nodes that float while its clock is static. The solver's continuation methods did not find a consistent point for the whole circuit.
 
 ## Fix
-Every deck ramps the supply from 0 V to `vdd` in 100 ps, so the operating point is the trivial one at zero supply, and only the filter capacitors start from `.ic` values. The start-up circuit then has to lift the bias from zero in every run, which it did within about 3 ns at tt.
+Every deck ramps the supply from 0 V to `vdd` in 1 ns, so the operating point is the trivial one at zero supply, and only the filter capacitors start from `.ic` values. The start-up circuit then has to lift the bias from zero in every run, which it did within about 4 ns at tt. A 100 ps ramp with a 7.3 ps maximum step made the time step collapse on `band0` at N = 10.
