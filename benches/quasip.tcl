@@ -111,7 +111,7 @@ vcontroln cndrive 0 [expr {$common - $vd / 2.0}]
 rcontrolp cpdrive vcp 100
 rcontroln cndrive vcn 100
 xfilter vcp vcn 0 vdd 0 lpf
-xvco vcp vcn band0 band1 band2 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vbn_fast vbn_slow vbn_cp1 vbn_cp2 vbp_cp vbias vdd 0 vco
+xvco vcp vcn band0 band1 band2 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vbn_fast vbn_slow vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vdd 0 vco
 xloads ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n enable clkp clkn half vbias vdd 0 ring_loads
 renable enable vdd 1k
 cspinep clkp 0 40f
@@ -226,7 +226,7 @@ proc bench_loop {} {
     set ndiv [measure::check_ndiv $env(SIGNOFF_NDIV)]
     set setup [corner]
     set target [expr {$ndiv * 250e6}]
-    set cycles [expr {[info exists env(QUASIP_LOOP_CYCLES)] ? $env(QUASIP_LOOP_CYCLES) : 70}]
+    set cycles [expr {[info exists env(QUASIP_LOOP_CYCLES)] ? $env(QUASIP_LOOP_CYCLES) : 60}]
     set window 20
     set bound 4e-12
     set common [lindex [vco_point $setup 0 0.0] 2]

@@ -285,171 +285,196 @@ C {lab_pin.sym} 980 2970 0 0 {name=l180 lab=vbn_cp1}
 C {lab_pin.sym} 1020 3000 0 1 {name=l181 lab=vss}
 C {lab_pin.sym} 1020 2970 0 1 {name=l182 lab=vss}
 T {pump 1 diode at Ib} 1160 2960 0 0 0.2 0.2 {}
-C {pfet.sym} 100 3080 0 0 {name=Np2f model=pmos_slvt l=40n nfin=4}
+C {pfet.sym} 100 3080 0 0 {name=Np2f model=pmos_slvt l=40n nfin=2}
 C {lab_pin.sym} 120 3050 0 1 {name=l183 lab=vbn_cp2}
 C {lab_pin.sym} 80 3080 0 0 {name=l184 lab=pfast}
 C {lab_pin.sym} 120 3110 0 1 {name=l185 lab=vdd}
 C {lab_pin.sym} 120 3080 0 1 {name=l186 lab=vdd}
-T {pump 2 bias, the whole fast share: twice pump 1 for damping} 260 3070 0 0 0.2 0.2 {}
-C {pfet.sym} 1000 3080 0 0 {name=Np2s model=pmos_slvt l=40n nfin=4}
+T {pump 2 bias, half of the fast share} 260 3070 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 3080 0 0 {name=Np2s model=pmos_slvt l=40n nfin=2}
 C {lab_pin.sym} 1020 3050 0 1 {name=l187 lab=vbn_cp2}
 C {lab_pin.sym} 980 3080 0 0 {name=l188 lab=pslow}
 C {lab_pin.sym} 1020 3110 0 1 {name=l189 lab=vdd}
 C {lab_pin.sym} 1020 3080 0 1 {name=l190 lab=vdd}
-T {pump 2 bias, the whole slow share: twice pump 1 for damping} 1160 3070 0 0 0.2 0.2 {}
+T {pump 2 bias, half of the slow share} 1160 3070 0 0 0.2 0.2 {}
 C {nfet.sym} 100 3190 0 0 {name=Ndcp2 model=nmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 120 3160 0 1 {name=l191 lab=vbn_cp2}
 C {lab_pin.sym} 80 3190 0 0 {name=l192 lab=vbn_cp2}
 C {lab_pin.sym} 120 3220 0 1 {name=l193 lab=vss}
 C {lab_pin.sym} 120 3190 0 1 {name=l194 lab=vss}
-T {pump 2 diode at 2 Ib} 260 3180 0 0 0.2 0.2 {}
-T {fixed bias for divider and buffer} 0 3300 0 0 0.35 0.35 {}
-C {pfet.sym} 100 3400 0 0 {name=Npvb model=pmos_slvt l=40n nfin=7}
-C {lab_pin.sym} 120 3370 0 1 {name=l195 lab=vbias}
-C {lab_pin.sym} 80 3400 0 0 {name=l196 lab=kick}
-C {lab_pin.sym} 120 3430 0 1 {name=l197 lab=vdd}
-C {lab_pin.sym} 120 3400 0 1 {name=l198 lab=vdd}
-T {about 6 uA fixed for divider and buffer} 260 3390 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 3400 0 0 {name=Ndvb model=nmos_slvt l=40n nfin=2}
-C {lab_pin.sym} 1020 3370 0 1 {name=l199 lab=vbias}
-C {lab_pin.sym} 980 3400 0 0 {name=l200 lab=vbias}
-C {lab_pin.sym} 1020 3430 0 1 {name=l201 lab=vss}
+T {pump 2 diode at Ib, same as pump 1} 260 3180 0 0 0.2 0.2 {}
+T {pump 2 source bias, a replica of its own tail} 0 3300 0 0 0.35 0.35 {}
+C {nfet.sym} 100 3400 0 0 {name=Nq1 model=nmos_slvt l=40n nfin=6}
+C {lab_pin.sym} 120 3370 0 1 {name=l195 lab=q1}
+C {lab_pin.sym} 80 3400 0 0 {name=l196 lab=vbn_cp2}
+C {lab_pin.sym} 120 3430 0 1 {name=l197 lab=vss}
+C {lab_pin.sym} 120 3400 0 1 {name=l198 lab=vss}
+T {copy of the pump tail stack, bottom} 260 3390 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 3400 0 0 {name=Nq2 model=nmos_slvt l=40n nfin=6}
+C {lab_pin.sym} 1020 3370 0 1 {name=l199 lab=q2}
+C {lab_pin.sym} 980 3400 0 0 {name=l200 lab=vbn_cp2}
+C {lab_pin.sym} 1020 3430 0 1 {name=l201 lab=q1}
 C {lab_pin.sym} 1020 3400 0 1 {name=l202 lab=vss}
-T {fixed bias diode} 1160 3390 0 0 0.2 0.2 {}
-T {swing reference} 0 3460 0 0 0.35 0.35 {}
-C {nfet.sym} 100 3560 0 0 {name=Nsw model=nmos_slvt l=40n nfin=1}
-C {lab_pin.sym} 120 3530 0 1 {name=l203 lab=vlowref}
-C {lab_pin.sym} 80 3560 0 0 {name=l204 lab=sense}
-C {lab_pin.sym} 120 3590 0 1 {name=l205 lab=vss}
-C {lab_pin.sym} 120 3560 0 1 {name=l206 lab=vss}
-T {Iref/2 into the swing reference} 260 3550 0 0 0.2 0.2 {}
-C {pfet.sym} 1000 3560 0 0 {name=Npsw model=pmos_slvt l=40n nfin=1}
-C {lab_pin.sym} 1020 3530 0 1 {name=l207 lab=vlowref}
-C {lab_pin.sym} 980 3560 0 0 {name=l208 lab=vlowref}
-C {lab_pin.sym} 1020 3590 0 1 {name=l209 lab=vdd}
-C {lab_pin.sym} 1020 3560 0 1 {name=l210 lab=vdd}
-T {one-fin diode gives the 0.3 V swing reference} 1160 3550 0 0 0.2 0.2 {}
-T {replica half buffer} 0 3620 0 0 0.35 0.35 {}
-C {pfet.sym} 100 3720 0 0 {name=Nrld model=pmos_slvt l=40n nfin=4}
-C {lab_pin.sym} 120 3690 0 1 {name=l211 lab=vrep}
-C {lab_pin.sym} 80 3720 0 0 {name=l212 lab=vrep}
-C {lab_pin.sym} 120 3750 0 1 {name=l213 lab=vdd}
-C {lab_pin.sym} 120 3720 0 1 {name=l214 lab=vdd}
-T {replica half load, half of a ring side} 260 3710 0 0 0.2 0.2 {}
-C {pfet.sym} 1000 3720 0 0 {name=Nrlb model=pmos_slvt l=40n nfin=4}
-C {lab_pin.sym} 1020 3690 0 1 {name=l215 lab=vrep}
-C {lab_pin.sym} 980 3720 0 0 {name=l216 lab=vbp}
-C {lab_pin.sym} 1020 3750 0 1 {name=l217 lab=vdd}
-C {lab_pin.sym} 1020 3720 0 1 {name=l218 lab=vdd}
-T {replica half load, half of a ring side} 1160 3710 0 0 0.2 0.2 {}
-C {nfet.sym} 100 3830 0 0 {name=Nrin model=nmos_slvt l=40n nfin=4}
-C {lab_pin.sym} 120 3800 0 1 {name=l219 lab=vrep}
-C {lab_pin.sym} 80 3830 0 0 {name=l220 lab=vdd}
-C {lab_pin.sym} 120 3860 0 1 {name=l221 lab=rcs}
+T {copy of the pump tail stack, middle} 1160 3390 0 0 0.2 0.2 {}
+C {nfet.sym} 100 3510 0 0 {name=Nq3 model=nmos_slvt l=40n nfin=6}
+C {lab_pin.sym} 120 3480 0 1 {name=l203 lab=vbp_cp2}
+C {lab_pin.sym} 80 3510 0 0 {name=l204 lab=vbn_cp2}
+C {lab_pin.sym} 120 3540 0 1 {name=l205 lab=q2}
+C {lab_pin.sym} 120 3510 0 1 {name=l206 lab=vss}
+T {copy of the pump tail stack, top} 260 3500 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 3510 0 0 {name=Nqd model=pmos_slvt l=200n nfin=40}
+C {lab_pin.sym} 1020 3480 0 1 {name=l207 lab=vbp_cp2}
+C {lab_pin.sym} 980 3510 0 0 {name=l208 lab=vbp_cp2}
+C {lab_pin.sym} 1020 3540 0 1 {name=l209 lab=vdd}
+C {lab_pin.sym} 1020 3510 0 1 {name=l210 lab=vdd}
+T {same as a pump source, so pump 2 is balanced without the filter's feedback} 1160 3500 0 0 0.2 0.2 {}
+T {fixed bias for divider and buffer} 0 3570 0 0 0.35 0.35 {}
+C {pfet.sym} 100 3670 0 0 {name=Npvb model=pmos_slvt l=40n nfin=7}
+C {lab_pin.sym} 120 3640 0 1 {name=l211 lab=vbias}
+C {lab_pin.sym} 80 3670 0 0 {name=l212 lab=kick}
+C {lab_pin.sym} 120 3700 0 1 {name=l213 lab=vdd}
+C {lab_pin.sym} 120 3670 0 1 {name=l214 lab=vdd}
+T {about 6 uA fixed for divider and buffer} 260 3660 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 3670 0 0 {name=Ndvb model=nmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 1020 3640 0 1 {name=l215 lab=vbias}
+C {lab_pin.sym} 980 3670 0 0 {name=l216 lab=vbias}
+C {lab_pin.sym} 1020 3700 0 1 {name=l217 lab=vss}
+C {lab_pin.sym} 1020 3670 0 1 {name=l218 lab=vss}
+T {fixed bias diode} 1160 3660 0 0 0.2 0.2 {}
+T {swing reference} 0 3730 0 0 0.35 0.35 {}
+C {nfet.sym} 100 3830 0 0 {name=Nsw model=nmos_slvt l=40n nfin=1}
+C {lab_pin.sym} 120 3800 0 1 {name=l219 lab=vlowref}
+C {lab_pin.sym} 80 3830 0 0 {name=l220 lab=sense}
+C {lab_pin.sym} 120 3860 0 1 {name=l221 lab=vss}
 C {lab_pin.sym} 120 3830 0 1 {name=l222 lab=vss}
-T {fully on input device, half of a pair} 260 3820 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 3830 0 0 {name=Nrtf model=nmos_slvt l=40n nfin=4}
-C {lab_pin.sym} 1020 3800 0 1 {name=l223 lab=rcs}
-C {lab_pin.sym} 980 3830 0 0 {name=l224 lab=vbn_fast}
-C {lab_pin.sym} 1020 3860 0 1 {name=l225 lab=vss}
-C {lab_pin.sym} 1020 3830 0 1 {name=l226 lab=vss}
-T {half of a fast tail} 1160 3820 0 0 0.2 0.2 {}
-C {nfet.sym} 100 3940 0 0 {name=Nrts model=nmos_slvt l=40n nfin=4}
-C {lab_pin.sym} 120 3910 0 1 {name=l227 lab=rcs}
-C {lab_pin.sym} 80 3940 0 0 {name=l228 lab=vbn_slow}
-C {lab_pin.sym} 120 3970 0 1 {name=l229 lab=vss}
-C {lab_pin.sym} 120 3940 0 1 {name=l230 lab=vss}
-T {half of a slow tail} 260 3930 0 0 0.2 0.2 {}
-T {load bias amplifier} 0 4050 0 0 0.35 0.35 {}
-C {nfet.sym} 100 4150 0 0 {name=Nai1 model=nmos_slvt l=40n nfin=4}
-C {lab_pin.sym} 120 4120 0 1 {name=l231 lab=ad}
-C {lab_pin.sym} 80 4150 0 0 {name=l232 lab=vrep}
-C {lab_pin.sym} 120 4180 0 1 {name=l233 lab=acs}
-C {lab_pin.sym} 120 4150 0 1 {name=l234 lab=vss}
-T {weak-inversion input keeps the output range low} 260 4140 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 4150 0 0 {name=Nai2 model=nmos_slvt l=40n nfin=4}
-C {lab_pin.sym} 1020 4120 0 1 {name=l235 lab=vbp}
-C {lab_pin.sym} 980 4150 0 0 {name=l236 lab=vlowref}
-C {lab_pin.sym} 1020 4180 0 1 {name=l237 lab=acs}
-C {lab_pin.sym} 1020 4150 0 1 {name=l238 lab=vss}
-T {weak-inversion input keeps the output range low} 1160 4140 0 0 0.2 0.2 {}
-C {nfet.sym} 100 4260 0 0 {name=Nat model=nmos_slvt l=40n nfin=4}
-C {lab_pin.sym} 120 4230 0 1 {name=l239 lab=acs}
-C {lab_pin.sym} 80 4260 0 0 {name=l240 lab=sense}
-C {lab_pin.sym} 120 4290 0 1 {name=l241 lab=vss}
-C {lab_pin.sym} 120 4260 0 1 {name=l242 lab=vss}
-T {amplifier tail at Iref} 260 4250 0 0 0.2 0.2 {}
-C {pfet.sym} 1000 4260 0 0 {name=Nal1 model=pmos_slvt l=40n nfin=2}
-C {lab_pin.sym} 1020 4230 0 1 {name=l243 lab=ad}
-C {lab_pin.sym} 980 4260 0 0 {name=l244 lab=ad}
-C {lab_pin.sym} 1020 4290 0 1 {name=l245 lab=vdd}
-C {lab_pin.sym} 1020 4260 0 1 {name=l246 lab=vdd}
-T {mirror load} 1160 4250 0 0 0.2 0.2 {}
-C {pfet.sym} 100 4370 0 0 {name=Nal2 model=pmos_slvt l=40n nfin=2}
-C {lab_pin.sym} 120 4340 0 1 {name=l247 lab=vbp}
-C {lab_pin.sym} 80 4370 0 0 {name=l248 lab=ad}
-C {lab_pin.sym} 120 4400 0 1 {name=l249 lab=vdd}
-C {lab_pin.sym} 120 4370 0 1 {name=l250 lab=vdd}
-T {mirror load} 260 4360 0 0 0.2 0.2 {}
-C {cap.sym} 1000 4370 0 0 {name=Cvbp
+T {Iref/2 into the swing reference} 260 3820 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 3830 0 0 {name=Npsw model=pmos_slvt l=40n nfin=1}
+C {lab_pin.sym} 1020 3800 0 1 {name=l223 lab=vlowref}
+C {lab_pin.sym} 980 3830 0 0 {name=l224 lab=vlowref}
+C {lab_pin.sym} 1020 3860 0 1 {name=l225 lab=vdd}
+C {lab_pin.sym} 1020 3830 0 1 {name=l226 lab=vdd}
+T {one-fin diode gives the 0.3 V swing reference} 1160 3820 0 0 0.2 0.2 {}
+T {replica half buffer} 0 3890 0 0 0.35 0.35 {}
+C {pfet.sym} 100 3990 0 0 {name=Nrld model=pmos_slvt l=40n nfin=4}
+C {lab_pin.sym} 120 3960 0 1 {name=l227 lab=vrep}
+C {lab_pin.sym} 80 3990 0 0 {name=l228 lab=vrep}
+C {lab_pin.sym} 120 4020 0 1 {name=l229 lab=vdd}
+C {lab_pin.sym} 120 3990 0 1 {name=l230 lab=vdd}
+T {replica half load, half of a ring side} 260 3980 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 3990 0 0 {name=Nrlb model=pmos_slvt l=40n nfin=4}
+C {lab_pin.sym} 1020 3960 0 1 {name=l231 lab=vrep}
+C {lab_pin.sym} 980 3990 0 0 {name=l232 lab=vbp}
+C {lab_pin.sym} 1020 4020 0 1 {name=l233 lab=vdd}
+C {lab_pin.sym} 1020 3990 0 1 {name=l234 lab=vdd}
+T {replica half load, half of a ring side} 1160 3980 0 0 0.2 0.2 {}
+C {nfet.sym} 100 4100 0 0 {name=Nrin model=nmos_slvt l=40n nfin=4}
+C {lab_pin.sym} 120 4070 0 1 {name=l235 lab=vrep}
+C {lab_pin.sym} 80 4100 0 0 {name=l236 lab=vdd}
+C {lab_pin.sym} 120 4130 0 1 {name=l237 lab=rcs}
+C {lab_pin.sym} 120 4100 0 1 {name=l238 lab=vss}
+T {fully on input device, half of a pair} 260 4090 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 4100 0 0 {name=Nrtf model=nmos_slvt l=40n nfin=4}
+C {lab_pin.sym} 1020 4070 0 1 {name=l239 lab=rcs}
+C {lab_pin.sym} 980 4100 0 0 {name=l240 lab=vbn_fast}
+C {lab_pin.sym} 1020 4130 0 1 {name=l241 lab=vss}
+C {lab_pin.sym} 1020 4100 0 1 {name=l242 lab=vss}
+T {half of a fast tail} 1160 4090 0 0 0.2 0.2 {}
+C {nfet.sym} 100 4210 0 0 {name=Nrts model=nmos_slvt l=40n nfin=4}
+C {lab_pin.sym} 120 4180 0 1 {name=l243 lab=rcs}
+C {lab_pin.sym} 80 4210 0 0 {name=l244 lab=vbn_slow}
+C {lab_pin.sym} 120 4240 0 1 {name=l245 lab=vss}
+C {lab_pin.sym} 120 4210 0 1 {name=l246 lab=vss}
+T {half of a slow tail} 260 4200 0 0 0.2 0.2 {}
+T {load bias amplifier} 0 4320 0 0 0.35 0.35 {}
+C {nfet.sym} 100 4420 0 0 {name=Nai1 model=nmos_slvt l=40n nfin=4}
+C {lab_pin.sym} 120 4390 0 1 {name=l247 lab=ad}
+C {lab_pin.sym} 80 4420 0 0 {name=l248 lab=vrep}
+C {lab_pin.sym} 120 4450 0 1 {name=l249 lab=acs}
+C {lab_pin.sym} 120 4420 0 1 {name=l250 lab=vss}
+T {weak-inversion input keeps the output range low} 260 4410 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 4420 0 0 {name=Nai2 model=nmos_slvt l=40n nfin=4}
+C {lab_pin.sym} 1020 4390 0 1 {name=l251 lab=vbp}
+C {lab_pin.sym} 980 4420 0 0 {name=l252 lab=vlowref}
+C {lab_pin.sym} 1020 4450 0 1 {name=l253 lab=acs}
+C {lab_pin.sym} 1020 4420 0 1 {name=l254 lab=vss}
+T {weak-inversion input keeps the output range low} 1160 4410 0 0 0.2 0.2 {}
+C {nfet.sym} 100 4530 0 0 {name=Nat model=nmos_slvt l=40n nfin=4}
+C {lab_pin.sym} 120 4500 0 1 {name=l255 lab=acs}
+C {lab_pin.sym} 80 4530 0 0 {name=l256 lab=sense}
+C {lab_pin.sym} 120 4560 0 1 {name=l257 lab=vss}
+C {lab_pin.sym} 120 4530 0 1 {name=l258 lab=vss}
+T {amplifier tail at Iref} 260 4520 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 4530 0 0 {name=Nal1 model=pmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 1020 4500 0 1 {name=l259 lab=ad}
+C {lab_pin.sym} 980 4530 0 0 {name=l260 lab=ad}
+C {lab_pin.sym} 1020 4560 0 1 {name=l261 lab=vdd}
+C {lab_pin.sym} 1020 4530 0 1 {name=l262 lab=vdd}
+T {mirror load} 1160 4520 0 0 0.2 0.2 {}
+C {pfet.sym} 100 4640 0 0 {name=Nal2 model=pmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 120 4610 0 1 {name=l263 lab=vbp}
+C {lab_pin.sym} 80 4640 0 0 {name=l264 lab=ad}
+C {lab_pin.sym} 120 4670 0 1 {name=l265 lab=vdd}
+C {lab_pin.sym} 120 4640 0 1 {name=l266 lab=vdd}
+T {mirror load} 260 4630 0 0 0.2 0.2 {}
+C {cap.sym} 1000 4640 0 0 {name=Cvbp
 value=\{cscale*100f\}}
-C {lab_pin.sym} 1000 4340 0 1 {name=l251 lab=vbp}
-C {lab_pin.sym} 1000 4400 0 1 {name=l252 lab=vss}
-T {dominant pole of the swing servo} 1160 4360 0 0 0.2 0.2 {}
-T {common-mode reference and feedback} 0 4430 0 0 0.35 0.35 {}
-C {nfet.sym} 100 4530 0 0 {name=Ncmr model=nmos_slvt l=40n nfin=1}
-C {lab_pin.sym} 120 4500 0 1 {name=l253 lab=vcmref}
-C {lab_pin.sym} 80 4530 0 0 {name=l254 lab=sense}
-C {lab_pin.sym} 120 4560 0 1 {name=l255 lab=vss}
-C {lab_pin.sym} 120 4530 0 1 {name=l256 lab=vss}
-T {Iref/2 into the reference diode} 260 4520 0 0 0.2 0.2 {}
-C {pfet.sym} 1000 4530 0 0 {name=Npcmr model=pmos_slvt l=40n nfin=2}
-C {lab_pin.sym} 1020 4500 0 1 {name=l257 lab=vcmref}
-C {lab_pin.sym} 980 4530 0 0 {name=l258 lab=vcmref}
-C {lab_pin.sym} 1020 4560 0 1 {name=l259 lab=vdd}
-C {lab_pin.sym} 1020 4530 0 1 {name=l260 lab=vdd}
-T {near-threshold diode puts the common mode about 0.22 V below vdd} 1160 4520 0 0 0.2 0.2 {}
-C {nfet.sym} 100 4640 0 0 {name=Ncm1 model=nmos_slvt l=40n nfin=2}
-C {lab_pin.sym} 120 4610 0 1 {name=l261 lab=cmd}
-C {lab_pin.sym} 80 4640 0 0 {name=l262 lab=vcp}
-C {lab_pin.sym} 120 4670 0 1 {name=l263 lab=ccs}
-C {lab_pin.sym} 120 4640 0 1 {name=l264 lab=vss}
-T {senses vcp} 260 4630 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 4640 0 0 {name=Ncm2 model=nmos_slvt l=40n nfin=2}
-C {lab_pin.sym} 1020 4610 0 1 {name=l265 lab=cmd}
-C {lab_pin.sym} 980 4640 0 0 {name=l266 lab=vcn}
-C {lab_pin.sym} 1020 4670 0 1 {name=l267 lab=ccs}
-C {lab_pin.sym} 1020 4640 0 1 {name=l268 lab=vss}
-T {senses vcn} 1160 4630 0 0 0.2 0.2 {}
-C {nfet.sym} 100 4750 0 0 {name=Ncm3 model=nmos_slvt l=40n nfin=4}
-C {lab_pin.sym} 120 4720 0 1 {name=l269 lab=vbp_cp}
-C {lab_pin.sym} 80 4750 0 0 {name=l270 lab=vcmref}
-C {lab_pin.sym} 120 4780 0 1 {name=l271 lab=ccs}
-C {lab_pin.sym} 120 4750 0 1 {name=l272 lab=vss}
-T {reference side, twice a sense device} 260 4740 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 4750 0 0 {name=Ncmt model=nmos_slvt l=40n nfin=8}
-C {lab_pin.sym} 1020 4720 0 1 {name=l273 lab=ccs}
-C {lab_pin.sym} 980 4750 0 0 {name=l274 lab=sense}
-C {lab_pin.sym} 1020 4780 0 1 {name=l275 lab=vss}
-C {lab_pin.sym} 1020 4750 0 1 {name=l276 lab=vss}
-T {feedback tail at 4 Iref so the loop settles in a few ns} 1160 4740 0 0 0.2 0.2 {}
-C {pfet.sym} 100 4860 0 0 {name=Ncml1 model=pmos_slvt l=40n nfin=2}
-C {lab_pin.sym} 120 4830 0 1 {name=l277 lab=cmd}
-C {lab_pin.sym} 80 4860 0 0 {name=l278 lab=cmd}
-C {lab_pin.sym} 120 4890 0 1 {name=l279 lab=vdd}
-C {lab_pin.sym} 120 4860 0 1 {name=l280 lab=vdd}
-T {mirror load} 260 4850 0 0 0.2 0.2 {}
-C {pfet.sym} 1000 4860 0 0 {name=Ncml2 model=pmos_slvt l=40n nfin=2}
-C {lab_pin.sym} 1020 4830 0 1 {name=l281 lab=vbp_cp}
-C {lab_pin.sym} 980 4860 0 0 {name=l282 lab=cmd}
-C {lab_pin.sym} 1020 4890 0 1 {name=l283 lab=vdd}
-C {lab_pin.sym} 1020 4860 0 1 {name=l284 lab=vdd}
-T {mirror load} 1160 4850 0 0 0.2 0.2 {}
-C {cap.sym} 100 4970 0 0 {name=Cvbpcp
+C {lab_pin.sym} 1000 4610 0 1 {name=l267 lab=vbp}
+C {lab_pin.sym} 1000 4670 0 1 {name=l268 lab=vss}
+T {dominant pole of the swing servo} 1160 4630 0 0 0.2 0.2 {}
+T {common-mode reference and feedback} 0 4700 0 0 0.35 0.35 {}
+C {nfet.sym} 100 4800 0 0 {name=Ncmr model=nmos_slvt l=40n nfin=1}
+C {lab_pin.sym} 120 4770 0 1 {name=l269 lab=vcmref}
+C {lab_pin.sym} 80 4800 0 0 {name=l270 lab=sense}
+C {lab_pin.sym} 120 4830 0 1 {name=l271 lab=vss}
+C {lab_pin.sym} 120 4800 0 1 {name=l272 lab=vss}
+T {Iref/2 into the reference diode} 260 4790 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 4800 0 0 {name=Npcmr model=pmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 1020 4770 0 1 {name=l273 lab=vcmref}
+C {lab_pin.sym} 980 4800 0 0 {name=l274 lab=vcmref}
+C {lab_pin.sym} 1020 4830 0 1 {name=l275 lab=vdd}
+C {lab_pin.sym} 1020 4800 0 1 {name=l276 lab=vdd}
+T {near-threshold diode puts the common mode about 0.22 V below vdd} 1160 4790 0 0 0.2 0.2 {}
+C {nfet.sym} 100 4910 0 0 {name=Ncm1 model=nmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 120 4880 0 1 {name=l277 lab=cmd}
+C {lab_pin.sym} 80 4910 0 0 {name=l278 lab=vcp}
+C {lab_pin.sym} 120 4940 0 1 {name=l279 lab=ccs}
+C {lab_pin.sym} 120 4910 0 1 {name=l280 lab=vss}
+T {senses vcp} 260 4900 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 4910 0 0 {name=Ncm2 model=nmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 1020 4880 0 1 {name=l281 lab=cmd}
+C {lab_pin.sym} 980 4910 0 0 {name=l282 lab=vcn}
+C {lab_pin.sym} 1020 4940 0 1 {name=l283 lab=ccs}
+C {lab_pin.sym} 1020 4910 0 1 {name=l284 lab=vss}
+T {senses vcn} 1160 4900 0 0 0.2 0.2 {}
+C {nfet.sym} 100 5020 0 0 {name=Ncm3 model=nmos_slvt l=40n nfin=4}
+C {lab_pin.sym} 120 4990 0 1 {name=l285 lab=vbp_cp}
+C {lab_pin.sym} 80 5020 0 0 {name=l286 lab=vcmref}
+C {lab_pin.sym} 120 5050 0 1 {name=l287 lab=ccs}
+C {lab_pin.sym} 120 5020 0 1 {name=l288 lab=vss}
+T {reference side, twice a sense device} 260 5010 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 5020 0 0 {name=Ncmt model=nmos_slvt l=40n nfin=8}
+C {lab_pin.sym} 1020 4990 0 1 {name=l289 lab=ccs}
+C {lab_pin.sym} 980 5020 0 0 {name=l290 lab=sense}
+C {lab_pin.sym} 1020 5050 0 1 {name=l291 lab=vss}
+C {lab_pin.sym} 1020 5020 0 1 {name=l292 lab=vss}
+T {feedback tail at 4 Iref so the loop settles in a few ns} 1160 5010 0 0 0.2 0.2 {}
+C {pfet.sym} 100 5130 0 0 {name=Ncml1 model=pmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 120 5100 0 1 {name=l293 lab=cmd}
+C {lab_pin.sym} 80 5130 0 0 {name=l294 lab=cmd}
+C {lab_pin.sym} 120 5160 0 1 {name=l295 lab=vdd}
+C {lab_pin.sym} 120 5130 0 1 {name=l296 lab=vdd}
+T {mirror load} 260 5120 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 5130 0 0 {name=Ncml2 model=pmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 1020 5100 0 1 {name=l297 lab=vbp_cp}
+C {lab_pin.sym} 980 5130 0 0 {name=l298 lab=cmd}
+C {lab_pin.sym} 1020 5160 0 1 {name=l299 lab=vdd}
+C {lab_pin.sym} 1020 5130 0 1 {name=l300 lab=vdd}
+T {mirror load} 1160 5120 0 0 0.2 0.2 {}
+C {cap.sym} 100 5240 0 0 {name=Cvbpcp
 value=\{cscale*20f\}}
-C {lab_pin.sym} 100 4940 0 1 {name=l285 lab=vbp_cp}
-C {lab_pin.sym} 100 5000 0 1 {name=l286 lab=vss}
-T {adds to the pump source gates, which set the dominant pole} 260 4960 0 0 0.2 0.2 {}
+C {lab_pin.sym} 100 5210 0 1 {name=l301 lab=vbp_cp}
+C {lab_pin.sym} 100 5270 0 1 {name=l302 lab=vss}
+T {adds to the pump source gates, which set the dominant pole} 260 5230 0 0 0.2 0.2 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=vcp}
 C {iopin.sym} -300 20 0 0 {name=p2 lab=vcn}
 C {iopin.sym} -300 40 0 0 {name=p3 lab=vbn_fast}
@@ -459,11 +484,12 @@ C {iopin.sym} -300 100 0 0 {name=p6 lab=vbp}
 C {iopin.sym} -300 120 0 0 {name=p7 lab=vbn_cp1}
 C {iopin.sym} -300 140 0 0 {name=p8 lab=vbn_cp2}
 C {iopin.sym} -300 160 0 0 {name=p9 lab=vbp_cp}
-C {iopin.sym} -300 180 0 0 {name=p10 lab=vbias}
-C {iopin.sym} -300 200 0 0 {name=p11 lab=band0}
-C {iopin.sym} -300 220 0 0 {name=p12 lab=band1}
-C {iopin.sym} -300 240 0 0 {name=p13 lab=band2}
-C {iopin.sym} -300 260 0 0 {name=p14 lab=kick}
-C {iopin.sym} -300 280 0 0 {name=p15 lab=sense}
-C {iopin.sym} -300 300 0 0 {name=p16 lab=vdd}
-C {iopin.sym} -300 320 0 0 {name=p17 lab=vss}
+C {iopin.sym} -300 180 0 0 {name=p10 lab=vbp_cp2}
+C {iopin.sym} -300 200 0 0 {name=p11 lab=vbias}
+C {iopin.sym} -300 220 0 0 {name=p12 lab=band0}
+C {iopin.sym} -300 240 0 0 {name=p13 lab=band1}
+C {iopin.sym} -300 260 0 0 {name=p14 lab=band2}
+C {iopin.sym} -300 280 0 0 {name=p15 lab=kick}
+C {iopin.sym} -300 300 0 0 {name=p16 lab=sense}
+C {iopin.sym} -300 320 0 0 {name=p17 lab=vdd}
+C {iopin.sym} -300 340 0 0 {name=p18 lab=vss}

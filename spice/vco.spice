@@ -3,8 +3,8 @@
 * Ring, bias generator and start-up. Taps ph0 to ph3 are the stage outputs;
 * stage 0 takes the crossed outputs of stage 3, so the ring has eight phases.
 .subckt vco vcp vcn band0 band1 band2 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n
-+ vbn_fast vbn_slow vbn_cp1 vbn_cp2 vbp_cp vbias vdd vss
-xbias vcp vcn vbn_fast vbn_slow vbn_cons vbp vbn_cp1 vbn_cp2 vbp_cp vbias band0 band1 band2 kick sense vdd vss biasgen
++ vbn_fast vbn_slow vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vdd vss
+xbias vcp vcn vbn_fast vbn_slow vbn_cons vbp vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias band0 band1 band2 kick sense vdd vss biasgen
 xstart kick sense vdd vss startup
 xstage0 ph3n ph3p ph0p ph0n vbn_fast vbn_slow vbn_cons vbp vdd vss vco_stage
 xstage1 ph0p ph0n ph1p ph1n vbn_fast vbn_slow vbn_cons vbp vdd vss vco_stage
