@@ -44,7 +44,20 @@ On a fresh machine two commands do all set-up:
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from the schematic (exported leaves with 0.15 fF on every net), from one `signoff run` of the committed design on a clean clone at tt (0.70 V, 25 C), ss (0.665 V, 125 C, capacitors +20 %) and ff (0.735 V, -40 C, capacitors -20 %). Each loop run took 20 to 23 minutes of one core.
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Lowest band bottom (`output_low`) | at most 2.5 GHz | 2.26 GHz | 3.29 GHz (missed) | 1.91 GHz | `vco` |
+| Highest band top (`output_high`) | at least 4.5 GHz | 6.05 GHz | 5.29 GHz | 6.09 GHz | `vco` |
+| Least band overlap (`band_overlap`) | at least 10 % | 65.8 % | 55.9 % | 73.6 % | `vco` |
+| Swing variation, 2.5 to 4.5 GHz (`swing_variation`) | at most 10 % | 23.2 % (missed) | 5.4 % | 38.3 % (missed) | `vco` |
+| Lock, N = 18 (`lock_typical`, `lock`) | 1 | 0 (missed) | 0 (missed) | no value (missed) | `loop` |
+| Lock, N = 10 (`lock_typical`) | 1 | 0 (missed) | | | `loop` |
+| Static phase error, N = 18 (`static_phase`) | at most 20 ps | 2.0 ps | -163 ps (missed, not settled) | no value | `loop` |
+| Whole-loop power, N = 18 (`power`) | at most 20 mW | 0.92 mW | | | `loop` |
+
+The loop bench presets the band and control voltage from short oscillator runs at its own corner, settles the pumps for 40 ns with the detector held off, and then starts the reference 100 ps ahead of a divider edge and runs 60 reference cycles. It reports `locked = 1` only if the feedback and reference counts are equal over the last 20 cycles and the phase offsets there spread by at most 4 ps. At tt with N = 18 the offset falls from +98 ps through -28 ps (cycle 22) to about +3 ps from cycle 52 on, so the loop tracks but the last 20 cycles still spread 7 ps. With N = 10 it was still moving (-71 to -61 ps) at cycle 60, at ss it was at -135 ps and settling, and at ff the divider gave no edge in the probe run. These rows are not met and stand in `signoff/pending`.
 
 ## Known gaps
 
