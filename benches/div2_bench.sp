@@ -110,15 +110,15 @@ foreach f 1.0e9 1.5e9 2.0e9 2.5e9 3.0e9 4.0e9 4.5e9 5.0e9 6.0e9 7.0e9 8.0e9 8.5e
 end
 echo "fmax_div = $&fmax"
 
-* Hold the inputs static and look for output edges after 2 ns
+* Hold the inputs apart and look for output swing after 2 ns
 alterparam held = 1
 alterparam tkick = 0
 reset
 tran 2.5p 12n 0 2.5p
-let te = -1
-meas tran te when v(out)=$&vhalf cross=2 td=2n
+meas tran hi max v(out) from=2n to=12n
+meas tran lo min v(out) from=2n to=12n
 let osc = 0
-if te > 0
+if hi - lo > vhalf
   let osc = 1
 end
 echo "selfosc_held_apart = $&osc"
@@ -129,10 +129,10 @@ alterparam fin = 4.5e9
 alterparam tkick = 2n
 reset
 tran 2.5p 14n 0 2.5p
-let te = -1
-meas tran te when v(out)=$&vhalf cross=2 td=4n
+meas tran hi max v(out) from=4n to=14n
+meas tran lo min v(out) from=4n to=14n
 let osc = 0
-if te > 0
+if hi - lo > vhalf
   let osc = 1
 end
 echo "selfosc_held_equal = $&osc"

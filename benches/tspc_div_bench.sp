@@ -44,9 +44,9 @@ N3 in clkb vdd vdd pmos_slvt l=20n nfin=3
 N4 in clkb 0 0 nmos_slvt l=20n nfin=2
 
 * Derive the select levels from the ramped counter supply
-bsel0 nsel0 0 v={floor(nsel - 2*floor(nsel/2)) * v(vdcnt)}
-bsel1 nsel1 0 v={floor(nsel/2 - 2*floor(nsel/4)) * v(vdcnt)}
-bsel2 nsel2 0 v={floor(nsel/4) * v(vdcnt)}
+bsel0 nsel0 0 v={floor(nsel - 2*floor(nsel/2))} * v(vdcnt)
+bsel1 nsel1 0 v={floor(nsel/2 - 2*floor(nsel/4))} * v(vdcnt)
+bsel2 nsel2 0 v={floor(nsel/4)} * v(vdcnt)
 
 X1 in nsel0 nsel1 nsel2 out vdcnt 0 tspc_div
 * Load the output with the PFD flip-flop clock input

@@ -10,7 +10,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=tb}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbias}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {buffer tail, about 50 uA} -60 60 0 0 0.2 0.2 {}
+T {buffer tail, about 55 uA at tt} -60 60 0 0 0.2 0.2 {}
 C {nfet.sym} 400 0 0 0 {name=N29 model=nmos_slvt l=20n nfin=3}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=cn}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=inp}
@@ -40,7 +40,7 @@ C {lab_pin.sym} 2020 -30 0 1 {name=l21 lab=tm}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=vbias}
 C {lab_pin.sym} 2020 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 2020 0 0 1 {name=l24 lab=vss}
-T {latch tail, about 70 uA} 1940 60 0 0 0.2 0.2 {}
+T {latch tail, about 60 uA at tt} 1940 60 0 0 0.2 0.2 {}
 C {nfet.sym} 0 260 0 0 {name=N2 model=nmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 20 230 0 1 {name=l25 lab=sm}
 C {lab_pin.sym} -20 260 0 0 {name=l26 lab=cp}
@@ -94,7 +94,7 @@ C {lab_pin.sym} 820 490 0 1 {name=l57 lab=ts}
 C {lab_pin.sym} 780 520 0 0 {name=l58 lab=vbias}
 C {lab_pin.sym} 820 550 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 820 520 0 1 {name=l60 lab=vss}
-T {latch tail, about 70 uA} 740 580 0 0 0.2 0.2 {}
+T {latch tail, about 60 uA at tt} 740 580 0 0 0.2 0.2 {}
 C {nfet.sym} 1200 520 0 0 {name=N11 model=nmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 1220 490 0 1 {name=l61 lab=ss}
 C {lab_pin.sym} 1180 520 0 0 {name=l62 lab=cn}
@@ -148,7 +148,7 @@ C {lab_pin.sym} 2020 750 0 1 {name=l93 lab=tc}
 C {lab_pin.sym} 1980 780 0 0 {name=l94 lab=vbias}
 C {lab_pin.sym} 2020 810 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 2020 780 0 1 {name=l96 lab=vss}
-T {converter tail, about 35 uA} 1940 840 0 0 0.2 0.2 {}
+T {converter tail, about 25 uA at tt} 1940 840 0 0 0.2 0.2 {}
 C {nfet.sym} 0 1040 0 0 {name=N20 model=nmos_slvt l=20n nfin=3}
 C {lab_pin.sym} 20 1010 0 1 {name=l97 lab=ca}
 C {lab_pin.sym} -20 1040 0 0 {name=l98 lab=sn}
