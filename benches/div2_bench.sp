@@ -4,19 +4,19 @@
 .param corner=0
 
 .if (corner == 1)
-.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_SS.pm
 .temp 125
 .elseif (corner == 2)
-.include /opt/pdk/asap7/models/ngspice/7nm_FF.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_FF.pm
 .temp -40
 .elseif (corner == 3)
-.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_SS.pm
 .temp -40
 .elseif (corner == 4)
-.include /opt/pdk/asap7/models/ngspice/7nm_FF.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_FF.pm
 .temp 125
 .else
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .temp 25
 .endif
 .param vsupply = {(corner == 1 || corner == 3) ? 0.665 : ((corner == 2 || corner == 4) ? 0.735 : 0.7)}

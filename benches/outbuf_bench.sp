@@ -1,7 +1,7 @@
 outbuf bench
 
 * Corner, swap model file, supply, cscale and temperature for ss or ff
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .param vsupply=0.7 cscale=1.0
 .temp 25
 
