@@ -1,5 +1,12 @@
 * Quasip clock PLL
 
+* Tap dummy: the input gates of div2 or outbuf, with source and drain on vss,
+* so that every stage sees the same load.
+.subckt tap_dummy inp inn vss nfin=3
+Nd1 vss inp vss vss nmos_slvt l=20n nfin={nfin}
+Nd2 vss inn vss vss nmos_slvt l=20n nfin={nfin}
+.ends tap_dummy
+
 * Ring taps and what hangs on them. The divider sits on tap 0 and the
 * output buffer on tap 2; the other taps carry dummy inputs of both.
 .subckt ring_loads ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n enable clkp clkn half vbias vdd vss

@@ -11,10 +11,3 @@ xstage1 ph0p ph0n ph1p ph1n vbn_fast vbn_slow vbn_cons vbp vdd vss vco_stage
 xstage2 ph1p ph1n ph2p ph2n vbn_fast vbn_slow vbn_cons vbp vdd vss vco_stage
 xstage3 ph2p ph2n ph3p ph3n vbn_fast vbn_slow vbn_cons vbp vdd vss vco_stage
 .ends vco
-
-* Tap dummy: the input gates of div2 or outbuf, with source and drain on vss,
-* so that every stage sees the same load.
-.subckt tap_dummy inp inn vss nfin=3
-Nd1 vss inp vss vss nmos_slvt l=20n nfin={nfin}
-Nd2 vss inn vss vss nmos_slvt l=20n nfin={nfin}
-.ends tap_dummy

@@ -366,8 +366,6 @@ test ndiv-1.3 {non-integer N fails} -body {
     measure::check_ndiv 12.0
 } -returnCodes error -match glob -result {N must be one of 10, 12, 14, 16, 18*}
 
-testConstraint asap7 [file isfile /opt/pdk/asap7/models/ngspice/7nm_TT.pm]
-
 test pdk-1.1 {missing PDK_ROOT fails} -setup {
     set saved [array get ::env PDK_ROOT]
     unset -nocomplain ::env(PDK_ROOT)
@@ -387,15 +385,9 @@ test pdk-1.2 {PDK_ROOT without the models fails} -setup {
     array set ::env $saved
 } -returnCodes error -match glob -result {PDK_ROOT: *no_pdk/asap7/models/ngspice does not contain 7nm_TT.pm}
 
-test pdk-1.3 {installed PDK is found} -constraints asap7 -setup {
-    set saved [array get ::env PDK_ROOT]
-    set ::env(PDK_ROOT) /opt/pdk
-} -body {
+test pdk-1.3 {the installed kit is found through PDK_ROOT} -body {
     measure::require_pdk
-} -cleanup {
-    unset -nocomplain ::env(PDK_ROOT)
-    array set ::env $saved
-} -result /opt/pdk/asap7/models/ngspice
+} -result [file join $::env(PDK_ROOT) asap7 models ngspice]
 
 # Figures
 
