@@ -2,13 +2,15 @@
 
 SHELL := /bin/bash
 TCLSH ?= tclsh
+PYTHON ?= python3
 CONFIG := signoff/quasip.toml
+VENV := build/venv
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells unit signoff test loop vco clean
+.PHONY: all cells venv unit signoff test loop vco clean
 
-all: cells
+all: cells venv
 
 # Export leaf netlists from xschem
 build/cells/%.spice: cells/%.sch scripts/export_cells.tcl $(wildcard cells/symbols/*.sym)
@@ -16,12 +18,21 @@ build/cells/%.spice: cells/%.sch scripts/export_cells.tcl $(wildcard cells/symbo
 
 cells: $(NETLISTS)
 
-# Measurement and bench script tests
-unit:
+# Model environment, pinned
+$(VENV)/installed: model/requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --requirement model/requirements.txt
+	touch $@
+
+venv: $(VENV)/installed
+
+# Measurement, bench script and model tests
+unit: venv
 	$(TCLSH) tests/all.tcl
+	$(MAKE) model-test PYTHON=$(VENV)/bin/python3
 
 # Whole sign-off run, then the pending list
-signoff: cells
+signoff: cells venv
 	signoff validate $(CONFIG)
 	signoff run $(CONFIG); status=$$?; \
 	echo "Pending items (signoff/pending):"; cat signoff/pending; exit $$status
@@ -29,11 +40,14 @@ signoff: cells
 test: unit signoff
 
 # Typical-corner loop at N = 18, the main job
-loop: cells
+loop: cells venv
 	signoff sim $(CONFIG) loop --corner tt --at ndiv=18
 
 vco: cells
 	signoff sim $(CONFIG) vco --corner tt
+
+model: cells venv
+	signoff sim $(CONFIG) model --corner tt
 
 clean:
 	rm -rf build

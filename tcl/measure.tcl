@@ -4,7 +4,7 @@ package require Tcl 8.6
 
 namespace eval ::measure {
     namespace export read_table check_log crossings frequency duty swing \
-        edge_offsets lock_status power worst_max worst_min band_overlap \
+        edge_offsets trend lock_status power worst_max worst_min band_overlap \
         swing_variation check_ndiv require_pdk figure
 
     variable error_forms {
@@ -383,7 +383,27 @@ proc ::measure::edge_offsets {ref_edges fb_edges} {
     return $result
 }
 
-proc ::measure::lock_status {ref_edges fb_edges cycles bound} {
+# Least-squares change of a sequence from its first to its last entry
+proc ::measure::trend {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "trend: needs at least 2 values, got $count"
+    }
+    require_numbers trend $values
+    set middle [expr {($count - 1) / 2.0}]
+    set average [mean $values]
+    set numerator 0.0
+    set denominator 0.0
+    set index 0
+    foreach value $values {
+        set numerator [expr {$numerator + ($index - $middle) * ($value - $average)}]
+        set denominator [expr {$denominator + ($index - $middle) ** 2}]
+        incr index
+    }
+    return [expr {$numerator / $denominator * ($count - 1)}]
+}
+
+proc ::measure::lock_status {ref_edges fb_edges cycles bound drift_bound} {
     if {[llength $ref_edges] == 0 || [llength $fb_edges] == 0} {
         error "lock_status: empty edge list ([llength $ref_edges] ref, [llength $fb_edges] fb)"
     }
@@ -392,7 +412,7 @@ proc ::measure::lock_status {ref_edges fb_edges cycles bound} {
     if {![string is integer -strict $cycles] || $cycles < 1} {
         error "lock_status: cycles must be a positive integer, got \"$cycles\""
     }
-    require_numbers bound [list $bound]
+    require_numbers bound [list $bound $drift_bound]
 
     # Take the window of the last ref edges
     set half [expr {[ref_period $ref_edges] / 2.0}]
@@ -415,18 +435,21 @@ proc ::measure::lock_status {ref_edges fb_edges cycles bound} {
     if {[llength $matched] > 0} {
         set static_phase [mean $matched]
         set spread [expr {[tcl::mathfunc::max {*}$matched] - [tcl::mathfunc::min {*}$matched]}]
+        set drift [expr {[llength $matched] > 1 ? [trend $matched] : ""}]
     } else {
         set static_phase ""
         set spread ""
+        set drift ""
     }
     set locked [expr {
         [llength $ref_edges] >= $cycles
         && [llength $matched] == $cycles
         && $count_ref == $count_fb
         && $spread <= $bound
+        && abs($drift) <= $drift_bound
     }]
     return [dict create locked $locked static_phase $static_phase spread $spread \
-        count_ref $count_ref count_fb $count_fb]
+        drift $drift count_ref $count_ref count_fb $count_fb]
 }
 
 # Figures of merit

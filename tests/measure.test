@@ -238,7 +238,7 @@ test offsets-1.3 {nearest fb edge is taken} -body {
 
 test lock-1.1 {settling loop locks} -body {
     set fb [edges 60 4e-9 10e-9 {index {expr {-3e-12 + 200e-12 * exp(-$index / 3.0)}}}]
-    set status [measure::lock_status $::ref_edges $fb 20 1e-12]
+    set status [measure::lock_status $::ref_edges $fb 20 1e-12 1e-12]
     list [dict get $status locked] [near [dict get $status static_phase] -3e-12 1e-14] \
         [dict get $status count_ref] [dict get $status count_fb]
 } -result {1 1 20 20}
@@ -246,26 +246,56 @@ test lock-1.1 {settling loop locks} -body {
 test lock-1.2 {count slip unlocks} -body {
     set fb [edges 60 4e-9 10e-9 {index {expr {-3e-12}}}]
     lappend fb [expr {[lindex $::ref_edges 50] + 1.6e-9}]
-    set status [measure::lock_status $::ref_edges [lsort -real $fb] 20 1e-12]
+    set status [measure::lock_status $::ref_edges [lsort -real $fb] 20 1e-12 1e-12]
     list [dict get $status locked] [dict get $status count_ref] [dict get $status count_fb] \
         [near [dict get $status spread] 0 1e-15]
 } -result {0 20 21 1}
 
 test lock-1.3 {drifting phase unlocks} -body {
     set fb [edges 60 4e-9 10e-9 {index {expr {0.5e-12 * $index}}}]
-    set status [measure::lock_status $::ref_edges $fb 20 1e-12]
+    set status [measure::lock_status $::ref_edges $fb 20 1e-12 1e-12]
     list [dict get $status locked] [near [dict get $status spread] 9.5e-12 1e-15] \
         [dict get $status count_ref] [dict get $status count_fb]
 } -result {0 1 20 20}
 
 test lock-1.4 {too few ref edges} -body {
     set ref [lrange $::ref_edges 0 9]
-    dict get [measure::lock_status $ref $ref 20 1e-12] locked
+    dict get [measure::lock_status $ref $ref 20 1e-12 1e-12] locked
 } -result 0
 
 test lock-1.5 {empty edge lists} -body {
-    measure::lock_status $::ref_edges {} 20 1e-12
+    measure::lock_status $::ref_edges {} 20 1e-12 1e-12
 } -returnCodes error -match glob -result {lock_status: empty edge list*}
+
+test lock-1.6 {a slow tail inside the spread bound is not locked} -body {
+    # The tail ends near -7.4 ps and spreads 2.5 ps over the window.
+    set fb [edges 60 4e-9 10e-9 {index {expr {-9.9e-12 + 2.5e-12 * ($index - 40) / 19.0}}}]
+    set status [measure::lock_status $::ref_edges $fb 20 4e-12 1e-12]
+    list [dict get $status locked] [near [dict get $status spread] 2.5e-12 1e-15] \
+        [near [dict get $status drift] 2.5e-12 1e-15]
+} -result {0 1 1}
+
+test lock-1.7 {the drift bound holds in both directions} -body {
+    set rising [edges 60 4e-9 10e-9 {index {expr {0.1e-12 * $index}}}]
+    set falling [edges 60 4e-9 10e-9 {index {expr {-0.1e-12 * $index}}}]
+    list [dict get [measure::lock_status $::ref_edges $rising 20 4e-12 1e-12] locked] \
+        [dict get [measure::lock_status $::ref_edges $falling 20 4e-12 1e-12] locked] \
+        [dict get [measure::lock_status $::ref_edges $rising 20 4e-12 3e-12] locked] \
+        [dict get [measure::lock_status $::ref_edges $falling 20 4e-12 3e-12] locked]
+} -result {0 0 1 1}
+
+test trend-1.1 {a straight line gives its change over the window} -body {
+    list [near [measure::trend {1 2 3 4 5}] 4.0 1e-12] [near [measure::trend {5 4 3 2 1}] -4.0 1e-12] \
+        [near [measure::trend {2 2 2}] 0.0 1e-12]
+} -result {1 1 1}
+
+test trend-1.2 {a single value fails} -body {
+    measure::trend {3}
+} -returnCodes error -match glob -result {trend: needs at least 2 values*}
+
+test trend-1.3 {a garbled value fails} -body {
+    measure::trend {1 x 3}
+} -returnCodes error -match glob -result {*trend*}
 
 # Power
 

@@ -1,0 +1,162 @@
+# Loop model bench
+
+# Half-range of the differential control, the pump's compliance less its margin
+proc control_range {} {
+    return 0.12
+}
+
+# Python of the model's environment
+proc model_python {} {
+    global env root
+    if {[info exists env(QUASIP_PYTHON)]} {
+        set python $env(QUASIP_PYTHON)
+    } else {
+        set python [file join $root build venv bin python3]
+    }
+    if {![file executable $python]} {
+        error "no Python for the model at $python: run make venv"
+    }
+    return $python
+}
+
+# Run one model command and return the figures it prints
+proc run_model {args} {
+    global root
+    set python [model_python]
+    if {[catch {exec env PYTHONPATH=$root $python -m model {*}$args 2>@1} output]} {
+        error "model [lindex $args 0] failed: $output"
+    }
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    if {[dict size $figures] == 0} {
+        error "model [lindex $args 0] printed no figures: $output"
+    }
+    return $figures
+}
+
+# Common-mode reference of the bias generator alone
+proc common_reference {setup} {
+    set deck [deck_head $setup "* Quasip common-mode reference"]
+    append deck [band_levels 0]
+    append deck "
+xbias vcp vcn vbn_fast vbn_slow vbn_cons vbp vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias band0 band1 band2 kick sense vdd 0 biasgen
+xstart kick sense vdd 0 startup
+rtiep vcp xbias.vcmref 10k
+rtien vcn xbias.vcmref 10k
+.tran 2p 6n 0 20p
+"
+    set table [run_spice $setup common_reference $deck "v(xbias.vcmref)"]
+    set common [lindex [dict get $table v(xbias.vcmref)] end]
+    puts stderr [format "common-mode reference %.4f V" $common]
+    return $common
+}
+
+# Band that the search keeps, the one nearest the target at zero control,
+# then that band over the control range
+proc operating_point {setup target common} {
+    set low 0
+    set high 7
+    set visited {}
+    while {$low <= $high} {
+        set band [expr {($low + $high) / 2}]
+        dict set visited $band [lindex [vco_point $setup $band 0.0 $common] 0]
+        if {[dict get $visited $band] > $target} {
+            set high [expr {$band - 1}]
+        } else {
+            set low [expr {$band + 1}]
+        }
+    }
+
+    # Count the next band on the target's side too, as the search's last window does
+    set nearest [nearest_band $visited $target]
+    set next [expr {[dict get $visited $nearest] < $target ? $nearest + 1 : $nearest - 1}]
+    if {$next >= 0 && $next <= 7 && ![dict exists $visited $next]} {
+        dict set visited $next [lindex [vco_point $setup $next 0.0 $common] 0]
+        set nearest [nearest_band $visited $target]
+    }
+    set band $nearest
+
+    # Sweep that band over the control range
+    set range [control_range]
+    set points [list [list 0.0 [dict get $visited $band]]]
+    foreach vd [list [expr {-$range}] [expr {-$range / 2.0}] [expr {$range / 2.0}] $range] {
+        lappend points [list $vd [lindex [vco_point $setup $band $vd $common] 0]]
+    }
+    set vd [measure::control_for $points $target]
+    set result [dict create band $band vd $vd points $points \
+        kv [measure::slope_at $points $vd] \
+        kv_low [measure::segment_slope $points low] \
+        kv_high [measure::segment_slope $points high]]
+    puts stderr [format "operating point for %.3f GHz: band %d, vd %+.4f V, kv %.3g Hz/V (ends %.3g, %.3g)" \
+        [expr {$target / 1e9}] $band $vd [dict get $result kv] [dict get $result kv_low] [dict get $result kv_high]]
+    return $result
+}
+
+proc nearest_band {visited target} {
+    set best ""
+    dict for {band frequency} $visited {
+        set distance [expr {abs(log($frequency / $target))}]
+        if {$best eq "" || $distance < $best_distance} {
+            set best $band
+            set best_distance $distance
+        }
+    }
+    return $best
+}
+
+# Filter capacitance on each side, read from the netlist under test
+proc filter_capacitance {setup} {
+    set handle [open [dict get $setup netlist]]
+    set text [read $handle]
+    close $handle
+    set params [dict create cscale [dict get $setup cscale] rscale [dict get $setup rscale]]
+    return [measure::node_capacitance $text lpf vcp $params]
+}
+
+# Every loop parameter at one N, measured at this corner
+proc loop_parameters {setup ndiv common} {
+    set target [expr {$ndiv * 250e6}]
+    set point [operating_point $setup $target $common]
+    set band [dict get $point band]
+    set vd [dict get $point vd]
+    set currents [pump_currents $setup $band]
+    set dfdi [proportional_gain $setup $band $vd $common [dict get $currents icp2]]
+    return [dict create n $ndiv f_ref_hz 250e6 \
+        c_f [filter_capacitance $setup] \
+        icp1_a [dict get $currents icp1] icp2_a [dict get $currents icp2] \
+        kv_hz_per_v [dict get $point kv] \
+        kv_low_hz_per_v [dict get $point kv_low] kv_high_hz_per_v [dict get $point kv_high] \
+        dfdi_hz_per_a $dfdi band $band vd $vd]
+}
+
+# Write the model's parameter file
+proc write_parameters {path parameters} {
+    set names {n f_ref_hz c_f icp1_a icp2_a kv_hz_per_v kv_low_hz_per_v kv_high_hz_per_v dfdi_hz_per_a}
+    set handle [open $path w]
+    puts $handle "# Loop parameters measured by the transistor benches (band [dict get $parameters band], vd [format %+.4f [dict get $parameters vd]] V)"
+    foreach name $names {
+        puts $handle "$name = [format %.6g [dict get $parameters $name]]"
+    }
+    close $handle
+    return $path
+}
+
+# Bench model: bandwidth and peaking at N = 10 and 18
+proc bench_model {} {
+    set setup [corner]
+    set common [common_reference $setup]
+    foreach ndiv {10 18} {
+        set parameters [loop_parameters $setup $ndiv $common]
+        set path [write_parameters [file join [dict get $setup dir] model_n$ndiv.txt] $parameters]
+        set figures [run_model bandwidth $path]
+        measure::figure f3db_n${ndiv}_mhz [dict get $figures f3db_mhz]
+        measure::figure peaking_n${ndiv}_db [dict get $figures peaking_db]
+        foreach name {zeta f3db_low_mhz f3db_high_mhz peaking_worst_db} {
+            measure::figure n${ndiv}_$name [dict get $figures $name]
+        }
+    }
+}

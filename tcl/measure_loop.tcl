@@ -1,0 +1,138 @@
+# Loop measurements
+
+namespace eval ::measure {
+    namespace export control_for slope_at segment_slope
+}
+
+# Check a tuning curve: pairs {vd f}, at least 2, distinct vd, f rising with vd
+proc ::measure::require_curve {what points} {
+    if {[llength $points] < 2} {
+        error "$what: needs at least 2 points, got [llength $points]"
+    }
+    foreach point $points {
+        if {[llength $point] != 2} {
+            error "$what: point \"$point\" is not a pair {vd f}"
+        }
+        require_numbers $what $point
+    }
+    set points [lsort -real -index 0 $points]
+    foreach lower [lrange $points 0 end-1] upper [lrange $points 1 end] {
+        if {[lindex $upper 0] == [lindex $lower 0]} {
+            error "$what: two points at vd = [lindex $lower 0]"
+        }
+        if {[lindex $upper 1] <= [lindex $lower 1]} {
+            error "$what: frequency does not rise from vd = [lindex $lower 0] to [lindex $upper 0]"
+        }
+    }
+    return $points
+}
+
+# Control voltage that gives a target frequency, by linear interpolation
+proc ::measure::control_for {points target} {
+    set points [require_curve control_for $points]
+    require_numbers control_for [list $target]
+    set low [lindex $points 0 1]
+    set high [lindex $points end 1]
+    if {$target < $low || $target > $high} {
+        error "control_for: target $target lies outside the curve's $low to $high"
+    }
+    foreach lower [lrange $points 0 end-1] upper [lrange $points 1 end] {
+        lassign $lower v0 f0
+        lassign $upper v1 f1
+        if {$target <= $f1} {
+            return [expr {$v0 + ($v1 - $v0) * ($target - $f0) / ($f1 - $f0)}]
+        }
+    }
+}
+
+# Slope df/dvd at vd, from the parabola through the three nearest points
+proc ::measure::slope_at {points vd} {
+    set points [require_curve slope_at $points]
+    require_numbers slope_at [list $vd]
+    if {[llength $points] < 3} {
+        error "slope_at: needs at least 3 points, got [llength $points]"
+    }
+    set nearest [lrange [lsort -real -index 1 [lmap point $points {
+        list $point [expr {abs([lindex $point 0] - $vd)}]
+    }]] 0 2]
+    lassign [lmap entry $nearest {lindex $entry 0}] a b c
+    lassign $a x0 y0
+    lassign $b x1 y1
+    lassign $c x2 y2
+
+    # Differentiate the Lagrange form at vd
+    set d0 [expr {$y0 * ((2.0 * $vd - $x1 - $x2) / (($x0 - $x1) * ($x0 - $x2)))}]
+    set d1 [expr {$y1 * ((2.0 * $vd - $x0 - $x2) / (($x1 - $x0) * ($x1 - $x2)))}]
+    set d2 [expr {$y2 * ((2.0 * $vd - $x0 - $x1) / (($x2 - $x0) * ($x2 - $x1)))}]
+    return [expr {$d0 + $d1 + $d2}]
+}
+
+# Slope of the first or last segment of a curve, the gain at a range end
+proc ::measure::segment_slope {points end} {
+    set points [require_curve segment_slope $points]
+    switch -- $end {
+        low {lassign [lrange $points 0 1] a b}
+        high {lassign [lrange $points end-1 end] a b}
+        default {error "segment_slope: end must be low or high, got \"$end\""}
+    }
+    return [expr {([lindex $b 1] - [lindex $a 1]) / ([lindex $b 0] - [lindex $a 0])}]
+}
+
+# Value of a SPICE number with its scale suffix (15p, 2.5meg, 1e-12)
+proc ::measure::spice_value {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    set text [string tolower [string trim $text]]
+    if {![regexp {^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(t|g|meg|k|m|u|n|p|f)?[a-z]*$} $text -> number suffix]} {
+        error "spice_value: \"$text\" is not a SPICE number"
+    }
+    if {$suffix eq ""} {
+        return [expr {double($number)}]
+    }
+    return [expr {$number * [dict get $scales $suffix]}]
+}
+
+# Capacitance from the filter node to ground inside one subcircuit of a netlist
+proc ::measure::node_capacitance {netlist cell node params} {
+    set inside 0
+    set found 0
+    set total 0.0
+    foreach line [split $netlist \n] {
+        set line [string trim $line]
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
+            set inside 1
+            incr found
+            continue
+        }
+        if {$inside && [regexp -nocase {^\.ends} $line]} {
+            set inside 0
+            continue
+        }
+        if {!$inside || ![regexp -nocase {^c\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b value]} {
+            continue
+        }
+        if {[string tolower $value] eq "{cwire}"} {
+            continue
+        }
+        if {!([string equal -nocase $a $node] || [string equal -nocase $b $node])} {
+            continue
+        }
+
+        # Evaluate {name*value} with the corner's parameters
+        if {[regexp {^\{\s*(\w+)\s*\*\s*([^\s\}]+)\s*\}$} $value -> name number]} {
+            if {![dict exists $params $name]} {
+                error "node_capacitance: $cell uses parameter $name, which is not given"
+            }
+            set value [expr {[dict get $params $name] * [spice_value $number]}]
+        } else {
+            set value [spice_value $value]
+        }
+        set total [expr {$total + $value}]
+    }
+    if {$found != 1} {
+        error "node_capacitance: the netlist holds $found subcircuits named $cell"
+    }
+    if {$total <= 0} {
+        error "node_capacitance: no capacitor on $node in $cell"
+    }
+    return $total
+}

@@ -1,0 +1,94 @@
+# Loop measurement tests
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join $here .. tcl]
+package require quasip::measure 1.0
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# A curve f = 4.5 GHz + 6 GHz/V vd + 10 GHz/V^2 vd^2, given out of order
+set curve {}
+foreach vd {0.12 -0.12 0.0 -0.06 0.06} {
+    lappend curve [list $vd [expr {4.5e9 + 6e9 * $vd + 10e9 * $vd * $vd}]]
+}
+
+test tuning-1.1 {control for a target on the curve} -body {
+    list [near [measure::control_for $curve 4.5e9] 0.0 1e-12] \
+        [near [measure::control_for $curve [expr {4.5e9 + 6e9 * 0.06 + 10e9 * 0.0036}]] 0.06 1e-9]
+} -result {1 1}
+
+test tuning-1.2 {slope of a parabola is exact at any point} -body {
+    list [near [measure::slope_at $curve 0.0] 6e9 1e-3] \
+        [near [measure::slope_at $curve 0.1] 8e9 1e-3] \
+        [near [measure::slope_at $curve -0.1] 4e9 1e-3]
+} -result {1 1 1}
+
+test tuning-1.3 {range-end slopes differ and are not swapped} -body {
+    list [near [measure::segment_slope $curve low] [expr {6e9 + 10e9 * (-0.18)}] 1e-3] \
+        [near [measure::segment_slope $curve high] [expr {6e9 + 10e9 * 0.18}] 1e-3]
+} -result {1 1}
+
+test tuning-1.4 {a target outside the curve fails} -body {
+    measure::control_for $curve 6e9
+} -returnCodes error -match glob -result {control_for: target 6e9 lies outside*}
+
+test tuning-1.5 {a falling curve fails} -body {
+    measure::control_for {{0.0 5e9} {0.1 4e9}} 4.5e9
+} -returnCodes error -match glob -result {control_for: frequency does not rise*}
+
+test tuning-1.6 {a garbled point fails} -body {
+    measure::slope_at {{0.0 5e9} {0.1 nan} {0.2 6e9}} 0.1
+} -returnCodes error -match glob -result {*slope_at*}
+
+test tuning-1.7 {two points are too few for a slope} -body {
+    measure::slope_at {{0.0 5e9} {0.1 6e9}} 0.05
+} -returnCodes error -match glob -result {slope_at: needs at least 3 points*}
+
+test tuning-1.8 {an unknown range end fails} -body {
+    measure::segment_slope $curve middle
+} -returnCodes error -match glob -result {segment_slope: end must be low or high*}
+
+test value-1.1 {SPICE numbers with scale suffixes} -body {
+    set values {}
+    foreach {text expected} {15p 15e-12 2.5meg 2.5e6 1e-12 1e-12 3m 3e-3 40f 40e-15 1.5kohm 1.5e3} {
+        lappend values [near [measure::spice_value $text] $expected [expr {1e-9 * $expected}]]
+    }
+    set values
+} -result {1 1 1 1 1 1}
+
+test value-1.2 {a garbled number fails} -body {
+    measure::spice_value 15x3
+} -returnCodes error -match glob -result {spice_value: "15x3" is not a SPICE number}
+
+set filter {* filter
+.subckt lpf vcp vcn vcmref preset vdd vss
+C1 vcp vss {cscale*15p}
+C2 vcn vss {cscale*12p}
+N1 vcp preset vcmref vss nmos_slvt l=20n nfin=8
+Cwire_vcp vcp vss {cwire}
+.ends
+.subckt other a vss
+C1 a vss 1p
+.ends
+}
+
+test capacitance-1.1 {filter capacitance scales with the corner} -body {
+    list [near [measure::node_capacitance $filter lpf vcp {cscale 1.2}] 18e-12 1e-20] \
+        [near [measure::node_capacitance $filter lpf vcn {cscale 0.8}] 9.6e-12 1e-20]
+} -result {1 1}
+
+test capacitance-1.2 {a missing parameter fails} -body {
+    measure::node_capacitance $filter lpf vcp {rscale 1.0}
+} -returnCodes error -match glob -result {*uses parameter cscale, which is not given}
+
+test capacitance-1.3 {a missing cell or node fails} -body {
+    list [catch {measure::node_capacitance $filter nocell vcp {cscale 1}} one] $one \
+        [catch {measure::node_capacitance $filter lpf preset {cscale 1}} two] $two
+} -result {1 {node_capacitance: the netlist holds 0 subcircuits named nocell} 1 {node_capacitance: no capacitor on preset in lpf}}
+
+cleanupTests
