@@ -1,0 +1,107 @@
+# Loop parameters
+
+import dataclasses
+import math
+
+FIELDS = {
+    "n": "n",
+    "f_ref_hz": "f_ref",
+    "c_f": "c_f",
+    "icp1_a": "icp1",
+    "icp2_a": "icp2",
+    "kv_hz_per_v": "kv",
+    "kv_low_hz_per_v": "kv_low",
+    "kv_high_hz_per_v": "kv_high",
+    "dfdi_hz_per_a": "dfdi",
+}
+
+
+class ModelError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Loop:
+    n: int
+    f_ref: float
+    c_f: float
+    icp1: float
+    icp2: float
+    kv: float
+    kv_low: float
+    kv_high: float
+    dfdi: float
+
+    @property
+    def period(self):
+        return 1 / self.f_ref
+
+    @property
+    def f_out(self):
+        return self.n * self.f_ref
+
+    def with_kv(self, kv):
+        return dataclasses.replace(self, kv=kv)
+
+    def scaled(self, icp1=1.0, icp2=1.0, c_f=1.0):
+        return dataclasses.replace(
+            self, icp1=self.icp1 * icp1, icp2=self.icp2 * icp2, c_f=self.c_f * c_f)
+
+
+def parse_value(name, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ModelError(f"{name} is not a number: '{text}'") from None
+    if not math.isfinite(value):
+        raise ModelError(f"{name} is not finite: '{text}'")
+    if value <= 0:
+        raise ModelError(f"{name} must be positive: '{text}'")
+    if name == "n" and value != int(value):
+        raise ModelError(f"n must be a whole number: '{text}'")
+    return value
+
+
+def parse_loop(text):
+    values = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        # Drop comments and blank lines
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+
+        # Split one name = value line
+        name, equals, value = (part.strip() for part in line.partition("="))
+        if not equals or not name or not value:
+            raise ModelError(f"line {number}: expected 'name = value': '{line}'")
+        if name not in FIELDS:
+            raise ModelError(f"line {number}: unknown parameter {name}")
+        if name in values:
+            raise ModelError(f"line {number}: {name} is given twice")
+        try:
+            values[name] = parse_value(name, value)
+        except ModelError as error:
+            raise ModelError(f"line {number}: {error}") from None
+
+    # Require every parameter
+    missing = [name for name in FIELDS if name not in values]
+    if missing:
+        raise ModelError("missing " + ", ".join(missing))
+
+    fields = {FIELDS[name]: value for name, value in values.items()}
+    fields["n"] = int(fields["n"])
+    return Loop(**fields)
+
+
+def read_loop(path):
+    try:
+        with open(path, encoding="utf-8") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise ModelError(f"{path}: cannot read: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise ModelError(f"{path}: not a text file") from None
+    try:
+        return parse_loop(text)
+    except ModelError as error:
+        raise ModelError(f"{path}: {error}") from None
