@@ -1,0 +1,131 @@
+# Loop model commands
+
+import argparse
+import math
+import sys
+
+from .design import F3DB_HIGH_HZ, F3DB_LOW_HZ, ZETA_MIN, fit_scaling, loop_figures, spread
+from .loop import bandwidth_figures
+from .params import ModelError, read_loop
+from .step import cycle_offsets, read_offsets, step_error_pct
+
+
+def on_file(path, action):
+    try:
+        return action()
+    except ModelError as error:
+        raise ModelError(f"{path}: {error}") from None
+
+
+def print_value(name, value):
+    if not math.isfinite(value):
+        raise ModelError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def run_bandwidth(arguments):
+    loop = read_loop(arguments.params)
+    figures = on_file(arguments.params, lambda: bandwidth_figures(loop))
+    for name, value in figures.items():
+        print_value(name, value)
+
+
+def run_step(arguments):
+    loop = read_loop(arguments.params)
+    offsets = on_file(arguments.params, lambda: cycle_offsets(
+        loop, arguments.phase_ps * 1e-12, arguments.freq_hz, arguments.cycles))
+    print("# cycle offset_ps")
+    for k, offset in enumerate(offsets, start=1):
+        print(f"{k} {offset * 1e12:.3f}")
+
+
+def run_compare(arguments):
+    loop = read_loop(arguments.params)
+    measured = read_offsets(arguments.offsets, loop.period)
+    error = on_file(arguments.params, lambda: step_error_pct(
+        loop, measured, arguments.phase_ps * 1e-12, arguments.freq_hz))
+    print_value("step_error_pct", error)
+
+
+def print_table(paths, figures):
+    width = max(len(path) for path in paths)
+    print(f"{'file':<{width}}  zeta   zeta_worst  f3db_mhz  f3db_low_mhz  f3db_high_mhz  peaking_worst_db")
+    for path, item in zip(paths, figures):
+        print(f"{path:<{width}}  {item.zeta:5.3f}  {item.zeta_worst:10.3f}  {item.f3db_hz / 1e6:8.3f}"
+              f"  {item.f3db_low_hz / 1e6:12.3f}  {item.f3db_high_hz / 1e6:13.3f}"
+              f"  {item.peaking_worst_db:16.3f}")
+
+
+def run_design(arguments):
+    loops = [read_loop(path) for path in arguments.params]
+    figures = [on_file(path, lambda: loop_figures(loop)) for path, loop in zip(arguments.params, loops)]
+    print("measured")
+    print_table(arguments.params, figures)
+
+    scaling = fit_scaling(loops)
+    if scaling is None:
+        print(f"no common scale factors give zeta >= {ZETA_MIN} and every bandwidth between "
+              f"{F3DB_LOW_HZ / 1e6:g} and {F3DB_HIGH_HZ / 1e6:g} MHz: no scaled loop could be evaluated")
+        return 1
+
+    print()
+    print("scaled" if scaling.fits else "closest")
+    print_table(arguments.params, scaling.figures)
+    print()
+    print_value("icp1_scale", scaling.icp1)
+    print_value("icp2_scale", scaling.icp2)
+    print_value("c_f_scale", 1.0)
+
+    if not scaling.fits:
+        print(f"no common scale factors give zeta >= {ZETA_MIN} and every bandwidth between "
+              f"{F3DB_LOW_HZ / 1e6:g} and {F3DB_HIGH_HZ / 1e6:g} MHz: the closest spreads "
+              f"{spread(scaling):.2f} to 1")
+        return 1
+    return 0
+
+
+class Parser(argparse.ArgumentParser):
+    # Report a usage error on one line, like every other refusal
+    def error(self, message):
+        self.exit(2, f"model: {self.prog}: {message}\n")
+
+
+def parser():
+    top = Parser(prog="python3 -m model", description="Phase-domain model of the Quasip loop")
+    commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
+
+    bandwidth = commands.add_parser("bandwidth", help="bandwidth, peaking and damping")
+    bandwidth.add_argument("params")
+    bandwidth.set_defaults(run=run_bandwidth)
+
+    step = commands.add_parser("step", help="offset at each reference edge after a step")
+    step.add_argument("params")
+    step.add_argument("--phase-ps", type=float, default=0.0)
+    step.add_argument("--freq-hz", type=float, default=0.0)
+    step.add_argument("--cycles", type=int, default=60)
+    step.set_defaults(run=run_step)
+
+    compare = commands.add_parser("compare", help="worst step error against the transistor loop")
+    compare.add_argument("params")
+    compare.add_argument("offsets")
+    compare.add_argument("--phase-ps", type=float, required=True)
+    compare.add_argument("--freq-hz", type=float, default=0.0)
+    compare.set_defaults(run=run_compare)
+
+    scaling = commands.add_parser("design", help="common pump scaling over corners")
+    scaling.add_argument("params", nargs="+")
+    scaling.set_defaults(run=run_design)
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        return arguments.run(arguments) or 0
+    except ModelError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
