@@ -2,11 +2,12 @@
 
 SHELL := /bin/bash
 TCLSH ?= tclsh
+PYTHON ?= python3
 CONFIG := signoff/quasip.toml
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells unit signoff test loop vco clean
+.PHONY: all cells unit model-test signoff test loop vco clean
 
 all: cells
 
@@ -19,6 +20,10 @@ cells: $(NETLISTS)
 # Measurement and bench script tests
 unit:
 	$(TCLSH) tests/all.tcl
+
+# Loop model tests
+model-test:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
 # Whole sign-off run, then the pending list
 signoff: cells
