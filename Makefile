@@ -8,7 +8,7 @@ VENV := build/venv
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells venv unit signoff test loop vco clean
+.PHONY: all cells venv unit model-test signoff test loop vco model clean
 
 all: cells venv
 
@@ -30,6 +30,10 @@ venv: $(VENV)/installed
 unit: venv
 	$(TCLSH) tests/all.tcl
 	$(MAKE) model-test PYTHON=$(VENV)/bin/python3
+
+# Loop model tests
+model-test:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
 # Whole sign-off run, then the pending list
 signoff: cells venv
