@@ -2,7 +2,7 @@
 
 # Lock bounds over the judging window
 proc lock_rules {} {
-    return [dict create window 20 spread 4e-12 drift 1e-12 step 50e-12 longest 110]
+    return [dict create window 20 spread 4e-12 drift 1e-12 step 50e-12 margin 10 longest 110 frequency 1e6]
 }
 
 # Whole transistor loop deck
@@ -53,9 +53,8 @@ proc planned_cycles {parameters_file step frequency_error rules} {
     for {set first 0} {$first + $window <= [llength $response]} {incr first} {
         set span [lrange $response $first [expr {$first + $window - 1}]]
         set spread [expr {[tcl::mathfunc::max {*}$span] - [tcl::mathfunc::min {*}$span]}]
-        if {$spread <= [dict get $rules spread] / 2.0
-                && abs([measure::trend $span]) <= [dict get $rules drift] / 2.0} {
-            return [expr {$first + $window + 5}]
+        if {$spread <= [dict get $rules spread] && abs([measure::trend $span]) <= [dict get $rules drift]} {
+            return [expr {min($first + $window + [dict get $rules margin], $longest)}]
         }
     }
     error "the model does not settle within $longest cycles, so the transistor run can't be planned"
@@ -72,7 +71,10 @@ proc model_step {parameters_file step frequency_error cycles} {
     }
     set offsets {}
     foreach line [split $output \n] {
-        if {[regexp {^cycle\s+(\d+)\s+(\S+)$} [string trim $line] -> cycle value]} {
+        if {[regexp {^(\d+)\s+(\S+)$} [string trim $line] -> cycle value]} {
+            if {$cycle != [llength $offsets] + 1} {
+                error "model step printed cycle $cycle out of order"
+            }
             lappend offsets [expr {$value * 1e-12}]
         }
     }
@@ -113,13 +115,19 @@ proc bench_loop {} {
     puts stderr [format "loop settle: vd %+.4f V gives %.4f GHz, common mode %.4f V" $vd [expr {$frequency / 1e9}] $common]
     set vd [expr {$vd + ($target - $frequency) / $kv}]
 
-    # Probe the divider's edges from the corrected start
-    set table [run_spice $setup loop_probe [loop_deck $setup $ndiv $band $vd $common 1 1 16e-9 $slow] \
-        "v(fb) v(xpll.ph0p) v(xpll.ph0n)"]
-    set frequency [ring_frequency $table 8e-9]
-    set frequency_error [expr {$frequency - $target}]
-    puts stderr [format "loop probe: vd %+.4f V gives %.4f GHz, %+.1f MHz from the target" \
-        $vd [expr {$frequency / 1e9}] [expr {$frequency_error / 1e6}]]
+    # Probe the divider's edges from the corrected start, correcting once more if needed
+    for {set attempt 1} {1} {incr attempt} {
+        set table [run_spice $setup loop_probe$attempt [loop_deck $setup $ndiv $band $vd $common 1 1 16e-9 $slow] \
+            "v(fb) v(xpll.ph0p) v(xpll.ph0n)"]
+        set frequency [ring_frequency $table 8e-9]
+        set frequency_error [expr {$frequency - $target}]
+        puts stderr [format "loop probe %d: vd %+.4f V gives %.4f GHz, %+.2f MHz from the target" \
+            $attempt $vd [expr {$frequency / 1e9}] [expr {$frequency_error / 1e6}]]
+        if {abs($frequency_error) <= [dict get $rules frequency] || $attempt == 2} {
+            break
+        }
+        set vd [expr {$vd - $frequency_error / $kv}]
+    }
     set edges [measure::after_time [measure::crossings [dict get $table time] [dict get $table v(fb)] $half rise] 12e-9]
     if {[llength $edges] < 1} {error "the divider gave no edge in the probe run"}
     set first [lindex $edges 0]
@@ -172,4 +180,19 @@ proc bench_loop {} {
     close $handle
     set figures [run_model compare $parameters_file $path --phase-ps [expr {$step * 1e12}] --freq-hz $frequency_error]
     measure::figure step_error_pct [dict get $figures step_error_pct]
+}
+
+# Oscillator and dividers as one behavioural block, fitted at this corner.
+# The output frequency follows the mirror diodes' differential voltage on a
+# straight line through two oscillator points, and the feedback phase is
+# its integral over N, so that only the deviation from the target is kept.
+proc behavioural_ring {ndiv fit first_fb enable_at} {
+    dict with fit {}
+    set fref 250e6
+    return "
+bphase 0 dphase i = (time > $enable_at) * ($frequency + $gain * (v(vbn_fast) - v(vbn_slow) - $diode) - [expr {$ndiv * $fref}]) / $ndiv * 1e-9
+cphase dphase 0 1n
+bfeedback fbsource 0 v = {vdd} / 2 * (1 + tanh(60 * sin(2 * pi * ($fref * (time - $first_fb) + v(dphase)))))
+rfeedback fbsource fb 1k
+"
 }
