@@ -322,12 +322,42 @@ C {lab_pin.sym} 80 3510 0 0 {name=l204 lab=vbn_cp2}
 C {lab_pin.sym} 120 3540 0 1 {name=l205 lab=q2}
 C {lab_pin.sym} 120 3510 0 1 {name=l206 lab=vss}
 T {copy of the pump tail stack, top} 260 3500 0 0 0.2 0.2 {}
-C {pfet.sym} 1000 3510 0 0 {name=Nqd model=pmos_slvt l=200n nfin=40}
-C {lab_pin.sym} 1020 3480 0 1 {name=l207 lab=vbp_cp2}
-C {lab_pin.sym} 980 3510 0 0 {name=l208 lab=vbp_cp2}
-C {lab_pin.sym} 1020 3540 0 1 {name=l209 lab=vdd}
-C {lab_pin.sym} 1020 3510 0 1 {name=l210 lab=vdd}
-T {same as a pump source, so pump 2 is balanced without the filter's feedback} 1160 3500 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 3510 0 0 {name=Nqd model=pmos_rvt l=40n nfin=40}
+C {lab_pin.sym} 1020 3480 0 1 {name=l303 lab=qsw}
+C {lab_pin.sym} 980 3510 0 0 {name=l304 lab=vbp_cp2}
+C {lab_pin.sym} 1020 3540 0 1 {name=l305 lab=qd1}
+C {lab_pin.sym} 1020 3510 0 1 {name=l306 lab=vdd}
+T {five 40 nm gates in series, same as a pump source, so pump 2 is balanced without the filter feedback} 1160 3500 0 0 0.2 0.2 {}
+C {pfet.sym} 1900 3400 0 0 {name=Nqd2 model=pmos_rvt l=40n nfin=40}
+C {lab_pin.sym} 1920 3370 0 1 {name=l307 lab=qd1}
+C {lab_pin.sym} 1880 3400 0 0 {name=l308 lab=vbp_cp2}
+C {lab_pin.sym} 1920 3430 0 1 {name=l309 lab=qd2}
+C {lab_pin.sym} 1920 3400 0 1 {name=l310 lab=vdd}
+T {rest of the 200 nm source stack} 2060 3390 0 0 0.2 0.2 {}
+C {pfet.sym} 2800 3400 0 0 {name=Nqd3 model=pmos_rvt l=40n nfin=40}
+C {lab_pin.sym} 2820 3370 0 1 {name=l311 lab=qd2}
+C {lab_pin.sym} 2780 3400 0 0 {name=l312 lab=vbp_cp2}
+C {lab_pin.sym} 2820 3430 0 1 {name=l313 lab=qd3}
+C {lab_pin.sym} 2820 3400 0 1 {name=l314 lab=vdd}
+T {rest of the 200 nm source stack} 2960 3390 0 0 0.2 0.2 {}
+C {pfet.sym} 1900 3510 0 0 {name=Nqd4 model=pmos_rvt l=40n nfin=40}
+C {lab_pin.sym} 1920 3480 0 1 {name=l315 lab=qd3}
+C {lab_pin.sym} 1880 3510 0 0 {name=l316 lab=vbp_cp2}
+C {lab_pin.sym} 1920 3540 0 1 {name=l317 lab=qd4}
+C {lab_pin.sym} 1920 3510 0 1 {name=l318 lab=vdd}
+T {rest of the 200 nm source stack} 2060 3500 0 0 0.2 0.2 {}
+C {pfet.sym} 2800 3510 0 0 {name=Nqd5 model=pmos_rvt l=40n nfin=40}
+C {lab_pin.sym} 2820 3480 0 1 {name=l319 lab=qd4}
+C {lab_pin.sym} 2780 3510 0 0 {name=l320 lab=vbp_cp2}
+C {lab_pin.sym} 2820 3540 0 1 {name=l321 lab=vdd}
+C {lab_pin.sym} 2820 3510 0 1 {name=l322 lab=vdd}
+T {rest of the 200 nm source stack} 2960 3500 0 0 0.2 0.2 {}
+C {pfet.sym} 3700 3510 0 0 {name=Nqs model=pmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 3720 3480 0 1 {name=l323 lab=vbp_cp2}
+C {lab_pin.sym} 3680 3510 0 0 {name=l324 lab=vss}
+C {lab_pin.sym} 3720 3540 0 1 {name=l325 lab=qsw}
+C {lab_pin.sym} 3720 3510 0 1 {name=l326 lab=vdd}
+T {replica of the closed chop switch in the pump} 3860 3500 0 0 0.2 0.2 {}
 T {fixed bias for divider and buffer} 0 3570 0 0 0.35 0.35 {}
 C {pfet.sym} 100 3670 0 0 {name=Npvb model=pmos_slvt l=40n nfin=7}
 C {lab_pin.sym} 120 3640 0 1 {name=l211 lab=vbias}
@@ -422,49 +452,61 @@ C {lab_pin.sym} 1000 4610 0 1 {name=l267 lab=vbp}
 C {lab_pin.sym} 1000 4670 0 1 {name=l268 lab=vss}
 T {dominant pole of the swing servo} 1160 4630 0 0 0.2 0.2 {}
 T {common-mode reference and feedback} 0 4700 0 0 0.35 0.35 {}
-C {nfet.sym} 100 4800 0 0 {name=Ncmr model=nmos_slvt l=40n nfin=1}
+C {nfet.sym} 100 4800 0 0 {name=Ncmr model=nmos_slvt l=40n nfin=8}
 C {lab_pin.sym} 120 4770 0 1 {name=l269 lab=vcmref}
 C {lab_pin.sym} 80 4800 0 0 {name=l270 lab=sense}
 C {lab_pin.sym} 120 4830 0 1 {name=l271 lab=vss}
 C {lab_pin.sym} 120 4800 0 1 {name=l272 lab=vss}
-T {Iref/2 into the reference diode} 260 4790 0 0 0.2 0.2 {}
-C {pfet.sym} 1000 4800 0 0 {name=Npcmr model=pmos_slvt l=40n nfin=2}
+T {4 Iref into the preset reference, so the preset pulls the filter in quickly} 260 4790 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 4800 0 0 {name=Npcmr model=pmos_slvt l=40n nfin=16}
 C {lab_pin.sym} 1020 4770 0 1 {name=l273 lab=vcmref}
 C {lab_pin.sym} 980 4800 0 0 {name=l274 lab=vcmref}
 C {lab_pin.sym} 1020 4830 0 1 {name=l275 lab=vdd}
 C {lab_pin.sym} 1020 4800 0 1 {name=l276 lab=vdd}
-T {near-threshold diode puts the common mode about 0.22 V below vdd} 1160 4790 0 0 0.2 0.2 {}
-C {nfet.sym} 100 4910 0 0 {name=Ncm1 model=nmos_slvt l=40n nfin=2}
+T {near-threshold diode puts the preset level about 0.24 V below vdd} 1160 4790 0 0 0.2 0.2 {}
+C {nfet.sym} 1900 4800 0 0 {name=Ncmr2 model=nmos_slvt l=40n nfin=4}
+C {lab_pin.sym} 1920 4770 0 1 {name=l327 lab=cmref}
+C {lab_pin.sym} 1880 4800 0 0 {name=l328 lab=sense}
+C {lab_pin.sym} 1920 4830 0 1 {name=l329 lab=vss}
+C {lab_pin.sym} 1920 4800 0 1 {name=l330 lab=vss}
+T {copy of the reference at half the current, for the feedback, which stays closed while the preset holds vcmref} 2060 4790 0 0 0.2 0.2 {}
+C {pfet.sym} 2800 4800 0 0 {name=Npcmr2 model=pmos_slvt l=40n nfin=8}
+C {lab_pin.sym} 2820 4770 0 1 {name=l331 lab=cmref}
+C {lab_pin.sym} 2780 4800 0 0 {name=l332 lab=cmref}
+C {lab_pin.sym} 2820 4830 0 1 {name=l333 lab=vdd}
+C {lab_pin.sym} 2820 4800 0 1 {name=l334 lab=vdd}
+T {copy of the reference diode at the same density} 2960 4790 0 0 0.2 0.2 {}
+C {nfet.sym} 100 4910 0 0 {name=Ncm1 model=nmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 120 4880 0 1 {name=l277 lab=cmd}
 C {lab_pin.sym} 80 4910 0 0 {name=l278 lab=vcp}
 C {lab_pin.sym} 120 4940 0 1 {name=l279 lab=ccs}
 C {lab_pin.sym} 120 4910 0 1 {name=l280 lab=vss}
 T {senses vcp} 260 4900 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 4910 0 0 {name=Ncm2 model=nmos_slvt l=40n nfin=2}
+C {nfet.sym} 1000 4910 0 0 {name=Ncm2 model=nmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 1020 4880 0 1 {name=l281 lab=cmd}
 C {lab_pin.sym} 980 4910 0 0 {name=l282 lab=vcn}
 C {lab_pin.sym} 1020 4940 0 1 {name=l283 lab=ccs}
 C {lab_pin.sym} 1020 4910 0 1 {name=l284 lab=vss}
 T {senses vcn} 1160 4900 0 0 0.2 0.2 {}
-C {nfet.sym} 100 5020 0 0 {name=Ncm3 model=nmos_slvt l=40n nfin=4}
+C {nfet.sym} 100 5020 0 0 {name=Ncm3 model=nmos_slvt l=40n nfin=8}
 C {lab_pin.sym} 120 4990 0 1 {name=l285 lab=vbp_cp}
-C {lab_pin.sym} 80 5020 0 0 {name=l286 lab=vcmref}
+C {lab_pin.sym} 80 5020 0 0 {name=l286 lab=cmref}
 C {lab_pin.sym} 120 5050 0 1 {name=l287 lab=ccs}
 C {lab_pin.sym} 120 5020 0 1 {name=l288 lab=vss}
-T {reference side, twice a sense device} 260 5010 0 0 0.2 0.2 {}
+T {reference side, twice a sense device, on its own copy of the reference} 260 5010 0 0 0.2 0.2 {}
 C {nfet.sym} 1000 5020 0 0 {name=Ncmt model=nmos_slvt l=40n nfin=8}
 C {lab_pin.sym} 1020 4990 0 1 {name=l289 lab=ccs}
 C {lab_pin.sym} 980 5020 0 0 {name=l290 lab=sense}
 C {lab_pin.sym} 1020 5050 0 1 {name=l291 lab=vss}
 C {lab_pin.sym} 1020 5020 0 1 {name=l292 lab=vss}
 T {feedback tail at 4 Iref so the loop settles in a few ns} 1160 5010 0 0 0.2 0.2 {}
-C {pfet.sym} 100 5130 0 0 {name=Ncml1 model=pmos_slvt l=40n nfin=2}
+C {pfet.sym} 100 5130 0 0 {name=Ncml1 model=pmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 120 5100 0 1 {name=l293 lab=cmd}
 C {lab_pin.sym} 80 5130 0 0 {name=l294 lab=cmd}
 C {lab_pin.sym} 120 5160 0 1 {name=l295 lab=vdd}
 C {lab_pin.sym} 120 5130 0 1 {name=l296 lab=vdd}
 T {mirror load} 260 5120 0 0 0.2 0.2 {}
-C {pfet.sym} 1000 5130 0 0 {name=Ncml2 model=pmos_slvt l=40n nfin=2}
+C {pfet.sym} 1000 5130 0 0 {name=Ncml2 model=pmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 1020 5100 0 1 {name=l297 lab=vbp_cp}
 C {lab_pin.sym} 980 5130 0 0 {name=l298 lab=cmd}
 C {lab_pin.sym} 1020 5160 0 1 {name=l299 lab=vdd}
@@ -491,5 +533,6 @@ C {iopin.sym} -300 240 0 0 {name=p13 lab=band1}
 C {iopin.sym} -300 260 0 0 {name=p14 lab=band2}
 C {iopin.sym} -300 280 0 0 {name=p15 lab=kick}
 C {iopin.sym} -300 300 0 0 {name=p16 lab=sense}
-C {iopin.sym} -300 320 0 0 {name=p17 lab=vdd}
-C {iopin.sym} -300 340 0 0 {name=p18 lab=vss}
+C {iopin.sym} -300 320 0 0 {name=p17 lab=vcmref}
+C {iopin.sym} -300 340 0 0 {name=p18 lab=vdd}
+C {iopin.sym} -300 360 0 0 {name=p19 lab=vss}

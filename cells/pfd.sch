@@ -259,6 +259,85 @@ C {lab_pin.sym} 1060 2340 0 0 {name=l166 lab=enable}
 C {lab_pin.sym} 1100 2370 0 1 {name=l167 lab=vss}
 C {lab_pin.sym} 1100 2340 0 1 {name=l168 lab=vss}
 T {NAND2, fans out to four gates} 1150 2280 0 0 0.2 0.2 {}
+T {chop toggle, divides the reset pulses by two} 0 2710 0 0 0.3 0.3 {}
+C {pfet.sym} 0 2860 0 0 {name=NT1 model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 20 2830 0 1 {name=l169 lab=t1}
+C {lab_pin.sym} -20 2860 0 0 {name=l170 lab=chop}
+C {lab_pin.sym} 20 2890 0 1 {name=l171 lab=vdd}
+C {lab_pin.sym} 20 2860 0 1 {name=l172 lab=vdd}
+T {TSPC toggle, input stage; chop fed back as D} 70 2800 0 0 0.2 0.2 {}
+C {pfet.sym} 360 2860 0 0 {name=NT2 model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 380 2830 0 1 {name=l173 lab=ta}
+C {lab_pin.sym} 340 2860 0 0 {name=l174 lab=rst}
+C {lab_pin.sym} 380 2890 0 1 {name=l175 lab=t1}
+C {lab_pin.sym} 380 2860 0 1 {name=l176 lab=vdd}
+T {TSPC toggle, input stage} 430 2800 0 0 0.2 0.2 {}
+C {nfet.sym} 720 2860 0 0 {name=NT3 model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 740 2830 0 1 {name=l177 lab=ta}
+C {lab_pin.sym} 700 2860 0 0 {name=l178 lab=chop}
+C {lab_pin.sym} 740 2890 0 1 {name=l179 lab=vss}
+C {lab_pin.sym} 740 2860 0 1 {name=l180 lab=vss}
+T {TSPC toggle, input stage} 790 2800 0 0 0.2 0.2 {}
+C {pfet.sym} 1080 2860 0 0 {name=NT4 model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 1100 2830 0 1 {name=l181 lab=tb}
+C {lab_pin.sym} 1060 2860 0 0 {name=l182 lab=rst}
+C {lab_pin.sym} 1100 2890 0 1 {name=l183 lab=vdd}
+C {lab_pin.sym} 1100 2860 0 1 {name=l184 lab=vdd}
+T {TSPC toggle, precharge} 1150 2800 0 0 0.2 0.2 {}
+C {nfet.sym} 1440 2860 0 0 {name=NT5 model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 1460 2830 0 1 {name=l185 lab=tb}
+C {lab_pin.sym} 1420 2860 0 0 {name=l186 lab=ta}
+C {lab_pin.sym} 1460 2890 0 1 {name=l187 lab=tn}
+C {lab_pin.sym} 1460 2860 0 1 {name=l188 lab=vss}
+T {TSPC toggle, evaluate} 1510 2800 0 0 0.2 0.2 {}
+C {nfet.sym} 1800 2860 0 0 {name=NT6 model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 1820 2830 0 1 {name=l189 lab=tn}
+C {lab_pin.sym} 1780 2860 0 0 {name=l190 lab=rst}
+C {lab_pin.sym} 1820 2890 0 1 {name=l191 lab=vss}
+C {lab_pin.sym} 1820 2860 0 1 {name=l192 lab=vss}
+T {TSPC toggle, evaluate} 1870 2800 0 0 0.2 0.2 {}
+C {pfet.sym} 0 3120 0 0 {name=NT7 model=pmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 20 3090 0 1 {name=l193 lab=chop}
+C {lab_pin.sym} -20 3120 0 0 {name=l194 lab=tb}
+C {lab_pin.sym} 20 3150 0 1 {name=l195 lab=vdd}
+C {lab_pin.sym} 20 3120 0 1 {name=l196 lab=vdd}
+T {TSPC toggle, output stage} 70 3060 0 0 0.2 0.2 {}
+C {nfet.sym} 360 3120 0 0 {name=NT8 model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 380 3090 0 1 {name=l197 lab=chop}
+C {lab_pin.sym} 340 3120 0 0 {name=l198 lab=tb}
+C {lab_pin.sym} 380 3150 0 1 {name=l199 lab=tm}
+C {lab_pin.sym} 380 3120 0 1 {name=l200 lab=vss}
+T {TSPC toggle, output stage} 430 3060 0 0 0.2 0.2 {}
+C {nfet.sym} 720 3120 0 0 {name=NT9 model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 740 3090 0 1 {name=l201 lab=tm}
+C {lab_pin.sym} 700 3120 0 0 {name=l202 lab=rst}
+C {lab_pin.sym} 740 3150 0 1 {name=l203 lab=vss}
+C {lab_pin.sym} 740 3120 0 1 {name=l204 lab=vss}
+T {TSPC toggle, output stage} 790 3060 0 0 0.2 0.2 {}
+C {pfet.sym} 1080 3120 0 0 {name=NT10 model=pmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 1100 3090 0 1 {name=l205 lab=chopb}
+C {lab_pin.sym} 1060 3120 0 0 {name=l206 lab=chop}
+C {lab_pin.sym} 1100 3150 0 1 {name=l207 lab=vdd}
+C {lab_pin.sym} 1100 3120 0 1 {name=l208 lab=vdd}
+T {complement, drives two chop switch gates} 1150 3060 0 0 0.2 0.2 {}
+C {nfet.sym} 1440 3120 0 0 {name=NT11 model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 1460 3090 0 1 {name=l209 lab=chopb}
+C {lab_pin.sym} 1420 3120 0 0 {name=l210 lab=chop}
+C {lab_pin.sym} 1460 3150 0 1 {name=l211 lab=vss}
+C {lab_pin.sym} 1460 3120 0 1 {name=l212 lab=vss}
+T {complement, drives two chop switch gates} 1510 3060 0 0 0.2 0.2 {}
+C {pfet.sym} 0 3380 0 0 {name=NT12 model=pmos_slvt l=40n nfin=1}
+C {lab_pin.sym} 20 3350 0 1 {name=l213 lab=chop}
+C {lab_pin.sym} -20 3380 0 0 {name=l214 lab=chopb}
+C {lab_pin.sym} 20 3410 0 1 {name=l215 lab=vdd}
+C {lab_pin.sym} 20 3380 0 1 {name=l216 lab=vdd}
+T {weak keeper, chop floats between reset pulses} 70 3320 0 0 0.2 0.2 {}
+C {nfet.sym} 360 3380 0 0 {name=NT13 model=nmos_slvt l=40n nfin=1}
+C {lab_pin.sym} 380 3350 0 1 {name=l217 lab=chop}
+C {lab_pin.sym} 340 3380 0 0 {name=l218 lab=chopb}
+C {lab_pin.sym} 380 3410 0 1 {name=l219 lab=vss}
+C {lab_pin.sym} 380 3380 0 1 {name=l220 lab=vss}
+T {weak keeper, chop floats between reset pulses} 430 3320 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -100 0 0 {name=p1 lab=ref}
 C {iopin.sym} -400 -80 0 0 {name=p2 lab=fb}
 C {iopin.sym} -400 -60 0 0 {name=p3 lab=enable}
@@ -266,5 +345,7 @@ C {iopin.sym} -400 -40 0 0 {name=p4 lab=up}
 C {iopin.sym} -400 -20 0 0 {name=p5 lab=upb}
 C {iopin.sym} -400 0 0 0 {name=p6 lab=dn}
 C {iopin.sym} -400 20 0 0 {name=p7 lab=dnb}
-C {iopin.sym} -400 40 0 0 {name=p8 lab=vdd}
-C {iopin.sym} -400 60 0 0 {name=p9 lab=vss}
+C {iopin.sym} -400 40 0 0 {name=p8 lab=chop}
+C {iopin.sym} -400 60 0 0 {name=p9 lab=chopb}
+C {iopin.sym} -400 80 0 0 {name=p10 lab=vdd}
+C {iopin.sym} -400 100 0 0 {name=p11 lab=vss}
