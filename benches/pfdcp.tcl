@@ -1,0 +1,323 @@
+# Detector and pump bench
+
+# Mismatch draw: 20 mV for one fin, scaled by the inverse root of the fin
+# count, from Tcl's own generator so that every run repeats
+set pfdcp_sigma 0.020
+set pfdcp_seeds {}
+for {set seed 1} {$seed <= 30} {incr seed} {lappend pfdcp_seeds [expr {1000 + 17 * $seed}]}
+
+# Instances of the bench and the cell each one uses
+set pfdcp_instances {
+    detector pfd
+    pump1 cp
+    pump2 cp
+    filter lpf
+    bias biasgen
+    start startup
+}
+
+# Split a netlist into its subcircuits, joining wrapped port lists
+proc pfdcp_subckts {text} {
+    regsub -all -line {\n\*?\+} $text { } text
+    set cells [dict create]
+    set name ""
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> found]} {
+            set name [string tolower $found]
+            set body [list $line]
+            continue
+        }
+        if {$name eq ""} continue
+        lappend body $line
+        if {[regexp -nocase {^\.ends} $line]} {
+            dict set cells $name $body
+            set name ""
+        }
+    }
+    return $cells
+}
+
+# Gaussian draw from the seeded generator
+proc pfdcp_gauss {} {
+    set u [expr {1.0 - rand()}]
+    return [expr {sqrt(-2.0 * log($u)) * cos(2.0 * acos(-1) * rand())}]
+}
+
+# Write one copy of each cell for each instance, with a threshold offset
+# on every device when a seed is given
+proc pfdcp_netlist {setup seed} {
+    global pfdcp_instances pfdcp_sigma
+    set handle [open [dict get $setup netlist]]
+    set cells [pfdcp_subckts [read $handle]]
+    close $handle
+    if {$seed ne ""} {expr {srand($seed)}}
+
+    set text ""
+    foreach {instance cell} $pfdcp_instances {
+        if {![dict exists $cells $cell]} {error "netlist [dict get $setup netlist] has no subckt $cell"}
+        set body [dict get $cells $cell]
+        set first [lindex $body 0]
+        regsub -nocase {^\.subckt\s+\S+} $first ".subckt ${cell}_$instance" first
+        append text "$first\n"
+        foreach line [lrange $body 1 end] {
+            if {$seed ne "" && [regexp -nocase {^N\S*\s} $line]} {
+                if {![regexp {nfin=(\d+)} $line -> fins]} {error "device without nfin in $cell: $line"}
+                set offset [expr {$pfdcp_sigma / sqrt($fins) * [pfdcp_gauss]}]
+                append line [format " delvtrand=%.6g" $offset]
+            }
+            append text "$line\n"
+        }
+    }
+    set name [expr {$seed eq "" ? "nominal" : "seed$seed"}]
+    set path [file join [dict get $setup dir] pfdcp_$name.spice]
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+    return $path
+}
+
+# Deck head with a steady supply, so each run starts from its operating point
+proc pfdcp_head {setup netlist title} {
+    set cwire [expr {[info exists ::env(QUASIP_CWIRE)] ? $::env(QUASIP_CWIRE) : "0.15f"}]
+    return "$title
+.include [dict get $setup header]
+.include $netlist
+.param cwire=$cwire
+.option chgtol=1e-16 reltol=1e-4 method=trap
+vsupply vdd 0 {vdd}
+"
+}
+
+# Blocks of the bench, with the four ring stages' tails and loads on the
+# bias lines
+proc pfdcp_blocks {band {detector 1}} {
+    set text [band_levels $band]
+    if {$detector} {
+        append text "xdetector ref fb enable up upb dn dnb chop chopb vdd 0 pfd_detector\n"
+    }
+    append text "xpump1 up upb dn dnb chop chopb vcp vcn dumpp dumpn vbn_cp1 vbp_cp vdd 0 cp_pump1
+xpump2 up upb dn dnb vdd 0 p2outp p2outn p2dumpp p2dumpn vbn_cp2 vbp_cp2 vdd 0 cp_pump2
+vfastout vbn_fast p2outp 0
+vslowout vbn_slow p2outn 0
+vfastdump vbn_fast p2dumpn 0
+vslowdump vbn_slow p2dumpp 0
+xfilter vcp vcn dumpp dumpn vcmref preset vbn_cp1 vdd 0 lpf_filter
+xbias vcp vcn vbn_fast vbn_slow vbn_cons vbp vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias band0 band1 band2 kick sense vcmref vdd 0 biasgen_bias
+xstart kick sense vdd 0 startup_start
+nringfast vdd vbn_fast 0 0 nmos_slvt l=40n nfin=32
+nringslow vdd vbn_slow 0 0 nmos_slvt l=40n nfin=32
+nringcons vdd vbn_cons 0 0 nmos_slvt l=40n nfin=12
+nringload 0 vbp vdd vdd pmos_slvt l=40n nfin=96
+"
+    return $text
+}
+
+# Preset held from the operating point until a given time, so that every
+# run starts with the filter at the common-mode reference
+proc pfdcp_preset {release} {
+    return "vpreset presetsource 0 pwl(0 {vdd} $release {vdd} [expr {$release + 20e-12}] 0)\nrpreset presetsource preset 1k\n"
+}
+
+# Detector held in reset and the chop toggle set until a given time, with
+# the preset released at the same time
+proc pfdcp_start {setup release} {
+    set text "venable enablesource 0 pwl(0 0 $release 0 [expr {$release + 20e-12}] {vdd})\nrenable enablesource enable 1k\n"
+    append text [pfdcp_preset $release]
+    append text ".ic v(chop)=0 v(chopb)=[dict get $setup vdd]\n"
+    return $text
+}
+
+# Reference and feedback sources: one rising edge a cycle, the feedback
+# edge moved by its own delay each cycle
+proc pfdcp_clock {name start delays} {
+    set points "0 0"
+    set cycle 0
+    foreach delay $delays {
+        set rise [expr {$start + $cycle * 4e-9 + $delay}]
+        append points [format " %.6e 0 %.6e {vdd} %.6e {vdd} %.6e 0" $rise [expr {$rise + 20e-12}] [expr {$rise + 2e-9}] [expr {$rise + 2.02e-9}]]
+        incr cycle
+    }
+    return "v$name ${name}source 0 pwl($points)\nr$name ${name}source $name 1k\n"
+}
+
+# Net differential charge into the filter over each chop period, with the
+# feedback edge at each phase in turn after one lead-in cycle
+proc pfdcp_charges {setup netlist band phases name {nodesets ""}} {
+    set start 1e-9
+    set delays [list [lindex $phases 0]]
+    foreach phase $phases {lappend delays $phase $phase}
+    set cycles [llength $delays]
+    set deck [pfdcp_head $setup $netlist "* Quasip detector and pumps, $name"]
+    append deck [pfdcp_blocks $band]
+    append deck [pfdcp_clock ref $start [lrepeat $cycles 0.0]]
+    append deck [pfdcp_clock fb $start $delays]
+    append deck [pfdcp_start $setup 0.3e-9]
+    append deck $nodesets
+    append deck ".tran 2p [expr {$start + $cycles * 4e-9}] 0 20p\n"
+    set table [run_spice $setup pfdcp_$name $deck "v(vcp) v(vcn)"]
+
+    # Sample between pulses, half a cycle before each edge
+    set capacitance [expr {[dict get $setup cscale] * 15e-12}]
+    set times [dict get $table time]
+    set difference [lmap p [dict get $table v(vcp)] n [dict get $table v(vcn)] {expr {$p - $n}}]
+    set charges {}
+    set index 0
+    foreach phase $phases {
+        set from [expr {$start + (1 + 2 * $index) * 4e-9 - 2e-9}]
+        set to [expr {$from + 8e-9}]
+        lappend charges [measure::window_charge $times $difference $from $to $capacitance]
+        incr index
+    }
+    return $charges
+}
+
+# Node voltages of the operating point without mismatch, as nodesets, so
+# that every seed's operating point starts near its answer
+proc pfdcp_nodesets {setup netlist band} {
+    set dir [dict get $setup dir]
+    set table [file join $dir pfdcp_nodesets.txt]
+    set log [file join $dir pfdcp_nodesets.log]
+    set deck [pfdcp_head $setup $netlist "* Quasip detector and pumps, operating point"]
+    append deck [pfdcp_blocks $band]
+    append deck "rref ref 0 1k\nrfb fb 0 1k\n"
+    append deck [pfdcp_start $setup 1e-9]
+    append deck ".op\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\nrun\nwrdata $table all\necho quasip run complete\n.endc\n.end\n"
+    file delete -force $table
+    set handle [open [file join $dir pfdcp_nodesets.sp] w]
+    puts $handle $deck
+    close $handle
+    if {[catch {exec ngspice -b [file join $dir pfdcp_nodesets.sp] > $log 2>@1}]} {
+        error "ngspice failed on pfdcp_nodesets: see $log"
+    }
+    measure::check_log $log
+
+    # Pair the names with the one row of values, past the scale column
+    set lines [split [string trim [measure::read_text table $table]] \n]
+    set names [lrange [regexp -all -inline {\S+} [lindex $lines 0]] 1 end]
+    set values [lrange [regexp -all -inline {\S+} [lindex $lines 1]] 1 end]
+    if {[llength $lines] != 2 || [llength $names] != [llength $values]} {
+        error "table $table: expected one header and one row of equal length"
+    }
+    set text ""
+    foreach name $names value $values {
+        if {[string match *#* $name] || [string match *(* $name] || $name in {chop chopb}} continue
+        if {![string is double -strict $value]} {error "table $table: $name is \"$value\""}
+        append text ".nodeset v($name)=$value\n"
+    }
+    if {$text eq ""} {error "the operating point gave no node voltages"}
+    return $text
+}
+
+# Pump currents at one band with static up and dn levels: icp1 is the
+# differential current into the filter (c times dVd/dt) and icp2 the current
+# that pump 2 moves from the slow diode to the fast one, both with up high
+proc pump_currents {setup band} {
+    set netlist [pfdcp_netlist $setup ""]
+    set deck [pfdcp_head $setup $netlist "* Quasip pump currents at band $band"]
+    append deck [pfdcp_blocks $band 0]
+    set high [dict get $setup vdd]
+    append deck "vup upsource 0 pwl(0 0 1n 0 1.02n $high)\nrup upsource up 1k\n"
+    append deck "vupb upbsource 0 pwl(0 $high 1n $high 1.02n 0)\nrupb upbsource upb 1k\n"
+    append deck "rdn dn 0 1k\nrdnb dnb vdd 1k\nrchop chop vdd 1k\nrchopb chopb 0 1k\n"
+    append deck [pfdcp_preset 0.1e-9]
+    append deck ".tran 2p 2.4n 0 20p\n"
+    set table [run_spice $setup pfdcp_currents_b$band $deck \
+        "v(vcp) v(vcn) i(vfastout) i(vfastdump) i(vslowout) i(vslowdump)"]
+
+    # Compare the up window with the idle window before it
+    set times [dict get $table time]
+    set difference [lmap p [dict get $table v(vcp)] n [dict get $table v(vcn)] {expr {$p - $n}}]
+    set capacitance [expr {[dict get $setup cscale] * 15e-12}]
+    set idle [expr {[measure::window_charge $times $difference 0.4e-9 0.9e-9 $capacitance] / 0.5e-9}]
+    set up [expr {[measure::window_charge $times $difference 1.4e-9 2.4e-9 $capacitance] / 1.0e-9}]
+    set moved [lmap a [dict get $table i(vslowout)] b [dict get $table i(vslowdump)] \
+        c [dict get $table i(vfastout)] d [dict get $table i(vfastdump)] {expr {($a + $b - $c - $d) / 2.0}}]
+    set before [pfdcp_average $times $moved 0.4e-9 0.9e-9]
+    set after [pfdcp_average $times $moved 1.4e-9 2.4e-9]
+    return [dict create icp1 [expr {$up - $idle}] icp2 [expr {$after - $before}]]
+}
+
+# Time average of a sampled waveform over a window
+proc pfdcp_average {times values from to} {
+    set sum 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        set start [expr {max($t0, $from)}]
+        set stop [expr {min($t1, $to)}]
+        if {$stop > $start} {
+            set a [measure::interpolate $t0 $v0 $t1 $v1 $start]
+            set b [measure::interpolate $t0 $v0 $t1 $v1 $stop]
+            set sum [expr {$sum + ($a + $b) / 2.0 * ($stop - $start)}]
+        }
+    }
+    return [expr {$sum / ($to - $from)}]
+}
+
+# Filter common mode from power-up with the preset held, then released with
+# the detector enabled; the time after which it stays within 5 mV of its
+# final value
+proc pfdcp_settling {setup netlist band release stop} {
+    set deck [pfdcp_head $setup $netlist "* Quasip filter common mode from power-up"]
+    set deck [string map [list "vsupply vdd 0 {vdd}" "vsupply vdd 0 pwl(0 0 1n {vdd})"] $deck]
+    append deck [pfdcp_blocks $band]
+    set cycles [expr {int(($stop - $release) / 4e-9)}]
+    append deck [pfdcp_clock ref [expr {$release + 1e-9}] [lrepeat $cycles 0.0]]
+    append deck [pfdcp_clock fb [expr {$release + 1e-9}] [lrepeat $cycles 0.0]]
+    append deck "venable enablesource 0 pwl(0 0 $release 0 [expr {$release + 20e-12}] {vdd})\nrenable enablesource enable 1k\n"
+    append deck [pfdcp_preset $release]
+    append deck ".tran 2p $stop 0 80p\n"
+    set table [run_spice $setup pfdcp_settling $deck "v(vcp) v(vcn)"]
+    set times [dict get $table time]
+    set common [lmap p [dict get $table v(vcp)] n [dict get $table v(vcn)] {expr {($p + $n) / 2.0}}]
+    set final [lindex $common end]
+    set settled [lindex $times 0]
+    foreach time $times value $common {
+        if {abs($value - $final) > 5e-3} {set settled $time}
+    }
+    if {$settled >= [lindex $times end] - 20e-9} {
+        error "the filter common mode did not settle within [expr {$stop * 1e9}] ns"
+    }
+    return [list $settled $final]
+}
+
+# Bench pfdcp: static phase offset over the mismatch seeds
+proc bench_pfdcp {} {
+    global pfdcp_seeds pfdcp_sigma
+    set setup [corner]
+    set band 4
+    set phases {-20e-12 20e-12}
+    set started [clock seconds]
+    puts stderr "pfdcp: sigma [expr {$pfdcp_sigma * 1e3}] mV for one fin, seeds [join $pfdcp_seeds { }]"
+
+    # Settle from power-up without mismatch
+    set nominal [pfdcp_netlist $setup ""]
+    lassign [pfdcp_settling $setup $nominal $band 40e-9 240e-9] settled common
+    puts stderr [format "pfdcp: common mode %.4f V, settled %.1f ns after power-up" $common [expr {$settled * 1e9}]]
+
+    # Pump currents and the offset without mismatch
+    set currents [pump_currents $setup $band]
+    puts stderr [format "pfdcp: icp1 %.3f uA, icp2 %.3f uA" [expr {[dict get $currents icp1] * 1e6}] [expr {[dict get $currents icp2] * 1e6}]]
+    set nodesets [pfdcp_nodesets $setup $nominal $band]
+    set charges [pfdcp_charges $setup $nominal $band $phases nominal $nodesets]
+    set offset_nominal [measure::zero_phase $phases $charges]
+    puts stderr [format "pfdcp: nominal offset %+.3f ps" [expr {$offset_nominal * 1e12}]]
+
+    # Offset of each seed
+    set offsets {}
+    foreach seed $pfdcp_seeds {
+        set netlist [pfdcp_netlist $setup $seed]
+        set charges [pfdcp_charges $setup $netlist $band $phases seed$seed $nodesets]
+        set offset [measure::zero_phase $phases $charges]
+        lappend offsets $offset
+        puts stderr [format "pfdcp: seed %d offset %+.3f ps" $seed [expr {$offset * 1e12}]]
+    }
+    set statistic [measure::offset_statistic $offsets]
+    puts stderr "pfdcp: run took [expr {[clock seconds] - $started}] s"
+
+    measure::figure offset_ps [expr {[dict get $statistic bound] * 1e12}]
+    measure::figure offset_mean_ps [expr {[dict get $statistic mean] * 1e12}]
+    measure::figure offset_sigma_ps [expr {[dict get $statistic sigma] * 1e12}]
+    measure::figure offset_nominal_ps [expr {$offset_nominal * 1e12}]
+    measure::figure cm_settle_ns [expr {$settled * 1e9}]
+    measure::figure icp1_ua [expr {[dict get $currents icp1] * 1e6}]
+    measure::figure icp2_ua [expr {[dict get $currents icp2] * 1e6}]
+}
