@@ -152,9 +152,14 @@ proc pfdcp_charges {setup netlist band phases name {nodesets ""}} {
     append deck [pfdcp_clock ref $start [lrepeat $cycles 0.0]]
     append deck [pfdcp_clock fb $start $delays]
     append deck [pfdcp_start $setup 0.3e-9]
-    append deck $nodesets
-    append deck ".tran 2p [expr {$start + $cycles * 4e-9}] 0 20p\n"
-    set table [run_spice $setup pfdcp_$name $deck "v(vcp) v(vcn)"]
+    set run ".tran 2p [expr {$start + $cycles * 4e-9}] 0 20p\n"
+
+    # Retry once without the nodesets, which can lead an operating point
+    # under mismatch astray
+    if {$nodesets eq "" || [catch {run_spice $setup pfdcp_$name "$deck$nodesets$run" "v(vcp) v(vcn)"} table]} {
+        if {$nodesets ne ""} {puts stderr "pfdcp: $name failed with nodesets, retrying without them"}
+        set table [run_spice $setup pfdcp_$name "$deck$run" "v(vcp) v(vcn)"]
+    }
 
     # Sample between pulses, half a cycle before each edge
     set capacitance [expr {[dict get $setup cscale] * 15e-12}]
@@ -264,7 +269,7 @@ proc pfdcp_settling {setup netlist band release stop} {
     append deck [pfdcp_clock fb [expr {$release + 1e-9}] [lrepeat $cycles 0.0]]
     append deck "venable enablesource 0 pwl(0 0 $release 0 [expr {$release + 20e-12}] {vdd})\nrenable enablesource enable 1k\n"
     append deck [pfdcp_preset $release]
-    append deck ".tran 2p $stop 0 80p\n"
+    append deck ".ic v(chop)=0 v(chopb)=0\n.tran 2p $stop 0 80p\n"
     set table [run_spice $setup pfdcp_settling $deck "v(vcp) v(vcn)"]
     set times [dict get $table time]
     set common [lmap p [dict get $table v(vcp)] n [dict get $table v(vcn)] {expr {($p + $n) / 2.0}}]
