@@ -50,9 +50,9 @@ Iload vdd load 40u
 Nload load load vss vss nmos_slvt l=40n nfin=4
 
 * Load the detector with both pumps
-Xpfd ref fb enable up upb dn dnb vdd vss pfd
-Xcp1 up upb dn dnb outp1 outn1 vbn vbp vdd vss cp
-Xcp2 up upb dn dnb outp2 outn2 vbn vbp vdd vss cp
+Xpfd ref fb enable up upb dn dnb chop chopb vdd vss pfd
+Xcp1 up upb dn dnb chop chopb outp1 outn1 outp1 outn1 vbn vbp vdd vss cp
+Xcp2 up upb dn dnb vdd vss outp2 outn2 outn2 outp2 vbn vbp vdd vss cp
 Nlp1 outp1 load vss vss nmos_slvt l=40n nfin=4
 Nln1 outn1 load vss vss nmos_slvt l=40n nfin=4
 Nlp2 outp2 load vss vss nmos_slvt l=40n nfin=4

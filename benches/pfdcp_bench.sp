@@ -71,12 +71,12 @@ Ibp bpdiode vss 40u
 Nbp bpdiode bpdiode vdd vdd pmos_slvt l=40n nfin=4
 
 * Drive both pumps from the detector
-Xpfd ref fb enable up upb dn dnb vddpfd vss pfd
-Xcp1 up upb dn dnb vcp vcn vbn vbp vddcp1 vss cp
-Xcp2 up upb dn dnb vbnfast vbnslow vbn vbp vddcp2 vss cp
+Xpfd ref fb enable up upb dn dnb chop chopb vddpfd vss pfd
+Xcp1 up upb dn dnb chop chopb vcp vcn dumpp dumpn vbn vbp vddcp1 vss cp
+Xcp2 up upb dn dnb vddcp2 vss vbnfast vbnslow vbnslow vbnfast vbn vbp vddcp2 vss cp
 
 * Load the first pump with the filter and its common-mode feedback
-Xlpf vcp vcn preset vdd vss lpf
+Xlpf vcp vcn dumpp dumpn cmref preset vbn vdd vss lpf
 Xcmfb vcp vcn cmref vbp vbt vdd vss cmfb
 
 * Load the second pump with the steering sources and diodes of the bias generator

@@ -43,8 +43,8 @@ Nbp vbp vbp vdd vdd pmos_slvt l=200n nfin=40
 
 * Hold every output at one swept level and measure the currents
 Vout out 0 0.30
-Xup uph upl upl uph uoutp uoutn vbn vbp vdd vss cp
-Xidle upl hb lb hb ioutp ioutn vbn vbp vdd vss cp
+Xup uph upl upl uph vdd vss uoutp uoutn out out vbn vbp vdd vss cp
+Xidle upl hb lb hb vdd vss ioutp ioutn out out vbn vbp vdd vss cp
 Vup_p uoutp out 0
 Vup_n uoutn out 0
 Vid_p ioutp out 0
