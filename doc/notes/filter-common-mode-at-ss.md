@@ -4,7 +4,7 @@
 At ss the filter's common mode was still 20 mV low 120 ns after power-up, with the preset held for the first 40 ns, so the first settling run of the pfdcp bench stopped.
 
 ## Cause
-After the supply ramp the bias generator takes about 30 ns to start. The preset reference and the first pump's five-gate RVT sources then deliver only about 40 uA into 2 x 18 pF near the end of the climb, and less as the common mode approaches its target.
+After the supply ramp the bias generator takes about 30 ns to start. The preset reference and the first pump's five-gate RVT sources then deliver only a few tens of microamps into 2 x 18 pF once the common mode is within 50 mV of its target (0.75 mV/ns at 115 ns in that run).
 
 ## Fix
 The bench runs 240 ns and reports the time after which the common mode stays within 5 mV of its final value: 74 ns at tt and 162 ns (41 reference cycles) at ss. The control logic must wait at least that long after power-up before it relies on the filter's common mode.
