@@ -176,17 +176,19 @@ proc pfdcp_charges {setup netlist band phases name {nodesets ""}} {
     return $charges
 }
 
-# Node voltages of the operating point without mismatch, as nodesets, so
-# that every seed's operating point starts near its answer
+# Node voltages 60 ns after a supply ramp, with the detector held in reset
+# and the preset closed, as nodesets: the operating point alone does not
+# converge at every corner and seed
 proc pfdcp_nodesets {setup netlist band} {
     set dir [dict get $setup dir]
     set table [file join $dir pfdcp_nodesets.txt]
     set log [file join $dir pfdcp_nodesets.log]
-    set deck [pfdcp_head $setup $netlist "* Quasip detector and pumps, operating point"]
+    set deck [pfdcp_head $setup $netlist "* Quasip detector and pumps, start-up state"]
+    set deck [string map [list "vsupply vdd 0 {vdd}" "vsupply vdd 0 pwl(0 0 1n {vdd})"] $deck]
     append deck [pfdcp_blocks $band]
-    append deck "rref ref 0 1k\nrfb fb 0 1k\n"
-    append deck [pfdcp_start $setup 1e-9]
-    append deck ".op\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\nrun\nwrdata $table all\necho quasip run complete\n.endc\n.end\n"
+    append deck "rref ref 0 1k\nrfb fb 0 1k\nrenable enable 0 1k\nrpreset preset vdd 1k\n"
+    append deck ".ic v(chop)=0 v(chopb)=0\n.tran 20p 60n 59.9n 80p\n"
+    append deck ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\nrun\nwrdata $table all\necho quasip run complete\n.endc\n.end\n"
     file delete -force $table
     set handle [open [file join $dir pfdcp_nodesets.sp] w]
     puts $handle $deck
@@ -196,12 +198,12 @@ proc pfdcp_nodesets {setup netlist band} {
     }
     measure::check_log $log
 
-    # Pair the names with the one row of values, past the scale column
+    # Pair the names with the last row of values, past the time column
     set lines [split [string trim [measure::read_text table $table]] \n]
     set names [lrange [regexp -all -inline {\S+} [lindex $lines 0]] 1 end]
-    set values [lrange [regexp -all -inline {\S+} [lindex $lines 1]] 1 end]
-    if {[llength $lines] != 2 || [llength $names] != [llength $values]} {
-        error "table $table: expected one header and one row of equal length"
+    set values [lrange [regexp -all -inline {\S+} [lindex $lines end]] 1 end]
+    if {[llength $lines] < 2 || [llength $names] != [llength $values]} {
+        error "table $table: expected a header and rows of equal length"
     }
     set text ""
     foreach name $names value $values {
@@ -216,8 +218,9 @@ proc pfdcp_nodesets {setup netlist band} {
 # Pump currents at one band with static up and dn levels: icp1 is the
 # differential current into the filter (c times dVd/dt) and icp2 the current
 # that pump 2 moves from the slow diode to the fast one, both with up high
-proc pump_currents {setup band} {
+proc pump_currents {setup band {nodesets ""}} {
     set netlist [pfdcp_netlist $setup ""]
+    if {$nodesets eq ""} {set nodesets [pfdcp_nodesets $setup $netlist $band]}
     set deck [pfdcp_head $setup $netlist "* Quasip pump currents at band $band"]
     append deck [pfdcp_blocks $band 0]
     set high [dict get $setup vdd]
@@ -225,6 +228,7 @@ proc pump_currents {setup band} {
     append deck "vupb upbsource 0 pwl(0 $high 1n $high 1.02n 0)\nrupb upbsource upb 1k\n"
     append deck "rdn dn 0 1k\nrdnb dnb vdd 1k\nrchop chop vdd 1k\nrchopb chopb 0 1k\n"
     append deck [pfdcp_preset 0.1e-9]
+    append deck $nodesets
     append deck ".tran 2p 2.4n 0 20p\n"
     set table [run_spice $setup pfdcp_currents_b$band $deck \
         "v(vcp) v(vcn) i(vfastout) i(vfastdump) i(vslowout) i(vslowdump)"]
@@ -299,9 +303,9 @@ proc bench_pfdcp {} {
     puts stderr [format "pfdcp: common mode %.4f V, settled %.1f ns after power-up" $common [expr {$settled * 1e9}]]
 
     # Pump currents and the offset without mismatch
-    set currents [pump_currents $setup $band]
-    puts stderr [format "pfdcp: icp1 %.3f uA, icp2 %.3f uA" [expr {[dict get $currents icp1] * 1e6}] [expr {[dict get $currents icp2] * 1e6}]]
     set nodesets [pfdcp_nodesets $setup $nominal $band]
+    set currents [pump_currents $setup $band $nodesets]
+    puts stderr [format "pfdcp: icp1 %.3f uA, icp2 %.3f uA" [expr {[dict get $currents icp1] * 1e6}] [expr {[dict get $currents icp2] * 1e6}]]
     set charges [pfdcp_charges $setup $nominal $band $phases nominal $nodesets]
     set offset_nominal [measure::zero_phase $phases $charges]
     puts stderr [format "pfdcp: nominal offset %+.3f ps" [expr {$offset_nominal * 1e12}]]
