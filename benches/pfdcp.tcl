@@ -119,11 +119,14 @@ proc pfdcp_preset {release} {
 }
 
 # Detector held in reset and the chop toggle set until a given time, with
-# the preset released at the same time
+# the preset released at the same time. The toggle's input and precharge
+# nodes are set too, because with its clock held high they float and an
+# operating point that disagrees with chop fails at once in the transient.
 proc pfdcp_start {setup release} {
     set text "venable enablesource 0 pwl(0 0 $release 0 [expr {$release + 20e-12}] {vdd})\nrenable enablesource enable 1k\n"
     append text [pfdcp_preset $release]
-    append text ".ic v(chop)=0 v(chopb)=[dict get $setup vdd]\n"
+    set high [dict get $setup vdd]
+    append text ".ic v(chop)=0 v(chopb)=$high v(xdetector.ta)=0 v(xdetector.tb)=$high\n"
     return $text
 }
 
@@ -207,7 +210,7 @@ proc pfdcp_nodesets {setup netlist band} {
     }
     set text ""
     foreach name $names value $values {
-        if {[string match *#* $name] || [string match *(* $name] || $name in {chop chopb}} continue
+        if {[string match *#* $name] || [string match *(* $name] || $name in {chop chopb xdetector.ta xdetector.tb}} continue
         if {![string is double -strict $value]} {error "table $table: $name is \"$value\""}
         append text ".nodeset v($name)=$value\n"
     }
