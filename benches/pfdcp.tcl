@@ -146,22 +146,33 @@ proc pfdcp_clock {name start delays} {
 # Net differential charge into the filter over each chop period, with the
 # feedback edge at each phase in turn after one lead-in cycle
 proc pfdcp_charges {setup netlist band phases name {nodesets ""}} {
-    set start 1e-9
     set delays [list [lindex $phases 0]]
     foreach phase $phases {lappend delays $phase $phase}
     set cycles [llength $delays]
-    set deck [pfdcp_head $setup $netlist "* Quasip detector and pumps, $name"]
-    append deck [pfdcp_blocks $band]
-    append deck [pfdcp_clock ref $start [lrepeat $cycles 0.0]]
-    append deck [pfdcp_clock fb $start $delays]
-    append deck [pfdcp_start $setup 0.3e-9]
-    set run ".tran 2p [expr {$start + $cycles * 4e-9}] 0 20p\n"
 
-    # Retry once without the nodesets, which can lead an operating point
-    # under mismatch astray
-    if {$nodesets eq "" || [catch {run_spice $setup pfdcp_$name "$deck$nodesets$run" "v(vcp) v(vcn)"} table]} {
-        if {$nodesets ne ""} {puts stderr "pfdcp: $name failed with nodesets, retrying without them"}
-        set table [run_spice $setup pfdcp_$name "$deck$run" "v(vcp) v(vcn)"]
+    # Start from the operating point; where it fails, start instead from a
+    # supply ramp with the detector in reset and the preset closed for 60 ns
+    set table ""
+    foreach {release ramp} {0.3e-9 0 60e-9 1} {
+        set start [expr {$release + 0.7e-9}]
+        set deck [pfdcp_head $setup $netlist "* Quasip detector and pumps, $name"]
+        if {$ramp} {
+            set deck [string map [list "vsupply vdd 0 {vdd}" "vsupply vdd 0 pwl(0 0 1n {vdd})"] $deck]
+        }
+        append deck [pfdcp_blocks $band]
+        append deck [pfdcp_clock ref $start [lrepeat $cycles 0.0]]
+        append deck [pfdcp_clock fb $start $delays]
+        if {$ramp} {
+            set text [pfdcp_start $setup $release]
+            regsub {\.ic .*\n} $text ".ic v(chop)=0 v(chopb)=0\n" text
+            append deck $text
+        } else {
+            append deck [pfdcp_start $setup $release] $nodesets
+        }
+        append deck ".tran 2p [expr {$start + $cycles * 4e-9}] 0 20p\n"
+        if {![catch {run_spice $setup pfdcp_$name $deck "v(vcp) v(vcn)"} table]} break
+        if {$ramp} {error $table}
+        puts stderr "pfdcp: $name failed from its operating point ($table), starting it from a supply ramp"
     }
 
     # Sample between pulses, half a cycle before each edge
