@@ -164,7 +164,7 @@ proc pfdcp_charges {setup netlist band phases name {nodesets ""}} {
         append deck [pfdcp_clock fb $start $delays]
         if {$ramp} {
             set text [pfdcp_start $setup $release]
-            regsub {\.ic .*\n} $text ".ic v(chop)=0 v(chopb)=0\n" text
+            regsub {\.ic .*\n} $text ".ic v(chop)=0 v(chopb)=0 v(xdetector.ta)=0 v(xdetector.tb)=0\n" text
             append deck $text
         } else {
             append deck [pfdcp_start $setup $release] $nodesets
@@ -201,7 +201,7 @@ proc pfdcp_nodesets {setup netlist band} {
     set deck [string map [list "vsupply vdd 0 {vdd}" "vsupply vdd 0 pwl(0 0 1n {vdd})"] $deck]
     append deck [pfdcp_blocks $band]
     append deck "rref ref 0 1k\nrfb fb 0 1k\nrenable enable 0 1k\nrpreset preset vdd 1k\n"
-    append deck ".ic v(chop)=0 v(chopb)=0\n.tran 20p 60n 59.9n 80p\n"
+    append deck ".ic v(chop)=0 v(chopb)=0 v(xdetector.ta)=0 v(xdetector.tb)=0\n.tran 2p 60n 59.9n 80p\n"
     append deck ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\nrun\nwrdata $table all\necho quasip run complete\n.endc\n.end\n"
     file delete -force $table
     set handle [open [file join $dir pfdcp_nodesets.sp] w]
@@ -287,7 +287,7 @@ proc pfdcp_settling {setup netlist band release stop} {
     append deck [pfdcp_clock fb [expr {$release + 1e-9}] [lrepeat $cycles 0.0]]
     append deck "venable enablesource 0 pwl(0 0 $release 0 [expr {$release + 20e-12}] {vdd})\nrenable enablesource enable 1k\n"
     append deck [pfdcp_preset $release]
-    append deck ".ic v(chop)=0 v(chopb)=0\n.tran 2p $stop 0 80p\n"
+    append deck ".ic v(chop)=0 v(chopb)=0 v(xdetector.ta)=0 v(xdetector.tb)=0\n.tran 2p $stop 0 80p\n"
     set table [run_spice $setup pfdcp_settling $deck "v(vcp) v(vcn)"]
     set times [dict get $table time]
     set common [lmap p [dict get $table v(vcp)] n [dict get $table v(vcn)] {expr {($p + $n) / 2.0}}]
