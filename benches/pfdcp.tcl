@@ -164,7 +164,7 @@ proc pfdcp_charges {setup netlist band phases name {nodesets ""}} {
         append deck [pfdcp_clock fb $start $delays]
         if {$ramp} {
             set text [pfdcp_start $setup $release]
-            regsub {\.ic .*\n} $text ".ic v(chop)=0 v(chopb)=0 v(xdetector.ta)=0 v(xdetector.tb)=0\n" text
+            regsub {\.ic .*\n} $text ".ic v(chop)=0 v(chopb)=0\n" text
             append deck $text
         } else {
             append deck [pfdcp_start $setup $release] $nodesets
@@ -287,7 +287,7 @@ proc pfdcp_settling {setup netlist band release stop} {
     append deck [pfdcp_clock fb [expr {$release + 1e-9}] [lrepeat $cycles 0.0]]
     append deck "venable enablesource 0 pwl(0 0 $release 0 [expr {$release + 20e-12}] {vdd})\nrenable enablesource enable 1k\n"
     append deck [pfdcp_preset $release]
-    append deck ".ic v(chop)=0 v(chopb)=0 v(xdetector.ta)=0 v(xdetector.tb)=0\n.tran 2p $stop 0 80p\n"
+    append deck ".ic v(chop)=0 v(chopb)=0\n.tran 2p $stop 0 80p\n"
     set table [run_spice $setup pfdcp_settling $deck "v(vcp) v(vcn)"]
     set times [dict get $table time]
     set common [lmap p [dict get $table v(vcp)] n [dict get $table v(vcn)] {expr {($p + $n) / 2.0}}]
