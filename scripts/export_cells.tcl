@@ -31,6 +31,7 @@ proc add_wire_loads {text} {
 
 # Restore the top subckt lines that xschem comments out
 proc restore_subckt {text} {
+    while {[regsub -line {^(\*\*\.subckt [^\n]*(?:\n\+[^\n]*)*)\n\*\+} $text "\\1\n+" text]} {}
     regsub -all -line {^\*\*\.subckt } $text {.subckt } text
     regsub -all -line {^\*\*\.ends} $text {.ends} text
     regsub -all -line {^\.end$} $text {} text

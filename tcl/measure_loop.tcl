@@ -136,3 +136,54 @@ proc ::measure::node_capacitance {netlist cell node params} {
     }
     return $total
 }
+
+# Devices of one subcircuit whose gate is on one of the given nets, as
+# lists {gate model l nfin}
+proc ::measure::gate_devices {netlist cell nets} {
+    set inside 0
+    set found 0
+    set result {}
+    regsub -all -line {\n\+} $netlist { } netlist
+    foreach line [split $netlist \n] {
+        set line [string trim $line]
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
+            set inside 1
+            incr found
+            continue
+        }
+        if {$inside && [regexp -nocase {^\.ends} $line]} {
+            set inside 0
+            continue
+        }
+        if {!$inside || ![regexp -nocase {^n\S*\s+\S+\s+(\S+)\s+\S+\s+\S+\s+(\S+)\s+(.*)$} $line -> gate model rest]} {
+            continue
+        }
+        if {[string tolower $gate] ni $nets} {
+            continue
+        }
+        if {![regexp {(?:^|\s)l=(\S+)} $rest -> length] || ![regexp {(?:^|\s)nfin=(\d+)} $rest -> fins]} {
+            error "gate_devices: no l or nfin on \"$line\""
+        }
+        lappend result [list [string tolower $gate] $model $length $fins]
+    }
+    if {$found != 1} {
+        error "gate_devices: the netlist holds $found subcircuits named $cell"
+    }
+    return $result
+}
+
+# Whether a short run started in lock kept its count and corrected its
+# offset: the last offset is smaller than the first and on the same side
+proc ::measure::correction_check {offsets ref_count fb_count} {
+    if {[llength $offsets] < 2} {
+        error "correction_check: needs at least 2 offsets, got [llength $offsets]"
+    }
+    require_numbers correction_check [concat $offsets [list $ref_count $fb_count]]
+    set first [lindex $offsets 0]
+    set last [lindex $offsets end]
+    if {$first == 0} {
+        error "correction_check: the run starts with no offset, so no correction can be seen"
+    }
+    set toward [expr {abs($last) < abs($first) && $last * $first >= 0}]
+    return [expr {$ref_count == $fb_count && $toward}]
+}

@@ -91,4 +91,39 @@ test capacitance-1.3 {a missing cell or node fails} -body {
         [catch {measure::node_capacitance $filter lpf preset {cscale 1}} two] $two
 } -result {1 {node_capacitance: the netlist holds 0 subcircuits named nocell} 1 {node_capacitance: no capacitor on preset in lpf}}
 
+set stage {* stage
+.subckt stage inp inn outp outn vbn_fast vbn_slow vbp
++ vdd vss
+Nf1 outn inp csf vss nmos_slvt l=40n nfin=16
+Ntf csf vbn_fast vss vss nmos_slvt l=40n nfin=8
+Nts css vbn_slow vss vss nmos_slvt
++ l=40n nfin=6
+Nlb1 outp vbp vdd vdd pmos_slvt l=40n nfin=4
+.ends
+}
+
+test gates-1.1 {devices on the bias lines are found, with their sizes} -body {
+    measure::gate_devices $stage stage {vbn_fast vbn_slow vbp}
+} -result {{vbn_fast nmos_slvt 40n 8} {vbn_slow nmos_slvt 40n 6} {vbp pmos_slvt 40n 4}}
+
+test gates-1.2 {a device without its fin count fails} -body {
+    measure::gate_devices "$stage\n.subckt bad a vss\nN1 a a vss vss nmos_slvt l=40n\n.ends\n" bad {a}
+} -returnCodes error -match glob -result {gate_devices: no l or nfin on*}
+
+test correction-1.1 {a falling offset of either sign is a correction} -body {
+    list [measure::correction_check {20e-12 15e-12 9e-12} 10 10] \
+        [measure::correction_check {-20e-12 -15e-12 -9e-12} 10 10]
+} -result {1 1}
+
+test correction-1.2 {a growing offset, an overshoot or a wrong count is not} -body {
+    list [measure::correction_check {9e-12 15e-12 20e-12} 10 10] \
+        [measure::correction_check {20e-12 -30e-12 -25e-12} 10 10] \
+        [measure::correction_check {20e-12 15e-12 9e-12} 10 11]
+} -result {0 0 0}
+
+test correction-1.3 {too few or garbled offsets fail} -body {
+    list [catch {measure::correction_check {20e-12} 1 1} one] $one \
+        [catch {measure::correction_check {20e-12 x} 2 2}]
+} -result {1 {correction_check: needs at least 2 offsets, got 1} 1}
+
 cleanupTests
