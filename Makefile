@@ -6,7 +6,7 @@ CONFIG := signoff/quasip.toml
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells unit signoff test loop vco clean
+.PHONY: all cells unit signoff test loop vco push drift clean
 
 all: cells
 
@@ -34,6 +34,15 @@ loop: cells
 
 vco: cells
 	signoff sim $(CONFIG) vco --corner tt
+
+# Supply pushing near 4.5 GHz at one corner (CORNER=tt, ss or ff)
+CORNER ?= tt
+push: cells
+	SIGNOFF_CORNER=$(CORNER) $(TCLSH) benches/quasip.tcl push
+
+# Drift over temperature at fixed bands, written to doc/results/drift.md
+drift: cells
+	$(TCLSH) benches/quasip.tcl drift
 
 clean:
 	rm -rf build

@@ -10,9 +10,12 @@ proc band_levels {band} {
     return $text
 }
 
-# Oscillator with its real loads at one band and control voltage
-proc vco_point {setup band vd {common 0.457}} {
+# Oscillator deck with its real loads; supply overrides the corner's vdd
+proc vco_deck {setup band vd common stop step {supply ""}} {
     set deck [deck_head $setup "* Quasip oscillator point"]
+    if {$supply ne ""} {
+        append deck ".param vdd=$supply\n"
+    }
     append deck [band_levels $band]
     append deck "
 vcontrolp cpdrive 0 [expr {$common + $vd / 2.0}]
@@ -20,16 +23,44 @@ vcontroln cndrive 0 [expr {$common - $vd / 2.0}]
 rcontrolp cpdrive vcp 100
 rcontroln cndrive vcn 100
 xfilter vcp vcn 0 vdd 0 lpf
-xvco vcp vcn band0 band1 band2 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vbn_fast vbn_slow vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vdd 0 vco
+xvco vcp vcn band0 band1 band2 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vbn_fast vbn_slow vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vddring 0 vco
+vring vddring vdd 0
 xloads ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n enable clkp clkn half vbias vdd 0 ring_loads
 renable enable vdd 1k
 cspinep clkp 0 40f
 cspinen clkn 0 40f
 xcounter half 0 0 0 fb vdd 0 tspc_div
 .ic v(vcp)=[expr {$common + $vd / 2.0}] v(vcn)=[expr {$common - $vd / 2.0}]
-.tran 1p 8n 0 4p
+.tran 1p $stop 0 $step
 "
-    set table [run_spice $setup vco_b${band}_[format %+.3f $vd] $deck "v(ph0p) v(ph0n) v(xvco.xbias.vcmref)"]
+    return $deck
+}
+
+# Run a deck once more with a shorter maximum step if the time step collapsed
+proc vco_run {setup name band vd common stop {supply ""}} {
+    set vectors "v(ph0p) v(ph0n) v(xvco.xbias.vcmref) i(vring)"
+    set deck [vco_deck $setup $band $vd $common $stop 4p $supply]
+    if {![catch {run_spice $setup $name $deck $vectors} table]} {
+        return $table
+    }
+    set log [file join [dict get $setup dir] $name.log]
+    if {![file exists $log]} {
+        error $table
+    }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    if {[string first "Timestep too small" $text] < 0} {
+        error $table
+    }
+    puts stderr "vco $name: time step collapsed at a 4 ps maximum step, rerun at 3 ps"
+    set deck [vco_deck $setup $band $vd $common $stop 3p $supply]
+    return [run_spice $setup ${name}_retry $deck $vectors]
+}
+
+# Oscillator with its real loads at one band and control voltage
+proc vco_point {setup band vd {common 0.457}} {
+    set table [vco_run $setup vco_b${band}_[format %+.3f $vd] $band $vd $common 8n]
     set times [dict get $table time]
     set plus [dict get $table v(ph0p)]
     set minus [dict get $table v(ph0n)]
@@ -38,8 +69,10 @@ xcounter half 0 0 0 fb vdd 0 tspc_div
     set frequency [measure::frequency $times $difference 0.0 5e-9]
     set swing [measure::swing $times $plus $minus 5e-9]
     set reference [lindex [dict get $table v(xvco.xbias.vcmref)] end]
-    puts stderr [format "vco band %d vd %+.3f V: %.3f GHz, swing %.3f V" $band $vd [expr {$frequency / 1e9}] $swing]
-    return [list $frequency $swing $reference]
+    set current [measure::power $times [dict get $table i(vring)] 1.0 5e-9]
+    puts stderr [format "vco band %d vd %+.3f V: %.3f GHz, swing %.3f V, ring and bias %.0f uA" \
+        $band $vd [expr {$frequency / 1e9}] $swing [expr {$current * 1e6}]]
+    return [list $frequency $swing $reference $current]
 }
 
 # Bench vco: every band over the control range
@@ -50,6 +83,7 @@ proc bench_vco {} {
     set controls {-0.12 0.0 0.12}
     set bands {}
     set swings {}
+    set table {}
     for {set band 0} {$band < 8} {incr band} {
         set frequencies {}
         foreach vd $controls {
@@ -58,10 +92,62 @@ proc bench_vco {} {
             if {$frequency >= 2.5e9 && $frequency <= 4.5e9} {lappend swings $swing}
         }
         lappend bands [list [measure::worst_min $frequencies] [measure::worst_max $frequencies]]
+        lappend table [list $band {*}$frequencies]
     }
+
+    # Log the band table
+    puts stderr "vco band table at [dict get $setup name] (GHz): band fmin centre fmax"
+    foreach row $table {
+        lassign $row band low centre high
+        puts stderr [format "  %d %.3f %.3f %.3f" $band [expr {min($low, $high) / 1e9}] \
+            [expr {$centre / 1e9}] [expr {max($low, $high) / 1e9}]]
+    }
+
     measure::figure fmin_ghz [expr {[lindex $bands 0 0] / 1e9}]
     measure::figure fmax_ghz [expr {[lindex $bands end 1] / 1e9}]
     measure::figure overlap_pct [measure::band_overlap $bands]
     if {[llength $swings] == 0} {error "no sweep point fell between 2.5 and 4.5 GHz"}
     measure::figure swing_var_pct [measure::swing_variation $swings]
+}
+
+# Bench drift: fixed bands and zero control at tt process and 0.70 V over temperature
+proc bench_drift {} {
+    global env root
+    set bands {0 4 7}
+    set temperatures {-40 25 125}
+    set base [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [file join $root build run drift]}]
+    set env(SIGNOFF_CORNER) tt
+    set env(SIGNOFF_VDD) 0.70
+    set results {}
+    foreach temperature $temperatures {
+        set env(SIGNOFF_TEMP) $temperature
+        set env(SIGNOFF_DIR) [file join $base t$temperature]
+        set setup [corner]
+
+        # Take the common mode at this temperature, as the filter's feedback would
+        set common [lindex [vco_point $setup [lindex $bands 0] 0.0] 2]
+        foreach band $bands {
+            set frequency [lindex [vco_point $setup $band 0.0 $common] 0]
+            dict set results $band $temperature $frequency
+        }
+    }
+
+    # Write the result page
+    set lines [list "# Frequency drift over temperature" "" \
+        "Generated by `make drift` (bench_drift in benches/vco.tcl), which runs the oscillator with its bias generator and real loads from the schematic (exported leaves with 0.15 fF on every net) at tt process, 0.70 V, band code fixed and zero differential control, with the control common mode taken from the common-mode reference at each temperature. Run folder: `[file tail $base]` under the build tree. Do not edit this page by hand." "" \
+        "| Band | -40 C (GHz) | 25 C (GHz) | 125 C (GHz) | Drift (%) |" "|---|---|---|---|---|"]
+    set worst 0.0
+    foreach band $bands {
+        set frequencies [lmap temperature $temperatures {dict get $results $band $temperature}]
+        set drift [measure::drift [dict get $results $band 25] $frequencies]
+        set worst [expr {max($worst, $drift)}]
+        lappend lines [format "| %d | %.3f | %.3f | %.3f | %.1f |" $band \
+            {*}[lmap frequency $frequencies {expr {$frequency / 1e9}}] $drift]
+        puts stderr [format "drift band %d: %.1f %%" $band $drift]
+    }
+    lappend lines "" "Drift is the spread of the three frequencies as a share of the 25 C frequency. The limit is 5 %. The worst band here gives [format %.1f $worst] %."
+    set handle [open [file join $root doc results drift.md] w]
+    puts $handle [join $lines \n]
+    close $handle
+    measure::figure drift_pct $worst
 }

@@ -4,49 +4,49 @@ K {}
 V {}
 S {}
 E {}
-T {beta multiplier reference} 0 -10 0 0 0.35 0.35 {}
-C {nfet.sym} 100 90 0 0 {name=Nr1 model=nmos_slvt l=40n nfin=2}
-C {lab_pin.sym} 120 60 0 1 {name=l1 lab=sense}
-C {lab_pin.sym} 80 90 0 0 {name=l2 lab=sense}
-C {lab_pin.sym} 120 120 0 1 {name=l3 lab=vss}
-C {lab_pin.sym} 120 90 0 1 {name=l4 lab=vss}
-T {diode of the beta multiplier} 260 80 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 90 0 0 {name=Nr2 model=nmos_slvt l=40n nfin=8}
-C {lab_pin.sym} 1020 60 0 1 {name=l5 lab=kick}
-C {lab_pin.sym} 980 90 0 0 {name=l6 lab=sense}
-C {lab_pin.sym} 1020 120 0 1 {name=l7 lab=nrs}
-C {lab_pin.sym} 1020 90 0 1 {name=l8 lab=vss}
-T {4:1 area ratio sets the multiplier current with Rref} 1160 80 0 0 0.2 0.2 {}
+T {unit current reference} 0 -10 0 0 0.35 0.35 {}
+C {pfet.sym} 100 90 0 0 {name=Npa model=pmos_slvt l=40n nfin=1}
+C {lab_pin.sym} 120 60 0 1 {name=l1001 lab=kick}
+C {lab_pin.sym} 80 90 0 0 {name=l1002 lab=vlowref}
+C {lab_pin.sym} 120 120 0 1 {name=l1003 lab=vdd}
+C {lab_pin.sym} 120 90 0 1 {name=l1004 lab=vdd}
+T {its gate drop at Iu is the swing, one fin at the load density} 260 80 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 90 0 0 {name=Npb model=pmos_slvt l=40n nfin=4}
+C {lab_pin.sym} 1020 60 0 1 {name=l1005 lab=sense}
+C {lab_pin.sym} 980 90 0 0 {name=l1006 lab=kick}
+C {lab_pin.sym} 1020 120 0 1 {name=l1007 lab=vlowref}
+C {lab_pin.sym} 1020 90 0 1 {name=l1008 lab=vdd}
+T {passes the resistor current Iu into the sense diode} 1160 80 0 0 0.2 0.2 {}
 C {resistor.sym} 100 200 0 0 {name=Rref
-value=15k}
-C {lab_pin.sym} 100 170 0 1 {name=l9 lab=nrs}
-C {lab_pin.sym} 100 230 0 1 {name=l10 lab=vss}
-T {sets Iref near 3.5 uA at tt; ideal, the kit has no resistor} 260 190 0 0 0.2 0.2 {}
-C {pfet.sym} 1000 200 0 0 {name=Npr1 model=pmos_slvt l=40n nfin=4}
-C {lab_pin.sym} 1020 170 0 1 {name=l11 lab=sense}
-C {lab_pin.sym} 980 200 0 0 {name=l12 lab=kick}
-C {lab_pin.sym} 1020 230 0 1 {name=l13 lab=vdd}
-C {lab_pin.sym} 1020 200 0 1 {name=l14 lab=vdd}
-T {1:1 PMOS mirror of the multiplier} 1160 190 0 0 0.2 0.2 {}
-C {pfet.sym} 100 310 0 0 {name=Npr2 model=pmos_slvt l=40n nfin=4}
-C {lab_pin.sym} 120 280 0 1 {name=l15 lab=kick}
-C {lab_pin.sym} 80 310 0 0 {name=l16 lab=kick}
-C {lab_pin.sym} 120 340 0 1 {name=l17 lab=vdd}
-C {lab_pin.sym} 120 310 0 1 {name=l18 lab=vdd}
-T {1:1 PMOS mirror of the multiplier} 260 300 0 0 0.2 0.2 {}
+value=\{rscale*63k\}}
+C {lab_pin.sym} 100 170 0 1 {name=l1009 lab=vdd}
+C {lab_pin.sym} 100 230 0 1 {name=l1010 lab=vlowref}
+T {Iu = swing / Rref, about 5.3 uA at tt; ideal, the kit has no resistor} 260 190 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 200 0 0 {name=Nsd model=nmos_slvt l=40n nfin=3}
+C {lab_pin.sym} 1020 170 0 1 {name=l1011 lab=sense}
+C {lab_pin.sym} 980 200 0 0 {name=l1012 lab=sense}
+C {lab_pin.sym} 1020 230 0 1 {name=l1013 lab=vss}
+C {lab_pin.sym} 1020 200 0 1 {name=l1014 lab=vss}
+T {sense diode, Iu/3 a fin} 1160 190 0 0 0.2 0.2 {}
+C {nfet.sym} 100 310 0 0 {name=Nua model=nmos_slvt l=40n nfin=3}
+C {lab_pin.sym} 120 280 0 1 {name=l1015 lab=kick}
+C {lab_pin.sym} 80 310 0 0 {name=l1016 lab=sense}
+C {lab_pin.sym} 120 340 0 1 {name=l1017 lab=vss}
+C {lab_pin.sym} 120 310 0 1 {name=l1018 lab=vss}
+T {returns Iu to Npa, so the loop settles where Npa carries Iu} 260 300 0 0 0.2 0.2 {}
 T {band current, base and seven thermometer slices} 0 420 0 0 0.35 0.35 {}
 C {nfet.sym} 100 520 0 0 {name=Nbase model=nmos_slvt l=40n nfin=16}
 C {lab_pin.sym} 120 490 0 1 {name=l19 lab=ib}
 C {lab_pin.sym} 80 520 0 0 {name=l20 lab=sense}
 C {lab_pin.sym} 120 550 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 120 520 0 1 {name=l22 lab=vss}
-T {16 fins of Iref/2 give band 0} 260 510 0 0 0.2 0.2 {}
+T {16 fins of Iu/3 give band 0} 260 510 0 0 0.2 0.2 {}
 C {nfet.sym} 1000 520 0 0 {name=Ns0 model=nmos_slvt l=40n nfin=2}
 C {lab_pin.sym} 1020 490 0 1 {name=l23 lab=s0}
 C {lab_pin.sym} 980 520 0 0 {name=l24 lab=sense}
 C {lab_pin.sym} 1020 550 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 1020 520 0 1 {name=l26 lab=vss}
-T {band slice at Iref/2 per fin, fins follow the geometric steps} 1160 510 0 0 0.2 0.2 {}
+T {band slice at Iu/3 per fin, fins follow the geometric steps} 1160 510 0 0 0.2 0.2 {}
 C {nfet.sym} 100 630 0 0 {name=Nw0a model=nmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 120 600 0 1 {name=l27 lab=ib}
 C {lab_pin.sym} 80 630 0 0 {name=l28 lab=band0}
@@ -70,7 +70,7 @@ C {lab_pin.sym} 1020 710 0 1 {name=l39 lab=s1}
 C {lab_pin.sym} 980 740 0 0 {name=l40 lab=sense}
 C {lab_pin.sym} 1020 770 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 1020 740 0 1 {name=l42 lab=vss}
-T {band slice at Iref/2 per fin, fins follow the geometric steps} 1160 730 0 0 0.2 0.2 {}
+T {band slice at Iu/3 per fin, fins follow the geometric steps} 1160 730 0 0 0.2 0.2 {}
 C {nfet.sym} 100 850 0 0 {name=Nw1a model=nmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 120 820 0 1 {name=l43 lab=ib}
 C {lab_pin.sym} 80 850 0 0 {name=l44 lab=band1}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 120 930 0 1 {name=l51 lab=s2}
 C {lab_pin.sym} 80 960 0 0 {name=l52 lab=sense}
 C {lab_pin.sym} 120 990 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 120 960 0 1 {name=l54 lab=vss}
-T {band slice at Iref/2 per fin, fins follow the geometric steps} 260 950 0 0 0.2 0.2 {}
+T {band slice at Iu/3 per fin, fins follow the geometric steps} 260 950 0 0 0.2 0.2 {}
 C {nfet.sym} 1000 960 0 0 {name=Nw2a model=nmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 1020 930 0 1 {name=l55 lab=ib}
 C {lab_pin.sym} 980 960 0 0 {name=l56 lab=band2}
@@ -112,7 +112,7 @@ C {lab_pin.sym} 120 1150 0 1 {name=l67 lab=s3}
 C {lab_pin.sym} 80 1180 0 0 {name=l68 lab=sense}
 C {lab_pin.sym} 120 1210 0 1 {name=l69 lab=vss}
 C {lab_pin.sym} 120 1180 0 1 {name=l70 lab=vss}
-T {band slice at Iref/2 per fin, fins follow the geometric steps} 260 1170 0 0 0.2 0.2 {}
+T {band slice at Iu/3 per fin, fins follow the geometric steps} 260 1170 0 0 0.2 0.2 {}
 C {nfet.sym} 1000 1180 0 0 {name=Nw3 model=nmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 1020 1150 0 1 {name=l71 lab=ib}
 C {lab_pin.sym} 980 1180 0 0 {name=l72 lab=band2}
@@ -124,7 +124,7 @@ C {lab_pin.sym} 120 1260 0 1 {name=l75 lab=s4}
 C {lab_pin.sym} 80 1290 0 0 {name=l76 lab=sense}
 C {lab_pin.sym} 120 1320 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 120 1290 0 1 {name=l78 lab=vss}
-T {band slice at Iref/2 per fin, fins follow the geometric steps} 260 1280 0 0 0.2 0.2 {}
+T {band slice at Iu/3 per fin, fins follow the geometric steps} 260 1280 0 0 0.2 0.2 {}
 C {nfet.sym} 1000 1290 0 0 {name=Nw4a model=nmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 1020 1260 0 1 {name=l79 lab=w4}
 C {lab_pin.sym} 980 1290 0 0 {name=l80 lab=band2}
@@ -148,7 +148,7 @@ C {lab_pin.sym} 120 1480 0 1 {name=l91 lab=s5}
 C {lab_pin.sym} 80 1510 0 0 {name=l92 lab=sense}
 C {lab_pin.sym} 120 1540 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 120 1510 0 1 {name=l94 lab=vss}
-T {band slice at Iref/2 per fin, fins follow the geometric steps} 260 1500 0 0 0.2 0.2 {}
+T {band slice at Iu/3 per fin, fins follow the geometric steps} 260 1500 0 0 0.2 0.2 {}
 C {nfet.sym} 1000 1510 0 0 {name=Nw5a model=nmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 1020 1480 0 1 {name=l95 lab=w5}
 C {lab_pin.sym} 980 1510 0 0 {name=l96 lab=band2}
@@ -166,7 +166,7 @@ C {lab_pin.sym} 1020 1590 0 1 {name=l103 lab=s6}
 C {lab_pin.sym} 980 1620 0 0 {name=l104 lab=sense}
 C {lab_pin.sym} 1020 1650 0 1 {name=l105 lab=vss}
 C {lab_pin.sym} 1020 1620 0 1 {name=l106 lab=vss}
-T {band slice at Iref/2 per fin, fins follow the geometric steps} 1160 1610 0 0 0.2 0.2 {}
+T {band slice at Iu/3 per fin, fins follow the geometric steps} 1160 1610 0 0 0.2 0.2 {}
 C {nfet.sym} 100 1730 0 0 {name=Nw6a model=nmos_slvt l=20n nfin=6}
 C {lab_pin.sym} 120 1700 0 1 {name=l107 lab=w6a}
 C {lab_pin.sym} 80 1730 0 0 {name=l108 lab=band2}
@@ -329,44 +329,31 @@ C {lab_pin.sym} 1020 3540 0 1 {name=l209 lab=vdd}
 C {lab_pin.sym} 1020 3510 0 1 {name=l210 lab=vdd}
 T {same as a pump source, so pump 2 is balanced without the filter's feedback} 1160 3500 0 0 0.2 0.2 {}
 T {fixed bias for divider and buffer} 0 3570 0 0 0.35 0.35 {}
-C {pfet.sym} 100 3670 0 0 {name=Npvb model=pmos_slvt l=40n nfin=7}
+C {pfet.sym} 100 3670 0 0 {name=Npvb model=pmos_slvt l=40n nfin=1}
 C {lab_pin.sym} 120 3640 0 1 {name=l211 lab=vbias}
-C {lab_pin.sym} 80 3670 0 0 {name=l212 lab=kick}
+C {lab_pin.sym} 80 3670 0 0 {name=l212 lab=vlowref}
 C {lab_pin.sym} 120 3700 0 1 {name=l213 lab=vdd}
 C {lab_pin.sym} 120 3670 0 1 {name=l214 lab=vdd}
-T {about 6 uA fixed for divider and buffer} 260 3660 0 0 0.2 0.2 {}
+T {Iu for divider and buffer, about 5 uA at tt} 260 3660 0 0 0.2 0.2 {}
 C {nfet.sym} 1000 3670 0 0 {name=Ndvb model=nmos_slvt l=40n nfin=2}
 C {lab_pin.sym} 1020 3640 0 1 {name=l215 lab=vbias}
 C {lab_pin.sym} 980 3670 0 0 {name=l216 lab=vbias}
 C {lab_pin.sym} 1020 3700 0 1 {name=l217 lab=vss}
 C {lab_pin.sym} 1020 3670 0 1 {name=l218 lab=vss}
 T {fixed bias diode} 1160 3660 0 0 0.2 0.2 {}
-T {swing reference} 0 3730 0 0 0.35 0.35 {}
-C {nfet.sym} 100 3830 0 0 {name=Nsw model=nmos_slvt l=40n nfin=1}
-C {lab_pin.sym} 120 3800 0 1 {name=l219 lab=vlowref}
-C {lab_pin.sym} 80 3830 0 0 {name=l220 lab=sense}
-C {lab_pin.sym} 120 3860 0 1 {name=l221 lab=vss}
-C {lab_pin.sym} 120 3830 0 1 {name=l222 lab=vss}
-T {Iref/2 into the swing reference} 260 3820 0 0 0.2 0.2 {}
-C {pfet.sym} 1000 3830 0 0 {name=Npsw model=pmos_slvt l=40n nfin=1}
-C {lab_pin.sym} 1020 3800 0 1 {name=l223 lab=vlowref}
-C {lab_pin.sym} 980 3830 0 0 {name=l224 lab=vlowref}
-C {lab_pin.sym} 1020 3860 0 1 {name=l225 lab=vdd}
-C {lab_pin.sym} 1020 3830 0 1 {name=l226 lab=vdd}
-T {one-fin diode gives the 0.3 V swing reference} 1160 3820 0 0 0.2 0.2 {}
 T {replica half buffer} 0 3890 0 0 0.35 0.35 {}
-C {pfet.sym} 100 3990 0 0 {name=Nrld model=pmos_slvt l=40n nfin=4}
+C {pfet.sym} 100 3990 0 0 {name=Nrld model=pmos_slvt l=40n nfin=2}
 C {lab_pin.sym} 120 3960 0 1 {name=l227 lab=vrep}
 C {lab_pin.sym} 80 3990 0 0 {name=l228 lab=vrep}
 C {lab_pin.sym} 120 4020 0 1 {name=l229 lab=vdd}
 C {lab_pin.sym} 120 3990 0 1 {name=l230 lab=vdd}
-T {replica half load, half of a ring side} 260 3980 0 0 0.2 0.2 {}
-C {pfet.sym} 1000 3990 0 0 {name=Nrlb model=pmos_slvt l=40n nfin=4}
+T {half of a ring side load} 260 3980 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 3990 0 0 {name=Nrlb model=pmos_slvt l=40n nfin=2}
 C {lab_pin.sym} 1020 3960 0 1 {name=l231 lab=vrep}
 C {lab_pin.sym} 980 3990 0 0 {name=l232 lab=vbp}
 C {lab_pin.sym} 1020 4020 0 1 {name=l233 lab=vdd}
 C {lab_pin.sym} 1020 3990 0 1 {name=l234 lab=vdd}
-T {replica half load, half of a ring side} 1160 3980 0 0 0.2 0.2 {}
+T {half of a ring side load; the amplifier holds vrep at vlowref} 1160 3980 0 0 0.2 0.2 {}
 C {nfet.sym} 100 4100 0 0 {name=Nrin model=nmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 120 4070 0 1 {name=l235 lab=vrep}
 C {lab_pin.sym} 80 4100 0 0 {name=l236 lab=vdd}
@@ -386,31 +373,31 @@ C {lab_pin.sym} 120 4240 0 1 {name=l245 lab=vss}
 C {lab_pin.sym} 120 4210 0 1 {name=l246 lab=vss}
 T {half of a slow tail} 260 4200 0 0 0.2 0.2 {}
 T {load bias amplifier} 0 4320 0 0 0.35 0.35 {}
-C {nfet.sym} 100 4420 0 0 {name=Nai1 model=nmos_slvt l=40n nfin=4}
+C {nfet.sym} 100 4420 0 0 {name=Nai1 model=nmos_slvt l=40n nfin=8}
 C {lab_pin.sym} 120 4390 0 1 {name=l247 lab=ad}
 C {lab_pin.sym} 80 4420 0 0 {name=l248 lab=vrep}
 C {lab_pin.sym} 120 4450 0 1 {name=l249 lab=acs}
 C {lab_pin.sym} 120 4420 0 1 {name=l250 lab=vss}
 T {weak-inversion input keeps the output range low} 260 4410 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 4420 0 0 {name=Nai2 model=nmos_slvt l=40n nfin=4}
+C {nfet.sym} 1000 4420 0 0 {name=Nai2 model=nmos_slvt l=40n nfin=8}
 C {lab_pin.sym} 1020 4390 0 1 {name=l251 lab=vbp}
 C {lab_pin.sym} 980 4420 0 0 {name=l252 lab=vlowref}
 C {lab_pin.sym} 1020 4450 0 1 {name=l253 lab=acs}
 C {lab_pin.sym} 1020 4420 0 1 {name=l254 lab=vss}
 T {weak-inversion input keeps the output range low} 1160 4410 0 0 0.2 0.2 {}
-C {nfet.sym} 100 4530 0 0 {name=Nat model=nmos_slvt l=40n nfin=4}
+C {nfet.sym} 100 4530 0 0 {name=Nat model=nmos_slvt l=40n nfin=12}
 C {lab_pin.sym} 120 4500 0 1 {name=l255 lab=acs}
 C {lab_pin.sym} 80 4530 0 0 {name=l256 lab=sense}
 C {lab_pin.sym} 120 4560 0 1 {name=l257 lab=vss}
 C {lab_pin.sym} 120 4530 0 1 {name=l258 lab=vss}
-T {amplifier tail at Iref} 260 4520 0 0 0.2 0.2 {}
-C {pfet.sym} 1000 4530 0 0 {name=Nal1 model=pmos_slvt l=40n nfin=2}
+T {tail at 4 Iu so vbp settles within 4 ns of start-up} 260 4520 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 4530 0 0 {name=Nal1 model=pmos_slvt l=40n nfin=6}
 C {lab_pin.sym} 1020 4500 0 1 {name=l259 lab=ad}
 C {lab_pin.sym} 980 4530 0 0 {name=l260 lab=ad}
 C {lab_pin.sym} 1020 4560 0 1 {name=l261 lab=vdd}
 C {lab_pin.sym} 1020 4530 0 1 {name=l262 lab=vdd}
 T {mirror load} 1160 4520 0 0 0.2 0.2 {}
-C {pfet.sym} 100 4640 0 0 {name=Nal2 model=pmos_slvt l=40n nfin=2}
+C {pfet.sym} 100 4640 0 0 {name=Nal2 model=pmos_slvt l=40n nfin=6}
 C {lab_pin.sym} 120 4610 0 1 {name=l263 lab=vbp}
 C {lab_pin.sym} 80 4640 0 0 {name=l264 lab=ad}
 C {lab_pin.sym} 120 4670 0 1 {name=l265 lab=vdd}
@@ -475,6 +462,43 @@ value=\{cscale*20f\}}
 C {lab_pin.sym} 100 5210 0 1 {name=l301 lab=vbp_cp}
 C {lab_pin.sym} 100 5270 0 1 {name=l302 lab=vss}
 T {adds to the pump source gates, which set the dominant pole} 260 5230 0 0 0.2 0.2 {}
+T {load slice lines, vbp when the band bit is set, else vdd} 0 5310 0 0 0.35 0.35 {}
+C {pfet.sym} 100 5400 0 0 {name=Nrla model=pmos_slvt l=40n nfin=1}
+C {lab_pin.sym} 120 5370 0 1 {name=l1019 lab=vrep}
+C {lab_pin.sym} 80 5400 0 0 {name=l1020 lab=vbp1}
+C {lab_pin.sym} 120 5430 0 1 {name=l1021 lab=vdd}
+C {lab_pin.sym} 120 5400 0 1 {name=l1022 lab=vdd}
+T {replica of the band1 load slice} 260 5390 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 5400 0 0 {name=Nrlc model=pmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 1020 5370 0 1 {name=l1023 lab=vrep}
+C {lab_pin.sym} 980 5400 0 0 {name=l1024 lab=vbp2}
+C {lab_pin.sym} 1020 5430 0 1 {name=l1025 lab=vdd}
+C {lab_pin.sym} 1020 5400 0 1 {name=l1026 lab=vdd}
+T {replica of the band2 load slice} 1160 5390 0 0 0.2 0.2 {}
+C {pfet.sym} 100 5510 0 0 {name=Nup1 model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 120 5480 0 1 {name=l1027 lab=vbp1}
+C {lab_pin.sym} 80 5510 0 0 {name=l1028 lab=band1}
+C {lab_pin.sym} 120 5540 0 1 {name=l1029 lab=vdd}
+C {lab_pin.sym} 120 5510 0 1 {name=l1030 lab=vdd}
+T {holds the band1 slice off} 260 5500 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 5510 0 0 {name=Npass1 model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 1020 5480 0 1 {name=l1031 lab=vbp1}
+C {lab_pin.sym} 980 5510 0 0 {name=l1032 lab=band1}
+C {lab_pin.sym} 1020 5540 0 1 {name=l1033 lab=vbp}
+C {lab_pin.sym} 1020 5510 0 1 {name=l1034 lab=vss}
+T {passes vbp, which stays below 0.45 V} 1160 5500 0 0 0.2 0.2 {}
+C {pfet.sym} 100 5620 0 0 {name=Nup2 model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 120 5590 0 1 {name=l1035 lab=vbp2}
+C {lab_pin.sym} 80 5620 0 0 {name=l1036 lab=band2}
+C {lab_pin.sym} 120 5650 0 1 {name=l1037 lab=vdd}
+C {lab_pin.sym} 120 5620 0 1 {name=l1038 lab=vdd}
+T {holds the band2 slice off} 260 5610 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 5620 0 0 {name=Npass2 model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 1020 5590 0 1 {name=l1039 lab=vbp2}
+C {lab_pin.sym} 980 5620 0 0 {name=l1040 lab=band2}
+C {lab_pin.sym} 1020 5650 0 1 {name=l1041 lab=vbp}
+C {lab_pin.sym} 1020 5620 0 1 {name=l1042 lab=vss}
+T {passes vbp, which stays below 0.45 V} 1160 5610 0 0 0.2 0.2 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=vcp}
 C {iopin.sym} -300 20 0 0 {name=p2 lab=vcn}
 C {iopin.sym} -300 40 0 0 {name=p3 lab=vbn_fast}
@@ -486,6 +510,8 @@ C {iopin.sym} -300 140 0 0 {name=p8 lab=vbn_cp2}
 C {iopin.sym} -300 160 0 0 {name=p9 lab=vbp_cp}
 C {iopin.sym} -300 180 0 0 {name=p10 lab=vbp_cp2}
 C {iopin.sym} -300 200 0 0 {name=p11 lab=vbias}
+C {iopin.sym} -300 360 0 0 {name=p19 lab=vbp1}
+C {iopin.sym} -300 380 0 0 {name=p20 lab=vbp2}
 C {iopin.sym} -300 220 0 0 {name=p12 lab=band0}
 C {iopin.sym} -300 240 0 0 {name=p13 lab=band1}
 C {iopin.sym} -300 260 0 0 {name=p14 lab=band2}
