@@ -69,6 +69,7 @@ proc vco_point {setup band vd {common 0.457}} {
     set frequency [measure::frequency $times $difference 0.0 5e-9]
     set swing [measure::swing $times $plus $minus 5e-9]
     set reference [lindex [dict get $table v(xvco.xbias.vcmref)] end]
+    # Average the ring and bias current as the power drawn at 1 V
     set current [measure::power $times [dict get $table i(vring)] 1.0 5e-9]
     puts stderr [format "vco band %d vd %+.3f V: %.3f GHz, swing %.3f V, ring and bias %.0f uA" \
         $band $vd [expr {$frequency / 1e9}] $swing [expr {$current * 1e6}]]
