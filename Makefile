@@ -8,7 +8,7 @@ VENV := build/venv
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells venv unit model-test signoff test loop vco model clean
+.PHONY: all cells venv unit model-test signoff test loop vco model push drift clean
 
 all: cells venv
 
@@ -52,6 +52,15 @@ vco: cells
 
 model: cells venv
 	signoff sim $(CONFIG) model --corner tt
+
+# Supply pushing near 4.5 GHz at one corner (CORNER=tt, ss or ff)
+CORNER ?= tt
+push: cells
+	signoff sim $(CONFIG) push --corner $(CORNER)
+
+# Drift over temperature at fixed bands, written to doc/results/drift.md
+drift: cells
+	$(TCLSH) benches/quasip.tcl drift
 
 clean:
 	rm -rf build

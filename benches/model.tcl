@@ -43,14 +43,14 @@ proc common_reference {setup} {
     set deck [deck_head $setup "* Quasip common-mode reference"]
     append deck [band_levels 0]
     append deck "
-xbias vcp vcn vbn_fast vbn_slow vbn_cons vbp vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias band0 band1 band2 kick sense vdd 0 biasgen
+xbias vcp vcn vbn_fast vbn_slow vbn_cons vbp vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vbp1 vbp2 band0 band1 band2 kick sense vcmref vdd 0 biasgen
 xstart kick sense vdd 0 startup
-rtiep vcp xbias.vcmref 10k
-rtien vcn xbias.vcmref 10k
+rtiep vcp vcmref 10k
+rtien vcn vcmref 10k
 .tran 2p 6n 0 20p
 "
-    set table [run_spice $setup common_reference $deck "v(xbias.vcmref)"]
-    set common [lindex [dict get $table v(xbias.vcmref)] end]
+    set table [run_spice $setup common_reference $deck "v(vcmref)"]
+    set common [lindex [dict get $table v(vcmref)] end]
     puts stderr [format "common-mode reference %.4f V" $common]
     return $common
 }
@@ -106,6 +106,20 @@ proc nearest_band {visited target} {
         }
     }
     return $best
+}
+
+# Frequency step per ampere that the second pump moves between the diodes,
+# from the oscillator with that pump held up and then down
+proc proportional_gain {setup band vd common icp2} {
+    set up [lindex [vco_point $setup $band $vd $common up] 0]
+    set down [lindex [vco_point $setup $band $vd $common dn] 0]
+    if {$up <= $down} {
+        error [format "the second pump held up gives %.4f GHz, not above %.4f GHz held down" [expr {$up / 1e9}] [expr {$down / 1e9}]]
+    }
+    set dfdi [expr {($up - $down) / (2.0 * $icp2)}]
+    puts stderr [format "proportional path: %.4f GHz up, %.4f GHz down, %.3g Hz/A with icp2 %.3g A" \
+        [expr {$up / 1e9}] [expr {$down / 1e9}] $dfdi $icp2]
+    return $dfdi
 }
 
 # Filter capacitance on each side, read from the netlist under test

@@ -90,7 +90,7 @@ vsupply vdd 0 {vdd}
 
 # Blocks of the bench, with the four ring stages' tails and loads on the
 # bias lines
-proc pfdcp_blocks {band {detector 1}} {
+proc pfdcp_blocks {setup band {detector 1}} {
     set text [band_levels $band]
     if {$detector} {
         append text "xdetector ref fb enable up upb dn dnb chop chopb vdd 0 pfd_detector\n"
@@ -102,13 +102,10 @@ vslowout vbn_slow p2outn 0
 vfastdump vbn_fast p2dumpn 0
 vslowdump vbn_slow p2dumpp 0
 xfilter vcp vcn dumpp dumpn vcmref preset vbn_cp1 vdd 0 lpf_filter
-xbias vcp vcn vbn_fast vbn_slow vbn_cons vbp vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias band0 band1 band2 kick sense vcmref vdd 0 biasgen_bias
+xbias vcp vcn vbn_fast vbn_slow vbn_cons vbp vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vbp1 vbp2 band0 band1 band2 kick sense vcmref vdd 0 biasgen_bias
 xstart kick sense vdd 0 startup_start
-nringfast vdd vbn_fast 0 0 nmos_slvt l=40n nfin=32
-nringslow vdd vbn_slow 0 0 nmos_slvt l=40n nfin=32
-nringcons vdd vbn_cons 0 0 nmos_slvt l=40n nfin=12
-nringload 0 vbp vdd vdd pmos_slvt l=40n nfin=96
 "
+    append text [ring_bias_load $setup]
     return $text
 }
 
@@ -159,7 +156,7 @@ proc pfdcp_charges {setup netlist band phases name {nodesets ""}} {
         if {$ramp} {
             set deck [string map [list "vsupply vdd 0 {vdd}" "vsupply vdd 0 pwl(0 0 1n {vdd})"] $deck]
         }
-        append deck [pfdcp_blocks $band]
+        append deck [pfdcp_blocks $setup $band]
         append deck [pfdcp_clock ref $start [lrepeat $cycles 0.0]]
         append deck [pfdcp_clock fb $start $delays]
         if {$ramp} {
@@ -176,7 +173,7 @@ proc pfdcp_charges {setup netlist band phases name {nodesets ""}} {
     }
 
     # Sample between pulses, half a cycle before each edge
-    set capacitance [expr {[dict get $setup cscale] * 15e-12}]
+    set capacitance [filter_capacitance $setup]
     set times [dict get $table time]
     set difference [lmap p [dict get $table v(vcp)] n [dict get $table v(vcn)] {expr {$p - $n}}]
     set charges {}
@@ -199,7 +196,7 @@ proc pfdcp_nodesets {setup netlist band} {
     set log [file join $dir pfdcp_nodesets.log]
     set deck [pfdcp_head $setup $netlist "* Quasip detector and pumps, start-up state"]
     set deck [string map [list "vsupply vdd 0 {vdd}" "vsupply vdd 0 pwl(0 0 1n {vdd})"] $deck]
-    append deck [pfdcp_blocks $band]
+    append deck [pfdcp_blocks $setup $band]
     append deck "rref ref 0 1k\nrfb fb 0 1k\nrenable enable 0 1k\nrpreset preset vdd 1k\n"
     append deck ".ic v(chop)=0 v(chopb)=0 v(xdetector.ta)=0 v(xdetector.tb)=0\n.tran 2p 60n 59.9n 80p\n"
     append deck ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\nrun\nwrdata $table all\necho quasip run complete\n.endc\n.end\n"
@@ -236,7 +233,7 @@ proc pump_currents {setup band {nodesets ""}} {
     set netlist [pfdcp_netlist $setup ""]
     if {$nodesets eq ""} {set nodesets [pfdcp_nodesets $setup $netlist $band]}
     set deck [pfdcp_head $setup $netlist "* Quasip pump currents at band $band"]
-    append deck [pfdcp_blocks $band 0]
+    append deck [pfdcp_blocks $setup $band 0]
     set high [dict get $setup vdd]
     append deck "vup upsource 0 pwl(0 0 1n 0 1.02n $high)\nrup upsource up 1k\n"
     append deck "vupb upbsource 0 pwl(0 $high 1n $high 1.02n 0)\nrupb upbsource upb 1k\n"
@@ -250,7 +247,7 @@ proc pump_currents {setup band {nodesets ""}} {
     # Compare the up window with the idle window before it
     set times [dict get $table time]
     set difference [lmap p [dict get $table v(vcp)] n [dict get $table v(vcn)] {expr {$p - $n}}]
-    set capacitance [expr {[dict get $setup cscale] * 15e-12}]
+    set capacitance [filter_capacitance $setup]
     set idle [expr {[measure::window_charge $times $difference 0.4e-9 0.9e-9 $capacitance] / 0.5e-9}]
     set up [expr {[measure::window_charge $times $difference 1.4e-9 2.4e-9 $capacitance] / 1.0e-9}]
     set moved [lmap a [dict get $table i(vslowout)] b [dict get $table i(vslowdump)] \
@@ -281,7 +278,7 @@ proc pfdcp_average {times values from to} {
 proc pfdcp_settling {setup netlist band release stop} {
     set deck [pfdcp_head $setup $netlist "* Quasip filter common mode from power-up"]
     set deck [string map [list "vsupply vdd 0 {vdd}" "vsupply vdd 0 pwl(0 0 1n {vdd})"] $deck]
-    append deck [pfdcp_blocks $band]
+    append deck [pfdcp_blocks $setup $band]
     set cycles [expr {int(($stop - $release) / 4e-9)}]
     append deck [pfdcp_clock ref [expr {$release + 1e-9}] [lrepeat $cycles 0.0]]
     append deck [pfdcp_clock fb [expr {$release + 1e-9}] [lrepeat $cycles 0.0]]
