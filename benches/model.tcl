@@ -57,7 +57,7 @@ rtien vcn vcmref 10k
 
 # Band that the search keeps, the one nearest the target at zero control,
 # then that band over the control range
-proc operating_point {setup target common} {
+proc operating_point {setup target common {ends 1}} {
     set low 0
     set high 7
     set visited {}
@@ -80,17 +80,25 @@ proc operating_point {setup target common} {
     }
     set band $nearest
 
-    # Sweep that band over the control range
+    # Sweep that band over the control range, or its middle half alone
     set range [control_range]
     set points [list [list 0.0 [dict get $visited $band]]]
-    foreach vd [list [expr {-$range}] [expr {-$range / 2.0}] [expr {$range / 2.0}] $range] {
+    set controls [list [expr {-$range / 2.0}] [expr {$range / 2.0}]]
+    if {$ends} {
+        lappend controls [expr {-$range}] $range
+    }
+    foreach vd $controls {
         lappend points [list $vd [lindex [vco_point $setup $band $vd $common] 0]]
     }
     set vd [measure::control_for $points $target]
-    set result [dict create band $band vd $vd points $points \
-        kv [measure::slope_at $points $vd] \
-        kv_low [measure::segment_slope $points low] \
-        kv_high [measure::segment_slope $points high]]
+    set result [dict create band $band vd $vd points $points kv [measure::slope_at $points $vd]]
+    if {!$ends} {
+        puts stderr [format "operating point for %.3f GHz: band %d, vd %+.4f V, kv %.3g Hz/V" \
+            [expr {$target / 1e9}] $band $vd [dict get $result kv]]
+        return $result
+    }
+    dict set result kv_low [measure::segment_slope $points low]
+    dict set result kv_high [measure::segment_slope $points high]
     puts stderr [format "operating point for %.3f GHz: band %d, vd %+.4f V, kv %.3g Hz/V (ends %.3g, %.3g)" \
         [expr {$target / 1e9}] $band $vd [dict get $result kv] [dict get $result kv_low] [dict get $result kv_high]]
     return $result

@@ -18,8 +18,10 @@ proc bench_push {} {
     set vdd [dict get $setup vdd]
 
     # Find the common mode, then the band and control nearest 4.5 GHz
-    set common [lindex [vco_point $setup 4 0.0] 2]
-    lassign [preset_for $setup 4.5e9 $common] band vd
+    set common [common_reference $setup]
+    set point [operating_point $setup 4.5e9 $common 0]
+    set band [dict get $point band]
+    set vd [dict get $point vd]
 
     # Hold the control voltages and move the supply
     set low [expr {$vdd * 0.99}]
