@@ -145,7 +145,7 @@ proc loop_parameters {setup ndiv common} {
     set point [operating_point $setup $target $common]
     set band [dict get $point band]
     set vd [dict get $point vd]
-    set currents [pump_currents $setup $band]
+    set currents [pump_currents $setup $band $common]
     set dfdi [proportional_gain $setup $band $vd $common [dict get $currents icp2]]
     return [dict create n $ndiv f_ref_hz 250e6 \
         c_f [filter_capacitance $setup] \

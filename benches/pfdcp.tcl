@@ -229,18 +229,22 @@ proc pfdcp_nodesets {setup netlist band} {
 # Pump currents at one band with static up and dn levels: icp1 is the
 # differential current into the filter (c times dVd/dt) and icp2 the current
 # that pump 2 moves from the slow diode to the fast one, both with up high
-proc pump_currents {setup band {nodesets ""}} {
+proc pump_currents {setup band {common ""}} {
+    if {$common eq ""} {
+        set common [common_reference $setup]
+    }
     set netlist [pfdcp_netlist $setup ""]
-    if {$nodesets eq ""} {set nodesets [pfdcp_nodesets $setup $netlist $band]}
     set deck [pfdcp_head $setup $netlist "* Quasip pump currents at band $band"]
+    set deck [string map [list "vsupply vdd 0 {vdd}" "vsupply vdd 0 pwl(0 0 1n {vdd})"] $deck]
     append deck [pfdcp_blocks $setup $band 0]
+
+    # Hold the preset while the bias starts, then raise up a nanosecond later
     set high [dict get $setup vdd]
-    append deck "vup upsource 0 pwl(0 0 1n 0 1.02n $high)\nrup upsource up 1k\n"
-    append deck "vupb upbsource 0 pwl(0 $high 1n $high 1.02n 0)\nrupb upbsource upb 1k\n"
+    append deck "vup upsource 0 pwl(0 0 8n 0 8.02n $high)\nrup upsource up 1k\n"
+    append deck "vupb upbsource 0 pwl(0 0 1n $high 8n $high 8.02n 0)\nrupb upbsource upb 1k\n"
     append deck "rdn dn 0 1k\nrdnb dnb vdd 1k\nrchop chop vdd 1k\nrchopb chopb 0 1k\n"
-    append deck [pfdcp_preset 0.1e-9]
-    append deck $nodesets
-    append deck ".tran 2p 2.4n 0 20p\n"
+    append deck [pfdcp_preset 7e-9]
+    append deck ".ic v(vcp)=$common v(vcn)=$common\n.tran 2p 9.4n 0 20p\n"
     set table [run_spice $setup pfdcp_currents_b$band $deck \
         "v(vcp) v(vcn) i(vfastout) i(vfastdump) i(vslowout) i(vslowdump)"]
 
@@ -248,13 +252,15 @@ proc pump_currents {setup band {nodesets ""}} {
     set times [dict get $table time]
     set difference [lmap p [dict get $table v(vcp)] n [dict get $table v(vcn)] {expr {$p - $n}}]
     set capacitance [filter_capacitance $setup]
-    set idle [expr {[measure::window_charge $times $difference 0.4e-9 0.9e-9 $capacitance] / 0.5e-9}]
-    set up [expr {[measure::window_charge $times $difference 1.4e-9 2.4e-9 $capacitance] / 1.0e-9}]
+    set idle [expr {[measure::window_charge $times $difference 7.3e-9 7.9e-9 $capacitance] / 0.6e-9}]
+    set up [expr {[measure::window_charge $times $difference 8.4e-9 9.4e-9 $capacitance] / 1.0e-9}]
     set moved [lmap a [dict get $table i(vslowout)] b [dict get $table i(vslowdump)] \
         c [dict get $table i(vfastout)] d [dict get $table i(vfastdump)] {expr {($a + $b - $c - $d) / 2.0}}]
-    set before [pfdcp_average $times $moved 0.4e-9 0.9e-9]
-    set after [pfdcp_average $times $moved 1.4e-9 2.4e-9]
-    return [dict create icp1 [expr {$up - $idle}] icp2 [expr {$after - $before}]]
+    set before [pfdcp_average $times $moved 7.3e-9 7.9e-9]
+    set after [pfdcp_average $times $moved 8.4e-9 9.4e-9]
+    set currents [dict create icp1 [expr {$up - $idle}] icp2 [expr {$after - $before}]]
+    puts stderr [format "pump currents at band %d: icp1 %.3g A, icp2 %.3g A" $band [dict get $currents icp1] [dict get $currents icp2]]
+    return $currents
 }
 
 # Time average of a sampled waveform over a window
@@ -315,7 +321,7 @@ proc bench_pfdcp {} {
 
     # Pump currents and the offset without mismatch
     set nodesets [pfdcp_nodesets $setup $nominal $band]
-    set currents [pump_currents $setup $band $nodesets]
+    set currents [pump_currents $setup $band]
     puts stderr [format "pfdcp: icp1 %.3f uA, icp2 %.3f uA" [expr {[dict get $currents icp1] * 1e6}] [expr {[dict get $currents icp2] * 1e6}]]
     set charges [pfdcp_charges $setup $nominal $band $phases nominal $nodesets]
     set offset_nominal [measure::zero_phase $phases $charges]
