@@ -5,9 +5,11 @@ V {}
 S {}
 E {}
 T {CML divide-by-2 with CMOS output} -400 -400 0 0 0.3 0.3 {}
+T {vbias stays a port so the loop netlist is unchanged, but the divider biases itself from N19 and N20,} -400 -360 0 0 0.2 0.2 {}
+T {because the shared fixed bias fell to a few microamps at ff and the latches stopped toggling.} -400 -340 0 0 0.2 0.2 {}
 C {nfet.sym} 0 0 0 0 {name=N28 model=nmos_slvt l=40n nfin=6}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=tb}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbias}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=nbias}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {buffer tail, about 55 uA at tt} -60 60 0 0 0.2 0.2 {}
@@ -37,10 +39,10 @@ C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=vdd}
 T {triode load, about 0.35 V swing} 1540 60 0 0 0.2 0.2 {}
 C {nfet.sym} 2000 0 0 0 {name=N1 model=nmos_slvt l=40n nfin=8}
 C {lab_pin.sym} 2020 -30 0 1 {name=l21 lab=tm}
-C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=vbias}
+C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=nbias}
 C {lab_pin.sym} 2020 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 2020 0 0 1 {name=l24 lab=vss}
-T {latch tail, about 60 uA at tt} 1940 60 0 0 0.2 0.2 {}
+T {latch tail, about 70 uA at tt} 1940 60 0 0 0.2 0.2 {}
 C {nfet.sym} 0 260 0 0 {name=N2 model=nmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 20 230 0 1 {name=l25 lab=sm}
 C {lab_pin.sym} -20 260 0 0 {name=l26 lab=cp}
@@ -91,10 +93,10 @@ C {lab_pin.sym} 420 520 0 1 {name=l56 lab=vdd}
 T {triode load, about 0.45 V swing} 340 580 0 0 0.2 0.2 {}
 C {nfet.sym} 800 520 0 0 {name=N10 model=nmos_slvt l=40n nfin=8}
 C {lab_pin.sym} 820 490 0 1 {name=l57 lab=ts}
-C {lab_pin.sym} 780 520 0 0 {name=l58 lab=vbias}
+C {lab_pin.sym} 780 520 0 0 {name=l58 lab=nbias}
 C {lab_pin.sym} 820 550 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 820 520 0 1 {name=l60 lab=vss}
-T {latch tail, about 60 uA at tt} 740 580 0 0 0.2 0.2 {}
+T {latch tail, about 70 uA at tt} 740 580 0 0 0.2 0.2 {}
 C {nfet.sym} 1200 520 0 0 {name=N11 model=nmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 1220 490 0 1 {name=l61 lab=ss}
 C {lab_pin.sym} 1180 520 0 0 {name=l62 lab=cn}
@@ -143,48 +145,18 @@ C {lab_pin.sym} 1580 780 0 0 {name=l90 lab=vss}
 C {lab_pin.sym} 1620 810 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 1620 780 0 1 {name=l92 lab=vdd}
 T {triode load, about 0.45 V swing} 1540 840 0 0 0.2 0.2 {}
-C {nfet.sym} 2000 780 0 0 {name=N19 model=nmos_slvt l=40n nfin=4}
-C {lab_pin.sym} 2020 750 0 1 {name=l93 lab=tc}
-C {lab_pin.sym} 1980 780 0 0 {name=l94 lab=vbias}
-C {lab_pin.sym} 2020 810 0 1 {name=l95 lab=vss}
-C {lab_pin.sym} 2020 780 0 1 {name=l96 lab=vss}
-T {converter tail, about 25 uA at tt} 1940 840 0 0 0.2 0.2 {}
-C {nfet.sym} 0 1040 0 0 {name=N20 model=nmos_slvt l=20n nfin=3}
-C {lab_pin.sym} 20 1010 0 1 {name=l97 lab=ca}
-C {lab_pin.sym} -20 1040 0 0 {name=l98 lab=sn}
-C {lab_pin.sym} 20 1070 0 1 {name=l99 lab=tc}
-C {lab_pin.sym} 20 1040 0 1 {name=l100 lab=vss}
-T {converter pair} -60 1100 0 0 0.2 0.2 {}
-C {nfet.sym} 400 1040 0 0 {name=N21 model=nmos_slvt l=20n nfin=3}
-C {lab_pin.sym} 420 1010 0 1 {name=l101 lab=cb}
-C {lab_pin.sym} 380 1040 0 0 {name=l102 lab=sp}
-C {lab_pin.sym} 420 1070 0 1 {name=l103 lab=tc}
-C {lab_pin.sym} 420 1040 0 1 {name=l104 lab=vss}
-T {converter pair} 340 1100 0 0 0.2 0.2 {}
-C {pfet.sym} 800 1040 0 0 {name=N22 model=pmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 820 1010 0 1 {name=l105 lab=ca}
-C {lab_pin.sym} 780 1040 0 0 {name=l106 lab=ca}
-C {lab_pin.sym} 820 1070 0 1 {name=l107 lab=vdd}
-C {lab_pin.sym} 820 1040 0 1 {name=l108 lab=vdd}
-T {mirror diode} 740 1100 0 0 0.2 0.2 {}
-C {pfet.sym} 1200 1040 0 0 {name=N23 model=pmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 1220 1010 0 1 {name=l109 lab=cb}
-C {lab_pin.sym} 1180 1040 0 0 {name=l110 lab=ca}
-C {lab_pin.sym} 1220 1070 0 1 {name=l111 lab=vdd}
-C {lab_pin.sym} 1220 1040 0 1 {name=l112 lab=vdd}
-T {mirror output} 1140 1100 0 0 0.2 0.2 {}
 C {pfet.sym} 1600 1040 0 0 {name=N24 model=pmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 1620 1010 0 1 {name=l113 lab=cx}
-C {lab_pin.sym} 1580 1040 0 0 {name=l114 lab=cb}
+C {lab_pin.sym} 1580 1040 0 0 {name=l114 lab=sp}
 C {lab_pin.sym} 1620 1070 0 1 {name=l115 lab=vdd}
 C {lab_pin.sym} 1620 1040 0 1 {name=l116 lab=vdd}
-T {restoring inverter} 1540 1100 0 0 0.2 0.2 {}
+T {inverter on the slave output, whose swing reaches past the inverter threshold} 1540 1100 0 0 0.2 0.2 {}
 C {nfet.sym} 2000 1040 0 0 {name=N25 model=nmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 2020 1010 0 1 {name=l117 lab=cx}
-C {lab_pin.sym} 1980 1040 0 0 {name=l118 lab=cb}
+C {lab_pin.sym} 1980 1040 0 0 {name=l118 lab=sp}
 C {lab_pin.sym} 2020 1070 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 2020 1040 0 1 {name=l120 lab=vss}
-T {restoring inverter} 1940 1100 0 0 0.2 0.2 {}
+T {inverter on the slave output, whose swing reaches past the inverter threshold} 1940 1100 0 0 0.2 0.2 {}
 C {pfet.sym} 0 1300 0 0 {name=N26 model=pmos_slvt l=20n nfin=3}
 C {lab_pin.sym} 20 1270 0 1 {name=l121 lab=out}
 C {lab_pin.sym} -20 1300 0 0 {name=l122 lab=cx}
@@ -197,6 +169,18 @@ C {lab_pin.sym} 380 1300 0 0 {name=l126 lab=cx}
 C {lab_pin.sym} 420 1330 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 420 1300 0 1 {name=l128 lab=vss}
 T {drives the counter clock} 340 1360 0 0 0.2 0.2 {}
+C {pfet.sym} 2000 780 0 0 {name=N19 model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 2020 750 0 1 {name=l93 lab=nbias}
+C {lab_pin.sym} 1980 780 0 0 {name=l94 lab=vss}
+C {lab_pin.sym} 2020 810 0 1 {name=l95 lab=vdd}
+C {lab_pin.sym} 2020 780 0 1 {name=l96 lab=vdd}
+T {bias reference, fully on like the loads, so the swing follows the loads over corners} 1940 840 0 0 0.2 0.2 {}
+C {nfet.sym} 0 1040 0 0 {name=N20 model=nmos_slvt l=40n nfin=2}
+C {lab_pin.sym} 20 1010 0 1 {name=l97 lab=nbias}
+C {lab_pin.sym} -20 1040 0 0 {name=l98 lab=nbias}
+C {lab_pin.sym} 20 1070 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 20 1040 0 1 {name=l100 lab=vss}
+T {bias diode, about 18 uA at tt} -60 1100 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=inp}
 C {iopin.sym} -400 -280 0 0 {name=p2 lab=inn}
 C {iopin.sym} -400 -260 0 0 {name=p3 lab=out}

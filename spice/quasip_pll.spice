@@ -1,7 +1,7 @@
 * Quasip clock PLL
 
 * Tap dummy: the input gates of div2 or outbuf, with source and drain on vss,
-* so that every stage sees the same load.
+* so that every stage sees the same load. Both inputs are 3-fin SLVT devices.
 .subckt tap_dummy inp inn vss nfin=3
 Nd1 vss inp vss vss nmos_slvt l=20n nfin={nfin}
 Nd2 vss inn vss vss nmos_slvt l=20n nfin={nfin}
@@ -12,9 +12,9 @@ Nd2 vss inn vss vss nmos_slvt l=20n nfin={nfin}
 .subckt ring_loads ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n enable clkp clkn half vbias vdd vss
 xdivider ph0p ph0n half vbias vdd vss div2
 xbuffer ph2p ph2n enable clkp clkn vbias vdd vss outbuf
-xdummy_div1 ph1p ph1n vss tap_dummy nfin=4
-xdummy_div2 ph2p ph2n vss tap_dummy nfin=4
-xdummy_div3 ph3p ph3n vss tap_dummy nfin=4
+xdummy_div1 ph1p ph1n vss tap_dummy nfin=3
+xdummy_div2 ph2p ph2n vss tap_dummy nfin=3
+xdummy_div3 ph3p ph3n vss tap_dummy nfin=3
 xdummy_buf0 ph0p ph0n vss tap_dummy nfin=3
 xdummy_buf1 ph1p ph1n vss tap_dummy nfin=3
 xdummy_buf3 ph3p ph3n vss tap_dummy nfin=3
