@@ -1,7 +1,7 @@
 # Divider measurements
 
 namespace eval ::measure {
-    namespace export period_ratios settled_from level_range
+    namespace export period_ratios edge_counts settled_from level_range
 }
 
 proc ::measure::period_ratios {edges period} {
@@ -23,6 +23,40 @@ proc ::measure::period_ratios {edges period} {
         lappend ratios [expr {($stop - $start) / $period}]
     }
     return $ratios
+}
+
+# Input edges inside each output period, for an input whose frequency drifts
+proc ::measure::edge_counts {input_edges output_edges} {
+    if {[llength $output_edges] < 2} {
+        error "edge_counts: needs at least 2 output edges, found [llength $output_edges]"
+    }
+    require_numbers "input edges" $input_edges
+    require_numbers "output edges" $output_edges
+    foreach list [list $input_edges $output_edges] what {input output} {
+        foreach earlier [lrange $list 0 end-1] later [lrange $list 1 end] {
+            if {$later <= $earlier} {
+                error "edge_counts: $what edge $later does not follow edge $earlier"
+            }
+        }
+    }
+    if {[lindex $input_edges 0] eq "" || [lindex $input_edges 0] > [lindex $output_edges 0]
+            || [lindex $input_edges end] < [lindex $output_edges end]} {
+        error "edge_counts: the input edges do not span the output edges"
+    }
+
+    # Count input edges from each output edge up to the next
+    set counts {}
+    set index 0
+    foreach start [lrange $output_edges 0 end-1] stop [lrange $output_edges 1 end] {
+        while {[lindex $input_edges $index] < $start} {incr index}
+        set count 0
+        while {$index < [llength $input_edges] && [lindex $input_edges $index] < $stop} {
+            incr count
+            incr index
+        }
+        lappend counts $count
+    }
+    return $counts
 }
 
 # Index of the first output period from which every period has the target ratio,

@@ -48,6 +48,34 @@ test divider-1.7 {a negative period is refused} -body {
     measure::period_ratios {0 2e-10} -1e-10
 } -returnCodes error -match glob -result "*not positive*"
 
+test divider-4.1 {a divide-by-2 counts 2 input edges a period, not 1 or 4} -body {
+    measure::edge_counts {0 1 2 3 4 5 6 7 8} {0.5 2.5 4.5 6.5}
+} -result {2 2 2}
+
+test divider-4.2 {an input that slows still counts 2 a period} -body {
+    measure::edge_counts {0 1 2 3.5 5 7 9 11 13} {0.5 2.5 5.5 9.5}
+} -result {2 2 2}
+
+test divider-4.3 {a missed toggle shows as 3 or 1} -body {
+    measure::edge_counts {0 1 2 3 4 5 6 7 8} {0.5 2.5 5.5 6.5}
+} -result {2 3 1}
+
+test divider-4.4 {swapped input and output lists are refused} -body {
+    measure::edge_counts {0.5 2.5 4.5 6.5} {0 1 2 3 4 5 6 7 8}
+} -returnCodes error -match glob -result "*do not span*"
+
+test divider-4.5 {input edges out of order are refused} -body {
+    measure::edge_counts {0 2 1 3 4} {0.5 2.5}
+} -returnCodes error -match glob -result "*input edge 1 does not follow*"
+
+test divider-4.6 {no input edges are refused} -body {
+    measure::edge_counts {} {0.5 2.5}
+} -returnCodes error -match glob -result "*do not span*"
+
+test divider-4.7 {a garbled output edge is refused} -body {
+    measure::edge_counts {0 1 2 3} {0.5 x}
+} -returnCodes error -match glob -result "*not a finite number*"
+
 test divider-2.1 {a counter that settles after two periods} -body {
     measure::settled_from {3.0 7.0 5.0 5.0 5.0} 5 0.1
 } -result 2
