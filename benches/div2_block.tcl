@@ -43,12 +43,22 @@ proc div2_ring_case {setup band vd common nsel} {
     # still drift while the bias settles
     set difference [lmap p [dict get $table v(ph0p)] m [dict get $table v(ph0n)] {expr {$p - $m}}]
     set ring_edges [measure::after_time [measure::crossings $times $difference 0.0 rise] $start]
+
+    # Start where every ring period stays within 5 % of the last, because the
+    # ring takes up to 6 ns to reach its amplitude at ss, -40 C
+    set periods [measure::period_ratios $ring_edges [expr {[lindex $ring_edges end] - [lindex $ring_edges end-1]}]]
+    set steady [measure::settled_from $periods 1.0 0.05]
+    if {$steady < 0 || [llength $ring_edges] - $steady < 8} {
+        error "div2 ring band $band: the ring never settles after [format %.1f [expr {$start * 1e9}]] ns"
+    }
+    set ring_edges [lrange $ring_edges $steady end]
+    set start [lindex $ring_edges 0]
     set ring [measure::frequency $times $difference 0.0 $start]
     lassign [measure::level_range $times [dict get $table v(ph0p)] $start $stop] plus_low plus_high
     lassign [measure::level_range $times [dict get $table v(ph0n)] $start $stop] minus_low minus_high
 
     # Count ring periods in every divider period
-    set edges [measure::after_time [measure::crossings $times [dict get $table v(half)] [expr {$vdd / 2}] rise] [expr {$start + 0.3e-9}]]
+    set edges [measure::after_time [measure::crossings $times [dict get $table v(half)] [expr {$vdd / 2}] rise] [expr {$start + 0.1e-9}]]
     set edges [lmap edge $edges {if {$edge < [lindex $ring_edges end]} {set edge} else continue}]
     if {[llength $edges] < 4} {
         puts stderr [format "div2 ring band %d vd %+.3f: ring %.3f GHz, only %d divider edges" $band $vd [expr {$ring / 1e9}] [llength $edges]]
@@ -64,12 +74,12 @@ proc div2_ring_case {setup band vd common nsel} {
     set divides [expr {[measure::settled_from $counts 2 0.5] == 0}]
 
     # Fail a divider that stays silent for the first ring periods
-    set lead [measure::edge_counts $ring_edges [list [expr {$start + 0.3e-9}] [lindex $edges 0]]]
+    set lead [measure::edge_counts $ring_edges [list $start [lindex $edges 0]]]
     if {$lead > 2} {set divides 0}
 
     # Check the buffer holds low before enable and toggles after it
-    lassign [measure::level_range $times [dict get $table v(clkp)] $start [expr {$enable_at - 0.1e-9}]] - held_p
-    lassign [measure::level_range $times [dict get $table v(clkn)] $start [expr {$enable_at - 0.1e-9}]] - held_n
+    lassign [measure::level_range $times [dict get $table v(clkp)] 2e-9 [expr {$enable_at - 0.1e-9}]] - held_p
+    lassign [measure::level_range $times [dict get $table v(clkn)] 2e-9 [expr {$enable_at - 0.1e-9}]] - held_n
     set after [expr {$enable_at + 1e-9}]
     set buffer [measure::frequency $times [dict get $table v(clkp)] [expr {$vdd / 2}] $after]
     lassign [measure::level_range $times [dict get $table v(clkp)] $after $stop] clock_low clock_high

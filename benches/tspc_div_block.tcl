@@ -1,8 +1,9 @@
 # tspc_div block testbench
 
-# Counters, each clocked through its own copy of the div2 output stage.
-# Every counter gets its own start state on q0 to q4; an empty state list
-# leaves the flip-flops to the operating point.
+# Counters, each clocked through its own copy of the div2 output stage and
+# started from its own state on q0 to q4. The run skips the operating point
+# (uic), because it does not converge with the dynamic nodes held, so the
+# precharged nodes and the clock path get their clock-low levels as well.
 proc tspc_deck {setup selects states frequency stop} {
     set period [expr {1.0 / $frequency}]
     set step [expr {min($period / 50.0, 4e-12)}]
@@ -27,16 +28,16 @@ Nbuffern$index in$index clockb$index 0 0 nmos_slvt l=20n nfin=2
 xcounter$index in$index nsel${index}_0 nsel${index}_1 nsel${index}_2 out$index vcount 0 tspc_div
 cfeedback$index out$index 0 {cscale*1.5f}
 "
-        if {$state ne ""} {
-            set conditions {}
-            for {set bit 0} {$bit < 5} {incr bit} {
-                lappend conditions "v(xcounter$index.q$bit)=[expr {($state >> $bit) & 1 ? [dict get $setup vdd] : 0}]"
-            }
-            append deck ".ic [join $conditions]\n"
+        set vdd [dict get $setup vdd]
+        set conditions [list "v(clockb$index)=$vdd" "v(in$index)=0"]
+        for {set bit 0} {$bit < 5} {incr bit} {
+            lappend conditions "v(xcounter$index.q$bit)=[expr {($state >> $bit) & 1 ? $vdd : 0}]"
+            lappend conditions "v(xcounter$index.b$bit)=$vdd"
         }
+        append deck ".ic [join $conditions]\n"
         incr index
     }
-    append deck ".tran $step $stop 0 $step\n"
+    append deck ".tran $step $stop 0 $step uic\n"
     return $deck
 }
 
@@ -101,9 +102,9 @@ proc bench_tspc_div_block {} {
         }
     }
 
-    # Sweep the clock from the operating-point state, every select in one run
+    # Sweep the clock from state 0, every select in one run
     foreach sweep {0.75e9 3.5e9 5.0e9 7.0e9 9.0e9} {
-        set results [tspc_settling $setup tspc_speed_[format %.2f [expr {$sweep / 1e9}]] {0 1 2 3 4} {{} {} {} {} {}} $sweep]
+        set results [tspc_settling $setup tspc_speed_[format %.2f [expr {$sweep / 1e9}]] {0 1 2 3 4} {0 0 0 0 0} $sweep]
         set text {}
         foreach nsel {0 1 2 3 4} settled $results {
             lappend text [expr {$settled >= 0 && $settled <= $allowed ? "/[expr {5 + $nsel}] ok" : "/[expr {5 + $nsel}] fails"}]
