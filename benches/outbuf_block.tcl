@@ -44,11 +44,13 @@ cspinen clkn 0 40f
 
     # Check the enabled outputs toggle at the input frequency
     set from [expr {$rise + 0.5e-9}]
-    set toggling [measure::frequency $times [dict get $table v(clkp)] [expr {$vdd / 2}] $from]
     set edges [measure::after_time [measure::crossings $times [dict get $table v(clkp)] [expr {$vdd / 2}] rise] $from]
     set edges [lmap edge $edges {if {$edge < $fall} {set edge} else continue}]
-    set ratios [measure::period_ratios $edges [expr {1.0 / $frequency}]]
-    set follows [expr {[measure::settled_from $ratios 1.0 0.1] == 0}]
+    set follows 0
+    if {[llength $edges] >= 3} {
+        set ratios [measure::period_ratios $edges [expr {1.0 / $frequency}]]
+        set follows [expr {[measure::settled_from $ratios 1.0 0.1] == 0}]
+    }
     lassign [measure::level_range $times [dict get $table v(clkp)] $from $fall] low high
     puts stderr [format "outbuf, swing %.2f V, %.2f GHz: held at most %.3f V while disabled, enabled %s from %.3f to %.3f V" \
         $swing [expr {$frequency / 1e9}] $held [expr {$follows ? "follows the input" : "fails"}] $low $high]
