@@ -8,7 +8,7 @@ VENV := build/venv
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells venv unit model-test signoff test loop vco model push drift clean
+.PHONY: all cells venv unit model-test signoff test loop vco model push drift dividers clean
 
 all: cells venv
 
@@ -61,6 +61,28 @@ push: cells
 # Drift over temperature at fixed bands, written to doc/results/drift.md
 drift: cells
 	$(TCLSH) benches/quasip.tcl drift
+
+# Divider and buffer block testbenches at the corners and crossings; the
+# counter's start-state runs are long, so the crossings run div2 and outbuf only
+DIVIDER_RUNS := tt:tt:: ss:ss:: ff:ff:: ss_cold:ss:-40: ff_hot:ff:125:0.665
+
+dividers: cells
+	@failed=""; \
+	for run in $(DIVIDER_RUNS); do \
+	    IFS=: read name corner temp vdd <<< "$$run"; \
+	    settings="SIGNOFF_CORNER=$$corner"; \
+	    [ -n "$$temp" ] && settings="$$settings SIGNOFF_TEMP=$$temp"; \
+	    [ -n "$$vdd" ] && settings="$$settings SIGNOFF_VDD=$$vdd"; \
+	    benches="div2_block outbuf_block"; \
+	    [ "$$name" = "$$corner" ] && benches="$$benches tspc_div_block"; \
+	    for bench in $$benches; do \
+	        echo "running $$bench at $$name"; \
+	        env $$settings SIGNOFF_DIR=build/dividers/$$name/$$bench \
+	            $(TCLSH) benches/quasip.tcl $$bench || failed="$$failed $$bench@$$name"; \
+	    done; \
+	done; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi; \
+	echo "every divider and buffer bench passed"
 
 clean:
 	rm -rf build
