@@ -13,8 +13,8 @@ vcontrolp cpdrive 0 [expr {$common + $vd / 2.0}]
 vcontroln cndrive 0 [expr {$common - $vd / 2.0}]
 rcontrolp cpdrive vcp 100
 rcontroln cndrive vcn 100
-xfilter vcp vcn 0 vdd 0 lpf
-xvco vcp vcn band0 band1 band2 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vbn_fast vbn_slow vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vdd 0 vco
+xfilter vcp vcn dumpp dumpn vcmref 0 vbn_cp1 vdd 0 lpf
+xvco vcp vcn band0 band1 band2 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vbn_fast vbn_slow vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vcmref vdd 0 vco
 xloads ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n enable clkp clkn half vbias vdd 0 ring_loads
 venable enablesource 0 pwl(0 0 $enable_at 0 [expr {$enable_at + 20e-12}] {vdd})
 renable enablesource enable 1k

@@ -22,7 +22,7 @@ renable enablesource enable 1k
 vcontrol cdrive 0 0.457
 rcontrolp cdrive vcp 100
 rcontroln cdrive vcn 100
-xbias vcp vcn vbn_fast vbn_slow vbn_cons vbp vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias band0 band1 band2 kick sense vdd 0 biasgen
+xbias vcp vcn vbn_fast vbn_slow vbn_cons vbp vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vbp1 vbp2 band0 band1 band2 kick sense vcmref vdd 0 biasgen
 xstart kick sense vdd 0 startup
 xbuffer inp inn enable clkp clkn vbias vdd 0 outbuf
 cspinep clkp 0 40f
