@@ -279,30 +279,30 @@ C {lab_pin.sym} 80 2970 0 0 {name=l176 lab=pslow}
 C {lab_pin.sym} 120 3000 0 1 {name=l177 lab=vdd}
 C {lab_pin.sym} 120 2970 0 1 {name=l178 lab=vdd}
 T {pump 1 bias, half of the slow share} 260 2960 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 2970 0 0 {name=Ndcp1 model=nmos_slvt l=40n nfin=4}
+C {nfet.sym} 1000 2970 0 0 {name=Ndcp1 model=nmos_slvt l=40n nfin=12}
 C {lab_pin.sym} 1020 2940 0 1 {name=l179 lab=vbn_cp1}
 C {lab_pin.sym} 980 2970 0 0 {name=l180 lab=vbn_cp1}
 C {lab_pin.sym} 1020 3000 0 1 {name=l181 lab=vss}
 C {lab_pin.sym} 1020 2970 0 1 {name=l182 lab=vss}
-T {pump 1 diode at Ib} 1160 2960 0 0 0.2 0.2 {}
-C {pfet.sym} 100 3080 0 0 {name=Np2f model=pmos_slvt l=40n nfin=2}
+T {12 fins set Icp1 for a damping of 1.1 at ff, N = 18 in the loop model} 1160 2960 0 0 0.2 0.2 {}
+C {pfet.sym} 100 3080 0 0 {name=Np2f model=pmos_slvt l=40n nfin=3}
 C {lab_pin.sym} 120 3050 0 1 {name=l183 lab=vbn_cp2}
 C {lab_pin.sym} 80 3080 0 0 {name=l184 lab=pfast}
 C {lab_pin.sym} 120 3110 0 1 {name=l185 lab=vdd}
 C {lab_pin.sym} 120 3080 0 1 {name=l186 lab=vdd}
-T {pump 2 bias, half of the fast share} 260 3070 0 0 0.2 0.2 {}
-C {pfet.sym} 1000 3080 0 0 {name=Np2s model=pmos_slvt l=40n nfin=2}
+T {pump 2 bias, three quarters of the fast share} 260 3070 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 3080 0 0 {name=Np2s model=pmos_slvt l=40n nfin=3}
 C {lab_pin.sym} 1020 3050 0 1 {name=l187 lab=vbn_cp2}
 C {lab_pin.sym} 980 3080 0 0 {name=l188 lab=pslow}
 C {lab_pin.sym} 1020 3110 0 1 {name=l189 lab=vdd}
 C {lab_pin.sym} 1020 3080 0 1 {name=l190 lab=vdd}
-T {pump 2 bias, half of the slow share} 1160 3070 0 0 0.2 0.2 {}
-C {nfet.sym} 100 3190 0 0 {name=Ndcp2 model=nmos_slvt l=40n nfin=4}
+T {pump 2 bias, three quarters of the slow share} 1160 3070 0 0 0.2 0.2 {}
+C {nfet.sym} 100 3190 0 0 {name=Ndcp2 model=nmos_slvt l=40n nfin=7}
 C {lab_pin.sym} 120 3160 0 1 {name=l191 lab=vbn_cp2}
 C {lab_pin.sym} 80 3190 0 0 {name=l192 lab=vbn_cp2}
 C {lab_pin.sym} 120 3220 0 1 {name=l193 lab=vss}
 C {lab_pin.sym} 120 3190 0 1 {name=l194 lab=vss}
-T {pump 2 diode at Ib, same as pump 1} 260 3180 0 0 0.2 0.2 {}
+T {7 fins on 3 + 3 of the shares set Icp2 for a bandwidth near 9 MHz in the loop model} 260 3180 0 0 0.2 0.2 {}
 T {pump 2 source bias, a replica of its own tail} 0 3300 0 0 0.35 0.35 {}
 C {nfet.sym} 100 3400 0 0 {name=Nq1 model=nmos_slvt l=40n nfin=6}
 C {lab_pin.sym} 120 3370 0 1 {name=l195 lab=q1}
