@@ -2,7 +2,7 @@
 
 # Lock bounds over the judging window
 proc lock_rules {} {
-    return [dict create window 20 spread 4e-12 drift 1e-12 step 50e-12 margin 10 longest 110 frequency 1e6]
+    return [dict create window 20 spread 4e-12 drift 1e-12 step 30e-12 longest 110 frequency 0.1e6 probes 3]
 }
 
 # Whole transistor loop deck
@@ -45,16 +45,18 @@ proc ring_frequency {table from} {
     return [measure::frequency $times $difference 0.0 $from]
 }
 
-# Cycles the transistor run needs, from the model's response to the same start
+# Cycles the transistor run needs: the fewest after which the model's own
+# last window stays within half the spread bound of its final value and
+# drifts by at most half the drift bound, so the run has margin
 proc planned_cycles {parameters_file step frequency_error rules} {
     set longest [dict get $rules longest]
     set response [model_step $parameters_file $step $frequency_error $longest]
     set window [dict get $rules window]
-    for {set first 0} {$first + $window <= [llength $response]} {incr first} {
-        set span [lrange $response $first [expr {$first + $window - 1}]]
-        set spread [expr {[tcl::mathfunc::max {*}$span] - [tcl::mathfunc::min {*}$span]}]
-        if {$spread <= [dict get $rules spread] && abs([measure::trend $span]) <= [dict get $rules drift]} {
-            return [expr {min($first + $window + [dict get $rules margin], $longest)}]
+    for {set cycles $window} {$cycles <= $longest} {incr cycles} {
+        set span [lrange $response [expr {$cycles - $window}] [expr {$cycles - 1}]]
+        set largest [tcl::mathfunc::max {*}[lmap offset $span {expr {abs($offset)}}]]
+        if {$largest <= [dict get $rules spread] / 2.0 && abs([measure::trend $span]) <= [dict get $rules drift] / 2.0} {
+            return $cycles
         }
     }
     error "the model does not settle within $longest cycles, so the transistor run can't be planned"
@@ -123,7 +125,7 @@ proc bench_loop {} {
         set frequency_error [expr {$frequency - $target}]
         puts stderr [format "loop probe %d: vd %+.4f V gives %.4f GHz, %+.2f MHz from the target" \
             $attempt $vd [expr {$frequency / 1e9}] [expr {$frequency_error / 1e6}]]
-        if {abs($frequency_error) <= [dict get $rules frequency] || $attempt == 2} {
+        if {abs($frequency_error) <= [dict get $rules frequency] || $attempt == [dict get $rules probes]} {
             break
         }
         set vd [expr {$vd - $frequency_error / $kv}]
