@@ -162,3 +162,164 @@ Second review
      - moderate
      - Keep converting with ``swap`` low after zeroing and update DUTY each time.
      - Not covered yet: the SAR logic is not built.
+
+Review of the first transistor loop
+-----------------------------------
+
+The first loop was read as a netlist and its sign-off run was read cycle by
+cycle. Each case below was checked against the loop equations and the measured
+figures before the plan changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - Pump tails steered into the opposite output between pulses turn source
+       and tail mismatch into a standing current on the filter: 620 ps of
+       static phase error at three sigma over 30 seeds.
+     - serious
+     - Pulsed first pump: each tail reaches the filter only during ``up`` or
+       ``dn`` and goes to a dump node held at that output's voltage between
+       pulses.
+     - ``pfdcp`` row ``static_phase_mismatch`` over 30 seeds; ``static_phase``
+       at every corner; the loop at N = 10.
+   * - R16
+     - Equal pump currents and 15 pF gave a damping of 0.5 and 3.3 dB of
+       peaking, and the step did not settle in 60 cycles.
+     - serious
+     - Pump ratios set from the loop model: the first pump's diode has 12 fins
+       and the second pump's mirror 3 + 3 fins into a 7-fin diode.
+     - ``model`` rows ``bandwidth_n10``, ``bandwidth_n18``, ``peaking_n10`` and
+       ``peaking_n18`` at every corner; ``lock_typical``; ``model_agreement``.
+   * - R17
+     - The oscillator gain spread about 3:1 over corners, so damping and
+       bandwidth move by 1.7 times.
+     - serious
+     - The loop's parameters are measured at every corner and the pump ratios
+       are set on the worst case. The steering pair's gm over Ib still spreads
+       about 4.5 times between ss and ff, which puts the damping near 3 at ss.
+     - ``model`` rows at every corner; ``lock`` at ss and ff. The steering
+       pair's spread is listed in ``signoff/pending``.
+   * - R18
+     - The band current rose hot, so the ring ran 1.7 times faster at 125 C
+       than at -40 C, and 2.5 GHz was lost at ss.
+     - serious
+     - Band current and replica swing from one unit current, the swing across
+       a resistor, so the delay goes as R C / k; ``rscale`` in the corners.
+     - ``vco`` rows at every corner with ``rscale``; the drift run
+       (``make drift``).
+   * - R19
+     - ``div2`` stayed high at ff while the ring swung 0.50 to 0.71 V.
+     - serious
+     - ``div2`` biases itself from its own reference instead of the weak
+       ``vbias`` line.
+     - ``div2`` testbench on the ring's own waveform at every corner and
+       crossing (``make dividers``); ``lock`` at ff.
+   * - R20
+     - One fixed symmetric load left the swing varying 23 % at tt and 38 % at
+       ff.
+     - moderate
+     - Load slices on ``vbp1`` and ``vbp2`` switched with the band, and wider
+       pairs.
+     - ``swing_variation`` at every corner.
+   * - R21
+     - The pumps' common-mode loop starts from a zero gate after power-up and
+       starves the ring for about 40 ns.
+     - moderate
+     - The filter preset ties both nodes to the common-mode reference, and the
+       sequencer waits at least 16 reference cycles.
+     - ``pfdcp`` prints the common mode's settling time. The sequencer case is
+       not covered yet: the control logic is not built.
+   * - R22
+     - The ring runs at about a tenth of its power budget, so random jitter at
+       ss is at risk.
+     - moderate
+     - Size the ring current from the jitter estimate.
+     - Not covered yet: the jitter estimate is not built.
+   * - R23
+     - Pump sources and the second pump's bias diode used 200 nm gates, beyond
+       the kit's fitted lengths.
+     - moderate
+     - Long devices are stacks of 40 nm gates.
+     - Reading of the exported netlists: every device has l = 20n or 40n.
+   * - R24
+     - Block benches named the kit by an absolute path, and tap dummies had 4
+       fins where ``div2`` has 3.
+     - minor
+     - Benches reach the kit through ``PDK_ROOT``; dummies equal the real
+       inputs.
+     - Block testbenches on a clean clone; ``ring_loads``.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - A pulsed second pump pulls twice Icp2 out of both diodes at every reset
+       pulse and slows the ring for that time.
+     - serious
+     - The second pump dumps into the opposite diodes, so its tails stay on.
+     - The loop runs. The spur and jitter estimate are not built yet.
+   * - R26
+     - A swing taken from a copy of the band current cancels the band code.
+     - serious
+     - Band current k Iu and swing Iu R from one unit current.
+     - ``vco`` rows and ``swing_variation`` at every corner; the drift run.
+   * - R27
+     - Capacitor spread and N move the damping so far that a 0.95 to 1.2
+       window fails.
+     - serious
+     - Damping of at least 0.95 at ff, N = 18, with C at -20 %.
+     - ``peaking_n18`` and ``peaking_n10`` at every corner.
+   * - R28
+     - Bandwidth tolerances stack beyond the 2:1 window from a 9 to 10 MHz aim.
+     - serious
+     - Aim near 8.8 MHz and let the model show the worst cases.
+     - ``bandwidth_n10`` and ``bandwidth_n18`` at every corner; the model bench
+       also prints the bandwidth at the ends of the control range.
+   * - R29
+     - The pulsed pump's common-mode sources run in weak inversion at about
+       1.5 % of Icp1, which costs 153 / sqrt(nfin) ps at three sigma.
+     - serious
+     - The two sources are chopped between the outputs every reference cycle.
+     - ``pfdcp`` over 30 seeds.
+   * - R30
+     - With the detector disabled nothing sets the filter's common mode, and
+       the common-mode loop is 25 to 50 times slower.
+     - moderate
+     - The filter preset ties both nodes to the common-mode reference.
+     - ``pfdcp`` common-mode settling time. The sequencer case is not covered
+       yet.
+   * - R31
+     - A drift budget of half a band's range leaves no reach for a target
+       accepted off its band's centre.
+     - moderate
+     - Drift at a fixed code at most 5 % from -40 to 125 C.
+     - The drift run (``make drift``), recorded in ``doc/results/drift.md``.
+   * - R32
+     - A run that ends on a slow tail passes a spread test alone.
+     - moderate
+     - Lock needs the spread within 4 ps and the least-squares drift within
+       1 ps over the last 20 cycles, and the run length comes from the model's
+       response.
+     - ``lock_typical`` and ``lock``; measurement tests of a slow tail.
+   * - R33
+     - A window of 64 +- 5 rejects both neighbours of a target midway between
+       bands.
+     - serious
+     - Accept 64 +- 7.
+     - Not covered yet: the control logic is not built.
