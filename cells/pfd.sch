@@ -261,82 +261,113 @@ C {lab_pin.sym} 1100 2340 0 1 {name=l168 lab=vss}
 T {NAND2, fans out to four gates} 1150 2280 0 0 0.2 0.2 {}
 T {chop toggle, divides the reset pulses by two} 0 2710 0 0 0.3 0.3 {}
 C {pfet.sym} 0 2860 0 0 {name=NT1 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 20 2830 0 1 {name=l169 lab=t1}
-C {lab_pin.sym} -20 2860 0 0 {name=l170 lab=chop}
+C {lab_pin.sym} 20 2830 0 1 {name=l169 lab=rstb}
+C {lab_pin.sym} -20 2860 0 0 {name=l170 lab=rst}
 C {lab_pin.sym} 20 2890 0 1 {name=l171 lab=vdd}
 C {lab_pin.sym} 20 2860 0 1 {name=l172 lab=vdd}
-T {TSPC toggle, input stage; chop fed back as D} 70 2800 0 0 0.2 0.2 {}
-C {pfet.sym} 360 2860 0 0 {name=NT2 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 380 2830 0 1 {name=l173 lab=ta}
+T {inverts the reset pulse for the transmission gates} 70 2800 0 0 0.2 0.2 {}
+C {nfet.sym} 360 2860 0 0 {name=NT2 model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 380 2830 0 1 {name=l173 lab=rstb}
 C {lab_pin.sym} 340 2860 0 0 {name=l174 lab=rst}
-C {lab_pin.sym} 380 2890 0 1 {name=l175 lab=t1}
-C {lab_pin.sym} 380 2860 0 1 {name=l176 lab=vdd}
-T {TSPC toggle, input stage} 430 2800 0 0 0.2 0.2 {}
+C {lab_pin.sym} 380 2890 0 1 {name=l175 lab=vss}
+C {lab_pin.sym} 380 2860 0 1 {name=l176 lab=vss}
+T {inverts the reset pulse for the transmission gates} 430 2800 0 0 0.2 0.2 {}
 C {nfet.sym} 720 2860 0 0 {name=NT3 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 740 2830 0 1 {name=l177 lab=ta}
-C {lab_pin.sym} 700 2860 0 0 {name=l178 lab=chop}
-C {lab_pin.sym} 740 2890 0 1 {name=l179 lab=vss}
+C {lab_pin.sym} 740 2830 0 1 {name=l177 lab=ma}
+C {lab_pin.sym} 700 2860 0 0 {name=l178 lab=rstb}
+C {lab_pin.sym} 740 2890 0 1 {name=l179 lab=chop}
 C {lab_pin.sym} 740 2860 0 1 {name=l180 lab=vss}
-T {TSPC toggle, input stage} 790 2800 0 0 0.2 0.2 {}
+T {master gate, open while rst is low, so it samples chop between pulses} 790 2800 0 0 0.2 0.2 {}
 C {pfet.sym} 1080 2860 0 0 {name=NT4 model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 1100 2830 0 1 {name=l181 lab=tb}
+C {lab_pin.sym} 1100 2830 0 1 {name=l181 lab=ma}
 C {lab_pin.sym} 1060 2860 0 0 {name=l182 lab=rst}
-C {lab_pin.sym} 1100 2890 0 1 {name=l183 lab=vdd}
+C {lab_pin.sym} 1100 2890 0 1 {name=l183 lab=chop}
 C {lab_pin.sym} 1100 2860 0 1 {name=l184 lab=vdd}
-T {TSPC toggle, precharge} 1150 2800 0 0 0.2 0.2 {}
-C {nfet.sym} 1440 2860 0 0 {name=NT5 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 1460 2830 0 1 {name=l185 lab=tb}
-C {lab_pin.sym} 1420 2860 0 0 {name=l186 lab=ta}
-C {lab_pin.sym} 1460 2890 0 1 {name=l187 lab=tn}
-C {lab_pin.sym} 1460 2860 0 1 {name=l188 lab=vss}
-T {TSPC toggle, evaluate} 1510 2800 0 0 0.2 0.2 {}
-C {nfet.sym} 1800 2860 0 0 {name=NT6 model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 1820 2830 0 1 {name=l189 lab=tn}
-C {lab_pin.sym} 1780 2860 0 0 {name=l190 lab=rst}
+T {master gate, open while rst is low} 1150 2800 0 0 0.2 0.2 {}
+C {pfet.sym} 1440 2860 0 0 {name=NT5 model=pmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 1460 2830 0 1 {name=l185 lab=mb}
+C {lab_pin.sym} 1420 2860 0 0 {name=l186 lab=ma}
+C {lab_pin.sym} 1460 2890 0 1 {name=l187 lab=vdd}
+C {lab_pin.sym} 1460 2860 0 1 {name=l188 lab=vdd}
+T {master inverter, two fins drive the slave gate within the pulse} 1510 2800 0 0 0.2 0.2 {}
+C {nfet.sym} 1800 2860 0 0 {name=NT6 model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 1820 2830 0 1 {name=l189 lab=mb}
+C {lab_pin.sym} 1780 2860 0 0 {name=l190 lab=ma}
 C {lab_pin.sym} 1820 2890 0 1 {name=l191 lab=vss}
 C {lab_pin.sym} 1820 2860 0 1 {name=l192 lab=vss}
-T {TSPC toggle, evaluate} 1870 2800 0 0 0.2 0.2 {}
-C {pfet.sym} 0 3120 0 0 {name=NT7 model=pmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 20 3090 0 1 {name=l193 lab=chop}
-C {lab_pin.sym} -20 3120 0 0 {name=l194 lab=tb}
+T {master inverter, two fins drive the slave gate within the pulse} 1870 2800 0 0 0.2 0.2 {}
+C {pfet.sym} 0 3120 0 0 {name=NT7 model=pmos_rvt l=40n nfin=1}
+C {lab_pin.sym} 20 3090 0 1 {name=l193 lab=ma}
+C {lab_pin.sym} -20 3120 0 0 {name=l194 lab=mb}
 C {lab_pin.sym} 20 3150 0 1 {name=l195 lab=vdd}
 C {lab_pin.sym} 20 3120 0 1 {name=l196 lab=vdd}
-T {TSPC toggle, output stage} 70 3060 0 0 0.2 0.2 {}
-C {nfet.sym} 360 3120 0 0 {name=NT8 model=nmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 380 3090 0 1 {name=l197 lab=chop}
-C {lab_pin.sym} 340 3120 0 0 {name=l198 lab=tb}
-C {lab_pin.sym} 380 3150 0 1 {name=l199 lab=tm}
+T {weak rvt keeper holds the master while rst is high} 70 3060 0 0 0.2 0.2 {}
+C {nfet.sym} 360 3120 0 0 {name=NT8 model=nmos_rvt l=40n nfin=1}
+C {lab_pin.sym} 380 3090 0 1 {name=l197 lab=ma}
+C {lab_pin.sym} 340 3120 0 0 {name=l198 lab=mb}
+C {lab_pin.sym} 380 3150 0 1 {name=l199 lab=vss}
 C {lab_pin.sym} 380 3120 0 1 {name=l200 lab=vss}
-T {TSPC toggle, output stage} 430 3060 0 0 0.2 0.2 {}
+T {weak rvt keeper holds the master while rst is high} 430 3060 0 0 0.2 0.2 {}
 C {nfet.sym} 720 3120 0 0 {name=NT9 model=nmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 740 3090 0 1 {name=l201 lab=tm}
+C {lab_pin.sym} 740 3090 0 1 {name=l201 lab=sa}
 C {lab_pin.sym} 700 3120 0 0 {name=l202 lab=rst}
-C {lab_pin.sym} 740 3150 0 1 {name=l203 lab=vss}
+C {lab_pin.sym} 740 3150 0 1 {name=l203 lab=mb}
 C {lab_pin.sym} 740 3120 0 1 {name=l204 lab=vss}
-T {TSPC toggle, output stage} 790 3060 0 0 0.2 0.2 {}
+T {slave gate, open during the reset pulse; only the small node sa must flip within the pulse} 790 3060 0 0 0.2 0.2 {}
 C {pfet.sym} 1080 3120 0 0 {name=NT10 model=pmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 1100 3090 0 1 {name=l205 lab=chopb}
-C {lab_pin.sym} 1060 3120 0 0 {name=l206 lab=chop}
-C {lab_pin.sym} 1100 3150 0 1 {name=l207 lab=vdd}
+C {lab_pin.sym} 1100 3090 0 1 {name=l205 lab=sa}
+C {lab_pin.sym} 1060 3120 0 0 {name=l206 lab=rstb}
+C {lab_pin.sym} 1100 3150 0 1 {name=l207 lab=mb}
 C {lab_pin.sym} 1100 3120 0 1 {name=l208 lab=vdd}
-T {complement, drives two chop switch gates} 1150 3060 0 0 0.2 0.2 {}
-C {nfet.sym} 1440 3120 0 0 {name=NT11 model=nmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 1460 3090 0 1 {name=l209 lab=chopb}
-C {lab_pin.sym} 1420 3120 0 0 {name=l210 lab=chop}
-C {lab_pin.sym} 1460 3150 0 1 {name=l211 lab=vss}
-C {lab_pin.sym} 1460 3120 0 1 {name=l212 lab=vss}
-T {complement, drives two chop switch gates} 1510 3060 0 0 0.2 0.2 {}
-C {pfet.sym} 0 3380 0 0 {name=NT12 model=pmos_slvt l=40n nfin=1}
-C {lab_pin.sym} 20 3350 0 1 {name=l213 lab=chop}
-C {lab_pin.sym} -20 3380 0 0 {name=l214 lab=chopb}
-C {lab_pin.sym} 20 3410 0 1 {name=l215 lab=vdd}
-C {lab_pin.sym} 20 3380 0 1 {name=l216 lab=vdd}
-T {weak keeper, chop floats between reset pulses} 70 3320 0 0 0.2 0.2 {}
-C {nfet.sym} 360 3380 0 0 {name=NT13 model=nmos_slvt l=40n nfin=1}
-C {lab_pin.sym} 380 3350 0 1 {name=l217 lab=chop}
-C {lab_pin.sym} 340 3380 0 0 {name=l218 lab=chopb}
-C {lab_pin.sym} 380 3410 0 1 {name=l219 lab=vss}
-C {lab_pin.sym} 380 3380 0 1 {name=l220 lab=vss}
+T {slave gate, open during the reset pulse} 1150 3060 0 0 0.2 0.2 {}
+C {pfet.sym} 1440 3120 0 0 {name=NT11 model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 1460 3090 0 1 {name=l209 lab=sb}
+C {lab_pin.sym} 1420 3120 0 0 {name=l210 lab=sa}
+C {lab_pin.sym} 1460 3150 0 1 {name=l211 lab=vdd}
+C {lab_pin.sym} 1460 3120 0 1 {name=l212 lab=vdd}
+T {slave inverter, drives the keeper and the chop driver only} 1510 3060 0 0 0.2 0.2 {}
+C {nfet.sym} 1800 3120 0 0 {name=NT12 model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 1820 3090 0 1 {name=l213 lab=sb}
+C {lab_pin.sym} 1780 3120 0 0 {name=l214 lab=sa}
+C {lab_pin.sym} 1820 3150 0 1 {name=l215 lab=vss}
+C {lab_pin.sym} 1820 3120 0 1 {name=l216 lab=vss}
+T {slave inverter, drives the keeper and the chop driver only} 1870 3060 0 0 0.2 0.2 {}
+C {pfet.sym} 0 3380 0 0 {name=NT13 model=pmos_rvt l=40n nfin=1}
+C {lab_pin.sym} 20 3350 0 1 {name=l217 lab=sa}
+C {lab_pin.sym} -20 3380 0 0 {name=l218 lab=sb}
+C {lab_pin.sym} 20 3410 0 1 {name=l219 lab=vdd}
+C {lab_pin.sym} 20 3380 0 1 {name=l220 lab=vdd}
+T {weak rvt keeper, loses to the slave gate at every corner} 70 3320 0 0 0.2 0.2 {}
+C {nfet.sym} 360 3380 0 0 {name=NT14 model=nmos_rvt l=40n nfin=1}
+C {lab_pin.sym} 380 3350 0 1 {name=l221 lab=sa}
+C {lab_pin.sym} 340 3380 0 0 {name=l222 lab=sb}
+C {lab_pin.sym} 380 3410 0 1 {name=l223 lab=vss}
+C {lab_pin.sym} 380 3380 0 1 {name=l224 lab=vss}
+T {weak rvt keeper, loses to the slave gate at every corner} 430 3320 0 0 0.2 0.2 {}
+C {pfet.sym} 720 3380 0 0 {name=NT15 model=pmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 740 3350 0 1 {name=l225 lab=chop}
+C {lab_pin.sym} 700 3380 0 0 {name=l226 lab=sb}
+C {lab_pin.sym} 740 3410 0 1 {name=l227 lab=vdd}
+C {lab_pin.sym} 740 3380 0 1 {name=l228 lab=vdd}
+T {static chop driver, two chop switch gates} 790 3320 0 0 0.2 0.2 {}
+C {nfet.sym} 1080 3380 0 0 {name=NT16 model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 1100 3350 0 1 {name=l229 lab=chop}
+C {lab_pin.sym} 1060 3380 0 0 {name=l230 lab=sb}
+C {lab_pin.sym} 1100 3410 0 1 {name=l231 lab=vss}
+C {lab_pin.sym} 1100 3380 0 1 {name=l232 lab=vss}
+T {static chop driver, two chop switch gates} 1150 3320 0 0 0.2 0.2 {}
+C {pfet.sym} 1440 3380 0 0 {name=NT17 model=pmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 1460 3350 0 1 {name=l233 lab=chopb}
+C {lab_pin.sym} 1420 3380 0 0 {name=l234 lab=chop}
+C {lab_pin.sym} 1460 3410 0 1 {name=l235 lab=vdd}
+C {lab_pin.sym} 1460 3380 0 1 {name=l236 lab=vdd}
+T {complement, drives two chop switch gates} 1510 3320 0 0 0.2 0.2 {}
+C {nfet.sym} 1800 3380 0 0 {name=NT18 model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 1820 3350 0 1 {name=l237 lab=chopb}
+C {lab_pin.sym} 1780 3380 0 0 {name=l238 lab=chop}
+C {lab_pin.sym} 1820 3410 0 1 {name=l239 lab=vss}
+C {lab_pin.sym} 1820 3380 0 1 {name=l240 lab=vss}
+T {complement, drives two chop switch gates} 1870 3320 0 0 0.2 0.2 {}
 T {weak keeper, chop floats between reset pulses} 430 3320 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -100 0 0 {name=p1 lab=ref}
 C {iopin.sym} -400 -80 0 0 {name=p2 lab=fb}
