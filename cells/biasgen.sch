@@ -304,19 +304,19 @@ C {lab_pin.sym} 120 3220 0 1 {name=l193 lab=vss}
 C {lab_pin.sym} 120 3190 0 1 {name=l194 lab=vss}
 T {7 fins on 3 + 3 of the shares set Icp2 for a bandwidth near 9 MHz in the loop model} 260 3180 0 0 0.2 0.2 {}
 T {pump 2 source bias, a replica of its own tail} 0 3300 0 0 0.35 0.35 {}
-C {nfet.sym} 100 3400 0 0 {name=Nq1 model=nmos_slvt l=40n nfin=6}
+C {nfet.sym} 100 3400 0 0 {name=Nq1 model=nmos_slvt l=40n nfin=12}
 C {lab_pin.sym} 120 3370 0 1 {name=l195 lab=q1}
 C {lab_pin.sym} 80 3400 0 0 {name=l196 lab=vbn_cp2}
-C {lab_pin.sym} 120 3430 0 1 {name=l197 lab=vss}
+C {lab_pin.sym} 120 3430 0 1 {name=l197 lab=q4}
 C {lab_pin.sym} 120 3400 0 1 {name=l198 lab=vss}
 T {copy of the pump tail stack, bottom} 260 3390 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 3400 0 0 {name=Nq2 model=nmos_slvt l=40n nfin=6}
+C {nfet.sym} 1000 3400 0 0 {name=Nq2 model=nmos_slvt l=40n nfin=12}
 C {lab_pin.sym} 1020 3370 0 1 {name=l199 lab=q2}
 C {lab_pin.sym} 980 3400 0 0 {name=l200 lab=vbn_cp2}
 C {lab_pin.sym} 1020 3430 0 1 {name=l201 lab=q1}
 C {lab_pin.sym} 1020 3400 0 1 {name=l202 lab=vss}
 T {copy of the pump tail stack, middle} 1160 3390 0 0 0.2 0.2 {}
-C {nfet.sym} 100 3510 0 0 {name=Nq3 model=nmos_slvt l=40n nfin=6}
+C {nfet.sym} 100 3510 0 0 {name=Nq3 model=nmos_slvt l=40n nfin=12}
 C {lab_pin.sym} 120 3480 0 1 {name=l203 lab=vbp_cp2}
 C {lab_pin.sym} 80 3510 0 0 {name=l204 lab=vbn_cp2}
 C {lab_pin.sym} 120 3540 0 1 {name=l205 lab=q2}
@@ -358,6 +358,24 @@ C {lab_pin.sym} 3680 3510 0 0 {name=l324 lab=vss}
 C {lab_pin.sym} 3720 3540 0 1 {name=l325 lab=qsw}
 C {lab_pin.sym} 3720 3510 0 1 {name=l326 lab=vdd}
 T {replica of the closed chop switch in the pump} 3860 3500 0 0 0.2 0.2 {}
+C {nfet.sym} 1900 3620 0 0 {name=Nq4 model=nmos_slvt l=40n nfin=12}
+C {lab_pin.sym} 1920 3590 0 1 {name=lq0d lab=q4}
+C {lab_pin.sym} 1880 3620 0 0 {name=lq0g lab=vbn_cp2}
+C {lab_pin.sym} 1920 3650 0 1 {name=lq0s lab=q5}
+C {lab_pin.sym} 1920 3620 0 1 {name=lq0b lab=vss}
+T {copy of the pump tail stack, lower half} 2060 3610 0 0 0.2 0.2 {}
+C {nfet.sym} 2800 3620 0 0 {name=Nq5 model=nmos_slvt l=40n nfin=12}
+C {lab_pin.sym} 2820 3590 0 1 {name=lq1d lab=q5}
+C {lab_pin.sym} 2780 3620 0 0 {name=lq1g lab=vbn_cp2}
+C {lab_pin.sym} 2820 3650 0 1 {name=lq1s lab=q6}
+C {lab_pin.sym} 2820 3620 0 1 {name=lq1b lab=vss}
+T {copy of the pump tail stack, lower half} 2960 3610 0 0 0.2 0.2 {}
+C {nfet.sym} 3700 3620 0 0 {name=Nq6 model=nmos_slvt l=40n nfin=12}
+C {lab_pin.sym} 3720 3590 0 1 {name=lq2d lab=q6}
+C {lab_pin.sym} 3680 3620 0 0 {name=lq2g lab=vbn_cp2}
+C {lab_pin.sym} 3720 3650 0 1 {name=lq2s lab=vss}
+C {lab_pin.sym} 3720 3620 0 1 {name=lq2b lab=vss}
+T {copy of the pump tail stack, lower half} 3860 3610 0 0 0.2 0.2 {}
 T {fixed bias for divider and buffer} 0 3570 0 0 0.35 0.35 {}
 C {pfet.sym} 100 3670 0 0 {name=Npvb model=pmos_slvt l=40n nfin=1}
 C {lab_pin.sym} 120 3640 0 1 {name=l211 lab=vbias}

@@ -103,24 +103,42 @@ C {lab_pin.sym} 340 1040 0 0 {name=l62 lab=upb}
 C {lab_pin.sym} 380 1070 0 1 {name=l63 lab=ta}
 C {lab_pin.sym} 380 1040 0 1 {name=l64 lab=vss}
 T {same as the output switch, so the tail node sees the same load in both states} 430 980 0 0 0.2 0.2 {}
-C {nfet.sym} 720 1040 0 0 {name=N5 model=nmos_slvt l=40n nfin=6}
+C {nfet.sym} 720 1040 0 0 {name=N5 model=nmos_slvt l=40n nfin=12}
 C {lab_pin.sym} 740 1010 0 1 {name=l65 lab=ta}
 C {lab_pin.sym} 700 1040 0 0 {name=l66 lab=vbn}
 C {lab_pin.sym} 740 1070 0 1 {name=l67 lab=ta1}
 C {lab_pin.sym} 740 1040 0 1 {name=l68 lab=vss}
-T {stack of three mirrors the l=40n diode 1:1, lower mismatch and higher output resistance} 790 980 0 0 0.2 0.2 {}
-C {nfet.sym} 1080 1040 0 0 {name=N6 model=nmos_slvt l=40n nfin=6}
+T {six 12-fin gates in series keep the ratio of three 6-fin gates at four times the area, for half the up and dn current mismatch} 790 980 0 0 0.2 0.2 {}
+C {nfet.sym} 1080 1040 0 0 {name=N6 model=nmos_slvt l=40n nfin=12}
 C {lab_pin.sym} 1100 1010 0 1 {name=l69 lab=ta1}
 C {lab_pin.sym} 1060 1040 0 0 {name=l70 lab=vbn}
 C {lab_pin.sym} 1100 1070 0 1 {name=l71 lab=ta2}
 C {lab_pin.sym} 1100 1040 0 1 {name=l72 lab=vss}
-T {stack of three mirrors the l=40n diode 1:1, lower mismatch and higher output resistance} 1150 980 0 0 0.2 0.2 {}
-C {nfet.sym} 1440 1040 0 0 {name=N7 model=nmos_slvt l=40n nfin=6}
+T {six 12-fin gates in series keep the ratio of three 6-fin gates at four times the area, for half the up and dn current mismatch} 1150 980 0 0 0.2 0.2 {}
+C {nfet.sym} 1440 1040 0 0 {name=N7 model=nmos_slvt l=40n nfin=12}
 C {lab_pin.sym} 1460 1010 0 1 {name=l73 lab=ta2}
 C {lab_pin.sym} 1420 1040 0 0 {name=l74 lab=vbn}
-C {lab_pin.sym} 1460 1070 0 1 {name=l75 lab=vss}
+C {lab_pin.sym} 1460 1070 0 1 {name=l75 lab=ta3}
 C {lab_pin.sym} 1460 1040 0 1 {name=l76 lab=vss}
-T {stack of three mirrors the l=40n diode 1:1, lower mismatch and higher output resistance} 1510 980 0 0 0.2 0.2 {}
+T {six 12-fin gates in series keep the ratio of three 6-fin gates at four times the area, for half the up and dn current mismatch} 1510 980 0 0 0.2 0.2 {}
+C {nfet.sym} 720 1300 0 0 {name=N17 model=nmos_slvt l=40n nfin=12}
+C {lab_pin.sym} 740 1270 0 1 {name=lta0d lab=ta3}
+C {lab_pin.sym} 700 1300 0 0 {name=lta0g lab=vbn}
+C {lab_pin.sym} 740 1330 0 1 {name=lta0s lab=ta4}
+C {lab_pin.sym} 740 1300 0 1 {name=lta0b lab=vss}
+T {six 12-fin gates in series keep the ratio of three 6-fin gates at four times the area, for half the up and dn current mismatch} 790 1240 0 0 0.2 0.2 {}
+C {nfet.sym} 1080 1300 0 0 {name=N18 model=nmos_slvt l=40n nfin=12}
+C {lab_pin.sym} 1100 1270 0 1 {name=lta1d lab=ta4}
+C {lab_pin.sym} 1060 1300 0 0 {name=lta1g lab=vbn}
+C {lab_pin.sym} 1100 1330 0 1 {name=lta1s lab=ta5}
+C {lab_pin.sym} 1100 1300 0 1 {name=lta1b lab=vss}
+T {six 12-fin gates in series keep the ratio of three 6-fin gates at four times the area, for half the up and dn current mismatch} 1150 1240 0 0 0.2 0.2 {}
+C {nfet.sym} 1440 1300 0 0 {name=N19 model=nmos_slvt l=40n nfin=12}
+C {lab_pin.sym} 1460 1270 0 1 {name=lta2d lab=ta5}
+C {lab_pin.sym} 1420 1300 0 0 {name=lta2g lab=vbn}
+C {lab_pin.sym} 1460 1330 0 1 {name=lta2s lab=vss}
+C {lab_pin.sym} 1460 1300 0 1 {name=lta2b lab=vss}
+T {six 12-fin gates in series keep the ratio of three 6-fin gates at four times the area, for half the up and dn current mismatch} 1510 1240 0 0 0.2 0.2 {}
 T {tail B, dn steers to outp, else to dumpp} 0 1410 0 0 0.3 0.3 {}
 C {nfet.sym} 0 1560 0 0 {name=N8 model=nmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 20 1530 0 1 {name=l77 lab=outp}
@@ -134,24 +152,42 @@ C {lab_pin.sym} 340 1560 0 0 {name=l82 lab=dnb}
 C {lab_pin.sym} 380 1590 0 1 {name=l83 lab=tb}
 C {lab_pin.sym} 380 1560 0 1 {name=l84 lab=vss}
 T {same as the output switch, so the tail node sees the same load in both states} 430 1500 0 0 0.2 0.2 {}
-C {nfet.sym} 720 1560 0 0 {name=N10 model=nmos_slvt l=40n nfin=6}
+C {nfet.sym} 720 1560 0 0 {name=N10 model=nmos_slvt l=40n nfin=12}
 C {lab_pin.sym} 740 1530 0 1 {name=l85 lab=tb}
 C {lab_pin.sym} 700 1560 0 0 {name=l86 lab=vbn}
 C {lab_pin.sym} 740 1590 0 1 {name=l87 lab=tb1}
 C {lab_pin.sym} 740 1560 0 1 {name=l88 lab=vss}
-T {stack of three mirrors the l=40n diode 1:1, lower mismatch and higher output resistance} 790 1500 0 0 0.2 0.2 {}
-C {nfet.sym} 1080 1560 0 0 {name=N11 model=nmos_slvt l=40n nfin=6}
+T {six 12-fin gates in series keep the ratio of three 6-fin gates at four times the area, for half the up and dn current mismatch} 790 1500 0 0 0.2 0.2 {}
+C {nfet.sym} 1080 1560 0 0 {name=N11 model=nmos_slvt l=40n nfin=12}
 C {lab_pin.sym} 1100 1530 0 1 {name=l89 lab=tb1}
 C {lab_pin.sym} 1060 1560 0 0 {name=l90 lab=vbn}
 C {lab_pin.sym} 1100 1590 0 1 {name=l91 lab=tb2}
 C {lab_pin.sym} 1100 1560 0 1 {name=l92 lab=vss}
-T {stack of three mirrors the l=40n diode 1:1, lower mismatch and higher output resistance} 1150 1500 0 0 0.2 0.2 {}
-C {nfet.sym} 1440 1560 0 0 {name=N12 model=nmos_slvt l=40n nfin=6}
+T {six 12-fin gates in series keep the ratio of three 6-fin gates at four times the area, for half the up and dn current mismatch} 1150 1500 0 0 0.2 0.2 {}
+C {nfet.sym} 1440 1560 0 0 {name=N12 model=nmos_slvt l=40n nfin=12}
 C {lab_pin.sym} 1460 1530 0 1 {name=l93 lab=tb2}
 C {lab_pin.sym} 1420 1560 0 0 {name=l94 lab=vbn}
-C {lab_pin.sym} 1460 1590 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 1460 1590 0 1 {name=l95 lab=tb3}
 C {lab_pin.sym} 1460 1560 0 1 {name=l96 lab=vss}
-T {stack of three mirrors the l=40n diode 1:1, lower mismatch and higher output resistance} 1510 1500 0 0 0.2 0.2 {}
+T {six 12-fin gates in series keep the ratio of three 6-fin gates at four times the area, for half the up and dn current mismatch} 1510 1500 0 0 0.2 0.2 {}
+C {nfet.sym} 720 1820 0 0 {name=N20 model=nmos_slvt l=40n nfin=12}
+C {lab_pin.sym} 740 1790 0 1 {name=ltb0d lab=tb3}
+C {lab_pin.sym} 700 1820 0 0 {name=ltb0g lab=vbn}
+C {lab_pin.sym} 740 1850 0 1 {name=ltb0s lab=tb4}
+C {lab_pin.sym} 740 1820 0 1 {name=ltb0b lab=vss}
+T {six 12-fin gates in series keep the ratio of three 6-fin gates at four times the area, for half the up and dn current mismatch} 790 1760 0 0 0.2 0.2 {}
+C {nfet.sym} 1080 1820 0 0 {name=N21 model=nmos_slvt l=40n nfin=12}
+C {lab_pin.sym} 1100 1790 0 1 {name=ltb1d lab=tb4}
+C {lab_pin.sym} 1060 1820 0 0 {name=ltb1g lab=vbn}
+C {lab_pin.sym} 1100 1850 0 1 {name=ltb1s lab=tb5}
+C {lab_pin.sym} 1100 1820 0 1 {name=ltb1b lab=vss}
+T {six 12-fin gates in series keep the ratio of three 6-fin gates at four times the area, for half the up and dn current mismatch} 1150 1760 0 0 0.2 0.2 {}
+C {nfet.sym} 1440 1820 0 0 {name=N22 model=nmos_slvt l=40n nfin=12}
+C {lab_pin.sym} 1460 1790 0 1 {name=ltb2d lab=tb5}
+C {lab_pin.sym} 1420 1820 0 0 {name=ltb2g lab=vbn}
+C {lab_pin.sym} 1460 1850 0 1 {name=ltb2s lab=vss}
+C {lab_pin.sym} 1460 1820 0 1 {name=ltb2b lab=vss}
+T {six 12-fin gates in series keep the ratio of three 6-fin gates at four times the area, for half the up and dn current mismatch} 1510 1760 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -100 0 0 {name=p1 lab=up}
 C {iopin.sym} -400 -80 0 0 {name=p2 lab=upb}
 C {iopin.sym} -400 -60 0 0 {name=p3 lab=dn}
