@@ -76,7 +76,7 @@ proc pfdcp_netlist {setup seed} {
     return $path
 }
 
-# Deck head with a steady supply, so each run starts from its operating point
+# Deck head; every run starts from a supply ramp from 0 V
 proc pfdcp_head {setup netlist title} {
     set cwire [expr {[info exists ::env(QUASIP_CWIRE)] ? $::env(QUASIP_CWIRE) : "0.15f"}]
     return "$title
@@ -84,7 +84,7 @@ proc pfdcp_head {setup netlist title} {
 .include $netlist
 .param cwire=$cwire
 .option chgtol=1e-16 reltol=1e-4 method=trap
-vsupply vdd 0 {vdd}
+vsupply vdd 0 pwl(0 0 1n {vdd})
 "
 }
 
@@ -115,15 +115,12 @@ proc pfdcp_preset {release} {
     return "vpreset presetsource 0 pwl(0 {vdd} $release {vdd} [expr {$release + 20e-12}] 0)\nrpreset presetsource preset 1k\n"
 }
 
-# Detector held in reset and the chop toggle set until a given time, with
-# the preset released at the same time. The toggle's input and precharge
-# nodes are set too, because with its clock held high they float and an
-# operating point that disagrees with chop fails at once in the transient.
-proc pfdcp_start {setup release} {
+# Detector held in reset and the preset closed until a given time, with the
+# filter started at the common-mode reference so that the bias starts at once
+proc pfdcp_start {release common} {
     set text "venable enablesource 0 pwl(0 0 $release 0 [expr {$release + 20e-12}] {vdd})\nrenable enablesource enable 1k\n"
     append text [pfdcp_preset $release]
-    set high [dict get $setup vdd]
-    append text ".ic v(chop)=0 v(chopb)=$high v(xdetector.ta)=0 v(xdetector.tb)=$high\n"
+    append text ".ic v(vcp)=$common v(vcn)=$common\n"
     return $text
 }
 
@@ -141,36 +138,26 @@ proc pfdcp_clock {name start delays} {
 }
 
 # Net differential charge into the filter over each chop period, with the
-# feedback edge at each phase in turn after one lead-in cycle
-proc pfdcp_charges {setup netlist band phases name {nodesets ""}} {
+# feedback edge at each phase in turn after one lead-in cycle. Every seed
+# starts from a supply ramp and is held for pfdcp_hold reference cycles.
+set pfdcp_hold 3
+proc pfdcp_charges {setup netlist band phases name common} {
+    global pfdcp_hold
     set delays [list [lindex $phases 0]]
     foreach phase $phases {lappend delays $phase $phase}
     set cycles [llength $delays]
+    set release [expr {$pfdcp_hold * 4e-9}]
+    set start [expr {$release + 0.7e-9}]
 
-    # Start from the operating point; where it fails, start instead from a
-    # supply ramp with the detector in reset and the preset closed for 60 ns
-    set table ""
-    foreach {release ramp} {0.3e-9 0 60e-9 1} {
-        set start [expr {$release + 0.7e-9}]
-        set deck [pfdcp_head $setup $netlist "* Quasip detector and pumps, $name"]
-        if {$ramp} {
-            set deck [string map [list "vsupply vdd 0 {vdd}" "vsupply vdd 0 pwl(0 0 1n {vdd})"] $deck]
-        }
-        append deck [pfdcp_blocks $setup $band]
-        append deck [pfdcp_clock ref $start [lrepeat $cycles 0.0]]
-        append deck [pfdcp_clock fb $start $delays]
-        if {$ramp} {
-            set text [pfdcp_start $setup $release]
-            regsub {\.ic .*\n} $text ".ic v(chop)=0 v(chopb)=0\n" text
-            append deck $text
-        } else {
-            append deck [pfdcp_start $setup $release] $nodesets
-        }
-        append deck ".tran 2p [expr {$start + $cycles * 4e-9}] 0 20p\n"
-        if {![catch {run_spice $setup pfdcp_$name $deck "v(vcp) v(vcn)"} table]} break
-        if {$ramp} {error $table}
-        puts stderr "pfdcp: $name failed from its operating point ($table), starting it from a supply ramp"
-    }
+    # Stop just past the last sample
+    set stop [expr {$start + (2 * [llength $phases] + 0.5) * 4e-9 + 0.2e-9}]
+    set deck [pfdcp_head $setup $netlist "* Quasip detector and pumps, $name"]
+    append deck [pfdcp_blocks $setup $band]
+    append deck [pfdcp_clock ref $start [lrepeat $cycles 0.0]]
+    append deck [pfdcp_clock fb $start $delays]
+    append deck [pfdcp_start $release $common]
+    append deck ".tran 2p $stop 0 20p\n"
+    set table [run_spice $setup pfdcp_$name $deck "v(vcp) v(vcn)"]
 
     # Sample between pulses, half a cycle before each edge
     set capacitance [filter_capacitance $setup]
@@ -187,45 +174,6 @@ proc pfdcp_charges {setup netlist band phases name {nodesets ""}} {
     return $charges
 }
 
-# Node voltages 60 ns after a supply ramp, with the detector held in reset
-# and the preset closed, as nodesets: the operating point alone does not
-# converge at every corner and seed
-proc pfdcp_nodesets {setup netlist band} {
-    set dir [dict get $setup dir]
-    set table [file join $dir pfdcp_nodesets.txt]
-    set log [file join $dir pfdcp_nodesets.log]
-    set deck [pfdcp_head $setup $netlist "* Quasip detector and pumps, start-up state"]
-    set deck [string map [list "vsupply vdd 0 {vdd}" "vsupply vdd 0 pwl(0 0 1n {vdd})"] $deck]
-    append deck [pfdcp_blocks $setup $band]
-    append deck "rref ref 0 1k\nrfb fb 0 1k\nrenable enable 0 1k\nrpreset preset vdd 1k\n"
-    append deck ".ic v(chop)=0 v(chopb)=0 v(xdetector.ta)=0 v(xdetector.tb)=0\n.tran 2p 60n 59.9n 80p\n"
-    append deck ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\nrun\nwrdata $table all\necho quasip run complete\n.endc\n.end\n"
-    file delete -force $table
-    set handle [open [file join $dir pfdcp_nodesets.sp] w]
-    puts $handle $deck
-    close $handle
-    if {[catch {exec ngspice -b [file join $dir pfdcp_nodesets.sp] > $log 2>@1}]} {
-        error "ngspice failed on pfdcp_nodesets: see $log"
-    }
-    measure::check_log $log
-
-    # Pair the names with the last row of values, past the time column
-    set lines [split [string trim [measure::read_text table $table]] \n]
-    set names [lrange [regexp -all -inline {\S+} [lindex $lines 0]] 1 end]
-    set values [lrange [regexp -all -inline {\S+} [lindex $lines end]] 1 end]
-    if {[llength $lines] < 2 || [llength $names] != [llength $values]} {
-        error "table $table: expected a header and rows of equal length"
-    }
-    set text ""
-    foreach name $names value $values {
-        if {[string match *#* $name] || [string match *(* $name] || $name in {chop chopb xdetector.ta xdetector.tb}} continue
-        if {![string is double -strict $value]} {error "table $table: $name is \"$value\""}
-        append text ".nodeset v($name)=$value\n"
-    }
-    if {$text eq ""} {error "the operating point gave no node voltages"}
-    return $text
-}
-
 # Pump currents at one band with static up and dn levels: icp1 is the
 # differential current into the filter (c times dVd/dt) and icp2 the current
 # that pump 2 moves from the slow diode to the fast one, both with up high
@@ -235,7 +183,6 @@ proc pump_currents {setup band {common ""}} {
     }
     set netlist [pfdcp_netlist $setup ""]
     set deck [pfdcp_head $setup $netlist "* Quasip pump currents at band $band"]
-    set deck [string map [list "vsupply vdd 0 {vdd}" "vsupply vdd 0 pwl(0 0 1n {vdd})"] $deck]
     append deck [pfdcp_blocks $setup $band 0]
 
     # Hold the preset while the bias starts, then raise up a nanosecond later
@@ -283,14 +230,13 @@ proc pfdcp_average {times values from to} {
 # final value
 proc pfdcp_settling {setup netlist band release stop} {
     set deck [pfdcp_head $setup $netlist "* Quasip filter common mode from power-up"]
-    set deck [string map [list "vsupply vdd 0 {vdd}" "vsupply vdd 0 pwl(0 0 1n {vdd})"] $deck]
     append deck [pfdcp_blocks $setup $band]
     set cycles [expr {int(($stop - $release) / 4e-9)}]
     append deck [pfdcp_clock ref [expr {$release + 1e-9}] [lrepeat $cycles 0.0]]
     append deck [pfdcp_clock fb [expr {$release + 1e-9}] [lrepeat $cycles 0.0]]
     append deck "venable enablesource 0 pwl(0 0 $release 0 [expr {$release + 20e-12}] {vdd})\nrenable enablesource enable 1k\n"
     append deck [pfdcp_preset $release]
-    append deck ".ic v(chop)=0 v(chopb)=0\n.tran 2p $stop 0 80p\n"
+    append deck ".tran 2p $stop 0 80p\n"
     set table [run_spice $setup pfdcp_settling $deck "v(vcp) v(vcn)"]
     set times [dict get $table time]
     set common [lmap p [dict get $table v(vcp)] n [dict get $table v(vcn)] {expr {($p + $n) / 2.0}}]
@@ -316,14 +262,14 @@ proc bench_pfdcp {} {
 
     # Settle from power-up without mismatch
     set nominal [pfdcp_netlist $setup ""]
-    lassign [pfdcp_settling $setup $nominal $band 40e-9 240e-9] settled common
-    puts stderr [format "pfdcp: common mode %.4f V, settled %.1f ns after power-up" $common [expr {$settled * 1e9}]]
+    lassign [pfdcp_settling $setup $nominal $band 40e-9 240e-9] settled common_final
+    puts stderr [format "pfdcp: common mode %.4f V, settled %.1f ns after power-up" $common_final [expr {$settled * 1e9}]]
 
     # Pump currents and the offset without mismatch
-    set nodesets [pfdcp_nodesets $setup $nominal $band]
-    set currents [pump_currents $setup $band]
+    set common [common_reference $setup]
+    set currents [pump_currents $setup $band $common]
     puts stderr [format "pfdcp: icp1 %.3f uA, icp2 %.3f uA" [expr {[dict get $currents icp1] * 1e6}] [expr {[dict get $currents icp2] * 1e6}]]
-    set charges [pfdcp_charges $setup $nominal $band $phases nominal $nodesets]
+    set charges [pfdcp_charges $setup $nominal $band $phases nominal $common]
     set offset_nominal [measure::zero_phase $phases $charges]
     puts stderr [format "pfdcp: nominal offset %+.3f ps" [expr {$offset_nominal * 1e12}]]
 
@@ -331,7 +277,7 @@ proc bench_pfdcp {} {
     set offsets {}
     foreach seed $pfdcp_seeds {
         set netlist [pfdcp_netlist $setup $seed]
-        set charges [pfdcp_charges $setup $netlist $band $phases seed$seed $nodesets]
+        set charges [pfdcp_charges $setup $netlist $band $phases seed$seed $common]
         set offset [measure::zero_phase $phases $charges]
         lappend offsets $offset
         puts stderr [format "pfdcp: seed %d offset %+.3f ps" $seed [expr {$offset * 1e12}]]

@@ -7,6 +7,4 @@ For some mismatch seeds (1034 among them) the pfdcp run stopped with "Timestep t
 The chop toggle's output latch has no defined state at DC, and the operating point settled near its trip point. The transient then resolved it faster than the time step could follow.
 
 ## Fix
-Every run from an operating point starts with the detector disabled, the preset closed and `.ic` on chop, chopb and the toggle's floating input and precharge nodes, consistent with one another, and releases them at 0.3 ns, one cycle before the first measured edge. The runs take as nodesets the node voltages of a 60 ns run from a supply ramp with the detector in reset and the preset closed, because at ff (-40 C) the operating point failed even without mismatch. A seed whose operating point still fails is run from a supply ramp instead, with the preset held for 60 ns, which costs about 25 s more. The ring loads on the bias lines are tails and loads with their drains on the opposite rail.
-
-ngspice still stalls about 4 ns into a supply ramp at ss for some settings of these initial conditions (setting the toggle's inner nodes in the power-up run does it), so the power-up runs set chop and chopb only. The cause of that stall was not found.
+Every pfdcp run now starts from a supply ramp from 0 V, with the filter nodes set by `.ic` to the common-mode reference (read from a 6 ns run of the bias generator), the detector disabled and the preset closed for three reference cycles. The bias starts within a few nanoseconds because the steering pair's gates already sit at their common mode. The static chop toggle (see the note on the toggle at ff) has no floating node while the detector is disabled, so no node of the toggle is set and no operating point or nodeset run is needed. A seed that has not settled is not restarted: the run length is fixed by its count of cycles. Holding for 15 cycles in place of 3 moved the offset of seed 1068 at tt by 2 ps.
