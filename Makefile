@@ -8,7 +8,7 @@ VENV := build/venv
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells venv unit model-test signoff test loop vco model push drift dividers clean
+.PHONY: all cells venv unit model-test signoff test loop vco model push drift dividers pumps clean
 
 all: cells venv
 
@@ -83,6 +83,25 @@ dividers: cells
 	done; \
 	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi; \
 	echo "every divider and buffer bench passed"
+
+# Detector and pump block testbenches at the corners and crossings
+PUMP_RUNS := tt:tt:: ss:ss:: ff:ff:: ss_cold:ss:-40: ff_hot:ff:125:0.665
+
+pumps: cells
+	@failed=""; \
+	for run in $(PUMP_RUNS); do \
+	    IFS=: read name corner temp vdd <<< "$$run"; \
+	    settings="SIGNOFF_CORNER=$$corner"; \
+	    [ -n "$$temp" ] && settings="$$settings SIGNOFF_TEMP=$$temp"; \
+	    [ -n "$$vdd" ] && settings="$$settings SIGNOFF_VDD=$$vdd"; \
+	    for bench in cp_block pfd_block; do \
+	        echo "running $$bench at $$name"; \
+	        env $$settings SIGNOFF_DIR=build/pumps/$$name/$$bench \
+	            $(TCLSH) benches/quasip.tcl $$bench || failed="$$failed $$bench@$$name"; \
+	    done; \
+	done; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi; \
+	echo "every detector and pump bench ran"
 
 clean:
 	rm -rf build

@@ -1,0 +1,108 @@
+# Pump compliance testbench
+
+# Differential control voltages, the control range of +-0.12 V and 50 mV
+# beyond it on each side
+set compliance_points {-0.17 -0.12 0.0 0.12 0.17}
+
+# First pump's up and dn currents with the filter started at vd about the
+# common-mode reference; the preset stays open so the filter keeps vd
+proc compliance_currents {setup netlist band common vd tag} {
+    set deck [pfdcp_head $setup $netlist "* Quasip pump compliance at vd $vd"]
+    append deck [pfdcp_blocks $setup $band 0]
+
+    # Idle until the bias has started, then up and dn for 1 ns each
+    set high [dict get $setup vdd]
+    append deck "vup upsource 0 pwl(0 0 6n 0 6.02n $high 7n $high 7.02n 0)\nrup upsource up 1k\n"
+    append deck "vupb upbsource 0 pwl(0 0 1n $high 6n $high 6.02n 0 7n 0 7.02n $high)\nrupb upbsource upb 1k\n"
+    append deck "vdn dnsource 0 pwl(0 0 8n 0 8.02n $high 9n $high 9.02n 0)\nrdn dnsource dn 1k\n"
+    append deck "vdnb dnbsource 0 pwl(0 0 1n $high 8n $high 8.02n 0 9n 0 9.02n $high)\nrdnb dnbsource dnb 1k\n"
+    append deck "rchop chop vdd 1k\nrchopb chopb 0 1k\nrpreset preset 0 1k\nrenable enable 0 1k\n"
+    set positive [expr {$common + $vd / 2.0}]
+    set negative [expr {$common - $vd / 2.0}]
+    append deck ".ic v(vcp)=$positive v(vcn)=$negative\n.tran 2p 9.6n 0 20p\n"
+    set table [run_spice $setup compliance_$tag $deck "v(vcp) v(vcn)"]
+
+    # Compare each pulse window with the idle window before the first
+    set times [dict get $table time]
+    set difference [lmap p [dict get $table v(vcp)] n [dict get $table v(vcn)] {expr {$p - $n}}]
+    set capacitance [filter_capacitance $setup]
+    set idle [expr {[measure::window_charge $times $difference 5.2e-9 5.9e-9 $capacitance] / 0.7e-9}]
+    set up [expr {[measure::window_charge $times $difference 6.2e-9 6.9e-9 $capacitance] / 0.7e-9}]
+    set dn [expr {[measure::window_charge $times $difference 8.2e-9 8.9e-9 $capacitance] / 0.7e-9}]
+    return [dict create up [expr {$up - $idle}] dn [expr {$idle - $dn}] \
+        vd [measure::value_at $times $difference 5.9e-9]]
+}
+
+# Static phase offset with the filter started at vd
+proc compliance_offset {setup netlist band common vd tag} {
+    set phases {-20e-12 20e-12}
+    set delays [list [lindex $phases 0]]
+    foreach phase $phases {lappend delays $phase $phase}
+    set start 8.7e-9
+    set stop [expr {$start + 18.2e-9}]
+    set deck [pfdcp_head $setup $netlist "* Quasip pump offset at vd $vd"]
+    append deck [pfdcp_blocks $setup $band]
+    append deck [pfdcp_clock ref $start [lrepeat [llength $delays] 0.0]]
+    append deck [pfdcp_clock fb $start $delays]
+    append deck "venable enablesource 0 pwl(0 0 8n 0 8.02n {vdd})\nrenable enablesource enable 1k\nrpreset preset 0 1k\n"
+    set positive [expr {$common + $vd / 2.0}]
+    set negative [expr {$common - $vd / 2.0}]
+    append deck ".ic v(vcp)=$positive v(vcn)=$negative\n.tran 2p $stop 0 20p\n"
+    set table [run_spice $setup compliance_offset_$tag $deck "v(vcp) v(vcn)"]
+
+    set times [dict get $table time]
+    set difference [lmap p [dict get $table v(vcp)] n [dict get $table v(vcn)] {expr {$p - $n}}]
+    set capacitance [filter_capacitance $setup]
+    set charges {}
+    set index 0
+    foreach phase $phases {
+        set from [expr {$start + (1 + 2 * $index) * 4e-9 - 2e-9}]
+        lappend charges [measure::window_charge $times $difference $from [expr {$from + 8e-9}] $capacitance]
+        incr index
+    }
+    return [measure::zero_phase $phases $charges]
+}
+
+# Bench cp_block: first pump currents and offset over the control range
+proc bench_cp_block {} {
+    global compliance_points
+    set setup [corner]
+    set netlist [pfdcp_netlist $setup ""]
+    set common [common_reference $setup]
+    puts stderr [format "cp_block: %s, %.3f V, %s C" [dict get $setup name] [dict get $setup vdd] [dict get $setup temp]]
+
+    set results {}
+    foreach band {1 5} {
+        set reference ""
+        foreach vd $compliance_points {
+            set tag b${band}_[string map {- m . p} $vd]
+            set currents [compliance_currents $setup $netlist $band $common $vd $tag]
+            set offset [compliance_offset $setup $netlist $band $common $vd $tag]
+            set up [dict get $currents up]
+            set dn [dict get $currents dn]
+            if {$vd == 0.0} {set reference [expr {($up + $dn) / 2.0}]}
+            lappend results [list $band $vd [dict get $currents vd] $up $dn $offset]
+            puts stderr [format "cp_block: band %d vd %+.3f V (held %+.4f V): up %.3f uA, dn %.3f uA, offset %+.2f ps" \
+                $band $vd [dict get $currents vd] [expr {$up * 1e6}] [expr {$dn * 1e6}] [expr {$offset * 1e12}]]
+        }
+    }
+
+    # Worst current change from the zero point and worst offset, per band
+    foreach band {1 5} {
+        set rows [lsearch -all -inline -index 0 $results $band]
+        set zero [lsearch -inline -index 1 $rows 0.0]
+        set nominal [expr {([lindex $zero 3] + [lindex $zero 4]) / 2.0}]
+        set change 0.0
+        set mismatch 0.0
+        set offset 0.0
+        foreach row $rows {
+            lassign $row - vd - up dn skew
+            set change [expr {max($change, abs($up / $nominal - 1), abs($dn / $nominal - 1))}]
+            set mismatch [expr {max($mismatch, abs($up - $dn) / $nominal)}]
+            set offset [expr {max($offset, abs($skew))}]
+        }
+        measure::figure band${band}_current_change_pct [expr {$change * 100}]
+        measure::figure band${band}_up_dn_mismatch_pct [expr {$mismatch * 100}]
+        measure::figure band${band}_worst_offset_ps [expr {$offset * 1e12}]
+    }
+}

@@ -1,0 +1,52 @@
+# Detector testbench
+
+# Mean up and dn levels with the feedback at its own period, then with the
+# detector disabled and both clocks running; chop edges against reset pulses
+proc pfd_block_run {setup netlist band period tag} {
+    set deck [pfdcp_head $setup $netlist "* Quasip detector, feedback period $period"]
+    append deck [pfdcp_blocks $setup $band]
+
+    # Clocks from 12.7 ns, detector enabled from 12 ns to 92 ns
+    set high [dict get $setup vdd]
+    append deck "vref refsource 0 pulse(0 $high 12.7n 20p 20p 1.98n 4n)\nrref refsource ref 1k\n"
+    append deck "vfb fbsource 0 pulse(0 $high 13.2n 20p 20p [expr {$period / 2 - 20e-12}] $period)\nrfb fbsource fb 1k\n"
+    append deck "venable enablesource 0 pwl(0 0 12n 0 12.02n $high 92n $high 92.02n 0)\nrenable enablesource enable 1k\n"
+    append deck [pfdcp_preset 12e-9]
+    append deck ".ic v(vcp)=[dict get $setup common] v(vcn)=[dict get $setup common]\n.tran 2p 110n 0 20p\n"
+    set table [run_spice $setup pfd_block_$tag $deck "v(up) v(dn) v(chop) v(xdetector.rst)"]
+
+    set times [dict get $table time]
+    set up [pfdcp_average $times [dict get $table v(up)] 20e-9 92e-9]
+    set dn [pfdcp_average $times [dict get $table v(dn)] 20e-9 92e-9]
+    set level [expr {$high / 2.0}]
+    set pulses 0
+    set toggles 0
+    foreach edge {rise fall} {
+        foreach time [measure::crossings $times [dict get $table v(chop)] $level $edge] {
+            if {$time > 13e-9 && $time < 91e-9} {incr toggles}
+        }
+    }
+    foreach time [measure::crossings $times [dict get $table v(xdetector.rst)] $level rise] {
+        if {$time > 13e-9 && $time < 91e-9} {incr pulses}
+    }
+    set quiet 0.0
+    foreach time $times u [dict get $table v(up)] d [dict get $table v(dn)] {
+        if {$time > 95e-9} {set quiet [expr {max($quiet, $u, $d)}]}
+    }
+    return [dict create fraction [expr {($up - $dn) / ($up + $dn)}] pulses $pulses toggles $toggles quiet $quiet]
+}
+
+# Bench pfd_block: frequency detection, chop toggle and disable
+proc bench_pfd_block {} {
+    set setup [corner]
+    dict set setup common [common_reference $setup]
+    set netlist [pfdcp_netlist $setup ""]
+    foreach {name period} {slow 5e-9 fast 3.333e-9} {
+        set result [pfd_block_run $setup $netlist 4 $period $name]
+        puts stderr [format "pfd_block: feedback %s, net up fraction %+.3f, %d reset pulses, %d chop edges, %.3f V while disabled" \
+            $name [dict get $result fraction] [dict get $result pulses] [dict get $result toggles] [dict get $result quiet]]
+        measure::figure ${name}_net_up_fraction [dict get $result fraction]
+        measure::figure ${name}_chop_edges_per_reset [expr {double([dict get $result toggles]) / max(1, [dict get $result pulses])}]
+        measure::figure ${name}_disabled_max_v [dict get $result quiet]
+    }
+}
