@@ -1,0 +1,10 @@
+# Chopped sources load the filter at a nonzero control voltage
+
+## What failed
+The pump compliance testbench (`cp_block`, schematic, tt, no mismatch) gave a static phase offset of +166 ps at Vd = +0.12 V and -168 ps at -0.12 V at band 1, and +-240 ps at +-0.17 V, against +0.2 ps at Vd = 0. At band 5 it gave -106 ps at -0.12 V. The up and dn currents stayed within 1.5 % (band 1) and 3.4 % (band 5) of their value at Vd = 0 over the whole range, and Vd did not move while the pump was idle.
+
+## Cause
+The chop switches connect each common-mode source to `outp` in one cycle and to `outn` in the next. The source's own node (the drain of its 40-fin stack and two chop switches) then swings by Vd at every toggle, and the charge that this takes moves the two filter nodes towards each other. The chopped sources therefore act as a switched-capacitor resistor across the filter, of about 1.5 fF switched at the reference rate, and the loop must cancel its current with a static phase error proportional to Vd. With the toggle's slave gate tied off, so that `chop` stayed fixed, the same run gave +5.7 ps at Vd = +0.12 V, which confirms the cause. The pfdcp bench does not see this, because it runs at Vd = 0.
+
+## Fix
+Not fixed yet. Any swap of a node between two outputs at different voltages takes this charge, so a smaller source node (a cascode between the stack and the chop switches) only scales it down, by roughly the ratio of the node capacitances. A fix must keep the source node at a fixed voltage while it is swapped, or give up chopping and meet the source mismatch by size and current. Until then the static phase error of the closed loop depends on the control voltage at lock, and the `static_phase` row must be judged at the control voltages that the loop actually settles at.
