@@ -109,7 +109,7 @@ xstart kick sense vdd 0 startup_start
     return $text
 }
 
-# Preset held from the operating point until a given time, so that every
+# Preset held from the start of the run until a given time, so that every
 # run starts with the filter at the common-mode reference
 proc pfdcp_preset {release} {
     return "vpreset presetsource 0 pwl(0 {vdd} $release {vdd} [expr {$release + 20e-12}] 0)\nrpreset presetsource preset 1k\n"
