@@ -184,21 +184,6 @@ proc bench_loop {} {
     measure::figure step_error_pct [dict get $figures step_error_pct]
 }
 
-# Oscillator and dividers as one behavioural block, fitted at this corner.
-# The output frequency follows the mirror diodes' differential voltage on a
-# straight line through two oscillator points, and the feedback phase is
-# its integral over N, so that only the deviation from the target is kept.
-proc behavioural_ring {ndiv fit first_fb enable_at} {
-    dict with fit {}
-    set fref 250e6
-    return "
-bphase 0 dphase i = (time > $enable_at) * ($frequency + $gain * (v(vbn_fast) - v(vbn_slow) - $diode) - [expr {$ndiv * $fref}]) / $ndiv * 1e-9
-cphase dphase 0 1n
-bfeedback fbsource 0 v = {vdd} / 2 * (1 + tanh(60 * sin(2 * pi * ($fref * (time - $first_fb) + v(dphase)))))
-rfeedback fbsource fb 1k
-"
-}
-
 # The four stages' devices on the bias lines, lumped into one device a line
 proc ring_bias_load {setup} {
     set handle [open [dict get $setup netlist]]
