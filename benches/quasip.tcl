@@ -65,13 +65,16 @@ vsupply vdd 0 pwl(0 0 1n {vdd})
 "
 }
 
-# Run one deck and return its table
-proc run_spice {setup name deck vectors} {
+# Run one deck and return its table. A time step that collapses on the kit's
+# fF-scale nodes is numerical, so the deck runs once more at three quarters
+# of its maximum step before the failure stands.
+proc run_spice {setup name deck vectors {retry 1}} {
     set dir [dict get $setup dir]
     set table [file join $dir $name.txt]
     set log [file join $dir $name.log]
     file delete -force $table
-    append deck ".control
+    set handle [open [file join $dir $name.sp] w]
+    puts $handle "$deck.control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
@@ -81,14 +84,28 @@ echo quasip run complete
 .endc
 .end
 "
-    set handle [open [file join $dir $name.sp] w]
-    puts $handle $deck
     close $handle
-    if {[catch {exec ngspice -b [file join $dir $name.sp] > $log 2>@1} message]} {
+    set failed [catch {exec ngspice -b [file join $dir $name.sp] > $log 2>@1}]
+    if {$retry && [file exists $log] && [collapsed $log]
+            && [regexp -line {^\.tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $deck line step stop start largest]} {
+        set smaller [format %.3gp [expr {[measure::spice_value $largest] * 0.75e12}]]
+        puts stderr "$name: time step collapsed at a $largest maximum step, rerun at $smaller"
+        regsub -line {^\.tran\s+.*$} $deck ".tran $step $stop $start $smaller" deck
+        return [run_spice $setup ${name}_retry $deck $vectors 0]
+    }
+    if {$failed} {
         error "ngspice failed on $name: see $log"
     }
     measure::check_log $log
     return [measure::read_table $table]
+}
+
+# Whether a log ends in a collapsed time step
+proc collapsed {log} {
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    return [expr {[string first "Timestep too small" $text] >= 0}]
 }
 
 # Load the bench bodies
