@@ -28,7 +28,7 @@ xpll ref enable preset nsel0 nsel1 nsel2 band0 band1 band2 clkp clkn fb vcp vcn 
 cspinep clkp 0 40f
 cspinen clkn 0 40f
 .ic [join $start]
-.tran 2p $stop 0 4p
+.tran 2p $stop 0 [format %.3gp [expr {1e12 / (50.0 * $ndiv * 250e6)}]]
 "
     return $deck
 }
