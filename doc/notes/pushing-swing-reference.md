@@ -1,7 +1,7 @@
 # Pushing left by the load capacitance's swing dependence
 
 ## What failed
-Removing the supply dependence of the ring current alone did not bring pushing under 0.2 %/% at every corner. At each corner's push point (ss band 7, tt band 5, ff band 4, zero control, scratch runs of the schematic with 0 V ammeters added) the pushing before any change was 0.67, 0.33 and 0.12 %/%. With the swing taken from a copy of the ring current's path, which rises with the supply as the ring current does, it became 0.26, -0.16 and -0.47 %/%. The sign at ff turned because the ring slowed more than the swing rise explains.
+Removing the supply dependence of the ring current alone did not bring pushing under 0.2 %/% at every corner. At each corner's push point (ss band 7, tt band 5, ff band 4, zero control, scratch runs of the schematic with 0 V ammeters added) the design as it stands gave 0.67 %/% at ss, and the `push` bench had given 0.33 and 0.12 %/% at tt and ff. With the swing taken from a copy of the ring current's path, which rises with the supply as the ring current does, it became 0.26, -0.16 and -0.47 %/%. The sign at ff turned because the ring slowed more than the swing rise explains.
 
 ## Cause
 The frequency goes as the ring current over the swing, and the supply reaches both. At ss, band 7, a 1 % supply step raised the unit current Iu (and with it the swing) by 0.62 %, the band current by 0.77 %, the mirror diode currents by 1.1 % and the ring tails by 1.25 %. The band slices, the PMOS share mirrors (their drains see the whole supply step) and the ring tails (their drains follow the supply) each add 0.13 to 0.35 %/% over Iu.
