@@ -6,17 +6,13 @@ proc lock_rules {} {
 }
 
 # Whole transistor loop deck
-proc loop_deck {setup ndiv band vd common enable_at ref_delay stop {slow_nodes {}}} {
+proc loop_deck {setup ndiv band vd common enable_at ref_delay stop} {
     set select [expr {$ndiv / 2 - 5}]
     set deck [deck_head $setup "* Quasip loop at N = $ndiv"]
     append deck [band_levels $band]
     foreach bit {0 1 2} {
         set level [expr {($select >> $bit) & 1 ? "vdd" : "0"}]
         append deck "rnsel$bit nsel$bit $level 1k\n"
-    }
-    set start [list "v(vcp)=[expr {$common + $vd / 2.0}]" "v(vcn)=[expr {$common - $vd / 2.0}]"]
-    dict for {node value} $slow_nodes {
-        lappend start "v($node)=$value"
     }
     append deck "
 vreference refsource 0 pulse(0 {vdd} $ref_delay 20p 20p 1.98n 4n)
@@ -27,15 +23,10 @@ rpreset preset 0 1k
 xpll ref enable preset nsel0 nsel1 nsel2 band0 band1 band2 clkp clkn fb vcp vcn vdd 0 quasip_pll
 cspinep clkp 0 40f
 cspinen clkn 0 40f
-.ic [join $start]
+.ic v(vcp)=[expr {$common + $vd / 2.0}] v(vcn)=[expr {$common - $vd / 2.0}]
 .tran 2p $stop 0 [format %.3gp [expr {1e12 / (50.0 * $ndiv * 250e6)}]]
 "
     return $deck
-}
-
-# Nodes whose settled values start the later runs
-proc slow_node_names {} {
-    return {xpll.vbp_cp}
 }
 
 # Ring frequency over a window of a run
@@ -105,21 +96,15 @@ proc bench_loop {} {
     set vd [dict get $parameters vd]
     set kv [dict get $parameters kv_hz_per_v]
 
-    # Settle bias and pumps with the detector held off, then correct the control
-    set table [run_spice $setup loop_settle [loop_deck $setup $ndiv $band $vd $common 1 1 40e-9] \
-        [concat "v(xpll.ph0p) v(xpll.ph0n) v(vcp) v(vcn)" [lmap node [slow_node_names] {string cat "v($node)"}]]]
-    set frequency [ring_frequency $table 32e-9]
-    set slow {}
-    foreach node [slow_node_names] {
-        dict set slow $node [lindex [dict get $table v($node)] end]
-    }
-    set common [expr {([lindex [dict get $table v(vcp)] end] + [lindex [dict get $table v(vcn)] end]) / 2.0}]
-    puts stderr [format "loop settle: vd %+.4f V gives %.4f GHz, common mode %.4f V" $vd [expr {$frequency / 1e9}] $common]
-    set vd [expr {$vd + ($target - $frequency) / $kv}]
+    # Start the filter at the common mode that the pumps settle to with the
+    # detector running, because that loop takes up to 60 cycles at ss
+    lassign [pfdcp_settling $setup [pfdcp_netlist $setup ""] $band 40e-9 320e-9] settled common
+    puts stderr [format "loop start: filter common mode %.4f V, settled %.0f ns after power-up in the pump bench" \
+        $common [expr {$settled * 1e9}]]
 
     # Probe the divider's edges from the corrected start, correcting once more if needed
     for {set attempt 1} {1} {incr attempt} {
-        set table [run_spice $setup loop_probe$attempt [loop_deck $setup $ndiv $band $vd $common 1 1 16e-9 $slow] \
+        set table [run_spice $setup loop_probe$attempt [loop_deck $setup $ndiv $band $vd $common 1 1 16e-9] \
             "v(fb) v(xpll.ph0p) v(xpll.ph0n)"]
         set frequency [ring_frequency $table 8e-9]
         set frequency_error [expr {$frequency - $target}]
@@ -145,7 +130,7 @@ proc bench_loop {} {
     set stop [expr {$ref_delay + $cycles * 4e-9 + 1e-9}]
     set started [clock seconds]
     set table [run_spice $setup loop_n$ndiv \
-        [loop_deck $setup $ndiv $band $vd $common $enable_at $ref_delay $stop $slow] \
+        [loop_deck $setup $ndiv $band $vd $common $enable_at $ref_delay $stop] \
         "v(ref) v(fb) v(vcp) v(vcn) i(vsupply)"]
     puts stderr "loop run took [expr {[clock seconds] - $started}] s for $cycles cycles"
 
@@ -171,42 +156,21 @@ proc bench_loop {} {
     set to [lindex $ref_edges end]
     measure::figure power_mw [expr {[measure::power $times [dict get $table i(vsupply)] [dict get $setup vdd] $from $to] * 1e3}]
 
-    # Compare the transistors' response with the model's
+    # Compare the transistors' response with the model's, both taken about
+    # the loop's own static phase, which is the row static_phase's
     set matched [measure::match_edges $ref_edges $fb_edges]
     if {[lsearch -exact $matched ""] >= 0} {
         error "a reference edge has no divider edge near it, so the step can't be compared"
     }
+    set final [dict get $status static_phase]
+    if {$final eq ""} {
+        error "the loop has no static phase to compare the step about"
+    }
     set path [file join $dir loop_offsets.txt]
     set handle [open $path w]
-    puts $handle [join $matched \n]
+    puts $handle [join [lmap offset $matched {expr {$offset - $final}}] \n]
     close $handle
-    set figures [run_model compare $parameters_file $path --phase-ps [expr {$step * 1e12}] --freq-hz $frequency_error]
+    set start [expr {([lindex $matched 0] - $final) * 1e12}]
+    set figures [run_model compare $parameters_file $path --phase-ps $start --freq-hz $frequency_error]
     measure::figure step_error_pct [dict get $figures step_error_pct]
-}
-
-# The four stages' devices on the bias lines, lumped into one device a line
-proc ring_bias_load {setup} {
-    set handle [open [dict get $setup netlist]]
-    set text [read $handle]
-    close $handle
-    set lines {vbn_fast vbn_slow vbn_cons vbp vbp1 vbp2}
-    set groups [dict create]
-    foreach device [measure::gate_devices $text vco_stage $lines] {
-        lassign $device gate model length fins
-        dict incr groups [list $gate $model $length] [expr {4 * $fins}]
-    }
-    if {[dict size $groups] == 0} {
-        error "vco_stage has no device on the bias lines"
-    }
-    set deck "* Ring stages' load on the bias lines\n"
-    set index 0
-    dict for {key fins} $groups {
-        lassign $key gate model length
-        if {[string match -nocase p* $model]} {
-            append deck "nringload[incr index] 0 $gate vdd vdd $model l=$length nfin=$fins\n"
-        } else {
-            append deck "nringload[incr index] vdd $gate 0 0 $model l=$length nfin=$fins\n"
-        }
-    }
-    return $deck
 }
