@@ -91,23 +91,34 @@ proc ::measure::spice_value {text} {
     return [expr {$number * [dict get $scales $suffix]}]
 }
 
-# Capacitance from the filter node to ground inside one subcircuit of a netlist
-proc ::measure::node_capacitance {netlist cell node params} {
+# Lines of one subcircuit of a netlist, with continuation lines joined
+proc ::measure::subckt_lines {netlist cell caller} {
+    regsub -all -line {\n\+} $netlist { } netlist
     set inside 0
     set found 0
-    set total 0.0
+    set result {}
     foreach line [split $netlist \n] {
         set line [string trim $line]
         if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
             set inside 1
             incr found
-            continue
-        }
-        if {$inside && [regexp -nocase {^\.ends} $line]} {
+        } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
             set inside 0
-            continue
+        } elseif {$inside} {
+            lappend result $line
         }
-        if {!$inside || ![regexp -nocase {^c\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b value]} {
+    }
+    if {$found != 1} {
+        error "$caller: the netlist holds $found subcircuits named $cell"
+    }
+    return $result
+}
+
+# Capacitance from a node to ground inside one subcircuit of a netlist
+proc ::measure::node_capacitance {netlist cell node params} {
+    set total 0.0
+    foreach line [subckt_lines $netlist $cell node_capacitance] {
+        if {![regexp -nocase {^c\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b value]} {
             continue
         }
         if {[string tolower $value] eq "{cwire}"} {
@@ -128,9 +139,6 @@ proc ::measure::node_capacitance {netlist cell node params} {
         }
         set total [expr {$total + $value}]
     }
-    if {$found != 1} {
-        error "node_capacitance: the netlist holds $found subcircuits named $cell"
-    }
     if {$total <= 0} {
         error "node_capacitance: no capacitor on $node in $cell"
     }
@@ -140,22 +148,9 @@ proc ::measure::node_capacitance {netlist cell node params} {
 # Devices of one subcircuit whose gate is on one of the given nets, as
 # lists {gate model l nfin}
 proc ::measure::gate_devices {netlist cell nets} {
-    set inside 0
-    set found 0
     set result {}
-    regsub -all -line {\n\+} $netlist { } netlist
-    foreach line [split $netlist \n] {
-        set line [string trim $line]
-        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
-            set inside 1
-            incr found
-            continue
-        }
-        if {$inside && [regexp -nocase {^\.ends} $line]} {
-            set inside 0
-            continue
-        }
-        if {!$inside || ![regexp -nocase {^n\S*\s+\S+\s+(\S+)\s+\S+\s+\S+\s+(\S+)\s+(.*)$} $line -> gate model rest]} {
+    foreach line [subckt_lines $netlist $cell gate_devices] {
+        if {![regexp -nocase {^n\S*\s+\S+\s+(\S+)\s+\S+\s+\S+\s+(\S+)\s+(.*)$} $line -> gate model rest]} {
             continue
         }
         if {[string tolower $gate] ni $nets} {
@@ -165,9 +160,6 @@ proc ::measure::gate_devices {netlist cell nets} {
             error "gate_devices: no l or nfin on \"$line\""
         }
         lappend result [list [string tolower $gate] $model $length $fins]
-    }
-    if {$found != 1} {
-        error "gate_devices: the netlist holds $found subcircuits named $cell"
     }
     return $result
 }
