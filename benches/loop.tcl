@@ -174,3 +174,30 @@ proc bench_loop {} {
     set figures [run_model compare $parameters_file $path --phase-ps $start --freq-hz $frequency_error]
     measure::figure step_error_pct [dict get $figures step_error_pct]
 }
+
+# The four stages' devices on the bias lines, lumped into one device a line
+proc ring_bias_load {setup} {
+    set handle [open [dict get $setup netlist]]
+    set text [read $handle]
+    close $handle
+    set lines {vbn_fast vbn_slow vbn_cons vbp vbp1 vbp2}
+    set groups [dict create]
+    foreach device [measure::gate_devices $text vco_stage $lines] {
+        lassign $device gate model length fins
+        dict incr groups [list $gate $model $length] [expr {4 * $fins}]
+    }
+    if {[dict size $groups] == 0} {
+        error "vco_stage has no device on the bias lines"
+    }
+    set deck "* Ring stages' load on the bias lines\n"
+    set index 0
+    dict for {key fins} $groups {
+        lassign $key gate model length
+        if {[string match -nocase p* $model]} {
+            append deck "nringload[incr index] 0 $gate vdd vdd $model l=$length nfin=$fins\n"
+        } else {
+            append deck "nringload[incr index] vdd $gate 0 0 $model l=$length nfin=$fins\n"
+        }
+    }
+    return $deck
+}
