@@ -66,9 +66,10 @@ vsupply vdd 0 pwl(0 0 1n {vdd})
 }
 
 # Run one deck and return its table. A time step that collapses on the kit's
-# fF-scale nodes is numerical, so the deck runs once more at three quarters
-# of its maximum step before the failure stands.
-proc run_spice {setup name deck vectors {retry 1}} {
+# fF-scale nodes is numerical and depends on the step history, so the deck
+# runs again at a smaller maximum step, up to three times, before the
+# failure stands.
+proc run_spice {setup name deck vectors {retries {0.75 0.6 0.5}} {first_step ""}} {
     set dir [dict get $setup dir]
     set table [file join $dir $name.txt]
     set log [file join $dir $name.log]
@@ -86,12 +87,15 @@ echo quasip run complete
 "
     close $handle
     set failed [catch {exec ngspice -b [file join $dir $name.sp] > $log 2>@1}]
-    if {$retry && [file exists $log] && [collapsed $log]
+    if {[llength $retries] > 0 && [file exists $log] && [collapsed $log]
             && [regexp -line {^\.tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $deck line step stop start largest]} {
-        set smaller [format %.3gp [expr {[measure::spice_value $largest] * 0.75e12}]]
+        if {$first_step eq ""} {
+            set first_step $largest
+        }
+        set smaller [format %.3gp [expr {[measure::spice_value $first_step] * [lindex $retries 0] * 1e12}]]
         puts stderr "$name: time step collapsed at a $largest maximum step, rerun at $smaller"
         regsub -line {^\.tran\s+.*$} $deck ".tran $step $stop $start $smaller" deck
-        return [run_spice $setup ${name}_retry $deck $vectors 0]
+        return [run_spice $setup ${name}_retry $deck $vectors [lrange $retries 1 end] $first_step]
     }
     if {$failed} {
         error "ngspice failed on $name: see $log"
