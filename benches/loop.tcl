@@ -5,8 +5,60 @@ proc lock_rules {} {
     return [dict create window 20 spread 4e-12 drift 1e-12 step 30e-12 longest 110 frequency 0.1e6 probes 3]
 }
 
+# Probes that correct the control to the target, then the planned run, all
+# at one maximum step; a collapsed time step is returned as an error
+# starting with "collapsed:"
+proc loop_runs {setup ndiv band vd kv common parameters_file rules scale} {
+    set target [expr {$ndiv * 250e6}]
+    set half [expr {[dict get $setup vdd] / 2.0}]
+    set tag [expr {$scale == 1.0 ? "" : "_step[format %.2f $scale]"}]
+    for {set attempt 1} {1} {incr attempt} {
+        set table [loop_spice $setup loop_probe$attempt$tag [loop_deck $setup $ndiv $band $vd $common 1 1 16e-9 $scale] \
+            "v(fb) v(xpll.ph0p) v(xpll.ph0n)"]
+        set frequency [ring_frequency $table 8e-9]
+        set frequency_error [expr {$frequency - $target}]
+        puts stderr [format "loop probe %d: vd %+.4f V gives %.4f GHz, %+.2f MHz from the target" \
+            $attempt $vd [expr {$frequency / 1e9}] [expr {$frequency_error / 1e6}]]
+        if {abs($frequency_error) <= [dict get $rules frequency] || $attempt == [dict get $rules probes]} {
+            break
+        }
+        set vd [expr {$vd - $frequency_error / $kv}]
+    }
+    set edges [measure::after_time [measure::crossings [dict get $table time] [dict get $table v(fb)] $half rise] 12e-9]
+    if {[llength $edges] < 1} {error "the divider gave no edge in the probe run"}
+    set first [lindex $edges 0]
+
+    # Plan the run from the model's response to this start
+    set step [dict get $rules step]
+    set cycles [planned_cycles $parameters_file $step $frequency_error $rules]
+    puts stderr "loop plan: $cycles reference cycles from the model's response"
+
+    # Start the reference one step ahead of a divider edge
+    set enable_at [expr {$first - 0.5e-9}]
+    set ref_delay [expr {$first - $step - 10e-12}]
+    set stop [expr {$ref_delay + $cycles * 4e-9 + 1e-9}]
+    set started [clock seconds]
+    set table [loop_spice $setup loop_n$ndiv$tag \
+        [loop_deck $setup $ndiv $band $vd $common $enable_at $ref_delay $stop $scale] \
+        "v(ref) v(fb) v(vcp) v(vcn) i(vsupply)"]
+    puts stderr "loop run took [expr {[clock seconds] - $started}] s for $cycles cycles"
+    return [list $table $frequency_error]
+}
+
+# One run with no retry of its own; a collapse is reported to the caller
+proc loop_spice {setup name deck vectors} {
+    if {[catch {run_spice $setup $name $deck $vectors {}} table]} {
+        set log [file join [dict get $setup dir] $name.log]
+        if {[file exists $log] && [collapsed $log]} {
+            error "collapsed: the time step of $name collapsed"
+        }
+        return -code error -errorinfo $::errorInfo $table
+    }
+    return $table
+}
+
 # Whole transistor loop deck
-proc loop_deck {setup ndiv band vd common enable_at ref_delay stop} {
+proc loop_deck {setup ndiv band vd common enable_at ref_delay stop {scale 1.0}} {
     set select [expr {$ndiv / 2 - 5}]
     set deck [deck_head $setup "* Quasip loop at N = $ndiv"]
     append deck [band_levels $band]
@@ -24,7 +76,7 @@ xpll ref enable preset nsel0 nsel1 nsel2 band0 band1 band2 clkp clkn fb vcp vcn 
 cspinep clkp 0 40f
 cspinen clkn 0 40f
 .ic v(vcp)=[expr {$common + $vd / 2.0}] v(vcn)=[expr {$common - $vd / 2.0}]
-.tran 2p $stop 0 [format %.3gp [expr {1e12 / (50.0 * $ndiv * 250e6)}]]
+.tran 2p $stop 0 [format %.3gp [expr {$scale * 1e12 / (50.0 * $ndiv * 250e6)}]]
 "
     return $deck
 }
@@ -85,7 +137,6 @@ proc bench_loop {} {
     set setup [corner]
     set dir [dict get $setup dir]
     set rules [lock_rules]
-    set target [expr {$ndiv * 250e6}]
     set half [expr {[dict get $setup vdd] / 2.0}]
 
     # Measure the loop's parameters at this corner
@@ -102,37 +153,25 @@ proc bench_loop {} {
     puts stderr [format "loop start: filter common mode %.4f V, settled %.0f ns after power-up in the pump bench" \
         $common [expr {$settled * 1e9}]]
 
-    # Probe the divider's edges from the corrected start, correcting once more if needed
-    for {set attempt 1} {1} {incr attempt} {
-        set table [run_spice $setup loop_probe$attempt [loop_deck $setup $ndiv $band $vd $common 1 1 16e-9] \
-            "v(fb) v(xpll.ph0p) v(xpll.ph0n)"]
-        set frequency [ring_frequency $table 8e-9]
-        set frequency_error [expr {$frequency - $target}]
-        puts stderr [format "loop probe %d: vd %+.4f V gives %.4f GHz, %+.2f MHz from the target" \
-            $attempt $vd [expr {$frequency / 1e9}] [expr {$frequency_error / 1e6}]]
-        if {abs($frequency_error) <= [dict get $rules frequency] || $attempt == [dict get $rules probes]} {
+    # Probe, plan and run at one maximum step, because the ring's simulated
+    # frequency moves by about 0.1 % with it. A collapsed time step moves
+    # all three to the next smaller step.
+    set table ""
+    foreach scale {1.0 0.75 0.6 0.5} {
+        set outcome [catch {loop_runs $setup $ndiv $band $vd $kv $common $parameters_file $rules $scale} table]
+        if {$outcome == 0} {
             break
         }
-        set vd [expr {$vd - $frequency_error / $kv}]
+        if {![string match "collapsed:*" $table]} {
+            return -code error -errorinfo $::errorInfo $table
+        }
+        puts stderr "loop: [string range $table 11 end], so probe and run again at a smaller step"
+        set table ""
     }
-    set edges [measure::after_time [measure::crossings [dict get $table time] [dict get $table v(fb)] $half rise] 12e-9]
-    if {[llength $edges] < 1} {error "the divider gave no edge in the probe run"}
-    set first [lindex $edges 0]
-
-    # Plan the run from the model's response to this start
-    set step [dict get $rules step]
-    set cycles [planned_cycles $parameters_file $step $frequency_error $rules]
-    puts stderr "loop plan: $cycles reference cycles from the model's response"
-
-    # Start the reference one step ahead of a divider edge
-    set enable_at [expr {$first - 0.5e-9}]
-    set ref_delay [expr {$first - $step - 10e-12}]
-    set stop [expr {$ref_delay + $cycles * 4e-9 + 1e-9}]
-    set started [clock seconds]
-    set table [run_spice $setup loop_n$ndiv \
-        [loop_deck $setup $ndiv $band $vd $common $enable_at $ref_delay $stop] \
-        "v(ref) v(fb) v(vcp) v(vcn) i(vsupply)"]
-    puts stderr "loop run took [expr {[clock seconds] - $started}] s for $cycles cycles"
+    if {$table eq ""} {
+        error "the loop's time step collapsed at every maximum step tried"
+    }
+    lassign $table table frequency_error
 
     # Judge lock on the last window
     set times [dict get $table time]
