@@ -1,7 +1,7 @@
 # Static phase offset
 
 namespace eval ::measure {
-    namespace export window_charge zero_phase offset_statistic
+    namespace export window_charge zero_phase offset_statistic start_for_target
 }
 
 # Value of a sampled waveform at one time, interpolated
@@ -76,4 +76,18 @@ proc ::measure::offset_statistic {offsets} {
     }
     set sigma [expr {sqrt($sum / ([llength $offsets] - 1))}]
     return [dict create mean $average sigma $sigma bound [expr {abs($average) + 3.0 * $sigma}]]
+}
+
+# Start value that gives a target after a run that moved a start value to a
+# held one, scaling by the ratio that the run showed
+proc ::measure::start_for_target {target start held} {
+    require_numbers start_for_target [list $target $start $held]
+    if {$start == 0 || $held == 0} {
+        error "start_for_target: start $start and held $held must both be nonzero"
+    }
+    set ratio [expr {double($held) / $start}]
+    if {$ratio < 0.5 || $ratio > 2.0} {
+        error "start_for_target: held $held is too far from start $start to correct"
+    }
+    return [expr {$target / $ratio}]
 }

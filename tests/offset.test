@@ -95,4 +95,30 @@ test offset-3.4 {a garbled offset fails} -body {
     measure::offset_statistic {1e-12 x}
 } -returnCodes error -match glob -result {*not a finite number*}
 
+puts "start for target"
+
+test offset-4.1 {a run that held 95 % of its start needs a larger start} -body {
+    format %.4g [measure::start_for_target 0.12 0.12 0.114]
+} -result 0.1263
+
+test offset-4.2 {a negative target keeps its sign} -body {
+    format %.4g [measure::start_for_target -0.12 -0.12 -0.114]
+} -result -0.1263
+
+test offset-4.3 {a run that grew needs a smaller start} -body {
+    format %.4g [measure::start_for_target 0.12 0.12 0.15]
+} -result 0.096
+
+test offset-4.4 {a held value of the other sign fails} -body {
+    measure::start_for_target 0.12 0.12 -0.1
+} -returnCodes error -match glob -result {*too far from start*}
+
+test offset-4.5 {a zero start fails} -body {
+    measure::start_for_target 0.12 0 0.1
+} -returnCodes error -match glob -result {*must both be nonzero*}
+
+test offset-4.6 {a garbled held value fails} -body {
+    measure::start_for_target 0.12 0.12 nan
+} -returnCodes error -match glob -result {*not a finite number*}
+
 cleanupTests
