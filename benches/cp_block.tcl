@@ -4,6 +4,9 @@
 # beyond it on each side
 set compliance_points {-0.17 -0.12 0.0 0.12 0.17}
 
+# Largest error of the control voltage held at the first pulse
+set compliance_tolerance 2e-3
+
 # First pump's up and dn currents with the filter started at vd about the
 # common-mode reference; the preset stays open so the filter keeps vd
 proc compliance_currents {setup netlist band common vd tag} {
@@ -31,6 +34,23 @@ proc compliance_currents {setup netlist band common vd tag} {
     set dn [expr {[measure::window_charge $times $difference 8.2e-9 8.9e-9 $capacitance] / 0.7e-9}]
     return [dict create up [expr {$up - $idle}] dn [expr {$idle - $dn}] \
         vd [measure::value_at $times $difference 5.9e-9]]
+}
+
+# Currents with a filter start that holds vd at the first pulse. The filter
+# loses part of its start while the supply ramps and the bias starts, so one
+# run measures that loss and a second one uses the corrected start.
+proc compliance_start {setup netlist band common vd tag} {
+    global compliance_tolerance
+    if {$vd == 0.0} {
+        return [dict replace [compliance_currents $setup $netlist $band $common 0.0 $tag] start 0.0]
+    }
+    set first [compliance_currents $setup $netlist $band $common $vd ${tag}_probe]
+    set start [measure::start_for_target $vd $vd [dict get $first vd]]
+    set second [compliance_currents $setup $netlist $band $common $start $tag]
+    if {abs([dict get $second vd] - $vd) > $compliance_tolerance} {
+        error [format "compliance_start: band %d held %.4f V for %.4f V" $band [dict get $second vd] $vd]
+    }
+    return [dict replace $second start $start]
 }
 
 # Static phase offset with the filter started at vd
@@ -76,13 +96,14 @@ proc bench_cp_block {} {
         set reference ""
         foreach vd $compliance_points {
             set tag b${band}_[string map {- m . p} $vd]
-            set currents [compliance_currents $setup $netlist $band $common $vd $tag]
-            set offset [compliance_offset $setup $netlist $band $common $vd $tag]
+            set currents [compliance_start $setup $netlist $band $common $vd $tag]
+            set start [dict get $currents start]
+            set offset [compliance_offset $setup $netlist $band $common $start $tag]
             set up [dict get $currents up]
             set dn [dict get $currents dn]
             if {$vd == 0.0} {set reference [expr {($up + $dn) / 2.0}]}
             lappend results [list $band $vd [dict get $currents vd] $up $dn $offset]
-            puts stderr [format "cp_block: band %d vd %+.3f V (held %+.4f V): up %.3f uA, dn %.3f uA, offset %+.2f ps" \
+            puts stderr [format "cp_block: band %d vd %+.3f V (held %+.4f V at the first pulse): up %.3f uA, dn %.3f uA, offset %+.2f ps" \
                 $band $vd [dict get $currents vd] [expr {$up * 1e6}] [expr {$dn * 1e6}] [expr {$offset * 1e12}]]
         }
     }
