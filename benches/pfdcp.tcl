@@ -137,11 +137,14 @@ proc pfdcp_clock {name start delays} {
     return "v$name ${name}source 0 pwl($points)\nr$name ${name}source $name 1k\n"
 }
 
-# Net differential charge into the filter over each chop period, with the
-# feedback edge at each phase in turn after one lead-in cycle. Every seed
-# starts from a supply ramp and is held for pfdcp_hold reference cycles.
+# Net differential charge into the filter over each pair of reference
+# cycles, with the feedback edge at each phase in turn after one lead-in
+# cycle. Every run starts from a supply ramp and is held for pfdcp_hold
+# reference cycles. With a start control voltage the preset stays open and
+# the filter starts at that voltage about the common-mode reference. Returns
+# the charges and the control voltage held at the release.
 set pfdcp_hold 3
-proc pfdcp_charges {setup netlist band phases name common} {
+proc pfdcp_charges {setup netlist band phases name common {start_vd ""}} {
     global pfdcp_hold
     set delays [list [lindex $phases 0]]
     foreach phase $phases {lappend delays $phase $phase}
@@ -155,7 +158,13 @@ proc pfdcp_charges {setup netlist band phases name common} {
     append deck [pfdcp_blocks $setup $band]
     append deck [pfdcp_clock ref $start [lrepeat $cycles 0.0]]
     append deck [pfdcp_clock fb $start $delays]
-    append deck [pfdcp_start $release $common]
+    if {$start_vd eq ""} {
+        append deck [pfdcp_start $release $common]
+    } else {
+        append deck "venable enablesource 0 pwl(0 0 $release 0 [expr {$release + 20e-12}] {vdd})\nrenable enablesource enable 1k\n"
+        append deck "rpreset preset 0 1k\n"
+        append deck ".ic v(vcp)=[expr {$common + $start_vd / 2.0}] v(vcn)=[expr {$common - $start_vd / 2.0}]\n"
+    }
     append deck ".tran 2p $stop 0 20p\n"
     set table [run_spice $setup pfdcp_$name $deck "v(vcp) v(vcn)"]
 
@@ -171,7 +180,24 @@ proc pfdcp_charges {setup netlist band phases name common} {
         lappend charges [measure::window_charge $times $difference $from $to $capacitance]
         incr index
     }
-    return $charges
+    return [dict create charges $charges held [measure::value_at $times $difference $release]]
+}
+
+# Nominal offset with the control voltage held at vd when the detector
+# starts. The filter loses part of its start while the supply ramps, so a
+# first run measures that loss and the second starts from the corrected value.
+set pfdcp_tolerance 2e-3
+proc pfdcp_offset_at {setup netlist band phases common vd} {
+    global pfdcp_tolerance
+    set name nominal_[string map {- m . p} $vd]
+    set first [pfdcp_charges $setup $netlist $band $phases ${name}_probe $common $vd]
+    set start [measure::start_for_target $vd $vd [dict get $first held]]
+    set second [pfdcp_charges $setup $netlist $band $phases $name $common $start]
+    set held [dict get $second held]
+    if {abs($held - $vd) > $pfdcp_tolerance} {
+        error [format "pfdcp: control voltage held at %.4f V for %.4f V" $held $vd]
+    }
+    return [dict create offset [measure::zero_phase $phases [dict get $second charges]] held $held]
 }
 
 # Pump currents at one band with static up and dn levels: icp1 is the
@@ -269,15 +295,23 @@ proc bench_pfdcp {} {
     set common [common_reference $setup]
     set currents [pump_currents $setup $band $common]
     puts stderr [format "pfdcp: icp1 %.3f uA, icp2 %.3f uA" [expr {[dict get $currents icp1] * 1e6}] [expr {[dict get $currents icp2] * 1e6}]]
-    set charges [pfdcp_charges $setup $nominal $band $phases nominal $common]
+    set charges [dict get [pfdcp_charges $setup $nominal $band $phases nominal $common] charges]
     set offset_nominal [measure::zero_phase $phases $charges]
     puts stderr [format "pfdcp: nominal offset %+.3f ps" [expr {$offset_nominal * 1e12}]]
+
+    # Nominal offset at the ends of the control range
+    set ends {}
+    foreach vd {-0.12 0.12} {
+        set result [pfdcp_offset_at $setup $nominal $band $phases $common $vd]
+        lappend ends [dict get $result offset]
+        puts stderr [format "pfdcp: nominal offset %+.3f ps at vd %+.4f V" [expr {[dict get $result offset] * 1e12}] [dict get $result held]]
+    }
 
     # Offset of each seed
     set offsets {}
     foreach seed $pfdcp_seeds {
         set netlist [pfdcp_netlist $setup $seed]
-        set charges [pfdcp_charges $setup $netlist $band $phases seed$seed $common]
+        set charges [dict get [pfdcp_charges $setup $netlist $band $phases seed$seed $common] charges]
         set offset [measure::zero_phase $phases $charges]
         lappend offsets $offset
         puts stderr [format "pfdcp: seed %d offset %+.3f ps" $seed [expr {$offset * 1e12}]]
@@ -289,6 +323,8 @@ proc bench_pfdcp {} {
     measure::figure offset_mean_ps [expr {[dict get $statistic mean] * 1e12}]
     measure::figure offset_sigma_ps [expr {[dict get $statistic sigma] * 1e12}]
     measure::figure offset_nominal_ps [expr {$offset_nominal * 1e12}]
+    measure::figure offset_low_ps [expr {[lindex $ends 0] * 1e12}]
+    measure::figure offset_high_ps [expr {[lindex $ends 1] * 1e12}]
     measure::figure cm_settle_ns [expr {$settled * 1e9}]
     measure::figure icp1_ua [expr {[dict get $currents icp1] * 1e6}]
     measure::figure icp2_ua [expr {[dict get $currents icp2] * 1e6}]
