@@ -8,3 +8,5 @@ The chop switches connect each common-mode source to `outp` in one cycle and to 
 
 ## Fix
 Not fixed yet. Any swap of a node between two outputs at different voltages takes this charge, so a smaller source node (a cascode between the stack and the chop switches) only scales it down, by roughly the ratio of the node capacitances. A fix must keep the source node at a fixed voltage while it is swapped, or give up chopping and meet the source mismatch by size and current. Until then the static phase error of the closed loop depends on the control voltage at lock, and the `static_phase` row must be judged at the control voltages that the loop actually settles at.
+
+The `cp_block` testbench now corrects the filter start so that the control voltage is held at the intended value when the first pulse comes (it lost about 5 % while the supply ramped). With that, it gives -177 and +175 ps at -0.12 and +0.12 V at band 1 and -111 and +111 ps at band 5 (schematic, tt). The pfdcp bench prints the nominal offset at both ends of the range as `offset_low_ps` and `offset_high_ps`. A pump without chopping is described in the note on unchopped pump sources.

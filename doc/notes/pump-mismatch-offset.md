@@ -15,4 +15,4 @@ The first pump is now pulsed. Each tail reaches its output only while `up` or `d
 | ss | 14.4 ps | -0.34 ps | 4.70 ps | +0.29 ps | 3.14 uA | 7.73 uA | 343 s |
 | ff | 13.1 ps | -1.20 ps | 3.98 ps | +0.18 ps | 4.70 uA | 11.95 uA | 399 s |
 
-The run times are wall-clock times of one core with another run beside it on the machine, and include the 240 ns common-mode settling run that the bench used then (it now runs 320 ns). The bench measures at Vd = 0 only. At a nonzero control voltage the chopped sources add an offset of their own (see the note on chopped source charge).
+The run times are wall-clock times of one core with another run beside it on the machine, and include the 240 ns common-mode settling run that the bench used then (it now runs 320 ns). The seeds are measured at Vd = 0. At a nonzero control voltage the chopped sources add an offset of their own (see the note on chopped source charge), which the bench shows in the nominal offsets at Vd = -0.12 and +0.12 V.
