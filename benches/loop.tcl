@@ -76,7 +76,7 @@ xpll ref enable preset nsel0 nsel1 nsel2 band0 band1 band2 clkp clkn fb vcp vcn 
 cspinep clkp 0 40f
 cspinen clkn 0 40f
 .ic v(vcp)=[expr {$common + $vd / 2.0}] v(vcn)=[expr {$common - $vd / 2.0}]
-.tran 2p $stop 0 [format %.3gp [expr {$scale * 1e12 / (50.0 * $ndiv * 250e6)}]]
+.tran 2p $stop 0 [format %.3gp [expr {$scale * 1e12 / (50.0 * 4.5e9)}]]
 "
     return $deck
 }
