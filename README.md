@@ -1,8 +1,10 @@
 # Quasip
 
-Quasip is the core clock PLL of a many-core accelerator on the ASAP7 predictive PDK. It multiplies a 250 MHz reference by N = 10, 12, 14, 16 or 18 to give 2.5 to 4.5 GHz at 0.7 V. The loop is self-biased in the manner of Maneatis: a second, identical charge pump drives the bias generator's mirror diodes, so the filter resistor is the bias generator's 1/gm and the bandwidth follows the reference. The oscillator is a four-stage differential delay-interpolation ring whose fast and slow paths share one symmetric load, so the swing stays fixed while the control voltage steers current between them. A 3-bit band code scales the band current through seven thermometer slices in the bias generator.
+Quasip is the core clock PLL of a many-core accelerator on the ASAP7 predictive PDK. It multiplies a 250 MHz reference by N = 10, 12, 14, 16 or 18 to give 2.5 to 4.5 GHz at 0.7 V. The loop is self-biased in the manner of Maneatis: a second, identical charge pump injects into the bias generator's mirror diodes, so the filter resistor is the steering pair's 1/gm and the bandwidth follows the reference. The oscillator is a four-stage differential delay-interpolation ring whose fast and slow paths share one symmetric load, so the swing stays fixed while the control voltage steers current between them. A 3-bit band code scales the band current through seven thermometer slices, and load slices on two gate lines follow the band.
 
-This is a pre-layout design. Every figure below comes from the schematic, simulated with the kit's BSIM-CMG models in ngspice, with 0.15 fF on every net.
+The band current and the replica's swing come from one unit current, Iu = (vdd - vlowref) / Rref, so the stage delay goes as Rref C / k for band code k and the frequency at a fixed code barely moves with temperature. The first pump is pulsed: each tail reaches the filter only while `up` or `dn` is high and goes to a dump node held at that output's voltage between pulses, and the two common-mode sources are chopped every reference cycle. The second pump dumps into the opposite diode, so its tails stay on. The pump ratios come from the phase-domain model in `model/`.
+
+This is a pre-layout design. Every figure below comes either from the schematic (exported leaves with 0.15 fF on every net, simulated in ngspice with the kit's BSIM-CMG models) or from the model fed with schematic measurements, as its row says.
 
 ```
             +-----+ up/dn  +-----+        +-----+ vcp/vcn +---------+ vbn_fast/vbn_slow +-----+ ring +--------+ clkp/clkn
@@ -18,16 +20,26 @@ This is a pre-layout design. Every figure below comes from the schematic, simula
 
 ## Set-up and use
 
-The project needs the tools of this machine image: ngspice 45 with the OSDI BSIM-CMG model, xschem, Tcl 8.6, the ASAP7 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification from the project's benches. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
+The project needs the tools of this machine image: ngspice 45 with the OSDI BSIM-CMG model, xschem, Tcl 8.6, Python 3 with `venv`, the ASAP7 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification from the project's benches. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
 
 On a fresh machine two commands do all set-up:
 
 | Command | What it does |
 |---|---|
-| `make loop` | Exports the leaf netlists and runs the main job: the whole transistor loop at the typical corner with N = 18 |
-| `make test` | Runs the unit tests, then the whole `signoff run` over tt, ss and ff, and prints `signoff/pending` |
+| `make loop` | Exports the leaf netlists, builds the model's environment and runs the main job: the whole transistor loop at the typical corner with N = 18 |
+| `make test` | Runs the unit tests (Tcl measurements and the model), then the whole `signoff run` over tt, ss and ff, and prints `signoff/pending` |
 
-`make vco` runs the oscillator bench at tt alone. Every run writes its decks and logs under `build/signoff/`.
+The model runs in `build/venv`, which `make venv` fills from the pinned `model/requirements.txt` (numpy, scipy and control). Other targets run one part while you work:
+
+| Command | What it does |
+|---|---|
+| `make vco`, `make model` | The oscillator bench or the model bench at tt through `signoff sim` |
+| `make push CORNER=ss` | The pushing bench at one corner |
+| `make drift` | The oscillator at fixed bands from -40 to 125 C, written to `doc/results/drift.md` |
+| `make dividers`, `make pumps` | The divider, buffer, pump and detector testbenches at the corners and crossings (not part of CI) |
+| `make model-test` | The model's unit tests alone |
+
+Every sign-off run writes its decks and logs under `build/signoff/`.
 
 ## Layout of the project
 
@@ -36,29 +48,26 @@ On a fresh machine two commands do all set-up:
 | `cells/` | Leaf schematics (xschem), one block a file, with the reason for each size beside the device |
 | `cells/symbols/` | The project's own `nfet`, `pfet`, `cap` and `resistor` symbols |
 | `spice/` | The levels above the leaves: `vco.spice` and `quasip_pll.spice` |
-| `benches/` | `quasip.tcl`, the command benches that `signoff` runs, and the block testbenches |
-| `tcl/` | Measurement library (edges, frequency, swing, lock, power) |
+| `benches/` | `quasip.tcl`, the command-bench script that `signoff` runs, with one file of bench procedures for each bench and block testbench |
+| `tcl/` | Measurement library (edges, frequency, swing, lock, power, tuning curves, pump offset) |
+| `model/` | The phase-domain loop model in Python (`python3 -m model bandwidth`, `step`, `compare`, `design`) |
 | `scripts/` | `export_cells.tcl`, which netlists the leaves and adds the wire load |
 | `signoff/` | Configuration, the locked limits and the pending list |
-| `doc/` | Design review table and design notes |
+| `tests/` | Unit tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | Design review table, the model's guide, design notes and recorded results |
+
+## How the loop is run
+
+The loop bench first measures the loop's parameters at its own corner: the band that the band search would keep for the target, the control voltage that gives the target, Kv at that point and at both ends of the control range, both pump currents, the frequency step of the second pump, and the filter capacitance. It writes them into a parameter file for the model. It then takes the filter's settled common mode from the pump bench's power-up run, probes the ring with the detector held off and corrects the control until the ring is within 0.1 MHz of the target, and starts the reference 30 ps ahead of a divider edge. The run length is the fewest reference cycles after which the model's own response to the same start stays within 2 ps and drifts by at most 0.5 ps over its last 20 cycles.
+
+The loop reports `locked = 1` only if over the last 20 reference cycles the feedback and reference counts are equal, the phase offsets spread by at most 4 ps and their least-squares drift is at most 1 ps. The static phase error is their mean. `step_error_pct` compares the transistors' offsets with the model's, both taken about the loop's static phase, as a share of the step. Probe and run share one maximum step, a fiftieth of a 4.5 GHz period. If ngspice's time step collapses, which happens at random points in this circuit, all of them are repeated at a smaller step.
 
 ## Results
 
-Every figure comes from the schematic (exported leaves with 0.15 fF on every net), from one `signoff run` of the committed design on a clean clone at tt (0.70 V, 25 C), ss (0.665 V, 125 C, capacitors +20 %) and ff (0.735 V, -40 C, capacitors -20 %). Each loop run took 20 to 23 minutes of one core.
+Results are in the table below, from one `signoff run` of the committed design on a clean clone at tt (0.70 V, 25 C), ss (0.665 V, 125 C, capacitors and resistors +20 %) and ff (0.735 V, -40 C, capacitors and resistors -20 %).
 
-| Row | Limit | tt | ss | ff | Run |
-|---|---|---|---|---|---|
-| Lowest band bottom (`output_low`) | at most 2.5 GHz | 2.26 GHz | 3.29 GHz (missed) | 1.91 GHz | `vco` |
-| Highest band top (`output_high`) | at least 4.5 GHz | 6.05 GHz | 5.29 GHz | 6.09 GHz | `vco` |
-| Least band overlap (`band_overlap`) | at least 10 % | 65.8 % | 55.9 % | 73.6 % | `vco` |
-| Swing variation, 2.5 to 4.5 GHz (`swing_variation`) | at most 10 % | 23.2 % (missed) | 5.4 % | 38.3 % (missed) | `vco` |
-| Lock, N = 18 (`lock_typical`, `lock`) | 1 | 0 (missed) | 0 (missed) | no value (missed) | `loop` |
-| Lock, N = 10 (`lock_typical`) | 1 | 0 (missed) | | | `loop` |
-| Static phase error, N = 18 (`static_phase`) | at most 20 ps | 2.0 ps | -163 ps (missed, not settled) | no value | `loop` |
-| Whole-loop power, N = 18 (`power`) | at most 20 mW | 0.92 mW | | | `loop` |
-
-The loop bench presets the band and control voltage from short oscillator runs at its own corner, settles the pumps for 40 ns with the detector held off, and then starts the reference 100 ps ahead of a divider edge and runs 60 reference cycles. It reports `locked = 1` only if the feedback and reference counts are equal over the last 20 cycles and the phase offsets there spread by at most 4 ps. At tt with N = 18 the offset falls from +98 ps through -28 ps (cycle 22) to about +3 ps from cycle 52 on, so the loop tracks but the last 20 cycles still spread 7 ps. With N = 10 it was still moving (-71 to -61 ps) at cycle 60, at ss it was at -135 ps and settling, and at ff the divider gave no edge in the probe run. These rows are not met and stand in `signoff/pending`.
+RESULTS_TABLE
 
 ## Known gaps
 
-Rows that are not met and parts that are not built stand in `signoff/pending` with their reasons, and `make test` prints that list. The band current is set by a beta multiplier with an ideal resistor, because the kit has no resistor, and the resistor's own spread is not modelled.
+Rows that are not met and parts that are not built stand in `signoff/pending` with their figures and reasons, and `make test` prints that list. The rows still missed after three recorded attempts are the swing variation at ff and the supply pushing at tt and ss. The pump's chopped sources make the static phase offset move with the control voltage, the steering pair's gm spreads widely over corners, and the control logic, the jitter estimate, the duty-cycle sensor and the logic's flow are not built yet. Resistors and capacitors are ideal, because the kit has neither, and carry the specification's 20 % spread through `rscale` and `cscale`.
