@@ -52,32 +52,16 @@ xcounter half 0 0 0 fb vdd 0 tspc_div
     return $deck
 }
 
-# Run a deck once more with a shorter maximum step if the time step collapsed
+# Oscillator run; run_spice repeats it at a smaller step if the time step collapses
 proc vco_run {setup name band vd common stop {supply ""} {pump idle}} {
     set vectors "v(ph0p) v(ph0n) v(vcmref) i(vring)"
-    set deck [vco_deck $setup $band $vd $common $stop 4p $supply $pump]
-    if {![catch {run_spice $setup $name $deck $vectors} table]} {
-        return $table
-    }
-    set log [file join [dict get $setup dir] $name.log]
-    if {![file exists $log]} {
-        error $table
-    }
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    if {[string first "Timestep too small" $text] < 0} {
-        error $table
-    }
-    puts stderr "vco $name: time step collapsed at a 4 ps maximum step, rerun at 3 ps"
-    set deck [vco_deck $setup $band $vd $common $stop 3p $supply $pump]
-    return [run_spice $setup ${name}_retry $deck $vectors]
+    return [run_spice $setup $name [vco_deck $setup $band $vd $common $stop 4p $supply $pump] $vectors]
 }
 
 # Oscillator with its real loads at one band and control voltage
 proc vco_point {setup band vd {common 0.457} {pump idle}} {
     set name vco_b${band}_[format %+.3f $vd][expr {$pump eq "idle" ? "" : "_$pump"}]
-    set table [vco_run $setup $name $band $vd $common 8n "" $pump]
+    set table [vco_run $setup $name $band $vd $common 7n "" $pump]
     set times [dict get $table time]
     set plus [dict get $table v(ph0p)]
     set minus [dict get $table v(ph0n)]

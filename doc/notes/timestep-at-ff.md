@@ -7,4 +7,4 @@ Some oscillator points at ff (-40 C) stopped just after the supply ramp with "Ti
 The collapse is numerical. The same deck ran to the end with a 2, 3 or 5 ps maximum step, and with small unrelated changes to the netlist.
 
 ## Fix
-`vco_run` reruns a point once with a 3 ps maximum step when the log shows this failure, and says so on stderr. Any other failure, or a second collapse, still stops the bench.
+Every deck is rerun at 0.75, 0.6 and then 0.5 of its maximum step when its log shows this failure, and the bench says so on stderr. Any other failure, or a collapse at every step, still stops the bench. The loop bench repeats its probes and its run together at the smaller step, as its own note describes.
