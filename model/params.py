@@ -15,6 +15,11 @@ FIELDS = {
     "dfdi_hz_per_a": "dfdi",
 }
 
+# Parameters that may be left out, with their default
+OPTIONAL = {
+    "offset_s": ("offset", 0.0),
+}
+
 
 class ModelError(Exception):
     pass
@@ -31,10 +36,16 @@ class Loop:
     kv_low: float
     kv_high: float
     dfdi: float
+    offset: float = 0.0
 
     @property
     def period(self):
         return 1 / self.f_ref
+
+    @property
+    def leak(self):
+        # Differential current that the pumps cancel with the static offset
+        return self.offset * self.icp1 / self.period
 
     @property
     def f_out(self):
@@ -55,6 +66,8 @@ def parse_value(name, text):
         raise ModelError(f"{name} is not a number: '{text}'") from None
     if not math.isfinite(value):
         raise ModelError(f"{name} is not finite: '{text}'")
+    if name in OPTIONAL:
+        return value
     if value <= 0:
         raise ModelError(f"{name} must be positive: '{text}'")
     if name == "n" and value != int(value):
@@ -74,7 +87,7 @@ def parse_loop(text):
         name, equals, value = (part.strip() for part in line.partition("="))
         if not equals or not name or not value:
             raise ModelError(f"line {number}: expected 'name = value': '{line}'")
-        if name not in FIELDS:
+        if name not in FIELDS and name not in OPTIONAL:
             raise ModelError(f"line {number}: unknown parameter {name}")
         if name in values:
             raise ModelError(f"line {number}: {name} is given twice")
@@ -88,9 +101,14 @@ def parse_loop(text):
     if missing:
         raise ModelError("missing " + ", ".join(missing))
 
-    fields = {FIELDS[name]: value for name, value in values.items()}
+    fields = {FIELDS[name]: value for name, value in values.items() if name in FIELDS}
+    for name, (field, default) in OPTIONAL.items():
+        fields[field] = values.get(name, default)
     fields["n"] = int(fields["n"])
-    return Loop(**fields)
+    loop = Loop(**fields)
+    if abs(loop.offset) >= loop.period / 2:
+        raise ModelError(f"offset_s must lie within half a reference period: '{loop.offset}'")
+    return loop
 
 
 def read_loop(path):

@@ -23,8 +23,9 @@ def frequency_error(loop, state, pump):
 
 
 def advance(loop, state, duration, pump):
-    # Vd ramps while the pump is on, and the lag integrates the frequency error
-    slope = loop.icp1 * pump / loop.c_f
+    # Vd ramps while the pump is on and falls with the filter's leak, and the
+    # lag integrates the frequency error
+    slope = (loop.icp1 * pump - loop.leak) / loop.c_f
     cycles = frequency_error(loop, state, pump) * duration + loop.kv * slope * duration**2 / 2
     return State(state.time + duration, state.lag - cycles / loop.f_out, state.vd + slope * duration)
 

@@ -139,6 +139,26 @@ class StepResponse(unittest.TestCase):
                 self.assertTrue(np.all(np.diff(offsets[:8]) * np.sign(phase) < 0))
                 self.assertLess(np.max(np.abs(offsets[-20:])), 0.01 * abs(phase))
 
+    def test_leak_settles_at_its_static_offset(self):
+        for offset in (5 * PS, -3 * PS):
+            with self.subTest(offset=offset):
+                print(f"\n  checking a filter leak that needs {offset / PS:+.0f} ps")
+                loop = dataclasses.replace(typical(), offset=offset)
+                offsets = model.cycle_offsets(loop, 30 * PS, 0.0, 300)
+                self.assertAlmostEqual(offsets[0] / PS, 30, places=2)
+                self.assertLess(np.max(np.abs(offsets[-20:] - offset)), 0.02 * abs(offset))
+                self.assertGreater(abs(offsets[-1]), 0.5 * abs(offset))
+
+    def test_leak_read_from_text(self):
+        print("\n  checking the optional static offset in parameter text")
+        text = (CASES / "tt_n18.params").read_text()
+        self.assertEqual(model.parse_loop(text).offset, 0.0)
+        self.assertEqual(model.parse_loop(text + "offset_s = -2.5e-12\n").offset, -2.5e-12)
+        for bad in ("offset_s = x", "offset_s = 3e-9", "offset_s = 1e-12\noffset_s = 1e-12"):
+            with self.subTest(bad=bad):
+                with self.assertRaises(ModelError):
+                    model.parse_loop(text + bad + "\n")
+
     def test_fast_oscillator_pulls_feedback_early(self):
         for freq, sign in ((20e6, -1), (-20e6, 1)):
             with self.subTest(freq=freq):
