@@ -8,7 +8,7 @@ proc lock_rules {} {
 # Probes that correct the control to the target, then the planned run, all
 # at one maximum step; a collapsed time step is returned as an error
 # starting with "collapsed:"
-proc loop_runs {setup ndiv band vd kv common parameters_file rules scale} {
+proc loop_runs {setup ndiv band vd kv common parameters_file final rules scale} {
     set target [expr {$ndiv * 250e6}]
     set half [expr {[dict get $setup vdd] / 2.0}]
     set tag [expr {$scale == 1.0 ? "" : "_step[format %.2f $scale]"}]
@@ -30,7 +30,7 @@ proc loop_runs {setup ndiv band vd kv common parameters_file rules scale} {
 
     # Plan the run from the model's response to this start
     set step [dict get $rules step]
-    set cycles [planned_cycles $parameters_file $step $frequency_error $rules]
+    set cycles [planned_cycles $parameters_file $step $frequency_error $final $rules]
     puts stderr "loop plan: $cycles reference cycles from the model's response"
 
     # Start the reference one step ahead of a divider edge
@@ -91,13 +91,13 @@ proc ring_frequency {table from} {
 # Cycles the transistor run needs: the fewest after which the model's own
 # last window stays within half the spread bound of its final value and
 # drifts by at most half the drift bound, so the run has margin
-proc planned_cycles {parameters_file step frequency_error rules} {
+proc planned_cycles {parameters_file step frequency_error final rules} {
     set longest [dict get $rules longest]
     set response [model_step $parameters_file $step $frequency_error $longest]
     set window [dict get $rules window]
     for {set cycles $window} {$cycles <= $longest} {incr cycles} {
         set span [lrange $response [expr {$cycles - $window}] [expr {$cycles - 1}]]
-        set largest [tcl::mathfunc::max {*}[lmap offset $span {expr {abs($offset)}}]]
+        set largest [tcl::mathfunc::max {*}[lmap offset $span {expr {abs($offset - $final)}}]]
         if {$largest <= [dict get $rules spread] / 2.0 && abs([measure::trend $span]) <= [dict get $rules drift] / 2.0} {
             return $cycles
         }
@@ -142,10 +142,16 @@ proc bench_loop {} {
     # Measure the loop's parameters at this corner
     set common [common_reference $setup]
     set parameters [loop_parameters $setup $ndiv $common]
-    set parameters_file [write_parameters [file join $dir loop_model.txt] $parameters]
     set band [dict get $parameters band]
     set vd [dict get $parameters vd]
     set kv [dict get $parameters kv_hz_per_v]
+
+    # Take the pumps' static offset at this control voltage into the model,
+    # because the chopped sources leak across the filter in proportion to Vd
+    set static [pfdcp_offset_at $setup [pfdcp_netlist $setup ""] $band {-20e-12 20e-12} $common $vd]
+    dict set parameters offset_s [dict get $static offset]
+    puts stderr [format "loop: pumps' static offset %+.2f ps at vd %+.4f V" [expr {[dict get $static offset] * 1e12}] $vd]
+    set parameters_file [write_parameters [file join $dir loop_model.txt] $parameters]
 
     # Start the filter at the common mode that the pumps settle to with the
     # detector running, because that loop takes up to 60 cycles at ss
@@ -158,7 +164,8 @@ proc bench_loop {} {
     # all three to the next smaller step.
     set table ""
     foreach scale {1.0 0.75 0.6 0.5} {
-        set outcome [catch {loop_runs $setup $ndiv $band $vd $kv $common $parameters_file $rules $scale} table]
+        set outcome [catch {loop_runs $setup $ndiv $band $vd $kv $common $parameters_file \
+            [dict get $parameters offset_s] $rules $scale} table]
         if {$outcome == 0} {
             break
         }
@@ -195,21 +202,16 @@ proc bench_loop {} {
     set to [lindex $ref_edges end]
     measure::figure power_mw [expr {[measure::power $times [dict get $table i(vsupply)] [dict get $setup vdd] $from $to] * 1e3}]
 
-    # Compare the transistors' response with the model's, both taken about
-    # the loop's own static phase, which is the row static_phase's
+    # Compare the transistors' response with the model's from the same start
     set matched [measure::match_edges $ref_edges $fb_edges]
     if {[lsearch -exact $matched ""] >= 0} {
         error "a reference edge has no divider edge near it, so the step can't be compared"
     }
-    set final [dict get $status static_phase]
-    if {$final eq ""} {
-        error "the loop has no static phase to compare the step about"
-    }
     set path [file join $dir loop_offsets.txt]
     set handle [open $path w]
-    puts $handle [join [lmap offset $matched {expr {$offset - $final}}] \n]
+    puts $handle [join $matched \n]
     close $handle
-    set start [expr {([lindex $matched 0] - $final) * 1e12}]
+    set start [expr {[lindex $matched 0] * 1e12}]
     set figures [run_model compare $parameters_file $path --phase-ps $start --freq-hz $frequency_error]
     measure::figure step_error_pct [dict get $figures step_error_pct]
 }

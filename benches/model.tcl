@@ -163,6 +163,9 @@ proc write_parameters {path parameters} {
     foreach name $names {
         puts $handle "$name = [format %.6g [dict get $parameters $name]]"
     }
+    if {[dict exists $parameters offset_s]} {
+        puts $handle "offset_s = [format %.6g [dict get $parameters offset_s]]"
+    }
     close $handle
     return $path
 }
