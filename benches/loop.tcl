@@ -2,7 +2,7 @@
 
 # Lock bounds over the judging window
 proc lock_rules {} {
-    return [dict create window 20 spread 4e-12 drift 1e-12 step 30e-12 longest 110 frequency 0.1e6 probes 3]
+    return [dict create window 20 spread 4e-12 drift 1e-12 step 30e-12 longest 60 frequency 0.1e6 probes 3]
 }
 
 # Probes that correct the control to the target, then the planned run, all
@@ -102,7 +102,7 @@ proc planned_cycles {parameters_file step frequency_error final rules} {
             return $cycles
         }
     }
-    error "the model does not settle within $longest cycles, so the transistor run can't be planned"
+    error "the model does not settle within $longest reference cycles, the longest whole transistor run that fits 30 minutes, and the two-run substitute is not built"
 }
 
 # Model offsets at each reference edge, in seconds
@@ -155,7 +155,7 @@ proc bench_loop {} {
 
     # Start the filter at the common mode that the pumps settle to with the
     # detector running, because that loop takes up to 60 cycles at ss
-    lassign [pfdcp_settling $setup [pfdcp_netlist $setup ""] $band 40e-9 320e-9] settled common
+    lassign [pfdcp_settling $setup [pfdcp_netlist $setup ""] $band 40e-9 800e-9] settled common
     puts stderr [format "loop start: filter common mode %.4f V, settled %.0f ns after power-up in the pump bench" \
         $common [expr {$settled * 1e9}]]
 

@@ -288,7 +288,7 @@ proc bench_pfdcp {} {
 
     # Settle from power-up without mismatch
     set nominal [pfdcp_netlist $setup ""]
-    lassign [pfdcp_settling $setup $nominal $band 40e-9 320e-9] settled common_final
+    lassign [pfdcp_settling $setup $nominal $band 40e-9 800e-9] settled common_final
     puts stderr [format "pfdcp: common mode %.4f V, settled %.1f ns after power-up" $common_final [expr {$settled * 1e9}]]
 
     # Pump currents and the offset without mismatch

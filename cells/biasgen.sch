@@ -322,12 +322,12 @@ C {lab_pin.sym} 80 3510 0 0 {name=l204 lab=vbn_cp2}
 C {lab_pin.sym} 120 3540 0 1 {name=l205 lab=q2}
 C {lab_pin.sym} 120 3510 0 1 {name=l206 lab=vss}
 T {copy of the pump tail stack, top} 260 3500 0 0 0.2 0.2 {}
-C {pfet.sym} 1000 3510 0 0 {name=Nqd model=pmos_rvt l=40n nfin=40}
+C {pfet.sym} 1000 3510 0 0 {name=Nqd model=pmos_rvt l=40n nfin=4}
 C {lab_pin.sym} 1020 3480 0 1 {name=l303 lab=qsw}
 C {lab_pin.sym} 980 3510 0 0 {name=l304 lab=vbp_cp2}
 C {lab_pin.sym} 1020 3540 0 1 {name=l305 lab=qd1}
 C {lab_pin.sym} 1020 3510 0 1 {name=l306 lab=vdd}
-T {five 40 nm gates in series, same as a pump source, so pump 2 is balanced without the filter feedback} 1160 3500 0 0 0.2 0.2 {}
+T {five gates in series, 4 fins at the drain, same as a pump source, so pump 2 is balanced without the filter feedback} 1160 3500 0 0 0.2 0.2 {}
 C {pfet.sym} 1900 3400 0 0 {name=Nqd2 model=pmos_rvt l=40n nfin=40}
 C {lab_pin.sym} 1920 3370 0 1 {name=l307 lab=qd1}
 C {lab_pin.sym} 1880 3400 0 0 {name=l308 lab=vbp_cp2}
@@ -352,7 +352,7 @@ C {lab_pin.sym} 2780 3510 0 0 {name=l320 lab=vbp_cp2}
 C {lab_pin.sym} 2820 3540 0 1 {name=l321 lab=vdd}
 C {lab_pin.sym} 2820 3510 0 1 {name=l322 lab=vdd}
 T {rest of the 200 nm source stack} 2960 3500 0 0 0.2 0.2 {}
-C {pfet.sym} 3700 3510 0 0 {name=Nqs model=pmos_slvt l=20n nfin=8}
+C {pfet.sym} 3700 3510 0 0 {name=Nqs model=pmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 3720 3480 0 1 {name=l323 lab=vbp_cp2}
 C {lab_pin.sym} 3680 3510 0 0 {name=l324 lab=vss}
 C {lab_pin.sym} 3720 3540 0 1 {name=l325 lab=qsw}

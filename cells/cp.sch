@@ -29,12 +29,12 @@ C {lab_pin.sym} 1060 0 0 0 {name=l14 lab=vbp}
 C {lab_pin.sym} 1100 30 0 1 {name=l15 lab=s1c}
 C {lab_pin.sym} 1100 0 0 1 {name=l16 lab=vdd}
 T {five 40 nm gates in series make the 200 nm source; rvt puts the gate of the first pump near the feedback amplifier balance} 1150 -60 0 0 0.2 0.2 {}
-C {pfet.sym} 1440 0 0 0 {name=N1e model=pmos_rvt l=40n nfin=40}
+C {pfet.sym} 1440 0 0 0 {name=N1e model=pmos_rvt l=40n nfin=4}
 C {lab_pin.sym} 1460 -30 0 1 {name=l17 lab=s1}
 C {lab_pin.sym} 1420 0 0 0 {name=l18 lab=vbp}
 C {lab_pin.sym} 1460 30 0 1 {name=l19 lab=s1d}
 C {lab_pin.sym} 1460 0 0 1 {name=l20 lab=vdd}
-T {five 40 nm gates in series make the 200 nm source; rvt puts the gate of the first pump near the feedback amplifier balance} 1510 -60 0 0 0.2 0.2 {}
+T {4 fins at the chopped node, whose charge moves between the outputs at every chop} 1510 -60 0 0 0.2 0.2 {}
 C {pfet.sym} 0 260 0 0 {name=N2a model=pmos_rvt l=40n nfin=40}
 C {lab_pin.sym} 20 230 0 1 {name=l21 lab=s2a}
 C {lab_pin.sym} -20 260 0 0 {name=l22 lab=vbp}
@@ -59,32 +59,32 @@ C {lab_pin.sym} 1060 260 0 0 {name=l34 lab=vbp}
 C {lab_pin.sym} 1100 290 0 1 {name=l35 lab=s2c}
 C {lab_pin.sym} 1100 260 0 1 {name=l36 lab=vdd}
 T {five 40 nm gates in series make the 200 nm source; rvt puts the gate of the first pump near the feedback amplifier balance} 1150 200 0 0 0.2 0.2 {}
-C {pfet.sym} 1440 260 0 0 {name=N2e model=pmos_rvt l=40n nfin=40}
+C {pfet.sym} 1440 260 0 0 {name=N2e model=pmos_rvt l=40n nfin=4}
 C {lab_pin.sym} 1460 230 0 1 {name=l37 lab=s2}
 C {lab_pin.sym} 1420 260 0 0 {name=l38 lab=vbp}
 C {lab_pin.sym} 1460 290 0 1 {name=l39 lab=s2d}
 C {lab_pin.sym} 1460 260 0 1 {name=l40 lab=vdd}
-T {five 40 nm gates in series make the 200 nm source; rvt puts the gate of the first pump near the feedback amplifier balance} 1510 200 0 0 0.2 0.2 {}
+T {4 fins at the chopped node, whose charge moves between the outputs at every chop} 1510 200 0 0 0.2 0.2 {}
 T {chop switches} 0 370 0 0 0.3 0.3 {}
-C {pfet.sym} 0 520 0 0 {name=N13 model=pmos_slvt l=20n nfin=8}
+C {pfet.sym} 0 520 0 0 {name=N13 model=pmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 20 490 0 1 {name=l41 lab=outp}
 C {lab_pin.sym} -20 520 0 0 {name=l42 lab=chopb}
 C {lab_pin.sym} 20 550 0 1 {name=l43 lab=s1}
 C {lab_pin.sym} 20 520 0 1 {name=l44 lab=vdd}
-T {source 1 to outp while chop is high; eight fins keep the drop small at the second pump's current} 70 460 0 0 0.2 0.2 {}
-C {pfet.sym} 360 520 0 0 {name=N14 model=pmos_slvt l=20n nfin=8}
+T {source 1 to outp while chop is high; two fins keep the chopped node small} 70 460 0 0 0.2 0.2 {}
+C {pfet.sym} 360 520 0 0 {name=N14 model=pmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 380 490 0 1 {name=l45 lab=outn}
 C {lab_pin.sym} 340 520 0 0 {name=l46 lab=chop}
 C {lab_pin.sym} 380 550 0 1 {name=l47 lab=s1}
 C {lab_pin.sym} 380 520 0 1 {name=l48 lab=vdd}
 T {source 1 to outn while chop is low} 430 460 0 0 0.2 0.2 {}
-C {pfet.sym} 720 520 0 0 {name=N15 model=pmos_slvt l=20n nfin=8}
+C {pfet.sym} 720 520 0 0 {name=N15 model=pmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 740 490 0 1 {name=l49 lab=outn}
 C {lab_pin.sym} 700 520 0 0 {name=l50 lab=chopb}
 C {lab_pin.sym} 740 550 0 1 {name=l51 lab=s2}
 C {lab_pin.sym} 740 520 0 1 {name=l52 lab=vdd}
 T {source 2 to outn while chop is high} 790 460 0 0 0.2 0.2 {}
-C {pfet.sym} 1080 520 0 0 {name=N16 model=pmos_slvt l=20n nfin=8}
+C {pfet.sym} 1080 520 0 0 {name=N16 model=pmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 1100 490 0 1 {name=l53 lab=outp}
 C {lab_pin.sym} 1060 520 0 0 {name=l54 lab=chop}
 C {lab_pin.sym} 1100 550 0 1 {name=l55 lab=s2}
