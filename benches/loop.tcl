@@ -2,40 +2,45 @@
 
 # Lock bounds over the judging window
 proc lock_rules {} {
-    return [dict create window 20 spread 4e-12 drift 1e-12 step 30e-12 longest 60 frequency 0.1e6 probes 3]
+    return [dict create window 20 spread 4e-12 drift 1e-12 step 30e-12 longest 60 frequency 0.1e6 probes 3 \
+        drift_margin 0.75]
 }
 
-# Probes that correct the control to the target, then the planned run, all
-# at one maximum step; a collapsed time step is returned as an error
-# starting with "collapsed:"
-proc loop_runs {setup ndiv band vd kv common parameters_file final rules scale} {
-    set target [expr {$ndiv * 250e6}]
+# Probes that correct the control to the loop's own lock point, then the
+# planned run, all at one maximum step; a collapsed time step is returned as
+# an error starting with "collapsed:". In lock the pumps' pulses are as wide
+# as the static offset, and the second pump's pulses raise the frequency by
+# shift on average, so the lock point's control sits that much lower.
+proc loop_runs {setup ndiv band vd kv common parameters_file final shift rules scale} {
+    set target [expr {$ndiv * 250e6 - $shift}]
     set half [expr {[dict get $setup vdd] / 2.0}]
     set tag [expr {$scale == 1.0 ? "" : "_step[format %.2f $scale]"}]
     for {set attempt 1} {1} {incr attempt} {
         set table [loop_spice $setup loop_probe$attempt$tag [loop_deck $setup $ndiv $band $vd $common 1 1 16e-9 $scale] \
             "v(fb) v(xpll.ph0p) v(xpll.ph0n)"]
         set frequency [ring_frequency $table 8e-9]
-        set frequency_error [expr {$frequency - $target}]
-        puts stderr [format "loop probe %d: vd %+.4f V gives %.4f GHz, %+.2f MHz from the target" \
-            $attempt $vd [expr {$frequency / 1e9}] [expr {$frequency_error / 1e6}]]
-        if {abs($frequency_error) <= [dict get $rules frequency] || $attempt == [dict get $rules probes]} {
+        set miss [expr {$frequency - $target}]
+        puts stderr [format "loop probe %d: vd %+.4f V gives %.4f GHz, %+.2f MHz from the lock point" \
+            $attempt $vd [expr {$frequency / 1e9}] [expr {$miss / 1e6}]]
+        if {abs($miss) <= [dict get $rules frequency] || $attempt == [dict get $rules probes]} {
             break
         }
-        set vd [expr {$vd - $frequency_error / $kv}]
+        set vd [expr {$vd - $miss / $kv}]
     }
+    set frequency_error [expr {$frequency - $ndiv * 250e6}]
     set edges [measure::after_time [measure::crossings [dict get $table time] [dict get $table v(fb)] $half rise] 12e-9]
     if {[llength $edges] < 1} {error "the divider gave no edge in the probe run"}
     set first [lindex $edges 0]
 
-    # Plan the run from the model's response to this start
-    set step [dict get $rules step]
-    set cycles [planned_cycles $parameters_file $step $frequency_error $final $rules]
+    # Plan the run from the model's response to this start: the step away
+    # from the static offset
+    set start [expr {[dict get $rules step] + $final}]
+    set cycles [planned_cycles $parameters_file $start $frequency_error $final $rules]
     puts stderr "loop plan: $cycles reference cycles from the model's response"
 
-    # Start the reference one step ahead of a divider edge
+    # Start the reference that far ahead of a divider edge
     set enable_at [expr {$first - 0.5e-9}]
-    set ref_delay [expr {$first - $step - 10e-12}]
+    set ref_delay [expr {$first - $start - 10e-12}]
     set stop [expr {$ref_delay + $cycles * 4e-9 + 1e-9}]
     set started [clock seconds]
     set table [loop_spice $setup loop_n$ndiv$tag \
@@ -90,7 +95,8 @@ proc ring_frequency {table from} {
 
 # Cycles the transistor run needs: the fewest after which the model's own
 # last window stays within half the spread bound of its final value and
-# drifts by at most half the drift bound, so the run has margin
+# drifts by at most the drift margin's share of the drift bound, so the run
+# has margin
 proc planned_cycles {parameters_file step frequency_error final rules} {
     set longest [dict get $rules longest]
     set response [model_step $parameters_file $step $frequency_error $longest]
@@ -98,7 +104,7 @@ proc planned_cycles {parameters_file step frequency_error final rules} {
     for {set cycles $window} {$cycles <= $longest} {incr cycles} {
         set span [lrange $response [expr {$cycles - $window}] [expr {$cycles - 1}]]
         set largest [tcl::mathfunc::max {*}[lmap offset $span {expr {abs($offset - $final)}}]]
-        if {$largest <= [dict get $rules spread] / 2.0 && abs([measure::trend $span]) <= [dict get $rules drift] / 2.0} {
+        if {$largest <= [dict get $rules spread] / 2.0 && abs([measure::trend $span]) <= [dict get $rules drift] * [dict get $rules drift_margin]} {
             return $cycles
         }
     }
@@ -153,6 +159,12 @@ proc bench_loop {} {
     puts stderr [format "loop: pumps' static offset %+.2f ps at vd %+.4f V" [expr {[dict get $static offset] * 1e12}] $vd]
     set parameters_file [write_parameters [file join $dir loop_model.txt] $parameters]
 
+    # In lock the second pump's pulses, as wide as that offset, add this
+    # much to the output frequency on average
+    set shift [expr {[dict get $parameters dfdi_hz_per_a] * [dict get $parameters icp2_a] \
+        * [dict get $static offset] * 250e6}]
+    puts stderr [format "loop: lock point %+.3f MHz below the open-loop frequency" [expr {$shift / 1e6}]]
+
     # Start the filter at the common mode that the pumps settle to with the
     # detector running, because that loop takes up to 60 cycles at ss
     lassign [pfdcp_settling $setup [pfdcp_netlist $setup ""] $band 40e-9 800e-9] settled common
@@ -165,7 +177,7 @@ proc bench_loop {} {
     set table ""
     foreach scale {1.0 0.75 0.6 0.5} {
         set outcome [catch {loop_runs $setup $ndiv $band $vd $kv $common $parameters_file \
-            [dict get $parameters offset_s] $rules $scale} table]
+            [dict get $parameters offset_s] $shift $rules $scale} table]
         if {$outcome == 0} {
             break
         }

@@ -90,7 +90,18 @@ proc operating_point {setup target common {ends 1}} {
     foreach vd $controls {
         lappend points [list $vd [lindex [vco_point $setup $band $vd $common] 0]]
     }
-    set vd [measure::control_for $points $target]
+    # A target beyond the band's reach leaves the loop at the end of the
+    # control range, so take its dynamics there; the range rows judge the reach
+    set curve [lsort -real -index 0 $points]
+    set end [expr {$target > [lindex $curve end 1] ? [lindex $curve end] :
+        $target < [lindex $curve 0 1] ? [lindex $curve 0] : ""}]
+    if {$end ne ""} {
+        lassign $end vd reached
+        puts stderr [format "operating point: %.3f GHz lies beyond band %d's reach, which ends at %.3f GHz at vd %+.3f V; the loop stops there, and the model takes it there" \
+            [expr {$target / 1e9}] $band [expr {$reached / 1e9}] $vd]
+    } else {
+        set vd [measure::control_for $points $target]
+    }
     set result [dict create band $band vd $vd points $points kv [measure::slope_at $points $vd]]
     if {!$ends} {
         puts stderr [format "operating point for %.3f GHz: band %d, vd %+.4f V, kv %.3g Hz/V" \
