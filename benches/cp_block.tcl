@@ -15,19 +15,17 @@ proc compliance_currents {setup netlist band common vd tag} {
 
     # Idle until the bias has started, then up and dn for 1 ns each
     set high [dict get $setup vdd]
-    append deck "vup upsource 0 pwl(0 0 6n 0 6.02n $high 7n $high 7.02n 0)\nrup upsource up 1k\n"
-    append deck "vupb upbsource 0 pwl(0 0 1n $high 6n $high 6.02n 0 7n 0 7.02n $high)\nrupb upbsource upb 1k\n"
-    append deck "vdn dnsource 0 pwl(0 0 8n 0 8.02n $high 9n $high 9.02n 0)\nrdn dnsource dn 1k\n"
-    append deck "vdnb dnbsource 0 pwl(0 0 1n $high 8n $high 8.02n 0 9n 0 9.02n $high)\nrdnb dnbsource dnb 1k\n"
+    append deck [driven up "pwl(0 0 6n 0 6.02n $high 7n $high 7.02n 0)"]
+    append deck [driven upb "pwl(0 0 1n $high 6n $high 6.02n 0 7n 0 7.02n $high)"]
+    append deck [driven dn "pwl(0 0 8n 0 8.02n $high 9n $high 9.02n 0)"]
+    append deck [driven dnb "pwl(0 0 1n $high 8n $high 8.02n 0 9n 0 9.02n $high)"]
     append deck "rchop chop vdd 1k\nrchopb chopb 0 1k\nrpreset preset 0 1k\nrenable enable 0 1k\n"
-    set positive [expr {$common + $vd / 2.0}]
-    set negative [expr {$common - $vd / 2.0}]
-    append deck ".ic v(vcp)=$positive v(vcn)=$negative\n.tran 2p 9.6n 0 20p\n"
+    append deck [filter_start $common $vd] ".tran 2p 9.6n 0 20p\n"
     set table [run_spice $setup compliance_$tag $deck "v(vcp) v(vcn)"]
 
     # Compare each pulse window with the idle window before the first
     set times [dict get $table time]
-    set difference [lmap p [dict get $table v(vcp)] n [dict get $table v(vcn)] {expr {$p - $n}}]
+    set difference [filter_difference $table]
     set capacitance [filter_capacitance $setup]
     set idle [expr {[measure::window_charge $times $difference 5.2e-9 5.9e-9 $capacitance] / 0.7e-9}]
     set up [expr {[measure::window_charge $times $difference 6.2e-9 6.9e-9 $capacitance] / 0.7e-9}]
@@ -64,14 +62,12 @@ proc compliance_offset {setup netlist band common vd tag} {
     append deck [pfdcp_blocks $setup $band]
     append deck [pfdcp_clock ref $start [lrepeat [llength $delays] 0.0]]
     append deck [pfdcp_clock fb $start $delays]
-    append deck "venable enablesource 0 pwl(0 0 8n 0 8.02n {vdd})\nrenable enablesource enable 1k\nrpreset preset 0 1k\n"
-    set positive [expr {$common + $vd / 2.0}]
-    set negative [expr {$common - $vd / 2.0}]
-    append deck ".ic v(vcp)=$positive v(vcn)=$negative\n.tran 2p $stop 0 20p\n"
+    append deck [driven enable [rising 8e-9]] "rpreset preset 0 1k\n"
+    append deck [filter_start $common $vd] ".tran 2p $stop 0 20p\n"
     set table [run_spice $setup compliance_offset_$tag $deck "v(vcp) v(vcn)"]
 
     set times [dict get $table time]
-    set difference [lmap p [dict get $table v(vcp)] n [dict get $table v(vcn)] {expr {$p - $n}}]
+    set difference [filter_difference $table]
     set capacitance [filter_capacitance $setup]
     set charges {}
     set index 0

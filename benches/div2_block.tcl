@@ -3,27 +3,14 @@
 # Ring with its loads and the counter, enable raised partway through
 proc div2_ring_deck {setup band vd common nsel enable_at stop} {
     set deck [deck_head $setup "* div2 on the ring, band $band"]
-    append deck [band_levels $band]
-    foreach bit {0 1 2} {
-        set level [expr {($nsel >> $bit) & 1 ? "vdd" : "0"}]
-        append deck "rnsel$bit nsel$bit $level 1k\n"
-    }
-    append deck "
-vcontrolp cpdrive 0 [expr {$common + $vd / 2.0}]
-vcontroln cndrive 0 [expr {$common - $vd / 2.0}]
-rcontrolp cpdrive vcp 100
-rcontroln cndrive vcn 100
-xfilter vcp vcn dumpp dumpn vcmref 0 vbn_cp1 vdd 0 lpf
-xvco vcp vcn band0 band1 band2 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vbn_fast vbn_slow vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vcmref vdd 0 vco
+    append deck [band_levels $band] [code_levels nsel $nsel] [held_control $common $vd]
+    append deck "xvco vcp vcn band0 band1 band2 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vbn_fast vbn_slow vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vcmref vdd 0 vco
 xloads ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n enable clkp clkn half vbias vdd 0 ring_loads
-venable enablesource 0 pwl(0 0 $enable_at 0 [expr {$enable_at + 20e-12}] {vdd})
-renable enablesource enable 1k
-cspinep clkp 0 40f
+[driven enable [rising $enable_at]]cspinep clkp 0 40f
 cspinen clkn 0 40f
 xcounter half nsel0 nsel1 nsel2 fb vdd 0 tspc_div
 cfeedback fb 0 {cscale*1.5f}
-.ic v(vcp)=[expr {$common + $vd / 2.0}] v(vcn)=[expr {$common - $vd / 2.0}]
-.tran 1p $stop 0 2p
+[filter_start $common $vd].tran 1p $stop 0 2p
 "
     return $deck
 }

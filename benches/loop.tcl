@@ -66,22 +66,15 @@ proc loop_spice {setup name deck vectors} {
 proc loop_deck {setup ndiv band vd common enable_at ref_delay stop {scale 1.0}} {
     set select [expr {$ndiv / 2 - 5}]
     set deck [deck_head $setup "* Quasip loop at N = $ndiv"]
-    append deck [band_levels $band]
-    foreach bit {0 1 2} {
-        set level [expr {($select >> $bit) & 1 ? "vdd" : "0"}]
-        append deck "rnsel$bit nsel$bit $level 1k\n"
-    }
+    append deck [band_levels $band] [code_levels nsel $select]
     append deck "
 vreference refsource 0 pulse(0 {vdd} $ref_delay 20p 20p 1.98n 4n)
 rreference refsource ref 1k
-venable enablesource 0 pwl(0 0 $enable_at 0 [expr {$enable_at + 20e-12}] {vdd})
-renable enablesource enable 1k
-rpreset preset 0 1k
+[driven enable [rising $enable_at]]rpreset preset 0 1k
 xpll ref enable preset nsel0 nsel1 nsel2 band0 band1 band2 clkp clkn fb vcp vcn vdd 0 quasip_pll
 cspinep clkp 0 40f
 cspinen clkn 0 40f
-.ic v(vcp)=[expr {$common + $vd / 2.0}] v(vcn)=[expr {$common - $vd / 2.0}]
-.tran 2p $stop 0 [format %.3gp [expr {$scale * 1e12 / (50.0 * 4.5e9)}]]
+[filter_start $common $vd].tran 2p $stop 0 [format %.3gp [expr {$scale * 1e12 / (50.0 * 4.5e9)}]]
 "
     return $deck
 }
@@ -164,6 +157,12 @@ proc bench_loop {} {
     set shift [expr {[dict get $parameters dfdi_hz_per_a] * [dict get $parameters icp2_a] \
         * [dict get $static offset] * 250e6}]
     puts stderr [format "loop: lock point %+.3f MHz below the open-loop frequency" [expr {$shift / 1e6}]]
+
+    # Plan from a start exactly at the lock point first, so that a corner
+    # that needs more cycles than fit stops before the presets' runs
+    set cycles [planned_cycles $parameters_file [expr {[dict get $rules step] + [dict get $static offset]}] \
+        [expr {-$shift}] [dict get $static offset] $rules]
+    puts stderr "loop: the model needs $cycles reference cycles from the lock point"
 
     # Start the filter at the common mode that the pumps settle to with the
     # detector running, because that loop takes up to 60 cycles at ss

@@ -8,9 +8,9 @@ proc pfd_block_run {setup netlist band period tag} {
 
     # Clocks from 12.7 ns, detector enabled from 12 ns to 92 ns
     set high [dict get $setup vdd]
-    append deck "vref refsource 0 pulse(0 $high 12.7n 20p 20p 1.98n 4n)\nrref refsource ref 1k\n"
-    append deck "vfb fbsource 0 pulse(0 $high 13.2n 20p 20p [expr {$period / 2 - 20e-12}] $period)\nrfb fbsource fb 1k\n"
-    append deck "venable enablesource 0 pwl(0 0 12n 0 12.02n $high 92n $high 92.02n 0)\nrenable enablesource enable 1k\n"
+    append deck [driven ref "pulse(0 $high 12.7n 20p 20p 1.98n 4n)"]
+    append deck [driven fb "pulse(0 $high 13.2n 20p 20p [expr {$period / 2 - 20e-12}] $period)"]
+    append deck [driven enable "pwl(0 0 12n 0 12.02n $high 92n $high 92.02n 0)"]
     append deck [pfdcp_preset 12e-9]
     append deck ".ic v(vcp)=[dict get $setup common] v(vcn)=[dict get $setup common]\n.tran 2p 110n 0 20p\n"
     set table [run_spice $setup pfd_block_$tag $deck "v(up) v(dn) v(chop) v(xdetector.rst)"]

@@ -109,16 +109,26 @@ xstart kick sense vdd 0 startup_start
     return $text
 }
 
+# A block input driven through 1 kohm from a source of the given waveform
+proc driven {name waveform} {
+    return "v$name ${name}source 0 $waveform\nr$name ${name}source $name 1k\n"
+}
+
+# Waveform that rises from 0 to the supply in 20 ps at a given time
+proc rising {at} {
+    return "pwl(0 0 $at 0 [expr {$at + 20e-12}] {vdd})"
+}
+
 # Preset held from the start of the run until a given time, so that every
 # run starts with the filter at the common-mode reference
 proc pfdcp_preset {release} {
-    return "vpreset presetsource 0 pwl(0 {vdd} $release {vdd} [expr {$release + 20e-12}] 0)\nrpreset presetsource preset 1k\n"
+    return [driven preset "pwl(0 {vdd} $release {vdd} [expr {$release + 20e-12}] 0)"]
 }
 
 # Detector held in reset and the preset closed until a given time, with the
 # filter started at the common-mode reference so that the bias starts at once
 proc pfdcp_start {release common} {
-    set text "venable enablesource 0 pwl(0 0 $release 0 [expr {$release + 20e-12}] {vdd})\nrenable enablesource enable 1k\n"
+    set text [driven enable [rising $release]]
     append text [pfdcp_preset $release]
     append text ".ic v(vcp)=$common v(vcn)=$common\n"
     return $text
@@ -134,7 +144,7 @@ proc pfdcp_clock {name start delays} {
         append points [format " %.6e 0 %.6e {vdd} %.6e {vdd} %.6e 0" $rise [expr {$rise + 20e-12}] [expr {$rise + 2e-9}] [expr {$rise + 2.02e-9}]]
         incr cycle
     }
-    return "v$name ${name}source 0 pwl($points)\nr$name ${name}source $name 1k\n"
+    return [driven $name "pwl($points)"]
 }
 
 # Net differential charge into the filter over each pair of reference
@@ -161,9 +171,9 @@ proc pfdcp_charges {setup netlist band phases name common {start_vd ""}} {
     if {$start_vd eq ""} {
         append deck [pfdcp_start $release $common]
     } else {
-        append deck "venable enablesource 0 pwl(0 0 $release 0 [expr {$release + 20e-12}] {vdd})\nrenable enablesource enable 1k\n"
+        append deck [driven enable [rising $release]]
         append deck "rpreset preset 0 1k\n"
-        append deck ".ic v(vcp)=[expr {$common + $start_vd / 2.0}] v(vcn)=[expr {$common - $start_vd / 2.0}]\n"
+        append deck [filter_start $common $start_vd]
     }
     append deck ".tran 2p $stop 0 20p\n"
     set table [run_spice $setup pfdcp_$name $deck "v(vcp) v(vcn)"]
@@ -171,7 +181,7 @@ proc pfdcp_charges {setup netlist band phases name common {start_vd ""}} {
     # Sample between pulses, half a cycle before each edge
     set capacitance [filter_capacitance $setup]
     set times [dict get $table time]
-    set difference [lmap p [dict get $table v(vcp)] n [dict get $table v(vcn)] {expr {$p - $n}}]
+    set difference [filter_difference $table]
     set charges {}
     set index 0
     foreach phase $phases {
@@ -213,8 +223,8 @@ proc pump_currents {setup band {common ""}} {
 
     # Hold the preset while the bias starts, then raise up a nanosecond later
     set high [dict get $setup vdd]
-    append deck "vup upsource 0 pwl(0 0 8n 0 8.02n $high)\nrup upsource up 1k\n"
-    append deck "vupb upbsource 0 pwl(0 0 1n $high 8n $high 8.02n 0)\nrupb upbsource upb 1k\n"
+    append deck [driven up "pwl(0 0 8n 0 8.02n $high)"]
+    append deck [driven upb "pwl(0 0 1n $high 8n $high 8.02n 0)"]
     append deck "rdn dn 0 1k\nrdnb dnb vdd 1k\nrchop chop vdd 1k\nrchopb chopb 0 1k\n"
     append deck [pfdcp_preset 7e-9]
     append deck ".ic v(vcp)=$common v(vcn)=$common\n.tran 2p 9.4n 0 20p\n"
@@ -223,7 +233,7 @@ proc pump_currents {setup band {common ""}} {
 
     # Compare the up window with the idle window before it
     set times [dict get $table time]
-    set difference [lmap p [dict get $table v(vcp)] n [dict get $table v(vcn)] {expr {$p - $n}}]
+    set difference [filter_difference $table]
     set capacitance [filter_capacitance $setup]
     set idle [expr {[measure::window_charge $times $difference 7.3e-9 7.9e-9 $capacitance] / 0.6e-9}]
     set up [expr {[measure::window_charge $times $difference 8.4e-9 9.4e-9 $capacitance] / 1.0e-9}]
@@ -260,7 +270,7 @@ proc pfdcp_settling {setup netlist band release stop} {
     set cycles [expr {int(($stop - $release) / 4e-9)}]
     append deck [pfdcp_clock ref [expr {$release + 1e-9}] [lrepeat $cycles 0.0]]
     append deck [pfdcp_clock fb [expr {$release + 1e-9}] [lrepeat $cycles 0.0]]
-    append deck "venable enablesource 0 pwl(0 0 $release 0 [expr {$release + 20e-12}] {vdd})\nrenable enablesource enable 1k\n"
+    append deck [driven enable [rising $release]]
     append deck [pfdcp_preset $release]
     append deck ".tran 2p $stop 0 80p\n"
     set table [run_spice $setup pfdcp_settling $deck "v(vcp) v(vcn)"]

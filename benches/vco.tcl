@@ -1,13 +1,37 @@
 # Oscillator bench
 
-# Band code as three supply-tied levels
-proc band_levels {band} {
+# A three-bit code as supply-tied levels through 1 kohm
+proc code_levels {name code} {
     set text ""
     foreach bit {0 1 2} {
-        set level [expr {($band >> $bit) & 1 ? "vdd" : "0"}]
-        append text "rband$bit band$bit $level 1k\n"
+        set level [expr {($code >> $bit) & 1 ? "vdd" : "0"}]
+        append text "r$name$bit $name$bit $level 1k\n"
     }
     return $text
+}
+
+proc band_levels {band} {
+    return [code_levels band $band]
+}
+
+# Filter started at a control voltage about its common mode
+proc filter_start {common vd} {
+    return ".ic v(vcp)=[expr {$common + $vd / 2.0}] v(vcn)=[expr {$common - $vd / 2.0}]\n"
+}
+
+# Control voltage over a run, vcp - vcn
+proc filter_difference {table} {
+    return [lmap p [dict get $table v(vcp)] n [dict get $table v(vcn)] {expr {$p - $n}}]
+}
+
+# Filter held at a control voltage through 100 ohm a side
+proc held_control {common vd} {
+    return "vcontrolp cpdrive 0 [expr {$common + $vd / 2.0}]
+vcontroln cndrive 0 [expr {$common - $vd / 2.0}]
+rcontrolp cpdrive vcp 100
+rcontroln cndrive vcn 100
+xfilter vcp vcn dumpp dumpn vcmref 0 vbn_cp1 vdd 0 lpf
+"
 }
 
 # Second pump's inputs held idle, up or down through 1 kohm
@@ -31,14 +55,8 @@ proc vco_deck {setup band vd common stop step {supply ""} {pump idle}} {
     if {$supply ne ""} {
         append deck ".param vdd=$supply\n"
     }
-    append deck [band_levels $band]
-    append deck "
-vcontrolp cpdrive 0 [expr {$common + $vd / 2.0}]
-vcontroln cndrive 0 [expr {$common - $vd / 2.0}]
-rcontrolp cpdrive vcp 100
-rcontroln cndrive vcn 100
-xfilter vcp vcn dumpp dumpn vcmref 0 vbn_cp1 vdd 0 lpf
-xvco vcp vcn band0 band1 band2 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vbn_fast vbn_slow vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vcmref vddring 0 vco
+    append deck [band_levels $band] [held_control $common $vd]
+    append deck "xvco vcp vcn band0 band1 band2 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vbn_fast vbn_slow vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vcmref vddring 0 vco
 vring vddring vdd 0
 xpump2 up upb dn dnb vdd 0 vbn_fast vbn_slow vbn_slow vbn_fast vbn_cp2 vbp_cp2 vdd 0 cp
 [pump_levels $pump]xloads ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n enable clkp clkn half vbias vdd 0 ring_loads
@@ -46,8 +64,7 @@ renable enable vdd 1k
 cspinep clkp 0 40f
 cspinen clkn 0 40f
 xcounter half 0 0 0 fb vdd 0 tspc_div
-.ic v(vcp)=[expr {$common + $vd / 2.0}] v(vcn)=[expr {$common - $vd / 2.0}]
-.tran 1p $stop 0 $step
+[filter_start $common $vd].tran 1p $stop 0 $step
 "
     return $deck
 }

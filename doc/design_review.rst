@@ -315,7 +315,9 @@ Review of the revised plan
      - moderate
      - Lock needs the spread within 4 ps and the least-squares drift within
        1 ps over the last 20 cycles, and the run length comes from the model's
-       response.
+       response. The run starts a step away from the loop's own lock point,
+       the pumps' static offset and the frequency shift of its pulses, so that
+       the start does not excite the overdamped loop's slow mode.
      - ``lock_typical`` and ``lock``; measurement tests of a slow tail.
    * - R33
      - A window of 64 +- 5 rejects both neighbours of a target midway between

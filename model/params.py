@@ -59,13 +59,18 @@ class Loop:
             self, icp1=self.icp1 * icp1, icp2=self.icp2 * icp2, c_f=self.c_f * c_f)
 
 
-def parse_value(name, text):
+def finite_number(text, where):
     try:
         value = float(text)
     except ValueError:
-        raise ModelError(f"{name} is not a number: '{text}'") from None
+        raise ModelError(f"{where} is not a number: '{text}'") from None
     if not math.isfinite(value):
-        raise ModelError(f"{name} is not finite: '{text}'")
+        raise ModelError(f"{where} is not finite: '{text}'")
+    return value
+
+
+def parse_value(name, text):
+    value = finite_number(text, name)
     if name in OPTIONAL:
         return value
     if value <= 0:

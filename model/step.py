@@ -6,7 +6,7 @@ import math
 import control
 import numpy as np
 
-from .params import ModelError
+from .params import ModelError, finite_number
 
 MIN_CYCLES = 10
 
@@ -93,12 +93,7 @@ def read_offsets(path, period):
         text = line.strip()
         if text.startswith("#"):
             continue
-        try:
-            value = float(text)
-        except ValueError:
-            raise ModelError(f"{path}: line {number}: not a number: '{text}'") from None
-        if not math.isfinite(value):
-            raise ModelError(f"{path}: line {number}: not finite: '{text}'")
+        value = finite_number(text, f"{path}: line {number}")
         if abs(value) >= period:
             raise ModelError(f"{path}: line {number}: {text} s is longer than the reference period "
                              "(offsets are in seconds)")

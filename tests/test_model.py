@@ -317,6 +317,13 @@ class BadInputs(unittest.TestCase):
         for word in words:
             self.assertIn(word, message)
 
+    def assert_files_refused(self, cases, command):
+        # Each case file must be refused with its name and the word that names the fault
+        for name, item in cases.items():
+            with self.subTest(name=name):
+                print(f"\n  checking that {name} is refused")
+                self.assert_refused(command(CASES / name), name, item)
+
     def test_bad_parameter_files(self):
         cases = {
             "missing.params": "icp2_a",
@@ -328,11 +335,7 @@ class BadInputs(unittest.TestCase):
             "no_equals.params": "line 6",
             "absent.params": "cannot read",
         }
-        for name, item in cases.items():
-            with self.subTest(name=name):
-                print(f"\n  checking that {name} is refused")
-                result = run_model("bandwidth", CASES / name)
-                self.assert_refused(result, name, item)
+        self.assert_files_refused(cases, lambda path: run_model("bandwidth", path))
 
     def test_bad_parameter_text(self):
         print("\n  checking refused values in parameter text")
@@ -350,11 +353,8 @@ class BadInputs(unittest.TestCase):
             "text_offsets.txt": "line 5",
             "picosecond_offsets.txt": "seconds",
         }
-        for name, item in cases.items():
-            with self.subTest(name=name):
-                print(f"\n  checking that {name} is refused")
-                result = run_model("compare", CASES / "tt_n18.params", CASES / name, "--phase-ps", "100")
-                self.assert_refused(result, name, item)
+        self.assert_files_refused(cases, lambda path: run_model(
+            "compare", CASES / "tt_n18.params", path, "--phase-ps", "100"))
 
     def test_bad_step_arguments(self):
         print("\n  checking refused step arguments")
