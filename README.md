@@ -58,9 +58,9 @@ Every sign-off run writes its decks and logs under `build/signoff/`.
 
 ## How the loop is run
 
-The loop bench first measures the loop's parameters at its own corner: the band that the band search would keep for the target, the control voltage that gives the target, Kv at that point and at both ends of the control range, both pump currents, the frequency step of the second pump, and the filter capacitance. It writes them into a parameter file for the model. It then takes the filter's settled common mode from the pump bench's power-up run, probes the ring with the detector held off and corrects the control until the ring is within 0.1 MHz of the target, and starts the reference 30 ps ahead of a divider edge. The run length is the fewest reference cycles after which the model's own response to the same start stays within 2 ps and drifts by at most 0.5 ps over its last 20 cycles.
+The loop bench first measures the loop's parameters at its own corner: the band that the band search would keep for the target, the control voltage that gives the target, Kv at that point and at both ends of the control range, both pump currents, the frequency step of the second pump, the filter capacitance, and the pumps' static offset at that control voltage from the pump bench. It writes them into a parameter file for the model. In lock the pumps' pulses are as wide as that offset, and the second pump's pulses raise the frequency by df/dI times Icp2 times the offset over the reference period, so the lock point's control sits that much below the target's. The bench takes the filter's settled common mode from the pump bench's power-up run, probes the ring with the detector held off and corrects the control until the ring is within 0.1 MHz of the lock point, and starts the reference 30 ps plus the static offset ahead of a divider edge. The run length is the fewest reference cycles after which the model's own response to the same start stays within 2 ps of the offset and drifts by at most 0.75 ps over its last 20 cycles; a corner whose model needs more than 60 cycles, the longest run that fits 30 minutes, stops before the run with that reason.
 
-The loop reports `locked = 1` only if over the last 20 reference cycles the feedback and reference counts are equal, the phase offsets spread by at most 4 ps and their least-squares drift is at most 1 ps. The static phase error is their mean. `step_error_pct` compares the transistors' offsets with the model's, both taken about the loop's static phase, as a share of the step. Probe and run share one maximum step, a fiftieth of a 4.5 GHz period. If ngspice's time step collapses, which happens at random points in this circuit, all of them are repeated at a smaller step.
+The loop reports `locked = 1` only if over the last 20 reference cycles the feedback and reference counts are equal, the phase offsets spread by at most 4 ps and their least-squares drift is at most 1 ps. The static phase error is their mean. `step_error_pct` is the largest difference between the transistors' offsets and the model's response started from the same measured offset and frequency, as a share of that first offset. Probe and run share one maximum step, a fiftieth of a 4.5 GHz period. If ngspice's time step collapses, which happens at random points in this circuit, all of them are repeated at a smaller step.
 
 ## Results
 
