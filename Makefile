@@ -8,7 +8,7 @@ VENV := build/venv
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells venv unit model-test signoff test loop vco model push drift dividers pumps clean
+.PHONY: all cells venv unit model-test signoff test loop vco model push drift dividers pumps plots clean
 
 all: cells venv
 
@@ -61,6 +61,10 @@ push: cells
 # Drift over temperature at fixed bands, written to doc/results/drift.md
 drift: cells
 	$(TCLSH) benches/quasip.tcl drift
+
+# Datasheet plots from the last sign-off run's logs
+plots: venv
+	$(VENV)/bin/python3 scripts/plots.py build/signoff/quasip/spec doc/plots
 
 # Divider and buffer block testbenches at the corners and crossings; the
 # counter's start-state runs are long, so the crossings run div2 and outbuf only

@@ -51,7 +51,7 @@ Every sign-off run writes its decks and logs under `build/signoff/`.
 | `benches/` | `quasip.tcl`, the command-bench script that `signoff` runs, with one file of bench procedures for each bench and block testbench |
 | `tcl/` | Measurement library (edges, frequency, swing, lock, power, tuning curves, pump offset) |
 | `model/` | The phase-domain loop model in Python (`python3 -m model bandwidth`, `step`, `compare`, `design`) |
-| `scripts/` | `export_cells.tcl`, which netlists the leaves and adds the wire load |
+| `scripts/` | `export_cells.tcl`, which netlists the leaves and adds the wire load, and `plots.py`, which draws the plots in `doc/plots/` from a sign-off run's logs |
 | `signoff/` | Configuration, the locked limits and the pending list |
 | `tests/` | Unit tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | Design review table, the model's guide, design notes and recorded results |
@@ -66,8 +66,32 @@ The loop reports `locked = 1` only if over the last 20 reference cycles the feed
 
 Results are in the table below, from one `signoff run` of the committed design on a clean clone at tt (0.70 V, 25 C), ss (0.665 V, 125 C, capacitors and resistors +20 %) and ff (0.735 V, -40 C, capacitors and resistors -20 %).
 
-RESULTS_TABLE
+Figures from the clean-clone sign-off run (`make test`) of commit f51f5bc, whose circuits and benches are the ones committed here: "schematic" figures come from the exported leaves simulated in ngspice, "model" figures from the phase-domain model fed with schematic measurements at the same corner. Loop rows are at N = 18 unless the row says N = 10.
+
+| Row | Limit | tt | ss | ff | Source, bench | Status |
+|---|---|---|---|---|---|---|
+| output_low (fmin) | at most 2.5 GHz | 1.46 | 1.56 | 1.54 | schematic, vco | met |
+| output_high (fmax) | at least 4.5 GHz | 6.71 | 4.72 | 8.92 | schematic, vco | met |
+| band_overlap | at least 10 % | 77.6 | 49.7 | 82.9 | schematic, vco | met |
+| swing_variation | at most 10 % | 7.5 | 5.0 | 15.0 | schematic, vco | missed at ff (pending) |
+| pushing | at most 0.2 %/% | 0.40 | 1.01 | 0.19 | schematic, push | missed at tt and ss (pending) |
+| static_phase_mismatch (\|mean\| + 3 sigma, 30 seeds) | at most 20 ps | 16.4 | 15.7 | 18.0 | schematic, pfdcp | met |
+| bandwidth_n10 | 6.25 to 12.5 MHz | 9.94 | 7.87 | 9.65 | model, model | met |
+| bandwidth_n18 | 6.25 to 12.5 MHz | 9.01 | 7.76 | 10.07 | model, model | met |
+| peaking_n10 | at most 1.5 dB | 0.52 | 0.26 | 1.10 | model, model | met |
+| peaking_n18 | at most 1.5 dB | 0.60 | 0.15 | 1.16 | model, model | met |
+| lock_typical, N = 10 | locked | 1 | | | schematic, loop | met |
+| lock_typical and lock, N = 18 | locked | 1 | 0 | not run | schematic, loop | missed at ss, not run at ff (pending) |
+| static_phase | at most 20 ps | +0.83 (N = 10: +0.82) | +14.8 (not locked) | not run | schematic, loop | pending at ff |
+| power | at most 20 mW | 0.97 (N = 10: 0.67) | | | schematic, loop | met |
+| model_agreement | at most 20 % | 4.1 (N = 10: 9.3) | 7.4 (not locked) | not run | schematic and model, loop | pending at ff |
+| random_jitter and the stretch rows | | | | | model | not built (pending) |
+| duty_monitor, logic and flow rows | | | | | | not built (pending) |
+
+The loop runs at tt took 54 reference cycles at N = 18 and 34 at N = 10, as the model planned them, and settled from a start 30 ps beyond the static offset to a spread of 0.51 ps (N = 18) and 0.29 ps (N = 10) over their last 20 cycles. At ff the model needs 70 cycles, more than the 60 that fit a 30-minute run, so that bench stops before it runs (see `signoff/pending`). The common mode of the filter settles 233 ns (tt), 666 ns (ss) and 76 ns (ff) after power-up in the pfdcp bench.
+
+Plots of the tuning curves and of the lock at tt, N = 18, with the model beside it, are in `doc/plots/` (made by `make plots` from that run's logs).
 
 ## Known gaps
 
-Rows that are not met and parts that are not built stand in `signoff/pending` with their figures and reasons, and `make test` prints that list. The rows still missed after three recorded attempts are the swing variation at ff and the supply pushing at tt and ss. The pump's chopped sources make the static phase offset move with the control voltage, the steering pair's gm spreads widely over corners, and the control logic, the jitter estimate, the duty-cycle sensor and the logic's flow are not built yet. Resistors and capacitors are ideal, because the kit has neither, and carry the specification's 20 % spread through `rscale` and `cscale`.
+Rows that are not met and parts that are not built stand in `signoff/pending` with their figures and reasons, and `make test` prints that list. The rows still missed after three recorded attempts are the swing variation at ff and the supply pushing at tt and ss. The loop does not lock at ss within the cycles the model plans (it undershoots where the model does not), and at ff it needs more cycles than a 30-minute run holds; the two-run substitute for such corners is not built yet. The pump's chopped sources make the static phase offset move with the control voltage, the steering pair's gm spreads widely over corners, and the control logic, the jitter estimate, the duty-cycle sensor and the logic's flow are not built yet. Resistors and capacitors are ideal, because the kit has neither, and carry the specification's 20 % spread through `rscale` and `cscale`.
