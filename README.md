@@ -64,9 +64,7 @@ The loop reports `locked = 1` only if over the last 20 reference cycles the feed
 
 ## Results
 
-Results are in the table below, from one `signoff run` of the committed design on a clean clone at tt (0.70 V, 25 C), ss (0.665 V, 125 C, capacitors and resistors +20 %) and ff (0.735 V, -40 C, capacitors and resistors -20 %).
-
-Figures from the clean-clone sign-off run (`make test`) of commit f51f5bc, whose circuits and benches are the ones committed here: "schematic" figures come from the exported leaves simulated in ngspice, "model" figures from the phase-domain model fed with schematic measurements at the same corner. Loop rows are at N = 18 unless the row says N = 10.
+Results are in the table below, from one clean-clone `signoff run` (`make test`) of commit f51f5bc, whose circuits and benches are the ones committed here, at tt (0.70 V, 25 C), ss (0.665 V, 125 C, capacitors and resistors +20 %) and ff (0.735 V, -40 C, capacitors and resistors -20 %). "Schematic" figures come from the exported leaves simulated in ngspice, "model" figures from the phase-domain model fed with schematic measurements at the same corner. Loop rows are at N = 18 unless the row says N = 10.
 
 | Row | Limit | tt | ss | ff | Source, bench | Status |
 |---|---|---|---|---|---|---|
@@ -88,7 +86,7 @@ Figures from the clean-clone sign-off run (`make test`) of commit f51f5bc, whose
 | random_jitter and the stretch rows | | | | | model | not built (pending) |
 | duty_monitor, logic and flow rows | | | | | | not built (pending) |
 
-The loop runs at tt took 54 reference cycles at N = 18 and 34 at N = 10, as the model planned them, and settled from a start 30 ps beyond the static offset to a spread of 0.51 ps (N = 18) and 0.29 ps (N = 10) over their last 20 cycles. At ff the model needs 70 cycles, more than the 60 that fit a 30-minute run, so that bench stops before it runs (see `signoff/pending`). The common mode of the filter settles 233 ns (tt), 666 ns (ss) and 76 ns (ff) after power-up in the pfdcp bench.
+The loop runs at tt took 54 reference cycles at N = 18 and 34 at N = 10, as the model planned them, and settled from a start 30 ps beyond the static offset to a spread of 0.51 ps (N = 18) and 0.29 ps (N = 10) over their last 20 cycles. At ff the model needs 70 cycles, more than the 60 that fit a 30-minute run, so that bench stops before it runs (see `signoff/pending`); a scratch run with the limit at 75 cycles locked there in 74 cycles with a static phase of +0.92 ps and 18.9 % model agreement, but took 36 minutes (`doc/notes/loop-ff-run-length.md`). The common mode of the filter settles 233 ns (tt), 666 ns (ss) and 76 ns (ff) after power-up in the pfdcp bench.
 
 Plots of the tuning curves and of the lock at tt, N = 18, with the model beside it, are in `doc/plots/` (made by `make plots` from that run's logs).
 
