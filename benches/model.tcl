@@ -163,7 +163,8 @@ proc loop_parameters {setup ndiv common} {
         icp1_a [dict get $currents icp1] icp2_a [dict get $currents icp2] \
         kv_hz_per_v [dict get $point kv] \
         kv_low_hz_per_v [dict get $point kv_low] kv_high_hz_per_v [dict get $point kv_high] \
-        dfdi_hz_per_a $dfdi band $band vd $vd]
+        dfdi_hz_per_a $dfdi band $band vd $vd points [dict get $point points] \
+        idle2_a [dict get $currents idle2]]
 }
 
 # Write the model's parameter file
@@ -174,8 +175,10 @@ proc write_parameters {path parameters} {
     foreach name $names {
         puts $handle "$name = [format %.6g [dict get $parameters $name]]"
     }
-    if {[dict exists $parameters offset_s]} {
-        puts $handle "offset_s = [format %.6g [dict get $parameters offset_s]]"
+    foreach name {offset_s balance2_s} {
+        if {[dict exists $parameters $name]} {
+            puts $handle "$name = [format %.6g [dict get $parameters $name]]"
+        }
     }
     close $handle
     return $path

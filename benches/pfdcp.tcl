@@ -176,21 +176,36 @@ proc pfdcp_charges {setup netlist band phases name common {start_vd ""}} {
         append deck [filter_start $common $start_vd]
     }
     append deck ".tran 2p $stop 0 20p\n"
-    set table [run_spice $setup pfdcp_$name $deck "v(vcp) v(vcn)"]
+    set table [run_spice $setup pfdcp_$name $deck \
+        "v(vcp) v(vcn) i(vfastout) i(vfastdump) i(vslowout) i(vslowdump)"]
 
-    # Sample between pulses, half a cycle before each edge
+    # Sample between pulses, half a cycle before each edge. The second
+    # pump's charge is what it moves between the diodes beyond what it
+    # moves with the detector held in reset, as when the oscillator's
+    # tuning curve is measured.
     set capacitance [filter_capacitance $setup]
     set times [dict get $table time]
     set difference [filter_difference $table]
+    set moved [pump2_moved $table]
+    set idle [pfdcp_average $times $moved [expr {$release - 3e-9}] $release]
     set charges {}
+    set moved_charges {}
     set index 0
     foreach phase $phases {
         set from [expr {$start + (1 + 2 * $index) * 4e-9 - 2e-9}]
         set to [expr {$from + 8e-9}]
         lappend charges [measure::window_charge $times $difference $from $to $capacitance]
+        lappend moved_charges [expr {([pfdcp_average $times $moved $from $to] - $idle) * ($to - $from)}]
         incr index
     }
-    return [dict create charges $charges held [measure::value_at $times $difference $release]]
+    return [dict create charges $charges held [measure::value_at $times $difference $release] \
+        moved $moved_charges idle $idle]
+}
+
+# Current that the second pump moves from the slow diode to the fast one
+proc pump2_moved {table} {
+    return [lmap a [dict get $table i(vslowout)] b [dict get $table i(vslowdump)] \
+        c [dict get $table i(vfastout)] d [dict get $table i(vfastdump)] {expr {($a + $b - $c - $d) / 2.0}}]
 }
 
 # Nominal offset with the control voltage held at vd when the detector
@@ -207,12 +222,14 @@ proc pfdcp_offset_at {setup netlist band phases common vd} {
     if {abs($held - $vd) > $pfdcp_tolerance} {
         error [format "pfdcp: control voltage held at %.4f V for %.4f V" $held $vd]
     }
-    return [dict create offset [measure::zero_phase $phases [dict get $second charges]] held $held]
+    return [dict create offset [measure::zero_phase $phases [dict get $second charges]] held $held \
+        phases $phases moved [dict get $second moved] idle [dict get $second idle]]
 }
 
 # Pump currents at one band with static up and dn levels: icp1 is the
 # differential current into the filter (c times dVd/dt) and icp2 the current
-# that pump 2 moves from the slow diode to the fast one, both with up high
+# that pump 2 moves from the slow diode to the fast one, both with up high;
+# idle2 is the current that pump 2 moves with both held low
 proc pump_currents {setup band {common ""}} {
     if {$common eq ""} {
         set common [common_reference $setup]
@@ -237,11 +254,10 @@ proc pump_currents {setup band {common ""}} {
     set capacitance [filter_capacitance $setup]
     set idle [expr {[measure::window_charge $times $difference 7.3e-9 7.9e-9 $capacitance] / 0.6e-9}]
     set up [expr {[measure::window_charge $times $difference 8.4e-9 9.4e-9 $capacitance] / 1.0e-9}]
-    set moved [lmap a [dict get $table i(vslowout)] b [dict get $table i(vslowdump)] \
-        c [dict get $table i(vfastout)] d [dict get $table i(vfastdump)] {expr {($a + $b - $c - $d) / 2.0}}]
+    set moved [pump2_moved $table]
     set before [pfdcp_average $times $moved 7.3e-9 7.9e-9]
     set after [pfdcp_average $times $moved 8.4e-9 9.4e-9]
-    set currents [dict create icp1 [expr {$up - $idle}] icp2 [expr {$after - $before}]]
+    set currents [dict create icp1 [expr {$up - $idle}] icp2 [expr {$after - $before}] idle2 $before]
     puts stderr [format "pump currents at band %d: icp1 %.3g A, icp2 %.3g A" $band [dict get $currents icp1] [dict get $currents icp2]]
     return $currents
 }

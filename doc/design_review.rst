@@ -316,9 +316,14 @@ Review of the revised plan
      - Lock needs the spread within 4 ps and the least-squares drift within
        1 ps over the last 20 cycles, and the run length comes from the model's
        response. The run starts a step away from the loop's own lock point,
-       the pumps' static offset and the frequency shift of its pulses, so that
-       the start does not excite the overdamped loop's slow mode.
-     - ``lock_typical`` and ``lock``; measurement tests of a slow tail.
+       the pumps' static offset and the frequency shift of its pulses (from
+       the second pump's measured current at that offset), with the filter at
+       the common mode that the pumps settle to in lock, so that the start
+       does not excite the overdamped loop's slow mode. A corner whose model
+       needs more than the 60 cycles of a 30-minute run takes the settling
+       run (behavioural oscillator and dividers) and ten transistor cycles.
+     - ``lock_typical`` and ``lock``; measurement tests of a slow tail, of
+       the short run's correction and of the common mode's extrapolation.
    * - R33
      - A window of 64 +- 5 rejects both neighbours of a target midway between
        bands.

@@ -18,6 +18,7 @@ FIELDS = {
 # Parameters that may be left out, with their default
 OPTIONAL = {
     "offset_s": ("offset", 0.0),
+    "balance2_s": ("balance2", 0.0),
 }
 
 
@@ -37,6 +38,7 @@ class Loop:
     kv_high: float
     dfdi: float
     offset: float = 0.0
+    balance2: float = 0.0
 
     @property
     def period(self):
@@ -46,6 +48,13 @@ class Loop:
     def leak(self):
         # Differential current that the pumps cancel with the static offset
         return self.offset * self.icp1 / self.period
+
+    @property
+    def leak2(self):
+        # Current that the second pump moves between the diodes, beyond what
+        # it moves idle, when its up and down pulses are equal; it moves none
+        # at the phase balance2
+        return -self.balance2 * self.icp2 / self.period
 
     @property
     def f_out(self):
@@ -113,6 +122,8 @@ def parse_loop(text):
     loop = Loop(**fields)
     if abs(loop.offset) >= loop.period / 2:
         raise ModelError(f"offset_s must lie within half a reference period: '{loop.offset}'")
+    if abs(loop.balance2) >= loop.period / 2:
+        raise ModelError(f"balance2_s must lie within half a reference period: '{loop.balance2}'")
     return loop
 
 

@@ -19,7 +19,7 @@ class State:
 
 
 def frequency_error(loop, state, pump):
-    return loop.kv * state.vd + loop.dfdi * loop.icp2 * pump
+    return loop.kv * state.vd + loop.dfdi * (loop.icp2 * pump + loop.leak2)
 
 
 def advance(loop, state, duration, pump):

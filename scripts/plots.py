@@ -22,8 +22,7 @@ from model.params import read_loop  # noqa: E402
 from model.step import cycle_offsets  # noqa: E402
 
 POINT = re.compile(r"^vco band (\d) vd ([+-]\d+\.\d+) V: (\d+\.\d+) GHz")
-MISS = re.compile(r"^loop probe \d+: .* ([+-]\d+\.\d+) MHz from the lock point")
-SHIFT = re.compile(r"^loop: lock point ([+-]\d+\.\d+) MHz below")
+START = re.compile(r"^loop start: frequency error ([+-]\d+\.\d+) MHz from N f_ref")
 
 
 def log_lines(path):
@@ -66,14 +65,13 @@ def plot_lock(run, out):
     folder = run / "loop" / "tt_ndiv_18"
     offsets = [float(line) for line in log_lines(folder / "loop_offsets.txt") if line.strip()]
     lines = log_lines(folder / "command.log")
-    shift = [float(m[1]) for m in map(SHIFT.match, lines) if m]
-    misses = [float(m[1]) for m in map(MISS.match, lines) if m]
-    if not shift or not misses:
-        sys.exit(f"plots: no lock point or probe in {folder / 'command.log'}")
+    starts = [float(m[1]) for m in map(START.match, lines) if m]
+    if not starts:
+        sys.exit(f"plots: no start frequency in {folder / 'command.log'}")
 
     # The model from the transistors' first offset and the last probe's frequency
     loop = read_loop(folder / "loop_model.txt")
-    frequency_error = (misses[-1] - shift[0]) * 1e6
+    frequency_error = starts[-1] * 1e6
     modelled = cycle_offsets(loop, offsets[0], frequency_error, len(offsets))
 
     figure, axis = plt.subplots(figsize=(6, 3.2))

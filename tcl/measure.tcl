@@ -520,6 +520,15 @@ proc ::measure::check_ndiv {n} {
     return $n
 }
 
+# N as the sign-off command passes it: a whole number, which signoff sim
+# writes as a real (18.0) and signoff run as an integer
+proc ::measure::ndiv_setting {text} {
+    if {![string is double -strict $text] || $text != floor($text)} {
+        error "N must be a whole number (got \"$text\")"
+    }
+    return [check_ndiv [expr {int($text)}]]
+}
+
 proc ::measure::require_pdk {} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         error "PDK_ROOT is not set, point it at the folder that contains asap7"

@@ -45,12 +45,13 @@ proc ::measure::control_for {points target} {
     }
 }
 
-# Slope df/dvd at vd, from the parabola through the three nearest points
-proc ::measure::slope_at {points vd} {
-    set points [require_curve slope_at $points]
-    require_numbers slope_at [list $vd]
+# The parabola through the three points nearest vd, as its value, slope
+# and half its second derivative at vd: f(x) = f + slope (x - vd) + curve (x - vd)^2
+proc ::measure::parabola_at {points vd} {
+    set points [require_curve parabola_at $points]
+    require_numbers parabola_at [list $vd]
     if {[llength $points] < 3} {
-        error "slope_at: needs at least 3 points, got [llength $points]"
+        error "parabola_at: needs at least 3 points, got [llength $points]"
     }
     set nearest [lrange [lsort -real -index 1 [lmap point $points {
         list $point [expr {abs([lindex $point 0] - $vd)}]
@@ -60,11 +61,22 @@ proc ::measure::slope_at {points vd} {
     lassign $b x1 y1
     lassign $c x2 y2
 
-    # Differentiate the Lagrange form at vd
-    set d0 [expr {$y0 * ((2.0 * $vd - $x1 - $x2) / (($x0 - $x1) * ($x0 - $x2)))}]
-    set d1 [expr {$y1 * ((2.0 * $vd - $x0 - $x2) / (($x1 - $x0) * ($x1 - $x2)))}]
-    set d2 [expr {$y2 * ((2.0 * $vd - $x0 - $x1) / (($x2 - $x0) * ($x2 - $x1)))}]
-    return [expr {$d0 + $d1 + $d2}]
+    # Lagrange form and its derivatives at vd
+    set w0 [expr {$y0 / (($x0 - $x1) * ($x0 - $x2))}]
+    set w1 [expr {$y1 / (($x1 - $x0) * ($x1 - $x2))}]
+    set w2 [expr {$y2 / (($x2 - $x0) * ($x2 - $x1))}]
+    set value [expr {$w0 * ($vd - $x1) * ($vd - $x2) + $w1 * ($vd - $x0) * ($vd - $x2) + $w2 * ($vd - $x0) * ($vd - $x1)}]
+    set slope [expr {$w0 * (2.0 * $vd - $x1 - $x2) + $w1 * (2.0 * $vd - $x0 - $x2) + $w2 * (2.0 * $vd - $x0 - $x1)}]
+    set curve [expr {$w0 + $w1 + $w2}]
+    return [list $value $slope $curve]
+}
+
+# Slope df/dvd at vd, from the parabola through the three nearest points
+proc ::measure::slope_at {points vd} {
+    if {[catch {parabola_at $points $vd} parabola]} {
+        error [string map {parabola_at slope_at} $parabola]
+    }
+    return [lindex $parabola 1]
 }
 
 # Slope of the first or last segment of a curve, the gain at a range end
@@ -165,17 +177,42 @@ proc ::measure::gate_devices {netlist cell nets} {
 }
 
 # Whether a short run started in lock kept its count and corrected its
-# offset: the last offset is smaller than the first and on the same side
+# offset: the first move is toward the lock point and the last offset is
+# smaller than the first. A fast loop may pass the lock point within the
+# run, so the last offset may lie on either side.
 proc ::measure::correction_check {offsets ref_count fb_count} {
     if {[llength $offsets] < 2} {
         error "correction_check: needs at least 2 offsets, got [llength $offsets]"
     }
     require_numbers correction_check [concat $offsets [list $ref_count $fb_count]]
     set first [lindex $offsets 0]
+    set second [lindex $offsets 1]
     set last [lindex $offsets end]
     if {$first == 0} {
         error "correction_check: the run starts with no offset, so no correction can be seen"
     }
-    set toward [expr {abs($last) < abs($first) && $last * $first >= 0}]
+    set toward [expr {($second - $first) * $first < 0 && abs($last) < abs($first)}]
     return [expr {$ref_count == $fb_count && $toward}]
+}
+
+# Final value of an exponential settling from three samples equally spaced
+# in time (Aitken's extrapolation). Steps below the tolerance count as
+# settled and give the last sample; a step that does not shrink, or changes
+# sign, is not an exponential settling and fails.
+proc ::measure::settled_value {samples tolerance} {
+    if {[llength $samples] != 3} {
+        error "settled_value: needs 3 samples, got [llength $samples]"
+    }
+    require_numbers settled_value [concat $samples [list $tolerance]]
+    lassign $samples a b c
+    set first [expr {$b - $a}]
+    set second [expr {$c - $b}]
+    if {abs($second) <= $tolerance} {
+        return $c
+    }
+    set ratio [expr {$first == 0 ? 2.0 : $second / $first}]
+    if {$ratio <= 0 || $ratio >= 0.95} {
+        error [format "settled_value: steps %.4g then %.4g do not settle" $first $second]
+    }
+    return [expr {$c + $second * $ratio / (1.0 - $ratio)}]
 }

@@ -28,6 +28,18 @@ test tuning-1.2 {slope of a parabola is exact at any point} -body {
         [near [measure::slope_at $curve -0.1] 4e9 1e-3]
 } -result {1 1 1}
 
+test tuning-1.8 {a parabola's value, slope and curvature are exact about any point} -body {
+    lassign [measure::parabola_at $curve 0.05] value slope curve_half
+    list [near $value [expr {4.5e9 + 6e9 * 0.05 + 10e9 * 0.0025}] 1e-6] \
+        [near $slope [expr {6e9 + 20e9 * 0.05}] 1e-6] [near $curve_half 10e9 1e-6]
+} -result {1 1 1}
+
+test tuning-1.9 {a falling slope is not turned round, and two points are too few} -body {
+    set falling [lmap point $curve {list [lindex $point 0] [expr {9e9 - [lindex $point 1]}]}]
+    list [catch {measure::parabola_at $falling 0.0} one] $one \
+        [catch {measure::parabola_at {{0.0 5e9} {0.1 6e9}} 0.05} two] $two
+} -result {1 {parabola_at: frequency does not rise from vd = -0.12 to -0.06} 1 {parabola_at: needs at least 3 points, got 2}}
+
 test tuning-1.3 {range-end slopes differ and are not swapped} -body {
     list [near [measure::segment_slope $curve low] [expr {6e9 + 10e9 * (-0.18)}] 1e-3] \
         [near [measure::segment_slope $curve high] [expr {6e9 + 10e9 * 0.18}] 1e-3]
@@ -121,9 +133,32 @@ test correction-1.2 {a growing offset, an overshoot or a wrong count is not} -bo
         [measure::correction_check {20e-12 15e-12 9e-12} 10 11]
 } -result {0 0 0}
 
+test correction-1.4 {passing the lock point and ending nearer it is a correction, a first move away is not} -body {
+    list [measure::correction_check {30e-12 22e-12 3e-12 -6e-12} 10 10] \
+        [measure::correction_check {-30e-12 -22e-12 -3e-12 6e-12} 10 10] \
+        [measure::correction_check {20e-12 25e-12 10e-12} 10 10] \
+        [measure::correction_check {-20e-12 -25e-12 -10e-12} 10 10]
+} -result {1 1 0 0}
+
 test correction-1.3 {too few or garbled offsets fail} -body {
     list [catch {measure::correction_check {20e-12} 1 1} one] $one \
         [catch {measure::correction_check {20e-12 x} 2 2}]
 } -result {1 {correction_check: needs at least 2 offsets, got 1} 1}
+
+test settled-1.1 {an exponential's final value, rising or falling} -body {
+    set rising [lmap t {100 280 460} {expr {0.485 - 0.006 * exp(-$t / 750.0)}}]
+    set falling [lmap t {100 280 460} {expr {0.470 + 0.004 * exp(-$t / 300.0)}}]
+    list [near [measure::settled_value $rising 1e-5] 0.485 1e-9] [near [measure::settled_value $falling 1e-5] 0.470 1e-9]
+} -result {1 1}
+
+test settled-1.2 {steps inside the tolerance give the last sample} -body {
+    measure::settled_value {0.47501 0.47502 0.475025} 1e-5
+} -result 0.475025
+
+test settled-1.3 {a ramp, a turn or too few samples fail} -body {
+    list [catch {measure::settled_value {0.47 0.48 0.49} 1e-5} one] $one \
+        [catch {measure::settled_value {0.47 0.48 0.47} 1e-5}] \
+        [catch {measure::settled_value {0.47 0.48} 1e-5} three] $three
+} -result {1 {settled_value: steps 0.01 then 0.01 do not settle} 1 1 {settled_value: needs 3 samples, got 2}}
 
 cleanupTests

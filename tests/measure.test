@@ -396,6 +396,15 @@ test ndiv-1.3 {non-integer N fails} -body {
     measure::check_ndiv 12.0
 } -returnCodes error -match glob -result {N must be one of 10, 12, 14, 16, 18*}
 
+test ndiv-1.4 {a whole N written as a real is taken as that N} -body {
+    list [measure::ndiv_setting 18.0] [measure::ndiv_setting 10]
+} -result {18 10}
+
+test ndiv-1.5 {a fraction, an unknown ratio or a word fails} -body {
+    list [catch {measure::ndiv_setting 17.5} one] $one [catch {measure::ndiv_setting 11.0} two] $two \
+        [catch {measure::ndiv_setting x} three] $three
+} -result {1 {N must be a whole number (got "17.5")} 1 {N must be one of 10, 12, 14, 16, 18 (got "11")} 1 {N must be a whole number (got "x")}}
+
 test pdk-1.1 {missing PDK_ROOT fails} -setup {
     set saved [array get ::env PDK_ROOT]
     unset -nocomplain ::env(PDK_ROOT)

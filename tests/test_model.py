@@ -149,6 +149,34 @@ class StepResponse(unittest.TestCase):
                 self.assertLess(np.max(np.abs(offsets[-20:] - offset)), 0.02 * abs(offset))
                 self.assertGreater(abs(offsets[-1]), 0.5 * abs(offset))
 
+    def test_second_pump_balance_sets_the_lock_frequency(self):
+        # In lock the second pump moves Icp2 (offset - balance2) / T on
+        # average, so a start at that frequency below the open loop and at
+        # the offset stays within the filter's ripple of it (0.63 ps here),
+        # and the same start with the balance at zero (2.8 ps) or mirrored
+        # (5.8 ps) does not
+        offset, balance = 10 * PS, -4 * PS
+        print(f"\n  checking a second pump balanced at {balance / PS:+.0f} ps")
+        loop = dataclasses.replace(typical(), offset=offset, balance2=balance)
+        shift = loop.dfdi * loop.icp2 * (offset - balance) / loop.period
+        held = model.cycle_offsets(loop, offset, -shift, 200)
+        self.assertLess(np.max(np.abs(held - offset)), 1 * PS)
+        self.assertLess(abs(held[-1] - offset), 0.01 * PS)
+        for other in (0.0, -balance):
+            with self.subTest(balance=other):
+                moved = model.cycle_offsets(dataclasses.replace(loop, balance2=other), offset, -shift, 200)
+                self.assertGreater(np.max(np.abs(moved - offset)), 2 * PS)
+
+    def test_balance_read_from_text(self):
+        print("\n  checking the optional balance of the second pump in parameter text")
+        text = (CASES / "tt_n18.params").read_text()
+        self.assertEqual(model.parse_loop(text).balance2, 0.0)
+        self.assertEqual(model.parse_loop(text + "balance2_s = -2.4e-12\n").balance2, -2.4e-12)
+        for bad in ("balance2_s = x", "balance2_s = 3e-9", "balance2_s = 1e-12\nbalance2_s = 1e-12"):
+            with self.subTest(bad=bad):
+                with self.assertRaises(ModelError):
+                    model.parse_loop(text + bad + "\n")
+
     def test_leak_read_from_text(self):
         print("\n  checking the optional static offset in parameter text")
         text = (CASES / "tt_n18.params").read_text()

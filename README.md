@@ -58,9 +58,16 @@ Every sign-off run writes its decks and logs under `build/signoff/`.
 
 ## How the loop is run
 
-The loop bench first measures the loop's parameters at its own corner: the band that the band search would keep for the target, the control voltage that gives the target, Kv at that point and at both ends of the control range, both pump currents, the frequency step of the second pump, the filter capacitance, and the pumps' static offset at that control voltage from the pump bench. It writes them into a parameter file for the model. In lock the pumps' pulses are as wide as that offset, and the second pump's pulses raise the frequency by df/dI times Icp2 times the offset over the reference period, so the lock point's control sits that much below the target's. The bench takes the filter's settled common mode from the pump bench's power-up run, probes the ring with the detector held off and corrects the control until the ring is within 0.1 MHz of the lock point, and starts the reference 30 ps plus the static offset ahead of a divider edge. The run length is the fewest reference cycles after which the model's own response to the same start stays within 2 ps of the offset and drifts by at most 0.75 ps over its last 20 cycles; a corner whose model needs more than 60 cycles, the longest run that fits 30 minutes, stops before the run with that reason.
+The loop bench first measures the loop's parameters at its own corner: the band that the band search would keep for the target, the control voltage that gives the target, Kv at that point and at both ends of the control range, both pump currents, the frequency step of the second pump, the filter capacitance, and, from the pump bench's blocks at that control voltage, the pumps' static offset and the current that the second pump moves between the diodes at that offset beyond its idle current. In lock the pumps' pulses are as wide as that offset, and the second pump's pulses raise the frequency by df/dI times that current, so the lock point sits that much below the target. The model's parameter file carries the offset and the phase at which the model's second pump moves the same current (`doc/notes/loop-second-pump-balance.md`).
 
-The loop reports `locked = 1` only if over the last 20 reference cycles the feedback and reference counts are equal, the phase offsets spread by at most 4 ps and their least-squares drift is at most 1 ps. The static phase error is their mean. `step_error_pct` is the largest difference between the transistors' offsets and the model's response started from the same measured offset and frequency, as a share of that first offset. Probe and run share one maximum step, a fiftieth of a 4.5 GHz period. If ngspice's time step collapses, which happens at random points in this circuit, all of them are repeated at a smaller step.
+The bench then runs the pump bench's blocks in lock for 800 ns and starts the filter at the common mode that they settle to, extrapolated from the end of that run, because the common-mode loop takes hundreds of nanoseconds at ss (`doc/notes/loop-common-mode-in-lock.md`). It probes the ring with the detector held off and corrects the control until the ring is within 0.1 MHz of the lock point; the lock point is measured again at the first probe's control and common mode, and whenever a probe moves the control by more than 0.5 mV. The reference starts 30 ps plus the static offset ahead of a divider edge, and the model is started from the same phase and frequency.
+
+The run length is the fewest reference cycles after which the model's own response to that start stays within 2 ps of the offset and drifts by at most 0.75 ps over its last 20 cycles. Where that is at most 60 cycles, the longest whole transistor run that fits 30 minutes, one whole transistor run is made. Where it is more (ff), two runs serve in its place, as the specification allows, and each figure names its run (`doc/notes/loop-ff-run-length.md`):
+
+- the settling run: the detector, both pumps, the filter and the bias generator as transistors, with a behavioural oscillator and dividers fitted to the oscillator bench at that corner, for the cycles that the model plans (up to 200). It gives `static_phase_ps`, `settling_locked` and `settling_step_error_pct`.
+- the short run: the whole transistor loop for ten reference cycles from the same start, which must keep its count and correct its offset (`short_corrected`). It gives `power_mw` and `step_error_pct`.
+
+The loop reports `locked = 1` only if over the last 20 reference cycles of the run (of the settling run, where two runs serve) the feedback and reference counts are equal, the phase offsets spread by at most 4 ps and their least-squares drift is at most 1 ps, and, where two runs serve, the short run corrects. The static phase error is their mean. `step_error_pct` is the largest difference between the transistors' offsets and the model's response started from the same measured offset and frequency, as a share of that first offset. Probe and run share one maximum step, a fiftieth of a 4.5 GHz period. If ngspice's time step collapses, which happens at random points in this circuit, all of them are repeated at a smaller step.
 
 ## Results
 
@@ -92,4 +99,4 @@ Plots of the tuning curves and of the lock at tt, N = 18, with the model beside 
 
 ## Known gaps
 
-Rows that are not met and parts that are not built stand in `signoff/pending` with their figures and reasons, and `make test` prints that list. The rows still missed after three recorded attempts are the swing variation at ff and the supply pushing at tt and ss. The loop does not lock at ss within the cycles the model plans (it undershoots where the model does not), and at ff it needs more cycles than a 30-minute run holds; the two-run substitute for such corners is not built yet. The pump's chopped sources make the static phase offset move with the control voltage, the steering pair's gm spreads widely over corners, and the control logic, the jitter estimate, the duty-cycle sensor and the logic's flow are not built yet. Resistors and capacitors are ideal, because the kit has neither, and carry the specification's 20 % spread through `rscale` and `cscale`.
+Rows that are not met and parts that are not built stand in `signoff/pending` with their figures and reasons, and `make test` prints that list. The rows still missed after three recorded attempts are the swing variation at ff and the supply pushing at tt and ss. At ff the loop needs more cycles than a 30-minute transistor run holds, so its lock rests on the settling run, whose oscillator and dividers are behavioural, and on ten transistor cycles; a whole transistor run there (74 cycles, 36 minutes, outside CI) locked too. The pump's chopped sources make the static phase offset move with the control voltage, the steering pair's gm spreads widely over corners, and the control logic, the jitter estimate, the duty-cycle sensor and the logic's flow are not built yet. Resistors and capacitors are ideal, because the kit has neither, and carry the specification's 20 % spread through `rscale` and `cscale`.

@@ -25,6 +25,7 @@ A parameter file holds one `name = value` line for each item below, in SI units,
 | `kv_high_hz_per_v` | df/dVd at the high end of the control range | Hz/V |
 | `dfdi_hz_per_a` | Output frequency step per ampere of second-pump current | Hz/A |
 | `offset_s` | Optional. Static phase offset that the pumps' own leak needs at the operating point, from the pump bench (fb late is positive); 0 when left out | s |
+| `balance2_s` | Optional. Phase at which the second pump moves no current between the diodes beyond its idle current; the loop bench takes it so that the model's second pump moves, at `offset_s`, what the pump bench measured there; 0 when left out | s |
 
 Every value must be positive and finite. A missing, repeated or unknown name, or a value that is not a number, stops the command with a one-line message that names the file, the line and the item.
 
@@ -98,4 +99,4 @@ For the three examples `tt_n18`, `tt_n10` and `ff_n18`, the model gives `icp1_sc
 
 ## Limits
 
-The model is linear in its parameters and takes kv, dfdi and both pump currents as constant over a step, so a step that moves the operating point far along the tuning curve needs parameters from that point. It gives no jitter or noise figure. Pump mismatch and the detector's reset pulse are not modelled. A leak of the filter at the operating point is, through `offset_s`: the model then drains the filter by the current that the pumps cancel with that offset (offset_s icp1 / T) and settles to it. Any other static phase error of the transistor loop adds to `step_error_pct`, at 1 for each percent of P.
+The model is linear in its parameters and takes kv, dfdi and both pump currents as constant over a step, so a step that moves the operating point far along the tuning curve needs parameters from that point. It gives no jitter or noise figure. Pump mismatch and the detector's reset pulse are not modelled. A leak of the filter at the operating point is, through `offset_s`: the model then drains the filter by the current that the pumps cancel with that offset (offset_s icp1 / T) and settles to it. The second pump's own balance is, through `balance2_s`: the model adds icp2 balance2_s / T less to the current that it moves, so in lock the ring sits df/dI icp2 (offset_s - balance2_s) / T below its open-loop frequency. Any other static phase error of the transistor loop adds to `step_error_pct`, at 1 for each percent of P.

@@ -9,4 +9,4 @@ Not found yet. The transistors fall faster than the model over the first ten cyc
 A first check of the proportional path with short pulses: the oscillator with its real loads at the loop's band and control, the second pump's `up` driven with pulses every 4 ns through 1 kohm, averaged over four whole periods (scratch runs of the vco deck). Pulses 100 ps longer raised the frequency by 21.5 MHz at ss against the 19.5 MHz that the static df/dI gives, and by 20.5 against 20.8 MHz at tt. So at ss the second pump's short pulses move the ring about 10 % more than the held-up measurement says, which accounts for part of the faster fall; the transistors' first cycles fall about 27 % faster than the model's.
 
 ## Fix
-Not done. The next steps are df/dI measured with pulses as short as the loop's in the model bench, Kv from a finer sweep about the operating point, a longer run at ss to see where the offset settles, and the steering pair's gm spread (listed in `signoff/pending`), which sets the damping of 3.6 at ss.
+The cause was found in two parts, each with its own note. The lock point's shift took the second pump as balanced at zero phase, and it balances at -1.9 ps, so the start was 0.37 MHz off the lock point (`loop-second-pump-balance.md`); and the filter's common mode, started where the pump bench's power-up run leaves it, kept rising through the run (`loop-common-mode-in-lock.md`). With both mended the loop at ss locks (see `signoff/pending` and the README's results for the run).
