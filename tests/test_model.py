@@ -167,25 +167,16 @@ class StepResponse(unittest.TestCase):
                 moved = model.cycle_offsets(dataclasses.replace(loop, balance2=other), offset, -shift, 200)
                 self.assertGreater(np.max(np.abs(moved - offset)), 2 * PS)
 
-    def test_balance_read_from_text(self):
-        print("\n  checking the optional balance of the second pump in parameter text")
+    def test_optional_phases_read_from_text(self):
         text = (CASES / "tt_n18.params").read_text()
-        self.assertEqual(model.parse_loop(text).balance2, 0.0)
-        self.assertEqual(model.parse_loop(text + "balance2_s = -2.4e-12\n").balance2, -2.4e-12)
-        for bad in ("balance2_s = x", "balance2_s = 3e-9", "balance2_s = 1e-12\nbalance2_s = 1e-12"):
-            with self.subTest(bad=bad):
-                with self.assertRaises(ModelError):
-                    model.parse_loop(text + bad + "\n")
-
-    def test_leak_read_from_text(self):
-        print("\n  checking the optional static offset in parameter text")
-        text = (CASES / "tt_n18.params").read_text()
-        self.assertEqual(model.parse_loop(text).offset, 0.0)
-        self.assertEqual(model.parse_loop(text + "offset_s = -2.5e-12\n").offset, -2.5e-12)
-        for bad in ("offset_s = x", "offset_s = 3e-9", "offset_s = 1e-12\noffset_s = 1e-12"):
-            with self.subTest(bad=bad):
-                with self.assertRaises(ModelError):
-                    model.parse_loop(text + bad + "\n")
+        for name, field, value in (("offset_s", "offset", -2.5e-12), ("balance2_s", "balance2", -2.4e-12)):
+            print(f"\n  checking the optional {name} in parameter text")
+            self.assertEqual(getattr(model.parse_loop(text), field), 0.0)
+            self.assertEqual(getattr(model.parse_loop(text + f"{name} = {value}\n"), field), value)
+            for bad in (f"{name} = x", f"{name} = 3e-9", f"{name} = 1e-12\n{name} = 1e-12"):
+                with self.subTest(bad=bad):
+                    with self.assertRaises(ModelError):
+                        model.parse_loop(text + bad + "\n")
 
     def test_fast_oscillator_pulls_feedback_early(self):
         for freq, sign in ((20e6, -1), (-20e6, 1)):
