@@ -93,10 +93,10 @@ Results are in the table below, from one clean-clone `signoff run` (`make test`)
 | random_jitter and the stretch rows | | | | | model | not built (pending) |
 | duty_monitor, logic and flow rows | | | | | | not built (pending) |
 
-The loop runs took 57 reference cycles at tt with N = 18, 35 with N = 10 and 39 at ss, as the model planned them, and settled from a start 30 ps beyond the static offset to a spread of 0.82 ps, 0.28 ps and 0.70 ps and a drift of +0.67 ps, +0.11 ps and -0.43 ps over their last 20 cycles. At ff the model needs 70 cycles, more than the 60 that fit a 30-minute transistor run, so two runs serve there: the settling run, with the detector, pumps, filter and bias generator as transistors and a behavioural oscillator and dividers fitted to the oscillator bench, locked in its 70 cycles (spread 0.56 ps, drift +0.57 ps), and the ten-cycle transistor run from the same start kept its count and corrected from +29.8 ps to -3.9 ps about the lock point. A whole transistor run at ff with the limit raised to 75 cycles, outside CI and before the lock point's shift was measured, locked in 74 cycles with a static phase of +0.92 ps but took 36 minutes (`doc/notes/loop-ff-run-length.md`). The common mode of the filter settles 233 ns (tt), 666 ns (ss) and 76 ns (ff) after power-up in the pfdcp bench. The planted faults are caught: the up and down mirror slip raises `offset_ps` to 46 to 54 ps, and the second pump's doubled bias mirror raises the N = 18 bandwidth to 13.4 to 20.9 MHz.
+The loop runs took 57 reference cycles at tt with N = 18, 35 with N = 10 and 39 at ss, as the model planned them, and settled from a start 30 ps beyond the static offset to a spread of 0.82 ps, 0.28 ps and 0.70 ps and a drift of +0.67 ps, +0.11 ps and -0.43 ps over their last 20 cycles. At ff the model needs 70 cycles, more than the 60 that fit a 30-minute transistor run, so two runs serve there: the settling run, with the detector, pumps, filter and bias generator as transistors and a behavioural oscillator and dividers fitted to the oscillator bench, locked in its 70 cycles (spread 0.56 ps, drift +0.57 ps), and the ten-cycle transistor run from the same start kept its count and corrected from +29.8 ps to -3.9 ps about the lock point. A whole transistor run at ff (schematic, a scratch run of the loop bench outside CI on the circuits committed here, with the limit raised to 75 cycles and before the lock point's shift was measured) locked in 74 cycles with a static phase of +0.92 ps but took 36 minutes (`doc/notes/loop-ff-run-length.md`). The common mode of the filter settles 233 ns (tt), 666 ns (ss) and 76 ns (ff) after power-up in the pfdcp bench. The planted faults are caught: the up and down mirror slip raises `offset_ps` to 46 to 54 ps, and the second pump's doubled bias mirror raises the N = 18 bandwidth to 13.4 to 20.9 MHz.
 
 Plots of the tuning curves and of the lock at tt, N = 18, with the model beside it, are in `doc/plots/` (made by `make plots` from that run's logs).
 
 ## Known gaps
 
-Rows that are not met and parts that are not built stand in `signoff/pending` with their figures and reasons, and `make test` prints that list. The rows still missed after three recorded attempts are the swing variation at ff and the supply pushing at tt and ss. At ff the loop needs more cycles than a 30-minute transistor run holds, so its lock rests on the settling run, whose oscillator and dividers are behavioural, and on ten transistor cycles; a whole transistor run there (74 cycles, 36 minutes, outside CI) locked too. The pump's chopped sources make the static phase offset move with the control voltage, the steering pair's gm spreads widely over corners, and the control logic, the jitter estimate, the duty-cycle sensor and the logic's flow are not built yet. Resistors and capacitors are ideal, because the kit has neither, and carry the specification's 20 % spread through `rscale` and `cscale`.
+Rows that are not met and parts that are not built stand in `signoff/pending` with their figures and reasons, and `make test` prints that list. The rows still missed after three recorded attempts are the swing variation at ff and the supply pushing at tt and ss. At ff the loop needs more cycles than a 30-minute transistor run holds, so its lock rests on the settling run, whose oscillator and dividers are behavioural, and on ten transistor cycles; a whole transistor run there (schematic, the scratch run of 74 cycles and 36 minutes above) locked too. The pump's chopped sources make the static phase offset move with the control voltage, the steering pair's gm spreads widely over corners, and the control logic, the jitter estimate, the duty-cycle sensor and the logic's flow are not built yet. Resistors and capacitors are ideal, because the kit has neither, and carry the specification's 20 % spread through `rscale` and `cscale`.
