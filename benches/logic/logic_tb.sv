@@ -1,0 +1,455 @@
+// Logic bench: the control logic around the loop model
+//
+// One case a run, chosen by +case=NAME with +corner=0|1|2 (tt, ss, ff),
+// +n=N and +pair=B. Every check prints one line, "check CASE NAME pass|fail
+// DETAIL"; a case that a band table can't serve prints "miss CASE DETAIL";
+// the run ends with "case CASE done".
+
+`timescale 1ps/1fs
+
+module logic_tb;
+
+    // Bench and loop model
+    logic       rst_n;
+    logic [2:0] addr;
+    logic [7:0] wdata;
+    logic       write;
+    logic [7:0] rdata;
+    logic       enable;
+    logic       preset;
+    logic [2:0] band;
+    logic [2:0] nsel;
+    logic       swap;
+    logic       sample;
+    logic [6:0] code;
+    logic       ref_clk;
+    logic       fb;
+
+    quasip_ctrl dut (
+        .ref_clk, .rst_n, .fb, .addr, .wdata, .write, .rdata,
+        .enable, .preset, .band, .nsel, .swap, .sample, .code
+    );
+
+    loop_model model (.enable, .preset, .band, .nsel, .ref_clk, .fb);
+
+    `include "bands.svh"
+
+    localparam int OFF = 0, WAITING = 1, SEARCHING = 2, ACQUIRING = 3, LOCKED = 4, FAILED = 5;
+    localparam int HOLD = 1024, TIMEOUT = 8192, WINDOW = 64, ACCEPT = 7;
+
+    string  name;
+    int     corner;
+    int     n;
+    int     pair;
+    int     failures;
+    real    target_hz;
+    longint cycle;
+    longint rises_at [4096];
+
+    // Report one check
+    task automatic check(input string what, input bit ok, input string detail);
+        $display("check %s %s %s %s", name, what, ok ? "pass" : "fail", detail);
+        if (!ok) failures++;
+    endtask
+
+    // Bus access on the reference clock
+    task automatic bus_write(input logic [2:0] where, input logic [7:0] value);
+        @(negedge ref_clk);
+        addr = where;
+        wdata = value;
+        write = 1'b1;
+        @(negedge ref_clk);
+        write = 1'b0;
+    endtask
+
+    task automatic bus_read(input logic [2:0] where, output logic [7:0] value);
+        @(negedge ref_clk);
+        addr = where;
+        #1;
+        value = rdata;
+    endtask
+
+    function automatic logic [7:0] ctrl_word(input bit run, input bit restart, input bit force_band,
+                                             input bit recal);
+        return {1'b0, recal, force_band, nsel_for(n), restart, run};
+    endfunction
+
+    function automatic logic [2:0] nsel_for(input int divide);
+        return 3'(divide / 2 - 5);
+    endfunction
+
+    // Cycle count, feedback rises at each reference edge
+    always @(posedge ref_clk) begin
+        cycle <= cycle + 1;
+        rises_at[cycle % 4096] = model.rises;
+    end
+
+    function automatic longint rises_over(input longint cycles);
+        if (cycle <= cycles + 1)
+            return -1;
+        return rises_at[(cycle - 1) % 4096] - rises_at[(cycle - 1 - cycles) % 4096];
+    endfunction
+
+    // Feedback edges close to a sampling edge, on either side of it
+    realtime last_fb_edge, last_ref_edge;
+    int      early_edges, late_edges;
+    always @(posedge fb) begin
+        last_fb_edge = $realtime;
+        if (last_fb_edge - last_ref_edge < 10.0) late_edges++;
+    end
+    always @(posedge ref_clk) begin
+        last_ref_edge = $realtime;
+        if (last_ref_edge - last_fb_edge < 10.0) early_edges++;
+    end
+
+    // Expected search from the band table's exact counts. A window counts
+    // the floor or the ceiling of its exact count, so a decision within one
+    // count of its edge may go either way.
+    function automatic real exact_count(input int b);
+        return WINDOW * model.curve(b, 0.0) / target_hz;
+    endfunction
+
+    function automatic real distance(input real count);
+        return count > WINDOW ? count - WINDOW : WINDOW - count;
+    endfunction
+
+    task automatic expected_band(output int wanted, output int other, output int outcome);
+        int  kept, low, high;
+        real near, far;
+        bit  step_edge;
+        kept = 0;
+        step_edge = 1'b0;
+        for (int bit_ = 2; bit_ >= 0; bit_--) begin
+            real c;
+            c = exact_count(kept | (1 << bit_));
+            if (c > WINDOW && c < WINDOW + 1.0) step_edge = 1'b1;
+            if (c <= WINDOW) kept = kept | (1 << bit_);
+        end
+        low = kept;
+        high = kept < 7 ? kept + 1 : kept;
+        wanted = distance(exact_count(low)) <= distance(exact_count(high)) ? low : high;
+        other = wanted == low ? high : low;
+        near = distance(exact_count(wanted));
+        far = distance(exact_count(other));
+
+        // 0: search_fail, 1: lock in wanted (or other, where the two are within
+        // two counts of each other or a step sits on its edge), 2: either
+        if (near > ACCEPT + 1.0)
+            outcome = 0;
+        else if (near < ACCEPT - 1.0 && (far - near >= 2.0 || far < ACCEPT - 1.0) && !step_edge)
+            outcome = 1;
+        else
+            outcome = 2;
+        if (far - near >= 2.0 && !step_edge) other = wanted;
+    endtask
+
+    // Sequence rules that hold in every case
+    longint run_cycle;
+    longint enabled_cycle;
+    bit     enabled_once;
+    bit     broke_quiet;
+    bit     false_lock;
+    int     lock_claims;
+
+    always @(posedge ref_clk) begin
+        if (rst_n) begin
+            if (dut.state != ACQUIRING && dut.state != LOCKED && (enable || !preset))
+                broke_quiet = 1'b1;
+            if (enable && !enabled_once) begin
+                enabled_once = 1'b1;
+                enabled_cycle = cycle;
+            end
+        end
+    end
+
+    // Every claim of lock must follow 1024 cycles at the right frequency
+    always @(posedge dut.detector.locked) begin
+        longint count;
+        lock_claims++;
+        count = rises_over(HOLD);
+        if (count < HOLD - 2 || count > HOLD + 2) begin
+            false_lock = 1'b1;
+            $display("info %s lock claimed after %0d feedback edges in 1024 cycles", name, count);
+        end
+    end
+
+    task automatic wait_cycles(input longint count);
+        repeat (count) @(posedge ref_clk);
+    endtask
+
+    // Wait for a state, up to a number of cycles
+    task automatic wait_state(input int wanted, input longint limit, output bit reached);
+        reached = 1'b0;
+        for (longint i = 0; i < limit && !reached; i++) begin
+            @(posedge ref_clk);
+            if (dut.state == wanted) reached = 1'b1;
+        end
+    endtask
+
+    // Reset, configure the model and start the sequencer
+    task automatic start(input real ref_hz, input bit force_band, input bit recal);
+        model.ref_period_ps = 1e12 / ref_hz;
+        target_hz = n * ref_hz;
+        model.started = 1'b1;
+        rst_n = 1'b0;
+        repeat (4) @(posedge ref_clk);
+        rst_n = 1'b1;
+        bus_write(3'd0, ctrl_word(1'b1, 1'b0, force_band, recal));
+        run_cycle = cycle;
+    endtask
+
+    // Sequence checks: detector off and preset closed until the search ends,
+    // and the wait at least 16 cycles and the pumps' common-mode settling
+    task automatic check_sequence(input real ref_hz);
+        real waited_s;
+        check("quiet_until_acquire", !broke_quiet,
+              "enable low and preset closed in every state before acquisition (R12, R30)");
+        if (enabled_once) begin
+            waited_s = (enabled_cycle - run_cycle) / ref_hz;
+            check("wait_before_detector", enabled_cycle - run_cycle >= 16 && waited_s >= settle_s(corner),
+                  $sformatf("detector enabled %0d cycles (%.0f ns) after start, common mode settles in %.0f ns (R21)",
+                            enabled_cycle - run_cycle, waited_s * 1e9, settle_s(corner) * 1e9));
+        end
+        check("no_false_lock", !false_lock, "every lock claim followed 1024 +- 2 feedback edges in 1024 cycles");
+    endtask
+
+    // Cold start to lock, and lock held
+    task automatic cold_start(input real ref_hz, input bit expect_miss);
+        int wanted, other, outcome;
+        bit reached;
+        logic [7:0] status, band_reg;
+        string note;
+        target_hz = n * ref_hz;
+        expected_band(wanted, other, outcome);
+        start(ref_hz, 1'b0, 1'b0);
+        wait_state(ACQUIRING, 2000, reached);
+        if (!reached) wait_state(FAILED, 10, reached);
+        note = outcome == 0 ? ", outside 64 +- 7" : outcome == 2 ? ", near the 64 +- 7 edge" : "";
+        $display("info %s target %.4f GHz, counts at zero control %.1f (band %0d) and %.1f (band %0d), expected band %0d%s",
+                 name, target_hz / 1e9, exact_count(wanted), wanted, exact_count(other), other, wanted, note);
+
+        if (outcome == 0) begin
+            check("search_fail_outside_window", dut.state == FAILED && dut.fail,
+                  $sformatf("no band within 64 +- 7, state %0d", dut.state));
+            wait_cycles(2 * TIMEOUT);
+            check("never_locks", lock_claims == 0, "lock never claimed");
+            if (expect_miss)
+                $display("miss %s the band table's step leaves %.4f GHz outside 64 +- 7 of both neighbours (counts %.1f and %.1f)",
+                         name, target_hz / 1e9, exact_count(wanted), exact_count(other));
+        end else begin
+            check("search_ends", dut.state == ACQUIRING || (outcome == 2 && dut.state == FAILED),
+                  $sformatf("state %0d after the search", dut.state));
+            if (dut.state == FAILED && expect_miss)
+                $display("miss %s search_fail with the nearer count %.1f within a count of the 64 +- 7 edge",
+                         name, exact_count(wanted));
+            if (dut.state == ACQUIRING) begin
+                check("band_kept", dut.band == wanted || dut.band == other,
+                      $sformatf("kept band %0d, expected %0d", dut.band, wanted));
+                wait_state(LOCKED, TIMEOUT + 16, reached);
+                check("locks", reached, $sformatf("lock %0s within %0d cycles of enable",
+                                                  reached ? "reached" : "not reached", TIMEOUT));
+                if (reached) begin
+                    $display("info %s locked %0d cycles after enable, band %0d, control %+.4f V",
+                             name, cycle - enabled_cycle, dut.band, model.vd);
+                    wait_cycles(3 * HOLD);
+                    check("lock_held", dut.state == LOCKED && lock_claims == 1,
+                          $sformatf("state %0d and %0d lock claims after %0d more cycles", dut.state,
+                                    lock_claims, 3 * HOLD));
+                    check("reach", model.vd > -model.range && model.vd < model.range,
+                          $sformatf("control %+.4f V inside +-%.2f V (R2)", model.vd, model.range));
+                    bus_read(3'd2, status);
+                    bus_read(3'd1, band_reg);
+                    check("status_locked", status[0] && !status[1] && !status[2] && status[5:3] == LOCKED,
+                          $sformatf("STATUS 0x%02h", status));
+                    check("band_register", band_reg[5:3] == dut.band, $sformatf("BAND 0x%02h", band_reg));
+                end
+            end
+        end
+        check_sequence(ref_hz);
+    endtask
+
+    // Main
+    initial begin
+        logic [7:0] value;
+        bit reached;
+        longint lost_at, claims_before;
+
+        rst_n = 1'b0;
+        addr = '0;
+        wdata = '0;
+        write = 1'b0;
+        cycle = 0;
+        failures = 0;
+        lock_claims = 0;
+        enabled_once = 1'b0;
+        broke_quiet = 1'b0;
+        false_lock = 1'b0;
+        if (!$value$plusargs("case=%s", name)) $fatal(1, "no +case");
+        if (!$value$plusargs("corner=%d", corner)) corner = 0;
+        if (!$value$plusargs("n=%d", n)) n = 18;
+        if (!$value$plusargs("pair=%d", pair)) pair = 0;
+        load_corner(corner);
+        last_fb_edge = 0.0;
+        last_ref_edge = 0.0;
+        early_edges = 0;
+        late_edges = 0;
+
+        // Cold start at a corner and N (R2, R12, R21, R30)
+        if (name == "cold") begin
+            cold_start(250e6, 1'b0);
+
+        // Target midway between two band centres, N = 14 (R33)
+        end else if (name == "midway") begin
+            real mid;
+            n = 14;
+            mid = $sqrt(model.curve(pair, 0.0) * model.curve(pair + 1, 0.0));
+            cold_start(mid / n, 1'b1);
+
+        // Oscillator railed 1 % short of the target never locks (R3)
+        end else if (name == "railed") begin
+            n = 18;
+            model.pinned_hz = 0.99 * n * 250e6;
+            start(250e6, 1'b0, 1'b0);
+            wait_state(ACQUIRING, 2000, reached);
+            check("search_ends", reached, "band kept before the ring rails");
+            wait_state(FAILED, TIMEOUT + 64, reached);
+            check("never_locks", lock_claims == 0, $sformatf("%0d lock claims, control %+.3f V",
+                                                             lock_claims, model.vd));
+            check("search_fail_timeout", reached && dut.fail, "search_fail after 8192 cycles without lock");
+            check_sequence(250e6);
+
+        // True lock whose feedback edges straddle the sampling edge (R3)
+        end else if (name == "coincident") begin
+            model.jitter_ps = 3.0;
+            start(250e6, 1'b0, 1'b0);
+            wait_state(LOCKED, 2000 + TIMEOUT, reached);
+            check("locks", reached, "lock reached");
+            claims_before = lock_claims;
+            early_edges = 0;
+            late_edges = 0;
+            wait_cycles(16 * HOLD);
+            check("never_drops", dut.state == LOCKED && lock_claims == claims_before && !dut.detector.lost,
+                  $sformatf("state %0d after %0d cycles of feedback edges within 3 ps of the sampling edge",
+                            dut.state, 16 * HOLD));
+            check("edges_straddle", early_edges > 1000 && late_edges > 1000,
+                  $sformatf("%0d feedback edges up to 10 ps before a sampling edge and %0d after",
+                            early_edges, late_edges));
+            check_sequence(250e6);
+
+        // Ring stalled for three feedback periods: a slip of three (R3)
+        end else if (name == "slip") begin
+            start(250e6, 1'b0, 1'b0);
+            wait_state(LOCKED, 2000 + TIMEOUT, reached);
+            check("locks", reached, "lock reached");
+            model.stall_from_ps = model.now_ps + 1000.0;
+            model.stall_ps = 3 * model.ref_period_ps;
+            lost_at = cycle;
+            wait_state(ACQUIRING, 16, reached);
+            check("slip_caught", reached, $sformatf("lock dropped %0d cycles after the stall", cycle - lost_at));
+            wait_state(LOCKED, TIMEOUT, reached);
+            check("locks_again", reached, "lock regained without a new search");
+            check_sequence(250e6);
+
+        // A feedback clock that ignores the band, as from a dead ring and a
+        // self-oscillating divider (R11)
+        end else if (name == "fixed") begin
+            model.fixed_hz = 250e6;
+            start(250e6, 1'b0, 1'b0);
+            wait_state(FAILED, 2000, reached);
+            check("search_fail", reached && dut.fail, "count that does not fall with the band");
+            wait_cycles(2 * TIMEOUT);
+            check("never_locks", lock_claims == 0 && !enabled_once, "lock never claimed, detector never enabled");
+            check_sequence(250e6);
+
+        // No feedback edges at all
+        end else if (name == "dead") begin
+            model.scale = 0.0;
+            start(250e6, 1'b0, 1'b0);
+            wait_state(FAILED, 2000, reached);
+            check("search_fail", reached && dut.fail, "no edges in the first window");
+            check("never_enabled", !enabled_once, "detector never enabled");
+            check_sequence(250e6);
+
+        // Targets beyond every band
+        end else if (name == "above" || name == "below") begin
+            start(name == "above" ? 1.25 * model.curve(7, 0.0) / n : 0.8 * model.curve(0, 0.0) / n,
+                  1'b0, 1'b0);
+            wait_state(FAILED, 2000, reached);
+            check("search_fail", reached && dut.fail,
+                  $sformatf("target %.3f GHz, last count %0d", target_hz / 1e9, dut.search.last_count));
+            wait_cycles(2 * TIMEOUT);
+            check("never_locks", lock_claims == 0, "lock never claimed");
+            check_sequence(target_hz / n);
+
+        // Restart from lock
+        end else if (name == "restart") begin
+            logic [2:0] first_band;
+            start(250e6, 1'b0, 1'b0);
+            wait_state(LOCKED, 2000 + TIMEOUT, reached);
+            check("locks", reached, "first lock");
+            first_band = dut.band;
+            bus_write(3'd0, ctrl_word(1'b1, 1'b1, 1'b0, 1'b0));
+            wait_cycles(2);
+            check("restart_quiet", dut.state == WAITING && !enable && preset,
+                  $sformatf("state %0d, enable %b, preset %b after restart", dut.state, enable, preset));
+            wait_state(LOCKED, 2000 + TIMEOUT, reached);
+            check("locks_again", reached && dut.band == first_band,
+                  $sformatf("second lock in band %0d, first in band %0d", dut.band, first_band));
+            check_sequence(250e6);
+
+        // Loss of lock with automatic recalibration searches again
+        end else if (name == "recal") begin
+            start(250e6, 1'b0, 1'b1);
+            wait_state(LOCKED, 2000 + TIMEOUT, reached);
+            check("locks", reached, "first lock");
+            model.stall_from_ps = model.now_ps + 1000.0;
+            model.stall_ps = 3 * model.ref_period_ps;
+            wait_state(SEARCHING, 400, reached);
+            check("searches_again", reached, "search restarted after the slip");
+            wait_state(LOCKED, 2000 + TIMEOUT, reached);
+            check("locks_again", reached, "lock after the new search");
+            check_sequence(250e6);
+
+        // Band forced from the register
+        end else if (name == "force") begin
+            start(250e6, 1'b1, 1'b0);
+            bus_write(3'd1, 8'd6);
+            wait_state(ACQUIRING, 400, reached);
+            check("no_search", reached && dut.band == 3'd6 && !dut.search.busy,
+                  $sformatf("band %0d without a search", dut.band));
+            wait_state(LOCKED, TIMEOUT, reached);
+            check("locks", reached, "lock in the forced band");
+            check_sequence(250e6);
+
+        // Register block
+        end else if (name == "registers") begin
+            start(250e6, 1'b0, 1'b1);
+            bus_read(3'd0, value);
+            check("ctrl", value == {1'b0, 1'b1, 1'b0, nsel_for(n), 1'b0, 1'b1}, $sformatf("CTRL 0x%02h", value));
+            check("nsel_out", nsel == nsel_for(n), $sformatf("nsel %0d", nsel));
+            bus_write(3'd1, 8'hFD);
+            bus_read(3'd1, value);
+            check("band_set", value[2:0] == 3'd5, $sformatf("BAND 0x%02h", value));
+            bus_read(3'd2, value);
+            check("status_waiting", value[5:3] == WAITING && !value[0] && !value[1] && !value[2],
+                  $sformatf("STATUS 0x%02h", value));
+            wait_state(SEARCHING, 400, reached);
+            bus_read(3'd2, value);
+            check("status_searching", value[1] && value[5:3] == SEARCHING, $sformatf("STATUS 0x%02h", value));
+            bus_read(3'd3, value);
+            check("duty_zero", value == 8'h00, $sformatf("DUTY 0x%02h (no sensor)", value));
+            bus_read(3'd4, value);
+            check("duty_offset_zero", value == 8'h00, $sformatf("DUTY_OFFSET 0x%02h (no sensor)", value));
+            bus_write(3'd0, 8'h00);
+            wait_cycles(2);
+            check("disable", dut.state == OFF && !enable && preset, $sformatf("state %0d after disable", dut.state));
+
+        end else begin
+            $fatal(1, "unknown case %s", name);
+        end
+
+        $display("case %s done failures %0d", name, failures);
+        $finish;
+    end
+
+endmodule

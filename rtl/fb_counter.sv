@@ -1,0 +1,27 @@
+// Feedback edge counter in Gray code
+
+module fb_counter #(
+    parameter int WIDTH = 9
+) (
+    input  logic             fb,
+    input  logic             rst_n,
+    output logic [WIDTH-1:0] gray
+);
+
+    logic [WIDTH-1:0] count;
+    logic [WIDTH-1:0] next;
+
+    assign next = count + 1'b1;
+
+    // Register the Gray code itself, so that one bit moves per edge
+    always_ff @(posedge fb or negedge rst_n) begin
+        if (!rst_n) begin
+            count <= '0;
+            gray  <= '0;
+        end else begin
+            count <= next;
+            gray  <= next ^ (next >> 1);
+        end
+    end
+
+endmodule
