@@ -8,7 +8,7 @@ VENV := build/venv
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells venv unit model-test signoff test loop vco model push drift dividers pumps plots clean
+.PHONY: all cells venv unit model-test signoff test loop vco model push drift dividers pumps plots coldstart logic clean
 
 all: cells venv
 
@@ -61,6 +61,14 @@ push: cells
 # Drift over temperature at fixed bands, written to doc/results/drift.md
 drift: cells
 	$(TCLSH) benches/quasip.tcl drift
+
+# Control logic bench, and cold start at every corner and N written to
+# doc/results/coldstart.md
+logic:
+	signoff sim $(CONFIG) logic
+
+coldstart:
+	$(TCLSH) benches/quasip.tcl coldstart
 
 # Datasheet plots from the last sign-off run's logs
 plots: venv

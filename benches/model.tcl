@@ -55,30 +55,10 @@ rtien vcn vcmref 10k
     return $common
 }
 
-# Band that the search keeps, the one nearest the target at zero control,
-# then that band over the control range
+# Band that the control logic's search keeps, then that band over the
+# control range
 proc operating_point {setup target common {ends 1}} {
-    set low 0
-    set high 7
-    set visited {}
-    while {$low <= $high} {
-        set band [expr {($low + $high) / 2}]
-        dict set visited $band [lindex [vco_point $setup $band 0.0 $common] 0]
-        if {[dict get $visited $band] > $target} {
-            set high [expr {$band - 1}]
-        } else {
-            set low [expr {$band + 1}]
-        }
-    }
-
-    # Count the next band on the target's side too, as the search's last window does
-    set nearest [nearest_band $visited $target]
-    set next [expr {[dict get $visited $nearest] < $target ? $nearest + 1 : $nearest - 1}]
-    if {$next >= 0 && $next <= 7 && ![dict exists $visited $next]} {
-        dict set visited $next [lindex [vco_point $setup $next 0.0 $common] 0]
-        set nearest [nearest_band $visited $target]
-    }
-    set band $nearest
+    lassign [logic_search $setup $target $common] band visited
 
     # Sweep that band over the control range, or its middle half alone
     set range [control_range]
@@ -113,18 +93,6 @@ proc operating_point {setup target common {ends 1}} {
     puts stderr [format "operating point for %.3f GHz: band %d, vd %+.4f V, kv %.3g Hz/V (ends %.3g, %.3g)" \
         [expr {$target / 1e9}] $band $vd [dict get $result kv] [dict get $result kv_low] [dict get $result kv_high]]
     return $result
-}
-
-proc nearest_band {visited target} {
-    set best ""
-    dict for {band frequency} $visited {
-        set distance [expr {abs(log($frequency / $target))}]
-        if {$best eq "" || $distance < $best_distance} {
-            set best $band
-            set best_distance $distance
-        }
-    }
-    return $best
 }
 
 # Frequency step per ampere that the second pump moves between the diodes,

@@ -113,8 +113,9 @@ module logic_tb;
         return count > WINDOW ? count - WINDOW : WINDOW - count;
     endfunction
 
-    task automatic expected_band(output int wanted, output int other, output int outcome);
-        int  kept, low, high;
+    task automatic expected_band(output int wanted, output int other, output int outcome,
+                                 output int low, output int high);
+        int  kept;
         real near, far;
         bit  step_edge;
         kept = 0;
@@ -161,6 +162,13 @@ module logic_tb;
             end
         end
     end
+
+    // Last cycle with a feedback edge more than 20 ps from its reference edge
+    longint unsettled_cycle;
+    always @(posedge ref_clk)
+        if (enable && (model.fb_offset_ps > 20.0 || model.fb_offset_ps < -20.0
+                       || model.last_fb_ps < model.last_ref_ps - model.ref_period_ps))
+            unsettled_cycle = cycle;
 
     // Every claim of lock must follow 1024 cycles at the right frequency
     always @(posedge dut.detector.locked) begin
@@ -215,18 +223,19 @@ module logic_tb;
 
     // Cold start to lock, and lock held
     task automatic cold_start(input real ref_hz, input bit expect_miss);
-        int wanted, other, outcome;
+        int wanted, other, outcome, low, high;
+        longint lock_cycle;
         bit reached;
         logic [7:0] status, band_reg;
         string note;
         target_hz = n * ref_hz;
-        expected_band(wanted, other, outcome);
+        expected_band(wanted, other, outcome, low, high);
         start(ref_hz, 1'b0, 1'b0);
         wait_state(ACQUIRING, 2000, reached);
         if (!reached) wait_state(FAILED, 10, reached);
         note = outcome == 0 ? ", outside 64 +- 7" : outcome == 2 ? ", near the 64 +- 7 edge" : "";
         $display("info %s target %.4f GHz, counts at zero control %.1f (band %0d) and %.1f (band %0d), expected band %0d%s",
-                 name, target_hz / 1e9, exact_count(wanted), wanted, exact_count(other), other, wanted, note);
+                 name, target_hz / 1e9, exact_count(low), low, exact_count(high), high, wanted, note);
 
         if (outcome == 0) begin
             check("search_fail_outside_window", dut.state == FAILED && dut.fail,
@@ -235,7 +244,7 @@ module logic_tb;
             check("never_locks", lock_claims == 0, "lock never claimed");
             if (expect_miss)
                 $display("miss %s the band table's step leaves %.4f GHz outside 64 +- 7 of both neighbours (counts %.1f and %.1f)",
-                         name, target_hz / 1e9, exact_count(wanted), exact_count(other));
+                         name, target_hz / 1e9, exact_count(low), exact_count(high));
         end else begin
             check("search_ends", dut.state == ACQUIRING || (outcome == 2 && dut.state == FAILED),
                   $sformatf("state %0d after the search", dut.state));
@@ -246,12 +255,13 @@ module logic_tb;
                 check("band_kept", dut.band == wanted || dut.band == other,
                       $sformatf("kept band %0d, expected %0d", dut.band, wanted));
                 wait_state(LOCKED, TIMEOUT + 16, reached);
+                lock_cycle = cycle;
                 check("locks", reached, $sformatf("lock %0s within %0d cycles of enable",
                                                   reached ? "reached" : "not reached", TIMEOUT));
                 if (reached) begin
-                    $display("info %s locked %0d cycles after enable, band %0d, control %+.4f V",
-                             name, cycle - enabled_cycle, dut.band, model.vd);
                     wait_cycles(3 * HOLD);
+                    $display("info %s locked %0d cycles after enable, band %0d, control %+.4f V, within 20 ps from cycle %0d",
+                             name, lock_cycle - enabled_cycle, dut.band, model.vd, unsettled_cycle + 1 - enabled_cycle);
                     check("lock_held", dut.state == LOCKED && lock_claims == 1,
                           $sformatf("state %0d and %0d lock claims after %0d more cycles", dut.state,
                                     lock_claims, 3 * HOLD));
@@ -293,10 +303,11 @@ module logic_tb;
         last_ref_edge = 0.0;
         early_edges = 0;
         late_edges = 0;
+        unsettled_cycle = 0;
 
         // Cold start at a corner and N (R2, R12, R21, R30)
         if (name == "cold") begin
-            cold_start(250e6, 1'b0);
+            cold_start(250e6, 1'b1);
 
         // Target midway between two band centres, N = 14 (R33)
         end else if (name == "midway") begin

@@ -45,6 +45,7 @@ module loop_model (
     integer pump;
     integer rises;
     real    last_fb_ps;
+    real    fb_offset_ps;    // last feedback rise less its nearest reference rise
     real    last_ref_ps;
     logic   fb_raw;
     logic   ref_raw;
@@ -103,6 +104,8 @@ module loop_model (
         vd = 0.0;
         pump = 0;
         rises = 0;
+        last_ref_ps = 0.0;
+        fb_offset_ps = 0.0;
         next_rise_ps = ref_period_ps;
         next_fall_ps = ref_period_ps * 1.5;
 
@@ -143,6 +146,8 @@ module loop_model (
                     phase = phase - n;
                     rises = rises + 1;
                     last_fb_ps = now_ps;
+                    fb_offset_ps = now_ps - last_ref_ps;
+                    if (fb_offset_ps > ref_period_ps / 2.0) fb_offset_ps = fb_offset_ps - ref_period_ps;
                     if (pump == 1) pump = 0;
                     else pump = -1;
                 end
