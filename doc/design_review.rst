@@ -33,13 +33,21 @@ Plan review
        ends below the target (2.5 GHz in band 0 at tt), with no failure raised.
      - serious
      - A fourth window counts the next band up, and the count nearer 64 wins.
-     - Not covered yet: the control logic and its bench are not built.
+     - Logic bench cases ``cold_*`` at tt, ss and ff for N = 10 to 18 on the
+       band tables recorded from the ``vco`` bench: each keeps the band that
+       the table's counts predict and locks with the control inside its
+       range. N = 12 at ff ends in ``search_fail`` and is a listed miss of
+       the band table (``band_step`` in ``signoff/pending``).
    * - R3
      - Lock judged on window counts accepts an oscillator 1.2 % low and drops a
        true lock on an edge-coincident Gray sample.
      - serious
      - Lock on the running difference of feedback edges and reference cycles.
-     - Not covered yet: the control logic and its bench are not built.
+     - Logic bench cases ``railed`` (an output pinned 1 % low never claims
+       lock and ends in ``search_fail`` after 8192 cycles), ``coincident``
+       (feedback edges within 3 ps of the sampling edge on both sides for
+       16384 cycles, lock never drops) and ``slip`` (three lost edges drop the
+       lock within a few cycles, and it returns without a search).
    * - R4
      - Taking the diode's 1/gm as the filter resistor predicts the wrong damping,
        because the diode's gm cancels between diode and mirror.
@@ -94,20 +102,26 @@ Plan review
        the band, so the search never fails.
      - moderate
      - ``search_fail`` unless the count falls by half a band step with the band.
-     - Not covered yet: the control logic is not built.
+     - Logic bench cases ``fixed`` (a feedback clock that ignores the band) and
+       ``dead`` (no edges) end in ``search_fail`` with the detector never
+       enabled.
    * - R12
      - Recalibration at N = 10 at ff can drive the spine 2.6 times too fast.
      - moderate
      - ``outbuf`` holds both outputs low while ``enable`` is low.
      - ``outbuf`` development bench (outputs stay under 1 mV with ``enable``
-       low at five corners). The logic bench check is not built yet.
+       low at five corners), and the logic bench check in every case that
+       ``enable`` stays low and the preset closed in every state before
+       acquisition, including the new search of ``recal`` and ``restart``.
    * - R13
      - The fastest feedback clock at ff exceeds the 1.25 GHz constraint, and a
        64-cycle count can reach 284.
      - moderate
      - Constrain the feedback clock at 1.2 times the fastest band centre at ff
        over 10, and use a counter of at least 9 bits.
-     - Not covered yet: the ``flow`` bench is not built.
+     - The feedback counter has 9 bits, and the logic bench case ``below_ff``
+       counts about 284 edges in its first window without wrapping. The
+       ``flow`` slack rows are not built yet.
    * - R14
      - The static phase budget summed to exactly 20 ps with a three-sigma from
        30 seeds.
@@ -234,8 +248,12 @@ figures before the plan changed.
      - moderate
      - The filter preset ties both nodes to the common-mode reference, and the
        sequencer waits at least 16 reference cycles.
-     - ``pfdcp`` prints the common mode's settling time. The sequencer case is
-       not covered yet: the control logic is not built.
+     - ``pfdcp`` prints the common mode's settling time. The sequencer waits
+       256 reference cycles (1024 ns), and every logic bench case checks that
+       the detector is enabled at least 16 cycles and at least the recorded
+       settling time (666 ns at ss) after the start. The transistor loop
+       starts in the state the sequencer leaves: the band from the logic's
+       search, the preset open and the detector enabled.
    * - R22
      - The ring runs at about a tenth of its power budget, so random jitter at
        ss is at risk.
@@ -302,8 +320,8 @@ Review of the revised plan
        the common-mode loop is 25 to 50 times slower.
      - moderate
      - The filter preset ties both nodes to the common-mode reference.
-     - ``pfdcp`` common-mode settling time. The sequencer case is not covered
-       yet.
+     - ``pfdcp`` common-mode settling time, and the logic bench check that
+       the preset stays closed whenever the detector is off.
    * - R31
      - A drift budget of half a band's range leaves no reach for a target
        accepted off its band's centre.
@@ -329,4 +347,8 @@ Review of the revised plan
        bands.
      - serious
      - Accept 64 +- 7.
-     - Not covered yet: the control logic is not built.
+     - Logic bench cases ``midway_*``, a target midway between every pair of
+       adjacent band centres at tt, ss and ff. Where the band table's step is
+       above about 1.26 (bands 1 and 2 at tt and ff) both counts lie outside
+       64 +- 7 and the search ends in ``search_fail``; those two are listed
+       misses of the band table (``band_step`` in ``signoff/pending``).

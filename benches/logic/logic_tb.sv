@@ -171,9 +171,11 @@ module logic_tb;
             unsettled_cycle = cycle;
 
     // Every claim of lock must follow 1024 cycles at the right frequency
+    real claim_offset_ps;
     always @(posedge dut.detector.locked) begin
         longint count;
         lock_claims++;
+        claim_offset_ps = model.fb_offset_ps;
         count = rises_over(HOLD);
         if (count < HOLD - 2 || count > HOLD + 2) begin
             false_lock = 1'b1;
@@ -260,8 +262,9 @@ module logic_tb;
                                                   reached ? "reached" : "not reached", TIMEOUT));
                 if (reached) begin
                     wait_cycles(3 * HOLD);
-                    $display("info %s locked %0d cycles after enable, band %0d, control %+.4f V, within 20 ps from cycle %0d",
-                             name, lock_cycle - enabled_cycle, dut.band, model.vd, unsettled_cycle + 1 - enabled_cycle);
+                    $display("info %s locked %0d cycles after enable, band %0d, control %+.4f V, within 20 ps from cycle %0d, offset at the claim %+.1f ps",
+                             name, lock_cycle - enabled_cycle, dut.band, model.vd, unsettled_cycle + 1 - enabled_cycle,
+                             claim_offset_ps);
                     check("lock_held", dut.state == LOCKED && lock_claims == 1,
                           $sformatf("state %0d and %0d lock claims after %0d more cycles", dut.state,
                                     lock_claims, 3 * HOLD));
@@ -383,11 +386,14 @@ module logic_tb;
 
         // Targets beyond every band
         end else if (name == "above" || name == "below") begin
-            start(name == "above" ? 1.25 * model.curve(7, 0.0) / n : 0.8 * model.curve(0, 0.0) / n,
+            start(name == "above" ? 1.25 * model.curve(7, 0.0) / n : 0.45 * model.curve(0, 0.0) / n,
                   1'b0, 1'b0);
             wait_state(FAILED, 2000, reached);
             check("search_fail", reached && dut.fail,
                   $sformatf("target %.3f GHz, last count %0d", target_hz / 1e9, dut.search.last_count));
+            check("first_count", dut.search.counts[4] + 1.0 >= exact_count(4) && dut.search.counts[4] <= exact_count(4) + 1.0,
+                  $sformatf("band 4 counted %0d edges, %.1f expected (R13: at least 9 bits)",
+                            dut.search.counts[4], exact_count(4)));
             wait_cycles(2 * TIMEOUT);
             check("never_locks", lock_claims == 0, "lock never claimed");
             check_sequence(target_hz / n);

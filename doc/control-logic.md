@@ -1,23 +1,104 @@
 # Control logic
 
-The control logic is not built yet. This page holds the rules that its design and its bench must follow, so that the rows that depend on it can be checked when it lands.
+The control logic (`rtl/`, SystemVerilog) takes Quasip from reset to lock. It runs on the reference clock, apart from a 9-bit counter of feedback edges that runs on the feedback clock and crosses into the reference domain in Gray code through two flops. The logic starts when you set CTRL.enable, after you have written N into CTRL.nsel.
 
-## Start-up and band search
-
-The sequencer runs on the reference clock. It holds the PFD disabled, both clock outputs low and the filter preset closed, waits for the bias to start, and then searches the band with the differential control preset to zero.
-
-| Rule | Value |
+| File | Block |
 |---|---|
-| Counting window | 64 reference cycles, feedback edges counted through a Gray-coded counter of at least 9 bits |
-| Search | three binary steps, then a fourth window on the next band up |
-| Acceptance | the band whose count is nearer 64, if that count lies within 64 +- 7 |
-| Failure | `search_fail` if no band is accepted, if a count does not fall by half a band step when the band falls, or if no edges arrive |
-| Lock | the running difference of feedback edges and reference cycles stays within one of a fixed value for 1024 cycles |
-| Loss of lock | any move of two |
-| Lock timeout | `search_fail` if lock is not reached within 8192 cycles |
+| `quasip_ctrl.sv` | Top level: register block, and the wiring of the blocks below |
+| `fb_counter.sv` | Feedback edge counter, registered in Gray code |
+| `gray_sync.sv` | Two-flop synchroniser and Gray-to-binary conversion |
+| `band_search.sv` | Band search over 64-cycle counting windows |
+| `lock_detect.sv` | Lock and loss of lock from the running edge difference |
+| `sequencer.sv` | Start-up state machine |
 
-The window of 64 +- 7 (not 64 +- 5) is needed because a band step of 1.2 puts adjacent band centres about 6 counts either side of 64. The logic bench must hold a case with the target midway between two bands 1.2 apart.
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| `ref_clk` | in | 250 MHz reference, the clock of everything but the feedback counter |
+| `rst_n` | in | Asynchronous reset, active low |
+| `fb` | in | Feedback clock from `tspc_div` |
+| `addr[2:0]`, `wdata[7:0]`, `write` | in | Register bus, sampled on the rising edge of `ref_clk` |
+| `rdata[7:0]` | out | Register selected by `addr`, combinational |
+| `enable` | out | Enables the PFD and the output buffer |
+| `preset` | out | Closes the filter preset, which ties both filter nodes to the common-mode reference |
+| `band[2:0]` | out | Band code to the bias generator |
+| `nsel[2:0]` | out | Divider setting, N = 2 (nsel + 5) |
+| `swap`, `sample`, `code[6:0]` | out | Duty-cycle sensor controls, held low until the sensor exists |
+
+## Registers
+
+| Register | Address | Bits |
+|---|---|---|
+| CTRL | 0 | 0 enable, 1 restart (reads 0), 4:2 nsel, 5 band_force, 6 auto_recal |
+| BAND | 1 | 2:0 band_set (used with band_force), 5:3 band in use (read only) |
+| STATUS | 2 | 0 lock, 1 searching, 2 search_fail, 5:3 state |
+| DUTY | 3 | duty[7:0] in half-LSB units; reads 0 until the duty-cycle sensor exists |
+| DUTY_OFFSET | 4 | signed offset in half-LSB units; reads 0 until the duty-cycle sensor exists |
+
+Every register resets to zero. Writing CTRL with restart set starts the sequence again from the wait, whatever the state. Clearing enable returns the logic to OFF.
+
+## Start-up sequence
+
+| State | Code | enable | preset | Leaves when |
+|---|---|---|---|---|
+| OFF | 0 | low | closed | CTRL.enable is set |
+| WAITING | 1 | low | closed | 256 reference cycles (1024 ns) have passed |
+| SEARCHING | 2 | low | closed | the search keeps a band, or fails |
+| ACQUIRING | 3 | high | open | lock is claimed, or 8192 cycles pass without it |
+| LOCKED | 4 | high | open | lock is lost |
+| FAILED | 5 | low | closed | restart, or CTRL.enable is cleared |
+
+The wait covers the bias generator's start and the settling of the pumps' common mode, which the pfdcp bench measures at 233 ns (tt), 666 ns (ss) and 76 ns (ff) after power-up. During the wait and the search the detector is off and the preset holds the differential control at zero, so the search counts each band at its centre and the output buffer holds both outputs low. With band_force set the search is skipped and band_set is used. A lost lock returns to ACQUIRING, with the detector still running, or with auto_recal set to WAITING and a new search.
+
+## Band search
+
+Each window waits 16 reference cycles for the ring to settle in the new band and then counts feedback edges over 64 reference cycles, so that a band running exactly at the target counts 64.
+
+1. Three binary steps from band 4 keep each trial bit when the count is at most 64. This ends in the highest band whose count is at most 64, or band 0.
+2. A fourth window counts the next band up, or the kept band itself where it has no count yet (band 0 when every trial was too fast).
+3. Of the kept band and the next band up, the one whose count is nearer 64 is chosen, and it is accepted if its count lies within 64 ± 7.
+
+The search ends in `search_fail` if neither count is within 64 ± 7, if a window counts no edges, or if a count fails to fall by at least two when the band falls from one window to the next (or to rise by two when it rises). Two counts is half of the smallest band step measured near 64 (about 3.5 counts, ss, band 6 to band 7), rounded up, and more than the window's own quantisation of one count. A feedback clock that does not follow the band, such as a self-oscillating `div2` on a dead ring, is caught by that rule.
+
+## Lock detection
+
+The detector keeps the running difference between the feedback edges and the reference cycles since the detector was enabled. It takes that difference as its anchor, and claims lock once the difference has stayed within one of the anchor for 1024 cycles. A move of two drops the lock and takes a new anchor. One count of tolerance is needed because a Gray sample taken on a feedback edge reads either the old or the new count. A slip of a single cycle therefore stays within the tolerance, and a slip of two or more is caught. Lock not claimed within 8192 cycles of enabling the detector sets `search_fail`.
+
+The rule judges frequency, not phase. The logic bench shows (`doc/results/coldstart.md`) that the loop model claims lock at 1026 cycles at every corner, while at ss with N = 18 the phase still lies 13 ps from its reference edge and reaches 20 ps for good only after 921 cycles, because the loop is overdamped there.
+
+## Logic bench
+
+`make logic` runs the bench through `signoff sim`; `signoff run` runs it as the `logic` bench. It synthesises the logic with Yosys (`read_slang`, `synth`, `check -assert`) and fails on any warning but the one listed in `benches/logic.tcl`. It then runs 51 cases in Icarus, each from reset, around the loop model in `benches/logic/loop_model.sv`: the step equations of the phase-domain model, event by event, with the band tables of tt, ss and ff recorded from the oscillator bench and the pump currents, df/dI and filter capacitance recorded from the model bench (`doc/results/band-tables.txt`, turned into `benches/logic/bands.svh` by `scripts/band_tables.py`). Each check prints a line, and the bench prints `failures`, the count of failed checks, with every case that does not finish, any unparsed line and any synthesis warning counted as a failure.
+
+| Cases | What they check |
+|---|---|
+| `cold_{tt,ss,ff}_n{10..18}` | Cold start: the band that the table's counts predict, lock within 8192 cycles, lock held for 3072 more, the control inside its range, STATUS and BAND |
+| `midway_{tt,ss,ff}_b{0..6}` | A target midway between two band centres, by moving the reference at N = 14 |
+| `above_*`, `below_*` | A target above or below every band ends in `search_fail`; the first window's count is right up to 284 edges |
+| `railed` | An output pinned 1 % short of the target never claims lock and ends in `search_fail` at 8192 cycles |
+| `coincident` | Feedback edges spread over 3 ps either side of the sampling edge for 16384 cycles never drop a true lock |
+| `slip` | Three edges lost in lock drop the lock, which returns without a new search |
+| `fixed`, `dead` | A feedback clock that ignores the band, and no feedback edges, end in `search_fail` |
+| `restart`, `recal`, `force` | Restart from lock, a new search after a lost lock with auto_recal, and a forced band |
+| `registers` | CTRL, BAND, STATUS, DUTY and DUTY_OFFSET |
+
+Every case also checks that `enable` stays low and the preset closed in every state before acquisition, that the detector is enabled at least 16 cycles and at least the recorded common-mode settling time after the start, and that every claim of lock follows 1024 cycles with 1024 ± 2 feedback edges.
+
+Where a band table cannot serve a case, the logic does what it must (it ends in `search_fail`), and the bench prints the case as a listed miss, which does not count as a failure. On the recorded tables three cases are listed misses: the targets midway between bands 1 and 2 at tt and at ff, and N = 12 at ff (3.0 GHz, counts 55.6 and 73.0), because the step from band 1 to band 2 (1.28 at tt, 1.31 at ff) exceeds what 64 ± 7 accepts. This is the band step in `signoff/pending`.
+
+The railed case pins the output frequency itself. A control voltage railed 1 % short is not enough, because the second pump's pulses then lengthen until its current makes up the difference, and the loop locks in frequency with a static phase error of a few hundred picoseconds.
+
+The reset test (`benches/logic/reset_tb.sv`) holds reset with the feedback clock stopped, releases it and clocks the logic for 300 cycles, reading every output and every register address four times. It prints `reset_unknowns`, the count of output bits that are x or z.
 
 ## Duty-cycle reading
 
-After lock the SAR reads the duty-cycle sensor once with `swap` high and once with `swap` low and stores the offset. It then keeps converting with `swap` low, subtracts the stored offset and updates DUTY after every conversion, so that DUTY follows the output as the part warms up. The logic bench must change the duty cycle after lock and check that DUTY follows.
+The SAR is not built yet, and DUTY and DUTY_OFFSET read zero. After lock the SAR reads the duty-cycle sensor once with `swap` high and once with `swap` low and stores the offset. It then keeps converting with `swap` low, subtracts the stored offset and updates DUTY after every conversion, so that DUTY follows the output as the part warms up. The logic bench must change the duty cycle after lock and check that DUTY follows.
+
+## Synthesis
+
+Yosys 0.69 reads the six files with `read_slang` and synthesises `quasip_ctrl` to 1425 generic cells, 240 of them flops, with 0 problems from `check`. The only warning is ABC's note that a network it was given is combinational, which the bench lists as harmless.
+
+## Transistor loop
+
+The loop and model benches take their band from the logic: `logic_search` in `benches/logic.tcl` runs the logic's search in Icarus (`benches/logic/search_tb.sv`) on the ring's frequencies at zero control, measuring a band with the oscillator bench only when the search first asks for it. The transistor loop then starts with that band, the preset open and the detector enabled, as the sequencer leaves them. Its control starts at the lock point rather than at zero, and the cold start from zero runs on the model (`make coldstart`), because a frequency step from zero control takes up to 921 cycles to settle at ss, far beyond a transistor run.
