@@ -20,7 +20,7 @@ This is a pre-layout design. Every figure below comes either from the schematic 
 
 ## Set-up and use
 
-The project needs the tools of this machine image: ngspice 45 with the OSDI BSIM-CMG model, xschem, Tcl 8.6, Python 3 with `venv`, the ASAP7 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification from the project's benches. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
+The project needs the tools of this machine image: ngspice 45 with the OSDI BSIM-CMG model, xschem, Tcl 8.6, Python 3 with `venv`, Icarus Verilog, Yosys with `read_slang` built in, the ASAP7 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification from the project's benches. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
 
 On a fresh machine two commands do all set-up:
 
@@ -36,6 +36,8 @@ The model runs in `build/venv`, which `make venv` fills from the pinned `model/r
 | `make vco`, `make model` | The oscillator bench or the model bench at tt through `signoff sim` |
 | `make push CORNER=ss` | The pushing bench at one corner |
 | `make drift` | The oscillator at fixed bands from -40 to 125 C, written to `doc/results/drift.md` |
+| `make logic` | The control logic's bench (synthesis, 51 cases around the loop model, reset test) through `signoff sim` |
+| `make coldstart` | Cold start and calibration of the logic on the model at every corner and N, written to `doc/results/coldstart.md` |
 | `make dividers`, `make pumps` | The divider, buffer, pump and detector testbenches at the corners and crossings (not part of CI) |
 | `make model-test` | The model's unit tests alone |
 
@@ -46,21 +48,45 @@ Every sign-off run writes its decks and logs under `build/signoff/`.
 | Folder | Contents |
 |---|---|
 | `cells/` | Leaf schematics (xschem), one block a file, with the reason for each size beside the device |
+| `rtl/` | The control logic in synthesisable SystemVerilog (`quasip_ctrl` and its blocks) |
 | `cells/symbols/` | The project's own `nfet`, `pfet`, `cap` and `resistor` symbols |
 | `spice/` | The levels above the leaves: `vco.spice` and `quasip_pll.spice` |
-| `benches/` | `quasip.tcl`, the command-bench script that `signoff` runs, with one file of bench procedures for each bench and block testbench |
+| `benches/` | `quasip.tcl`, the command-bench script that `signoff` runs, with one file of bench procedures for each bench and block testbench; `benches/logic/` holds the logic's testbenches and loop model |
 | `tcl/` | Measurement library (edges, frequency, swing, lock, power, tuning curves, pump offset) |
 | `model/` | The phase-domain loop model in Python (`python3 -m model bandwidth`, `step`, `compare`, `design`) |
-| `scripts/` | `export_cells.tcl`, which netlists the leaves and adds the wire load, and `plots.py`, which draws the plots in `doc/plots/` from a sign-off run's logs |
+| `scripts/` | `export_cells.tcl`, which netlists the leaves and adds the wire load, `plots.py`, which draws the plots in `doc/plots/` from a sign-off run's logs, and `band_tables.py`, which records the band tables of a sign-off run and generates the logic bench's `bands.svh` from them |
 | `signoff/` | Configuration, the locked limits and the pending list |
 | `tests/` | Unit tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | Design review table, the model's guide, design notes and recorded results |
 
+## Control logic
+
+The control logic in `rtl/` runs on the 250 MHz reference. You write N into CTRL.nsel and set CTRL.enable, and the sequencer takes the loop from reset to lock. Its guide, with the band search, the lock rule and the bench's cases, is `doc/control-logic.md`.
+
+| Register | Address | Bits |
+|---|---|---|
+| CTRL | 0 | 0 enable, 1 restart (reads 0), 4:2 nsel (N = 2 nsel + 10), 5 band_force, 6 auto_recal |
+| BAND | 1 | 2:0 band_set (used with band_force), 5:3 band in use (read only) |
+| STATUS | 2 | 0 lock, 1 searching, 2 search_fail, 5:3 state |
+| DUTY | 3 | duty[7:0] in half-LSB units, reads 0 until the duty-cycle sensor exists |
+| DUTY_OFFSET | 4 | signed offset in half-LSB units, reads 0 until the duty-cycle sensor exists |
+
+The bus is synchronous to the reference (addr[2:0], wdata[7:0], write, rdata[7:0]). Start-up runs through these states, whose code STATUS.state shows:
+
+1. OFF (0): the detector and output buffer are disabled and the filter preset is closed, so both filter nodes sit at the common-mode reference.
+2. WAITING (1): 256 reference cycles (1024 ns) for the bias to start and the pumps' common mode to settle, which takes up to 666 ns (pfdcp bench, ss).
+3. SEARCHING (2): three binary steps over the bands and a fourth window on the next band up, each counting feedback edges over 64 reference cycles with the control at zero. The band whose count is nearer 64 is kept if its count lies within 64 ± 7, else `search_fail` is set. A count that does not fall with the band, or no edges at all, also sets `search_fail`.
+4. ACQUIRING (3): the preset opens and the detector and output buffer are enabled. Lock is claimed when the running difference of feedback edges and reference cycles stays within one of a fixed value for 1024 cycles. No lock within 8192 cycles sets `search_fail`.
+5. LOCKED (4): a move of two in that difference is a lost lock, after which the loop acquires again, or searches again with auto_recal set.
+6. FAILED (5): the detector and buffer are off and the preset closed until you restart or clear enable.
+
+Yosys (`read_slang`, then `synth` and `check`) synthesises the logic to 1425 generic cells with no problem reported. The one warning it prints, ABC's note that a sub-network is combinational, carries no fault.
+
 ## How the loop is run
 
-The loop bench first measures the loop's parameters at its own corner: the band that the band search would keep for the target, the control voltage that gives the target, Kv at that point and at both ends of the control range, both pump currents, the frequency step of the second pump, the filter capacitance, and, from the pump bench's blocks at that control voltage, the pumps' static offset and the current that the second pump moves between the diodes at that offset beyond its idle current. In lock the pumps' pulses are as wide as that offset, and the second pump's pulses raise the frequency by df/dI times that current, so the lock point sits that much below the target. The model's parameter file carries the offset and the phase at which the model's second pump moves the same current (`doc/notes/loop-second-pump-balance.md`).
+The loop bench first measures the loop's parameters at its own corner: the band that the control logic's search keeps for the target (the logic runs in Icarus on the ring's measured frequencies at zero control), the control voltage that gives the target, Kv at that point and at both ends of the control range, both pump currents, the frequency step of the second pump, the filter capacitance, and, from the pump bench's blocks at that control voltage, the pumps' static offset and the current that the second pump moves between the diodes at that offset beyond its idle current. In lock the pumps' pulses are as wide as that offset, and the second pump's pulses raise the frequency by df/dI times that current, so the lock point sits that much below the target. The model's parameter file carries the offset and the phase at which the model's second pump moves the same current (`doc/notes/loop-second-pump-balance.md`).
 
-The bench then runs the pump bench's blocks in lock for 800 ns and starts the filter at the common mode that they settle to, extrapolated from the end of that run, because the common-mode loop takes hundreds of nanoseconds at ss (`doc/notes/loop-common-mode-in-lock.md`). It probes the ring with the detector held off and corrects the control until the ring is within 0.1 MHz of the lock point; the lock point is measured again at the first probe's control and common mode, and whenever a probe moves the control by more than 0.5 mV. The reference starts 30 ps plus the static offset ahead of a divider edge, and the model is started from the same phase and frequency.
+The bench then runs the pump bench's blocks in lock for 800 ns and starts the filter at the common mode that they settle to, extrapolated from the end of that run, because the common-mode loop takes hundreds of nanoseconds at ss (`doc/notes/loop-common-mode-in-lock.md`). It probes the ring with the detector held off and corrects the control until the ring is within 0.1 MHz of the lock point; the lock point is measured again at the first probe's control and common mode, and whenever a probe moves the control by more than 0.5 mV. The reference starts 30 ps plus the static offset ahead of a divider edge, and the model is started from the same phase and frequency. The run thus starts in the state that the sequencer leaves at the end of its search (the logic's band, the preset open, the detector and output buffer enabled), with the control preset near the lock point rather than at zero. A cold start from zero control is a frequency step that takes up to 921 reference cycles to settle at ss (model), far beyond a transistor run, so it runs on the model with the logic (`make coldstart`).
 
 The run length is the fewest reference cycles after which the model's own response to that start stays within 2 ps of the offset and drifts by at most 0.75 ps over its last 20 cycles. Where that is at most 60 cycles, the longest whole transistor run that fits 30 minutes, one whole transistor run is made. Where it is more (ff), two runs serve in its place, as the specification allows, and each figure names its run (`doc/notes/loop-ff-run-length.md`):
 
