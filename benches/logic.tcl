@@ -91,6 +91,9 @@ proc logic_cases {} {
         lappend cases [list above_$label +case=above +corner=$corner +n=18]
         lappend cases [list below_$label +case=below +corner=$corner +n=10]
     }
+    foreach corner {0 1 2} label {tt ss ff} {
+        lappend cases [list step_$label +case=step +corner=$corner +n=18]
+    }
     foreach name {railed coincident slip fixed dead restart recal force registers} {
         lappend cases [list $name +case=$name +corner=0 +n=18]
     }
@@ -112,7 +115,7 @@ proc logic_case {image dir name plusargs} {
 
 # Checks, misses and notes of one case's lines; any other line fails
 proc logic_parse {name lines failed} {
-    set result [dict create checks 0 failed {} misses {} info {} done 0]
+    set result [dict create checks 0 failed {} misses {} info {} done 0 offsets {} params {}]
     if {$failed ne "0" && $failed ne ""} {
         dict lappend result failed "$name: $failed"
     }
@@ -126,6 +129,10 @@ proc logic_parse {name lines failed} {
             dict lappend result misses "$name: $detail"
         } elseif {[regexp {^info \S+ (.*)$} $line -> detail]} {
             dict lappend result info $detail
+        } elseif {[regexp {^offset \S+ \d+ (\S+)$} $line -> value] && [string is double -strict $value]} {
+            dict lappend result offsets $value
+        } elseif {[regexp {^param \S+ (\w+) (\S+)$} $line -> key value] && [string is double -strict $value]} {
+            dict set result params [dict merge [dict get $result params] [dict create $key $value]]
         } elseif {[regexp {^case \S+ done failures (\d+)$} $line]} {
             dict set result done 1
         } elseif {[regexp {^\S+\.sv:\d+: \$finish called at \d+ } $line]} {
@@ -141,6 +148,41 @@ proc logic_parse {name lines failed} {
         dict lappend result failed "$name: no checks"
     }
     return $result
+}
+
+# The loop model's response against the Python model's on the same loop
+proc logic_agreement {dir name result} {
+    set params [dict get $result params]
+    set offsets [dict get $result offsets]
+    foreach key {n f_ref_hz c_f icp1_a icp2_a kv_hz_per_v kv_low_hz_per_v kv_high_hz_per_v dfdi_hz_per_a freq_hz} {
+        if {![dict exists $params $key]} {
+            return [list "$name: no $key for the model comparison"]
+        }
+    }
+    if {[llength $offsets] < 100} {
+        return [list "$name: [llength $offsets] offsets, 150 expected"]
+    }
+    set path [file join $dir $name.params]
+    set handle [open $path w]
+    puts $handle "# Loop of the logic bench's model, case $name"
+    dict for {key value} $params {
+        if {$key ne "freq_hz"} {puts $handle "$key = $value"}
+    }
+    close $handle
+    set table [file join $dir $name.offsets]
+    set handle [open $table w]
+    foreach value $offsets {puts $handle [format %.6e [expr {$value * 1e-12}]]}
+    close $handle
+
+    if {[catch {run_model compare $path $table --phase-ps=[lindex $offsets 0] --freq-hz=[dict get $params freq_hz]} figures]} {
+        return [list "$name: $figures"]
+    }
+    set error [dict get $figures step_error_pct]
+    puts stderr [format "logic: case %s: the loop model follows the Python model within %.2f %% of its first offset" $name $error]
+    if {!($error <= 5.0)} {
+        return [list [format "%s: the loop model departs from the Python model by %.2f %% of its first offset" $name $error]]
+    }
+    return {}
 }
 
 # Run the reset test and return its count of unknown bits
@@ -180,6 +222,10 @@ proc bench_logic {} {
         set result [logic_case $image $dir $name $plusargs]
         incr checks [dict get $result checks]
         lappend failures {*}[dict get $result failed]
+        if {[string match step_* $name]} {
+            incr checks
+            lappend failures {*}[logic_agreement $dir $name $result]
+        }
         lappend misses {*}[dict get $result misses]
         set verdict [expr {[llength [dict get $result failed]] ? "FAILED" : "passed"}]
         puts stderr "logic: case $name $verdict ([dict get $result checks] checks)"

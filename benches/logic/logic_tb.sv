@@ -427,6 +427,35 @@ module logic_tb;
             check("locks_again", reached, "lock after the new search");
             check_sequence(250e6);
 
+        // The model's own response from the sequencer's hand-over, for the
+        // bench to hold against the Python model
+        end else if (name == "step") begin
+            real f_zero, slope;
+            start(250e6, 1'b0, 1'b0);
+            wait_state(ACQUIRING, 2000, reached);
+            check("search_ends", reached, "band kept");
+            f_zero = model.curve(dut.band, 0.0);
+            for (int k = 0; k < 150; k++) begin
+                @(posedge fb);
+                #1;
+                $display("offset %s %0d %.4f", name, k, model.fb_offset_ps);
+            end
+            wait_state(LOCKED, TIMEOUT, reached);
+            check("locks", reached, "lock after the step");
+            wait_cycles(HOLD);
+            slope = (model.curve(dut.band, model.vd + 1e-4) - model.curve(dut.band, model.vd - 1e-4)) / 2e-4;
+            $display("param %s n %0d", name, n);
+            $display("param %s f_ref_hz %.6g", name, 250e6);
+            $display("param %s c_f %.6g", name, model.c_f);
+            $display("param %s icp1_a %.6g", name, model.icp1[dut.band]);
+            $display("param %s icp2_a %.6g", name, model.icp2[dut.band]);
+            $display("param %s kv_hz_per_v %.6g", name, slope);
+            $display("param %s kv_low_hz_per_v %.6g", name, slope);
+            $display("param %s kv_high_hz_per_v %.6g", name, slope);
+            $display("param %s dfdi_hz_per_a %.6g", name, model.dfdi);
+            $display("param %s freq_hz %.6g", name, f_zero - target_hz);
+            check_sequence(250e6);
+
         // Band forced from the register
         end else if (name == "force") begin
             start(250e6, 1'b1, 1'b0);

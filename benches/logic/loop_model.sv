@@ -45,7 +45,7 @@ module loop_model (
     integer pump;
     integer rises;
     real    last_fb_ps;
-    real    fb_offset_ps;    // last feedback rise less its nearest reference rise
+    real    fb_offset_ps;    // last feedback rise less the reference rise that the detector pairs it with
     real    last_ref_ps;
     logic   fb_raw;
     logic   ref_raw;
@@ -146,8 +146,8 @@ module loop_model (
                     phase = phase - n;
                     rises = rises + 1;
                     last_fb_ps = now_ps;
-                    fb_offset_ps = now_ps - last_ref_ps;
-                    if (fb_offset_ps > ref_period_ps / 2.0) fb_offset_ps = fb_offset_ps - ref_period_ps;
+                    // Offset as the detector pairs the edges: late ends an up pulse, early starts a down one
+                    fb_offset_ps = pump == 1 ? now_ps - last_ref_ps : now_ps - next_rise_ps;
                     if (pump == 1) pump = 0;
                     else pump = -1;
                 end

@@ -36,7 +36,7 @@ The model runs in `build/venv`, which `make venv` fills from the pinned `model/r
 | `make vco`, `make model` | The oscillator bench or the model bench at tt through `signoff sim` |
 | `make push CORNER=ss` | The pushing bench at one corner |
 | `make drift` | The oscillator at fixed bands from -40 to 125 C, written to `doc/results/drift.md` |
-| `make logic` | The control logic's bench (synthesis, 51 cases around the loop model, reset test) through `signoff sim` |
+| `make logic` | The control logic's bench (synthesis, 54 cases around the loop model, reset test) through `signoff sim` |
 | `make coldstart` | Cold start and calibration of the logic on the model at every corner and N, written to `doc/results/coldstart.md` |
 | `make dividers`, `make pumps` | The divider, buffer, pump and detector testbenches at the corners and crossings (not part of CI) |
 | `make model-test` | The model's unit tests alone |
