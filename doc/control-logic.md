@@ -53,10 +53,10 @@ The wait covers the bias generator's start and the settling of the pumps' common
 
 ## Band search
 
-Each window waits 16 reference cycles for the ring to settle in the new band and then counts feedback edges over 64 reference cycles, so that a band running exactly at the target counts 64.
+Each window waits 16 reference cycles for the ring to settle in the new band and then counts feedback edges over 64 reference cycles, so that a band running exactly at the target counts 64. The loop model switches bands at once, so the 16-cycle settling (64 ns) has not been checked on the transistors; the oscillator bench starts each band from a supply ramp, not from a band change.
 
 1. Three binary steps from band 4 keep each trial bit when the count is at most 64. This ends in the highest band whose count is at most 64, or band 0.
-2. A fourth window counts the next band up, or the kept band itself where it has no count yet (band 0 when every trial was too fast).
+2. A fourth window counts the next band up, or the kept band itself where it has no count yet (band 0 when every trial was too fast). There is no fourth window when band 7 is kept.
 3. Of the kept band and the next band up, the one whose count is nearer 64 is chosen, and it is accepted if its count lies within 64 ± 7.
 
 The search ends in `search_fail` if neither count is within 64 ± 7, if a window counts no edges, or if a count fails to fall by at least two when the band falls from one window to the next (or to rise by two when it rises). Two counts is half of the smallest band step measured near 64 (about 3.5 counts, ss, band 6 to band 7), rounded up, and more than the window's own quantisation of one count. A feedback clock that does not follow the band, such as a self-oscillating `div2` on a dead ring, is caught by that rule.
