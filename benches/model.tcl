@@ -198,4 +198,5 @@ proc bench_model {} {
             measure::figure n${ndiv}_$name [dict get $figures $name]
         }
     }
+    jitter_estimate $setup $common $parameters $path
 }

@@ -2,8 +2,10 @@
 
 import argparse
 import math
+import os
 import sys
 
+from . import jitter
 from .design import F3DB_HIGH_HZ, F3DB_LOW_HZ, ZETA_MIN, fit_scaling, loop_figures, spread
 from .loop import bandwidth_figures
 from .params import ModelError, read_loop
@@ -84,6 +86,18 @@ def run_design(arguments):
     return 0
 
 
+def run_jitter(arguments):
+    loop = read_loop(arguments.params)
+    result = on_file(arguments.folder, lambda: jitter.estimate(loop, arguments.folder))
+    figures = jitter.figures(result)
+    print("# estimate from the model, fed by transistor-level noise, ISF and pushing runs")
+    for name, value in figures.items():
+        print_value(name, value)
+    jitter.write_phase_noise(result, os.path.join(arguments.folder, "phase_noise.txt"))
+    jitter.write_isf(result, os.path.join(arguments.folder, "isf.txt"))
+    jitter.write_figures(figures, os.path.join(arguments.folder, "figures.txt"))
+
+
 class Parser(argparse.ArgumentParser):
     # Report a usage error on one line, like every other refusal
     def error(self, message):
@@ -115,6 +129,11 @@ def parser():
     scaling = commands.add_parser("design", help="common pump scaling over corners")
     scaling.add_argument("params", nargs="+")
     scaling.set_defaults(run=run_design)
+
+    noise = commands.add_parser("jitter", help="random and supply jitter estimate")
+    noise.add_argument("params")
+    noise.add_argument("folder")
+    noise.set_defaults(run=run_jitter)
     return top
 
 

@@ -1,0 +1,448 @@
+# Jitter estimate bench
+
+# Kicks into ph0p: count (even), spacing in periods, charge, settling time
+# and unkicked periods before the first kick
+set jitter_kick_count 20
+set jitter_kick_spacing 2
+set jitter_kick_charge 4e-18
+set jitter_settle 4e-9
+set jitter_lead 4
+
+# Noise sweep of every .noise run
+set jitter_sweep "dec 10 1e3 1e10"
+
+# Deck head with the supply at its DC value, for operating-point analyses,
+# and the sparse solver, because KLU breaks .noise
+proc jitter_head {setup title} {
+    set deck [deck_head $setup $title]
+    if {![regsub {vsupply vdd 0 pwl\(0 0 1n \{vdd\}\)} $deck "vsupply vdd 0 {vdd}\n.option sparse" deck]} {
+        error "jitter_head: the deck head has no supply ramp to replace"
+    }
+    return $deck
+}
+
+# Run a deck that carries its own control section
+proc jitter_spice {setup name deck control} {
+    set dir [dict get $setup dir]
+    set log [file join $dir $name.log]
+    set handle [open [file join $dir $name.sp] w]
+    puts $handle "$deck.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n$control\necho quasip run complete\n.endc\n.end"
+    close $handle
+    if {[catch {exec ngspice -b [file join $dir $name.sp] > $log 2>@1}]} {
+        error "ngspice failed on $name: see $log"
+    }
+    measure::check_log $log
+}
+
+# One .noise analysis and its spectrum written out; the k-th analysis of a
+# run leaves its spectrum in plot noise(2k-1)
+proc jitter_noise_command {count output probe path} {
+    global jitter_sweep
+    upvar $count analyses
+    incr analyses
+    return "noise $output $probe $jitter_sweep\nsetplot noise[expr {2 * $analyses - 1}]\nwrdata $path inoise_spectrum\n"
+}
+
+# Sample a waveform at one time
+proc jitter_sample {times values time} {
+    set index 0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] {
+        if {$t0 <= $time && $time <= $t1} {
+            return [measure::interpolate $t0 [lindex $values $index] $t1 [lindex $values $index+1] $time]
+        }
+        incr index
+    }
+    error "jitter_sample: time $time lies outside the waveform"
+}
+
+# Mean slope magnitude where a waveform crosses mid-supply after a time
+proc jitter_slew {times values level from} {
+    set slopes {}
+    set previous_t [lindex $times 0]
+    set previous_v [lindex $values 0]
+    foreach t [lrange $times 1 end] v [lrange $values 1 end] {
+        if {$t > $from && ($previous_v - $level) * ($v - $level) < 0 && $t > $previous_t} {
+            lappend slopes [expr {abs($v - $previous_v) / ($t - $previous_t)}]
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    if {[llength $slopes] < 2} {
+        error "jitter_slew: fewer than 2 mid-supply crossings after $from s"
+    }
+    return [measure::mean $slopes]
+}
+
+# Write a table with a header line
+proc jitter_write {path title header rows} {
+    set handle [open $path w]
+    puts $handle "# $title"
+    puts $handle $header
+    foreach row $rows {
+        puts $handle [join [lmap value $row {format %.10g $value}] " "]
+    }
+    close $handle
+}
+
+# Read one wrdata noise spectrum as frequency and density squared rows
+proc jitter_spectrum {path} {
+    set table [measure::read_table $path]
+    set names [dict keys $table]
+    set rows {}
+    foreach frequency [dict get $table [lindex $names 0]] density [dict get $table [lindex $names 1]] {
+        lappend rows [list $frequency [expr {$density * $density}]]
+    }
+    return $rows
+}
+
+# Ring at the operating point with a train of small charge kicks into ph0p,
+# each one a fixed fraction of a period later in the cycle than the one before
+proc jitter_isf_run {setup band vd common f0 folder} {
+    global jitter_kick_count jitter_kick_spacing jitter_kick_charge jitter_settle jitter_lead
+    set period [expr {1.0 / $f0}]
+    set step [format %.4gp [expr {$period / 200 * 1e12}]]
+    set first [expr {$jitter_settle + $jitter_lead * $period}]
+    set spacing [expr {($jitter_kick_spacing + 1.0 / $jitter_kick_count) * $period}]
+    set stop [expr {$first + ($jitter_kick_count - 1) * $spacing + 3 * $period}]
+
+    # Trapezoids of 1 ps edges and 1 ps top, so each carries the current
+    # times 2 ps. The kicks alternate in sign, so that the ISF's DC value
+    # does not add up to a ramp that the ring's slow settling could mimic.
+    set current [expr {$jitter_kick_charge / 2e-12}]
+    set deck [vco_deck $setup $band $vd $common [format %.6g $stop] $step]
+    append deck ".option method=trap\n"
+    set pairs [expr {$jitter_kick_count / 2}]
+    append deck [format "ikickp 0 ph0p pulse(0 %.6g %.6g 1p 1p 1p %.6g %d)\n" $current $first [expr {2 * $spacing}] $pairs]
+    append deck [format "ikickn ph0p 0 pulse(0 %.6g %.6g 1p 1p 1p %.6g %d)\n" $current [expr {$first + $spacing}] [expr {2 * $spacing}] $pairs]
+    set vectors "v(ph0p) v(ph0n) v(ph3p) v(ph3n) v(half) v(fb) v(vbn_fast) v(vbn_slow) v(xvco.vbn_cons) v(xvco.vbp) v(xvco.vbp1) v(xvco.vbp2)"
+    set table [run_spice $setup jitter_isf $deck $vectors]
+    set times [dict get $table time]
+    set difference [lmap p [dict get $table v(ph0p)] n [dict get $table v(ph0n)] {expr {$p - $n}}]
+
+    # Write the crossings after settling and the kick centres
+    set rows {}
+    foreach edge {rise fall} sign {1 -1} {
+        foreach time [measure::crossings $times $difference 0.0 $edge] {
+            if {$time > $jitter_settle} {lappend rows [list $time $sign]}
+        }
+    }
+    set rows [lsort -real -index 0 $rows]
+    jitter_write [file join $folder crossings.txt] "Generated by benches/jitter.tcl: zero crossings of ph0p - ph0n, rise 1, fall -1" "time_s edge" $rows
+    set kicks {}
+    for {set k 0} {$k < $jitter_kick_count} {incr k} {
+        lappend kicks [list [expr {$first + $k * $spacing + 1.5e-12}] [expr {$k % 2 ? -$jitter_kick_charge : $jitter_kick_charge}]]
+    }
+    jitter_write [file join $folder kicks.txt] "Generated by benches/jitter.tcl: charge kicks into ph0p" "time_s charge_c" $kicks
+
+    # Last unkicked period before the first kick, from one rise to the next
+    set rises [measure::crossings $times $difference 0.0 rise]
+    set lead {}
+    foreach time $rises {
+        if {$time < $first - 1e-12} {lappend lead $time}
+    }
+    if {[llength $lead] < 3} {error "jitter_isf_run: fewer than 3 rises before the first kick"}
+    set start [lindex $lead end-1]
+    set measured [expr {[lindex $lead end] - $start}]
+
+    # Stage 0's inputs at eight phases, and the bias lines over that period
+    set points {}
+    for {set j 0} {$j < 8} {incr j} {
+        set time [expr {$start + $j * $measured / 8.0}]
+        lappend points [list [expr {$j / 8.0}] [jitter_sample $times [dict get $table v(ph3n)] $time] \
+            [jitter_sample $times [dict get $table v(ph3p)] $time]]
+    }
+    set bias {}
+    foreach line {vbn_fast vbn_slow vbn_cons vbp vbp1 vbp2} {
+        set vector [expr {$line in {vbn_fast vbn_slow} ? "v($line)" : "v(xvco.$line)"}]
+        set values {}
+        foreach time $times value [dict get $table $vector] {
+            if {$time >= $start && $time <= $start + $measured} {lappend values $value}
+        }
+        dict set bias $line [measure::mean $values]
+    }
+    set plus {}
+    foreach time $times value [dict get $table v(ph0p)] {
+        if {$time >= $start && $time <= $start + $measured} {lappend plus $value}
+    }
+    set swing [expr {[tcl::mathfunc::max {*}$plus] - [tcl::mathfunc::min {*}$plus]}]
+
+    # Slew of the dividers' outputs at mid-supply
+    set level [expr {[dict get $setup vdd] / 2.0}]
+    set slews [dict create div2 [jitter_slew $times [dict get $table v(half)] $level $jitter_settle] \
+        counter [jitter_slew $times [dict get $table v(fb)] $level $jitter_settle]]
+    puts stderr [format "jitter: %d kicks of %.3g C into ph0p, ring period %.2f ps before them, ph0p swing %.3f V" \
+        $jitter_kick_count $jitter_kick_charge [expr {$measured * 1e12}] $swing]
+    return [dict create points $points bias $bias swing $swing slews $slews period $measured]
+}
+
+# Noise current into the stage output at each phase's input levels; each
+# stage drives a next stage and two tap dummies, as every ring node does
+proc jitter_stage_noise {setup isf folder} {
+    global jitter_sweep
+    set deck [jitter_head $setup "* Quasip ring stage noise over the cycle"]
+    dict for {line value} [dict get $isf bias] {
+        append deck "vhold_$line $line 0 $value\n"
+    }
+    set control "op\n"
+    set analyses 0
+    set index 0
+    foreach point [dict get $isf points] {
+        lassign $point phase inp inn
+        append deck "vinp$index inp$index 0 $inp\nvinn$index inn$index 0 $inn
+xstage$index inp$index inn$index outp$index outn$index vbn_fast vbn_slow vbn_cons vbp vbp1 vbp2 vdd 0 vco_stage
+xnext$index outp$index outn$index nextp$index nextn$index vbn_fast vbn_slow vbn_cons vbp vbp1 vbp2 vdd 0 vco_stage
+xtapa$index outp$index outn$index 0 tap_dummy nfin=3
+xtapb$index outp$index outn$index 0 tap_dummy nfin=3
+iprobe$index 0 outp$index dc 0 ac 1
+"
+        append control [jitter_noise_command analyses v(outp$index) iprobe$index [file join [dict get $setup dir] jitter_stage_$index.txt]]
+        incr index
+    }
+    set capacitance [file join [dict get $setup dir] jitter_stage_ac.txt]
+    append control "ac dec 10 1e9 2e9\nlet zr = real(v(outp0))\nlet zi = imag(v(outp0))\nwrdata $capacitance zr zi\n"
+    jitter_spice $setup jitter_stage $deck $control
+
+    set rows {}
+    for {set j 0} {$j < $index} {incr j} {
+        set phase [lindex [dict get $isf points] $j 0]
+        foreach row [jitter_spectrum [file join [dict get $setup dir] jitter_stage_$j.txt]] {
+            lappend rows [list $phase {*}$row]
+        }
+    }
+    jitter_write [file join $folder stage.txt] "Generated by benches/jitter.tcl: noise current into a ring stage's output at input levels from the ring's own cycle, A^2/Hz" \
+        "phase frequency_hz current_a2_per_hz" $rows
+    return [jitter_capacitance $capacitance 1e9]
+}
+
+# Node capacitance from the impedance at one frequency
+proc jitter_capacitance {path frequency} {
+    set table [measure::read_table $path]
+    set real [lindex [dict get $table zr] 0]
+    set imaginary [lindex [dict get $table zi] 0]
+    set magnitude [expr {$real * $real + $imaginary * $imaginary}]
+    if {$magnitude <= 0} {error "jitter_capacitance: no impedance in $path"}
+    set capacitance [expr {-$imaginary / $magnitude / (2 * acos(-1) * $frequency)}]
+    if {$capacitance <= 0} {error "jitter_capacitance: the node in $path is not capacitive at $frequency Hz"}
+    return $capacitance
+}
+
+# Bias generator with the second pump idle, and the first pump with its
+# filter on held control lines, as in lock
+proc jitter_pump_noise {setup band vd common folder} {
+    global jitter_sweep
+    set plus [expr {$common + $vd / 2.0}]
+    set minus [expr {$common - $vd / 2.0}]
+    set deck [jitter_head $setup "* Quasip bias generator and pump noise"]
+    append deck [band_levels $band]
+    append deck "vholdp vcp 0 $plus\nvholdn vcn 0 $minus
+xbias vcp vcn vbn_fast vbn_slow vbn_cons vbp vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vbp1 vbp2 band0 band1 band2 kick sense vcmref vdd 0 biasgen
+xstart kick sense vdd 0 startup
+[ring_bias_load $setup]xpump2 idleup idleupb idledn idlednb vdd 0 vbn_fast vbn_slow vbn_slow vbn_fast vbn_cp2 vbp_cp2 vdd 0 cp
+vidleup idleup 0 0\nvidleupb idleupb 0 {vdd}\nvidledn idledn 0 0\nvidlednb idlednb 0 {vdd}
+vonup onup 0 {vdd}\nvonupb onupb 0 0\nvondn ondn 0 {vdd}\nvondnb ondnb 0 0
+vchop chop 0 {vdd}\nvchopb chopb 0 0
+iprobe_bias vbn_slow vbn_fast dc 0 ac 1
+"
+    # A second bias generator without the second pump, on its own lines
+    set lines {vbn_fast vbn_slow vbn_cons vbp vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vbp1 vbp2 kick sense vcmref}
+    set alone [lmap line $lines {string cat $line _alone}]
+    append deck "xbiasalone vcp vcn [lrange $alone 0 10] band0 band1 band2 [lrange $alone 11 end] vdd 0 biasgen
+xstartalone kick_alone sense_alone vdd 0 startup
+iprobe_alone vbn_slow_alone vbn_fast_alone dc 0 ac 1
+"
+    set mapping {nringload nringloadalone}
+    foreach line {vbn_fast vbn_slow vbn_cons vbp vbp1 vbp2} {
+        lappend mapping " $line " " ${line}_alone "
+    }
+    append deck [string map $mapping [ring_bias_load $setup]]
+    # First pump with its sinks on and then idle, each on its own filter,
+    # held at the control voltages through noiseless resistors
+    foreach state {on idle} {
+        append deck "xpump1$state ${state}up ${state}upb ${state}dn ${state}dnb chop chopb ${state}p ${state}n ${state}dumpp ${state}dumpn vbn_cp1 vbp_cp vdd 0 cp
+xfilter$state ${state}p ${state}n ${state}dumpp ${state}dumpn vcmref 0 vbn_cp1 vdd 0 lpf
+rhold${state}p ${state}p vcp 1k noisy=0
+rhold${state}n ${state}n vcn 1k noisy=0
+iprobe_$state ${state}n ${state}p dc 0 ac 1
+"
+    }
+    set dir [dict get $setup dir]
+    set control "op\nprint v(vbn_fast) v(vbn_slow) v(vbn_fast_alone) v(vbn_slow_alone) v(vbp_cp) v(vbn_cp1)\n"
+    set analyses 0
+    append control [jitter_noise_command analyses v(vbn_fast,vbn_slow) iprobe_bias [file join $dir jitter_bias_noise.txt]]
+    append control [jitter_noise_command analyses v(vbn_fast_alone,vbn_slow_alone) iprobe_alone [file join $dir jitter_bias_alone_noise.txt]]
+    foreach state {on idle} {
+        append control [jitter_noise_command analyses v(${state}p,${state}n) iprobe_$state [file join $dir jitter_pump1_$state.txt]]
+    }
+    jitter_spice $setup jitter_pumps $deck $control
+
+    jitter_write [file join $folder bias.txt] "Generated by benches/jitter.tcl: noise current moved between the mirror diodes by the bias generator and the idle second pump, A^2/Hz" \
+        "frequency_hz current_a2_per_hz" [jitter_spectrum [file join $dir jitter_bias_noise.txt]]
+    jitter_write [file join $folder bias_alone.txt] "Generated by benches/jitter.tcl: noise current moved between the mirror diodes by the bias generator without the second pump, A^2/Hz" \
+        "frequency_hz current_a2_per_hz" [jitter_spectrum [file join $dir jitter_bias_alone_noise.txt]]
+    foreach state {on idle} {
+        jitter_write [file join $folder pump1_$state.txt] "Generated by benches/jitter.tcl: first pump's noise current into its filter, sinks $state, A^2/Hz" \
+            "frequency_hz current_a2_per_hz" [jitter_spectrum [file join $dir jitter_pump1_$state.txt]]
+    }
+}
+
+# Output inverter of a cell, the devices whose drain is its output
+proc jitter_output_stage {text cell output} {
+    set lines [measure::subckt_lines $text $cell jitter_output_stage]
+    set devices {}
+    set input ""
+    foreach line $lines {
+        if {![regexp -nocase {^(n\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$} $line -> name drain gate source bulk rest]} continue
+        if {[string tolower $drain] ne $output} continue
+        if {$input ne "" && [string tolower $gate] ne $input} {
+            error "jitter_output_stage: $cell drives $output from more than one gate net"
+        }
+        set input [string tolower $gate]
+        lappend devices [list $name $source $bulk $rest]
+    }
+    if {[llength $devices] != 2} {
+        error "jitter_output_stage: $cell has [llength $devices] devices on $output, expected an inverter"
+    }
+    return $devices
+}
+
+# Gates that a divider output drives, as dummies with source and drain on the rail
+proc jitter_gate_load {text cell nets node tag} {
+    set deck ""
+    set index 0
+    foreach device [measure::gate_devices $text $cell $nets] {
+        lassign $device gate model length fins
+        if {[string match -nocase p* $model]} {
+            append deck "nload$tag[incr index] vdd $node vdd vdd $model l=$length nfin=$fins\n"
+        } else {
+            append deck "nload$tag[incr index] 0 $node 0 0 $model l=$length nfin=$fins\n"
+        }
+    }
+    if {$index == 0} {error "jitter_gate_load: $cell has no gate on $nets"}
+    return $deck
+}
+
+# Each divider's output inverter at its switching point, biased through a
+# noiseless feedback resistor with its input held at AC ground, loaded by
+# the gates it drives in the loop
+proc jitter_divider_noise {setup folder} {
+    global jitter_sweep
+    set handle [open [dict get $setup netlist]]
+    set text [read $handle]
+    close $handle
+    set deck [jitter_head $setup "* Quasip divider output noise at the switching point"]
+    set dir [dict get $setup dir]
+    set control "op\n"
+    set analyses 0
+    foreach {tag cell load loadnets} {div2 div2 tspc_div {in} counter tspc_div pfd {fb}} {
+        foreach device [jitter_output_stage $text $cell out] {
+            lassign $device name source bulk rest
+            set rail [expr {[string tolower $source] eq "vdd" ? "vdd" : "0"}]
+            set body [expr {[string tolower $bulk] eq "vdd" ? "vdd" : "0"}]
+            append deck "${name}_$tag ${tag}out ${tag}in $rail $body $rest\n"
+        }
+        append deck "cwire_$tag ${tag}out 0 {cwire}\nrfeedback_$tag ${tag}out ${tag}in 1g noisy=0\ncground_$tag ${tag}in 0 1\n"
+        append deck [jitter_gate_load $text $load $loadnets ${tag}out $tag]
+        append deck "iprobe_$tag 0 ${tag}out dc 0 ac 1\n"
+        append control [jitter_noise_command analyses v(${tag}out) iprobe_$tag [file join $dir jitter_${tag}_noise.txt]]
+    }
+    append control "ac dec 10 1e9 2e9\n"
+    foreach tag {div2 counter} {
+        append control "let zr = real(v(${tag}out))\nlet zi = imag(v(${tag}out))\nwrdata [file join $dir jitter_${tag}_ac.txt] zr zi\n"
+    }
+    jitter_spice $setup jitter_dividers $deck $control
+    set capacitances {}
+    foreach tag {div2 counter} {
+        jitter_write [file join $folder $tag.txt] "Generated by benches/jitter.tcl: noise current into the $tag output at its switching point, A^2/Hz" \
+            "frequency_hz current_a2_per_hz" [jitter_spectrum [file join $dir jitter_${tag}_noise.txt]]
+        dict set capacitances $tag [jitter_capacitance [file join $dir jitter_${tag}_ac.txt] 1e9]
+    }
+    return $capacitances
+}
+
+# Pump pulse width in lock, from the detector with reference and feedback
+# edges together
+proc jitter_pulse_width {setup band common} {
+    set netlist [pfdcp_netlist $setup ""]
+    set deck [pfdcp_head $setup $netlist "* Quasip pump pulses with the edges together"]
+    append deck [pfdcp_blocks $setup $band]
+    set high [dict get $setup vdd]
+    foreach name {ref fb} {
+        append deck [driven $name "pulse(0 $high 12.7n 20p 20p 1.98n 4n)"]
+    }
+    append deck [driven enable [rising 12e-9]]
+    append deck [pfdcp_preset 12e-9]
+    append deck ".ic v(vcp)=$common v(vcn)=$common\n.tran 2p 29n 0 20p\n"
+    set table [run_spice $setup jitter_pulses $deck "v(up) v(dn)"]
+    set times [dict get $table time]
+    set level [expr {$high / 2.0}]
+    set widths {}
+    foreach signal {v(up) v(dn)} {
+        set rises [measure::crossings $times [dict get $table $signal] $level rise]
+        set falls [measure::crossings $times [dict get $table $signal] $level fall]
+        foreach rise $rises {
+            if {$rise < 16e-9} continue
+            foreach fall $falls {
+                if {$fall > $rise} {
+                    lappend widths [expr {$fall - $rise}]
+                    break
+                }
+            }
+        }
+    }
+    if {[llength $widths] < 4} {error "jitter_pulse_width: found [llength $widths] pump pulses, expected at least 4"}
+    set width [measure::mean $widths]
+    puts stderr [format "jitter: pump pulses of %.1f ps with the edges together" [expr {$width * 1e12}]]
+    return $width
+}
+
+# Jitter estimate at the N = 18 operating point; parameters are those that
+# the model bench measured there
+proc jitter_estimate {setup common parameters path} {
+    set started [clock milliseconds]
+    puts stderr "jitter: rj_ps and sj_pp_ps are estimates from the model, fed by transistor-level noise, impulse-sensitivity and pushing runs; they are not a transient jitter measurement"
+    set band [dict get $parameters band]
+    set vd [dict get $parameters vd]
+    set f0 [expr {[dict get $parameters n] * [dict get $parameters f_ref_hz]}]
+    set folder [file join [dict get $setup dir] jitter]
+    file mkdir $folder
+
+    # Impulse sensitivity, then noise at the bias points that it found
+    set isf [jitter_isf_run $setup $band $vd $common $f0 $folder]
+    set node [jitter_stage_noise $setup $isf $folder]
+    jitter_pump_noise $setup $band $vd $common $folder
+    set dividers [jitter_divider_noise $setup $folder]
+    set width [jitter_pulse_width $setup $band $common]
+
+    # Pushing at this corner, at the same operating point
+    set vdd [dict get $setup vdd]
+    set nominal [push_frequency $setup $band $vd $common $vdd]
+    set low [expr {$vdd * 0.99}]
+    set high [expr {$vdd * 1.01}]
+    set below [push_frequency $setup $band $vd $common $low]
+    set above [push_frequency $setup $band $vd $common $high]
+    set pushing [measure::pushing $nominal $vdd $below $low $above $high]
+
+    set handle [open [file join $folder settings.txt] w]
+    puts $handle "# Generated by benches/jitter.tcl at [dict get $setup name], band $band, vd [format %+.4f $vd] V"
+    foreach {name value} [list f0_hz $nominal vdd_v $vdd pushing $pushing nodes 8 \
+            node_capacitance_f $node swing_v [dict get $isf swing] pump1_on_s $width \
+            div2_capacitance_f [dict get $dividers div2] div2_slew_v_per_s [dict get $isf slews div2] \
+            counter_capacitance_f [dict get $dividers counter] counter_slew_v_per_s [dict get $isf slews counter]] {
+        puts $handle "$name = [format %.6g $value]"
+    }
+    close $handle
+
+    set figures [run_model jitter $path $folder]
+    puts stderr [format "jitter: pushing %.3f %%/%%, ISF rms %.3f and DC %+.4f at ph0p, kick %.2f %% of the swing charge, largest kick phase %.2g rad" \
+        $pushing [dict get $figures isf_rms] [dict get $figures isf_dc] [dict get $figures kick_swing_pct] [dict get $figures kick_phase_max_rad]]
+    measure::figure rj_ps [dict get $figures rj_ps]
+    foreach name {ring bias pump2 pump1 divider} {
+        measure::figure rj_${name}_ps [dict get $figures rj_${name}_ps]
+    }
+    measure::figure sj_pp_ps [dict get $figures sj_pp_ps]
+    measure::figure pushing_pct_per_pct $pushing
+    foreach name {isf_rms isf_dc kick_swing_pct kick_phase_max_rad} {
+        measure::figure $name [dict get $figures $name]
+    }
+    puts stderr [format "jitter: the estimate added %.0f s to the bench" [expr {([clock milliseconds] - $started) / 1000.0}]]
+}

@@ -1,0 +1,394 @@
+# Jitter estimate
+
+import dataclasses
+import math
+import os
+
+import numpy as np
+from scipy import interpolate
+
+from .loop import open_loop_sampled
+from .params import ModelError, finite_number
+
+BAND_LOW_HZ = 1e4
+BAND_HIGH_HZ = 1e8
+BAND_POINTS = 600
+WHITE_HZ = 3e8
+SUPPLY_PP_V = 0.010
+SUPPLY_HZ = 1e8
+RECOVERY_PERIODS = 0.75
+KNOT_HALF_PERIODS = 10
+
+SETTINGS = {
+    "f0_hz": "f0",
+    "vdd_v": "vdd",
+    "pushing": "pushing",
+    "nodes": "nodes",
+    "node_capacitance_f": "node_capacitance",
+    "swing_v": "swing",
+    "pump1_on_s": "pump1_on",
+    "div2_capacitance_f": "div2_capacitance",
+    "div2_slew_v_per_s": "div2_slew",
+    "counter_capacitance_f": "counter_capacitance",
+    "counter_slew_v_per_s": "counter_slew",
+}
+
+SOURCES = ("ring", "bias", "pump2", "pump1", "divider")
+
+
+@dataclasses.dataclass(frozen=True)
+class Settings:
+    f0: float
+    vdd: float
+    pushing: float
+    nodes: float
+    node_capacitance: float
+    swing: float
+    pump1_on: float
+    div2_capacitance: float
+    div2_slew: float
+    counter_capacitance: float
+    counter_slew: float
+
+
+def read_text(path):
+    try:
+        with open(path, encoding="utf-8") as handle:
+            return handle.read()
+    except FileNotFoundError:
+        raise ModelError(f"{path}: missing") from None
+    except OSError as error:
+        raise ModelError(f"{path}: cannot read: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise ModelError(f"{path}: not a text file") from None
+
+
+def read_settings(path):
+    values = {}
+    for number, line in enumerate(read_text(path).splitlines(), start=1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        name, equals, value = (part.strip() for part in line.partition("="))
+        if not equals or not name or not value:
+            raise ModelError(f"{path} line {number}: expected 'name = value': '{line}'")
+        if name not in SETTINGS:
+            raise ModelError(f"{path} line {number}: unknown setting {name}")
+        if name in values:
+            raise ModelError(f"{path} line {number}: {name} is given twice")
+        values[name] = finite_number(value, f"{path} line {number}: {name}")
+        if name != "pushing" and values[name] <= 0:
+            raise ModelError(f"{path} line {number}: {name} must be positive: '{value}'")
+    missing = [name for name in SETTINGS if name not in values]
+    if missing:
+        raise ModelError(f"{path}: missing " + ", ".join(missing))
+    return Settings(**{SETTINGS[name]: value for name, value in values.items()})
+
+
+def read_table(path, columns):
+    # Header of column names, then rows of finite numbers
+    lines = [line for line in read_text(path).splitlines()
+             if line.strip() and not line.lstrip().startswith("#")]
+    if not lines:
+        raise ModelError(f"{path}: empty table")
+    header = lines[0].split()
+    if header != list(columns):
+        raise ModelError(f"{path}: header '{' '.join(header)}' is not '{' '.join(columns)}'")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(columns):
+            raise ModelError(f"{path} row {number}: {len(fields)} fields, expected {len(columns)}")
+        rows.append([finite_number(field, f"{path} row {number}") for field in fields])
+    if len(rows) < 2:
+        raise ModelError(f"{path}: needs at least 2 rows, found {len(rows)}")
+    return np.array(rows)
+
+
+def read_spectrum(path):
+    table = read_table(path, ("frequency_hz", "current_a2_per_hz"))
+    frequency, density = table[:, 0], table[:, 1]
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise ModelError(f"{path}: frequencies must be positive and rising")
+    if np.any(density < 0):
+        raise ModelError(f"{path}: a noise density is negative")
+    if frequency[0] > BAND_LOW_HZ or frequency[-1] < WHITE_HZ:
+        raise ModelError(f"{path}: spans {frequency[0]:.3g} to {frequency[-1]:.3g} Hz, "
+                         f"not {BAND_LOW_HZ:.3g} to {WHITE_HZ:.3g} Hz")
+    return frequency, density
+
+
+def log_interpolate(frequency, density, points):
+    floor = np.finfo(float).tiny
+    return np.exp(np.interp(np.log(points), np.log(frequency), np.log(np.maximum(density, floor))))
+
+
+def white_and_flicker(frequency, density, points):
+    # White level at WHITE_HZ; the excess below it is flicker
+    white = float(log_interpolate(frequency, density, np.array([WHITE_HZ]))[0])
+    flicker = np.maximum(log_interpolate(frequency, density, points) - white, 0.0)
+    flicker[points >= WHITE_HZ] = 0.0
+    return white, flicker
+
+
+@dataclasses.dataclass(frozen=True)
+class Isf:
+    phases: np.ndarray
+    gamma: np.ndarray
+    shifts: np.ndarray
+    charge: float
+    period: float
+    residual: float
+
+
+def fit_isf(crossings, kicks):
+    times = crossings[:, 0]
+    rising = crossings[:, 1] > 0
+    kick_times = kicks[:, 0]
+    charges = kicks[:, 1]
+    if np.any(np.diff(times) <= 0) or np.any(np.diff(kick_times) <= 0):
+        raise ModelError("crossing and kick times must rise")
+    if charges[0] == 0 or np.ptp(np.abs(charges)) > 1e-6 * abs(charges[0]):
+        raise ModelError("every kick must carry the same non-zero charge, of either sign")
+
+    # Half period from the crossings before the first kick
+    before = times[times < kick_times[0]]
+    if before.size < 6:
+        raise ModelError(f"only {before.size} crossings before the first kick, expected at least 6")
+    half = float(np.median(np.diff(before[-6:])))
+    start = int(np.nonzero(rising)[0][0])
+    index = np.round((times - times[start]) / half)
+
+    # Leave out crossings during a kick and while the amplitude recovers
+    since = times[:, None] - kick_times[None, :]
+    recovering = np.any((since > -0.1 * half) & (since < RECOVERY_PERIODS * 2 * half), axis=1)
+    used = ~recovering & (index >= 0)
+    if np.any(rising[used] != (index[used] % 2 == 0)):
+        raise ModelError("crossings do not alternate rise and fall at the half period")
+
+    # Fit the ring's slow settling as a spline, an offset for each crossing
+    # of the two periods over which the divider's load repeats, and one step
+    # a kick
+    n = index[used]
+    low, high = float(n.min()), float(n.max())
+    spans = max(1, int(round((high - low) / KNOT_HALF_PERIODS)))
+    knots = np.concatenate([[low] * 3, np.linspace(low, high, spans + 1), [high] * 3])
+    smooth = interpolate.BSpline.design_matrix(n, knots, 3).toarray()
+    classes = np.column_stack([(n % 4 == c).astype(float) for c in (1, 2, 3)])
+    steps = (times[used, None] > kick_times[None, :]).astype(float)
+    if np.any(steps.sum(axis=0) < 2) or np.any((1 - steps).sum(axis=0) < 2):
+        raise ModelError("a kick has fewer than 2 usable crossings on one side")
+    matrix = np.column_stack([smooth, classes, steps])
+    scale = np.abs(matrix).max(axis=0)
+    scale[scale == 0] = 1.0
+    solution, *_ = np.linalg.lstsq(matrix / scale, times[used] - times[start], rcond=None)
+    solution = solution / scale
+    residual = float(np.sqrt(np.mean((matrix @ solution - (times[used] - times[start])) ** 2)))
+    clock = interpolate.BSpline(knots, solution[:smooth.shape[1]], 3)
+    offsets = np.concatenate([[0.0], solution[smooth.shape[1]:smooth.shape[1] + 3]])
+    shifts = solution[smooth.shape[1] + 3:]
+    period = 2 * (clock(high) - clock(low)) / (high - low)
+
+    # Phase of each kick after the rising crossing before it
+    rises = np.arange(low, high + 1, 2)
+    rise_times = times[start] + clock(rises) + offsets[(rises % 4).astype(int)]
+    phases = []
+    for k, kick in enumerate(kick_times):
+        moved = rise_times + shifts[:k].sum()
+        after = int(np.searchsorted(moved, kick))
+        if after == 0 or after == moved.size:
+            raise ModelError(f"kick {k} at {kick:.6g} s lies outside the fitted crossings")
+        phases.append((kick - moved[after - 1]) / (moved[after] - moved[after - 1]))
+    phases = np.array(phases)
+    gamma = -2 * math.pi * shifts / period / charges
+    order = np.argsort(phases)
+    return Isf(phases[order], gamma[order], shifts[order], float(abs(charges[0])), period, residual)
+
+
+def cycle_mean(phases, values):
+    # Periodic trapezoid over one cycle
+    x = np.concatenate([phases, [phases[0] + 1.0]])
+    y = np.concatenate([values, [values[0]]])
+    return float(np.sum((y[1:] + y[:-1]) / 2 * np.diff(x)))
+
+
+def periodic_interpolate(phases, values, points):
+    x = np.concatenate([phases - 1.0, phases, phases + 1.0])
+    y = np.concatenate([values, values, values])
+    return np.interp(points, x, y)
+
+
+def read_stage(path):
+    table = read_table(path, ("phase", "frequency_hz", "current_a2_per_hz"))
+    phases = np.unique(table[:, 0])
+    if phases.size < 4 or np.any(phases < 0) or np.any(phases >= 1):
+        raise ModelError(f"{path}: needs at least 4 phases in [0, 1), found {phases.size}")
+    spectra = []
+    for phase in phases:
+        rows = table[table[:, 0] == phase]
+        frequency, density = rows[:, 1], rows[:, 2]
+        if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0) or np.any(density < 0):
+            raise ModelError(f"{path}: phase {phase:g} has a bad spectrum")
+        if frequency[0] > BAND_LOW_HZ or frequency[-1] < WHITE_HZ:
+            raise ModelError(f"{path}: phase {phase:g} does not span {BAND_LOW_HZ:.3g} to {WHITE_HZ:.3g} Hz")
+        spectra.append((frequency, density))
+    return phases, spectra
+
+
+def error_transfers(loop, frequency):
+    G = open_loop_sampled(loop)
+    z = np.exp(1j * 2 * math.pi * frequency * loop.period)
+    gain = np.polyval(G.num[0][0], z) / np.polyval(G.den[0][0], z)
+    return np.abs(1 / (1 + gain)) ** 2, np.abs(gain / (1 + gain)) ** 2
+
+
+def ring_noise(isf, settings, phases, spectra, frequency):
+    # White noise upconverts through the ISF's rms, flicker through its DC
+    whites = []
+    flickers = []
+    for spectrum in spectra:
+        white, flicker = white_and_flicker(*spectrum, frequency)
+        whites.append(white)
+        flickers.append(flicker)
+    whites = np.array(whites)
+    flickers = np.array(flickers)
+    white_at_kicks = periodic_interpolate(phases, whites, isf.phases)
+    white_term = cycle_mean(isf.phases, isf.gamma ** 2 * white_at_kicks)
+    flicker_term = np.empty_like(frequency)
+    for i in range(frequency.size):
+        amplitude = periodic_interpolate(phases, np.sqrt(flickers[:, i]), isf.phases)
+        flicker_term[i] = cycle_mean(isf.phases, isf.gamma * amplitude) ** 2
+    return settings.nodes / 2 * (white_term + flicker_term) / (2 * math.pi * frequency) ** 2
+
+
+def reference_phase_from_timing(loop, variance):
+    # White edge jitter sampled once a reference period, one-sided up to f_ref / 2
+    return 2 * (2 * math.pi * loop.f_ref) ** 2 * variance / loop.f_ref
+
+
+def edge_variance(white, capacitance, slew, vdd):
+    # Noise charge gathered while the edge runs from the rail to mid-supply
+    rise = vdd / (2 * slew)
+    return white * rise / 2 / (capacitance * slew) ** 2
+
+
+def jitter_rms_s(frequency, ssb, f0):
+    return math.sqrt(2 * np.trapezoid(ssb, frequency)) / (2 * math.pi * f0)
+
+
+def band():
+    return np.logspace(math.log10(BAND_LOW_HZ), math.log10(BAND_HIGH_HZ), BAND_POINTS)
+
+
+@dataclasses.dataclass(frozen=True)
+class Estimate:
+    frequency: np.ndarray
+    ssb: dict
+    rj: dict
+    isf: Isf
+    settings: Settings
+    sj_pp: float
+    error_at_supply: float
+
+
+def estimate(loop, folder):
+    path = lambda name: os.path.join(folder, name)
+    settings = read_settings(path("settings.txt"))
+    isf = fit_isf(read_table(path("crossings.txt"), ("time_s", "edge")),
+                  read_table(path("kicks.txt"), ("time_s", "charge_c")))
+    phases, spectra = read_stage(path("stage.txt"))
+    bias = read_spectrum(path("bias.txt"))
+    bias_alone = read_spectrum(path("bias_alone.txt"))
+    pump1_on = read_spectrum(path("pump1_on.txt"))
+    pump1_idle = read_spectrum(path("pump1_idle.txt"))
+    div2 = read_spectrum(path("div2.txt"))
+    counter = read_spectrum(path("counter.txt"))
+
+    frequency = band()
+    error, closed = error_transfers(loop, frequency)
+    ssb = {}
+
+    # Ring stages, high-passed by the loop
+    ssb["ring"] = ring_noise(isf, settings, phases, spectra, frequency) * error
+
+    # Bias generator and second pump as frequency noise through df/dI; the
+    # pump's share is what the generator without it lacks
+    total = log_interpolate(*bias, frequency)
+    alone = log_interpolate(*bias_alone, frequency)
+    for name, density in (("bias", np.minimum(alone, total)), ("pump2", np.maximum(total - alone, 0.0))):
+        ssb[name] = loop.dfdi ** 2 * density / frequency ** 2 / 2 * error
+
+    # First pump's sinks, on only during their pulses; the probe moves half
+    # of icp1 as defined by c_f dVd/dt = icp1
+    duty = settings.pump1_on * loop.f_ref
+    on_white, on_flicker = white_and_flicker(*pump1_on, frequency)
+    idle_white, idle_flicker = white_and_flicker(*pump1_idle, frequency)
+    sinks = 4 * (duty * max(on_white - idle_white, 0.0) + duty ** 2 * np.maximum(on_flicker - idle_flicker, 0.0))
+    ssb["pump1"] = loop.n ** 2 * closed * (2 * math.pi / loop.icp1) ** 2 * sinks / 2
+
+    # Dividers' edges, referred to the reference and low-passed by the loop
+    variance = 0.0
+    for spectrum, capacitance, slew in ((div2, settings.div2_capacitance, settings.div2_slew),
+                                        (counter, settings.counter_capacitance, settings.counter_slew)):
+        white, _ = white_and_flicker(*spectrum, frequency)
+        variance += edge_variance(white, capacitance, slew, settings.vdd)
+    ssb["divider"] = loop.n ** 2 * closed * reference_phase_from_timing(loop, variance) / 2
+
+    ssb["total"] = sum(ssb[name] for name in SOURCES)
+    rj = {name: jitter_rms_s(frequency, ssb[name], settings.f0) for name in ssb}
+
+    # Supply sinusoid through the pushing, then the loop's error transfer
+    at_supply, _ = error_transfers(loop, np.array([SUPPLY_HZ]))
+    deviation = abs(settings.pushing) * (SUPPLY_PP_V / 2) / settings.vdd * settings.f0
+    phase = deviation / SUPPLY_HZ * math.sqrt(float(at_supply[0]))
+    sj_pp = 2 * phase / (2 * math.pi * settings.f0)
+    return Estimate(frequency, ssb, rj, isf, settings, sj_pp, math.sqrt(float(at_supply[0])))
+
+
+def figures(result):
+    isf = result.isf
+    settings = result.settings
+    swing_charge = settings.node_capacitance * settings.swing
+    amplitude_charge = swing_charge / 2
+    values = {"rj_ps": result.rj["total"] * 1e12}
+    for name in SOURCES:
+        values[f"rj_{name}_ps"] = result.rj[name] * 1e12
+    values["sj_pp_ps"] = result.sj_pp * 1e12
+    values["sj_error_transfer"] = result.error_at_supply
+    values["isf_rms"] = math.sqrt(cycle_mean(isf.phases, isf.gamma ** 2)) * amplitude_charge
+    values["isf_dc"] = cycle_mean(isf.phases, isf.gamma) * amplitude_charge
+    values["isf_rms_rad_per_fc"] = math.sqrt(cycle_mean(isf.phases, isf.gamma ** 2)) * 1e-15
+    values["isf_dc_rad_per_fc"] = cycle_mean(isf.phases, isf.gamma) * 1e-15
+    values["kick_swing_pct"] = 100 * abs(isf.charge) / swing_charge
+    values["kick_phase_max_rad"] = float(np.max(np.abs(isf.gamma * isf.charge)))
+    values["kick_fit_residual_fs"] = isf.residual * 1e15
+    values["kicks"] = float(isf.phases.size)
+    values["ring_period_ps"] = isf.period * 1e12
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise ModelError(f"{name} is not finite")
+    return values
+
+
+def write_phase_noise(result, path):
+    names = ["total", *SOURCES]
+    with open(path, "w", encoding="utf-8") as handle:
+        handle.write("# Generated by python3 -m model jitter: single-sideband phase noise at the output, 1/Hz\n")
+        handle.write("frequency_hz " + " ".join(names) + "\n")
+        for i, frequency in enumerate(result.frequency):
+            handle.write(f"{frequency:.6e} " + " ".join(f"{result.ssb[name][i]:.6e}" for name in names) + "\n")
+
+
+def write_isf(result, path):
+    with open(path, "w", encoding="utf-8") as handle:
+        handle.write("# Generated by python3 -m model jitter: phase shift per unit charge at the kicked node\n")
+        handle.write("phase gamma_rad_per_c shift_s\n")
+        for phase, gamma, shift in zip(result.isf.phases, result.isf.gamma, result.isf.shifts):
+            handle.write(f"{phase:.6f} {gamma:.6e} {shift:.6e}\n")
+
+
+def write_figures(values, path):
+    with open(path, "w", encoding="utf-8") as handle:
+        handle.write("# Generated by python3 -m model jitter: estimate, not a measurement\n")
+        for name, value in values.items():
+            handle.write(f"{name} = {value:.6g}\n")
