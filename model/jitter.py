@@ -23,7 +23,7 @@ SETTINGS = {
     "f0_hz": "f0",
     "vdd_v": "vdd",
     "pushing": "pushing",
-    "nodes": "nodes",
+    "stages": "stages",
     "node_capacitance_f": "node_capacitance",
     "swing_v": "swing",
     "pump1_on_s": "pump1_on",
@@ -41,7 +41,7 @@ class Settings:
     f0: float
     vdd: float
     pushing: float
-    nodes: float
+    stages: float
     node_capacitance: float
     swing: float
     pump1_on: float
@@ -219,19 +219,20 @@ def periodic_interpolate(phases, values, points):
 
 
 def read_stage(path):
-    table = read_table(path, ("phase", "frequency_hz", "current_a2_per_hz"))
+    table = read_table(path, ("phase", "frequency_hz", "differential_a2_per_hz", "common_a2_per_hz"))
     phases = np.unique(table[:, 0])
     if phases.size < 4 or np.any(phases < 0) or np.any(phases >= 1):
         raise ModelError(f"{path}: needs at least 4 phases in [0, 1), found {phases.size}")
-    spectra = []
+    spectra = {"differential": [], "common": []}
     for phase in phases:
         rows = table[table[:, 0] == phase]
-        frequency, density = rows[:, 1], rows[:, 2]
-        if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0) or np.any(density < 0):
+        frequency = rows[:, 1]
+        if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0) or np.any(rows[:, 2:] < 0):
             raise ModelError(f"{path}: phase {phase:g} has a bad spectrum")
         if frequency[0] > BAND_LOW_HZ or frequency[-1] < WHITE_HZ:
             raise ModelError(f"{path}: phase {phase:g} does not span {BAND_LOW_HZ:.3g} to {WHITE_HZ:.3g} Hz")
-        spectra.append((frequency, density))
+        spectra["differential"].append((frequency, rows[:, 2]))
+        spectra["common"].append((frequency, rows[:, 3]))
     return phases, spectra
 
 
@@ -243,22 +244,26 @@ def error_transfers(loop, frequency):
 
 
 def ring_noise(isf, settings, phases, spectra, frequency):
-    # White noise upconverts through the ISF's rms, flicker through its DC
-    whites = []
-    flickers = []
-    for spectrum in spectra:
-        white, flicker = white_and_flicker(*spectrum, frequency)
-        whites.append(white)
-        flickers.append(flicker)
-    whites = np.array(whites)
-    flickers = np.array(flickers)
-    white_at_kicks = periodic_interpolate(phases, whites, isf.phases)
-    white_term = cycle_mean(isf.phases, isf.gamma ** 2 * white_at_kicks)
-    flicker_term = np.empty_like(frequency)
-    for i in range(frequency.size):
-        amplitude = periodic_interpolate(phases, np.sqrt(flickers[:, i]), isf.phases)
-        flicker_term[i] = cycle_mean(isf.phases, isf.gamma * amplitude) ** 2
-    return settings.nodes / 2 * (white_term + flicker_term) / (2 * math.pi * frequency) ** 2
+    # A stage's outputs are the kicked node and the one half a cycle later,
+    # so a differential current sees the difference of the two ISFs and a
+    # common-mode current their sum. White noise upconverts through the
+    # rms, flicker through the DC value.
+    later = periodic_interpolate(isf.phases, isf.gamma, (isf.phases + 0.5) % 1.0)
+    total = np.zeros_like(frequency)
+    for mode, gamma in (("differential", isf.gamma - later), ("common", isf.gamma + later)):
+        whites = []
+        flickers = []
+        for spectrum in spectra[mode]:
+            white, flicker = white_and_flicker(*spectrum, frequency)
+            whites.append(white)
+            flickers.append(flicker)
+        whites = np.array(whites)
+        flickers = np.array(flickers)
+        total += cycle_mean(isf.phases, gamma ** 2 * periodic_interpolate(phases, whites, isf.phases))
+        for i in range(frequency.size):
+            amplitude = periodic_interpolate(phases, np.sqrt(flickers[:, i]), isf.phases)
+            total[i] += cycle_mean(isf.phases, gamma * amplitude) ** 2
+    return settings.stages / 2 * total / (2 * math.pi * frequency) ** 2
 
 
 def reference_phase_from_timing(loop, variance):
