@@ -57,6 +57,7 @@ Run the commands from the project root with that interpreter, and run the tests 
 | `python3 -m model step PARAMS --phase-ps P --freq-hz F --cycles K` | The offset fb - ref at reference edges 1 to K, one `k offset_ps` pair a line |
 | `python3 -m model compare PARAMS OFFSETS --phase-ps P --freq-hz F` | `step_error_pct`, the largest difference between the transistor loop's offsets and the model's over every cycle of OFFSETS, in percent of abs(P) |
 | `python3 -m model design PARAMS...` | zeta, bandwidth and peaking of each file, then the scale factors of the pump currents that meet the bandwidth window at every file, and the figures after scaling |
+| `python3 -m model jitter PARAMS FOLDER` | The random and supply jitter estimate at N = 18 from the model bench's noise tables (see Jitter estimate) |
 
 Every command exits with status 1 and a one-line message on a refused input or a result that is not finite, and with status 2 on a usage error. The -3 dB frequency is where |H| falls to 1/sqrt(2), and peaking is 0 dB when |H| never exceeds 1.
 
@@ -97,6 +98,95 @@ It starts from the least zeta that meets the first condition and raises it in st
 
 For the three examples `tt_n18`, `tt_n10` and `ff_n18`, the model gives `icp1_scale = 0.498889` and `icp2_scale = 0.968512`, which put the worst zeta at 0.950 (`ff_n18` at its high Kv) and the bandwidths between 8.10 and 9.56 MHz.
 
+## Jitter estimate
+
+The `jitter` command estimates the random jitter and the supply-induced jitter of the 4.5 GHz output at N = 18. Both figures are estimates. ngspice's devices make no noise in a transient, so no transistor run of the loop can show jitter, and the model instead adds up the device noise that `.noise` finds at the circuit's bias points, carried to the output phase through the ring's impulse sensitivity function (ISF) and the loop's transfers. The model bench runs every input at its own corner and prints `rj_ps` and `sj_pp_ps` with a log line that calls them estimates.
+
+    python3 -m model jitter PARAMS FOLDER
+
+PARAMS is the bench's parameter file at N = 18 (`model_n18.txt`), and FOLDER is the `jitter` folder of the bench's run folder. The command prints the figures below and writes `phase_noise.txt` (L(f) of each source at the output), `isf.txt` and `figures.txt` into FOLDER. A table or setting that is missing, empty or not numbers stops it with a one-line message, as for the parameter file.
+
+| Figure | Meaning |
+|---|---|
+| `rj_ps` | Integrated random jitter, rms, 10 kHz to 100 MHz, all sources |
+| `rj_ring_ps`, `rj_bias_ps`, `rj_pump2_ps`, `rj_pump1_ps`, `rj_divider_ps` | The same for each source alone |
+| `sj_pp_ps` | Peak-to-peak timing deviation under a 10 mV peak-to-peak, 100 MHz supply sinusoid |
+| `isf_rms`, `isf_dc` | ISF at ph0p, normalised to the node's capacitance times half its peak-to-peak swing |
+| `kick_swing_pct`, `kick_phase_max_rad` | Kick charge as a share of the node's swing charge, and the largest phase shift of a kick |
+
+### Sources and their transfers
+
+| Source | Bench input | Transfer to the output phase |
+|---|---|---|
+| Ring stages | `.noise` of one stage at eight points of the cycle, as a differential current between its outputs and a common-mode current into both | ISF, then the loop's error transfer 1/(1 + G) |
+| Bias generator | `.noise` of the current moved between the mirror diodes, generator without the second pump | Frequency noise through `dfdi_hz_per_a`, then 1/(1 + G) |
+| Second pump | The same with the idle second pump on the diodes, less the generator alone | As the bias generator |
+| First pump | `.noise` of the differential current into the filter with the sinks on and idle, and the pulse width from a detector run with the two edges together | Reference phase 2π i / icp1, then N G/(1 + G) |
+| Dividers | `.noise` of each divider's output inverter at its switching point, and the slew of `half` and `fb` from the ISF run | Reference phase, then N G/(1 + G) |
+
+G is the sampled open-loop gain of the model (see Sampling), evaluated on the unit circle at each offset. With L(f) the single-sideband phase noise in 1/Hz and f0 the ring's frequency from the nominal pushing run,
+
+    rj = sqrt(2 * integral of L(f) df from 10 kHz to 100 MHz) / (2 pi f0)
+
+and the total is the sum of the sources, taken as independent.
+
+The ring's eight nodes are alike, because the stages are identical and see equal loads. The kicked node's ISF is carried to the other output of the same stage as Γ(x + 1/2), so a differential current sees Γ(x) - Γ(x + 1/2) and a common-mode current Γ(x) + Γ(x + 1/2). Each stage gives the same cycle average, so the ring's phase noise is four times one stage's:
+
+    L_ring(f) = (4 / 2) / (2 pi f)^2 * sum over the two modes of
+                [ mean(Γm^2 Sm,white) + mean(Γm Sm,flicker(f)^0.5)^2 ]
+
+Here Γm is in rad/C and Sm in A²/Hz, both over the cycle phase x. White noise upconverts through the ISF's rms and flicker through its DC value, and the noise's change over the cycle is kept by taking Sm at each phase. The white level of every spectrum is its value at 300 MHz, and the excess below that frequency is taken as flicker.
+
+The bias generator and the second pump give L = dfdi² S / (2 f²). The first pump's sinks conduct only during the pulses, of width t_on in each reference period T, so their white noise is scaled by t_on / T and their flicker by its square. A differential probe current moves half of icp1 as defined in Parameters, so the pump's current noise is four times the probe's. For a divider, the noise charge gathered while its output runs from the rail to mid-supply gives σt² = S τ / (2 (C slew)²) with τ = vdd / (2 slew), and the two dividers' edge jitter, sampled once a reference period, becomes a reference phase noise of 2 (2π f_ref)² σt² / f_ref.
+
+### Impulse sensitivity
+
+One transient of the ring, built as in the oscillator bench with its bias generator and real loads, runs at the operating point with the trapezoidal method and a maximum step of a two-hundredth of a period. After 4 ns of settling and four unkicked periods, 20 current pulses of 4 aC (1 ps edges, 1 ps top) go into ph0p, 2.05 periods apart, so that they sweep one cycle in steps of 1/20 of a period while the amplitude recovers between them. The kicks alternate in sign, which keeps the ISF's DC value from adding up to a ramp that the ring's slow settling could imitate.
+
+The model fits every zero crossing of ph0p - ph0n, except those within 0.75 period after a kick, to a smooth clock (a cubic spline with a knot every five periods), an offset for each crossing of the two periods over which the divider's load repeats, and one step for each kick. A kick's step is its phase shift, and its phase in the cycle is taken from the rising crossing before it, so Γ(x) = -2π Δt / (T q). On a 14 ns development run of the same deck at ss without kicks, the same fit gives spurious steps of 3 to 6 fs rms, against steps of up to about 80 fs from the kicks. With a known ISF added to those crossings, the fit returns it within 5 to 9 % rms of its peak and its DC value within 1 % of the peak. In the ss run under Figures at ss, two kicks that land 0.003 of a cycle apart differ by 0.1 rad/fC, about a fifth of the peak, which is the error to expect of a single point. Such errors raise the ISF's rms by about 1 %. Linearity is checked by size: each kick is about 0.5 % of the node's swing charge and shifts the phase by at most a few mrad, so the response is taken as linear.
+
+### Device noise
+
+The `.noise` runs hold their inputs with DC sources at values taken from the circuits' own operating points. The ring stage's inputs take eight phases of the ring's waveform in the last period before the first kick, and its bias lines take their mean over that period. The pumps and the bias generator see the control voltages of the operating point, and the first pump's outputs are held there through noiseless 1 kohm resistors. Each noise source is read as the input-referred current of a probe on the node, so it is the node's equivalent noise current. The runs use the sparse solver, because KLU refuses `.noise`. The noise sweep runs from 1 kHz to 10 GHz at ten points a decade.
+
+The kit's BSIM-CMG cards carry an empty noise section, so the compiled model's default flicker parameters apply. They do give flicker noise, with a corner near 1 MHz in the ring stage's noise current at ss. Flicker reaches the output through the bias path directly and through the ring's ISF DC value, which is small and close to the fit's resolution.
+
+### Supply jitter
+
+Pushing is measured in the model bench at its own corner with the pushing bench's own runs (`push_frequency`), at vdd and vdd ± 1 % with the band and control voltage of the operating point held. The larger of the two ratios gives the peak frequency deviation Δf = pushing × (5 mV / vdd) × f0, the phase deviation at 100 MHz is Δf / 100 MHz times |1/(1 + G)| there, and `sj_pp_ps` is twice the peak timing deviation.
+
+### What the estimate leaves out
+
+- The reference's own phase noise, and supply noise other than the one sinusoid.
+- Noise that the bias generator puts on vbp, vbn_cons, vbp1 and vbp2, and any common-mode current into both mirror diodes. Only the current moved between the diodes, which `dfdi_hz_per_a` describes, is counted.
+- The first pump's chopped sources, whose current in lock is only the sinks' average, and the filter's own devices.
+- Correlation between stages and between the sources, the dividers' internal stages before their output inverters, and the output buffer.
+- Any large-signal effect of noise on the loop, which is taken as the linear sampled model.
+
+### Figures at ss
+
+These figures come from `signoff sim signoff/quasip.toml model --corner ss` on commit cdd1256 (schematic-fed model estimate). The run folder's `jitter` folder holds the tables, and `doc/plots/phase_noise_ss.png` shows L(f) of each source from the same run.
+
+| Figure | Value |
+|---|---|
+| `rj_ps` | 15.86 ps |
+| `rj_ring_ps` | 15.06 ps |
+| `rj_bias_ps` | 4.71 ps |
+| `rj_pump2_ps` | 1.54 ps |
+| `rj_pump1_ps` | 0.48 ps |
+| `rj_divider_ps` | 0.04 ps |
+| `sj_pp_ps` | 26.3 ps |
+| Pushing | 1.006 %/% |
+| ISF at ph0p, rms and DC | 0.263 and +0.006 rad/fC (0.098 and +0.002 normalised) |
+| ph0p capacitance and swing | 3.60 fF, 0.206 V peak-to-peak |
+| Kick | 4 aC, 0.54 % of the swing charge, largest phase shift 2.2 mrad |
+| Fit residual of the crossings | 0.67 fs rms |
+| Pump pulse with the edges together | 51.1 ps |
+
+The ring dominates, and its noise alone is about four times the 4 ps row, so the estimate misses the row at ss. Pushing sets the supply jitter, and at 1 %/% it gives more than six times the 4 ps stretch goal. At tt the same command on the same commit gives 17.2 ps and 10.0 ps.
+
+The jitter part took 277 s of that run, of which the kick transient took 150 s and the three pushing runs 103 s. The machine was shared, and the bench's other runs took 1.75 times as long as in a run of the bench without its jitter part at ss on commit 1b52eaf (3.7 minutes), so the part needs about 2.6 minutes on an idle machine.
+
 ## Limits
 
-The model is linear in its parameters and takes kv, dfdi and both pump currents as constant over a step, so a step that moves the operating point far along the tuning curve needs parameters from that point. It gives no jitter or noise figure. Pump mismatch and the detector's reset pulse are not modelled. A leak of the filter at the operating point is, through `offset_s`: the model then drains the filter by the current that the pumps cancel with that offset (offset_s icp1 / T) and settles to it. The second pump's own balance is, through `balance2_s`: the model adds icp2 balance2_s / T less to the current that it moves, so in lock the ring sits df/dI icp2 (offset_s - balance2_s) / T below its open-loop frequency. Any other static phase error of the transistor loop adds to `step_error_pct`, at 1 for each percent of P.
+The model is linear in its parameters and takes kv, dfdi and both pump currents as constant over a step, so a step that moves the operating point far along the tuning curve needs parameters from that point. The loop commands give no noise figure, and the `jitter` command's figures are estimates with the omissions listed under Jitter estimate. Pump mismatch and the detector's reset pulse are not modelled. A leak of the filter at the operating point is, through `offset_s`: the model then drains the filter by the current that the pumps cancel with that offset (offset_s icp1 / T) and settles to it. The second pump's own balance is, through `balance2_s`: the model adds icp2 balance2_s / T less to the current that it moves, so in lock the ring sits df/dI icp2 (offset_s - balance2_s) / T below its open-loop frequency. Any other static phase error of the transistor loop adds to `step_error_pct`, at 1 for each percent of P.
