@@ -52,7 +52,7 @@ class RecordTest(unittest.TestCase):
         print("band tables: a run folder without the oscillator's logs fails")
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(band_tables.TableError):
-                band_tables.record(folder, "an empty folder")
+                band_tables.record({bench: (folder, "an empty folder") for bench in ("vco", "model", "pfdcp")})
 
     def test_vco_log_missing_point_fails(self):
         print("band tables: a band without its +0.12 V point fails")
