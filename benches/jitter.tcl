@@ -15,7 +15,10 @@ set jitter_sweep "dec 10 1e3 1e10"
 # and the sparse solver, because KLU breaks .noise
 proc jitter_head {setup title} {
     set deck [deck_head $setup $title]
-    if {![regsub {vsupply vdd 0 pwl\(0 0 1n \{vdd\}\)} $deck "vsupply vdd 0 {vdd}\n.option sparse" deck]} {
+    # A shunt of 1 Tohm on every node and more DC iterations, because under
+    # the sign-off's own settings the pump deck's operating point fails at ff
+    # even from the settled state
+    if {![regsub {vsupply vdd 0 pwl\(0 0 1n \{vdd\}\)} $deck "vsupply vdd 0 {vdd}\n.option sparse\n.option rshunt=1e12 itl1=400" deck]} {
         error "jitter_head: the deck head has no supply ramp to replace"
     }
     return $deck
