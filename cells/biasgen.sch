@@ -46,7 +46,7 @@ C {lab_pin.sym} 1020 490 0 1 {name=l23 lab=s0}
 C {lab_pin.sym} 980 520 0 0 {name=l24 lab=sense}
 C {lab_pin.sym} 1020 550 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 1020 520 0 1 {name=l26 lab=vss}
-T {band slice at Iu/3 per fin, fins follow the geometric steps} 1160 510 0 0 0.2 0.2 {}
+T {band slice at Iu/3 per fin, fins set from the measured frequency steps} 1160 510 0 0 0.2 0.2 {}
 C {nfet.sym} 100 630 0 0 {name=Nw0a model=nmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 120 600 0 1 {name=l27 lab=ib}
 C {lab_pin.sym} 80 630 0 0 {name=l28 lab=band0}
@@ -65,12 +65,12 @@ C {lab_pin.sym} 80 740 0 0 {name=l36 lab=band2}
 C {lab_pin.sym} 120 770 0 1 {name=l37 lab=s0}
 C {lab_pin.sym} 120 740 0 1 {name=l38 lab=vss}
 T {slice switch, low density keeps its drop small} 260 730 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 740 0 0 {name=Ns1 model=nmos_slvt l=40n nfin=3}
+C {nfet.sym} 1000 740 0 0 {name=Ns1 model=nmos_slvt l=40n nfin=1}
 C {lab_pin.sym} 1020 710 0 1 {name=l39 lab=s1}
 C {lab_pin.sym} 980 740 0 0 {name=l40 lab=sense}
 C {lab_pin.sym} 1020 770 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 1020 740 0 1 {name=l42 lab=vss}
-T {band slice at Iu/3 per fin, fins follow the geometric steps} 1160 730 0 0 0.2 0.2 {}
+T {one fin, because band 2 also turns the band1 load slice on, which speeds the ring by itself} 1160 730 0 0 0.2 0.2 {}
 C {nfet.sym} 100 850 0 0 {name=Nw1a model=nmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 120 820 0 1 {name=l43 lab=ib}
 C {lab_pin.sym} 80 850 0 0 {name=l44 lab=band1}
@@ -83,12 +83,12 @@ C {lab_pin.sym} 980 850 0 0 {name=l48 lab=band2}
 C {lab_pin.sym} 1020 880 0 1 {name=l49 lab=s1}
 C {lab_pin.sym} 1020 850 0 1 {name=l50 lab=vss}
 T {slice switch, low density keeps its drop small} 1160 840 0 0 0.2 0.2 {}
-C {nfet.sym} 100 960 0 0 {name=Ns2 model=nmos_slvt l=40n nfin=2}
+C {nfet.sym} 100 960 0 0 {name=Ns2 model=nmos_slvt l=40n nfin=3}
 C {lab_pin.sym} 120 930 0 1 {name=l51 lab=s2}
 C {lab_pin.sym} 80 960 0 0 {name=l52 lab=sense}
 C {lab_pin.sym} 120 990 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 120 960 0 1 {name=l54 lab=vss}
-T {band slice at Iu/3 per fin, fins follow the geometric steps} 260 950 0 0 0.2 0.2 {}
+T {band slice at Iu/3 per fin, fins set from the measured frequency steps} 260 950 0 0 0.2 0.2 {}
 C {nfet.sym} 1000 960 0 0 {name=Nw2a model=nmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 1020 930 0 1 {name=l55 lab=ib}
 C {lab_pin.sym} 980 960 0 0 {name=l56 lab=band2}
@@ -107,66 +107,66 @@ C {lab_pin.sym} 980 1070 0 0 {name=l64 lab=band0}
 C {lab_pin.sym} 1020 1100 0 1 {name=l65 lab=s2}
 C {lab_pin.sym} 1020 1070 0 1 {name=l66 lab=vss}
 T {slice switch, low density keeps its drop small} 1160 1060 0 0 0.2 0.2 {}
-C {nfet.sym} 100 1180 0 0 {name=Ns3 model=nmos_slvt l=40n nfin=3}
+C {nfet.sym} 100 1180 0 0 {name=Ns3 model=nmos_slvt l=40n nfin=2}
 C {lab_pin.sym} 120 1150 0 1 {name=l67 lab=s3}
 C {lab_pin.sym} 80 1180 0 0 {name=l68 lab=sense}
 C {lab_pin.sym} 120 1210 0 1 {name=l69 lab=vss}
 C {lab_pin.sym} 120 1180 0 1 {name=l70 lab=vss}
-T {band slice at Iu/3 per fin, fins follow the geometric steps} 260 1170 0 0 0.2 0.2 {}
+T {band slice at Iu/3 per fin, fins set from the measured frequency steps} 260 1170 0 0 0.2 0.2 {}
 C {nfet.sym} 1000 1180 0 0 {name=Nw3 model=nmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 1020 1150 0 1 {name=l71 lab=ib}
 C {lab_pin.sym} 980 1180 0 0 {name=l72 lab=band2}
 C {lab_pin.sym} 1020 1210 0 1 {name=l73 lab=s3}
 C {lab_pin.sym} 1020 1180 0 1 {name=l74 lab=vss}
 T {slice switch, low density keeps its drop small} 1160 1170 0 0 0.2 0.2 {}
-C {nfet.sym} 100 1290 0 0 {name=Ns4 model=nmos_slvt l=40n nfin=4}
+C {nfet.sym} 100 1290 0 0 {name=Ns4 model=nmos_slvt l=40n nfin=5}
 C {lab_pin.sym} 120 1260 0 1 {name=l75 lab=s4}
 C {lab_pin.sym} 80 1290 0 0 {name=l76 lab=sense}
 C {lab_pin.sym} 120 1320 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 120 1290 0 1 {name=l78 lab=vss}
-T {band slice at Iu/3 per fin, fins follow the geometric steps} 260 1280 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 1290 0 0 {name=Nw4a model=nmos_slvt l=20n nfin=4}
+T {band slice at Iu/3 per fin, fins set from the measured frequency steps} 260 1280 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 1290 0 0 {name=Nw4a model=nmos_slvt l=20n nfin=5}
 C {lab_pin.sym} 1020 1260 0 1 {name=l79 lab=w4}
 C {lab_pin.sym} 980 1290 0 0 {name=l80 lab=band2}
 C {lab_pin.sym} 1020 1320 0 1 {name=l81 lab=s4}
 C {lab_pin.sym} 1020 1290 0 1 {name=l82 lab=vss}
-T {slice switch, low density keeps its drop small} 1160 1280 0 0 0.2 0.2 {}
-C {nfet.sym} 100 1400 0 0 {name=Nw4b model=nmos_slvt l=20n nfin=4}
+T {slice switch, widened with its 5-fin slice to keep the drop} 1160 1280 0 0 0.2 0.2 {}
+C {nfet.sym} 100 1400 0 0 {name=Nw4b model=nmos_slvt l=20n nfin=5}
 C {lab_pin.sym} 120 1370 0 1 {name=l83 lab=ib}
 C {lab_pin.sym} 80 1400 0 0 {name=l84 lab=band1}
 C {lab_pin.sym} 120 1430 0 1 {name=l85 lab=w4}
 C {lab_pin.sym} 120 1400 0 1 {name=l86 lab=vss}
-T {slice switch, low density keeps its drop small} 260 1390 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 1400 0 0 {name=Nw4c model=nmos_slvt l=20n nfin=4}
+T {slice switch, widened with its 5-fin slice to keep the drop} 260 1390 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 1400 0 0 {name=Nw4c model=nmos_slvt l=20n nfin=5}
 C {lab_pin.sym} 1020 1370 0 1 {name=l87 lab=ib}
 C {lab_pin.sym} 980 1400 0 0 {name=l88 lab=band0}
 C {lab_pin.sym} 1020 1430 0 1 {name=l89 lab=w4}
 C {lab_pin.sym} 1020 1400 0 1 {name=l90 lab=vss}
-T {slice switch, low density keeps its drop small} 1160 1390 0 0 0.2 0.2 {}
-C {nfet.sym} 100 1510 0 0 {name=Ns5 model=nmos_slvt l=40n nfin=4}
+T {slice switch, widened with its 5-fin slice to keep the drop} 1160 1390 0 0 0.2 0.2 {}
+C {nfet.sym} 100 1510 0 0 {name=Ns5 model=nmos_slvt l=40n nfin=5}
 C {lab_pin.sym} 120 1480 0 1 {name=l91 lab=s5}
 C {lab_pin.sym} 80 1510 0 0 {name=l92 lab=sense}
 C {lab_pin.sym} 120 1540 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 120 1510 0 1 {name=l94 lab=vss}
-T {band slice at Iu/3 per fin, fins follow the geometric steps} 260 1500 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 1510 0 0 {name=Nw5a model=nmos_slvt l=20n nfin=4}
+T {band slice at Iu/3 per fin, fins set from the measured frequency steps} 260 1500 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 1510 0 0 {name=Nw5a model=nmos_slvt l=20n nfin=5}
 C {lab_pin.sym} 1020 1480 0 1 {name=l95 lab=w5}
 C {lab_pin.sym} 980 1510 0 0 {name=l96 lab=band2}
 C {lab_pin.sym} 1020 1540 0 1 {name=l97 lab=s5}
 C {lab_pin.sym} 1020 1510 0 1 {name=l98 lab=vss}
-T {slice switch, low density keeps its drop small} 1160 1500 0 0 0.2 0.2 {}
-C {nfet.sym} 100 1620 0 0 {name=Nw5b model=nmos_slvt l=20n nfin=4}
+T {slice switch, widened with its 5-fin slice to keep the drop} 1160 1500 0 0 0.2 0.2 {}
+C {nfet.sym} 100 1620 0 0 {name=Nw5b model=nmos_slvt l=20n nfin=5}
 C {lab_pin.sym} 120 1590 0 1 {name=l99 lab=ib}
 C {lab_pin.sym} 80 1620 0 0 {name=l100 lab=band1}
 C {lab_pin.sym} 120 1650 0 1 {name=l101 lab=w5}
 C {lab_pin.sym} 120 1620 0 1 {name=l102 lab=vss}
-T {slice switch, low density keeps its drop small} 260 1610 0 0 0.2 0.2 {}
+T {slice switch, widened with its 5-fin slice to keep the drop} 260 1610 0 0 0.2 0.2 {}
 C {nfet.sym} 1000 1620 0 0 {name=Ns6 model=nmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 1020 1590 0 1 {name=l103 lab=s6}
 C {lab_pin.sym} 980 1620 0 0 {name=l104 lab=sense}
 C {lab_pin.sym} 1020 1650 0 1 {name=l105 lab=vss}
 C {lab_pin.sym} 1020 1620 0 1 {name=l106 lab=vss}
-T {band slice at Iu/3 per fin, fins follow the geometric steps} 1160 1610 0 0 0.2 0.2 {}
+T {band slice at Iu/3 per fin, fins set from the measured frequency steps} 1160 1610 0 0 0.2 0.2 {}
 C {nfet.sym} 100 1730 0 0 {name=Nw6a model=nmos_slvt l=20n nfin=6}
 C {lab_pin.sym} 120 1700 0 1 {name=l107 lab=w6a}
 C {lab_pin.sym} 80 1730 0 0 {name=l108 lab=band2}
