@@ -36,8 +36,8 @@ Plan review
      - Logic bench cases ``cold_*`` at tt, ss and ff for N = 10 to 18 on the
        band tables recorded from the ``vco`` bench: each keeps the band that
        the table's counts predict and locks with the control inside its
-       range. N = 12 at ff ends in ``search_fail`` and is a listed miss of
-       the band table (``band_step`` in ``signoff/pending``).
+       range, N = 12 at ff among them since the band slices were set for
+       steps of at most 1.20.
    * - R3
      - Lock judged on window counts accepts an oscillator 1.2 % low and drops a
        true lock on an edge-coincident Gray sample.
@@ -348,7 +348,7 @@ Review of the revised plan
      - serious
      - Accept 64 +- 7.
      - Logic bench cases ``midway_*``, a target midway between every pair of
-       adjacent band centres at tt, ss and ff. Where the band table's step is
-       above about 1.26 (bands 1 and 2 at tt and ff) both counts lie outside
-       64 +- 7 and the search ends in ``search_fail``; those two are listed
-       misses of the band table (``band_step`` in ``signoff/pending``).
+       adjacent band centres at tt, ss and ff, each of which locks. Before
+       the band slices were set for even steps, the step of 1.28 at tt and
+       1.31 at ff between bands 1 and 2 left both counts outside 64 +- 7 there
+       (``doc/notes/band-steps.md``).

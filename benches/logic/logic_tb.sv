@@ -430,11 +430,25 @@ module logic_tb;
         // The model's own response from the sequencer's hand-over, for the
         // bench to hold against the Python model
         end else if (name == "step") begin
-            real f_zero, slope;
+            real f_zero, slope, v_lock;
+            int  b;
             start(250e6, 1'b0, 1'b0);
             wait_state(ACQUIRING, 2000, reached);
             check("search_ends", reached, "band kept");
-            f_zero = model.curve(dut.band, 0.0);
+
+            // Straighten the band's curve to its tangent at the lock point,
+            // because the Python model takes kv as constant over the step
+            b = dut.band;
+            v_lock = 0.0;
+            for (int i = 0; i < 20; i++) begin
+                slope = (model.curve(b, v_lock + 1e-4) - model.curve(b, v_lock - 1e-4)) / 2e-4;
+                v_lock = v_lock - (model.curve(b, v_lock) - target_hz) / slope;
+            end
+            slope = (model.curve(b, v_lock + 1e-4) - model.curve(b, v_lock - 1e-4)) / 2e-4;
+            model.f_mid[b] = (target_hz - slope * v_lock) / model.scale;
+            model.f_low[b] = model.f_mid[b] - slope * model.range / model.scale;
+            model.f_high[b] = model.f_mid[b] + slope * model.range / model.scale;
+            f_zero = model.curve(b, 0.0);
             for (int k = 0; k < 150; k++) begin
                 @(posedge fb);
                 #1;

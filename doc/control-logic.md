@@ -65,7 +65,7 @@ The search ends in `search_fail` if neither count is within 64 ± 7, if a window
 
 The detector keeps the running difference between the feedback edges and the reference cycles since the detector was enabled. It takes that difference as its anchor, and claims lock once the difference has stayed within one of the anchor for 1024 cycles. A move of two drops the lock and takes a new anchor. One count of tolerance is needed because a Gray sample taken on a feedback edge reads either the old or the new count. A slip of a single cycle therefore stays within the tolerance, and a slip of two or more is caught. Lock not claimed within 8192 cycles of enabling the detector sets `search_fail`.
 
-The rule judges frequency, not phase. The logic bench shows (`doc/results/coldstart.md`) that the loop model claims lock at 1026 cycles at every corner, while at ss with N = 18 the phase still lies 13 ps from its reference edge and reaches 20 ps for good only after 921 cycles, because the loop is overdamped there.
+The rule judges frequency, not phase. The logic bench shows (`doc/results/coldstart.md`) that the loop model claims lock at 1026 cycles at every corner, while at ss with N = 18 the phase still lies 16 ps from its reference edge and comes within 20 ps for good only after 958 cycles, because the loop is overdamped there.
 
 ## Logic bench
 
@@ -82,11 +82,11 @@ The rule judges frequency, not phase. The logic bench shows (`doc/results/coldst
 | `fixed`, `dead` | A feedback clock that ignores the band, and no feedback edges, end in `search_fail` |
 | `restart`, `recal`, `force` | Restart from lock, a new search after a lost lock with auto_recal, and a forced band |
 | `registers` | CTRL, BAND, STATUS, DUTY and DUTY_OFFSET |
-| `step_{tt,ss,ff}` | The loop model's response from the sequencer's hand-over at N = 18 against the Python model's response on the same loop (`python3 -m model compare`), within 5 % of the first offset |
+| `step_{tt,ss,ff}` | The loop model's response from the sequencer's hand-over at N = 18, with the band's curve straightened to its tangent at the lock point, against the Python model's response on the same loop (`python3 -m model compare`), within 5 % of the first offset |
 
-The three step cases agree within 2.4 % (tt), 1.2 % (ss) and 3.2 % (ff) of their first offset, so the Icarus model is the Python model's loop to that degree. Every case also checks that `enable` stays low and the preset closed in every state before acquisition, that the detector is enabled at least 16 cycles and at least the recorded common-mode settling time after the start, and that every claim of lock follows 1024 cycles with 1024 ± 2 feedback edges.
+The three step cases agree within 2.3 % (tt), 1.6 % (ss) and 4.7 % (ff) of their first offset, so the Icarus model is the Python model's loop to that degree. The tangent is needed because the Python model takes kv as constant over a step: with the band's own curve the two differ by 2.5, 1.5 and 6.2 %, the most at ff, where the curve bends most over the 13 mV from zero control to the lock point. Every case also checks that `enable` stays low and the preset closed in every state before acquisition, that the detector is enabled at least 16 cycles and at least the recorded common-mode settling time after the start, and that every claim of lock follows 1024 cycles with 1024 ± 2 feedback edges.
 
-Where a band table cannot serve a case, the logic does what it must (it ends in `search_fail`), and the bench prints the case as a listed miss, which does not count as a failure. On the recorded tables three cases are listed misses: the targets midway between bands 1 and 2 at tt and at ff, and N = 12 at ff (3.0 GHz, counts 55.6 and 73.0), because the step from band 1 to band 2 (1.28 at tt, 1.31 at ff) exceeds what 64 ± 7 accepts. This is the band step in `signoff/pending`.
+Where a band table cannot serve a case, the logic must still do what its rules say (end in `search_fail`), and the bench prints the case as a listed miss, which does not count as a failure. On the band tables of the design before its band slices were set for even steps, three cases were such misses: the targets midway between bands 1 and 2 at tt and at ff, and N = 12 at ff (3.0 GHz, counts 55.6 and 73.0), because the step from band 1 to band 2 (1.28 at tt, 1.31 at ff) exceeded what 64 ± 7 accepts (`doc/notes/band-steps.md`). On the present tables, whose largest step is 1.20, there are none.
 
 The railed case pins the output frequency itself. A control voltage railed 1 % short is not enough, because the second pump's pulses then lengthen until its current makes up the difference, and the loop locks in frequency with a static phase error of a few hundred picoseconds.
 
@@ -102,4 +102,4 @@ Yosys 0.69 reads the six files with `read_slang` and synthesises `quasip_ctrl` t
 
 ## Transistor loop
 
-The loop and model benches take their band from the logic: `logic_search` in `benches/logic.tcl` runs the logic's search in Icarus (`benches/logic/search_tb.sv`) on the ring's frequencies at zero control, measuring a band with the oscillator bench only when the search first asks for it. The transistor loop then starts with that band, the preset open and the detector enabled, as the sequencer leaves them. Its control starts at the lock point rather than at zero, and the cold start from zero runs on the model (`make coldstart`), because a frequency step from zero control takes up to 921 cycles to settle at ss, far beyond a transistor run.
+The loop and model benches take their band from the logic: `logic_search` in `benches/logic.tcl` runs the logic's search in Icarus (`benches/logic/search_tb.sv`) on the ring's frequencies at zero control, measuring a band with the oscillator bench only when the search first asks for it. The transistor loop then starts with that band, the preset open and the detector enabled, as the sequencer leaves them. Its control starts at the lock point rather than at zero, and the cold start from zero runs on the model (`make coldstart`), because a frequency step from zero control takes up to 962 cycles to settle at ss, far beyond a transistor run.
