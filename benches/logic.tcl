@@ -276,8 +276,9 @@ proc logic_search {setup target common} {
             return [list $band $visited]
         }
         if {[regexp -line {^search_fail$} $output]} {
-            error [format "the logic's band search found no band for %.3f GHz: %s" [expr {$target / 1e9}] \
-                [join $windows ", "]]
+            return -code error -errorcode [list QUASIP SEARCH_FAIL $visited] \
+                [format "the logic's band search found no band for %.3f GHz: %s" [expr {$target / 1e9}] \
+                    [join $windows ", "]]
         }
         error "the band search run printed no result: $output"
     }

@@ -56,9 +56,31 @@ rtien vcn vcmref 10k
 }
 
 # Band that the control logic's search keeps, then that band over the
-# control range
-proc operating_point {setup target common {ends 1}} {
-    lassign [logic_search $setup $target $common] band visited
+# control range. Where the search fails, the loop can't start, so the loop
+# bench stops; with fallback set, the model and pushing benches go on in the
+# visited band whose count lies nearest 64, where the loop would rail, and
+# say so.
+proc operating_point {setup target common {ends 1} {fallback 0}} {
+    set failed 0
+    try {
+        lassign [logic_search $setup $target $common] band visited
+    } trap {QUASIP SEARCH_FAIL} {message options} {
+        if {!$fallback} {
+            return -options $options $message
+        }
+        set visited [lindex [dict get $options -errorcode] 2]
+        set band ""
+        dict for {visit frequency} $visited {
+            set distance [expr {abs(64.0 * $frequency / $target - 64.0)}]
+            if {$band eq "" || $distance < $best} {
+                set band $visit
+                set best $distance
+            }
+        }
+        set failed 1
+        puts stderr [format "operating point: %s; the bench goes on in band %d, the visited band whose count lies nearest 64" \
+            $message $band]
+    }
 
     # Sweep that band over the control range, or its middle half alone
     set range [control_range]
@@ -82,7 +104,7 @@ proc operating_point {setup target common {ends 1}} {
     } else {
         set vd [measure::control_for $points $target]
     }
-    set result [dict create band $band vd $vd points $points kv [measure::slope_at $points $vd]]
+    set result [dict create band $band vd $vd points $points kv [measure::slope_at $points $vd] search_failed $failed]
     if {!$ends} {
         puts stderr [format "operating point for %.3f GHz: band %d, vd %+.4f V, kv %.3g Hz/V" \
             [expr {$target / 1e9}] $band $vd [dict get $result kv]]
@@ -119,9 +141,9 @@ proc filter_capacitance {setup} {
 }
 
 # Every loop parameter at one N, measured at this corner
-proc loop_parameters {setup ndiv common} {
+proc loop_parameters {setup ndiv common {fallback 0}} {
     set target [expr {$ndiv * 250e6}]
-    set point [operating_point $setup $target $common]
+    set point [operating_point $setup $target $common 1 $fallback]
     set band [dict get $point band]
     set vd [dict get $point vd]
     set currents [pump_currents $setup $band $common]
@@ -132,6 +154,7 @@ proc loop_parameters {setup ndiv common} {
         kv_hz_per_v [dict get $point kv] \
         kv_low_hz_per_v [dict get $point kv_low] kv_high_hz_per_v [dict get $point kv_high] \
         dfdi_hz_per_a $dfdi band $band vd $vd points [dict get $point points] \
+        search_failed [dict get $point search_failed] \
         idle2_a [dict get $currents idle2]]
 }
 
@@ -157,7 +180,8 @@ proc bench_model {} {
     set setup [corner]
     set common [common_reference $setup]
     foreach ndiv {10 18} {
-        set parameters [loop_parameters $setup $ndiv $common]
+        set parameters [loop_parameters $setup $ndiv $common 1]
+        measure::figure search_fail_n$ndiv [dict get $parameters search_failed]
         set path [write_parameters [file join [dict get $setup dir] model_n$ndiv.txt] $parameters]
         set figures [run_model bandwidth $path]
         measure::figure f3db_n${ndiv}_mhz [dict get $figures f3db_mhz]

@@ -19,7 +19,7 @@ proc bench_push {} {
 
     # Find the common mode, then the band and control nearest 4.5 GHz
     set common [common_reference $setup]
-    set point [operating_point $setup 4.5e9 $common 0]
+    set point [operating_point $setup 4.5e9 $common 0 1]
     set band [dict get $point band]
     set vd [dict get $point vd]
 

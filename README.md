@@ -97,32 +97,40 @@ The loop reports `locked = 1` only if over the last 20 reference cycles of the r
 
 ## Results
 
-Results are in the table below, from one clean-clone `signoff run` (`make test`) of commit befd2cd, whose circuits and benches are the ones committed here, at tt (0.70 V, 25 C), ss (0.665 V, 125 C, capacitors and resistors +20 %) and ff (0.735 V, -40 C, capacitors and resistors -20 %). "Schematic" figures come from the exported leaves simulated in ngspice, "model" figures from the phase-domain model fed with schematic measurements at the same corner. Loop rows are at N = 18 unless the row says N = 10.
+Results are in the table below, from one clean-clone `signoff run` (`make test`) of commit c731691, whose circuits, logic and benches are the ones committed here, at tt (0.70 V, 25 C), ss (0.665 V, 125 C, capacitors and resistors +20 %) and ff (0.735 V, -40 C, capacitors and resistors -20 %). "Schematic" figures come from the exported leaves simulated in ngspice, "model" figures from the phase-domain model fed with schematic measurements at the same corner, and "estimate" marks the jitter figures, which come from the model with device noise from `.noise` and the ring's impulse sensitivity from a transient. Loop rows are at N = 18 unless the row says N = 10.
 
 | Row | Limit | tt | ss | ff | Source, bench | Status |
 |---|---|---|---|---|---|---|
 | output_low (fmin) | at most 2.5 GHz | 1.46 | 1.56 | 1.54 | schematic, vco | met |
 | output_high (fmax) | at least 4.5 GHz | 6.71 | 4.72 | 8.92 | schematic, vco | met |
-| band_overlap | at least 10 % | 77.6 | 49.7 | 82.9 | schematic, vco | met |
-| swing_variation | at most 10 % | 7.5 | 5.0 | 15.0 | schematic, vco | missed at ff (pending) |
-| pushing | at most 0.2 %/% | 0.40 | 1.01 | 0.19 | schematic, push | missed at tt and ss (pending) |
-| static_phase_mismatch (\|mean\| + 3 sigma, 30 seeds) | at most 20 ps | 16.4 | 15.7 | 18.0 | schematic, pfdcp | met |
-| bandwidth_n10 | 6.25 to 12.5 MHz | 9.94 | 7.87 | 9.65 | model, model | met |
-| bandwidth_n18 | 6.25 to 12.5 MHz | 9.01 | 7.76 | 10.07 | model, model | met |
-| peaking_n10 | at most 1.5 dB | 0.52 | 0.26 | 1.10 | model, model | met |
-| peaking_n18 | at most 1.5 dB | 0.60 | 0.15 | 1.16 | model, model | met |
+| band_overlap | at least 10 % | 73.7 | 42.8 | 83.1 | schematic, vco | met |
+| swing_variation | at most 10 % | 8.1 | 4.9 | 15.0 | schematic, vco | missed at ff (pending) |
+| pushing | at most 0.2 %/% | 0.50 | 1.01 | 0.24 | schematic, push | missed (pending) |
+| static_phase_mismatch (\|mean\| + 3 sigma, 30 seeds) | at most 20 ps | 17.2 | 16.3 | 18.9 | schematic, pfdcp | met |
+| bandwidth_n10 | 6.25 to 12.5 MHz | 9.95 | 8.22 | 9.64 | model, model | met |
+| bandwidth_n18 | 6.25 to 12.5 MHz | 9.06 | 7.76 | 10.31 | model, model | met |
+| peaking_n10 | at most 1.5 dB | 0.52 | 0.25 | 1.10 | model, model | met |
+| peaking_n18 | at most 1.5 dB | 0.59 | 0.15 | 1.08 | model, model | met |
 | lock_typical, N = 10 | locked | 1 | | | schematic, loop | met |
 | lock_typical and lock, N = 18 | locked | 1 | 1 | 1 (two runs) | schematic, loop; at ff the settling run and the short run | met |
-| static_phase | at most 20 ps | +1.90 (N = 10: +3.91) | +12.04 | -0.39 (settling run) | schematic, loop | met |
-| power | at most 20 mW | 0.97 (N = 10: 0.67) | 0.82 | 1.23 (short run) | schematic, loop | met |
-| model_agreement | at most 20 % | 10.3 (N = 10: 9.4) | 6.4 | 12.5 (short run; settling run 7.4) | schematic and model, loop | met |
-| random_jitter and the stretch rows | | | | | model | not built (pending) |
-| duty_monitor, logic and flow rows | | | | | | not built (pending) |
+| static_phase | at most 20 ps | +4.28 (N = 10: +3.94) | +12.02 | +2.03 (settling run) | schematic, loop | met |
+| power | at most 20 mW | 0.95 (N = 10: 0.67) | 0.82 | 1.19 (short run) | schematic, loop | met |
+| model_agreement | at most 20 % | 10.1 (N = 10: 9.4) | 6.4 | 12.2 (short run; settling run 6.3) | schematic and model, loop | met |
+| random_jitter, rms, 10 kHz to 100 MHz | at most 4 ps at ss | 16.5 | 15.8 | 15.9 | estimate, model | missed at ss (pending) |
+| random_jitter_stretch | at most 3 ps | 16.5 | 15.8 | 15.9 | estimate, model | missed (stretch) |
+| supply_jitter_stretch, peak to peak | at most 4 ps | 12.4 | 26.3 | 5.8 | estimate from schematic pushing, model | missed (stretch) |
+| logic_bench (failed checks) | 0 | 0 | | | Icarus around the model, logic | met |
+| logic_reset (unknown output bits) | 0 | 0 | | | Icarus, logic | met |
+| duty_monitor and flow rows | | | | | | not built (pending) |
 
-The loop runs took 57 reference cycles at tt with N = 18, 35 with N = 10 and 39 at ss, as the model planned them, and settled from a start 30 ps beyond the static offset to a spread of 0.82 ps, 0.28 ps and 0.70 ps and a drift of +0.67 ps, +0.11 ps and -0.43 ps over their last 20 cycles. At ff the model needs 70 cycles, more than the 60 that fit a 30-minute transistor run, so two runs serve there: the settling run, with the detector, pumps, filter and bias generator as transistors and a behavioural oscillator and dividers fitted to the oscillator bench, locked in its 70 cycles (spread 0.56 ps, drift +0.57 ps), and the ten-cycle transistor run from the same start kept its count and corrected from +29.8 ps to -3.9 ps about the lock point. A whole transistor run at ff (schematic, a scratch run of the loop bench outside CI on the circuits committed here, with the limit raised to 75 cycles and before the lock point's shift was measured) locked in 74 cycles with a static phase of +0.92 ps but took 36 minutes (`doc/notes/loop-ff-run-length.md`). The common mode of the filter settles 233 ns (tt), 666 ns (ss) and 76 ns (ff) after power-up in the pfdcp bench. The planted faults are caught: the up and down mirror slip raises `offset_ps` to 46 to 54 ps, and the second pump's doubled bias mirror raises the N = 18 bandwidth to 13.4 to 20.9 MHz.
+The loop runs took 57 reference cycles at tt with N = 18, 35 with N = 10 and 39 at ss, as the model planned them, and settled from a start 30 ps beyond the static offset to a spread of 0.33 ps, 0.33 ps and 0.71 ps and a drift of +0.07 ps, +0.13 ps and -0.37 ps over their last 20 cycles. At ff the model needs 69 cycles, more than the 60 that fit a 30-minute transistor run, so two runs serve there: the settling run, with the detector, pumps, filter and bias generator as transistors and a behavioural oscillator and dividers fitted to the oscillator bench, locked in its 69 cycles (spread 0.76 ps, drift +0.76 ps), and the ten-cycle transistor run from the same start kept its count and corrected from +29.8 ps to -5.3 ps about the lock point. Every loop run took its band from the control logic's search. The common mode of the filter settles 234 ns (tt), 666 ns (ss) and 76 ns (ff) after power-up in the pfdcp bench, inside the sequencer's wait of 1024 ns.
 
-Plots of the tuning curves and of the lock at tt, N = 18, with the model beside it, are in `doc/plots/` (made by `make plots` from that run's logs).
+The random jitter estimate is dominated by the ring stages (14.9 ps of the 15.8 ps at ss), then the bias generator (4.7 ps), the second pump (1.5 ps), the first pump (0.5 ps) and the dividers (0.04 ps). The ring runs at about 0.5 mW, and the estimate puts 3 ps from the ring at about 25 times that power (`signoff/pending`, rows random_jitter and ring_power). The supply jitter follows the measured pushing. The logic bench ran 54 cases with 459 checks and no failure, and the cold start at every corner and N locks on the model (`doc/results/coldstart.md`). The planted faults are caught: the up and down mirror slip raises `offset_ps`, the second pump's doubled bias mirror raises the N = 18 bandwidth, and the band search with its comparison turned round fails the logic bench.
+
+Plots of the tuning curves, of the lock at tt, N = 18, with the model beside it, and of the phase noise by source at ss are in `doc/plots/`, made from that run's logs by `make plots` and `scripts/phase_noise.py`.
 
 ## Known gaps
 
-Rows that are not met and parts that are not built stand in `signoff/pending` with their figures and reasons, and `make test` prints that list. The rows still missed after three recorded attempts are the swing variation at ff and the supply pushing at tt and ss. At ff the loop needs more cycles than a 30-minute transistor run holds, so its lock rests on the settling run, whose oscillator and dividers are behavioural, and on ten transistor cycles; a whole transistor run there (schematic, the scratch run of 74 cycles and 36 minutes above) locked too. The pump's chopped sources make the static phase offset move with the control voltage, the steering pair's gm spreads widely over corners, and the control logic, the jitter estimate, the duty-cycle sensor and the logic's flow are not built yet. Resistors and capacitors are ideal, because the kit has neither, and carry the specification's 20 % spread through `rscale` and `cscale`.
+Rows that are not met and parts that are not built stand in `signoff/pending` with their figures and reasons, and `make test` prints that list. The rows still missed after three recorded attempts are the swing variation at ff and the supply pushing. The band slices were set for frequency steps of at most 1.20 (`doc/notes/band-steps.md`), so that the search finds every N at every corner, and that raised the swing variation at tt from 7.5 to 8.1 % and the pushing at 4.5 GHz from 0.40 to 0.50 %/% at tt and from 0.19 to 0.24 %/% at ff, because the 4.5 GHz lock now sits further up its band's control range. The random jitter estimate (15.8 ps at ss) is four times its row, because the ring runs at a seventh of its power budget.
+
+At ff the loop needs more cycles than a 30-minute transistor run holds, so its lock rests on the settling run, whose oscillator and dividers are behavioural, and on ten transistor cycles. A whole transistor run there (schematic, a scratch run of the loop bench on an earlier design of the band slices, outside CI) locked in 74 cycles but took 36 minutes (`doc/notes/loop-ff-run-length.md`). The transistor loop starts at its lock point in the state that the sequencer leaves, and the cold start from zero control runs on the model only. The pump's chopped sources make the static phase offset move with the control voltage, the steering pair's gm spreads widely over corners, so the loop settles slowly at ss, and the duty-cycle sensor and the logic's flow are not built yet. Resistors and capacitors are ideal, because the kit has neither, and carry the specification's 20 % spread through `rscale` and `cscale`.

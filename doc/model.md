@@ -165,27 +165,27 @@ Pushing is measured in the model bench at its own corner with the pushing bench'
 
 ### Figures at ss
 
-These figures come from `signoff sim signoff/quasip.toml model --corner ss` on commit cdd1256 (schematic-fed model estimate). The run folder's `jitter` folder holds the tables, and `doc/plots/phase_noise_ss.png` shows L(f) of each source from the same run.
+These figures come from the model bench at ss in the clean-clone sign-off run of commit c731691 (schematic-fed model estimate). The run folder's `jitter` folder holds the tables, and `doc/plots/phase_noise_ss.png` shows L(f) of each source from the same run.
 
 | Figure | Value |
 |---|---|
-| `rj_ps` | 15.86 ps |
-| `rj_ring_ps` | 15.06 ps |
+| `rj_ps` | 15.76 ps |
+| `rj_ring_ps` | 14.95 ps |
 | `rj_bias_ps` | 4.71 ps |
 | `rj_pump2_ps` | 1.54 ps |
 | `rj_pump1_ps` | 0.48 ps |
 | `rj_divider_ps` | 0.04 ps |
 | `sj_pp_ps` | 26.3 ps |
 | Pushing | 1.006 %/% |
-| ISF at ph0p, rms and DC | 0.263 and +0.006 rad/fC (0.098 and +0.002 normalised) |
+| ISF at ph0p, rms and DC | 0.263 and +0.018 rad/fC (0.097 and +0.007 normalised) |
 | ph0p capacitance and swing | 3.60 fF, 0.206 V peak-to-peak |
-| Kick | 4 aC, 0.54 % of the swing charge, largest phase shift 2.2 mrad |
-| Fit residual of the crossings | 0.67 fs rms |
+| Kick | 4 aC, 0.54 % of the swing charge, largest phase shift 2.4 mrad |
+| Fit residual of the crossings | 0.51 fs rms |
 | Pump pulse with the edges together | 51.1 ps |
 
-The ring dominates, and its noise alone is about four times the 4 ps row, so the estimate misses the row at ss. Pushing sets the supply jitter, and at 1 %/% it gives more than six times the 4 ps stretch goal. At tt the same command on the same commit gives 17.2 ps and 10.0 ps.
+The ring dominates, and its noise alone is about four times the 4 ps row, so the estimate misses the row at ss. Pushing sets the supply jitter, and at 1 %/% it gives more than six times the 4 ps stretch goal. The same run gives 16.5 ps and 12.4 ps at tt and 15.9 ps and 5.8 ps at ff.
 
-The jitter part took 277 s of that run, of which the kick transient took 150 s and the three pushing runs 103 s. The machine was shared, and the bench's other runs took 1.75 times as long as in a run of the bench without its jitter part at ss on commit 1b52eaf (3.7 minutes), so the part needs about 2.6 minutes on an idle machine.
+The jitter part took 298 s of the ss run and 263 s of the tt run, of which the kick transient and the three pushing runs take the most.
 
 ## Limits
 

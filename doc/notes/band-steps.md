@@ -87,4 +87,6 @@ The design takes variant A2. Both variants meet the step that the band search ne
 
 The oscillator bench on the committed circuit (scratch `signoff sim` runs of the vco bench at tt, ss and ff on the schematic) repeats the A2 figures above: fmin 1.463, 1.559 and 1.540 GHz, fmax 6.715, 4.725 and 8.922 GHz, overlap 73.7, 42.8 and 83.1 %, swing variation 8.07, 4.95 and 15.02 %. The logic bench, on band tables recorded from those runs, finds every N at every corner (`doc/results/coldstart.md`), N = 12 at ff among them.
 
+The clean-clone sign-off run of commit c731691 then found the pushing at 4.5 GHz up from 0.40 to 0.50 %/% at tt and from 0.19 to 0.24 %/% at ff (push bench, schematic), because the lock at 4.5 GHz moved from +0.005 V to +0.013 V of control at tt and from +0.000 V to +0.013 V at ff, where band 5's and band 4's currents fell. Pushing was already missed at tt and ss, and the band search's reach at every N is worth more than those figures.
+
 The drift run over temperature (`doc/results/drift.md`) was made on the recorded slices. Its bands 0 and 7 keep their currents, and band 4 now runs at 24 fins in place of 26.
