@@ -97,7 +97,7 @@ The loop reports `locked = 1` only if over the last 20 reference cycles of the r
 
 ## Results
 
-Results are in the table below, from one clean-clone `signoff run` (`make test`) of commit c731691, whose circuits, logic and benches are the ones committed here, at tt (0.70 V, 25 C), ss (0.665 V, 125 C, capacitors and resistors +20 %) and ff (0.735 V, -40 C, capacitors and resistors -20 %). "Schematic" figures come from the exported leaves simulated in ngspice, "model" figures from the phase-domain model fed with schematic measurements at the same corner, and "estimate" marks the jitter figures, which come from the model with device noise from `.noise` and the ring's impulse sensitivity from a transient. Loop rows are at N = 18 unless the row says N = 10.
+Results are in the table below, from one clean-clone `signoff run` (`make test`) of commit c731691, whose circuits and logic are the ones committed here (the benches since go on in the nearest band where the logic's search fails, which happens in no run of the design, only under the planted second-pump fault), at tt (0.70 V, 25 C), ss (0.665 V, 125 C, capacitors and resistors +20 %) and ff (0.735 V, -40 C, capacitors and resistors -20 %). "Schematic" figures come from the exported leaves simulated in ngspice, "model" figures from the phase-domain model fed with schematic measurements at the same corner, and "estimate" marks the jitter figures, which come from the model with device noise from `.noise` and the ring's impulse sensitivity from a transient. Loop rows are at N = 18 unless the row says N = 10.
 
 | Row | Limit | tt | ss | ff | Source, bench | Status |
 |---|---|---|---|---|---|---|
