@@ -8,8 +8,11 @@ set jitter_kick_charge 4e-18
 set jitter_settle 4e-9
 set jitter_lead 4
 
-# Noise sweep of every .noise run
-set jitter_sweep "dec 10 1e3 1e10"
+# Noise sweep of every .noise run. The ring term reads the stage's noise at
+# the ring's harmonics, up to the sixth at 4.5 GHz at ss, so the sweep runs
+# to 100 GHz; the kit's devices stay within a few dB of their 20 GHz level
+# up to 1 THz at the stage's outputs.
+set jitter_sweep "dec 10 1e3 1e11"
 
 # Deck head with the supply at its DC value, for operating-point analyses,
 # and the sparse solver, because KLU breaks .noise
@@ -521,6 +524,8 @@ proc jitter_estimate {setup common parameters path} {
     foreach name {ring bias pump2 pump1 divider} {
         measure::figure rj_${name}_ps [dict get $figures rj_${name}_ps]
     }
+    measure::figure ring_free_l1mhz_dbc [dict get $figures ring_free_l1mhz_dbc]
+    measure::figure ring_harmonics [dict get $figures ring_harmonics]
     measure::figure sj_pp_ps [dict get $figures sj_pp_ps]
     measure::figure pushing_pct_per_pct $pushing
     foreach name {isf_rms isf_dc kick_swing_pct kick_phase_max_rad} {

@@ -14,6 +14,8 @@ BAND_LOW_HZ = 1e4
 BAND_HIGH_HZ = 1e8
 BAND_POINTS = 600
 WHITE_HZ = 3e8
+HARMONIC_REMAINDER = 0.01
+RING_OFFSET_HZ = 1e6
 SUPPLY_PP_V = 0.010
 SUPPLY_HZ = 1e8
 RECOVERY_PERIODS = 0.75
@@ -63,7 +65,7 @@ def read_text(path):
         raise ModelError(f"{path}: not a text file") from None
 
 
-def read_settings(path):
+def parse_settings(path):
     values = {}
     for number, line in enumerate(read_text(path).splitlines(), start=1):
         line = line.split("#", 1)[0].strip()
@@ -79,6 +81,11 @@ def read_settings(path):
         values[name] = finite_number(value, f"{path} line {number}: {name}")
         if name != "pushing" and values[name] <= 0:
             raise ModelError(f"{path} line {number}: {name} must be positive: '{value}'")
+    return values
+
+
+def read_settings(path):
+    values = parse_settings(path)
     missing = [name for name in SETTINGS if name not in values]
     if missing:
         raise ModelError(f"{path}: missing " + ", ".join(missing))
@@ -218,7 +225,8 @@ def periodic_interpolate(phases, values, points):
     return np.interp(points, x, y)
 
 
-def read_stage(path):
+def read_stage(path, top):
+    # Spectra must reach the highest harmonic that the ring term reads
     table = read_table(path, ("phase", "frequency_hz", "differential_a2_per_hz", "common_a2_per_hz"))
     phases = np.unique(table[:, 0])
     if phases.size < 4 or np.any(phases < 0) or np.any(phases >= 1):
@@ -229,11 +237,87 @@ def read_stage(path):
         frequency = rows[:, 1]
         if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0) or np.any(rows[:, 2:] < 0):
             raise ModelError(f"{path}: phase {phase:g} has a bad spectrum")
-        if frequency[0] > BAND_LOW_HZ or frequency[-1] < WHITE_HZ:
-            raise ModelError(f"{path}: phase {phase:g} does not span {BAND_LOW_HZ:.3g} to {WHITE_HZ:.3g} Hz")
+        if frequency[0] > BAND_LOW_HZ:
+            raise ModelError(f"{path}: phase {phase:g} starts at {frequency[0]:.3g} Hz, above {BAND_LOW_HZ:.3g} Hz")
+        if frequency[-1] < top:
+            raise ModelError(f"{path}: phase {phase:g} ends at {frequency[-1]:.3g} Hz, "
+                             f"but the ring term needs the noise up to {top:.4g} Hz")
         spectra["differential"].append((frequency, rows[:, 2]))
         spectra["common"].append((frequency, rows[:, 3]))
     return phases, spectra
+
+
+def fourier(phases, values, k):
+    # Coefficient k of a sampled periodic function, by the periodic trapezoid
+    x = np.concatenate([phases, [phases[0] + 1.0]])
+    y = np.concatenate([values, [values[0]]]) * np.exp(-2j * math.pi * k * x)
+    return complex(np.sum((y[1:] + y[:-1]) / 2 * np.diff(x)))
+
+
+def harmonic_count(isf):
+    # Fewest harmonics that leave under HARMONIC_REMAINDER of the ISF's power
+    # beyond them; the kicks resolve harmonics up to half their count
+    total = cycle_mean(isf.phases, isf.gamma ** 2)
+    captured = abs(fourier(isf.phases, isf.gamma, 0)) ** 2
+    for n in range(1, isf.phases.size // 2 + 1):
+        captured += 2 * abs(fourier(isf.phases, isf.gamma, n)) ** 2
+        if total - captured < HARMONIC_REMAINDER * total:
+            return n
+    raise ModelError(f"the ISF keeps {100 * (1 - captured / total):.1f} % of its power beyond harmonic "
+                     f"{isf.phases.size // 2}, the highest that {isf.phases.size} kicks resolve")
+
+
+def stage_amplitude(isf, phases, spectra, points):
+    # Noise amplitude at the kicks' phases, one row a frequency
+    levels = np.array([log_interpolate(*spectrum, points) for spectrum in spectra])
+    return np.array([periodic_interpolate(phases, np.sqrt(levels[:, i]), isf.phases) for i in range(points.size)])
+
+
+def ring_noise(isf, stages, phases, spectra, frequency):
+    # A stage's outputs are the kicked node and the one half a cycle later,
+    # so a differential current sees the difference of the two ISFs and a
+    # common-mode current their sum. Harmonic k of the ISF times the noise
+    # amplitude over the cycle takes the noise at k f0, and the DC term the
+    # noise at the offset itself, flicker included. The ISF's power beyond
+    # the last harmonic is taken at that harmonic's noise.
+    f0 = 1 / isf.period
+    lowest = max(spectrum[0][0] for mode in spectra.values() for spectrum in mode)
+    if np.min(frequency) < lowest:
+        raise ModelError(f"offset {np.min(frequency):.3g} Hz lies below the stage table, which starts at {lowest:.3g} Hz")
+    count = harmonic_count(isf)
+    later = periodic_interpolate(isf.phases, isf.gamma, (isf.phases + 0.5) % 1.0)
+    total = np.zeros_like(frequency)
+    for mode, gamma in (("differential", isf.gamma - later), ("common", isf.gamma + later)):
+        near = stage_amplitude(isf, phases, spectra[mode], frequency)
+        for i in range(frequency.size):
+            total[i] += abs(fourier(isf.phases, gamma * near[i], 0)) ** 2
+        harmonics = stage_amplitude(isf, phases, spectra[mode], f0 * np.arange(1, count + 1))
+        for k in range(1, count + 1):
+            total += 2 * abs(fourier(isf.phases, gamma * harmonics[k - 1], k)) ** 2
+        last = gamma * harmonics[-1]
+        beyond = cycle_mean(isf.phases, last ** 2) - sum(
+            (1 if k == 0 else 2) * abs(fourier(isf.phases, last, k)) ** 2 for k in range(count + 1))
+        total += max(beyond, 0.0)
+    return stages / 2 * total / (2 * math.pi * frequency) ** 2
+
+
+@dataclasses.dataclass(frozen=True)
+class Ring:
+    isf: Isf
+    harmonics: int
+    frequency: np.ndarray
+    ssb: np.ndarray
+
+
+def free_ring(folder, stages, frequency):
+    # Free-running ring's single-sideband phase noise from the kick run and
+    # the stage's noise table
+    path = lambda name: os.path.join(folder, name)
+    isf = fit_isf(read_table(path("crossings.txt"), ("time_s", "edge")),
+                  read_table(path("kicks.txt"), ("time_s", "charge_c")))
+    count = harmonic_count(isf)
+    phases, spectra = read_stage(path("stage.txt"), count / isf.period)
+    return Ring(isf, count, frequency, ring_noise(isf, stages, phases, spectra, frequency))
 
 
 def error_transfers(loop, frequency):
@@ -241,29 +325,6 @@ def error_transfers(loop, frequency):
     z = np.exp(1j * 2 * math.pi * frequency * loop.period)
     gain = np.polyval(G.num[0][0], z) / np.polyval(G.den[0][0], z)
     return np.abs(1 / (1 + gain)) ** 2, np.abs(gain / (1 + gain)) ** 2
-
-
-def ring_noise(isf, settings, phases, spectra, frequency):
-    # A stage's outputs are the kicked node and the one half a cycle later,
-    # so a differential current sees the difference of the two ISFs and a
-    # common-mode current their sum. White noise upconverts through the
-    # rms, flicker through the DC value.
-    later = periodic_interpolate(isf.phases, isf.gamma, (isf.phases + 0.5) % 1.0)
-    total = np.zeros_like(frequency)
-    for mode, gamma in (("differential", isf.gamma - later), ("common", isf.gamma + later)):
-        whites = []
-        flickers = []
-        for spectrum in spectra[mode]:
-            white, flicker = white_and_flicker(*spectrum, frequency)
-            whites.append(white)
-            flickers.append(flicker)
-        whites = np.array(whites)
-        flickers = np.array(flickers)
-        total += cycle_mean(isf.phases, gamma ** 2 * periodic_interpolate(phases, whites, isf.phases))
-        for i in range(frequency.size):
-            amplitude = periodic_interpolate(phases, np.sqrt(flickers[:, i]), isf.phases)
-            total[i] += cycle_mean(isf.phases, gamma * amplitude) ** 2
-    return settings.stages / 2 * total / (2 * math.pi * frequency) ** 2
 
 
 def reference_phase_from_timing(loop, variance):
@@ -294,14 +355,15 @@ class Estimate:
     settings: Settings
     sj_pp: float
     error_at_supply: float
+    harmonics: int
+    ring_free: float
 
 
 def estimate(loop, folder):
     path = lambda name: os.path.join(folder, name)
     settings = read_settings(path("settings.txt"))
-    isf = fit_isf(read_table(path("crossings.txt"), ("time_s", "edge")),
-                  read_table(path("kicks.txt"), ("time_s", "charge_c")))
-    phases, spectra = read_stage(path("stage.txt"))
+    frequency = band()
+    ring = free_ring(folder, settings.stages, np.append(frequency, RING_OFFSET_HZ))
     bias = read_spectrum(path("bias.txt"))
     bias_alone = read_spectrum(path("bias_alone.txt"))
     pump1_on = read_spectrum(path("pump1_on.txt"))
@@ -309,12 +371,11 @@ def estimate(loop, folder):
     div2 = read_spectrum(path("div2.txt"))
     counter = read_spectrum(path("counter.txt"))
 
-    frequency = band()
     error, closed = error_transfers(loop, frequency)
     ssb = {}
 
     # Ring stages, high-passed by the loop
-    ssb["ring"] = ring_noise(isf, settings, phases, spectra, frequency) * error
+    ssb["ring"] = ring.ssb[:-1] * error
 
     # Bias generator and second pump as frequency noise through df/dI; the
     # pump's share is what the generator without it lacks
@@ -347,7 +408,14 @@ def estimate(loop, folder):
     deviation = abs(settings.pushing) * (SUPPLY_PP_V / 2) / settings.vdd * settings.f0
     phase = deviation / SUPPLY_HZ * math.sqrt(float(at_supply[0]))
     sj_pp = 2 * phase / (2 * math.pi * settings.f0)
-    return Estimate(frequency, ssb, rj, isf, settings, sj_pp, math.sqrt(float(at_supply[0])))
+    return Estimate(frequency, ssb, rj, ring.isf, settings, sj_pp, math.sqrt(float(at_supply[0])),
+                    ring.harmonics, float(ring.ssb[-1]))
+
+
+def decibels(value):
+    if not value > 0:
+        raise ModelError(f"phase noise {value:g} is not positive")
+    return 10 * math.log10(value)
 
 
 def figures(result):
@@ -358,6 +426,8 @@ def figures(result):
     values = {"rj_ps": result.rj["total"] * 1e12}
     for name in SOURCES:
         values[f"rj_{name}_ps"] = result.rj[name] * 1e12
+    values["ring_free_l1mhz_dbc"] = decibels(result.ring_free)
+    values["ring_harmonics"] = float(result.harmonics)
     values["sj_pp_ps"] = result.sj_pp * 1e12
     values["sj_error_transfer"] = result.error_at_supply
     values["isf_rms"] = math.sqrt(cycle_mean(isf.phases, isf.gamma ** 2)) * amplitude_charge

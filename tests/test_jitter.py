@@ -9,12 +9,19 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "model"
+RING = CASES / "ring"
 sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
 from model import jitter  # noqa: E402
 from model.params import ModelError, read_loop  # noqa: E402
+
+# Values of tests/cases/model/ring/generate.py
+POLE_HZ = 1e9
+DIFFERENTIAL = 3e-23
+COMMON = 8e-24
+F0 = 4.5e9
 
 
 def synthetic_ring(gamma, charge=4e-18, kicks=20, spacing=2, period=222e-12, drift=2e-4):
@@ -77,6 +84,90 @@ class Sensitivity(unittest.TestCase):
             jitter.fit_isf(crossings, kicks)
 
 
+def known_isf(coefficients, points=20):
+    # ISF of the given cosine amplitudes (DC first) at evenly spaced phases
+    phases = np.arange(points) / points
+    gamma = sum(a * np.cos(2 * math.pi * k * phases) for k, a in enumerate(coefficients))
+    return jitter.Isf(phases, gamma, np.zeros(points), 4e-18, 1 / F0, 0.0)
+
+
+def pole(frequency):
+    return 1 / (1 + (np.asarray(frequency) / POLE_HZ) ** 2)
+
+
+class RingHarmonics(unittest.TestCase):
+    def test_pole_closed_form(self):
+        print("jitter: ring term on a one-pole stage spectrum against its closed form")
+        c0, a1, a2, a3 = 2e13, 4e14, 1e14, 1.5e14
+        isf = known_isf([c0, a1, a2, a3])
+        self.assertEqual(jitter.harmonic_count(isf), 3)
+        phases, spectra = jitter.read_stage(str(RING / "stage_pole.txt"), 3 * F0)
+        frequency = jitter.band()
+        ssb = jitter.ring_noise(isf, 4, phases, spectra, frequency)
+
+        # Differential sees 2 a_k at odd k, common mode 2 c0 and 2 a_k at
+        # even k; a cosine of amplitude b gives b^2 / 2 times the density
+        harmonics = (2 * a1) ** 2 / 2 * DIFFERENTIAL * pole(F0) \
+            + (2 * a3) ** 2 / 2 * DIFFERENTIAL * pole(3 * F0) \
+            + (2 * a2) ** 2 / 2 * COMMON * pole(2 * F0)
+        near = (2 * c0) ** 2 * COMMON
+        exact = 4 / 2 * (harmonics + near * pole(frequency)) / (2 * math.pi * frequency) ** 2
+        self.assertLess(np.max(np.abs(ssb / exact - 1)), 0.01)
+
+        # Jitter from the closed-form integral
+        low, high = jitter.BAND_LOW_HZ, jitter.BAND_HIGH_HZ
+        flat = harmonics * (1 / low - 1 / high)
+        shaped = near * (1 / low - 1 / high - (math.atan(high / POLE_HZ) - math.atan(low / POLE_HZ)) / POLE_HZ)
+        rms = math.sqrt(2 * 4 / 2 * (flat + shaped) / (2 * math.pi) ** 2) / (2 * math.pi * F0)
+        self.assertAlmostEqual(jitter.jitter_rms_s(frequency, ssb, F0) / rms, 1.0, delta=0.01)
+
+    def test_levels_at_harmonics(self):
+        print("jitter: the first harmonic takes the noise at f0, not at 300 MHz")
+        isf = known_isf([0.0, 4e14])
+        phases, spectra = jitter.read_stage(str(RING / "stage_pole.txt"), F0)
+        ssb = jitter.ring_noise(isf, 4, phases, spectra, np.array([1e6]))
+        at_f0 = 4 / 2 * (2 * 4e14) ** 2 / 2 * DIFFERENTIAL * pole(F0) / (2 * math.pi * 1e6) ** 2
+        self.assertAlmostEqual(float(ssb[0]) / at_f0, 1.0, delta=0.01)
+
+    def test_cyclostationary(self):
+        print("jitter: noise amplitude over the cycle mixes the ISF's harmonics")
+        a1, m = 4e14, 0.5
+        isf = known_isf([0.0, a1], points=8)
+        phases, spectra = jitter.read_stage(str(RING / "stage_cycle.txt"), F0)
+        frequency = np.array([1e5, 1e6, 1e7])
+        ssb = jitter.ring_noise(isf, 4, phases, spectra, frequency)
+
+        # 2 a1 cos(x) times 1 + m cos(x) has DC a1 m, then a1 and a1 m / 2
+        # (two-sided) at the first and second harmonic, the second taken at
+        # f0 as the power beyond the last harmonic
+        near = (a1 * m) ** 2 * DIFFERENTIAL * pole(frequency)
+        beyond = 2 * (a1 ** 2 + (a1 * m / 2) ** 2) * DIFFERENTIAL * pole(F0)
+        exact = 4 / 2 * (near + beyond) / (2 * math.pi * frequency) ** 2
+        self.assertLess(np.max(np.abs(ssb / exact - 1)), 0.01)
+
+    def test_short_spectrum_refused(self):
+        print("jitter: a stage spectrum that stops short of the harmonics is refused")
+        path = RING / "stage_short.txt"
+        with self.assertRaisesRegex(ModelError, r"stage_short.txt: phase 0 ends at 1e\+10 Hz, "
+                                                r"but the ring term needs the noise up to 1.35e\+10 Hz"):
+            jitter.read_stage(str(path), 3 * F0)
+
+    def test_garbled_spectrum_refused(self):
+        print("jitter: a garbled stage spectrum is refused")
+        with self.assertRaisesRegex(ModelError, r"stage_garbled.txt row 42 is not a number"):
+            jitter.read_stage(str(RING / "stage_garbled.txt"), F0)
+
+    def test_coarse_isf_refused(self):
+        print("jitter: an ISF whose power lies beyond the kicks' resolution is refused")
+        index = np.arange(20)
+        phases = index * 0.6180339887 % 1
+        order = np.argsort(phases)
+        gamma = 1e14 * np.cos(2 * index ** 2)
+        isf = jitter.Isf(phases[order], gamma[order], np.zeros(20), 4e-18, 1 / F0, 0.0)
+        with self.assertRaisesRegex(ModelError, "beyond harmonic 10"):
+            jitter.harmonic_count(isf)
+
+
 class Tables(unittest.TestCase):
     def setUp(self):
         self.folder = Path(tempfile.mkdtemp())
@@ -132,3 +223,4 @@ class Tables(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+

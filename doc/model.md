@@ -110,6 +110,8 @@ PARAMS is the bench's parameter file at N = 18 (`model_n18.txt`), and FOLDER is 
 |---|---|
 | `rj_ps` | Integrated random jitter, rms, 10 kHz to 100 MHz, all sources |
 | `rj_ring_ps`, `rj_bias_ps`, `rj_pump2_ps`, `rj_pump1_ps`, `rj_divider_ps` | The same for each source alone |
+| `ring_free_l1mhz_dbc` | The free-running ring's L(1 MHz) with no loop, in dBc/Hz |
+| `ring_harmonics` | Harmonics of the ISF that the ring term reads the stage's noise at |
 | `sj_pp_ps` | Peak-to-peak timing deviation under a 10 mV peak-to-peak, 100 MHz supply sinusoid |
 | `isf_rms`, `isf_dc` | ISF at ph0p, normalised to the node's capacitance times half its peak-to-peak swing |
 | `kick_swing_pct`, `kick_phase_max_rad` | Kick charge as a share of the node's swing charge, and the largest phase shift of a kick |
@@ -130,12 +132,18 @@ G is the sampled open-loop gain of the model (see Sampling), evaluated on the un
 
 and the total is the sum of the sources, taken as independent.
 
-The ring's eight nodes are alike, because the stages are identical and see equal loads. The kicked node's ISF is carried to the other output of the same stage as Γ(x + 1/2), so a differential current sees Γ(x) - Γ(x + 1/2) and a common-mode current Γ(x) + Γ(x + 1/2). Each stage gives the same cycle average, so the ring's phase noise is four times one stage's:
+The ring's eight nodes are alike, because the stages are identical and see equal loads. The kicked node's ISF is carried to the other output of the same stage as Γ(x + 1/2), so a differential current sees Γ(x) - Γ(x + 1/2) and a common-mode current Γ(x) + Γ(x + 1/2). Γm is in rad/C over the cycle phase x, and Sm(x, ν) is the stage's single-sided noise density in A²/Hz at phase x and frequency ν. The noise's change over the cycle is kept by weighting the ISF with the noise amplitude before taking its Fourier coefficients, and each coefficient takes that amplitude at its own harmonic:
+
+    Ck(ν) = mean over x of Γm(x) Sm(x, ν)^0.5 exp(-j 2 pi k x)
+
+A current i(t) moves the phase at the rate Γm i, and harmonic k of Γm is a cosine of amplitude 2 |Ck|. It mixes the noise at k f0 + f and at k f0 - f down to the offset f, each sideband with a quarter of its squared amplitude times the single-sided density, so the phase rate gets 2 |Ck(k f0)|² at f. The two sidebands lie within 100 MHz of k f0, where the density is taken as equal. The DC coefficient C0 passes the noise at the offset itself, flicker included, so it gets |C0(f)|². The phase is the integral of the rate, which divides by (2 pi f)², and L is half the phase's single-sided density. Each stage gives the same cycle average, so the ring's phase noise is four times one stage's:
 
     L_ring(f) = (4 / 2) / (2 pi f)^2 * sum over the two modes of
-                [ mean(Γm^2 Sm,white) + mean(Γm Sm,flicker(f)^0.5)^2 ]
+                [ |C0(f)|^2 + sum for k = 1 to n of 2 |Ck(k f0)|^2 + R ]
 
-Here Γm is in rad/C and Sm in A²/Hz, both over the cycle phase x. White noise upconverts through the ISF's rms and flicker through its DC value, and the noise's change over the cycle is kept by taking Sm at each phase. The white level of every spectrum is its value at 300 MHz, and the excess below that frequency is taken as flicker.
+Here f0 is the ring's frequency in the kick run. The harmonic count n is the smallest for which the kicked node's ISF keeps less than 1 % of its power, mean(Γ²), beyond harmonic n by Parseval. R is the power that Γm Sm^0.5 keeps beyond harmonic n, taken with the noise at n f0; the stage's noise falls with frequency up to about 20 GHz, so this errs high. The coefficients are periodic trapezoid sums over the kicks' phases, which are the discrete Fourier transform for evenly spaced kicks, so 20 kicks resolve harmonics up to the tenth. An ISF that keeps more than 1 % of its power beyond that is refused, and so is a stage table that stops short of n f0, with a message that names the file and the frequency it needs. Note that the differential ISF has only odd harmonics, and so does its product with a noise amplitude that repeats every half cycle, as the stage's does. Flicker thus reaches the ring term almost only through the common mode, whose ISF has the even harmonics and the DC value.
+
+The other spectra keep their older split: the white level is the value at 300 MHz, and the excess below that frequency is taken as flicker.
 
 The bias generator and the second pump give L = dfdi² S / (2 f²). The first pump's sinks conduct only during the pulses, of width t_on in each reference period T, so their white noise is scaled by t_on / T and their flicker by its square. A differential probe current moves half of icp1 as defined in Parameters, so the pump's current noise is four times the probe's. For a divider, the noise charge gathered while its output runs from the rail to mid-supply gives σt² = S τ / (2 (C slew)²) with τ = vdd / (2 slew), and the two dividers' edge jitter, sampled once a reference period, becomes a reference phase noise of 2 (2π f_ref)² σt² / f_ref.
 
@@ -147,9 +155,9 @@ The model fits every zero crossing of ph0p - ph0n, except those within 0.75 peri
 
 ### Device noise
 
-The `.noise` runs hold their inputs with DC sources at values taken from the circuits' own operating points. The ring stage's inputs take eight phases of the ring's waveform in the last period before the first kick, and its bias lines take their mean over that period. The pumps and the bias generator see the control voltages of the operating point, and the first pump's outputs are held there through noiseless 1 kohm resistors. Each noise source is read as the input-referred current of a probe on the node, so it is the node's equivalent noise current. The runs use the sparse solver, because KLU refuses `.noise`. The noise sweep runs from 1 kHz to 10 GHz at ten points a decade.
+The `.noise` runs hold their inputs with DC sources at values taken from the circuits' own operating points. The ring stage's inputs take eight phases of the ring's waveform in the last period before the first kick, and its bias lines take their mean over that period. The pumps and the bias generator see the control voltages of the operating point, and the first pump's outputs are held there through noiseless 1 kohm resistors. Each noise source is read as the input-referred current of a probe on the node, so it is the node's equivalent noise current. The runs use the sparse solver, because KLU refuses `.noise`. The noise sweep runs from 1 kHz to 100 GHz at ten points a decade. The stage's noise current at ss falls from 300 MHz to about 20 GHz, by 2 dB at 4.5 GHz and 4 dB at 9 GHz in the differential probe, because the constant-delay buffer of the slow path has its pole near 1 GHz. Beyond that it stays within 4 dB up to 1 THz in a development sweep, so the kit's devices give usable levels at the harmonics.
 
-The kit's BSIM-CMG cards carry an empty noise section, so the compiled model's default flicker parameters apply. They do give flicker noise, with a corner near 1 MHz in the ring stage's noise current at ss. Flicker reaches the output through the bias path directly and through the ring's ISF DC value, which is small and close to the fit's resolution.
+The kit's BSIM-CMG cards carry an empty noise section, so the compiled model's default flicker parameters apply. They do give flicker noise, with a corner near 1 MHz in the ring stage's noise current at ss. Flicker reaches the output through the bias path directly and through the ring's common-mode ISF DC value, which is small and close to the fit's resolution.
 
 ### Supply jitter
 
