@@ -5,6 +5,8 @@ import math
 import os
 import sys
 
+import numpy as np
+
 from . import jitter
 from .design import F3DB_HIGH_HZ, F3DB_LOW_HZ, ZETA_MIN, fit_scaling, loop_figures, spread
 from .loop import bandwidth_figures
@@ -98,6 +100,32 @@ def run_jitter(arguments):
     jitter.write_figures(figures, os.path.join(arguments.folder, "figures.txt"))
 
 
+def run_ring(arguments):
+    folder = arguments.folder
+    if arguments.stages is not None:
+        stages = arguments.stages
+        if not math.isfinite(stages) or stages <= 0:
+            raise ModelError(f"--stages must be positive, got {stages:g}")
+    else:
+        path = os.path.join(folder, "settings.txt")
+        values = jitter.parse_settings(path)
+        if "stages" not in values:
+            raise ModelError(f"{path}: missing stages, and no --stages given")
+        stages = values["stages"]
+    offset = arguments.offset_hz
+    if not math.isfinite(offset) or offset <= 0:
+        raise ModelError(f"--offset-hz must be positive, got {offset:g}")
+    ring = on_file(folder, lambda: jitter.free_ring(folder, stages, np.array([offset])))
+    f0 = 1 / ring.isf.period
+    if offset >= f0 / 10:
+        raise ModelError(f"--offset-hz {offset:g} is not below a tenth of the ring's {f0:.4g} Hz")
+    print("# free-running ring, no loop: estimate from the model, fed by transistor-level noise and ISF runs")
+    print_value("ring_l_dbc_hz", jitter.decibels(float(ring.ssb[0])))
+    print_value("ring_f0_hz", f0)
+    print_value("ring_harmonics", ring.harmonics)
+    print_value("ring_stages", stages)
+
+
 class Parser(argparse.ArgumentParser):
     # Report a usage error on one line, like every other refusal
     def error(self, message):
@@ -134,6 +162,12 @@ def parser():
     noise.add_argument("params")
     noise.add_argument("folder")
     noise.set_defaults(run=run_jitter)
+
+    ring = commands.add_parser("ring", help="free-running ring's phase noise at one offset")
+    ring.add_argument("folder")
+    ring.add_argument("--offset-hz", type=float, default=1e6)
+    ring.add_argument("--stages", type=float)
+    ring.set_defaults(run=run_ring)
     return top
 
 

@@ -1,5 +1,7 @@
 # Jitter estimate tests
 
+import contextlib
+import io
 import math
 import shutil
 import sys
@@ -15,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from model import jitter  # noqa: E402
+from model.__main__ import main  # noqa: E402
 from model.params import ModelError, read_loop  # noqa: E402
 
 # Values of tests/cases/model/ring/generate.py
@@ -224,3 +227,64 @@ class Tables(unittest.TestCase):
 if __name__ == "__main__":
     unittest.main()
 
+
+class RingCommand(unittest.TestCase):
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp())
+        shutil.copytree(CASES / "jitter", self.folder, dirs_exist_ok=True)
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def run_command(self, *arguments):
+        output = io.StringIO()
+        errors = io.StringIO()
+        with contextlib.redirect_stdout(output), contextlib.redirect_stderr(errors):
+            status = main(["ring", str(self.folder), *arguments])
+        figures = {}
+        for line in output.getvalue().splitlines():
+            name, equals, value = line.partition(" = ")
+            if equals:
+                figures[name] = float(value)
+        return status, figures, errors.getvalue()
+
+    def test_same_as_jitter(self):
+        print("jitter: the ring command gives the jitter command's free-running ring at 1 MHz")
+        status, figures, _ = self.run_command()
+        self.assertEqual(status, 0)
+        result = jitter.estimate(read_loop(CASES / "tt_n18.params"), str(self.folder))
+        self.assertAlmostEqual(figures["ring_l_dbc_hz"], jitter.figures(result)["ring_free_l1mhz_dbc"], delta=1e-4)
+        self.assertEqual(figures["ring_stages"], 4)
+
+    def test_offset_slope(self):
+        print("jitter: a decade further out gives 20 dB less on the white part")
+        _, near, _ = self.run_command("--offset-hz", "1e6")
+        _, far, _ = self.run_command("--offset-hz", "1e7")
+        self.assertAlmostEqual(near["ring_l_dbc_hz"] - far["ring_l_dbc_hz"], 20.0, delta=0.5)
+
+    def test_stages_option(self):
+        print("jitter: twice the stages give 3 dB more")
+        _, four, _ = self.run_command()
+        _, eight, _ = self.run_command("--stages", "8")
+        self.assertAlmostEqual(eight["ring_l_dbc_hz"] - four["ring_l_dbc_hz"], 10 * math.log10(2), delta=1e-3)
+
+    def test_stages_missing(self):
+        print("jitter: the ring command without a stage count is refused")
+        (self.folder / "settings.txt").write_text("f0_hz = 4.5e9\n")
+        status, _, errors = self.run_command()
+        self.assertEqual(status, 1)
+        self.assertRegex(errors, r"settings.txt: missing stages, and no --stages given")
+
+    def test_short_stage_refused(self):
+        print("jitter: the ring command refuses a stage table short of the harmonics")
+        shutil.copy(RING / "stage_short.txt", self.folder / "stage.txt")
+        status, _, errors = self.run_command()
+        self.assertEqual(status, 1)
+        self.assertEqual(len(errors.splitlines()), 1)
+        self.assertRegex(errors, r"stage.txt: phase 0 ends at 1e\+10 Hz, but the ring term needs the noise up to")
+
+    def test_offset_refused(self):
+        print("jitter: an offset below the stage table is refused")
+        status, _, errors = self.run_command("--offset-hz", "100")
+        self.assertEqual(status, 1)
+        self.assertRegex(errors, "below")

@@ -58,6 +58,7 @@ Run the commands from the project root with that interpreter, and run the tests 
 | `python3 -m model compare PARAMS OFFSETS --phase-ps P --freq-hz F` | `step_error_pct`, the largest difference between the transistor loop's offsets and the model's over every cycle of OFFSETS, in percent of abs(P) |
 | `python3 -m model design PARAMS...` | zeta, bandwidth and peaking of each file, then the scale factors of the pump currents that meet the bandwidth window at every file, and the figures after scaling |
 | `python3 -m model jitter PARAMS FOLDER` | The random and supply jitter estimate at N = 18 from the model bench's noise tables (see Jitter estimate) |
+| `python3 -m model ring FOLDER [--offset-hz F] [--stages S]` | `ring_l_dbc_hz`, the free-running ring's single-sideband phase noise at F (1 MHz unless given) with no loop, then `ring_f0_hz`, `ring_harmonics` and `ring_stages` (see Free-running ring) |
 
 Every command exits with status 1 and a one-line message on a refused input or a result that is not finite, and with status 2 on a usage error. The -3 dB frequency is where |H| falls to 1/sqrt(2), and peaking is 0 dB when |H| never exceeds 1.
 
@@ -110,7 +111,7 @@ PARAMS is the bench's parameter file at N = 18 (`model_n18.txt`), and FOLDER is 
 |---|---|
 | `rj_ps` | Integrated random jitter, rms, 10 kHz to 100 MHz, all sources |
 | `rj_ring_ps`, `rj_bias_ps`, `rj_pump2_ps`, `rj_pump1_ps`, `rj_divider_ps` | The same for each source alone |
-| `ring_free_l1mhz_dbc` | The free-running ring's L(1 MHz) with no loop, in dBc/Hz |
+| `ring_free_l1mhz_dbc` | The free-running ring's L(1 MHz) with no loop, in dBc/Hz, as the `ring` command gives it |
 | `ring_harmonics` | Harmonics of the ISF that the ring term reads the stage's noise at |
 | `sj_pp_ps` | Peak-to-peak timing deviation under a 10 mV peak-to-peak, 100 MHz supply sinusoid |
 | `isf_rms`, `isf_dc` | ISF at ph0p, normalised to the node's capacitance times half its peak-to-peak swing |
@@ -146,6 +147,14 @@ Here f0 is the ring's frequency in the kick run. The harmonic count n is the sma
 The other spectra keep their older split: the white level is the value at 300 MHz, and the excess below that frequency is taken as flicker.
 
 The bias generator and the second pump give L = dfdi² S / (2 f²). The first pump's sinks conduct only during the pulses, of width t_on in each reference period T, so their white noise is scaled by t_on / T and their flicker by its square. A differential probe current moves half of icp1 as defined in Parameters, so the pump's current noise is four times the probe's. For a divider, the noise charge gathered while its output runs from the rail to mid-supply gives σt² = S τ / (2 (C slew)²) with τ = vdd / (2 slew), and the two dividers' edge jitter, sampled once a reference period, becomes a reference phase noise of 2 (2π f_ref)² σt² / f_ref.
+
+### Free-running ring
+
+The `ring` command gives the ring term alone, with no loop, for comparison with a transient of the ring that injects noise:
+
+    python3 -m model ring FOLDER [--offset-hz F] [--stages S]
+
+FOLDER holds `crossings.txt`, `kicks.txt` and `stage.txt` in the formats that the model bench writes into its `jitter` folder. S is the number of stages, and when it is left out the command reads `stages` from FOLDER's `settings.txt`. The command fits the ISF and evaluates L_ring(F) by the same code as the `jitter` command's ring term, which prints the same figure at 1 MHz as `ring_free_l1mhz_dbc`. It refuses an offset below the stage table's first frequency or at a tenth of f0 or more.
 
 ### Impulse sensitivity
 
