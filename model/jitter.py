@@ -33,9 +33,13 @@ SETTINGS = {
     "div2_slew_v_per_s": "div2_slew",
     "counter_capacitance_f": "counter_capacitance",
     "counter_slew_v_per_s": "counter_slew",
+    "dfdi_common_hz_per_a": "dfdi_common",
 }
 
-SOURCES = ("ring", "bias", "pump2", "pump1", "divider")
+# Settings that may take either sign
+SIGNED = ("pushing", "dfdi_common_hz_per_a")
+
+SOURCES = ("ring", "bias", "bias_cm", "pump2", "pump1", "divider")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -51,6 +55,7 @@ class Settings:
     div2_slew: float
     counter_capacitance: float
     counter_slew: float
+    dfdi_common: float
 
 
 def read_text(path):
@@ -79,7 +84,7 @@ def parse_settings(path):
         if name in values:
             raise ModelError(f"{path} line {number}: {name} is given twice")
         values[name] = finite_number(value, f"{path} line {number}: {name}")
-        if name != "pushing" and values[name] <= 0:
+        if name not in SIGNED and values[name] <= 0:
             raise ModelError(f"{path} line {number}: {name} must be positive: '{value}'")
     return values
 
@@ -366,6 +371,7 @@ def estimate(loop, folder):
     ring = free_ring(folder, settings.stages, np.append(frequency, RING_OFFSET_HZ))
     bias = read_spectrum(path("bias.txt"))
     bias_alone = read_spectrum(path("bias_alone.txt"))
+    bias_common = read_spectrum(path("bias_common.txt"))
     pump1_on = read_spectrum(path("pump1_on.txt"))
     pump1_idle = read_spectrum(path("pump1_idle.txt"))
     div2 = read_spectrum(path("div2.txt"))
@@ -383,6 +389,11 @@ def estimate(loop, folder):
     alone = log_interpolate(*bias_alone, frequency)
     for name, density in (("bias", np.minimum(alone, total)), ("pump2", np.maximum(total - alone, 0.0))):
         ssb[name] = loop.dfdi ** 2 * density / frequency ** 2 / 2 * error
+
+    # Band current that reaches both mirror diodes alike, through the
+    # common-mode df/dI
+    common = log_interpolate(*bias_common, frequency)
+    ssb["bias_cm"] = settings.dfdi_common ** 2 * common / frequency ** 2 / 2 * error
 
     # First pump's sinks, on only during their pulses; the probe moves half
     # of icp1 as defined by c_f dVd/dt = icp1

@@ -216,6 +216,38 @@ class Tables(unittest.TestCase):
         with self.assertRaisesRegex(ModelError, "fields"):
             jitter.estimate(self.loop, str(self.folder))
 
+    def test_common_mode_bias(self):
+        print("jitter: the common-mode bias term scales with its own df/dI against the differential one")
+        flat = "frequency_hz current_a2_per_hz\n" + "".join(
+            f"{10 ** (3 + k / 10):.6g} 1e-22\n" for k in range(81))
+        for name in ("bias.txt", "bias_alone.txt", "bias_common.txt"):
+            (self.folder / name).write_text(flat)
+        path = self.folder / "settings.txt"
+        lines = [line for line in path.read_text().splitlines() if not line.startswith("dfdi_common_hz_per_a")]
+        path.write_text("\n".join(lines + ["dfdi_common_hz_per_a = -1.5e14"]) + "\n")
+        figures = jitter.figures(jitter.estimate(self.loop, str(self.folder)))
+        self.assertAlmostEqual(figures["rj_bias_cm_ps"] / figures["rj_bias_ps"], 1.5e14 / self.loop.dfdi, delta=1e-6)
+        self.assertEqual(figures["rj_pump2_ps"], 0.0)
+
+        # Flat density through the loop's error transfer, by hand
+        frequency = jitter.band()
+        error, _ = jitter.error_transfers(self.loop, frequency)
+        ssb = 1.5e14 ** 2 * 1e-22 / (2 * frequency ** 2) * error
+        f0 = jitter.read_settings(str(path)).f0
+        rms = math.sqrt(2 * np.trapezoid(ssb, frequency)) / (2 * math.pi * f0)
+        self.assertAlmostEqual(figures["rj_bias_cm_ps"] / (rms * 1e12), 1.0, delta=1e-6)
+
+    def test_missing_common_mode(self):
+        print("jitter: a missing common-mode bias table or gain is refused")
+        (self.folder / "bias_common.txt").unlink()
+        with self.assertRaisesRegex(ModelError, "bias_common.txt: missing"):
+            jitter.estimate(self.loop, str(self.folder))
+        path = self.folder / "settings.txt"
+        path.write_text("".join(line for line in path.read_text().splitlines(True)
+                                if not line.startswith("dfdi_common")))
+        with self.assertRaisesRegex(ModelError, "missing dfdi_common_hz_per_a"):
+            jitter.estimate(self.loop, str(self.folder))
+
     def test_missing_setting(self):
         print("jitter: a settings file without the pushing is refused")
         path = self.folder / "settings.txt"

@@ -110,7 +110,7 @@ PARAMS is the bench's parameter file at N = 18 (`model_n18.txt`), and FOLDER is 
 | Figure | Meaning |
 |---|---|
 | `rj_ps` | Integrated random jitter, rms, 10 kHz to 100 MHz, all sources |
-| `rj_ring_ps`, `rj_bias_ps`, `rj_pump2_ps`, `rj_pump1_ps`, `rj_divider_ps` | The same for each source alone |
+| `rj_ring_ps`, `rj_bias_ps`, `rj_bias_cm_ps`, `rj_pump2_ps`, `rj_pump1_ps`, `rj_divider_ps` | The same for each source alone |
 | `ring_free_l1mhz_dbc` | The free-running ring's L(1 MHz) with no loop, in dBc/Hz, as the `ring` command gives it |
 | `ring_harmonics` | Harmonics of the ISF that the ring term reads the stage's noise at |
 | `sj_pp_ps` | Peak-to-peak timing deviation under a 10 mV peak-to-peak, 100 MHz supply sinusoid |
@@ -123,7 +123,8 @@ PARAMS is the bench's parameter file at N = 18 (`model_n18.txt`), and FOLDER is 
 |---|---|---|
 | Ring stages | `.noise` of one stage at eight points of the cycle, as a differential current between its outputs and a common-mode current into both | ISF, then the loop's error transfer 1/(1 + G) |
 | Bias generator | `.noise` of the current moved between the mirror diodes, generator without the second pump | Frequency noise through `dfdi_hz_per_a`, then 1/(1 + G) |
-| Second pump | The same with the idle second pump on the diodes, less the generator alone | As the bias generator |
+| Bias generator, common mode | `.noise` of a current into both mirror diodes alike, with the idle second pump on the diodes | Frequency noise through `dfdi_common_hz_per_a` of the settings, then 1/(1 + G) |
+| Second pump | The same as the bias generator with the idle second pump on the diodes, less the generator alone | As the bias generator |
 | First pump | `.noise` of the differential current into the filter with the sinks on and idle, and the pulse width from a detector run with the two edges together | Reference phase 2π i / icp1, then N G/(1 + G) |
 | Dividers | `.noise` of each divider's output inverter at its switching point, and the slew of `half` and `fb` from the ISF run | Reference phase, then N G/(1 + G) |
 
@@ -146,7 +147,17 @@ Here f0 is the ring's frequency in the kick run. The harmonic count n is the sma
 
 The other spectra keep their older split: the white level is the value at 300 MHz, and the excess below that frequency is taken as flicker.
 
-The bias generator and the second pump give L = dfdi² S / (2 f²). The first pump's sinks conduct only during the pulses, of width t_on in each reference period T, so their white noise is scaled by t_on / T and their flicker by its square. A differential probe current moves half of icp1 as defined in Parameters, so the pump's current noise is four times the probe's. For a divider, the noise charge gathered while its output runs from the rail to mid-supply gives σt² = S τ / (2 (C slew)²) with τ = vdd / (2 slew), and the two dividers' edge jitter, sampled once a reference period, becomes a reference phase noise of 2 (2π f_ref)² σt² / f_ref.
+The bias generator and the second pump give L = dfdi² S / (2 f²). The common-mode term gives L = dfdi_common² S_cm / (2 f²) in the same way, with its own df/dI (see Common-mode bias current). The first pump's sinks conduct only during the pulses, of width t_on in each reference period T, so their white noise is scaled by t_on / T and their flicker by its square. A differential probe current moves half of icp1 as defined in Parameters, so the pump's current noise is four times the probe's. For a divider, the noise charge gathered while its output runs from the rail to mid-supply gives σt² = S τ / (2 (C slew)²) with τ = vdd / (2 slew), and the two dividers' edge jitter, sampled once a reference period, becomes a reference phase noise of 2 (2π f_ref)² σt² / f_ref.
+
+### Common-mode bias current
+
+Noise in the band current Ib reaches both mirror diodes alike and moves every ring tail together. The swing stays fixed, because the replica servo on vbp holds it at Iu Rref, so the stage delay C Vswing / I and with it the frequency follow the current. The bench measures this path apart from the current moved between the diodes. Its `.noise` probe drives 1 A/V into each diode from one voltage source and reads the mean of the two diode voltages, as the stage's common-mode probe does, so S_cm is the density of a current that enters each diode. The generator carries the idle second pump on its diodes, as in lock. The common-mode df/dI comes from two oscillator runs at the operating point, built as in the oscillator bench (7 ns, frequency taken from 5 ns on), with a DC probe current of 1 µA added into each diode and then drawn out of each:
+
+    dfdi_common = (f(+1 µA) - f(-1 µA)) / 2 µA
+
+The bench writes it into the settings as `dfdi_common_hz_per_a` and prints it as a figure. The probe current is a measurement stimulus, 2 to 4 % of the diode currents at band 7 at ss.
+
+This term takes the DC df/dI at every offset, with the replica servo settled, although the servo may lag a fast change of the current. It is taken as independent of the current moved between the diodes, although the devices of each diode feed both. In the ss run under Figures at ss, the noise comes mostly from the reference branch that sets Ib, amplified by the band mirror: at 10 MHz, a breakdown of the same `.noise` deck by device gives 62 % from the mirror's diode device (`Nsd`, 4.2 µA), 16 % from Rref and 6 % from `Nua`, against 52.5 µA of Ib.
 
 ### Free-running ring
 
@@ -175,7 +186,8 @@ Pushing is measured in the model bench at its own corner with the pushing bench'
 ### What the estimate leaves out
 
 - The reference's own phase noise, and supply noise other than the one sinusoid.
-- Noise that the bias generator puts on vbp, vbn_cons, vbp1 and vbp2, and any common-mode current into both mirror diodes. Only the current moved between the diodes, which `dfdi_hz_per_a` describes, is counted.
+- Noise that the bias generator puts on vbp, vbn_cons, vbp1 and vbp2. Only the currents into the mirror diodes, moved between them and common to both, are counted.
+- The correlation between the common-mode and the differential current into the diodes, and the replica servo's response to a fast change of the band current.
 - The first pump's chopped sources, whose current in lock is only the sinks' average, and the filter's own devices.
 - Correlation between stages and between the sources, the dividers' internal stages before their output inverters, and the output buffer.
 - Any large-signal effect of noise on the loop, which is taken as the linear sampled model.
