@@ -183,6 +183,7 @@ proc bench_loop {} {
     # Measure the loop's parameters at this corner
     set common [common_reference $setup]
     set parameters [loop_parameters $setup $ndiv $common]
+    bias_figures $setup $parameters $common ""
     set band [dict get $parameters band]
     set vd [dict get $parameters vd]
     set kv [dict get $parameters kv_hz_per_v]

@@ -131,6 +131,69 @@ proc proportional_gain {setup band vd common icp2} {
     return $dfdi
 }
 
+# Band current and steering transconductance at a band and control: the
+# bias generator alone, its control held through 100 ohm a side, settled at
+# vd and then moved 3 mV up and 3 mV down. The steering pair's drain
+# currents come from the device models' own operating-point output.
+proc steering_bias {setup band vd common} {
+    set handle [open [dict get $setup netlist]]
+    set text [read $handle]
+    close $handle
+    lassign [measure::steering_pair $text biasgen vcp vcn] fast slow
+    set step 3e-3
+    set controls [list $vd [expr {$vd + $step}] [expr {$vd - $step}]]
+    set ends {6e-9 8e-9 10e-9}
+
+    # Each control held to its window's end, reached in 20 ps
+    set waves {}
+    foreach sign {1 -1} {
+        set points [format "0 %.6g" [expr {$common + $sign * $vd / 2.0}]]
+        set start 0.0
+        foreach control $controls end $ends {
+            set level [expr {$common + $sign * $control / 2.0}]
+            append points [format " %.6g %.6g %.6g %.6g" [expr {$start + 20e-12}] $level $end $level]
+            set start $end
+        }
+        lappend waves $points
+    }
+    set currents [list "@n.xbias.$fast\[ids\]" "@n.xbias.$slow\[ids\]"]
+    set deck [deck_head $setup "* Quasip steering pair at band $band"]
+    append deck [band_levels $band]
+    append deck "vcontrolp cpdrive 0 pwl([lindex $waves 0])
+vcontroln cndrive 0 pwl([lindex $waves 1])
+rcontrolp cpdrive vcp 100
+rcontroln cndrive vcn 100
+xbias vcp vcn vbn_fast vbn_slow vbn_cons vbp vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vbp1 vbp2 band0 band1 band2 kick sense vcmref vdd 0 biasgen
+xstart kick sense vdd 0 startup
+.save [join $currents]
+.tran 2p [lindex $ends end] 0 20p
+"
+    set table [run_spice $setup steering_b${band}_[format %+.4f $vd] $deck [join $currents]]
+
+    # Mean of each window's last 0.5 ns
+    set times [dict get $table time]
+    set first {}
+    set second {}
+    foreach end $ends {
+        lappend first [pfdcp_average $times [dict get $table [lindex $currents 0]] [expr {$end - 0.5e-9}] $end]
+        lappend second [pfdcp_average $times [dict get $table [lindex $currents 1]] [expr {$end - 0.5e-9}] $end]
+    }
+    set result [measure::steering_gm $controls $first $second]
+    puts stderr [format "steering pair at band %d, vd %+.4f V: Ib %.2f uA, fast share %.4f, gm %.1f uS (%s and %s, vd moved 3 mV each way)" \
+        $band $vd [expr {[dict get $result ib] * 1e6}] [dict get $result k] [expr {[dict get $result gm] * 1e6}] $fast $slow]
+    return $result
+}
+
+# Both pump currents, the band current and the steering gm at an
+# operating point, as figures
+proc bias_figures {setup parameters common suffix} {
+    set steering [steering_bias $setup [dict get $parameters band] [dict get $parameters vd] $common]
+    measure::figure icp1${suffix}_ua [expr {[dict get $parameters icp1_a] * 1e6}]
+    measure::figure icp2${suffix}_ua [expr {[dict get $parameters icp2_a] * 1e6}]
+    measure::figure ib${suffix}_ua [expr {[dict get $steering ib] * 1e6}]
+    measure::figure gm_s${suffix}_us [expr {[dict get $steering gm] * 1e6}]
+}
+
 # Filter capacitance on each side, read from the netlist under test
 proc filter_capacitance {setup} {
     set handle [open [dict get $setup netlist]]
@@ -182,6 +245,7 @@ proc bench_model {} {
     foreach ndiv {10 18} {
         set parameters [loop_parameters $setup $ndiv $common 1]
         measure::figure search_fail_n$ndiv [dict get $parameters search_failed]
+        bias_figures $setup $parameters $common _n$ndiv
         set path [write_parameters [file join [dict get $setup dir] model_n$ndiv.txt] $parameters]
         set figures [run_model bandwidth $path]
         measure::figure f3db_n${ndiv}_mhz [dict get $figures f3db_mhz]

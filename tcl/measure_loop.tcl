@@ -216,3 +216,80 @@ proc ::measure::settled_value {samples tolerance} {
     }
     return [expr {$c + $second * $ratio / (1.0 - $ratio)}]
 }
+
+# Steering pair of a bias generator: the two devices whose gates are the
+# given control nets and whose sources meet, as {first second} instance
+# names in lower case
+proc ::measure::steering_pair {netlist cell first second} {
+    set devices [dict create]
+    foreach line [subckt_lines $netlist $cell steering_pair] {
+        if {![regexp -nocase {^(n\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+\S+} $line -> name drain gate source]} {
+            continue
+        }
+        set gate [string tolower $gate]
+        if {$gate in [list $first $second]} {
+            dict lappend devices $gate [list [string tolower $name] [string tolower $drain] [string tolower $source]]
+        }
+    }
+    set pairs {}
+    if {[dict exists $devices $first] && [dict exists $devices $second]} {
+        foreach a [dict get $devices $first] {
+            foreach b [dict get $devices $second] {
+                if {[lindex $a 2] eq [lindex $b 2] && [lindex $a 1] ne [lindex $b 1]} {
+                    lappend pairs [list [lindex $a 0] [lindex $b 0]]
+                }
+            }
+        }
+    }
+    if {[llength $pairs] != 1} {
+        error "steering_pair: $cell has [llength $pairs] pairs on $first and $second with a common source and separate drains, expected 1"
+    }
+    return [lindex $pairs 0]
+}
+
+# Band current and steering transconductance from the pair's currents at
+# three or more control voltages: Ib is the sum at the middle control, K the
+# first device's share, and gm = 2 Ib dK/dVd from the least-squares slope
+proc ::measure::steering_gm {controls first second} {
+    set count [llength $controls]
+    if {$count < 3 || $count % 2 == 0} {
+        error "steering_gm: needs an odd number of at least 3 control voltages, got $count"
+    }
+    if {[llength $first] != $count || [llength $second] != $count} {
+        error "steering_gm: [llength $first] and [llength $second] currents for $count control voltages"
+    }
+    require_numbers steering_gm [concat $controls $first $second]
+    set points [lsort -real -index 0 [lmap vd $controls a $first b $second {list $vd $a $b}]]
+
+    # Shares of the first device, in rising control
+    set xs {}
+    set shares {}
+    foreach point $points {
+        lassign $point vd a b
+        if {$a <= 0 || $b <= 0} {
+            error "steering_gm: a pair current is not positive ($a, $b)"
+        }
+        if {[llength $xs] > 0 && $vd == [lindex $xs end]} {
+            error "steering_gm: control voltage $vd is given twice"
+        }
+        lappend xs $vd
+        lappend shares [expr {$a / ($a + $b)}]
+    }
+
+    # Least-squares slope of the share
+    set x0 [mean $xs]
+    set y0 [mean $shares]
+    set numerator 0.0
+    set denominator 0.0
+    foreach x $xs y $shares {
+        set numerator [expr {$numerator + ($x - $x0) * ($y - $y0)}]
+        set denominator [expr {$denominator + ($x - $x0) ** 2}]
+    }
+    set slope [expr {$numerator / $denominator}]
+    if {$slope <= 0} {
+        error "steering_gm: the first device's share does not rise with the control"
+    }
+    lassign [lindex $points [expr {$count / 2}]] vd a b
+    set band [expr {$a + $b}]
+    return [dict create ib $band k [expr {$a / $band}] gm [expr {2.0 * $band * $slope}]]
+}

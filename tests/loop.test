@@ -161,4 +161,63 @@ test settled-1.3 {a ramp, a turn or too few samples fail} -body {
         [catch {measure::settled_value {0.47 0.48} 1e-5} three] $three
 } -result {1 {settled_value: steps 0.01 then 0.01 do not settle} 1 1 {settled_value: needs 3 samples, got 2}}
 
+set bias {* bias
+.subckt bias vcp vcn vbn_fast vbn_slow vdd vss
+Nsf pfast vcp ib vss nmos_slvt l=40n nfin=16
+Nss pslow vcn ib vss nmos_slvt l=40n nfin=16
+Ncm1 cmd vcp ccs vss nmos_slvt l=40n nfin=4
+Ncm2 cmd vcn ccs vss nmos_slvt l=40n nfin=4
+Nbase ib sense vss vss nmos_slvt
++ l=40n nfin=16
+.ends
+}
+
+test steering-1.1 {the steering pair is found by its common source and separate drains} -body {
+    measure::steering_pair $bias bias vcp vcn
+} -result {nsf nss}
+
+test steering-1.2 {a cell without such a pair fails} -body {
+    list [catch {measure::steering_pair $bias bias vcp vbn_fast} one] $one \
+        [catch {measure::steering_pair $bias nocell vcp vcn} two] $two
+} -result {1 {steering_pair: bias has 0 pairs on vcp and vbn_fast with a common source and separate drains, expected 1} 1 {steering_pair: the netlist holds 0 subcircuits named nocell}}
+
+# A pair with Ib = 52 uA and gm = 120 uS: the first device carries
+# Ib / 2 + gm Vd / 2 about an offset, the second the rest, plus a common
+# change that the share must not mistake for steering
+proc pair_currents {controls} {
+    set first {}
+    set second {}
+    foreach vd $controls {
+        set band [expr {52e-6 * (1 + 0.01 * $vd)}]
+        set moved [expr {120e-6 * ($vd - 0.040) / 2.0 + 2.5e-6}]
+        lappend first [expr {$band / 2.0 + $moved}]
+        lappend second [expr {$band / 2.0 - $moved}]
+    }
+    return [list $first $second]
+}
+
+test steering-1.3 {Ib, K and gm of a known pair, with the controls in any order} -body {
+    set controls {0.043 0.037 0.040}
+    lassign [pair_currents $controls] first second
+    set result [measure::steering_gm $controls $first $second]
+    list [near [dict get $result ib] [expr {52e-6 * 1.0004}] 1e-12] \
+        [near [dict get $result k] [expr {0.5 + 2.5e-6 / (52e-6 * 1.0004)}] 1e-6] \
+        [near [dict get $result gm] 120e-6 0.5e-6]
+} -result {1 1 1}
+
+test steering-1.4 {swapped devices give a falling share and fail} -body {
+    set controls {0.037 0.040 0.043}
+    lassign [pair_currents $controls] first second
+    measure::steering_gm $controls $second $first
+} -returnCodes error -result {steering_gm: the first device's share does not rise with the control}
+
+test steering-1.5 {too few, missing, repeated or garbled points fail} -body {
+    lassign [pair_currents {0.037 0.040 0.043}] first second
+    list [catch {measure::steering_gm {0.037 0.043} [lrange $first 0 1] [lrange $second 0 1]} one] $one \
+        [catch {measure::steering_gm {0.037 0.040 0.043} $first [lrange $second 0 1]} two] $two \
+        [catch {measure::steering_gm {0.037 0.037 0.043} $first $second} three] $three \
+        [catch {measure::steering_gm {0.037 0.040 0.043} [lreplace $first 1 1 nan] $second} four] \
+        [catch {measure::steering_gm {0.037 0.040 0.043} [lreplace $first 1 1 0.0] $second} five] $five
+} -match glob -result {1 {steering_gm: needs an odd number of at least 3 control voltages, got 2} 1 {steering_gm: 3 and 2 currents for 3 control voltages} 1 {steering_gm: control voltage 0.037 is given twice} 1 1 {steering_gm: a pair current is not positive (0.0, 2.35*)}}
+
 cleanupTests
