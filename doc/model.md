@@ -194,17 +194,28 @@ Pushing is measured in the model bench at its own corner with the pushing bench'
 
 ### Figures at ss
 
-These figures come from the model bench at ss in the clean-clone sign-off run of commit c731691 (schematic-fed model estimate). The run folder's `jitter` folder holds the tables, and `doc/plots/phase_noise_ss.png` shows L(f) of each source from the same run.
+These figures come from a `signoff sim` run of the model bench at ss on the benches and model of commit 332871d, with the circuits of commit 539529b (schematic-fed model estimate). The run folder's `jitter` folder holds the tables. The earlier figures are those of the clean-clone sign-off run of commit c731691, whose circuits are the same, with the ring term read at 300 MHz and no common-mode bias term; a model bench run at ss on 539529b printed the same figures, and its free-running ring figure was computed afterwards from its tables by the earlier code.
+
+| Figure | Earlier | This run |
+|---|---|---|
+| `rj_ps` | 15.76 ps | 28.48 ps |
+| `rj_ring_ps` | 14.95 ps | 11.31 ps |
+| `rj_bias_ps` | 4.71 ps | 4.71 ps |
+| `rj_bias_cm_ps` | not counted | 25.66 ps |
+| `rj_pump2_ps` | 1.54 ps | 1.54 ps |
+| `rj_pump1_ps` | 0.48 ps | 0.48 ps |
+| `rj_divider_ps` | 0.04 ps | 0.04 ps |
+| `ring_free_l1mhz_dbc` | -64.26 dBc/Hz | -66.68 dBc/Hz |
+| `ring_harmonics` | | 6 |
+| `dfdi_common_hz_per_a` | | 1.43e14 Hz/A |
+| `sj_pp_ps` | 26.3 ps | 26.3 ps |
+
+The ring term falls by 2.42 dB, because the stage's noise at the harmonics lies below its 300 MHz level. The common-mode bias term, which the estimate did not count before, is now the largest source: its density into each diode is 1.0e-22 to 1.2e-22 A²/Hz from 1 to 50 MHz, about seven times that of the current moved between the diodes, and its df/dI is 1.9 times `dfdi_hz_per_a`. Without the loop it gives -59.1 dBc/Hz at 1 MHz, 7.5 dB above the ring. The estimate thus misses the 4 ps row at ss by seven times, and the ring's power alone cannot close it. tt and ff have not been run with this estimate; the earlier run gave 16.5 ps at tt and 15.9 ps at ff by the earlier one.
+
+The inputs that did not change give:
 
 | Figure | Value |
 |---|---|
-| `rj_ps` | 15.76 ps |
-| `rj_ring_ps` | 14.95 ps |
-| `rj_bias_ps` | 4.71 ps |
-| `rj_pump2_ps` | 1.54 ps |
-| `rj_pump1_ps` | 0.48 ps |
-| `rj_divider_ps` | 0.04 ps |
-| `sj_pp_ps` | 26.3 ps |
 | Pushing | 1.006 %/% |
 | ISF at ph0p, rms and DC | 0.263 and +0.018 rad/fC (0.097 and +0.007 normalised) |
 | ph0p capacitance and swing | 3.60 fF, 0.206 V peak-to-peak |
@@ -212,9 +223,22 @@ These figures come from the model bench at ss in the clean-clone sign-off run of
 | Fit residual of the crossings | 0.51 fs rms |
 | Pump pulse with the edges together | 51.1 ps |
 
-The ring dominates, and its noise alone is about four times the 4 ps row, so the estimate misses the row at ss. Pushing sets the supply jitter, and at 1 %/% it gives more than six times the 4 ps stretch goal. The same run gives 16.5 ps and 12.4 ps at tt and 15.9 ps and 5.8 ps at ff.
+Pushing sets the supply jitter, and at 1 %/% it gives more than six times the 4 ps stretch goal. The whole bench took 8 min 31 s of CPU time at ss, and its jitter part 220 s on one thread, of which the two common-mode oscillator runs took 35 s and the longer noise sweep a few seconds.
 
-The jitter part took 298 s of the ss run and 263 s of the tt run, of which the kick transient and the three pushing runs take the most.
+## Bias figures
+
+The model bench prints the two pump currents and the bias generator's band current and steering transconductance at the operating point of N = 10 and 18 (`icp1_n18_ua`, `icp2_n18_ua`, `ib_n18_ua`, `gm_s_n18_us`, and the same with `_n10`), and the loop bench prints them at its own N without the suffix. The pump currents are those of the parameter file. Ib and gm_s come from one 10 ns transient of the bias generator alone with its start-up circuit, at the band of the operating point, with the control held about the common-mode reference through 100 ohm a side. The control sits at the operating point's vd for 6 ns and then at vd + 3 mV and vd - 3 mV for 2 ns each. The steering pair's drain currents are read from the device models' operating-point output and averaged over the last 0.5 ns of each step. Ib is their sum at vd, K is the share of the device on vcp, and gm_s = 2 Ib dK/dVd from the least-squares slope over the three points. For an ideal pair this is one device's transconductance at balance, and here it also carries the pull of the drains through the diode loads. The bench finds the pair in the netlist as the two devices whose gates are vcp and vcn, with a common source and separate drains. The run takes about a second.
+
+The ss run under Figures at ss gives:
+
+| Figure | N = 10 (band 2, vd -0.0094 V) | N = 18 (band 7, vd +0.0446 V) |
+|---|---|---|
+| `icp1` | 2.39 µA | 4.30 µA |
+| `icp2` | 5.86 µA | 10.38 µA |
+| `ib` | 27.5 µA | 52.5 µA |
+| `gm_s` | 144.4 µS | 85.1 µS |
+
+Note that gm_s depends strongly on the control's common mode. In two development runs of the same deck at band 7 and ss, vd = +40 mV gave 127.5 µS about 0.450 V against 85.2 µS at +44.6 mV about the reference's 0.479 V.
 
 ## Limits
 
