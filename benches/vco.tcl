@@ -24,10 +24,17 @@ proc filter_difference {table} {
     return [lmap p [dict get $table v(vcp)] n [dict get $table v(vcn)] {expr {$p - $n}}]
 }
 
-# Filter held at a control voltage through 100 ohm a side
-proc held_control {common vd} {
-    return "vcontrolp cpdrive 0 [expr {$common + $vd / 2.0}]
-vcontroln cndrive 0 [expr {$common - $vd / 2.0}]
+# Filter held at a control voltage through 100 ohm a side, or ramped up
+# from 0 V with the supply
+proc held_control {common vd {ramp 0}} {
+    set plus [expr {$common + $vd / 2.0}]
+    set minus [expr {$common - $vd / 2.0}]
+    if {$ramp} {
+        set plus "pwl(0 0 1n $plus)"
+        set minus "pwl(0 0 1n $minus)"
+    }
+    return "vcontrolp cpdrive 0 $plus
+vcontroln cndrive 0 $minus
 rcontrolp cpdrive vcp 100
 rcontroln cndrive vcn 100
 xfilter vcp vcn dumpp dumpn vcmref 0 vbn_cp1 vdd 0 lpf
@@ -49,13 +56,19 @@ proc pump_levels {state} {
     return $text
 }
 
-# Oscillator deck with its real loads; supply overrides the corner's vdd
-proc vco_deck {setup band vd common stop step {supply ""} {pump idle}} {
+# Oscillator deck with its real loads; supply overrides the corner's vdd.
+# A cold start ramps the control with the supply, presets no node and skips
+# the operating point.
+proc vco_deck {setup band vd common stop step {supply ""} {pump idle} {start warm}} {
+    if {$start ni {warm cold}} {
+        error "start must be warm or cold, got \"$start\""
+    }
+    set cold [expr {$start eq "cold"}]
     set deck [deck_head $setup "* Quasip oscillator point"]
     if {$supply ne ""} {
         append deck ".param vdd=$supply\n"
     }
-    append deck [band_levels $band] [held_control $common $vd]
+    append deck [band_levels $band] [held_control $common $vd $cold]
     append deck "xvco vcp vcn band0 band1 band2 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vbn_fast vbn_slow vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vcmref vddring 0 vco
 vring vddring vdd 0
 xpump2 up upb dn dnb vdd 0 vbn_fast vbn_slow vbn_slow vbn_fast vbn_cp2 vbp_cp2 vdd 0 cp
@@ -64,8 +77,12 @@ renable enable vdd 1k
 cspinep clkp 0 40f
 cspinen clkn 0 40f
 xcounter half 0 0 0 fb vdd 0 tspc_div
-[filter_start $common $vd].tran 1p $stop 0 $step
 "
+    if {$cold} {
+        append deck ".tran 1p $stop 0 $step uic\n"
+    } else {
+        append deck [filter_start $common $vd] ".tran 1p $stop 0 $step\n"
+    }
     return $deck
 }
 
@@ -94,10 +111,79 @@ proc vco_point {setup band vd {common 0.457} {pump idle}} {
     return [list $frequency $swing $reference $current]
 }
 
+# Oscillator started from the supply ramp with every node discharged. The
+# bias settling time comes from the ring and bias current averaged over
+# each ring period, and the start-up cell's residual current is taken over
+# the final window as a share of the unit current, read from the voltage
+# across Rref and Rref's value in the netlist under test.
+proc vco_start {setup band vd common stop window} {
+    set name vco_start_b${band}_[format %+.3f $vd]
+    set vectors "v(ph0p) v(ph0n) v(vcmref) i(vring) v(vdd) v(vcp) v(vcn) v(xvco.sense) v(xvco.kick)
+        v(xvco.xbias.vlowref) i(v.xvco.vstartsupply) i(v.xvco.vstartkick)"
+    set vectors [regexp -all -inline {\S+} $vectors]
+
+    # Retry a collapsed time step here, because run_spice reruns only a .tran without uic
+    set dir [dict get $setup dir]
+    foreach scale {1.0 0.75 0.6 0.5} {
+        set step [format %.3gp [expr {4.0 * $scale}]]
+        set run [expr {$scale == 1.0 ? $name : "${name}_[string map {. _} $step]"}]
+        set deck [vco_deck $setup $band $vd $common $stop $step "" idle cold]
+        if {![catch {run_spice $setup $run $deck $vectors {}} table]} {
+            break
+        }
+        set log [file join $dir $run.log]
+        if {$scale == 0.5 || ![file exists $log] || ![collapsed $log]} {
+            error $table
+        }
+        puts stderr "$run: time step collapsed at a $step maximum step, rerun at a smaller step"
+    }
+
+    # Check the start from zero
+    set first {}
+    foreach vector $vectors {
+        if {[string match v(*) $vector]} {
+            dict set first $vector [lindex [dict get $table $vector] 0]
+        }
+    }
+    set times [dict get $table time]
+    measure::check_cold_start $deck [file join $dir $run.log] [lindex $times 0] $first
+
+    # Settle the ring and bias current, drawn current positive
+    set current [lmap value [dict get $table i(vring)] {expr {-$value}}]
+    set difference [lmap p [dict get $table v(ph0p)] m [dict get $table v(ph0n)] {expr {$p - $m}}]
+    set periods [measure::period_means $times $current $difference 0.0]
+    if {[catch {measure::settle_time $periods 0.01 [measure::spice_value $window]} settle]} {
+        error "vco start-up at [dict get $setup name]: the ring and bias current has not settled in $stop: $settle"
+    }
+    set settle_ns [expr {[dict get $settle time] * 1e9}]
+
+    # Unit current and start-up current over the final window
+    set to [lindex $times end]
+    set from [expr {$to - [measure::spice_value $window]}]
+    set netlist [open [dict get $setup netlist]]
+    set text [read $netlist]
+    close $netlist
+    set rref [measure::element_value $text biasgen rref [dict create rscale [dict get $setup rscale]]]
+    set drop [lmap high [dict get $table v(vdd)] low [dict get $table v(xvco.xbias.vlowref)] {expr {$high - $low}}]
+    set unit [expr {[measure::window_mean $times $drop $from $to] / $rref}]
+    set supply [measure::window_mean $times [dict get $table i(v.xvco.vstartsupply)] $from $to]
+    set kick [measure::window_mean $times [dict get $table i(v.xvco.vstartkick)] $from $to]
+    set share [expr {100.0 * (abs($supply) + abs($kick)) / $unit}]
+    set reference [lindex [dict get $table v(vcmref)] end]
+
+    puts stderr [format "vco start-up band %d vd %+.3f V: ring and bias %.1f uA settled to 1 %% at %.2f ns (spread %.3f %%, drift %+.3f %% over the last %s)" \
+        $band $vd [expr {[dict get $settle final] * 1e6}] $settle_ns \
+        [expr {100.0 * [dict get $settle spread]}] [expr {100.0 * [dict get $settle drift]}] $window]
+    puts stderr [format "vco start-up: Iu %.3f uA (Rref %.4g ohm), start-up supply %.4g nA and kick %.4g nA, %.3f %% of Iu" \
+        [expr {$unit * 1e6}] $rref [expr {$supply * 1e9}] [expr {$kick * 1e9}] $share]
+    return [dict create settle_ns $settle_ns startup_pct $share unit $unit reference $reference]
+}
+
 # Bench vco: every band over the control range
 proc bench_vco {} {
     set setup [corner]
-    set common [lindex [vco_point $setup 0 0.0] 2]
+    set start [vco_start $setup 0 0.0 0.457 20n 5n]
+    set common [dict get $start reference]
     puts stderr [format "vco common-mode reference %.4f V" $common]
     set controls {-0.12 0.0 0.12}
     set bands {}
@@ -127,6 +213,10 @@ proc bench_vco {} {
     measure::figure overlap_pct [measure::band_overlap $bands]
     if {[llength $swings] == 0} {error "no sweep point fell between 2.5 and 4.5 GHz"}
     measure::figure swing_var_pct [measure::swing_variation $swings]
+    measure::figure centre_low_ghz [expr {[lindex $table 0 2] / 1e9}]
+    measure::figure centre_high_ghz [expr {[lindex $table end 2] / 1e9}]
+    measure::figure bias_settle_ns [dict get $start settle_ns]
+    measure::figure startup_current_pct [dict get $start startup_pct]
 }
 
 # Bench drift: fixed bands and zero control at tt process and 0.70 V over temperature
