@@ -182,7 +182,7 @@ proc vco_start {setup band vd common stop window} {
 # Bench vco: every band over the control range
 proc bench_vco {} {
     set setup [corner]
-    set start [vco_start $setup 0 0.0 0.457 20n 5n]
+    set start [vco_start $setup 0 0.0 0.457 15n 5n]
     set common [dict get $start reference]
     puts stderr [format "vco common-mode reference %.4f V" $common]
     set controls {-0.12 0.0 0.12}
