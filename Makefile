@@ -8,7 +8,7 @@ VENV := build/venv
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells venv unit model-test signoff test loop vco model push drift dividers pumps plots coldstart logic clean
+.PHONY: all cells venv unit model-test signoff test loop vco model push drift dividers pumps plots coldstart logic jitter-check clean
 
 all: cells venv
 
@@ -69,6 +69,11 @@ logic:
 
 coldstart:
 	$(TCLSH) benches/quasip.tcl coldstart
+
+# Transient check of the ring's phase-noise estimate at ss, written to
+# doc/results/jitter-check.md (not part of CI)
+jitter-check: cells venv
+	SIGNOFF_CORNER=ss SIGNOFF_DIR=build/jitter-check $(TCLSH) benches/quasip.tcl jitter_check
 
 # Datasheet plots from the last sign-off run's logs
 plots: venv
