@@ -395,7 +395,7 @@ def write_report(folder, out):
               "The row with the sources at zero is the floor of the method, which is what it reads from "
               "the ring's deterministic pattern, its settling and the time step."]
     if model == "ok":
-        difference = mean - get("model_l_dbc_hz")
+        difference = round(mean - get("model_l_dbc_hz"), 1) + 0.0
         verdict = "within" if abs(difference) <= AGREEMENT_DB else "outside"
         lines += ["", f"The transient lies {difference:+.1f} dB from the model "
                   f"({int(get('model_harmonics'))} harmonics of the impulse sensitivity), {verdict} the "
