@@ -81,7 +81,7 @@ proc jitter_check_run {setup name band vd common stop step sources} {
     set table [run_spice $setup $name $deck "v(ph0p) v(ph0n)"]
     set cpu [expr {[jitter_check_child_cpu] - $before}]
 
-    # Write the crossings, then measure their variance growth
+    # Write the crossings and measure their variance growth
     set times [dict get $table time]
     set difference [lmap p [dict get $table v(ph0p)] n [dict get $table v(ph0n)] {expr {$p - $n}}]
     set rows {}
@@ -112,7 +112,7 @@ proc bench_jitter_check {} {
     set results [dict create corner [dict get $setup name] commit [jitter_check_commit] \
         seeds $jitter_check_seeds target_hz $jitter_check_target settle_s $jitter_settle]
 
-    # Operating point by the model bench's rule
+    # Take the operating point by the model bench's rule
     set common [common_reference $setup]
     set point [operating_point $setup $jitter_check_target $common 1 1]
     set band [dict get $point band]
@@ -121,7 +121,7 @@ proc bench_jitter_check {} {
     dict set results vd_v $vd
     dict set results search_failed [dict get $point search_failed]
 
-    # Impulse sensitivity and stage noise at that point
+    # Fit the impulse sensitivity and run the stage noise there
     set isf_folder [file join $dir isf]
     file mkdir $isf_folder
     set isf [jitter_isf_run $setup $band $vd $common $jitter_check_target $isf_folder]
@@ -135,7 +135,7 @@ proc bench_jitter_check {} {
     puts stderr [format "jitter check: band %d, vd %+.4f V, stage noise %.3e A^2/Hz differential and %.3e A^2/Hz common-mode at %.2f GHz" \
         $band $vd $differential $common_mode [expr {$jitter_check_target / 1e9}]]
 
-    # Run length and steps from the period of the kick run
+    # Set the run length and steps from the kick run's period
     set period [jitter_check_period $isf_folder]
     set step [expr {$period / $jitter_check_steps}]
     set spacing [expr {$period / $jitter_check_samples}]
@@ -143,7 +143,7 @@ proc bench_jitter_check {} {
     dict set results step_s $step
     dict set results spacing_s $spacing
 
-    # Model's figure for the noise as injected and this impulse sensitivity
+    # Ask the model for the noise as injected and this impulse sensitivity
     set model_folder [file join $dir model]
     file mkdir $model_folder
     foreach name {crossings.txt kicks.txt} {
@@ -164,7 +164,7 @@ proc bench_jitter_check {} {
         puts stderr [format "jitter check: model %.2f dBc/Hz at 1 MHz" [dict get $figures ring_l_dbc_hz]]
     }
 
-    # Sources at zero, then each seed
+    # Run the sources at zero, then each seed
     set runs [list floor [lindex $jitter_check_seeds 0] 0.0 0.0]
     foreach seed $jitter_check_seeds {
         lappend runs seed$seed $seed $differential $common_mode
