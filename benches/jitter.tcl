@@ -8,11 +8,34 @@ set jitter_kick_charge 4e-18
 set jitter_settle 4e-9
 set jitter_lead 4
 
+# Bias-line sensitivity run: step on each line, its first and last unstepped
+# windows, settling after each change and the span whose frequency is taken
+set jitter_line_step 3e-3
+set jitter_line_lead 1.5e-9
+set jitter_line_settle 0.3e-9
+set jitter_line_window 0.7e-9
+
+# Lines that the bias generator drives into every ring stage
+set jitter_lines {vbn_fast vbn_slow vbn_cons vbp vbp1 vbp2}
+
 # Noise sweep of every .noise run. The ring term reads the stage's noise at
 # the ring's harmonics, up to the sixth at 4.5 GHz at ss, so the sweep runs
 # to 100 GHz; the kit's devices stay within a few dB of their 20 GHz level
 # up to 1 THz at the stage's outputs.
 set jitter_sweep "dec 10 1e3 1e11"
+
+# Offset at which the bias generator's frequency noise is broken down by
+# device, near the loop's bandwidth, where most of its jitter comes from
+set jitter_device_hz 1e7
+
+# Frequency of one volt at the frequency probe's output. The probe reads in
+# MHz so that its output stays near the kit's node voltages in size.
+set jitter_probe_hz 1e6
+
+# DC current into each mirror diode, and then drawn from each, that checks
+# the frequency probe against the oscillator; 2 to 4 % of the diode currents
+# at band 7 at ss
+set jitter_common_probe 1e-6
 
 # Deck head with the supply at its DC value, for operating-point analyses,
 # and the sparse solver, because KLU breaks .noise
@@ -40,13 +63,32 @@ proc jitter_spice {setup name deck control} {
     measure::check_log $log
 }
 
-# One .noise analysis and its spectrum written out; the k-th analysis of a
-# run leaves its spectrum in plot noise(2k-1)
-proc jitter_noise_command {count output probe path} {
+# One .noise analysis and its input-referred or output spectrum written
+# out; the k-th analysis of a run leaves its spectra in plot noise(2k-1)
+proc jitter_noise_command {count output probe path {spectrum inoise_spectrum}} {
     global jitter_sweep
     upvar $count analyses
     incr analyses
-    return "noise $output $probe $jitter_sweep\nsetplot noise[expr {2 * $analyses - 1}]\nwrdata $path inoise_spectrum\n"
+    return "noise $output $probe $jitter_sweep\nsetplot noise[expr {2 * $analyses - 1}]\nwrdata $path $spectrum\n"
+}
+
+# Values of one operating point, written by wrdata as a header and one row
+proc jitter_op_values {path} {
+    set lines [lmap line [split [measure::read_text "operating point" $path] \n] {
+        if {[string trim $line] eq ""} continue
+        set line
+    }]
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set values [regexp -all -inline {\S+} [lindex $lines 1]]
+    if {[llength $lines] != 2 || [llength $names] != [llength $values]} {
+        error "jitter_op_values: $path is not one header and one row of values"
+    }
+    set result {}
+    foreach name $names value $values {
+        if {![measure::is_finite $value]} {error "jitter_op_values: $name in $path is \"$value\""}
+        dict set result $name $value
+    }
+    return $result
 }
 
 # The deck with every node set near the state that a supply ramp settles
@@ -136,7 +178,7 @@ proc jitter_write {path title header rows} {
     puts $handle "# $title"
     puts $handle $header
     foreach row $rows {
-        puts $handle [join [lmap value $row {format %.10g $value}] " "]
+        puts $handle [join [lmap value $row {expr {[string is double -strict $value] ? [format %.10g $value] : $value}}] " "]
     }
     close $handle
 }
@@ -171,7 +213,7 @@ proc jitter_isf_run {setup band vd common f0 folder} {
     set pairs [expr {$jitter_kick_count / 2}]
     append deck [format "ikickp 0 ph0p pulse(0 %.6g %.6g 1p 1p 1p %.6g %d)\n" $current $first [expr {2 * $spacing}] $pairs]
     append deck [format "ikickn ph0p 0 pulse(0 %.6g %.6g 1p 1p 1p %.6g %d)\n" $current [expr {$first + $spacing}] [expr {2 * $spacing}] $pairs]
-    set vectors "v(ph0p) v(ph0n) v(ph3p) v(ph3n) v(half) v(fb) v(vbn_fast) v(vbn_slow) v(xvco.vbn_cons) v(xvco.vbp) v(xvco.vbp1) v(xvco.vbp2)"
+    set vectors "v(ph0p) v(ph0n) v(ph3p) v(ph3n) v(half) v(fb) v(vbn_fast) v(vbn_slow) v(xvco.vbn_cons) v(xvco.vbp) v(xvco.vbp1) v(xvco.vbp2) v(vbias)"
     set table [run_spice $setup jitter_isf $deck $vectors]
     set times [dict get $table time]
     set difference [lmap p [dict get $table v(ph0p)] n [dict get $table v(ph0n)] {expr {$p - $n}}]
@@ -209,13 +251,18 @@ proc jitter_isf_run {setup band vd common f0 folder} {
             [jitter_sample $times [dict get $table v(ph3p)] $time]]
     }
     set bias {}
-    foreach line {vbn_fast vbn_slow vbn_cons vbp vbp1 vbp2} {
-        set vector [expr {$line in {vbn_fast vbn_slow} ? "v($line)" : "v(xvco.$line)"}]
+    foreach line {vbn_fast vbn_slow vbn_cons vbp vbp1 vbp2 vbias} {
+        set vector [expr {$line in {vbn_fast vbn_slow vbias} ? "v($line)" : "v(xvco.$line)"}]
         set values {}
         foreach time $times value [dict get $table $vector] {
             if {$time >= $start && $time <= $start + $measured} {lappend values $value}
         }
-        dict set bias $line [measure::mean $values]
+        set mean [measure::mean $values]
+        if {$line eq "vbias"} {
+            set loads $mean
+        } else {
+            dict set bias $line $mean
+        }
     }
     set plus {}
     foreach time $times value [dict get $table v(ph0p)] {
@@ -229,7 +276,138 @@ proc jitter_isf_run {setup band vd common f0 folder} {
         counter [jitter_slew $times [dict get $table v(fb)] $level $jitter_settle]]
     puts stderr [format "jitter: %d kicks of %.3g C into ph0p, ring period %.2f ps before them, ph0p swing %.3f V" \
         $jitter_kick_count $jitter_kick_charge [expr {$measured * 1e12}] $swing]
-    return [dict create points $points bias $bias swing $swing slews $slews period $measured]
+    return [dict create points $points bias $bias loads $loads swing $swing slews $slews period $measured]
+}
+
+# Ring stages of the oscillator, as instances on top-level nets
+proc jitter_ring_stages {} {
+    global root
+    set handle [open [file join $root spice vco.spice]]
+    set text [read $handle]
+    close $handle
+    set stages ""
+    foreach line [measure::subckt_lines $text vco jitter_ring_stages] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $fields end]] ne "vco_stage"} continue
+        append stages [join [lmap field $fields {expr {[string tolower $field] eq "vss" ? "0" : $field}}]] \n
+    }
+    if {$stages eq ""} {error "jitter_ring_stages: the oscillator has no vco_stage instance"}
+    return $stages
+}
+
+# Rising and falling zero crossings of a waveform between two times, as a
+# frequency: the mean of the rise-to-rise and fall-to-fall estimates
+proc jitter_window_frequency {times values from to} {
+    set estimates {}
+    foreach edge {rise fall} {
+        set edges {}
+        foreach time [measure::crossings $times $values 0.0 $edge] {
+            if {$time >= $from && $time <= $to} {lappend edges $time}
+        }
+        if {[llength $edges] < 3} {
+            error [format "jitter_window_frequency: %d %s crossings from %.4g to %.4g s, expected at least 3" \
+                [llength $edges] $edge $from $to]
+        }
+        lappend estimates [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+    }
+    return [measure::mean $estimates]
+}
+
+# Frequency's partial derivative with respect to each bias line. The ring
+# runs with its real loads, and the six lines and the loads' vbias are held
+# by DC sources at their means over a period of the ISF run; these sources
+# are a measurement stimulus, not a model of the bias generator. Each line
+# is stepped up and then down by jitter_line_step while the others stay at
+# their means, in windows of one transient, with an unstepped window at the
+# start and at the end. A held ring has no slow bias loop, so it settles
+# within a few periods of each step.
+proc jitter_line_gains {setup isf folder} {
+    global jitter_line_step jitter_line_lead jitter_line_settle jitter_line_window jitter_lines
+    set bias [dict get $isf bias]
+    set period [dict get $isf period]
+    set span [expr {$jitter_line_settle + $jitter_line_window}]
+
+    # Window plan: unstepped, each line up and down, unstepped
+    set plan [list {"" 0}]
+    foreach line $jitter_lines {
+        lappend plan [list $line 1] [list $line -1]
+    }
+    lappend plan {"" 0}
+    set stop [expr {$jitter_line_lead + [llength $plan] * $span}]
+
+    # Each line's level from window to window, changed in 10 ps
+    set deck [deck_head $setup "* Quasip ring frequency against its bias lines"]
+    foreach line $jitter_lines {
+        set base [dict get $bias $line]
+        set points [format "0 %.6g" $base]
+        set level $base
+        set index 0
+        foreach window $plan {
+            lassign $window stepped sign
+            set start [expr {$jitter_line_lead + $index * $span}]
+            set next [expr {$stepped eq $line ? $base + $sign * $jitter_line_step : $base}]
+            if {$next != $level} {
+                append points [format " %.6g %.6g %.6g %.6g" $start $level [expr {$start + 10e-12}] $next]
+                set level $next
+            }
+            incr index
+        }
+        append deck "vline_$line $line 0 pwl($points)\n"
+    }
+    append deck "vline_vbias vbias 0 [dict get $isf loads]\n"
+
+    # Ring and its loads, as in the oscillator bench
+    append deck [jitter_ring_stages]
+    append deck "xloads ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n enable clkp clkn half vbias vdd 0 ring_loads
+renable enable vdd 1k
+cspinep clkp 0 40f
+cspinen clkn 0 40f
+xcounter half 0 0 0 fb vdd 0 tspc_div
+.tran 1p [format %.6g $stop] 0 [format %.4gp [expr {$period / 50 * 1e12}]]
+"
+    set table [run_spice $setup jitter_lines $deck "v(ph0p) v(ph0n)"]
+    set times [dict get $table time]
+    set difference [lmap p [dict get $table v(ph0p)] n [dict get $table v(ph0n)] {expr {$p - $n}}]
+
+    # Frequency in each window after its settling
+    set frequencies {}
+    set index 0
+    foreach window $plan {
+        set from [expr {$jitter_line_lead + $index * $span + $jitter_line_settle}]
+        lappend frequencies [jitter_window_frequency $times $difference $from [expr {$from + $jitter_line_window}]]
+        incr index
+    }
+    set first [lindex $frequencies 0]
+    set last [lindex $frequencies end]
+    set f0 [expr {($first + $last) / 2.0}]
+    set result [dict create f0 $f0 drift [expr {$last - $first}] lines {}]
+
+    # Central difference for the gain, one-sided slopes for linearity
+    set rows {}
+    set index 1
+    foreach line $jitter_lines {
+        set up [lindex $frequencies $index]
+        set down [lindex $frequencies $index+1]
+        set gain [expr {($up - $down) / (2.0 * $jitter_line_step)}]
+        set above [expr {($up - $f0) / $jitter_line_step}]
+        set below [expr {($f0 - $down) / $jitter_line_step}]
+        dict set result lines $line [dict create volts [dict get $bias $line] gain $gain above $above below $below]
+        lappend rows [list $line [dict get $bias $line] $gain $above $below]
+        puts stderr [format "jitter: %s at %.4f V, df/dV %+.4g Hz/V (%+.4g above, %+.4g below, step %.0f mV)" \
+            $line [dict get $bias $line] $gain $above $below [expr {$jitter_line_step * 1e3}]]
+        incr index 2
+    }
+    puts stderr [format "jitter: held lines give %.4f GHz against %.4f GHz in the ISF run, %+.3f MHz from the first unstepped window to the last" \
+        [expr {$f0 / 1e9}] [expr {1e-9 / $period}] [expr {($last - $first) / 1e6}]]
+
+    set handle [open [file join $folder lines.txt] w]
+    puts $handle "# Generated by benches/jitter.tcl: the ring's df/dV on each bias line with the others held, from steps of [format %.3g $jitter_line_step] V (central difference, then the one-sided slopes)"
+    puts $handle "line volts_v dfdv_hz_per_v above_hz_per_v below_hz_per_v"
+    foreach row $rows {
+        puts $handle "[lindex $row 0] [join [lmap value [lrange $row 1 end] {format %.10g $value}] { }]"
+    }
+    close $handle
+    return $result
 }
 
 # Noise of one ring stage at each phase's input levels, as a differential
@@ -311,10 +489,57 @@ proc jitter_capacitance {path frequency} {
     return $capacitance
 }
 
-# Bias generator with the second pump idle, and the first pump with its
-# filter on held control lines, as in lock
-proc jitter_pump_noise {setup band vd common folder} {
-    global jitter_sweep
+# The ring's frequency as the sum of the bias lines' voltages weighted by
+# their gains, so that one .noise analysis of it keeps every correlation
+# between the lines. The controlled source is noiseless and draws no
+# current, so it is a probe and loads no line.
+proc jitter_frequency_probe {name output gains {suffix ""}} {
+    global jitter_probe_hz
+    set controls ""
+    set weights ""
+    dict for {line gain} $gains {
+        append controls " $line$suffix 0"
+        append weights " [format %.8g [expr {$gain / $jitter_probe_hz}]]"
+    }
+    return "$name $output 0 poly([dict size $gains])$controls 0$weights\n"
+}
+
+# Output spectrum of the frequency probe as frequency and Hz^2/Hz rows
+proc jitter_probe_spectrum {path} {
+    global jitter_probe_hz
+    return [lmap row [jitter_spectrum $path] {
+        list [lindex $row 0] [expr {[lindex $row 1] * $jitter_probe_hz ** 2}]
+    }]
+}
+
+# Noise of each device from a summary of one .noise frequency, printed as
+# name = value lines; a device's total is the vector whose name begins its
+# generators' names. Densities become Hz^2/Hz.
+proc jitter_devices {path} {
+    global jitter_probe_hz
+    set values {}
+    foreach line [split [measure::read_text "noise summary" $path] \n] {
+        if {[regexp {^\s*onoise_(\S+)\s*=\s*(\S+)\s*$} $line -> name value] && $name ne "spectrum"} {
+            if {![measure::is_finite $value]} {error "jitter_devices: $name in $path is \"$value\""}
+            dict set values $name $value
+        }
+    }
+    set names [dict keys $values]
+    set rows {}
+    foreach name $names {
+        if {[lsearch -glob $names ${name}_*] >= 0 && [dict get $values $name] != 0} {
+            lappend rows [list $name [expr {([dict get $values $name] * $jitter_probe_hz) ** 2}]]
+        }
+    }
+    if {[llength $rows] == 0} {error "jitter_devices: no device in $path"}
+    return $rows
+}
+
+# Bias generator with the second pump idle, its lines read through the
+# frequency probe, and the first pump with its filter on held control
+# lines, as in lock
+proc jitter_pump_noise {setup band vd common gains folder} {
+    global jitter_lines jitter_device_hz jitter_probe_hz jitter_common_probe
     set plus [expr {$common + $vd / 2.0}]
     set minus [expr {$common - $vd / 2.0}]
     set deck [jitter_head $setup "* Quasip bias generator and pump noise"]
@@ -326,21 +551,24 @@ xstart kick sense vdd 0 startup
 vidleup idleup 0 0\nvidleupb idleupb 0 {vdd}\nvidledn idledn 0 0\nvidlednb idlednb 0 {vdd}
 vonup onup 0 {vdd}\nvonupb onupb 0 0\nvondn ondn 0 {vdd}\nvondnb ondnb 0 0
 vchop chop 0 {vdd}\nvchopb chopb 0 0
-iprobe_bias vbn_slow vbn_fast dc 0 ac 1
-vprobe_common probe_common 0 dc 0 ac 1
+[jitter_frequency_probe efreq freq $gains]"
+    # Current into both mirror diodes alike, 1 A/V of vprobe_common, which
+    # is also the .noise input of the frequency probes
+    append deck "vprobe_common probe_common 0 dc 0 ac 1
 gprobef_common 0 vbn_fast probe_common 0 1
 gprobes_common 0 vbn_slow probe_common 0 1
-esum_common sum_common 0 poly(2) vbn_fast 0 vbn_slow 0 0 0.5 0.5
 "
     # A second bias generator without the second pump, on its own lines
-    set lines {vbn_fast vbn_slow vbn_cons vbp vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vbp1 vbp2 kick sense vcmref}
-    set alone [lmap line $lines {string cat $line _alone}]
+    set nets {vbn_fast vbn_slow vbn_cons vbp vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vbp1 vbp2 kick sense vcmref}
+    set alone [lmap net $nets {string cat $net _alone}]
     append deck "xbiasalone vcp vcn [lrange $alone 0 10] band0 band1 band2 [lrange $alone 11 end] vdd 0 biasgen
 xstartalone kick_alone sense_alone vdd 0 startup
-iprobe_alone vbn_slow_alone vbn_fast_alone dc 0 ac 1
+[jitter_frequency_probe efreqalone freq_alone $gains _alone]vprobe_alone probe_alone 0 dc 0 ac 1
+gprobef_alone 0 vbn_fast_alone probe_alone 0 1
+gprobes_alone 0 vbn_slow_alone probe_alone 0 1
 "
     set mapping {nringload nringloadalone}
-    foreach line {vbn_fast vbn_slow vbn_cons vbp vbp1 vbp2} {
+    foreach line $jitter_lines {
         lappend mapping " $line " " ${line}_alone "
     }
     append deck [string map $mapping [ring_bias_load $setup]]
@@ -355,47 +583,117 @@ iprobe_$state ${state}n ${state}p dc 0 ac 1
 "
     }
     set dir [dict get $setup dir]
-    set control "op\nprint v(vbn_fast) v(vbn_slow) v(vbn_fast_alone) v(vbn_slow_alone) v(vbp_cp) v(vbn_cp1)\n"
+    set control "op\nprint v(vbn_fast) v(vbn_slow) v(vbn_fast_alone) v(vbn_slow_alone) v(vbp_cp) v(vbn_cp1) v(freq) v(freq_alone)\n"
     set analyses 0
-    append control [jitter_noise_command analyses v(vbn_fast,vbn_slow) iprobe_bias [file join $dir jitter_bias_noise.txt]]
-    append control [jitter_noise_command analyses v(vbn_fast_alone,vbn_slow_alone) iprobe_alone [file join $dir jitter_bias_alone_noise.txt]]
-    append control [jitter_noise_command analyses v(sum_common) vprobe_common [file join $dir jitter_bias_common_noise.txt]]
+    append control [jitter_noise_command analyses v(freq) vprobe_common [file join $dir jitter_bias_noise.txt] onoise_spectrum]
+    append control [jitter_noise_command analyses v(freq_alone) vprobe_alone [file join $dir jitter_bias_alone_noise.txt] onoise_spectrum]
+    foreach line $jitter_lines {
+        append control [jitter_noise_command analyses v($line) vprobe_common [file join $dir jitter_line_$line.txt] onoise_spectrum]
+    }
     foreach state {on idle} {
         append control [jitter_noise_command analyses v(${state}p,${state}n) iprobe_$state [file join $dir jitter_pump1_$state.txt]]
     }
-    jitter_spice $setup jitter_pumps [jitter_nodeset $setup jitter_pumps $deck 30e-9] $control
 
-    jitter_write [file join $folder bias.txt] "Generated by benches/jitter.tcl: noise current moved between the mirror diodes by the bias generator and the idle second pump, A^2/Hz" \
-        "frequency_hz current_a2_per_hz" [jitter_spectrum [file join $dir jitter_bias_noise.txt]]
-    jitter_write [file join $folder bias_common.txt] "Generated by benches/jitter.tcl: common-mode noise current into each mirror diode from the bias generator and the idle second pump, A^2/Hz" \
-        "frequency_hz current_a2_per_hz" [jitter_spectrum [file join $dir jitter_bias_common_noise.txt]]
-    jitter_write [file join $folder bias_alone.txt] "Generated by benches/jitter.tcl: noise current moved between the mirror diodes by the bias generator without the second pump, A^2/Hz" \
-        "frequency_hz current_a2_per_hz" [jitter_spectrum [file join $dir jitter_bias_alone_noise.txt]]
+    # Each device's share of the frequency noise at one offset
+    incr analyses
+    set summary [file join $dir jitter_bias_devices.txt]
+    append control "noise v(freq) vprobe_common dec 1 $jitter_device_hz $jitter_device_hz 1
+setplot noise[expr {2 * $analyses - 1}]\nprint all > $summary\n"
+
+    # Frequency probe and lines with the probe current into each diode and
+    # then drawn from each, for the cross-check against the oscillator
+    set vectors [lmap vector [list freq {*}$jitter_lines] {string cat v( $vector )}]
+    foreach sign {1 -1} name {up down} {
+        append control "alter vprobe_common dc=[expr {$sign * $jitter_common_probe}]\nop\nwrdata [file join $dir jitter_probe_$name.txt] $vectors\n"
+    }
+    jitter_spice $setup jitter_pumps [jitter_nodeset $setup jitter_pumps $deck 30e-9] $control
+    set probe {}
+    foreach name {up down} {
+        set values [jitter_op_values [file join $dir jitter_probe_$name.txt]]
+        dict set probe $name [dict create frequency [expr {[dict get $values v(freq)] * $jitter_probe_hz}]]
+        foreach line $jitter_lines {
+            dict set probe $name $line [dict get $values v($line)]
+        }
+    }
+
+    set unit "Hz^2/Hz"
+    foreach {name file title} {
+        bias jitter_bias_noise.txt "frequency noise of the ring from the bias generator and the idle second pump, through the frequency probe on the six bias lines"
+        bias_alone jitter_bias_alone_noise.txt "frequency noise of the ring from the bias generator without the second pump, through the frequency probe"
+    } {
+        jitter_write [file join $folder $name.txt] "Generated by benches/jitter.tcl: $title, $unit" \
+            "frequency_hz frequency_hz2_per_hz" [jitter_probe_spectrum [file join $dir $file]]
+    }
+    set columns {}
+    foreach line $jitter_lines {
+        lappend columns [jitter_spectrum [file join $dir jitter_line_$line.txt]]
+    }
+    set rows {}
+    for {set i 0} {$i < [llength [lindex $columns 0]]} {incr i} {
+        set frequency [lindex $columns 0 $i 0]
+        set row [list $frequency]
+        foreach column $columns line $jitter_lines {
+            if {[lindex $column $i 0] != $frequency} {error "jitter_pump_noise: the sweeps of $line and [lindex $jitter_lines 0] differ"}
+            lappend row [lindex $column $i 1]
+        }
+        lappend rows $row
+    }
+    jitter_write [file join $folder bias_devices.txt] "Generated by benches/jitter.tcl: each device's frequency noise through the frequency probe at [format %g $jitter_device_hz] Hz, Hz^2/Hz" \
+        "device frequency_hz2_per_hz" [jitter_devices $summary]
+    jitter_write [file join $folder bias_lines.txt] "Generated by benches/jitter.tcl: noise voltage of each bias line from the bias generator and the idle second pump, V^2/Hz" \
+        "frequency_hz $jitter_lines" $rows
     foreach state {on idle} {
         jitter_write [file join $folder pump1_$state.txt] "Generated by benches/jitter.tcl: first pump's noise current into its filter, sinks $state, A^2/Hz" \
             "frequency_hz current_a2_per_hz" [jitter_spectrum [file join $dir jitter_pump1_$state.txt]]
     }
+    return $probe
 }
 
-# Frequency step per ampere of a common-mode current into each mirror diode,
-# from the oscillator at the operating point with a small DC probe current
-# added into both diodes and then drawn from both
-proc jitter_common_gain {setup band vd common} {
-    set probe 1e-6
-    set frequencies {}
-    foreach sign {1 -1} name {up dn} {
-        set current [expr {$sign * $probe}]
+# Time-weighted mean of a waveform between two times
+proc jitter_average {times values from to} {
+    set sum 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        set start [expr {max($t0, $from)}]
+        set stop [expr {min($t1, $to)}]
+        if {$stop > $start} {
+            set sum [expr {$sum + ([measure::interpolate $t0 $v0 $t1 $v1 $start] + [measure::interpolate $t0 $v0 $t1 $v1 $stop]) / 2.0 * ($stop - $start)}]
+        }
+    }
+    return [expr {$sum / ($to - $from)}]
+}
+
+# The oscillator at the operating point with a small DC probe current added
+# into both mirror diodes and then drawn from both: its frequency and the
+# bias lines' means over the whole periods from 5 ns on. The probe current
+# is a measurement stimulus.
+proc jitter_common_probe {setup band vd common} {
+    global jitter_common_probe jitter_lines
+    set vectors "v(ph0p) v(ph0n)"
+    foreach line $jitter_lines {
+        append vectors [expr {$line in {vbn_fast vbn_slow} ? " v($line)" : " v(xvco.$line)"}]
+    }
+    set result {}
+    foreach sign {1 -1} name {up down} {
+        set current [expr {$sign * $jitter_common_probe}]
         set deck [vco_deck $setup $band $vd $common 7n 4p]
         append deck "iprobefast 0 vbn_fast dc $current\niprobeslow 0 vbn_slow dc $current\n"
-        set table [run_spice $setup jitter_common_$name $deck "v(ph0p) v(ph0n)"]
+        set table [run_spice $setup jitter_common_$name $deck $vectors]
+        set times [dict get $table time]
         set difference [lmap p [dict get $table v(ph0p)] n [dict get $table v(ph0n)] {expr {$p - $n}}]
-        lappend frequencies [measure::frequency [dict get $table time] $difference 0.0 5e-9]
+        set rises [measure::after_time [measure::crossings $times $difference 0.0 rise] 5e-9]
+        if {[llength $rises] < 3} {error "jitter_common_probe: fewer than 3 rises after 5 ns with $current A"}
+        set from [lindex $rises 0]
+        set to [lindex $rises end]
+        dict set result $name frequency [expr {([llength $rises] - 1) / ($to - $from)}]
+        foreach line $jitter_lines vector [lrange $vectors 2 end] {
+            dict set result $name $line [jitter_average $times [dict get $table $vector] $from $to]
+        }
     }
-    lassign $frequencies up down
-    set gain [expr {($up - $down) / (2.0 * $probe)}]
-    puts stderr [format "jitter: %.4f GHz with %.3g A into each mirror diode, %.4f GHz with it drawn out, %.3g Hz/A common mode" \
-        [expr {$up / 1e9}] $probe [expr {$down / 1e9}] $gain]
-    return $gain
+    set up [dict get $result up frequency]
+    set down [dict get $result down frequency]
+    puts stderr [format "jitter: %.4f GHz with %.3g A into each mirror diode, %.4f GHz with it drawn out, %.4g Hz/A common mode" \
+        [expr {$up / 1e9}] $jitter_common_probe [expr {$down / 1e9}] [expr {($up - $down) / (2.0 * $jitter_common_probe)}]]
+    return $result
 }
 
 # Output inverter of a cell, the devices whose drain is its output
@@ -511,6 +809,7 @@ proc jitter_pulse_width {setup band common} {
 # Jitter estimate at the N = 18 operating point; parameters are those that
 # the model bench measured there
 proc jitter_estimate {setup common parameters path} {
+    global jitter_lines jitter_line_step jitter_device_hz jitter_common_probe
     set started [clock milliseconds]
     puts stderr "jitter: rj_ps and sj_pp_ps are estimates from the model, fed by transistor-level noise, impulse-sensitivity and pushing runs; they are not a transient jitter measurement"
     set band [dict get $parameters band]
@@ -519,13 +818,27 @@ proc jitter_estimate {setup common parameters path} {
     set folder [file join [dict get $setup dir] jitter]
     file mkdir $folder
 
-    # Impulse sensitivity, then noise at the bias points that it found
+    # Impulse sensitivity, then the bias lines' gains and the noise at the
+    # bias points that it found
     set isf [jitter_isf_run $setup $band $vd $common $f0 $folder]
     set node [jitter_stage_noise $setup $isf $folder]
-    jitter_pump_noise $setup $band $vd $common $folder
+    set lines [jitter_line_gains $setup $isf $folder]
+    set gains [dict map {line entry} [dict get $lines lines] {dict get $entry gain}]
+    set deck [jitter_pump_noise $setup $band $vd $common $gains $folder]
     set dividers [jitter_divider_noise $setup $folder]
     set width [jitter_pulse_width $setup $band $common]
-    set common_gain [jitter_common_gain $setup $band $vd $common]
+
+    # Common-mode probe in the oscillator and in the noise deck
+    set oscillator [jitter_common_probe $setup $band $vd $common]
+    set rows {}
+    foreach {run probe} [list oscillator $oscillator deck $deck] {
+        foreach name {up down} sign {1 -1} {
+            lappend rows [list $run [expr {$sign * $jitter_common_probe}] [dict get $probe $name frequency] \
+                {*}[lmap line $jitter_lines {dict get $probe $name $line}]]
+        }
+    }
+    jitter_write [file join $folder probe.txt] "Generated by benches/jitter.tcl: a DC probe current into each mirror diode, then drawn from each, in the oscillator (its frequency and the lines' means) and in the noise deck (the frequency probe and the lines' operating point), frequency in Hz and lines in V" \
+        "run current_a frequency_hz $jitter_lines" $rows
 
     # Pushing at this corner, at the same operating point
     set vdd [dict get $setup vdd]
@@ -542,7 +855,7 @@ proc jitter_estimate {setup common parameters path} {
             node_capacitance_f $node swing_v [dict get $isf swing] pump1_on_s $width \
             div2_capacitance_f [dict get $dividers div2] div2_slew_v_per_s [dict get $isf slews div2] \
             counter_capacitance_f [dict get $dividers counter] counter_slew_v_per_s [dict get $isf slews counter] \
-            dfdi_common_hz_per_a $common_gain] {
+            line_step_v $jitter_line_step line_drift_hz [dict get $lines drift] device_hz $jitter_device_hz] {
         puts $handle "$name = [format %.6g $value]"
     }
     close $handle
@@ -550,14 +863,24 @@ proc jitter_estimate {setup common parameters path} {
     set figures [run_model jitter $path $folder]
     puts stderr [format "jitter: pushing %.3f %%/%%, ISF rms %.3f and DC %+.4f at ph0p, kick %.2f %% of the swing charge, largest kick phase %.2g rad" \
         $pushing [dict get $figures isf_rms] [dict get $figures isf_dc] [dict get $figures kick_swing_pct] [dict get $figures kick_phase_max_rad]]
+    puts stderr [format "jitter: common-mode df/dI %.4g Hz/A in the oscillator, %.4g Hz/A from the gains and the oscillator's line moves, %.4g Hz/A from the noise deck's frequency probe" \
+        [dict get $figures dfdi_common_hz_per_a] [dict get $figures dfdi_common_lines_hz_per_a] [dict get $figures dfdi_common_deck_hz_per_a]]
+    set shares [lsort -real -decreasing -stride 2 -index 1 [dict filter $figures key share_*]]
+    puts stderr "jitter: largest shares of the bias generator's frequency noise at [format %g $jitter_device_hz] Hz: [join [lmap {name value} $shares {format "%s %.1f %%" [string range $name 6 end-4] $value}] {, }]"
     measure::figure rj_ps [dict get $figures rj_ps]
-    foreach name {ring bias bias_cm pump2 pump1 divider} {
+    foreach name {ring bias pump2 pump1 divider} {
         measure::figure rj_${name}_ps [dict get $figures rj_${name}_ps]
     }
-    measure::figure dfdi_common_hz_per_a $common_gain
-    measure::figure ring_free_l1mhz_dbc [dict get $figures ring_free_l1mhz_dbc]
-    measure::figure ring_harmonics [dict get $figures ring_harmonics]
-    measure::figure sj_pp_ps [dict get $figures sj_pp_ps]
+    foreach line $jitter_lines {
+        measure::figure rj_line_${line}_ps [dict get $figures rj_line_${line}_ps]
+    }
+    foreach line $jitter_lines {
+        measure::figure dfdv_${line}_hz_per_v [dict get $figures dfdv_${line}_hz_per_v]
+    }
+    foreach name {line_asymmetry_pct line_drift_pct dfdi_common_hz_per_a dfdi_common_lines_hz_per_a dfdi_common_deck_hz_per_a \
+            ring_free_l1mhz_dbc ring_harmonics sj_pp_ps} {
+        measure::figure $name [dict get $figures $name]
+    }
     measure::figure pushing_pct_per_pct $pushing
     foreach name {isf_rms isf_dc kick_swing_pct kick_phase_max_rad} {
         measure::figure $name [dict get $figures $name]

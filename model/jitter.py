@@ -3,6 +3,7 @@
 import dataclasses
 import math
 import os
+import re
 
 import numpy as np
 from scipy import interpolate
@@ -21,6 +22,24 @@ SUPPLY_HZ = 1e8
 RECOVERY_PERIODS = 0.75
 KNOT_HALF_PERIODS = 10
 
+# A line's slopes above and below its mean may differ by this share of the
+# largest line's gain, and the held ring may drift between its unstepped
+# windows by this share of the largest line's step response
+LINE_ASYMMETRY = 0.10
+LINE_DRIFT = 0.05
+
+# The device breakdown must sum to the bias table's density within this
+# share, and this many of its largest devices are printed
+DEVICE_TOLERANCE = 0.02
+DEVICE_COUNT = 5
+
+# The noise deck's frequency probe must give the sum of the gains times its
+# lines' voltages within PROBE_TOLERANCE, and the common-mode df/dI that the
+# gains predict, in the oscillator and in the noise deck, must meet the
+# oscillator's own within COMMON_TOLERANCE
+PROBE_TOLERANCE = 1e-3
+COMMON_TOLERANCE = 0.05
+
 SETTINGS = {
     "f0_hz": "f0",
     "vdd_v": "vdd",
@@ -33,13 +52,20 @@ SETTINGS = {
     "div2_slew_v_per_s": "div2_slew",
     "counter_capacitance_f": "counter_capacitance",
     "counter_slew_v_per_s": "counter_slew",
-    "dfdi_common_hz_per_a": "dfdi_common",
+    "line_step_v": "line_step",
+    "line_drift_hz": "line_drift",
+    "device_hz": "device_frequency",
 }
 
 # Settings that may take either sign
-SIGNED = ("pushing", "dfdi_common_hz_per_a")
+SIGNED = ("pushing", "line_drift_hz")
 
-SOURCES = ("ring", "bias", "bias_cm", "pump2", "pump1", "divider")
+SOURCES = ("ring", "bias", "pump2", "pump1", "divider")
+
+CURRENT_COLUMNS = ("frequency_hz", "current_a2_per_hz")
+FREQUENCY_COLUMNS = ("frequency_hz", "frequency_hz2_per_hz")
+LINE_COLUMNS = ("line", "volts_v", "dfdv_hz_per_v", "above_hz_per_v", "below_hz_per_v")
+PROBE_RUNS = ("oscillator", "deck")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -55,7 +81,9 @@ class Settings:
     div2_slew: float
     counter_capacitance: float
     counter_slew: float
-    dfdi_common: float
+    line_step: float
+    line_drift: float
+    device_frequency: float
 
 
 def read_text(path):
@@ -117,17 +145,133 @@ def read_table(path, columns):
     return np.array(rows)
 
 
-def read_spectrum(path):
-    table = read_table(path, ("frequency_hz", "current_a2_per_hz"))
-    frequency, density = table[:, 0], table[:, 1]
+def check_spectra(path, frequency, densities):
     if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
         raise ModelError(f"{path}: frequencies must be positive and rising")
-    if np.any(density < 0):
+    if np.any(densities < 0):
         raise ModelError(f"{path}: a noise density is negative")
     if frequency[0] > BAND_LOW_HZ or frequency[-1] < WHITE_HZ:
         raise ModelError(f"{path}: spans {frequency[0]:.3g} to {frequency[-1]:.3g} Hz, "
                          f"not {BAND_LOW_HZ:.3g} to {WHITE_HZ:.3g} Hz")
-    return frequency, density
+
+
+def read_spectrum(path, columns=CURRENT_COLUMNS):
+    table = read_table(path, columns)
+    check_spectra(path, table[:, 0], table[:, 1])
+    return table[:, 0], table[:, 1]
+
+
+def read_named_rows(path, columns):
+    # Header of column names, then rows of a name and finite numbers
+    lines = [line for line in read_text(path).splitlines()
+             if line.strip() and not line.lstrip().startswith("#")]
+    if not lines:
+        raise ModelError(f"{path}: empty table")
+    header = lines[0].split()
+    if header != list(columns):
+        raise ModelError(f"{path}: header '{' '.join(header)}' is not '{' '.join(columns)}'")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(columns):
+            raise ModelError(f"{path} row {number}: {len(fields)} fields, expected {len(columns)}")
+        if not re.fullmatch(r"[A-Za-z_][\w.]*", fields[0]):
+            raise ModelError(f"{path} row {number}: '{fields[0]}' is not a name")
+        rows.append((fields[0], [finite_number(field, f"{path} row {number}") for field in fields[1:]]))
+    if not rows:
+        raise ModelError(f"{path}: no rows")
+    return rows
+
+
+@dataclasses.dataclass(frozen=True)
+class Lines:
+    names: tuple
+    volts: np.ndarray
+    gain: np.ndarray
+    above: np.ndarray
+    below: np.ndarray
+    asymmetry: float
+    drift: float
+
+
+def read_lines(path, step, drift):
+    # The ring's df/dV on each bias line, checked for a linear response
+    rows = read_named_rows(path, LINE_COLUMNS)
+    names = tuple(name for name, _ in rows)
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise ModelError(f"{path}: line {repeated[0]} is given twice")
+    volts, gain, above, below = np.array([values for _, values in rows]).T
+    largest = float(np.max(np.abs(gain)))
+    if largest == 0:
+        raise ModelError(f"{path}: every gain is zero")
+    if np.any(np.abs(gain - (above + below) / 2) > 1e-6 * largest):
+        raise ModelError(f"{path}: a line's dfdv is not the mean of its slopes above and below")
+    spread = np.abs(above - below) / largest
+    worst = int(np.argmax(spread))
+    if spread[worst] > LINE_ASYMMETRY:
+        raise ModelError(f"{path}: {names[worst]} gives {above[worst]:.4g} Hz/V above and {below[worst]:.4g} Hz/V "
+                         f"below, {100 * spread[worst]:.1f} % of the largest gain apart, more than the "
+                         f"{100 * LINE_ASYMMETRY:.0f} % of a linear response at a {1e3 * step:.3g} mV step")
+    moved = abs(drift) / (largest * step)
+    if moved > LINE_DRIFT:
+        raise ModelError(f"{path}: the held ring drifts {drift:.4g} Hz between its unstepped windows, "
+                         f"{100 * moved:.1f} % of the largest step's response, more than {100 * LINE_DRIFT:.0f} %")
+    return Lines(names, volts, gain, above, below, 100 * float(spread[worst]), 100 * moved)
+
+
+def read_line_noise(path, names):
+    table = read_table(path, ("frequency_hz", *names))
+    check_spectra(path, table[:, 0], table[:, 1:])
+    return table[:, 0], {name: table[:, k + 1] for k, name in enumerate(names)}
+
+
+def read_probe(path, lines):
+    # Common-mode probe current into both diodes and then out of both, in
+    # the oscillator and in the noise deck; df/dI from the frequencies, and
+    # from the gains times the lines' moves
+    rows = read_named_rows(path, ("run", "current_a", "frequency_hz", *lines.names))
+    runs = {}
+    for run in PROBE_RUNS:
+        pair = [values for name, values in rows if name == run]
+        if len(pair) != 2:
+            raise ModelError(f"{path}: {len(pair)} rows of run {run}, expected 2")
+        (up, *up_rest), (down, *down_rest) = sorted(pair, reverse=True)
+        if not up > 0 or abs(up + down) > 1e-6 * up:
+            raise ModelError(f"{path}: run {run} needs one current into the diodes and the same drawn out, "
+                             f"not {up:.4g} and {down:.4g} A")
+        moved = np.array(up_rest[1:]) - np.array(down_rest[1:])
+        runs[run] = ((up_rest[0] - down_rest[0]) / (up - down), float(lines.gain @ moved) / (up - down))
+    unknown = sorted({name for name, _ in rows} - set(PROBE_RUNS))
+    if unknown:
+        raise ModelError(f"{path}: unknown run {unknown[0]}")
+    deck, summed = runs["deck"]
+    if abs(deck - summed) > PROBE_TOLERANCE * abs(deck):
+        raise ModelError(f"{path}: the noise deck's frequency probe moves {deck:.4g} Hz/A, but the gains of the "
+                         f"lines table times its lines' moves give {summed:.4g} Hz/A")
+    measured, predicted = runs["oscillator"]
+    for value, source in ((predicted, "the gains times the oscillator's line moves"),
+                          (deck, "the noise deck's frequency probe")):
+        if not abs(value - measured) <= COMMON_TOLERANCE * abs(measured):
+            raise ModelError(f"{path}: {source} give {value:.4g} Hz/A for the common-mode probe, but the "
+                             f"oscillator moves {measured:.4g} Hz/A, more than {100 * COMMON_TOLERANCE:.0f} % apart")
+    return {"dfdi_common_hz_per_a": measured,
+            "dfdi_common_lines_hz_per_a": predicted,
+            "dfdi_common_deck_hz_per_a": deck}
+
+
+def read_devices(path, frequency, density, at):
+    # Each device's density at one offset, against the whole bias table there
+    rows = read_named_rows(path, ("device", "frequency_hz2_per_hz"))
+    values = np.array([value for _, (value,) in rows])
+    if np.any(values < 0):
+        raise ModelError(f"{path}: a device density is negative")
+    whole = float(log_interpolate(frequency, density, np.array([at]))[0])
+    if abs(values.sum() - whole) > DEVICE_TOLERANCE * whole:
+        raise ModelError(f"{path}: the devices sum to {values.sum():.4g} Hz^2/Hz, but the bias table "
+                         f"gives {whole:.4g} Hz^2/Hz at {at:.4g} Hz")
+    order = np.argsort(values)[::-1][:DEVICE_COUNT]
+    return [(rows[k][0], 100 * float(values[k]) / whole) for k in order]
 
 
 def log_interpolate(frequency, density, points):
@@ -362,6 +506,10 @@ class Estimate:
     error_at_supply: float
     harmonics: int
     ring_free: float
+    lines: Lines
+    line_rj: dict
+    common: dict
+    devices: list
 
 
 def estimate(loop, folder):
@@ -369,9 +517,12 @@ def estimate(loop, folder):
     settings = read_settings(path("settings.txt"))
     frequency = band()
     ring = free_ring(folder, settings.stages, np.append(frequency, RING_OFFSET_HZ))
-    bias = read_spectrum(path("bias.txt"))
-    bias_alone = read_spectrum(path("bias_alone.txt"))
-    bias_common = read_spectrum(path("bias_common.txt"))
+    bias = read_spectrum(path("bias.txt"), FREQUENCY_COLUMNS)
+    bias_alone = read_spectrum(path("bias_alone.txt"), FREQUENCY_COLUMNS)
+    lines = read_lines(path("lines.txt"), settings.line_step, settings.line_drift)
+    line_frequency, line_noise = read_line_noise(path("bias_lines.txt"), lines.names)
+    common = read_probe(path("probe.txt"), lines)
+    devices = read_devices(path("bias_devices.txt"), *bias, settings.device_frequency)
     pump1_on = read_spectrum(path("pump1_on.txt"))
     pump1_idle = read_spectrum(path("pump1_idle.txt"))
     div2 = read_spectrum(path("div2.txt"))
@@ -383,17 +534,17 @@ def estimate(loop, folder):
     # Ring stages, high-passed by the loop
     ssb["ring"] = ring.ssb[:-1] * error
 
-    # Bias generator and second pump as frequency noise through df/dI; the
-    # pump's share is what the generator without it lacks
+    # Bias generator and second pump as the ring's frequency noise through
+    # the probe on every bias line; the pump's share is what the generator
+    # without it lacks
     total = log_interpolate(*bias, frequency)
     alone = log_interpolate(*bias_alone, frequency)
     for name, density in (("bias", np.minimum(alone, total)), ("pump2", np.maximum(total - alone, 0.0))):
-        ssb[name] = loop.dfdi ** 2 * density / frequency ** 2 / 2 * error
+        ssb[name] = density / frequency ** 2 / 2 * error
 
-    # Band current that reaches both mirror diodes alike, through the
-    # common-mode df/dI
-    common = log_interpolate(*bias_common, frequency)
-    ssb["bias_cm"] = settings.dfdi_common ** 2 * common / frequency ** 2 / 2 * error
+    # Each line alone, with the second pump, for the breakdown
+    line_ssb = {name: gain ** 2 * log_interpolate(line_frequency, line_noise[name], frequency) / frequency ** 2 / 2 * error
+                for name, gain in zip(lines.names, lines.gain)}
 
     # First pump's sinks, on only during their pulses; the probe moves half
     # of icp1 as defined by c_f dVd/dt = icp1
@@ -419,8 +570,9 @@ def estimate(loop, folder):
     deviation = abs(settings.pushing) * (SUPPLY_PP_V / 2) / settings.vdd * settings.f0
     phase = deviation / SUPPLY_HZ * math.sqrt(float(at_supply[0]))
     sj_pp = 2 * phase / (2 * math.pi * settings.f0)
+    line_rj = {name: jitter_rms_s(frequency, density, settings.f0) for name, density in line_ssb.items()}
     return Estimate(frequency, ssb, rj, ring.isf, settings, sj_pp, math.sqrt(float(at_supply[0])),
-                    ring.harmonics, float(ring.ssb[-1]))
+                    ring.harmonics, float(ring.ssb[-1]), lines, line_rj, common, devices)
 
 
 def decibels(value):
@@ -437,6 +589,15 @@ def figures(result):
     values = {"rj_ps": result.rj["total"] * 1e12}
     for name in SOURCES:
         values[f"rj_{name}_ps"] = result.rj[name] * 1e12
+    for name, gain in zip(result.lines.names, result.lines.gain):
+        values[f"rj_line_{name}_ps"] = result.line_rj[name] * 1e12
+        values[f"dfdv_{name}_hz_per_v"] = float(gain)
+    values["line_asymmetry_pct"] = result.lines.asymmetry
+    values["line_drift_pct"] = result.lines.drift
+    values.update(result.common)
+    for device, share in result.devices:
+        name = re.sub(r"\W", "_", device)
+        values[f"share_{name}_pct"] = share
     values["ring_free_l1mhz_dbc"] = decibels(result.ring_free)
     values["ring_harmonics"] = float(result.harmonics)
     values["sj_pp_ps"] = result.sj_pp * 1e12

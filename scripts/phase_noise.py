@@ -19,7 +19,7 @@ import numpy as np  # noqa: E402
 LABELS = {
     "total": "total",
     "ring": "ring stages",
-    "bias": "bias generator",
+    "bias": "bias generator, six lines",
     "pump2": "second pump",
     "pump1": "first pump",
     "divider": "dividers",

@@ -4,6 +4,7 @@ import contextlib
 import io
 import math
 import shutil
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -171,6 +172,37 @@ class RingHarmonics(unittest.TestCase):
             jitter.harmonic_count(isf)
 
 
+class FrequencyProbe(unittest.TestCase):
+    # A 10 kohm resistor at 27 C on line a, minus half of it on line b
+    density = 4 * 1.380649e-23 * 300.15 * 1e4
+
+    def run_probe(self, gain_a, gain_b):
+        with tempfile.TemporaryDirectory() as folder:
+            result = subprocess.run(["tclsh", str(CASES / "probe" / "probe_noise.tcl"), folder, str(gain_a), str(gain_b)],
+                                    capture_output=True, text=True, timeout=120)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        rows = np.array([[float(field) for field in line.split()] for line in result.stdout.splitlines()])
+        self.assertEqual(rows.shape, (81, 2))
+        return rows
+
+    def test_cancelling_lines(self):
+        print("jitter: the frequency probe on two anti-correlated lines whose gains cancel in part")
+        rows = self.run_probe(2e10, 1e10)
+        self.assertLess(np.max(np.abs(rows[:, 1] / ((2e10 - 0.5e10) ** 2 * self.density) - 1)), 0.01)
+
+    def test_adding_lines(self):
+        print("jitter: the frequency probe on two anti-correlated lines whose gains add")
+        rows = self.run_probe(2e10, -1e10)
+        self.assertLess(np.max(np.abs(rows[:, 1] / ((2e10 + 0.5e10) ** 2 * self.density) - 1)), 0.01)
+
+    def test_usage(self):
+        print("jitter: the probe script without its gains stops with its usage")
+        result = subprocess.run(["tclsh", str(CASES / "probe" / "probe_noise.tcl"), "/tmp"],
+                                capture_output=True, text=True, timeout=60)
+        self.assertEqual(result.returncode, 2)
+        self.assertIn("usage", result.stderr)
+
+
 class Tables(unittest.TestCase):
     def setUp(self):
         self.folder = Path(tempfile.mkdtemp())
@@ -216,36 +248,168 @@ class Tables(unittest.TestCase):
         with self.assertRaisesRegex(ModelError, "fields"):
             jitter.estimate(self.loop, str(self.folder))
 
-    def test_common_mode_bias(self):
-        print("jitter: the common-mode bias term scales with its own df/dI against the differential one")
-        flat = "frequency_hz current_a2_per_hz\n" + "".join(
-            f"{10 ** (3 + k / 10):.6g} 1e-22\n" for k in range(81))
-        for name in ("bias.txt", "bias_alone.txt", "bias_common.txt"):
-            (self.folder / name).write_text(flat)
-        path = self.folder / "settings.txt"
-        lines = [line for line in path.read_text().splitlines() if not line.startswith("dfdi_common_hz_per_a")]
-        path.write_text("\n".join(lines + ["dfdi_common_hz_per_a = -1.5e14"]) + "\n")
-        figures = jitter.figures(jitter.estimate(self.loop, str(self.folder)))
-        self.assertAlmostEqual(figures["rj_bias_cm_ps"] / figures["rj_bias_ps"], 1.5e14 / self.loop.dfdi, delta=1e-6)
+    def write_flat(self, name, header, level):
+        (self.folder / name).write_text(header + "\n" + "".join(
+            f"{10 ** (3 + k / 10):.6g} {level}\n" for k in range(81)))
+
+    def test_bias_closed_form(self):
+        print("jitter: a flat frequency noise through the loop's error transfer, by hand")
+        for name in ("bias.txt", "bias_alone.txt"):
+            self.write_flat(name, "frequency_hz frequency_hz2_per_hz", 1e6)
+        lines = jitter.read_named_rows(self.folder / "lines.txt", jitter.LINE_COLUMNS)
+        names = [name for name, _ in lines]
+        self.write_flat("bias_lines.txt", "frequency_hz " + " ".join(names),
+                        " ".join(["1e-15"] * len(names)))
+        path = self.folder / "bias_devices.txt"
+        path.write_text("device frequency_hz2_per_hz\nn.xbias.nua 6e5\nr.xbias.rref 3e5\nn.xbias.nsd 1e5\n")
+        result = jitter.estimate(self.loop, str(self.folder))
+        figures = jitter.figures(result)
         self.assertEqual(figures["rj_pump2_ps"], 0.0)
 
-        # Flat density through the loop's error transfer, by hand
         frequency = jitter.band()
         error, _ = jitter.error_transfers(self.loop, frequency)
-        ssb = 1.5e14 ** 2 * 1e-22 / (2 * frequency ** 2) * error
-        f0 = jitter.read_settings(str(path)).f0
-        rms = math.sqrt(2 * np.trapezoid(ssb, frequency)) / (2 * math.pi * f0)
-        self.assertAlmostEqual(figures["rj_bias_cm_ps"] / (rms * 1e12), 1.0, delta=1e-6)
+        rms = math.sqrt(2 * np.trapezoid(1e6 / (2 * frequency ** 2) * error, frequency)) / (2 * math.pi * result.settings.f0)
+        self.assertAlmostEqual(figures["rj_bias_ps"] / (rms * 1e12), 1.0, delta=1e-6)
 
-    def test_missing_common_mode(self):
-        print("jitter: a missing common-mode bias table or gain is refused")
-        (self.folder / "bias_common.txt").unlink()
-        with self.assertRaisesRegex(ModelError, "bias_common.txt: missing"):
+        # A line alone scales with its gain times its voltage noise
+        gain = lines[0][1][1]
+        self.assertAlmostEqual(figures[f"rj_line_{names[0]}_ps"] / figures["rj_bias_ps"],
+                               abs(gain) * math.sqrt(1e-15 / 1e6), delta=1e-6)
+        self.assertAlmostEqual(figures["share_n_xbias_nua_pct"], 60.0, delta=1e-6)
+        self.assertAlmostEqual(figures["share_r_xbias_rref_pct"], 30.0, delta=1e-6)
+
+    def test_old_bias_table_refused(self):
+        print("jitter: a bias table of diode current, not frequency, is refused")
+        self.write_flat("bias.txt", "frequency_hz current_a2_per_hz", 1e-22)
+        with self.assertRaisesRegex(ModelError, r"bias.txt: header 'frequency_hz current_a2_per_hz' is not "
+                                                r"'frequency_hz frequency_hz2_per_hz'"):
             jitter.estimate(self.loop, str(self.folder))
+
+    def test_missing_lines(self):
+        print("jitter: a missing lines table or line noise table is refused")
+        for name in ("lines.txt", "bias_lines.txt", "probe.txt", "bias_devices.txt"):
+            backup = (self.folder / name).read_text()
+            (self.folder / name).unlink()
+            with self.assertRaisesRegex(ModelError, f"{name}: missing"):
+                jitter.estimate(self.loop, str(self.folder))
+            (self.folder / name).write_text(backup)
+
+    def test_garbled_lines(self):
+        print("jitter: a garbled lines table is refused")
+        path = self.folder / "lines.txt"
+        lines = path.read_text().splitlines()
+        fields = lines[3].split()
+        fields[2] = "fast"
+        lines[3] = " ".join(fields)
+        path.write_text("\n".join(lines) + "\n")
+        with self.assertRaisesRegex(ModelError, r"lines.txt row 3 is not a number"):
+            jitter.estimate(self.loop, str(self.folder))
+
+    def edit_line(self, index, column, value):
+        path = self.folder / "lines.txt"
+        rows = path.read_text().splitlines()
+        body = [k for k, row in enumerate(rows) if row and not row.startswith("#")][1:]
+        fields = rows[body[index]].split()
+        fields[column] = value
+        rows[body[index]] = " ".join(fields)
+        path.write_text("\n".join(rows) + "\n")
+        return fields[0]
+
+    def test_nonlinear_line_refused(self):
+        print("jitter: a line whose slopes above and below differ is refused")
+        rows = jitter.read_named_rows(self.folder / "lines.txt", jitter.LINE_COLUMNS)
+        name, (volts, gain, above, below) = rows[0]
+        largest = max(abs(values[1]) for _, values in rows)
+        spread = 0.3 * largest
+        self.edit_line(0, 3, f"{gain + spread / 2:.10g}")
+        self.edit_line(0, 4, f"{gain - spread / 2:.10g}")
+        with self.assertRaisesRegex(ModelError, f"lines.txt: {name} gives .* 30.0 % of the largest gain apart"):
+            jitter.estimate(self.loop, str(self.folder))
+
+    def test_inconsistent_line_refused(self):
+        print("jitter: a gain that is not the mean of its two slopes is refused")
+        rows = jitter.read_named_rows(self.folder / "lines.txt", jitter.LINE_COLUMNS)
+        self.edit_line(1, 2, f"{2 * rows[1][1][1]:.10g}")
+        with self.assertRaisesRegex(ModelError, "not the mean of its slopes"):
+            jitter.estimate(self.loop, str(self.folder))
+
+    def test_drift_refused(self):
+        print("jitter: a held ring that drifts between its unstepped windows is refused")
         path = self.folder / "settings.txt"
-        path.write_text("".join(line for line in path.read_text().splitlines(True)
-                                if not line.startswith("dfdi_common")))
-        with self.assertRaisesRegex(ModelError, "missing dfdi_common_hz_per_a"):
+        lines = [line for line in path.read_text().splitlines() if not line.startswith("line_drift_hz")]
+        path.write_text("\n".join(lines + ["line_drift_hz = -2e7"]) + "\n")
+        with self.assertRaisesRegex(ModelError, "drifts -2e\\+07 Hz between its unstepped windows"):
+            jitter.estimate(self.loop, str(self.folder))
+
+    def test_line_columns_must_match(self):
+        print("jitter: line noise columns that do not match the lines table are refused")
+        path = self.folder / "bias_lines.txt"
+        text = path.read_text().replace("vbn_fast vbn_slow", "vbn_slow vbn_fast", 1)
+        path.write_text(text)
+        with self.assertRaisesRegex(ModelError, "bias_lines.txt: header"):
+            jitter.estimate(self.loop, str(self.folder))
+
+    def write_probe(self, oscillator):
+        # Lines moved so that the gains give 3e8 Hz, the oscillator moving
+        # the given step
+        rows = jitter.read_named_rows(self.folder / "lines.txt", jitter.LINE_COLUMNS)
+        names = [name for name, _ in rows]
+        gains = np.array([values[1] for _, values in rows])
+        moved = np.zeros(len(names))
+        moved[0] = 1e-3
+        moved[3] = -2e-3
+        moved *= 3e8 / float(gains @ moved)
+        base = np.full(len(names), 0.3)
+        table = ["run current_a frequency_hz " + " ".join(names)]
+        for run, up, down in (("oscillator", 4.3e9 + oscillator, 4.3e9), ("deck", 1e9 + 3e8, 1e9)):
+            table.append(f"{run} 1e-6 {up:.12g} " + " ".join(f"{v:.12g}" for v in base + moved))
+            table.append(f"{run} -1e-6 {down:.12g} " + " ".join(f"{v:.12g}" for v in base))
+        (self.folder / "probe.txt").write_text("\n".join(table) + "\n")
+
+    def test_common_probe(self):
+        print("jitter: the common-mode cross-check against a probe table by hand")
+        self.write_probe(3.09e8)
+        figures = jitter.figures(jitter.estimate(self.loop, str(self.folder)))
+        self.assertAlmostEqual(figures["dfdi_common_hz_per_a"] / 1.545e14, 1.0, delta=1e-9)
+        self.assertAlmostEqual(figures["dfdi_common_lines_hz_per_a"] / 1.5e14, 1.0, delta=1e-6)
+        self.assertAlmostEqual(figures["dfdi_common_deck_hz_per_a"] / 1.5e14, 1.0, delta=1e-6)
+
+    def test_common_probe_disagrees(self):
+        print("jitter: gains that miss the oscillator's common-mode response by 10 % are refused")
+        self.write_probe(3.3e8)
+        with self.assertRaisesRegex(ModelError, r"probe.txt: the gains times the oscillator's line moves give "
+                                                r"1.5e\+14 Hz/A .* oscillator moves 1.65e\+14 Hz/A"):
+            jitter.estimate(self.loop, str(self.folder))
+
+    def test_probe_gains_must_match(self):
+        print("jitter: a noise deck whose frequency probe disagrees with the lines table is refused")
+        path = self.folder / "probe.txt"
+        lines = path.read_text().splitlines()
+        for k, line in enumerate(lines):
+            fields = line.split()
+            if fields and fields[0] == "deck" and float(fields[1]) > 0:
+                fields[2] = f"{float(fields[2]) + 5e7:.12g}"
+                lines[k] = " ".join(fields)
+        path.write_text("\n".join(lines) + "\n")
+        with self.assertRaisesRegex(ModelError, "the noise deck's frequency probe moves"):
+            jitter.estimate(self.loop, str(self.folder))
+
+    def test_probe_pair_required(self):
+        print("jitter: a probe table without the current drawn out is refused")
+        path = self.folder / "probe.txt"
+        lines = [line for line in path.read_text().splitlines()
+                 if not (line.startswith("oscillator") and float(line.split()[1]) < 0)]
+        path.write_text("\n".join(lines) + "\n")
+        with self.assertRaisesRegex(ModelError, "probe.txt: 1 rows of run oscillator, expected 2"):
+            jitter.estimate(self.loop, str(self.folder))
+
+    def test_devices_must_sum(self):
+        print("jitter: a device breakdown that does not sum to the bias table is refused")
+        path = self.folder / "bias_devices.txt"
+        lines = path.read_text().splitlines()
+        body = [k for k, line in enumerate(lines) if line and not line.startswith("#")]
+        path.write_text("\n".join(lines[:body[0] + 1] + lines[body[0] + 6:]) + "\n")
+        with self.assertRaisesRegex(ModelError, "bias_devices.txt: the devices sum to"):
             jitter.estimate(self.loop, str(self.folder))
 
     def test_missing_setting(self):
