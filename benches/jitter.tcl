@@ -10,7 +10,7 @@ set jitter_lead 4
 
 # Bias-line sensitivity run: step on each line, its first and last unstepped
 # windows, settling after each change and the span whose frequency is taken
-set jitter_line_step 3e-3
+set jitter_line_step 2e-3
 set jitter_line_lead 1.5e-9
 set jitter_line_settle 0.3e-9
 set jitter_line_window 0.7e-9

@@ -231,6 +231,9 @@ def read_probe(path, lines):
     # the oscillator and in the noise deck; df/dI from the frequencies, and
     # from the gains times the lines' moves
     rows = read_named_rows(path, ("run", "current_a", "frequency_hz", *lines.names))
+    unknown = sorted({name for name, _ in rows} - set(PROBE_RUNS))
+    if unknown:
+        raise ModelError(f"{path}: unknown run {unknown[0]}")
     runs = {}
     for run in PROBE_RUNS:
         pair = [values for name, values in rows if name == run]
@@ -242,18 +245,15 @@ def read_probe(path, lines):
                              f"not {up:.4g} and {down:.4g} A")
         moved = np.array(up_rest[1:]) - np.array(down_rest[1:])
         runs[run] = ((up_rest[0] - down_rest[0]) / (up - down), float(lines.gain @ moved) / (up - down))
-    unknown = sorted({name for name, _ in rows} - set(PROBE_RUNS))
-    if unknown:
-        raise ModelError(f"{path}: unknown run {unknown[0]}")
     deck, summed = runs["deck"]
     if abs(deck - summed) > PROBE_TOLERANCE * abs(deck):
         raise ModelError(f"{path}: the noise deck's frequency probe moves {deck:.4g} Hz/A, but the gains of the "
                          f"lines table times its lines' moves give {summed:.4g} Hz/A")
     measured, predicted = runs["oscillator"]
-    for value, source in ((predicted, "the gains times the oscillator's line moves"),
-                          (deck, "the noise deck's frequency probe")):
+    for value, source in ((predicted, "the gains times the oscillator's line moves give"),
+                          (deck, "the noise deck's frequency probe gives")):
         if not abs(value - measured) <= COMMON_TOLERANCE * abs(measured):
-            raise ModelError(f"{path}: {source} give {value:.4g} Hz/A for the common-mode probe, but the "
+            raise ModelError(f"{path}: {source} {value:.4g} Hz/A for the common-mode probe, but the "
                              f"oscillator moves {measured:.4g} Hz/A, more than {100 * COMMON_TOLERANCE:.0f} % apart")
     return {"dfdi_common_hz_per_a": measured,
             "dfdi_common_lines_hz_per_a": predicted,

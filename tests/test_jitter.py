@@ -286,7 +286,7 @@ class Tables(unittest.TestCase):
             jitter.estimate(self.loop, str(self.folder))
 
     def test_missing_lines(self):
-        print("jitter: a missing lines table or line noise table is refused")
+        print("jitter: a missing lines, line noise, probe or device table is refused")
         for name in ("lines.txt", "bias_lines.txt", "probe.txt", "bias_devices.txt"):
             backup = (self.folder / name).read_text()
             (self.folder / name).unlink()
@@ -349,9 +349,10 @@ class Tables(unittest.TestCase):
         with self.assertRaisesRegex(ModelError, "bias_lines.txt: header"):
             jitter.estimate(self.loop, str(self.folder))
 
-    def write_probe(self, oscillator):
+    def write_probe(self, oscillator, deck_scale=1.0):
         # Lines moved so that the gains give 3e8 Hz, the oscillator moving
-        # the given step
+        # the given step and the deck's lines and probe moving deck_scale
+        # times as much
         rows = jitter.read_named_rows(self.folder / "lines.txt", jitter.LINE_COLUMNS)
         names = [name for name, _ in rows]
         gains = np.array([values[1] for _, values in rows])
@@ -361,8 +362,9 @@ class Tables(unittest.TestCase):
         moved *= 3e8 / float(gains @ moved)
         base = np.full(len(names), 0.3)
         table = ["run current_a frequency_hz " + " ".join(names)]
-        for run, up, down in (("oscillator", 4.3e9 + oscillator, 4.3e9), ("deck", 1e9 + 3e8, 1e9)):
-            table.append(f"{run} 1e-6 {up:.12g} " + " ".join(f"{v:.12g}" for v in base + moved))
+        for run, up, down, scale in (("oscillator", 4.3e9 + oscillator, 4.3e9, 1.0),
+                                     ("deck", 1e9 + 3e8 * deck_scale, 1e9, deck_scale)):
+            table.append(f"{run} 1e-6 {up:.12g} " + " ".join(f"{v:.12g}" for v in base + scale * moved))
             table.append(f"{run} -1e-6 {down:.12g} " + " ".join(f"{v:.12g}" for v in base))
         (self.folder / "probe.txt").write_text("\n".join(table) + "\n")
 
@@ -379,6 +381,13 @@ class Tables(unittest.TestCase):
         self.write_probe(3.3e8)
         with self.assertRaisesRegex(ModelError, r"probe.txt: the gains times the oscillator's line moves give "
                                                 r"1.5e\+14 Hz/A .* oscillator moves 1.65e\+14 Hz/A"):
+            jitter.estimate(self.loop, str(self.folder))
+
+    def test_deck_disagrees(self):
+        print("jitter: a noise deck that misses the oscillator's common-mode response by 10 % is refused")
+        self.write_probe(3e8, deck_scale=1.1)
+        with self.assertRaisesRegex(ModelError, r"probe.txt: the noise deck's frequency probe gives 1.65e\+14 Hz/A "
+                                                r".* oscillator moves 1.5e\+14 Hz/A"):
             jitter.estimate(self.loop, str(self.folder))
 
     def test_probe_gains_must_match(self):
