@@ -110,7 +110,12 @@ PARAMS is the bench's parameter file at N = 18 (`model_n18.txt`), and FOLDER is 
 | Figure | Meaning |
 |---|---|
 | `rj_ps` | Integrated random jitter, rms, 10 kHz to 100 MHz, all sources |
-| `rj_ring_ps`, `rj_bias_ps`, `rj_bias_cm_ps`, `rj_pump2_ps`, `rj_pump1_ps`, `rj_divider_ps` | The same for each source alone |
+| `rj_ring_ps`, `rj_bias_ps`, `rj_pump2_ps`, `rj_pump1_ps`, `rj_divider_ps` | The same for each source alone |
+| `rj_line_vbn_fast_ps` and the same for `vbn_slow`, `vbn_cons`, `vbp`, `vbp1` and `vbp2` | The bias generator and the second pump through one bias line alone, a breakdown that does not add up to the bias term (see Bias lines) |
+| `dfdv_vbn_fast_hz_per_v` and the same for the other five lines | The ring's df/dV on each line with the others held |
+| `line_asymmetry_pct`, `line_drift_pct` | The largest difference between a line's slopes above and below its mean, as a share of the largest gain, and the held ring's drift between its unstepped windows, as a share of the largest line's step response |
+| `dfdi_common_hz_per_a`, `dfdi_common_lines_hz_per_a`, `dfdi_common_deck_hz_per_a` | df/dI of a current into both mirror diodes: measured on the oscillator, predicted from the gains and the oscillator's line moves, and given by the noise deck's frequency probe |
+| `share_DEVICE_pct` | The five devices that give most of the bias term at 10 MHz, in percent of it (`DEVICE` is ngspice's name of the device with dots as underscores, such as `n_xbias_nua`) |
 | `ring_free_l1mhz_dbc` | The free-running ring's L(1 MHz) with no loop, in dBc/Hz, as the `ring` command gives it |
 | `ring_harmonics` | Harmonics of the ISF that the ring term reads the stage's noise at |
 | `sj_pp_ps` | Peak-to-peak timing deviation under a 10 mV peak-to-peak, 100 MHz supply sinusoid |
@@ -122,9 +127,8 @@ PARAMS is the bench's parameter file at N = 18 (`model_n18.txt`), and FOLDER is 
 | Source | Bench input | Transfer to the output phase |
 |---|---|---|
 | Ring stages | `.noise` of one stage at eight points of the cycle, as a differential current between its outputs and a common-mode current into both | ISF, then the loop's error transfer 1/(1 + G) |
-| Bias generator | `.noise` of the current moved between the mirror diodes, generator without the second pump | Frequency noise through `dfdi_hz_per_a`, then 1/(1 + G) |
-| Bias generator, common mode | `.noise` of a current into both mirror diodes alike, with the idle second pump on the diodes | Frequency noise through `dfdi_common_hz_per_a` of the settings, then 1/(1 + G) |
-| Second pump | The same as the bias generator with the idle second pump on the diodes, less the generator alone | As the bias generator |
+| Bias generator | `.noise` of the ring's frequency as the sum of the six bias lines' voltages, each weighted by the ring's df/dV on it, generator without the second pump | Frequency noise, then 1/(1 + G) |
+| Second pump | The same with the idle second pump on the mirror diodes, less the generator alone | As the bias generator |
 | First pump | `.noise` of the differential current into the filter with the sinks on and idle, and the pulse width from a detector run with the two edges together | Reference phase 2π i / icp1, then N G/(1 + G) |
 | Dividers | `.noise` of each divider's output inverter at its switching point, and the slew of `half` and `fb` from the ISF run | Reference phase, then N G/(1 + G) |
 
@@ -147,17 +151,41 @@ Here f0 is the ring's frequency in the kick run. The harmonic count n is the sma
 
 The other spectra keep their older split: the white level is the value at 300 MHz, and the excess below that frequency is taken as flicker.
 
-The bias generator and the second pump give L = dfdi² S / (2 f²). The common-mode term gives L = dfdi_common² S_cm / (2 f²) in the same way, with its own df/dI (see Common-mode bias current). The first pump's sinks conduct only during the pulses, of width t_on in each reference period T, so their white noise is scaled by t_on / T and their flicker by its square. A differential probe current moves half of icp1 as defined in Parameters, so the pump's current noise is four times the probe's. For a divider, the noise charge gathered while its output runs from the rail to mid-supply gives σt² = S τ / (2 (C slew)²) with τ = vdd / (2 slew), and the two dividers' edge jitter, sampled once a reference period, becomes a reference phase noise of 2 (2π f_ref)² σt² / f_ref.
+The bias generator and the second pump give L = S_f / (2 f²), with S_f their frequency noise density in Hz²/Hz (see Bias lines). The first pump's sinks conduct only during the pulses, of width t_on in each reference period T, so their white noise is scaled by t_on / T and their flicker by its square. A differential probe current moves half of icp1 as defined in Parameters, so the pump's current noise is four times the probe's. For a divider, the noise charge gathered while its output runs from the rail to mid-supply gives σt² = S τ / (2 (C slew)²) with τ = vdd / (2 slew), and the two dividers' edge jitter, sampled once a reference period, becomes a reference phase noise of 2 (2π f_ref)² σt² / f_ref.
 
-### Common-mode bias current
+### Bias lines
 
-Noise in the band current Ib reaches both mirror diodes alike and moves every ring tail together. The swing stays fixed, because the replica servo on vbp holds it at Iu Rref, so the stage delay C Vswing / I and with it the frequency follow the current. The bench measures this path apart from the current moved between the diodes. Its `.noise` probe drives 1 A/V into each diode from one voltage source and reads the mean of the two diode voltages, as the stage's common-mode probe does, so S_cm is the density of a current that enters each diode. The generator carries the idle second pump on its diodes, as in lock. The common-mode df/dI comes from two oscillator runs at the operating point, built as in the oscillator bench (7 ns, frequency taken from 5 ns on), with a DC probe current of 1 µA added into each diode and then drawn out of each:
+The bias generator drives six lines into every ring stage: the tails of the fast and slow paths (vbn_fast and vbn_slow, the mirror diodes), the tails of the constant-delay buffers (vbn_cons), the bias halves of the symmetric loads (vbp, set by the replica servo), and the two band load slices (vbp1 and vbp2, which are vbp passed through a switch when their band bit is set, else vdd). One noise source in the generator usually moves several lines at once. A rise of the band current, for example, raises both diode lines, while the replica servo lowers vbp to hold the swing, and the ring speeds up through both. The reference branch sets the band current and the swing alike through Iu, so its noise moves the lines in ways that largely cancel in the stage delay. The estimate therefore takes the frequency noise of all six lines together, with every correlation kept, in three steps.
 
-    dfdi_common = (f(+1 µA) - f(-1 µA)) / 2 µA
+First, one transient gives the ring's partial derivative of f0 on each line with the others held. The ring runs with its real loads, as in the oscillator bench, and the six lines and the loads' vbias are held by DC sources at their means over the last unkicked period of the ISF run. These sources are a measurement stimulus, like the ISF run's kicks. The ring starts during the run's first 1.5 ns, which hold the 1 ns supply ramp, and then each line is stepped in turn by +2 mV and by -2 mV while the other lines stay at their means. Each window is 1 ns long, and the frequency is taken over its last 0.7 ns, after 0.3 ns (1.35 periods at 4.5 GHz) of settling, as the mean of the rise-to-rise and fall-to-fall frequencies of ph0p - ph0n. An unstepped window comes first and another last. The maximum step is a fiftieth of the ISF run's period. A held ring has no slow bias loop, and in a development run at ss its period settled within 0.2 % of the step's frequency change in the first whole period after a step. The gain of each line is the central difference, and its slopes above and below the mean check that the response is linear:
 
-The bench writes it into the settings as `dfdi_common_hz_per_a` and prints it as a figure. The probe current is a measurement stimulus, 2 to 4 % of the diode currents at band 7 at ss.
+    g = (f(+2 mV) - f(-2 mV)) / 4 mV
 
-This term takes the DC df/dI at every offset, with the replica servo settled, although the servo may lag a fast change of the current. It is taken as independent of the current moved between the diodes, although the devices of each diode feed both. In the ss run under Figures at ss, the noise comes mostly from the reference branch that sets Ib, amplified by the band mirror: at 10 MHz, a breakdown of the same `.noise` deck by device gives 62 % from the mirror's diode device (`Nsd`, 4.2 µA), 16 % from Rref and 6 % from `Nua`, against 52.5 µA of Ib.
+The model refuses the gains when a line's two slopes differ by more than 10 % of the largest gain, or when the two unstepped windows differ by more than 5 % of the largest gain times the step. A first development run at ss with 3 mV steps, 3 ns of lead, 1 ns windows after the same settling and a maximum step of a hundredth of the period took 58 s and gave every gain within 0.3 % of those of the same run with the shorter windows, which takes 25 s. The steps were then made 2 mV, because at ff 3 mV gave vbn_fast slopes of 44.65 and 40.22 GHz/V, 10.1 % of the largest gain apart, and the model refused them. A line at vdd, such as a band slice that is off, is stepped in the same way, and its gain is near zero.
+
+Second, one `.noise` analysis of the bias generator gives its frequency noise. The generator carries the ring's load on its lines (`ring_bias_load`, the four stages' gates lumped into one device a line) and the idle second pump on its diodes, as in lock, with its control held at the operating point. A linear controlled source sums the six line voltages weighted by their gains, and its output is the ring's frequency in MHz. The source is noiseless and draws no current, so it is a probe and not a block. Its output density S_f in Hz²/Hz is the generator's frequency noise with every correlation between the lines kept. A second generator without the second pump, on its own lines and probe, gives the generator alone, and the second pump's share is the difference, as for the other sources. The output is taken at the offset itself, so the generator's and the servo's own frequency response are kept, while the ring follows its lines with its DC gain, which holds for offsets far below f0.
+
+Third, the same deck breaks the term down. The voltage noise S_v of each line gives the line's own term, g² S_v, as `rj_line_..._ps`. These figures count one line at a time, as if the other lines were quiet, so they do not add up to `rj_bias_ps` and `rj_pump2_ps`, and their sum in power is larger or smaller than the bias term as the lines' noise cancels or adds. A `.noise` summary of the probe at 10 MHz gives each device's share of S_f, and the model prints the five largest. The model refuses a breakdown that does not sum to S_f within 2 %.
+
+The method is checked against the older one on the diode lines. Two oscillator runs at the operating point, built as in the oscillator bench (7 ns, frequency taken over the whole periods from 5 ns on), add a DC probe current of 1 µA into each mirror diode and then draw it out of each, and the bench records the six lines' means over the same periods. The same probe in the noise deck moves its lines at the operating point. The model compares three values of the common-mode df/dI:
+
+| Figure | From |
+|---|---|
+| `dfdi_common_hz_per_a` | The oscillator's frequencies, (f(+1 µA) - f(-1 µA)) / 2 µA |
+| `dfdi_common_lines_hz_per_a` | The gains times the lines' moves in the same two oscillator runs |
+| `dfdi_common_deck_hz_per_a` | The noise deck's frequency probe at +1 µA and -1 µA |
+
+It refuses the estimate when either prediction misses the oscillator by more than 5 %. The probe current is a measurement stimulus, 2 to 4 % of the diode currents at band 7 at ss. The model also refuses a deck whose probe does not give the gains times its own line moves within 0.1 %, which catches lines swapped between the gains table and the probe.
+
+The bench writes these tables into the `jitter` folder:
+
+| Table | Contents |
+|---|---|
+| `lines.txt` | Each line's mean voltage, gain and slopes above and below, in V and Hz/V |
+| `bias.txt`, `bias_alone.txt` | S_f with and without the second pump, in Hz²/Hz |
+| `bias_lines.txt` | S_v of each line, with the second pump, in V²/Hz |
+| `bias_devices.txt` | Each device's part of S_f at 10 MHz, in Hz²/Hz |
+| `probe.txt` | The probe current, frequency and line voltages of the two oscillator runs and of the noise deck |
 
 ### Free-running ring
 
@@ -175,7 +203,7 @@ The model fits every zero crossing of ph0p - ph0n, except those within 0.75 peri
 
 ### Device noise
 
-The `.noise` runs hold their inputs with DC sources at values taken from the circuits' own operating points. The ring stage's inputs take eight phases of the ring's waveform in the last period before the first kick, and its bias lines take their mean over that period. The pumps and the bias generator see the control voltages of the operating point, and the first pump's outputs are held there through noiseless 1 kohm resistors. Each noise source is read as the input-referred current of a probe on the node, so it is the node's equivalent noise current. The runs use the sparse solver, because KLU refuses `.noise`. The noise sweep runs from 1 kHz to 100 GHz at ten points a decade. The stage's noise current at ss falls from 300 MHz to about 20 GHz, by 2 dB at 4.5 GHz and 4 dB at 9 GHz in the differential probe, because the constant-delay buffer of the slow path has its pole near 1 GHz. Beyond that it stays within 4 dB up to 1 THz in a development sweep, so the kit's devices give usable levels at the harmonics.
+The `.noise` runs hold their inputs with DC sources at values taken from the circuits' own operating points. The ring stage's inputs take eight phases of the ring's waveform in the last period before the first kick, and its bias lines take their mean over that period. The pumps and the bias generator see the control voltages of the operating point, and the first pump's outputs are held there through noiseless 1 kohm resistors. The ring stages, the first pump and the dividers are read as the input-referred current of a probe on the node, so each is the node's equivalent noise current, and the bias generator as the output of its frequency probe and of its six lines (see Bias lines). The runs use the sparse solver, because KLU refuses `.noise`. The noise sweep runs from 1 kHz to 100 GHz at ten points a decade. The stage's noise current at ss falls from 300 MHz to about 20 GHz, by 2 dB at 4.5 GHz and 4 dB at 9 GHz in the differential probe, because the constant-delay buffer of the slow path has its pole near 1 GHz. Beyond that it stays within 4 dB up to 1 THz in a development sweep, so the kit's devices give usable levels at the harmonics.
 
 The kit's BSIM-CMG cards carry an empty noise section, so the compiled model's default flicker parameters apply. They do give flicker noise, with a corner near 1 MHz in the ring stage's noise current at ss. Flicker reaches the output through the bias path directly and through the ring's common-mode ISF DC value, which is small and close to the fit's resolution.
 
@@ -186,31 +214,53 @@ Pushing is measured in the model bench at its own corner with the pushing bench'
 ### What the estimate leaves out
 
 - The reference's own phase noise, and supply noise other than the one sinusoid.
-- Noise that the bias generator puts on vbp, vbn_cons, vbp1 and vbp2. Only the currents into the mirror diodes, moved between them and common to both, are counted.
-- The correlation between the common-mode and the differential current into the diodes, and the replica servo's response to a fast change of the band current.
+- The ring's own dynamics on its bias lines: it follows them with its DC gain at every offset, and the noise deck loads them with the stages' gates held at DC rather than with the switching ring, whose kickback puts a ripple on the lines.
 - The first pump's chopped sources, whose current in lock is only the sinks' average, and the filter's own devices.
 - Correlation between stages and between the sources, the dividers' internal stages before their output inverters, and the output buffer.
 - Any large-signal effect of noise on the loop, which is taken as the linear sampled model.
 
 ### Figures at ss
 
-These figures come from a `signoff sim` run of the model bench at ss on the benches and model of commit 332871d, with the circuits of commit 539529b (schematic-fed model estimate). The run folder's `jitter` folder holds the tables. The earlier figures are those of the clean-clone sign-off run of commit c731691, whose circuits are the same, with the ring term read at 300 MHz and no common-mode bias term; a model bench run at ss on 539529b printed the same figures, and its free-running ring figure was computed afterwards from its tables by the earlier code.
+These figures come from a `signoff sim` run of the model bench at ss on the benches and model of commit 127850c, with the circuits of commit 539529b (schematic-fed model estimate). The run folder's `jitter` folder holds the tables. The earlier figures come from the same bench on commit 332871d, on the same circuits, which counted the bias generator through two current probes on the mirror diodes: the current moved between them, through `dfdi_hz_per_a`, and the current into both alike, through its own df/dI of 1.43e14 Hz/A.
 
-| Figure | Earlier | This run |
+| Figure | Earlier (332871d) | This run (127850c) |
 |---|---|---|
-| `rj_ps` | 15.76 ps | 28.48 ps |
-| `rj_ring_ps` | 14.95 ps | 11.31 ps |
-| `rj_bias_ps` | 4.71 ps | 4.71 ps |
-| `rj_bias_cm_ps` | not counted | 25.66 ps |
-| `rj_pump2_ps` | 1.54 ps | 1.54 ps |
+| `rj_ps` | 28.48 ps | 19.04 ps |
+| `rj_ring_ps` | 11.31 ps | 11.31 ps |
+| `rj_bias_ps` | 4.71 ps, with 25.66 ps from the common mode (`rj_bias_cm_ps`) | 14.91 ps |
+| `rj_pump2_ps` | 1.54 ps | 3.49 ps |
 | `rj_pump1_ps` | 0.48 ps | 0.48 ps |
 | `rj_divider_ps` | 0.04 ps | 0.04 ps |
-| `ring_free_l1mhz_dbc` | -64.26 dBc/Hz | -66.68 dBc/Hz |
-| `ring_harmonics` | | 6 |
-| `dfdi_common_hz_per_a` | | 1.43e14 Hz/A |
+| `ring_free_l1mhz_dbc` | -66.68 dBc/Hz | -66.68 dBc/Hz |
+| `ring_harmonics` | 6 | 6 |
 | `sj_pp_ps` | 26.3 ps | 26.3 ps |
 
-The ring term falls by 2.42 dB, because the stage's noise at the harmonics lies below its 300 MHz level. The common-mode bias term, which the estimate did not count before, is now the largest source: its density into each diode is 1.0e-22 to 1.2e-22 A²/Hz from 1 to 50 MHz, about seven times that of the current moved between the diodes, and its df/dI is 1.9 times `dfdi_hz_per_a`. Without the loop it gives -59.1 dBc/Hz at 1 MHz, 7.5 dB above the ring. The estimate thus misses the 4 ps row at ss by seven times, and the ring's power alone cannot close it. tt and ff have not been run with this estimate; the earlier run gave 16.5 ps at tt and 15.9 ps at ff by the earlier one.
+The bias generator's two terms of 4.71 and 25.66 ps (26.09 ps together) become one of 14.91 ps. The older common-mode term referred the noise to a current into both diodes and took the replica servo's response to such a current. Most of that noise comes from the reference branch, which also sets the replica's swing through Iu, so the servo's response to it cancels much of the change in the tails. The second pump's term rises from 1.54 to 3.49 ps, because its tails' noise enters both diodes alike as well as between them, and only the part between them was counted before. Without the loop, the bias generator and the second pump give -63.1 dBc/Hz at 1 MHz, 3.6 dB above the ring. The estimate still misses the 4 ps row at ss by almost five times. Runs of the same bench on 127850c at tt and ff give `rj_ps` of 20.43 and 20.37 ps, of which the bias generator gives 16.90 and 17.27 ps and the second pump 5.63 and 6.71 ps, and their cross-checks agree within 0.1 and 0.3 %. The reference branch cancels less well there: `Nsd` gives 22.8 % of the bias generator's frequency noise at 10 MHz at tt and 20.6 % at ff.
+
+The ring's gains on its bias lines, from 2 mV steps, are:
+
+| Line | Mean | df/dV (GHz/V) | Above (GHz/V) | Below (GHz/V) | `rj_line_..._ps` |
+|---|---|---|---|---|---|
+| vbn_fast | 0.2845 V | +18.44 | +18.65 | +18.22 | 6.81 ps |
+| vbn_slow | 0.3385 V | -7.67 | -7.46 | -7.87 | 4.30 ps |
+| vbn_cons | 0.3436 V | -17.91 | -17.84 | -17.98 | 10.21 ps |
+| vbp | 0.2848 V | -10.39 | -10.36 | -10.43 | 6.80 ps |
+| vbp1 | 0.2850 V | -5.20 | -5.19 | -5.21 | 3.50 ps |
+| vbp2 | 0.2850 V | -10.38 | -10.34 | -10.42 | 6.87 ps |
+
+The largest difference of the slopes above and below (vbn_slow) is 2.4 % of the largest gain, and the held ring moved by 0.02 % of the largest step's response from its first unstepped window to its last. With its lines held at their means it runs at 4.4956 GHz, against 4.5028 GHz in the ISF run, whose lines carry the ring's ripple and whose step is four times finer. Added in power as if the lines were independent, the per-line figures give 16.6 ps, against 15.31 ps for the bias generator and the second pump with their correlations. The three load lines move together, so alone they would give up to 17.2 ps, and part of that is cancelled by the tail lines. vbn_cons, which the estimate did not count before, is the largest single line.
+
+The cross-check on the diode lines agrees to 0.1 %:
+
+| Figure | Value |
+|---|---|
+| `dfdi_common_hz_per_a`, measured on the oscillator | 1.4304e14 Hz/A |
+| `dfdi_common_lines_hz_per_a`, from the gains | 1.4296e14 Hz/A |
+| `dfdi_common_deck_hz_per_a`, from the noise deck | 1.4297e14 Hz/A |
+
+In the oscillator, 2 µA moved vbn_fast by +5.70 mV, vbn_slow by +4.24 mV and the three load lines by -8.21 mV, so the gains put 105 MHz of the 286 MHz step on vbn_fast, -33 MHz on vbn_slow and 213 MHz on the load lines. The replica servo's response thus carries three quarters of the common-mode df/dI.
+
+At 10 MHz the largest shares of the bias generator's frequency noise (with the second pump) are `Nua` 11.4 %, the replica's tail devices `Nrts` 10.3 % and `Nrtf` 6.7 %, the fast mirror diode `Ndf` 8.6 % and its mirror `Npmf` 5.0 %. The reference branch's diode device `Nsd` and Rref, which gave 62 % and 16 % of the older common-mode current, give 4.9 % and 2.3 %. Of this term's jitter, half comes from offsets below 5.8 MHz, and a quarter each from below 2.2 MHz and above 13.8 MHz.
 
 The inputs that did not change give:
 
@@ -223,7 +273,7 @@ The inputs that did not change give:
 | Fit residual of the crossings | 0.51 fs rms |
 | Pump pulse with the edges together | 51.1 ps |
 
-Pushing sets the supply jitter, and at 1 %/% it gives more than six times the 4 ps stretch goal. The whole bench took 8 min 31 s of CPU time at ss, and its jitter part 220 s on one thread, of which the two common-mode oscillator runs took 35 s and the longer noise sweep a few seconds.
+Pushing sets the supply jitter, and at 1 %/% it gives more than six times the 4 ps stretch goal. The whole bench took 9 min 13 s of CPU time at ss, against 8 min 31 s on 332871d, and its jitter part 246 s on one thread, against 220 s. The sensitivity run adds 18 s (25 s in a run on 4f2e723 under a heavier load), and the noise deck's added analyses about a second. The two common-mode oscillator runs, kept for the cross-check, took 36 s, and the rest of the difference is the spread in time of the same runs on a shared machine.
 
 ## Bias figures
 
