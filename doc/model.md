@@ -258,7 +258,7 @@ The cross-check on the diode lines agrees to 0.1 %:
 | `dfdi_common_lines_hz_per_a`, from the gains | 1.4296e14 Hz/A |
 | `dfdi_common_deck_hz_per_a`, from the noise deck | 1.4297e14 Hz/A |
 
-In the oscillator, 2 µA moved vbn_fast by +5.70 mV, vbn_slow by +4.24 mV and the three load lines by -8.21 mV, so the gains put 105 MHz of the 286 MHz step on vbn_fast, -33 MHz on vbn_slow and 213 MHz on the load lines. The replica servo's response thus carries three quarters of the common-mode df/dI.
+From -1 µA to +1 µA in the oscillator, vbn_fast moved by +5.70 mV, vbn_slow by +4.24 mV and the three load lines by -8.21 mV, so the gains put 105 MHz of the 286 MHz step on vbn_fast, -33 MHz on vbn_slow and 213 MHz on the load lines. The replica servo's response thus carries three quarters of the common-mode df/dI.
 
 At 10 MHz the largest shares of the bias generator's frequency noise (with the second pump) are `Nua` 11.4 %, the replica's tail devices `Nrts` 10.3 % and `Nrtf` 6.7 %, the fast mirror diode `Ndf` 8.6 % and its mirror `Npmf` 5.0 %. The reference branch's diode device `Nsd` and Rref, which gave 62 % and 16 % of the older common-mode current, give 4.9 % and 2.3 %. Of this term's jitter, half comes from offsets below 5.8 MHz, and a quarter each from below 2.2 MHz and above 13.8 MHz.
 
