@@ -79,11 +79,48 @@ cspinen clkn 0 40f
 xcounter half 0 0 0 fb vdd 0 tspc_div
 "
     if {$cold} {
+        if {![regsub {\nxvco (.*) vco\n} $deck "\nxvco \\1 kick sense vco_kick\n" deck]} {
+            error "vco_deck: no oscillator instance to bring the kick line out of"
+        }
+        append deck [vco_kick_level] [zero_current_hold]
         append deck ".tran 1p $stop 0 $step uic\n"
     } else {
         append deck [filter_start $common $vd] ".tran 1p $stop 0 $step\n"
     }
     return $deck
+}
+
+# Copy of the oscillator level with its kick and sense lines brought out as
+# ports, so that the cold start can hold the bias in its zero-current state
+proc vco_kick_level {} {
+    global root
+    set handle [open [file join $root spice vco.spice]]
+    set text [read $handle]
+    close $handle
+    if {![regexp {(?n)^\.subckt vco (.*(?:\n\+.*)*)\n((?:.*\n)*?)\.ends vco} $text -> ports body]} {
+        error "vco_kick_level: spice/vco.spice has no subckt vco"
+    }
+    foreach line {kick sense} {
+        if {![regexp "\\m$line\\M" $body]} {
+            error "vco_kick_level: the oscillator level has no $line line"
+        }
+    }
+    return ".subckt vco_kick $ports kick sense\n$body.ends vco_kick\n"
+}
+
+# Devices that tie the PMOS gate line to the supply and the sense line to
+# ground through the ramp and let go at 3 ns, so the start-up cell must pull
+# the bias out of its zero-current state. They are a stimulus, each driven
+# through 1 kohm with a 20 ps edge, and each overpowers the one-fin start-up
+# switch.
+proc zero_current_hold {} {
+    return "nholdkick kick holdlow vdd vdd pmos_rvt l=40n nfin=8
+nholdsense sense holdhigh 0 0 nmos_rvt l=40n nfin=8
+vholdlow holdlowdrive 0 pwl(0 0 3n 0 3.02n {vdd})
+vholdhigh holdhighdrive 0 pwl(0 0 1n {vdd} 3n {vdd} 3.02n 0)
+rholdlow holdlowdrive holdlow 1k
+rholdhigh holdhighdrive holdhigh 1k
+"
 }
 
 # Oscillator run; run_spice repeats it at a smaller step if the time step collapses
@@ -118,7 +155,7 @@ proc vco_point {setup band vd {common 0.457} {pump idle}} {
 # across Rref and Rref's value in the netlist under test.
 proc vco_start {setup band vd common stop window} {
     set name vco_start_b${band}_[format %+.3f $vd]
-    set vectors "v(ph0p) v(ph0n) v(vcmref) i(vring) v(vdd) v(vcp) v(vcn) v(xvco.sense) v(xvco.kick)
+    set vectors "v(ph0p) v(ph0n) v(vcmref) i(vring) v(vdd) v(vcp) v(vcn) v(sense) v(kick)
         v(xvco.xbias.vlowref) i(v.xvco.vstartsupply) i(v.xvco.vstartkick)"
     set vectors [regexp -all -inline {\S+} $vectors]
 
