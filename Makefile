@@ -8,7 +8,7 @@ VENV := build/venv
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells venv unit model-test signoff test loop vco model push drift dividers pumps plots coldstart logic clean
+.PHONY: all cells venv unit model-test signoff test loop vco model push drift dividers pumps plots coldstart logic ring-noise clean
 
 all: cells venv
 
@@ -73,6 +73,13 @@ coldstart:
 # Datasheet plots from the last sign-off run's logs
 plots: venv
 	$(VENV)/bin/python3 scripts/plots.py build/signoff/quasip/spec doc/plots
+
+# One ring stage's noise by device at ss, written as one section of
+# doc/results/ring-noise.md (SECTION=before or after)
+SECTION ?= after
+ring-noise: cells
+	SIGNOFF_CORNER=ss SIGNOFF_DIR=build/ring-noise/$(SECTION) RING_NOISE_SECTION=$(SECTION) \
+	    $(TCLSH) benches/quasip.tcl ring_noise
 
 # Divider and buffer block testbenches at the corners and crossings; the
 # counter's start-state runs are long, so the crossings run div2 and outbuf only
