@@ -58,6 +58,7 @@ Run the commands from the project root with that interpreter, and run the tests 
 | `python3 -m model compare PARAMS OFFSETS --phase-ps P --freq-hz F` | `step_error_pct`, the largest difference between the transistor loop's offsets and the model's over every cycle of OFFSETS, in percent of abs(P) |
 | `python3 -m model design PARAMS...` | zeta, bandwidth and peaking of each file, then the scale factors of the pump currents that meet the bandwidth window at every file, and the figures after scaling |
 | `python3 -m model jitter PARAMS FOLDER` | The random and supply jitter estimate at N = 18 from the model bench's noise tables (see Jitter estimate) |
+| `python3 -m model ring FOLDER [--offset-hz F] [--stages S]` | `ring_l_dbc_hz`, the free-running ring's single-sideband phase noise at F (1 MHz unless given) with no loop, then `ring_f0_hz`, `ring_harmonics` and `ring_stages` (see Free-running ring) |
 
 Every command exits with status 1 and a one-line message on a refused input or a result that is not finite, and with status 2 on a usage error. The -3 dB frequency is where |H| falls to 1/sqrt(2), and peaking is 0 dB when |H| never exceeds 1.
 
@@ -109,7 +110,9 @@ PARAMS is the bench's parameter file at N = 18 (`model_n18.txt`), and FOLDER is 
 | Figure | Meaning |
 |---|---|
 | `rj_ps` | Integrated random jitter, rms, 10 kHz to 100 MHz, all sources |
-| `rj_ring_ps`, `rj_bias_ps`, `rj_pump2_ps`, `rj_pump1_ps`, `rj_divider_ps` | The same for each source alone |
+| `rj_ring_ps`, `rj_bias_ps`, `rj_bias_cm_ps`, `rj_pump2_ps`, `rj_pump1_ps`, `rj_divider_ps` | The same for each source alone |
+| `ring_free_l1mhz_dbc` | The free-running ring's L(1 MHz) with no loop, in dBc/Hz, as the `ring` command gives it |
+| `ring_harmonics` | Harmonics of the ISF that the ring term reads the stage's noise at |
 | `sj_pp_ps` | Peak-to-peak timing deviation under a 10 mV peak-to-peak, 100 MHz supply sinusoid |
 | `isf_rms`, `isf_dc` | ISF at ph0p, normalised to the node's capacitance times half its peak-to-peak swing |
 | `kick_swing_pct`, `kick_phase_max_rad` | Kick charge as a share of the node's swing charge, and the largest phase shift of a kick |
@@ -120,7 +123,8 @@ PARAMS is the bench's parameter file at N = 18 (`model_n18.txt`), and FOLDER is 
 |---|---|---|
 | Ring stages | `.noise` of one stage at eight points of the cycle, as a differential current between its outputs and a common-mode current into both | ISF, then the loop's error transfer 1/(1 + G) |
 | Bias generator | `.noise` of the current moved between the mirror diodes, generator without the second pump | Frequency noise through `dfdi_hz_per_a`, then 1/(1 + G) |
-| Second pump | The same with the idle second pump on the diodes, less the generator alone | As the bias generator |
+| Bias generator, common mode | `.noise` of a current into both mirror diodes alike, with the idle second pump on the diodes | Frequency noise through `dfdi_common_hz_per_a` of the settings, then 1/(1 + G) |
+| Second pump | The same as the bias generator with the idle second pump on the diodes, less the generator alone | As the bias generator |
 | First pump | `.noise` of the differential current into the filter with the sinks on and idle, and the pulse width from a detector run with the two edges together | Reference phase 2π i / icp1, then N G/(1 + G) |
 | Dividers | `.noise` of each divider's output inverter at its switching point, and the slew of `half` and `fb` from the ISF run | Reference phase, then N G/(1 + G) |
 
@@ -130,14 +134,38 @@ G is the sampled open-loop gain of the model (see Sampling), evaluated on the un
 
 and the total is the sum of the sources, taken as independent.
 
-The ring's eight nodes are alike, because the stages are identical and see equal loads. The kicked node's ISF is carried to the other output of the same stage as Γ(x + 1/2), so a differential current sees Γ(x) - Γ(x + 1/2) and a common-mode current Γ(x) + Γ(x + 1/2). Each stage gives the same cycle average, so the ring's phase noise is four times one stage's:
+The ring's eight nodes are alike, because the stages are identical and see equal loads. The kicked node's ISF is carried to the other output of the same stage as Γ(x + 1/2), so a differential current sees Γ(x) - Γ(x + 1/2) and a common-mode current Γ(x) + Γ(x + 1/2). Γm is in rad/C over the cycle phase x, and Sm(x, ν) is the stage's single-sided noise density in A²/Hz at phase x and frequency ν. The noise's change over the cycle is kept by weighting the ISF with the noise amplitude before taking its Fourier coefficients, and each coefficient takes that amplitude at its own harmonic:
+
+    Ck(ν) = mean over x of Γm(x) Sm(x, ν)^0.5 exp(-j 2 pi k x)
+
+A current i(t) moves the phase at the rate Γm i, and harmonic k of Γm is a cosine of amplitude 2 |Ck|. It mixes the noise at k f0 + f and at k f0 - f down to the offset f, each sideband with a quarter of its squared amplitude times the single-sided density, so the phase rate gets 2 |Ck(k f0)|² at f. The two sidebands lie within 100 MHz of k f0, where the density is taken as equal. The DC coefficient C0 passes the noise at the offset itself, flicker included, so it gets |C0(f)|². The phase is the integral of the rate, which divides by (2 pi f)², and L is half the phase's single-sided density. Each stage gives the same cycle average, so the ring's phase noise is four times one stage's:
 
     L_ring(f) = (4 / 2) / (2 pi f)^2 * sum over the two modes of
-                [ mean(Γm^2 Sm,white) + mean(Γm Sm,flicker(f)^0.5)^2 ]
+                [ |C0(f)|^2 + sum for k = 1 to n of 2 |Ck(k f0)|^2 + R ]
 
-Here Γm is in rad/C and Sm in A²/Hz, both over the cycle phase x. White noise upconverts through the ISF's rms and flicker through its DC value, and the noise's change over the cycle is kept by taking Sm at each phase. The white level of every spectrum is its value at 300 MHz, and the excess below that frequency is taken as flicker.
+Here f0 is the ring's frequency in the kick run. The harmonic count n is the smallest for which the kicked node's ISF keeps less than 1 % of its power, mean(Γ²), beyond harmonic n by Parseval. R is the power that Γm Sm^0.5 keeps beyond harmonic n, taken with the noise at n f0; the stage's noise falls with frequency up to about 20 GHz, so this errs high. The coefficients are periodic trapezoid sums over the kicks' phases, which are the discrete Fourier transform for evenly spaced kicks, so 20 kicks resolve harmonics up to the tenth. An ISF that keeps more than 1 % of its power beyond that is refused, and so is a stage table that stops short of n f0, with a message that names the file and the frequency it needs. Note that the differential ISF has only odd harmonics, and so does its product with a noise amplitude that repeats every half cycle, as the stage's does. Flicker thus reaches the ring term almost only through the common mode, whose ISF has the even harmonics and the DC value.
 
-The bias generator and the second pump give L = dfdi² S / (2 f²). The first pump's sinks conduct only during the pulses, of width t_on in each reference period T, so their white noise is scaled by t_on / T and their flicker by its square. A differential probe current moves half of icp1 as defined in Parameters, so the pump's current noise is four times the probe's. For a divider, the noise charge gathered while its output runs from the rail to mid-supply gives σt² = S τ / (2 (C slew)²) with τ = vdd / (2 slew), and the two dividers' edge jitter, sampled once a reference period, becomes a reference phase noise of 2 (2π f_ref)² σt² / f_ref.
+The other spectra keep their older split: the white level is the value at 300 MHz, and the excess below that frequency is taken as flicker.
+
+The bias generator and the second pump give L = dfdi² S / (2 f²). The common-mode term gives L = dfdi_common² S_cm / (2 f²) in the same way, with its own df/dI (see Common-mode bias current). The first pump's sinks conduct only during the pulses, of width t_on in each reference period T, so their white noise is scaled by t_on / T and their flicker by its square. A differential probe current moves half of icp1 as defined in Parameters, so the pump's current noise is four times the probe's. For a divider, the noise charge gathered while its output runs from the rail to mid-supply gives σt² = S τ / (2 (C slew)²) with τ = vdd / (2 slew), and the two dividers' edge jitter, sampled once a reference period, becomes a reference phase noise of 2 (2π f_ref)² σt² / f_ref.
+
+### Common-mode bias current
+
+Noise in the band current Ib reaches both mirror diodes alike and moves every ring tail together. The swing stays fixed, because the replica servo on vbp holds it at Iu Rref, so the stage delay C Vswing / I and with it the frequency follow the current. The bench measures this path apart from the current moved between the diodes. Its `.noise` probe drives 1 A/V into each diode from one voltage source and reads the mean of the two diode voltages, as the stage's common-mode probe does, so S_cm is the density of a current that enters each diode. The generator carries the idle second pump on its diodes, as in lock. The common-mode df/dI comes from two oscillator runs at the operating point, built as in the oscillator bench (7 ns, frequency taken from 5 ns on), with a DC probe current of 1 µA added into each diode and then drawn out of each:
+
+    dfdi_common = (f(+1 µA) - f(-1 µA)) / 2 µA
+
+The bench writes it into the settings as `dfdi_common_hz_per_a` and prints it as a figure. The probe current is a measurement stimulus, 2 to 4 % of the diode currents at band 7 at ss.
+
+This term takes the DC df/dI at every offset, with the replica servo settled, although the servo may lag a fast change of the current. It is taken as independent of the current moved between the diodes, although the devices of each diode feed both. In the ss run under Figures at ss, the noise comes mostly from the reference branch that sets Ib, amplified by the band mirror: at 10 MHz, a breakdown of the same `.noise` deck by device gives 62 % from the mirror's diode device (`Nsd`, 4.2 µA), 16 % from Rref and 6 % from `Nua`, against 52.5 µA of Ib.
+
+### Free-running ring
+
+The `ring` command gives the ring term alone, with no loop, for comparison with a transient of the ring that injects noise:
+
+    python3 -m model ring FOLDER [--offset-hz F] [--stages S]
+
+FOLDER holds `crossings.txt`, `kicks.txt` and `stage.txt` in the formats that the model bench writes into its `jitter` folder. S is the number of stages, and when it is left out the command reads `stages` from FOLDER's `settings.txt`. The command fits the ISF and evaluates L_ring(F) by the same code as the `jitter` command's ring term, which prints the same figure at 1 MHz as `ring_free_l1mhz_dbc`. It refuses an offset below the stage table's first frequency or at a tenth of f0 or more.
 
 ### Impulse sensitivity
 
@@ -147,9 +175,9 @@ The model fits every zero crossing of ph0p - ph0n, except those within 0.75 peri
 
 ### Device noise
 
-The `.noise` runs hold their inputs with DC sources at values taken from the circuits' own operating points. The ring stage's inputs take eight phases of the ring's waveform in the last period before the first kick, and its bias lines take their mean over that period. The pumps and the bias generator see the control voltages of the operating point, and the first pump's outputs are held there through noiseless 1 kohm resistors. Each noise source is read as the input-referred current of a probe on the node, so it is the node's equivalent noise current. The runs use the sparse solver, because KLU refuses `.noise`. The noise sweep runs from 1 kHz to 10 GHz at ten points a decade.
+The `.noise` runs hold their inputs with DC sources at values taken from the circuits' own operating points. The ring stage's inputs take eight phases of the ring's waveform in the last period before the first kick, and its bias lines take their mean over that period. The pumps and the bias generator see the control voltages of the operating point, and the first pump's outputs are held there through noiseless 1 kohm resistors. Each noise source is read as the input-referred current of a probe on the node, so it is the node's equivalent noise current. The runs use the sparse solver, because KLU refuses `.noise`. The noise sweep runs from 1 kHz to 100 GHz at ten points a decade. The stage's noise current at ss falls from 300 MHz to about 20 GHz, by 2 dB at 4.5 GHz and 4 dB at 9 GHz in the differential probe, because the constant-delay buffer of the slow path has its pole near 1 GHz. Beyond that it stays within 4 dB up to 1 THz in a development sweep, so the kit's devices give usable levels at the harmonics.
 
-The kit's BSIM-CMG cards carry an empty noise section, so the compiled model's default flicker parameters apply. They do give flicker noise, with a corner near 1 MHz in the ring stage's noise current at ss. Flicker reaches the output through the bias path directly and through the ring's ISF DC value, which is small and close to the fit's resolution.
+The kit's BSIM-CMG cards carry an empty noise section, so the compiled model's default flicker parameters apply. They do give flicker noise, with a corner near 1 MHz in the ring stage's noise current at ss. Flicker reaches the output through the bias path directly and through the ring's common-mode ISF DC value, which is small and close to the fit's resolution.
 
 ### Supply jitter
 
@@ -158,24 +186,36 @@ Pushing is measured in the model bench at its own corner with the pushing bench'
 ### What the estimate leaves out
 
 - The reference's own phase noise, and supply noise other than the one sinusoid.
-- Noise that the bias generator puts on vbp, vbn_cons, vbp1 and vbp2, and any common-mode current into both mirror diodes. Only the current moved between the diodes, which `dfdi_hz_per_a` describes, is counted.
+- Noise that the bias generator puts on vbp, vbn_cons, vbp1 and vbp2. Only the currents into the mirror diodes, moved between them and common to both, are counted.
+- The correlation between the common-mode and the differential current into the diodes, and the replica servo's response to a fast change of the band current.
 - The first pump's chopped sources, whose current in lock is only the sinks' average, and the filter's own devices.
 - Correlation between stages and between the sources, the dividers' internal stages before their output inverters, and the output buffer.
 - Any large-signal effect of noise on the loop, which is taken as the linear sampled model.
 
 ### Figures at ss
 
-These figures come from the model bench at ss in the clean-clone sign-off run of commit c731691 (schematic-fed model estimate). The run folder's `jitter` folder holds the tables, and `doc/plots/phase_noise_ss.png` shows L(f) of each source from the same run.
+These figures come from a `signoff sim` run of the model bench at ss on the benches and model of commit 332871d, with the circuits of commit 539529b (schematic-fed model estimate). The run folder's `jitter` folder holds the tables. The earlier figures are those of the clean-clone sign-off run of commit c731691, whose circuits are the same, with the ring term read at 300 MHz and no common-mode bias term; a model bench run at ss on 539529b printed the same figures, and its free-running ring figure was computed afterwards from its tables by the earlier code.
+
+| Figure | Earlier | This run |
+|---|---|---|
+| `rj_ps` | 15.76 ps | 28.48 ps |
+| `rj_ring_ps` | 14.95 ps | 11.31 ps |
+| `rj_bias_ps` | 4.71 ps | 4.71 ps |
+| `rj_bias_cm_ps` | not counted | 25.66 ps |
+| `rj_pump2_ps` | 1.54 ps | 1.54 ps |
+| `rj_pump1_ps` | 0.48 ps | 0.48 ps |
+| `rj_divider_ps` | 0.04 ps | 0.04 ps |
+| `ring_free_l1mhz_dbc` | -64.26 dBc/Hz | -66.68 dBc/Hz |
+| `ring_harmonics` | | 6 |
+| `dfdi_common_hz_per_a` | | 1.43e14 Hz/A |
+| `sj_pp_ps` | 26.3 ps | 26.3 ps |
+
+The ring term falls by 2.42 dB, because the stage's noise at the harmonics lies below its 300 MHz level. The common-mode bias term, which the estimate did not count before, is now the largest source: its density into each diode is 1.0e-22 to 1.2e-22 A²/Hz from 1 to 50 MHz, about seven times that of the current moved between the diodes, and its df/dI is 1.9 times `dfdi_hz_per_a`. Without the loop it gives -59.1 dBc/Hz at 1 MHz, 7.5 dB above the ring. The estimate thus misses the 4 ps row at ss by seven times, and the ring's power alone cannot close it. tt and ff have not been run with this estimate; the earlier run gave 16.5 ps at tt and 15.9 ps at ff by the earlier one.
+
+The inputs that did not change give:
 
 | Figure | Value |
 |---|---|
-| `rj_ps` | 15.76 ps |
-| `rj_ring_ps` | 14.95 ps |
-| `rj_bias_ps` | 4.71 ps |
-| `rj_pump2_ps` | 1.54 ps |
-| `rj_pump1_ps` | 0.48 ps |
-| `rj_divider_ps` | 0.04 ps |
-| `sj_pp_ps` | 26.3 ps |
 | Pushing | 1.006 %/% |
 | ISF at ph0p, rms and DC | 0.263 and +0.018 rad/fC (0.097 and +0.007 normalised) |
 | ph0p capacitance and swing | 3.60 fF, 0.206 V peak-to-peak |
@@ -183,9 +223,22 @@ These figures come from the model bench at ss in the clean-clone sign-off run of
 | Fit residual of the crossings | 0.51 fs rms |
 | Pump pulse with the edges together | 51.1 ps |
 
-The ring dominates, and its noise alone is about four times the 4 ps row, so the estimate misses the row at ss. Pushing sets the supply jitter, and at 1 %/% it gives more than six times the 4 ps stretch goal. The same run gives 16.5 ps and 12.4 ps at tt and 15.9 ps and 5.8 ps at ff.
+Pushing sets the supply jitter, and at 1 %/% it gives more than six times the 4 ps stretch goal. The whole bench took 8 min 31 s of CPU time at ss, and its jitter part 220 s on one thread, of which the two common-mode oscillator runs took 35 s and the longer noise sweep a few seconds.
 
-The jitter part took 298 s of the ss run and 263 s of the tt run, of which the kick transient and the three pushing runs take the most.
+## Bias figures
+
+The model bench prints the two pump currents and the bias generator's band current and steering transconductance at the operating point of N = 10 and 18 (`icp1_n18_ua`, `icp2_n18_ua`, `ib_n18_ua`, `gm_s_n18_us`, and the same with `_n10`), and the loop bench prints them at its own N without the suffix. The pump currents are those of the parameter file. Ib and gm_s come from one 10 ns transient of the bias generator alone with its start-up circuit, at the band of the operating point, with the control held about the common-mode reference through 100 ohm a side. The control sits at the operating point's vd for 6 ns and then at vd + 3 mV and vd - 3 mV for 2 ns each. The steering pair's drain currents are read from the device models' operating-point output and averaged over the last 0.5 ns of each step. Ib is their sum at vd, K is the share of the device on vcp, and gm_s = 2 Ib dK/dVd from the least-squares slope over the three points. For an ideal pair this is one device's transconductance at balance, and here it also carries the pull of the drains through the diode loads. The bench finds the pair in the netlist as the two devices whose gates are vcp and vcn, with a common source and separate drains. The run takes about a second.
+
+The ss run under Figures at ss gives:
+
+| Figure | N = 10 (band 2, vd -0.0094 V) | N = 18 (band 7, vd +0.0446 V) |
+|---|---|---|
+| `icp1` | 2.39 µA | 4.30 µA |
+| `icp2` | 5.86 µA | 10.38 µA |
+| `ib` | 27.5 µA | 52.5 µA |
+| `gm_s` | 144.4 µS | 85.1 µS |
+
+Note that gm_s depends strongly on the control's common mode. In two development runs of the same deck at band 7 and ss, vd = +40 mV gave 127.5 µS about 0.450 V against 85.2 µS at +44.6 mV about the reference's 0.479 V.
 
 ## Limits
 
