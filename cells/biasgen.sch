@@ -5,35 +5,35 @@ V {}
 S {}
 E {}
 T {unit current reference} 0 -10 0 0 0.35 0.35 {}
-C {pfet.sym} 100 90 0 0 {name=Npa model=pmos_slvt l=40n nfin=1}
+C {pfet.sym} 100 90 0 0 {name=Npa model=pmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 120 60 0 1 {name=l1001 lab=kick}
 C {lab_pin.sym} 80 90 0 0 {name=l1002 lab=vlowref}
 C {lab_pin.sym} 120 120 0 1 {name=l1003 lab=vdd}
 C {lab_pin.sym} 120 90 0 1 {name=l1004 lab=vdd}
-T {its gate drop at Iu is the swing, one fin at the load density} 260 80 0 0 0.2 0.2 {}
-C {pfet.sym} 1000 90 0 0 {name=Npb model=pmos_slvt l=40n nfin=4}
+T {its gate drop at 4 Iu is the swing, four fins at the load density} 260 80 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 90 0 0 {name=Npb model=pmos_slvt l=40n nfin=16}
 C {lab_pin.sym} 1020 60 0 1 {name=l1005 lab=sense}
 C {lab_pin.sym} 980 90 0 0 {name=l1006 lab=kick}
 C {lab_pin.sym} 1020 120 0 1 {name=l1007 lab=vlowref}
 C {lab_pin.sym} 1020 90 0 1 {name=l1008 lab=vdd}
-T {passes the resistor current Iu into the sense diode} 1160 80 0 0 0.2 0.2 {}
+T {passes the resistor current 4 Iu into the sense diode} 1160 80 0 0 0.2 0.2 {}
 C {resistor.sym} 100 200 0 0 {name=Rref
-value=\{rscale*63k\}}
+value=\{rscale*15.75k\}}
 C {lab_pin.sym} 100 170 0 1 {name=l1009 lab=vdd}
 C {lab_pin.sym} 100 230 0 1 {name=l1010 lab=vlowref}
-T {Iu = swing / Rref, about 5.3 uA at tt; ideal, the kit has no resistor} 260 190 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 200 0 0 {name=Nsd model=nmos_slvt l=40n nfin=3}
+T {4 Iu = swing / Rref, Iu about 5.3 uA at tt; 4 Iu quarters the band mirror ratio and with it the reference noise in Ib; ideal, the kit has no resistor} 260 190 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 200 0 0 {name=Nsd model=nmos_slvt l=40n nfin=12}
 C {lab_pin.sym} 1020 170 0 1 {name=l1011 lab=sense}
 C {lab_pin.sym} 980 200 0 0 {name=l1012 lab=sense}
 C {lab_pin.sym} 1020 230 0 1 {name=l1013 lab=vss}
 C {lab_pin.sym} 1020 200 0 1 {name=l1014 lab=vss}
-T {sense diode, Iu/3 a fin} 1160 190 0 0 0.2 0.2 {}
-C {nfet.sym} 100 310 0 0 {name=Nua model=nmos_slvt l=40n nfin=3}
+T {sense diode, Iu/3 a fin, 12 fins at 4 Iu} 1160 190 0 0 0.2 0.2 {}
+C {nfet.sym} 100 310 0 0 {name=Nua model=nmos_slvt l=40n nfin=12}
 C {lab_pin.sym} 120 280 0 1 {name=l1015 lab=kick}
 C {lab_pin.sym} 80 310 0 0 {name=l1016 lab=sense}
 C {lab_pin.sym} 120 340 0 1 {name=l1017 lab=vss}
 C {lab_pin.sym} 120 310 0 1 {name=l1018 lab=vss}
-T {returns Iu to Npa, so the loop settles where Npa carries Iu} 260 300 0 0 0.2 0.2 {}
+T {returns 4 Iu to Npa, so the loop settles where Npa carries 4 Iu} 260 300 0 0 0.2 0.2 {}
 T {band current, base and seven thermometer slices} 0 420 0 0 0.35 0.35 {}
 C {nfet.sym} 100 520 0 0 {name=Nbase model=nmos_slvt l=40n nfin=16}
 C {lab_pin.sym} 120 490 0 1 {name=l19 lab=ib}

@@ -30,18 +30,18 @@ C {lab_pin.sym} 1020 230 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 1020 200 0 1 {name=l16 lab=vdd}
 T {bias half; band slices on vbp1 and vbp2 follow the band current} 1160 190 0 0 0.2 0.2 {}
 T {fast pair} 0 260 0 0 0.35 0.35 {}
-C {nfet.sym} 100 360 0 0 {name=Nf1 model=nmos_slvt l=40n nfin=16}
+C {nfet.sym} 100 360 0 0 {name=Nf1 model=nmos_slvt l=40n nfin=8}
 C {lab_pin.sym} 120 330 0 1 {name=l17 lab=outn}
 C {lab_pin.sym} 80 360 0 0 {name=l18 lab=inp}
 C {lab_pin.sym} 120 390 0 1 {name=l19 lab=csf}
 C {lab_pin.sym} 120 360 0 1 {name=l20 lab=vss}
-T {weak inversion at every band, so the gain holds as the current rises} 260 350 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 360 0 0 {name=Nf2 model=nmos_slvt l=40n nfin=16}
+T {the full swing switches it fully at 8 fins, which keep the output capacitance and noise low} 260 350 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 360 0 0 {name=Nf2 model=nmos_slvt l=40n nfin=8}
 C {lab_pin.sym} 1020 330 0 1 {name=l21 lab=outp}
 C {lab_pin.sym} 980 360 0 0 {name=l22 lab=inn}
 C {lab_pin.sym} 1020 390 0 1 {name=l23 lab=csf}
 C {lab_pin.sym} 1020 360 0 1 {name=l24 lab=vss}
-T {weak inversion at every band, so the gain holds as the current rises} 1160 350 0 0 0.2 0.2 {}
+T {the full swing switches it fully at 8 fins, which keep the output capacitance and noise low} 1160 350 0 0 0.2 0.2 {}
 C {nfet.sym} 100 470 0 0 {name=Ntf model=nmos_slvt l=40n nfin=8}
 C {lab_pin.sym} 120 440 0 1 {name=l25 lab=csf}
 C {lab_pin.sym} 80 470 0 0 {name=l26 lab=vbn_fast}
@@ -49,24 +49,24 @@ C {lab_pin.sym} 120 500 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 120 470 0 1 {name=l28 lab=vss}
 T {1:1 with the fast diode, 2x length for flicker noise} 260 460 0 0 0.2 0.2 {}
 T {constant-delay buffer} 0 580 0 0 0.35 0.35 {}
-C {nfet.sym} 100 680 0 0 {name=Nc1 model=nmos_slvt l=40n nfin=8}
+C {nfet.sym} 100 680 0 0 {name=Nc1 model=nmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 120 650 0 1 {name=l29 lab=bufn}
 C {lab_pin.sym} 80 680 0 0 {name=l30 lab=inp}
 C {lab_pin.sym} 120 710 0 1 {name=l31 lab=csc}
 C {lab_pin.sym} 120 680 0 1 {name=l32 lab=vss}
-T {half of a stage pair} 260 670 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 680 0 0 {name=Nc2 model=nmos_slvt l=40n nfin=8}
+T {half of a stage pair, switched fully by the stage swing} 260 670 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 680 0 0 {name=Nc2 model=nmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 1020 650 0 1 {name=l33 lab=bufp}
 C {lab_pin.sym} 980 680 0 0 {name=l34 lab=inn}
 C {lab_pin.sym} 1020 710 0 1 {name=l35 lab=csc}
 C {lab_pin.sym} 1020 680 0 1 {name=l36 lab=vss}
-T {half of a stage pair} 1160 670 0 0 0.2 0.2 {}
-C {nfet.sym} 100 790 0 0 {name=Ntc model=nmos_slvt l=40n nfin=3}
+T {half of a stage pair, switched fully by the stage swing} 1160 670 0 0 0.2 0.2 {}
+C {nfet.sym} 100 790 0 0 {name=Ntc model=nmos_slvt l=40n nfin=6}
 C {lab_pin.sym} 120 760 0 1 {name=l37 lab=csc}
 C {lab_pin.sym} 80 790 0 0 {name=l38 lab=vbn_cons}
 C {lab_pin.sym} 120 820 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 120 790 0 1 {name=l40 lab=vss}
-T {0.75 Ib, the half load's share at the swing} 260 780 0 0 0.2 0.2 {}
+T {0.75 Ib (Ndcons carries 0.5 Ib on 4 fins), the load density, so the buffer reaches the full swing} 260 780 0 0 0.2 0.2 {}
 C {pfet.sym} 1000 790 0 0 {name=Nbd1 model=pmos_slvt l=40n nfin=2}
 C {lab_pin.sym} 1020 760 0 1 {name=l41 lab=bufp}
 C {lab_pin.sym} 980 790 0 0 {name=l42 lab=bufp}
@@ -92,18 +92,18 @@ C {lab_pin.sym} 120 1040 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 120 1010 0 1 {name=l56 lab=vdd}
 T {half of the stage load} 260 1000 0 0 0.2 0.2 {}
 T {slow pair} 0 1120 0 0 0.35 0.35 {}
-C {nfet.sym} 100 1220 0 0 {name=Ns1 model=nmos_slvt l=40n nfin=16}
+C {nfet.sym} 100 1220 0 0 {name=Ns1 model=nmos_slvt l=40n nfin=8}
 C {lab_pin.sym} 120 1190 0 1 {name=l57 lab=outn}
 C {lab_pin.sym} 80 1220 0 0 {name=l58 lab=bufp}
 C {lab_pin.sym} 120 1250 0 1 {name=l59 lab=css}
 C {lab_pin.sym} 120 1220 0 1 {name=l60 lab=vss}
-T {weak inversion at every band, so the gain holds as the current rises} 260 1210 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 1220 0 0 {name=Ns2 model=nmos_slvt l=40n nfin=16}
+T {the buffer's full swing switches it fully at 8 fins, which load the buffer less} 260 1210 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 1220 0 0 {name=Ns2 model=nmos_slvt l=40n nfin=8}
 C {lab_pin.sym} 1020 1190 0 1 {name=l61 lab=outp}
 C {lab_pin.sym} 980 1220 0 0 {name=l62 lab=bufn}
 C {lab_pin.sym} 1020 1250 0 1 {name=l63 lab=css}
 C {lab_pin.sym} 1020 1220 0 1 {name=l64 lab=vss}
-T {weak inversion at every band, so the gain holds as the current rises} 1160 1210 0 0 0.2 0.2 {}
+T {the buffer's full swing switches it fully at 8 fins, which load the buffer less} 1160 1210 0 0 0.2 0.2 {}
 C {nfet.sym} 100 1330 0 0 {name=Nts model=nmos_slvt l=40n nfin=8}
 C {lab_pin.sym} 120 1300 0 1 {name=l65 lab=css}
 C {lab_pin.sym} 80 1330 0 0 {name=l66 lab=vbn_slow}
@@ -111,18 +111,18 @@ C {lab_pin.sym} 120 1360 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 120 1330 0 1 {name=l68 lab=vss}
 T {1:1 with the slow diode} 260 1320 0 0 0.2 0.2 {}
 T {gate-capacitance loads} 0 1440 0 0 0.35 0.35 {}
-C {pfet.sym} 100 1540 0 0 {name=Nk1 model=pmos_rvt l=40n nfin=56}
+C {pfet.sym} 100 1540 0 0 {name=Nk1 model=pmos_rvt l=40n nfin=14}
 C {lab_pin.sym} 120 1510 0 1 {name=l1001 lab=vdd}
 C {lab_pin.sym} 80 1540 0 0 {name=l1002 lab=outp}
 C {lab_pin.sym} 120 1570 0 1 {name=l1003 lab=vdd}
 C {lab_pin.sym} 120 1540 0 1 {name=l1004 lab=vdd}
-T {high-Vt PMOS from vdd; its rise in capacitance hot offsets the faster stage} 260 1530 0 0 0.2 0.2 {}
-C {pfet.sym} 1000 1540 0 0 {name=Nk2 model=pmos_rvt l=40n nfin=56}
+T {high-Vt PMOS from vdd; its rise in capacitance hot offsets the faster stage; 14 fins, because the full swing slows the ring} 260 1530 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 1540 0 0 {name=Nk2 model=pmos_rvt l=40n nfin=14}
 C {lab_pin.sym} 1020 1510 0 1 {name=l1005 lab=vdd}
 C {lab_pin.sym} 980 1540 0 0 {name=l1006 lab=outn}
 C {lab_pin.sym} 1020 1570 0 1 {name=l1007 lab=vdd}
 C {lab_pin.sym} 1020 1540 0 1 {name=l1008 lab=vdd}
-T {high-Vt PMOS from vdd; its rise in capacitance hot offsets the faster stage} 1160 1530 0 0 0.2 0.2 {}
+T {high-Vt PMOS from vdd; its rise in capacitance hot offsets the faster stage; 14 fins, because the full swing slows the ring} 1160 1530 0 0 0.2 0.2 {}
 C {nfet.sym} 100 1650 0 0 {name=Nk3 model=nmos_slvt l=40n nfin=42}
 C {lab_pin.sym} 120 1620 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 80 1650 0 0 {name=l78 lab=bufp}
