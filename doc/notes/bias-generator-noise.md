@@ -39,9 +39,9 @@ The reference branch carries 4 Iu: Rref is 15.75 kohm instead of 63 kohm, `Npa` 
 | `bandwidth_n18`, `bandwidth_n10` (MHz) | 7.76, 8.22 | 8.63, 7.06 | 8.63, 7.05 |
 | Ring and bias generator current at 4.5 GHz (µA) | 699 | 755 | 778 |
 
-The densities come from the scratch breakdown runs (runs ha and ha-ref), and the other figures from the model bench at ss: the committed column on the circuits of commit 539529b, the middle one on the stage of the note on ring stage noise with the committed bias generator (scratch), and the last on the design that note keeps. The pump bias devices and the steering pair are unchanged, so K against Vd is the same. The pump currents at N = 10 moved because the band that the search keeps at 2.5 GHz moved with the ring's bands. `rj_bias_ps` fell more than the density, because the 4.5 GHz point moved from +0.045 to +0.008 V, where the pair is nearly balanced. At today's scale it is 3.69 ps, which gives 1.17 ps at M = 10.
+The densities come from the scratch breakdown runs (runs ha and ha-ref), and the other figures from the model bench at ss: the committed column on the circuits of commit 539529b, the middle one on the stage of the note Ring stage noise per microampere with the committed bias generator (scratch), and the last on the design that note keeps. The pump bias devices and the steering pair are unchanged, so K against Vd is the same. The pump currents at N = 10 moved because the band that the search keeps at 2.5 GHz moved with the ring's bands. `rj_bias_ps` fell more than the density, because the 4.5 GHz point moved from +0.045 to +0.008 V, where the pair is nearly balanced. At today's scale it is 3.69 ps, which gives 1.17 ps with ten times the current.
 
-The common-mode term is still the largest source. `Nsd` still gives 46 % of it at 1 MHz, Rref 11 % and `Nua` 4 %, and each further halving of the mirror ratio costs twice the branch current again. It falls only as 1/sqrt(M), to 5.1 ps at M = 9.5. A swing reference taken from a mirror of the same sense line would make the swing follow the reference's noise, so that the frequency, which goes as Ib over the swing, would not, but the bench's common-mode df/dI is measured against a fixed swing reference and would not show it. That change is not made here.
+The common-mode term is still the largest source. `Nsd` still gives 46 % of it at 1 MHz, Rref 11 % and `Nua` 4 %, and each further halving of the mirror ratio costs twice the branch current again. It falls only as the square root of the current, to 5.1 ps at 9.5 times the current. A swing reference taken from a mirror of the same sense line would make the swing follow the reference's noise, so that the frequency, which goes as Ib over the swing, would not, but the bench's common-mode df/dI is measured against a fixed swing reference and would not show it. That change is not made here.
 
 ## Attempts
 | Run | Change | Result |

@@ -9,7 +9,7 @@ The constant-delay buffer's tail `Ntc` had 3 fins on `vbn_cons`, whose diode `Nd
 ## Fix
 `Ntc` has 6 fins, so the buffer carries 0.75 Ib and reaches the full swing, and the slow pair switches fully. The ring then runs at its DC swing and needs less gain, so the fast and slow pairs went from 16 to 8 fins and the buffer pair from 8 to 4, which also takes capacitance off the outputs and the buffer. The PMOS output loads `Nk1` and `Nk2` went from 56 to 14 fins to bring band 7 back to 4.5 GHz at ss, since the larger swing slows the ring. The buffer's NMOS loads `Nk3` and `Nk4` keep their 42 fins, because the buffer's delay sets each band's span.
 
-At ss the kept stage (run ha-ref, with the bias generator's reference branch at four times Iu, see the note on bias generator noise) runs at 4.5 GHz at +0.008 V of control with ph0p swinging 0.305 V. Its free-running L(1 MHz) is -70.1 dBc/Hz at 0.517 mW, a figure of merit of -146.0 dBc/Hz, 3.3 dB better than the committed stage through the same scratch runs. The model bench at ss (`signoff sim signoff/quasip.toml model --corner ss`) on this design gives `rj_ring_ps` 7.29 ps against 11.31 ps and `ring_free_l1mhz_dbc` -70.09 against -66.68 dBc/Hz, 3.4 dB less phase noise at 11 % more power, and the pushing at ss fell from 1.01 to 0.73 %/%. With the committed bias generator (scratch model bench run ha) the stage alone gives 7.23 ps and -70.17 dBc/Hz at 755 µA against 699 µA, 3.2 dB less phase noise at equal power. Weighted over the cycle in the same way (run ha), the output loads and slices now give 45 %, the tails 19 %, the pairs 17 % and the buffer 18 %.
+At ss the kept stage (run ha-ref, with the bias generator's reference branch at four times Iu, see the note Bias generator noise per microampere) runs at 4.5 GHz at +0.008 V of control with ph0p swinging 0.305 V. Its free-running L(1 MHz) is -70.1 dBc/Hz at 0.517 mW, a figure of merit of -146.0 dBc/Hz, 3.3 dB better than the committed stage through the same scratch runs. The model bench at ss (`signoff sim signoff/quasip.toml model --corner ss`) on this design gives `rj_ring_ps` 7.29 ps against 11.31 ps and `ring_free_l1mhz_dbc` -70.09 against -66.68 dBc/Hz, 3.4 dB less phase noise at 11 % more power, and the pushing at ss fell from 1.01 to 0.73 %/%. With the committed bias generator (scratch model bench run ha) the stage alone gives 7.23 ps and -70.17 dBc/Hz at 755 µA against 699 µA, 3.2 dB less phase noise at equal power. Weighted over the cycle in the same way (run ha), the output loads and slices now give 45 %, the tails 19 %, the pairs 17 % and the buffer 18 %.
 
 The mid-cycle table of `make ring-noise` does not show this gain. It sets both inputs of the stage at their crossing level, where the buffer's outputs also sit at their crossing and the slow pair passes the buffer's noise at full gain. In the ring the buffer's outputs lag the stage's inputs, so at the stage's own crossing the slow pair is still switched and passes little of it. The ring's phase noise and the figure of merit are the figures to compare.
 
@@ -21,7 +21,7 @@ The bands moved closer together (`vco` bench through `signoff sim` on this desig
 | ss | 1.91 (1.56) | 4.86 (4.73) | 54.0 (42.8) | 6.29 (4.95) |
 | ff | 1.59 (1.54) | 7.88 (8.92) | 88.2 (83.1) | 3.62 (15.02) |
 
-The figures in parentheses are those of the committed stage (`doc/notes/band-steps.md`, run bands-A2). Band 7's centre at ss moved from 4.379 to 4.476 GHz and band 0's from 2.028 to 2.352 GHz, so the bands sit closer together. The swing variation at ff meets its row now, because every band reaches the replica's swing, and at ss it rose by 1.3 points. At tt the 4.5 GHz point moved from band 5 to band 6, which draws 936 µA of ring and bias generator current against 735 µA. The drift over temperature (`make drift`) was not run with this stage.
+The figures in parentheses are those of the committed stage (the note Uneven steps between the ring's bands, run bands-A2). Band 7's centre at ss moved from 4.379 to 4.476 GHz and band 0's from 2.028 to 2.352 GHz, so the bands sit closer together. The swing variation at ff meets its row now, because every band reaches the replica's swing, and at ss it rose by 1.3 points. At tt the 4.5 GHz point moved from band 5 to band 6, which draws 936 µA of ring and bias generator current against 735 µA. The drift over temperature (`make drift`) was not run with this stage.
 
 ## Attempts
 Every row below is a scratch run of the schematic at ss, band 7, through the jitter bench's own procedures: the kick run at the control that gives 4.5 GHz (or at zero control where band 7 does not reach 4.5 GHz), the stage's noise at the eight phases of the cycle to 100 GHz, and `python3 -m model ring` for L(1 MHz). These runs used 40 kicks instead of the bench's 20, because the ISF of the stronger stages keeps more than 1 % of its power beyond the tenth harmonic, which 20 kicks cannot resolve. The committed stage gives -66.3 dBc/Hz this way against -66.7 dBc/Hz in the model bench. The noise per microampere is the mid-cycle figure of `make ring-noise`, the stage's one-sided noise current divided by its supply current, in A²/Hz per µA. Power is the ring and bias generator's current at vdd.
