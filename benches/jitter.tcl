@@ -547,7 +547,7 @@ proc jitter_pump_noise {setup band vd common gains folder} {
     append deck "vholdp vcp 0 $plus\nvholdn vcn 0 $minus
 xbias vcp vcn vbn_fast vbn_slow vbn_cons vbp vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vbp1 vbp2 band0 band1 band2 kick sense vcmref vdd 0 biasgen
 xstart kick sense vdd 0 startup
-[ring_bias_load $setup]xpump2 idleup idleupb idledn idlednb vdd 0 vbn_fast vbn_slow vbn_slow vbn_fast vbn_cp2 vbp_cp2 vdd 0 cp
+[ring_bias_load $setup]xpump2 idleup idleupb idledn idlednb vdd vdd vbn_fast vbn_slow vbn_slow vbn_fast vbn_cp2 vbp_cp2 vdd 0 cp
 vidleup idleup 0 0\nvidleupb idleupb 0 {vdd}\nvidledn idledn 0 0\nvidlednb idlednb 0 {vdd}
 vonup onup 0 {vdd}\nvonupb onupb 0 0\nvondn ondn 0 {vdd}\nvondnb ondnb 0 0
 vchop chop 0 {vdd}\nvchopb chopb 0 0

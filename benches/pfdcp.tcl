@@ -89,14 +89,15 @@ vsupply vdd 0 pwl(0 0 1n {vdd})
 }
 
 # Blocks of the bench, with the four ring stages' tails and loads on the
-# bias lines
+# bias lines. The second pump has both chop inputs tied high, which turns
+# its chopped sources off and its dump sources on, as in the loop.
 proc pfdcp_blocks {setup band {detector 1}} {
     set text [band_levels $band]
     if {$detector} {
         append text "xdetector ref fb enable up upb dn dnb chop chopb vdd 0 pfd_detector\n"
     }
     append text "xpump1 up upb dn dnb chop chopb vcp vcn dumpp dumpn vbn_cp1 vbp_cp vdd 0 cp_pump1
-xpump2 up upb dn dnb vdd 0 p2outp p2outn p2dumpp p2dumpn vbn_cp2 vbp_cp2 vdd 0 cp_pump2
+xpump2 up upb dn dnb vdd vdd p2outp p2outn p2dumpp p2dumpn vbn_cp2 vbp_cp2 vdd 0 cp_pump2
 vfastout vbn_fast p2outp 0
 vslowout vbn_slow p2outn 0
 vfastdump vbn_fast p2dumpn 0

@@ -71,7 +71,7 @@ proc vco_deck {setup band vd common stop step {supply ""} {pump idle} {start war
     append deck [band_levels $band] [held_control $common $vd $cold]
     append deck "xvco vcp vcn band0 band1 band2 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vbn_fast vbn_slow vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vcmref vddring 0 vco
 vring vddring vdd 0
-xpump2 up upb dn dnb vdd 0 vbn_fast vbn_slow vbn_slow vbn_fast vbn_cp2 vbp_cp2 vdd 0 cp
+xpump2 up upb dn dnb vdd vdd vbn_fast vbn_slow vbn_slow vbn_fast vbn_cp2 vbp_cp2 vdd 0 cp
 [pump_levels $pump]xloads ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n enable clkp clkn half vbias vdd 0 ring_loads
 renable enable vdd 1k
 cspinep clkp 0 40f

@@ -53,31 +53,31 @@ C {lab_pin.sym} 1820 550 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 1820 520 0 1 {name=l28 lab=vss}
 T {drives the switch gates only} 1870 460 0 0 0.2 0.2 {}
 T {dump holder for tail A, follows vcn} 0 890 0 0 0.3 0.3 {}
-C {nfet.sym} 0 1040 0 0 {name=N7 model=nmos_slvt l=40n nfin=4}
+C {nfet.sym} 0 1040 0 0 {name=N7 model=nmos_slvt l=40n nfin=32}
 C {lab_pin.sym} 20 1010 0 1 {name=l29 lab=hgn}
 C {lab_pin.sym} -20 1040 0 0 {name=l30 lab=vcn}
 C {lab_pin.sym} 20 1070 0 1 {name=l31 lab=hsn}
 C {lab_pin.sym} 20 1040 0 1 {name=l32 lab=vss}
-T {senses vcn; four fins keep the holder offset small against the tail node charge} 70 980 0 0 0.2 0.2 {}
-C {nfet.sym} 360 1040 0 0 {name=N8 model=nmos_slvt l=40n nfin=4}
+T {senses vcn; 32 fins keep the random holder offset small, because the pump tail node follows dumpn} 70 980 0 0 0.2 0.2 {}
+C {nfet.sym} 360 1040 0 0 {name=N8 model=nmos_slvt l=40n nfin=256}
 C {lab_pin.sym} 380 1010 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 340 1040 0 0 {name=l34 lab=dumpn}
 C {lab_pin.sym} 380 1070 0 1 {name=l35 lab=hsn}
 C {lab_pin.sym} 380 1040 0 1 {name=l36 lab=vss}
-T {senses dumpn} 430 980 0 0 0.2 0.2 {}
-C {nfet.sym} 720 1040 0 0 {name=N9 model=nmos_slvt l=40n nfin=4}
+T {senses dumpn; eight times the vcn side, near the ratio of their currents, so dumpn sits only 17 to 34 mV above vcn and the idle tail switch stays out of saturation} 430 980 0 0 0.2 0.2 {}
+C {nfet.sym} 720 1040 0 0 {name=N9 model=nmos_slvt l=40n nfin=44}
 C {lab_pin.sym} 740 1010 0 1 {name=l37 lab=hsn}
 C {lab_pin.sym} 700 1040 0 0 {name=l38 lab=vbn}
 C {lab_pin.sym} 740 1070 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 740 1040 0 1 {name=l40 lab=vss}
-T {four fins draw about one pump tail current and track the band} 790 980 0 0 0.2 0.2 {}
-C {pfet.sym} 1080 1040 0 0 {name=N10 model=pmos_slvt l=40n nfin=4}
+T {44 fins draw about two pump tail currents at the pump tail density and track the band} 790 980 0 0 0.2 0.2 {}
+C {pfet.sym} 1080 1040 0 0 {name=N10 model=pmos_slvt l=40n nfin=16}
 C {lab_pin.sym} 1100 1010 0 1 {name=l41 lab=hgn}
 C {lab_pin.sym} 1060 1040 0 0 {name=l42 lab=hgn}
 C {lab_pin.sym} 1100 1070 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 1100 1040 0 1 {name=l44 lab=vdd}
-T {four fins keep the mirror error small in weak inversion at -40 C} 1150 980 0 0 0.2 0.2 {}
-C {pfet.sym} 1440 1040 0 0 {name=N11 model=pmos_slvt l=40n nfin=32}
+T {16 fins keep the mirror error small in weak inversion at -40 C} 1150 980 0 0 0.2 0.2 {}
+C {pfet.sym} 1440 1040 0 0 {name=N11 model=pmos_slvt l=40n nfin=128}
 C {lab_pin.sym} 1460 1010 0 1 {name=l45 lab=dumpn}
 C {lab_pin.sym} 1420 1040 0 0 {name=l46 lab=hgn}
 C {lab_pin.sym} 1460 1070 0 1 {name=l47 lab=vdd}
@@ -89,31 +89,31 @@ C {lab_pin.sym} 1800 1010 0 1 {name=l49 lab=dumpn}
 C {lab_pin.sym} 1800 1070 0 1 {name=l50 lab=vss}
 T {holds dumpn within 10 mV while the tail is away} 1870 980 0 0 0.2 0.2 {}
 T {dump holder for tail B, follows vcp} 0 1410 0 0 0.3 0.3 {}
-C {nfet.sym} 0 1560 0 0 {name=N12 model=nmos_slvt l=40n nfin=4}
+C {nfet.sym} 0 1560 0 0 {name=N12 model=nmos_slvt l=40n nfin=32}
 C {lab_pin.sym} 20 1530 0 1 {name=l51 lab=hgp}
 C {lab_pin.sym} -20 1560 0 0 {name=l52 lab=vcp}
 C {lab_pin.sym} 20 1590 0 1 {name=l53 lab=hsp}
 C {lab_pin.sym} 20 1560 0 1 {name=l54 lab=vss}
-T {senses vcp; four fins keep the holder offset small against the tail node charge} 70 1500 0 0 0.2 0.2 {}
-C {nfet.sym} 360 1560 0 0 {name=N13 model=nmos_slvt l=40n nfin=4}
+T {senses vcp; 32 fins keep the random holder offset small, because the pump tail node follows dumpp} 70 1500 0 0 0.2 0.2 {}
+C {nfet.sym} 360 1560 0 0 {name=N13 model=nmos_slvt l=40n nfin=256}
 C {lab_pin.sym} 380 1530 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 340 1560 0 0 {name=l56 lab=dumpp}
 C {lab_pin.sym} 380 1590 0 1 {name=l57 lab=hsp}
 C {lab_pin.sym} 380 1560 0 1 {name=l58 lab=vss}
-T {senses dumpp} 430 1500 0 0 0.2 0.2 {}
-C {nfet.sym} 720 1560 0 0 {name=N14 model=nmos_slvt l=40n nfin=4}
+T {senses dumpp; eight times the vcp side, near the ratio of their currents, so dumpp sits only 17 to 34 mV above vcp and the idle tail switch stays out of saturation} 430 1500 0 0 0.2 0.2 {}
+C {nfet.sym} 720 1560 0 0 {name=N14 model=nmos_slvt l=40n nfin=44}
 C {lab_pin.sym} 740 1530 0 1 {name=l59 lab=hsp}
 C {lab_pin.sym} 700 1560 0 0 {name=l60 lab=vbn}
 C {lab_pin.sym} 740 1590 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 740 1560 0 1 {name=l62 lab=vss}
-T {four fins draw about one pump tail current and track the band} 790 1500 0 0 0.2 0.2 {}
-C {pfet.sym} 1080 1560 0 0 {name=N15 model=pmos_slvt l=40n nfin=4}
+T {44 fins draw about two pump tail currents at the pump tail density and track the band} 790 1500 0 0 0.2 0.2 {}
+C {pfet.sym} 1080 1560 0 0 {name=N15 model=pmos_slvt l=40n nfin=16}
 C {lab_pin.sym} 1100 1530 0 1 {name=l63 lab=hgp}
 C {lab_pin.sym} 1060 1560 0 0 {name=l64 lab=hgp}
 C {lab_pin.sym} 1100 1590 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 1100 1560 0 1 {name=l66 lab=vdd}
-T {four fins keep the mirror error small in weak inversion at -40 C} 1150 1500 0 0 0.2 0.2 {}
-C {pfet.sym} 1440 1560 0 0 {name=N16 model=pmos_slvt l=40n nfin=32}
+T {16 fins keep the mirror error small in weak inversion at -40 C} 1150 1500 0 0 0.2 0.2 {}
+C {pfet.sym} 1440 1560 0 0 {name=N16 model=pmos_slvt l=40n nfin=128}
 C {lab_pin.sym} 1460 1530 0 1 {name=l67 lab=dumpp}
 C {lab_pin.sym} 1420 1560 0 0 {name=l68 lab=hgp}
 C {lab_pin.sym} 1460 1590 0 1 {name=l69 lab=vdd}
