@@ -147,16 +147,17 @@ Second review
      - serious
      - Budget the band centres at zero control, not only the edges: lowest at
        most 2.7 GHz at ff, highest at least 4.1 GHz at ss.
-     - Not covered yet: the ``vco`` bench prints the centres in its log but has
-       no row for them, and the search is not built. Listed in
-       ``signoff/pending``.
+     - ``vco`` bench rows ``band_centre_low`` (``centre_low_ghz`` at ff) and
+       ``band_centre_high`` (``centre_high_ghz`` at ss), rows of the project's
+       own configuration; the logic bench's cold-start cases at every corner
+       and N.
    * - S2
      - The 64 +- 5 window is narrower than half a 1.2 band step, so a target
        midway between two bands fails.
      - serious
      - Accept 64 +- 7; add a logic bench case with the target midway between
        bands 1.2 apart.
-     - Not covered yet: the control logic is not built.
+     - Logic bench cases ``midway_*`` (see R33).
    * - S3
      - A band chosen cold has no budget for temperature drift after lock.
      - serious
@@ -169,7 +170,14 @@ Second review
      - serious
      - Begin the ``vco`` bench with a supply ramp from zero and fail unless the
        bias settles and ``startup`` then draws nothing.
-     - Not covered yet. Listed in ``signoff/pending``.
+     - The ``vco`` bench's first run starts from a supply ramp with every node
+       discharged, holds the PMOS gate line at the supply and the sense line
+       at ground through the ramp and lets go at 3 ns, so the start-up cell
+       must pull the bias out of its zero-current state. Rows
+       ``bias_settle`` (``bias_settle_ns``, at most 1024 ns) and
+       ``startup_residual`` (``startup_current_pct``, at most 1 % of Iu) at
+       every corner. With the start-up switch taken out, the bias stayed below
+       1 uA for the whole run (scratch run at ff).
    * - S5
      - The duty-cycle register is written once per start, so it does not follow
        the output after warm-up.
