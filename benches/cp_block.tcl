@@ -11,7 +11,7 @@ set compliance_tolerance 2e-3
 # common-mode reference; the preset stays open so the filter keeps vd
 proc compliance_currents {setup netlist band common vd tag} {
     set deck [pfdcp_head $setup $netlist "* Quasip pump compliance at vd $vd"]
-    append deck [pfdcp_blocks $setup $band 0]
+    append deck [pfdcp_blocks $setup $band 0 never]
 
     # Idle until the bias has started, then up and dn for 1 ns each
     set high [dict get $setup vdd]
@@ -59,7 +59,7 @@ proc compliance_offset {setup netlist band common vd tag} {
     set start 8.7e-9
     set stop [expr {$start + 18.2e-9}]
     set deck [pfdcp_head $setup $netlist "* Quasip pump offset at vd $vd"]
-    append deck [pfdcp_blocks $setup $band]
+    append deck [pfdcp_blocks $setup $band 1 8e-9]
     append deck [pfdcp_clock ref $start [lrepeat [llength $delays] 0.0]]
     append deck [pfdcp_clock fb $start $delays]
     append deck [driven enable [rising 8e-9]] "rpreset preset 0 1k\n"

@@ -1,16 +1,20 @@
 # div2 block testbench
 
-# Ring with its loads and the counter, enable raised partway through
+# Ring with its loads and the counter, enable raised partway through. The
+# bias generator's preset is high, so its filters are bypassed, and their
+# capacitors start at the oscillator bench's settled levels, which include
+# the idle second pump that this deck leaves out.
 proc div2_ring_deck {setup band vd common nsel enable_at stop} {
     set deck [deck_head $setup "* div2 on the ring, band $band"]
     append deck [band_levels $band] [code_levels nsel $nsel] [held_control $common $vd]
-    append deck "xvco vcp vcn band0 band1 band2 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vbn_fast vbn_slow vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vcmref vdd 0 vco
+    append deck "xvco vcp vcn band0 band1 band2 preset ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vbn_fast vbn_slow vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vcmref vdd 0 vco
+rpreset preset vdd 1k
 xloads ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n enable clkp clkn half vbias vdd 0 ring_loads
 [driven enable [rising $enable_at]]cspinep clkp 0 40f
 cspinen clkn 0 40f
 xcounter half nsel0 nsel1 nsel2 fb vdd 0 tspc_div
 cfeedback fb 0 {cscale*1.5f}
-[filter_start $common $vd].tran 1p $stop 0 2p
+[filter_start $common $vd][bias_filter_start xvco [bias_filter_levels $setup $band $vd $common] [dict get $setup vdd]].tran 1p $stop 0 2p
 "
     return $deck
 }

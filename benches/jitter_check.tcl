@@ -71,7 +71,9 @@ proc jitter_check_commit {} {
 }
 
 # One free-running ring with the noise sources of a file; returns the
-# measured figures and the CPU time of ngspice
+# measured figures and the CPU time of ngspice. The bias generator's preset
+# is high, as in the ISF run that the model's figure comes from, so the run
+# compares the ring stages alone.
 proc jitter_check_run {setup name band vd common stop step sources} {
     global jitter_settle jitter_check_pattern jitter_check_offset
     set deck [vco_deck $setup $band $vd $common [format %.6g $stop] [format %.4gp [expr {$step * 1e12}]]]

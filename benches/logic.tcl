@@ -255,7 +255,8 @@ proc logic_search {setup target common} {
     set dir [dict get $setup dir]
     set image [logic_compile $dir search_tb [list [file join $root benches logic search_tb.sv]]]
 
-    # Measure each band when the search first asks for it
+    # Measure each band when the search first asks for it, with the bias
+    # generator's preset high as it is while the band is searched
     set visited {}
     for {set run 0} {$run <= 8} {incr run} {
         set plusargs [list +n=$ndiv]

@@ -64,7 +64,7 @@ proc loop_runs {setup ndiv band kv lock rules scale {fixed ""}} {
     set started [clock seconds]
     set table [loop_spice $setup loop_n$ndiv$tag \
         [loop_deck $setup $ndiv $band $vd $common $enable_at $ref_delay $stop $scale] \
-        "v(ref) v(fb) v(vcp) v(vcn) i(vsupply)"]
+        "v(ref) v(fb) v(vcp) v(vcn) i(vsupply) v(xpll.xvco.vbp) v(xpll.xvco.vbn_cons)"]
     puts stderr "loop run took [expr {[clock seconds] - $started}] s for $cycles cycles"
     return [list $table $frequency_error $lock]
 }
@@ -105,7 +105,10 @@ proc loop_spice {setup name deck vectors} {
     return $table
 }
 
-# Whole transistor loop deck
+# Whole transistor loop deck. The run starts in ACQUIRING with the preset
+# low, so the bias filters are in from the start; their capacitors start at
+# the levels that the bias generator settles to with its preset high at the
+# same band and control, as the search leaves them.
 proc loop_deck {setup ndiv band vd common enable_at ref_delay stop {scale 1.0}} {
     set select [expr {$ndiv / 2 - 5}]
     set deck [deck_head $setup "* Quasip loop at N = $ndiv"]
@@ -117,7 +120,7 @@ rreference refsource ref 1k
 xpll ref enable preset nsel0 nsel1 nsel2 band0 band1 band2 clkp clkn fb vcp vcn vdd 0 quasip_pll
 cspinep clkp 0 40f
 cspinen clkn 0 40f
-[filter_start $common $vd].tran 2p $stop 0 [format %.3gp [expr {$scale * 1e12 / (50.0 * 4.5e9)}]]
+[filter_start $common $vd][bias_filter_start xpll.xvco [bias_filter_levels $setup $band $vd $common] [dict get $setup vdd]].tran 2p $stop 0 [format %.3gp [expr {$scale * 1e12 / (50.0 * 4.5e9)}]]
 "
     return $deck
 }
@@ -211,6 +214,7 @@ proc bench_loop {} {
         puts stderr "loop: one whole transistor run"
         lassign [transistor_run $setup $ndiv $band $kv $lock $rules ""] table frequency_error lock
         set edges [run_edges $table $half loop]
+        bias_filter_drift $table $edges loop
         set status [judge_window $edges [dict get $rules window] $rules loop]
         measure::figure locked [dict get $status locked]
         if {[dict get $status static_phase] ne ""} {
@@ -241,6 +245,7 @@ proc bench_loop {} {
     lassign [transistor_run $setup $ndiv $band $kv $lock $rules $short] table frequency_error lock
     set final [dict get $lock final]
     set edges [run_edges $table $half short]
+    bias_filter_drift $table $edges short
     set counts [measure::lock_status [dict get $edges ref] [dict get $edges fb] $short \
         [dict get $rules spread] [dict get $rules drift]]
     set offsets [lmap offset [measure::edge_offsets [dict get $edges ref] [dict get $edges fb]] {expr {$offset - $final}}]
@@ -262,7 +267,7 @@ proc bench_loop {} {
 proc lock_common {setup band phase vd common stop} {
     set netlist [pfdcp_netlist $setup ""]
     set deck [pfdcp_head $setup $netlist "* Quasip filter common mode in lock"]
-    append deck [pfdcp_blocks $setup $band]
+    append deck [pfdcp_blocks $setup $band 1 1.5e-9]
     set start 2e-9
     set cycles [expr {int(($stop - $start) / 4e-9)}]
     append deck [pfdcp_clock ref $start [lrepeat $cycles 0.0]]
@@ -313,6 +318,32 @@ proc run_edges {table half run} {
         puts stderr [format "%s cycle %3d: fb - ref %+8.2f ps" $run [incr cycle] [expr {$offset * 1e12}]]
     }
     return $edges
+}
+
+# Drift of the bias filter capacitors over a transistor run, from their
+# mean over its first reference cycle to that over its last. Half a
+# millivolt on vbp moves the ring by about 16 MHz at band 7 at ss, which the
+# loop follows within a run; more means that the run did not start from the
+# levels that the lock holds, so the run is refused.
+set loop_filter_drift_bound 0.5e-3
+proc bias_filter_drift {table edges run} {
+    global loop_filter_drift_bound
+    set ref [dict get $edges ref]
+    if {[llength $ref] < 3} {
+        error "$run: fewer than 3 reference edges, so the bias filters' drift can't be taken"
+    }
+    set times [dict get $table time]
+    set first [list [lindex $ref 0] [lindex $ref 1]]
+    set last [list [lindex $ref end-1] [lindex $ref end]]
+    foreach line {vbp vbn_cons} {
+        set drift [measure::window_drift $times [dict get $table v(xpll.xvco.$line)] $first $last]
+        puts stderr [format "%s: %s moved by %+.4f mV from the first reference cycle to the last" $run $line [expr {$drift * 1e3}]]
+        measure::figure ${run}_drift_${line}_mv [expr {$drift * 1e3}]
+        if {abs($drift) > $loop_filter_drift_bound} {
+            error [format "%s: the bias filter line %s drifted by %.3f mV over the run, more than %.1f mV" \
+                $run $line [expr {$drift * 1e3}] [expr {$loop_filter_drift_bound * 1e3}]]
+        }
+    }
 }
 
 # Lock judged on a run's last window
@@ -408,7 +439,7 @@ proc settling_deck {setup ndiv parameters netlist tuning common vd idle enable_a
     set x0 [dict get $parameters vd]
     set scale [expr {1.0 / ($ndiv * 250e6)}]
     set deck [pfdcp_head $setup $netlist "* Quasip settling run at N = $ndiv: transistor detector, pumps, filter and bias with a behavioural oscillator and dividers"]
-    append deck [pfdcp_blocks $setup [dict get $parameters band]]
+    append deck [pfdcp_blocks $setup [dict get $parameters band] 1 $enable_at]
     append deck [format {
 * Behavioural oscillator and dividers, for the settling run alone
 btau 0 tau i = (time > %.6g) ? 1e-3 * (%.10g + %.10g * (v(vcp) - v(vcn) - %.10g) + %.10g * (v(vcp) - v(vcn) - %.10g) * (v(vcp) - v(vcn) - %.10g) + %.10g * ((i(vslowout) + i(vslowdump) - i(vfastout) - i(vfastdump)) / 2 - %.10g)) : 0

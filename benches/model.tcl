@@ -38,12 +38,15 @@ proc run_model {args} {
     return $figures
 }
 
-# Common-mode reference of the bias generator alone
+# Common-mode reference of the bias generator alone, its preset high as in
+# the sequencer's OFF and WAITING states. The reference comes off the sense
+# line, which no bias filter slows.
 proc common_reference {setup} {
     set deck [deck_head $setup "* Quasip common-mode reference"]
     append deck [band_levels 0]
     append deck "
-xbias vcp vcn vbn_fast vbn_slow vbn_cons vbp vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vbp1 vbp2 band0 band1 band2 kick sense vcmref vdd 0 biasgen
+xbias vcp vcn vbn_fast vbn_slow vbn_cons vbp vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vbp1 vbp2 band0 band1 band2 preset kick sense vcmref vdd 0 biasgen
+rpreset preset vdd 1k
 xstart kick sense vdd 0 startup
 rtiep vcp vcmref 10k
 rtien vcn vcmref 10k
@@ -134,7 +137,9 @@ proc proportional_gain {setup band vd common icp2} {
 # Band current and steering transconductance at a band and control: the
 # bias generator alone, its control held through 100 ohm a side, settled at
 # vd and then moved 3 mV up and 3 mV down. The steering pair's drain
-# currents come from the device models' own operating-point output.
+# currents come from the device models' own operating-point output. The
+# preset is high, which leaves Ib and the pair as they are in lock, because
+# no bias filter lies in their path.
 proc steering_bias {setup band vd common} {
     set handle [open [dict get $setup netlist]]
     set text [read $handle]
@@ -163,7 +168,8 @@ proc steering_bias {setup band vd common} {
 vcontroln cndrive 0 pwl([lindex $waves 1])
 rcontrolp cpdrive vcp 100
 rcontroln cndrive vcn 100
-xbias vcp vcn vbn_fast vbn_slow vbn_cons vbp vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vbp1 vbp2 band0 band1 band2 kick sense vcmref vdd 0 biasgen
+xbias vcp vcn vbn_fast vbn_slow vbn_cons vbp vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vbp1 vbp2 band0 band1 band2 preset kick sense vcmref vdd 0 biasgen
+rpreset preset vdd 1k
 xstart kick sense vdd 0 startup
 .save [join $currents]
 .tran 2p [lindex $ends end] 0 20p

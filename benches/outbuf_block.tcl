@@ -1,7 +1,8 @@
 # outbuf block testbench
 
 # Buffer driven at the ring's levels behind 1 kohm and biased by the bias
-# generator, with enable low, high, then low again
+# generator, with enable low, high, then low again. The buffer's bias
+# comes off the reference, so the generator's preset is simply held high.
 proc outbuf_case {setup frequency swing} {
     set vdd [dict get $setup vdd]
     set rise 3e-9
@@ -22,7 +23,8 @@ renable enablesource enable 1k
 vcontrol cdrive 0 0.457
 rcontrolp cdrive vcp 100
 rcontroln cdrive vcn 100
-xbias vcp vcn vbn_fast vbn_slow vbn_cons vbp vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vbp1 vbp2 band0 band1 band2 kick sense vcmref vdd 0 biasgen
+xbias vcp vcn vbn_fast vbn_slow vbn_cons vbp vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vbp1 vbp2 band0 band1 band2 preset kick sense vcmref vdd 0 biasgen
+rpreset preset vdd 1k
 xstart kick sense vdd 0 startup
 xbuffer inp inn enable clkp clkn vbias vdd 0 outbuf
 cspinep clkp 0 40f

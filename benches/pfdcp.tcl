@@ -89,8 +89,13 @@ vsupply vdd 0 pwl(0 0 1n {vdd})
 }
 
 # Blocks of the bench, with the four ring stages' tails and loads on the
-# bias lines
-proc pfdcp_blocks {setup band {detector 1}} {
+# bias lines. The bias generator's preset shares the filter's preset, as in
+# the loop, unless release gives the time at which the sequencer would
+# enter ACQUIRING (never for a detector that stays off): a run that opens
+# the filter's preset from the start, to hold a control voltage, still
+# holds the bias filters bypassed until then. The filtered lines bias only
+# the ring's load here, so no pump figure depends on that choice.
+proc pfdcp_blocks {setup band {detector 1} {release ""}} {
     set text [band_levels $band]
     if {$detector} {
         append text "xdetector ref fb enable up upb dn dnb chop chopb vdd 0 pfd_detector\n"
@@ -102,9 +107,14 @@ vslowout vbn_slow p2outn 0
 vfastdump vbn_fast p2dumpn 0
 vslowdump vbn_slow p2dumpp 0
 xfilter vcp vcn dumpp dumpn vcmref preset vbn_cp1 vdd 0 lpf_filter
-xbias vcp vcn vbn_fast vbn_slow vbn_cons vbp vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vbp1 vbp2 band0 band1 band2 kick sense vcmref vdd 0 biasgen_bias
+xbias vcp vcn vbn_fast vbn_slow vbn_cons vbp vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vbp1 vbp2 band0 band1 band2 [expr {$release eq "" ? "preset" : "biaspreset"}] kick sense vcmref vdd 0 biasgen_bias
 xstart kick sense vdd 0 startup_start
 "
+    if {$release eq "never"} {
+        append text "rbiaspreset biaspreset vdd 1k\n"
+    } elseif {$release ne ""} {
+        append text [driven biaspreset "pwl(0 {vdd} $release {vdd} [expr {$release + 20e-12}] 0)"]
+    }
     append text [ring_bias_load $setup]
     return $text
 }
@@ -165,7 +175,7 @@ proc pfdcp_charges {setup netlist band phases name common {start_vd ""}} {
     # Stop just past the last sample
     set stop [expr {$start + (2 * [llength $phases] + 0.5) * 4e-9 + 0.2e-9}]
     set deck [pfdcp_head $setup $netlist "* Quasip detector and pumps, $name"]
-    append deck [pfdcp_blocks $setup $band]
+    append deck [pfdcp_blocks $setup $band 1 [expr {$start_vd eq "" ? "" : $release}]]
     append deck [pfdcp_clock ref $start [lrepeat $cycles 0.0]]
     append deck [pfdcp_clock fb $start $delays]
     if {$start_vd eq ""} {

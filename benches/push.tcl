@@ -1,13 +1,15 @@
 # Supply pushing bench
 
-# Frequency over a long window at one supply
+# Frequency over a long window at one supply, a DC figure taken with the
+# bias generator's preset high
 proc push_frequency {setup band vd common supply} {
+    global vco_settle
     set name push_b${band}_[format %.4f $supply]
-    set table [vco_run $setup $name $band $vd $common 10n $supply]
+    set table [vco_run $setup $name $band $vd $common [expr {$vco_settle + 5e-9}] $supply]
     set times [dict get $table time]
     set difference {}
     foreach p [dict get $table v(ph0p)] m [dict get $table v(ph0n)] {lappend difference [expr {$p - $m}]}
-    set frequency [measure::frequency $times $difference 0.0 5e-9]
+    set frequency [measure::frequency $times $difference 0.0 $vco_settle]
     puts stderr [format "push band %d vd %+.4f V at %.4f V: %.5f GHz" $band $vd $supply [expr {$frequency / 1e9}]]
     return $frequency
 }

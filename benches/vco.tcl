@@ -1,5 +1,10 @@
 # Oscillator bench
 
+# Settling time of a warm start before a figure is taken. At band 0 at ss
+# the replica servo takes until about 8 ns to bring the vbp filter
+# capacitor back within 0.1 mV after the supply ramp disturbs it.
+set vco_settle 10e-9
+
 # A three-bit code as supply-tied levels through 1 kohm
 proc code_levels {name code} {
     set text ""
@@ -58,8 +63,14 @@ proc pump_levels {state} {
 
 # Oscillator deck with its real loads; supply overrides the corner's vdd.
 # A cold start ramps the control with the supply, presets no node and skips
-# the operating point.
-proc vco_deck {setup band vd common stop step {supply ""} {pump idle} {start warm}} {
+# the operating point. The bias generator's preset is held high, so its bias
+# filters are bypassed as while the band is searched: every run here that
+# takes a frequency, a swing or a DC line value (the band table, pushing,
+# the ISF and the common-mode probe of the jitter bench) depends on that.
+# A warm start presets the filter capacitors to their settled levels; extra
+# holds deck lines of the run that move those levels, such as a probe
+# current into the mirror diodes.
+proc vco_deck {setup band vd common stop step {supply ""} {pump idle} {start warm} {extra ""}} {
     if {$start ni {warm cold}} {
         error "start must be warm or cold, got \"$start\""
     }
@@ -69,15 +80,16 @@ proc vco_deck {setup band vd common stop step {supply ""} {pump idle} {start war
         append deck ".param vdd=$supply\n"
     }
     append deck [band_levels $band] [held_control $common $vd $cold]
-    append deck "xvco vcp vcn band0 band1 band2 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vbn_fast vbn_slow vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vcmref vddring 0 vco
+    append deck "xvco vcp vcn band0 band1 band2 preset ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vbn_fast vbn_slow vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vcmref vddring 0 vco
 vring vddring vdd 0
+rpreset preset vdd 1k
 xpump2 up upb dn dnb vdd 0 vbn_fast vbn_slow vbn_slow vbn_fast vbn_cp2 vbp_cp2 vdd 0 cp
 [pump_levels $pump]xloads ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n enable clkp clkn half vbias vdd 0 ring_loads
 renable enable vdd 1k
 cspinep clkp 0 40f
 cspinen clkn 0 40f
 xcounter half 0 0 0 fb vdd 0 tspc_div
-"
+$extra"
     if {$cold} {
         if {![regsub {\nxvco (.*) vco\n} $deck "\nxvco \\1 kick sense vco_kick\n" deck]} {
             error "vco_deck: no oscillator instance to bring the kick line out of"
@@ -85,9 +97,64 @@ xcounter half 0 0 0 fb vdd 0 tspc_div
         append deck [vco_kick_level] [zero_current_hold]
         append deck ".tran 1p $stop 0 $step uic\n"
     } else {
-        append deck [filter_start $common $vd] ".tran 1p $stop 0 $step\n"
+        set levels [bias_filter_levels $setup $band $vd $common $supply $pump $extra]
+        append deck [filter_start $common $vd] [bias_filter_start xvco $levels [expr {$supply eq "" ? [dict get $setup vdd] : $supply}]]
+        append deck ".tran 1p $stop 0 $step\n"
     }
     return $deck
+}
+
+# Settled voltages of the bias generator's filter capacitors at a band and
+# control, from an operating point of the generator with the ring's load on
+# its lines, the second pump on its diodes and the run's extra deck lines.
+# Through the bypass the capacitors charge over tens of nanoseconds after
+# power-up, far beyond the few nanoseconds that an oscillator run settles
+# for, so every warm start presets them. Each set of conditions runs once.
+set bias_filter_cache [dict create]
+proc bias_filter_levels {setup band vd common {supply ""} {pump idle} {extra ""}} {
+    global bias_filter_cache
+    set key [list [dict get $setup dir] $band $vd $common $supply $pump $extra]
+    if {[dict exists $bias_filter_cache $key]} {
+        return [dict get $bias_filter_cache $key]
+    }
+    set deck [jitter_head $setup "* Quasip bias filter levels"]
+    if {$supply ne ""} {
+        append deck ".param vdd=$supply\n"
+    }
+    append deck [band_levels $band]
+    append deck "vholdp vcp 0 [expr {$common + $vd / 2.0}]
+vholdn vcn 0 [expr {$common - $vd / 2.0}]
+xbias vcp vcn vbn_fast vbn_slow vbn_cons vbp vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vbp1 vbp2 band0 band1 band2 preset kick sense vcmref vdd 0 biasgen
+xstart kick sense vdd 0 startup
+rpreset preset vdd 1k
+[ring_bias_load $setup]xpump2 up upb dn dnb vdd 0 vbn_fast vbn_slow vbn_slow vbn_fast vbn_cp2 vbp_cp2 vdd 0 cp
+[pump_levels $pump]$extra"
+    set name bias_levels[dict size $bias_filter_cache]
+    set path [file join [dict get $setup dir] $name.txt]
+    file delete -force $path
+    jitter_spice $setup $name [jitter_nodeset $setup $name $deck 60e-9] \
+        "op\nwrdata $path v(vbp) v(xbias.vbp_servo) v(vbn_cons) v(xbias.cons_diode)\n"
+    set values [jitter_op_values $path]
+    set levels [dict create vbp [dict get $values v(vbp)] vbp_servo [dict get $values v(xbias.vbp_servo)] \
+        vbn_cons [dict get $values v(vbn_cons)] cons_diode [dict get $values v(xbias.cons_diode)]]
+    dict set bias_filter_cache $key $levels
+    return $levels
+}
+
+# Initial conditions of the bias filters of an oscillator instance, on
+# both sides of each bypass, so that no charge moves through a closed
+# bypass at the start. The supply ramps from 0 V, so the vbp side, whose
+# capacitors are referred to vdd, starts at its level less the supply and
+# reaches the level with it.
+proc bias_filter_start {instance levels vdd} {
+    set text ".ic"
+    foreach {node level} [list $instance.vbp vbp $instance.xbias.vbp_servo vbp_servo] {
+        append text [format " v(%s)=%.6g" $node [expr {[dict get $levels $level] - $vdd}]]
+    }
+    foreach {node level} [list $instance.vbn_cons vbn_cons $instance.xbias.cons_diode cons_diode $instance.xbias.consx cons_diode] {
+        append text [format " v(%s)=%.6g" $node [dict get $levels $level]]
+    }
+    return "$text\n"
 }
 
 # Copy of the oscillator level with its kick and sense lines brought out as
@@ -131,18 +198,19 @@ proc vco_run {setup name band vd common stop {supply ""} {pump idle}} {
 
 # Oscillator with its real loads at one band and control voltage
 proc vco_point {setup band vd {common 0.457} {pump idle}} {
+    global vco_settle
     set name vco_b${band}_[format %+.3f $vd][expr {$pump eq "idle" ? "" : "_$pump"}]
-    set table [vco_run $setup $name $band $vd $common 7n "" $pump]
+    set table [vco_run $setup $name $band $vd $common [expr {$vco_settle + 2e-9}] "" $pump]
     set times [dict get $table time]
     set plus [dict get $table v(ph0p)]
     set minus [dict get $table v(ph0n)]
     set difference {}
     foreach p $plus m $minus {lappend difference [expr {$p - $m}]}
-    set frequency [measure::frequency $times $difference 0.0 5e-9]
-    set swing [measure::swing $times $plus $minus 5e-9]
+    set frequency [measure::frequency $times $difference 0.0 $vco_settle]
+    set swing [measure::swing $times $plus $minus $vco_settle]
     set reference [lindex [dict get $table v(vcmref)] end]
     # Average the ring and bias current as the power drawn at 1 V
-    set current [measure::power $times [dict get $table i(vring)] 1.0 5e-9]
+    set current [measure::power $times [dict get $table i(vring)] 1.0 $vco_settle]
     puts stderr [format "vco band %d vd %+.3f V: %.3f GHz, swing %.3f V, ring and bias %.0f uA" \
         $band $vd [expr {$frequency / 1e9}] $swing [expr {$current * 1e6}]]
     return [list $frequency $swing $reference $current]
@@ -219,7 +287,10 @@ proc vco_start {setup band vd common stop window} {
 # Bench vco: every band over the control range
 proc bench_vco {} {
     set setup [corner]
-    set start [vco_start $setup 0 0.0 0.457 15n 5n]
+
+    # The cold start runs 200 ns, because the bias filter capacitors charge
+    # through their bypass for tens of nanoseconds after the supply ramp
+    set start [vco_start $setup 0 0.0 0.457 200n 20n]
     set common [dict get $start reference]
     puts stderr [format "vco common-mode reference %.4f V" $common]
     set controls {-0.12 0.0 0.12}

@@ -250,20 +250,20 @@ C {lab_pin.sym} 1020 2590 0 1 {name=l158 lab=vdd}
 T {slow offset, half of the slow share} 1160 2580 0 0 0.2 0.2 {}
 T {buffer and pump bias, fast plus slow} 0 2650 0 0 0.35 0.35 {}
 C {pfet.sym} 100 2750 0 0 {name=Npcf model=pmos_slvt l=40n nfin=2}
-C {lab_pin.sym} 120 2720 0 1 {name=l159 lab=vbn_cons}
+C {lab_pin.sym} 120 2720 0 1 {name=l159 lab=cons_diode}
 C {lab_pin.sym} 80 2750 0 0 {name=l160 lab=pfast}
 C {lab_pin.sym} 120 2780 0 1 {name=l161 lab=vdd}
 C {lab_pin.sym} 120 2750 0 1 {name=l162 lab=vdd}
 T {buffer bias, half of the fast share} 260 2740 0 0 0.2 0.2 {}
 C {pfet.sym} 1000 2750 0 0 {name=Npcs model=pmos_slvt l=40n nfin=2}
-C {lab_pin.sym} 1020 2720 0 1 {name=l163 lab=vbn_cons}
+C {lab_pin.sym} 1020 2720 0 1 {name=l163 lab=cons_diode}
 C {lab_pin.sym} 980 2750 0 0 {name=l164 lab=pslow}
 C {lab_pin.sym} 1020 2780 0 1 {name=l165 lab=vdd}
 C {lab_pin.sym} 1020 2750 0 1 {name=l166 lab=vdd}
 T {buffer bias, half of the slow share} 1160 2740 0 0 0.2 0.2 {}
 C {nfet.sym} 100 2860 0 0 {name=Ndcons model=nmos_slvt l=40n nfin=4}
-C {lab_pin.sym} 120 2830 0 1 {name=l167 lab=vbn_cons}
-C {lab_pin.sym} 80 2860 0 0 {name=l168 lab=vbn_cons}
+C {lab_pin.sym} 120 2830 0 1 {name=l167 lab=cons_diode}
+C {lab_pin.sym} 80 2860 0 0 {name=l168 lab=cons_diode}
 C {lab_pin.sym} 120 2890 0 1 {name=l169 lab=vss}
 C {lab_pin.sym} 120 2860 0 1 {name=l170 lab=vss}
 T {buffer diode at Ib} 260 2850 0 0 0.2 0.2 {}
@@ -401,7 +401,7 @@ C {lab_pin.sym} 1020 3960 0 1 {name=l231 lab=vrep}
 C {lab_pin.sym} 980 3990 0 0 {name=l232 lab=vbp}
 C {lab_pin.sym} 1020 4020 0 1 {name=l233 lab=vdd}
 C {lab_pin.sym} 1020 3990 0 1 {name=l234 lab=vdd}
-T {half of a ring side load; the amplifier holds vrep at vlowref} 1160 3980 0 0 0.2 0.2 {}
+T {half of a ring side load; the amplifier holds vrep at vlowref, sensing the filtered line} 1160 3980 0 0 0.2 0.2 {}
 C {nfet.sym} 100 4100 0 0 {name=Nrin model=nmos_slvt l=40n nfin=4}
 C {lab_pin.sym} 120 4070 0 1 {name=l235 lab=vrep}
 C {lab_pin.sym} 80 4100 0 0 {name=l236 lab=vdd}
@@ -428,7 +428,7 @@ C {lab_pin.sym} 120 4450 0 1 {name=l249 lab=acs}
 C {lab_pin.sym} 120 4420 0 1 {name=l250 lab=vss}
 T {weak-inversion input keeps the output range low} 260 4410 0 0 0.2 0.2 {}
 C {nfet.sym} 1000 4420 0 0 {name=Nai2 model=nmos_slvt l=40n nfin=8}
-C {lab_pin.sym} 1020 4390 0 1 {name=l251 lab=vbp}
+C {lab_pin.sym} 1020 4390 0 1 {name=l251 lab=vbp_servo}
 C {lab_pin.sym} 980 4420 0 0 {name=l252 lab=vlowref}
 C {lab_pin.sym} 1020 4450 0 1 {name=l253 lab=acs}
 C {lab_pin.sym} 1020 4420 0 1 {name=l254 lab=vss}
@@ -446,16 +446,16 @@ C {lab_pin.sym} 1020 4560 0 1 {name=l261 lab=vdd}
 C {lab_pin.sym} 1020 4530 0 1 {name=l262 lab=vdd}
 T {mirror load} 1160 4520 0 0 0.2 0.2 {}
 C {pfet.sym} 100 4640 0 0 {name=Nal2 model=pmos_slvt l=40n nfin=6}
-C {lab_pin.sym} 120 4610 0 1 {name=l263 lab=vbp}
+C {lab_pin.sym} 120 4610 0 1 {name=l263 lab=vbp_servo}
 C {lab_pin.sym} 80 4640 0 0 {name=l264 lab=ad}
 C {lab_pin.sym} 120 4670 0 1 {name=l265 lab=vdd}
 C {lab_pin.sym} 120 4640 0 1 {name=l266 lab=vdd}
 T {mirror load} 260 4630 0 0 0.2 0.2 {}
 C {cap.sym} 1000 4640 0 0 {name=Cvbp
 value=\{cscale*100f\}}
-C {lab_pin.sym} 1000 4610 0 1 {name=l267 lab=vbp}
-C {lab_pin.sym} 1000 4670 0 1 {name=l268 lab=vss}
-T {dominant pole of the swing servo} 1160 4630 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1000 4610 0 1 {name=l267 lab=vbp_servo}
+C {lab_pin.sym} 1000 4670 0 1 {name=l268 lab=vdd}
+T {pole of the swing servo at its output; to vdd like Cvbpf, so the supply ramp moves both sides of Nbyp alike} 1160 4630 0 0 0.2 0.2 {}
 T {common-mode reference and feedback} 0 4700 0 0 0.35 0.35 {}
 C {nfet.sym} 100 4800 0 0 {name=Ncmr model=nmos_slvt l=40n nfin=8}
 C {lab_pin.sym} 120 4770 0 1 {name=l269 lab=vcmref}
@@ -535,30 +535,30 @@ C {lab_pin.sym} 980 5400 0 0 {name=l1024 lab=vbp2}
 C {lab_pin.sym} 1020 5430 0 1 {name=l1025 lab=vdd}
 C {lab_pin.sym} 1020 5400 0 1 {name=l1026 lab=vdd}
 T {replica of the band2 load slice} 1160 5390 0 0 0.2 0.2 {}
-C {pfet.sym} 100 5510 0 0 {name=Nup1 model=pmos_slvt l=20n nfin=1}
+C {pfet.sym} 100 5510 0 0 {name=Nup1 model=pmos_sram l=40n nfin=1}
 C {lab_pin.sym} 120 5480 0 1 {name=l1027 lab=vbp1}
 C {lab_pin.sym} 80 5510 0 0 {name=l1028 lab=band1}
-C {lab_pin.sym} 120 5540 0 1 {name=l1029 lab=vdd}
+C {lab_pin.sym} 120 5540 0 1 {name=l1029 lab=upper1}
 C {lab_pin.sym} 120 5510 0 1 {name=l1030 lab=vdd}
-T {holds the band1 slice off} 260 5500 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 5510 0 0 {name=Npass1 model=nmos_slvt l=20n nfin=2}
+T {holds the band1 slice off; inner half of the pull-up, high Vt at 40 nm} 260 5500 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 5510 0 0 {name=Npass1 model=nmos_slvt l=20n nfin=24}
 C {lab_pin.sym} 1020 5480 0 1 {name=l1031 lab=vbp1}
 C {lab_pin.sym} 980 5510 0 0 {name=l1032 lab=band1}
 C {lab_pin.sym} 1020 5540 0 1 {name=l1033 lab=vbp}
 C {lab_pin.sym} 1020 5510 0 1 {name=l1034 lab=vss}
-T {passes vbp, which stays below 0.45 V} 1160 5500 0 0 0.2 0.2 {}
-C {pfet.sym} 100 5620 0 0 {name=Nup2 model=pmos_slvt l=20n nfin=1}
+T {passes the filtered vbp, which stays below 0.45 V; 24 fins keep its channel noise, 4kT times about 0.45 kohm at ss, below the filter} 1160 5500 0 0 0.2 0.2 {}
+C {pfet.sym} 100 5620 0 0 {name=Nup2 model=pmos_sram l=40n nfin=1}
 C {lab_pin.sym} 120 5590 0 1 {name=l1035 lab=vbp2}
 C {lab_pin.sym} 80 5620 0 0 {name=l1036 lab=band2}
-C {lab_pin.sym} 120 5650 0 1 {name=l1037 lab=vdd}
+C {lab_pin.sym} 120 5650 0 1 {name=l1037 lab=upper2}
 C {lab_pin.sym} 120 5620 0 1 {name=l1038 lab=vdd}
-T {holds the band2 slice off} 260 5610 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 5620 0 0 {name=Npass2 model=nmos_slvt l=20n nfin=2}
+T {holds the band2 slice off; inner half of the pull-up, high Vt at 40 nm} 260 5610 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 5620 0 0 {name=Npass2 model=nmos_slvt l=20n nfin=24}
 C {lab_pin.sym} 1020 5590 0 1 {name=l1039 lab=vbp2}
 C {lab_pin.sym} 980 5620 0 0 {name=l1040 lab=band2}
 C {lab_pin.sym} 1020 5650 0 1 {name=l1041 lab=vbp}
 C {lab_pin.sym} 1020 5620 0 1 {name=l1042 lab=vss}
-T {passes vbp, which stays below 0.45 V} 1160 5610 0 0 0.2 0.2 {}
+T {passes the filtered vbp, which stays below 0.45 V; 24 fins keep its channel noise, 4kT times about 0.45 kohm at ss, below the filter} 1160 5610 0 0 0.2 0.2 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=vcp}
 C {iopin.sym} -300 20 0 0 {name=p2 lab=vcn}
 C {iopin.sym} -300 40 0 0 {name=p3 lab=vbn_fast}
@@ -575,8 +575,176 @@ C {iopin.sym} -300 240 0 0 {name=p13 lab=vbp2}
 C {iopin.sym} -300 260 0 0 {name=p14 lab=band0}
 C {iopin.sym} -300 280 0 0 {name=p15 lab=band1}
 C {iopin.sym} -300 300 0 0 {name=p16 lab=band2}
+C {iopin.sym} -300 310 0 0 {name=p22 lab=preset}
 C {iopin.sym} -300 320 0 0 {name=p17 lab=kick}
 C {iopin.sym} -300 340 0 0 {name=p18 lab=sense}
 C {iopin.sym} -300 360 0 0 {name=p19 lab=vcmref}
 C {iopin.sym} -300 380 0 0 {name=p20 lab=vdd}
 C {iopin.sym} -300 400 0 0 {name=p21 lab=vss}
+T {bias filters, bypassed while preset is high} 7000 -10 0 0 0.35 0.35 {}
+C {resistor.sym} 7100 90 0 0 {name=Rcons
+value=\{rscale*20meg\}}
+C {lab_pin.sym} 7100 60 0 1 {name=l3001 lab=cons_diode}
+C {lab_pin.sym} 7100 120 0 1 {name=l3002 lab=vbn_cons}
+T {with Ccons a corner near 8 kHz; above it its noise falls as 4kT/R over (2 pi f Ccons)^2, and the few pA that the tails leak drop 0.1 mV across it} 7260 80 0 0 0.2 0.2 {}
+C {cap.sym} 8000 90 0 0 {name=Ccons
+value=\{cscale*1p\}}
+C {lab_pin.sym} 8000 60 0 1 {name=l3003 lab=vbn_cons}
+C {lab_pin.sym} 8000 120 0 1 {name=l3004 lab=vss}
+T {to vss, as the NMOS tails it biases; 1 pF against the noise of Rcons, as much as the boosted diode settles within 7 ns of a band change} 8160 80 0 0 0.2 0.2 {}
+C {nfet.sym} 7100 200 0 0 {name=Nbyc model=nmos_slvt l=20n nfin=32}
+C {lab_pin.sym} 7120 170 0 1 {name=l3005 lab=cons_diode}
+C {lab_pin.sym} 7080 200 0 0 {name=l3006 lab=preset}
+C {lab_pin.sym} 7120 230 0 1 {name=l3007 lab=vbn_cons}
+C {lab_pin.sym} 7120 200 0 1 {name=l3008 lab=vss}
+T {bypass while preset is high; 32 fins keep it well below the boosted diode} 7260 190 0 0 0.2 0.2 {}
+C {resistor.sym} 7100 310 0 0 {name=Rvbp
+value=\{rscale*50meg\}}
+C {lab_pin.sym} 7100 280 0 1 {name=l3009 lab=vbp_servo}
+C {lab_pin.sym} 7100 340 0 1 {name=l3010 lab=vbp}
+T {the servo closes its loop through it, so the 0.27 nA that the ring gates leak at ss costs 15 mV at the servo output and none at the line; above the corner its noise falls as 4kT/R over (2 pi f Cvbpf)^2} 7260 300 0 0 0.2 0.2 {}
+C {cap.sym} 8000 310 0 0 {name=Cvbpf
+value=\{cscale*1p\}}
+C {lab_pin.sym} 8000 280 0 1 {name=l3011 lab=vbp}
+C {lab_pin.sym} 8000 340 0 1 {name=l3012 lab=vdd}
+T {to vdd, so the PMOS gate line follows the supply beyond the servo; 1 pF against the noise of Rvbp and of the leakage, as much as the boosted servo settles within 4 ns} 8160 300 0 0 0.2 0.2 {}
+C {nfet.sym} 7100 420 0 0 {name=Nbyp model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 7120 390 0 1 {name=l3013 lab=vbp_servo}
+C {lab_pin.sym} 7080 420 0 0 {name=l3014 lab=preset}
+C {lab_pin.sym} 7120 450 0 1 {name=l3015 lab=vbp}
+C {lab_pin.sym} 7120 420 0 1 {name=l3016 lab=vss}
+T {bypass while preset is high} 7260 410 0 0 0.2 0.2 {}
+T {slice pull-ups that leak nothing into the filtered line} 7000 475 0 0 0.35 0.35 {}
+C {pfet.sym} 7100 530 0 0 {name=Nupa1 model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 7120 500 0 1 {name=l3017 lab=upper1}
+C {lab_pin.sym} 7080 530 0 0 {name=l3018 lab=band1}
+C {lab_pin.sym} 7120 560 0 1 {name=l3019 lab=vdd}
+C {lab_pin.sym} 7120 530 0 1 {name=l3020 lab=vdd}
+T {outer half of the band1 slice pull-up} 7260 520 0 0 0.2 0.2 {}
+C {nfet.sym} 8000 530 0 0 {name=Nmid1 model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 8020 500 0 1 {name=l3021 lab=upper1}
+C {lab_pin.sym} 7980 530 0 0 {name=l3022 lab=band1}
+C {lab_pin.sym} 8020 560 0 1 {name=l3023 lab=vbp_servo}
+C {lab_pin.sym} 8020 530 0 1 {name=l3024 lab=vss}
+T {holds the middle node at the servo output while the slice is on, so Nup1 sees no voltage and leaks nothing into the filtered line} 8160 520 0 0 0.2 0.2 {}
+C {pfet.sym} 7100 640 0 0 {name=Nupa2 model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 7120 610 0 1 {name=l3025 lab=upper2}
+C {lab_pin.sym} 7080 640 0 0 {name=l3026 lab=band2}
+C {lab_pin.sym} 7120 670 0 1 {name=l3027 lab=vdd}
+C {lab_pin.sym} 7120 640 0 1 {name=l3028 lab=vdd}
+T {outer half of the band2 slice pull-up} 7260 630 0 0 0.2 0.2 {}
+C {nfet.sym} 8000 640 0 0 {name=Nmid2 model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 8020 610 0 1 {name=l3029 lab=upper2}
+C {lab_pin.sym} 7980 640 0 0 {name=l3030 lab=band2}
+C {lab_pin.sym} 8020 670 0 1 {name=l3031 lab=vbp_servo}
+C {lab_pin.sym} 8020 640 0 1 {name=l3032 lab=vss}
+T {holds the middle node at the servo output while the slice is on, so Nup2 sees no voltage and leaks nothing into the filtered line} 8160 630 0 0 0.2 0.2 {}
+T {boost of the bypass drivers while preset is high} 7000 695 0 0 0.35 0.35 {}
+C {pfet.sym} 7100 750 0 0 {name=Ninvp model=pmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 7120 720 0 1 {name=l3033 lab=presetb}
+C {lab_pin.sym} 7080 750 0 0 {name=l3034 lab=preset}
+C {lab_pin.sym} 7120 780 0 1 {name=l3035 lab=vdd}
+C {lab_pin.sym} 7120 750 0 1 {name=l3036 lab=vdd}
+T {presetb for the boost switches} 7260 740 0 0 0.2 0.2 {}
+C {nfet.sym} 8000 750 0 0 {name=Ninvn model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 8020 720 0 1 {name=l3037 lab=presetb}
+C {lab_pin.sym} 7980 750 0 0 {name=l3038 lab=preset}
+C {lab_pin.sym} 8020 780 0 1 {name=l3039 lab=vss}
+C {lab_pin.sym} 8020 750 0 1 {name=l3040 lab=vss}
+T {presetb for the boost switches} 8160 740 0 0 0.2 0.2 {}
+C {pfet.sym} 7100 860 0 0 {name=Ngpf model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 7120 830 0 1 {name=l3041 lab=pfastx}
+C {lab_pin.sym} 7080 860 0 0 {name=l3042 lab=presetb}
+C {lab_pin.sym} 7120 890 0 1 {name=l3043 lab=pfast}
+C {lab_pin.sym} 7120 860 0 1 {name=l3044 lab=vdd}
+T {passes pfast to the boost mirrors while preset is high; low Vt at 40 nm, so it leaks about 2 nA into pfast in lock} 7260 850 0 0 0.2 0.2 {}
+C {pfet.sym} 8000 860 0 0 {name=Ngof model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 8020 830 0 1 {name=l3045 lab=pfastx}
+C {lab_pin.sym} 7980 860 0 0 {name=l3046 lab=preset}
+C {lab_pin.sym} 8020 890 0 1 {name=l3047 lab=vdd}
+C {lab_pin.sym} 8020 860 0 1 {name=l3048 lab=vdd}
+T {holds the boost mirrors off in lock; same device for its leakage} 8160 850 0 0 0.2 0.2 {}
+C {pfet.sym} 7100 970 0 0 {name=Ngps model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 7120 940 0 1 {name=l3049 lab=pslowx}
+C {lab_pin.sym} 7080 970 0 0 {name=l3050 lab=presetb}
+C {lab_pin.sym} 7120 1000 0 1 {name=l3051 lab=pslow}
+C {lab_pin.sym} 7120 970 0 1 {name=l3052 lab=vdd}
+T {passes pslow to the boost mirrors while preset is high; low Vt at 40 nm, so it leaks about 2 nA into pslow in lock} 7260 960 0 0 0.2 0.2 {}
+C {pfet.sym} 8000 970 0 0 {name=Ngos model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 8020 940 0 1 {name=l3053 lab=pslowx}
+C {lab_pin.sym} 7980 970 0 0 {name=l3054 lab=preset}
+C {lab_pin.sym} 8020 1000 0 1 {name=l3055 lab=vdd}
+C {lab_pin.sym} 8020 970 0 1 {name=l3056 lab=vdd}
+T {holds the boost mirrors off in lock; same device for its leakage} 8160 960 0 0 0.2 0.2 {}
+C {pfet.sym} 7100 1080 0 0 {name=Npcfx model=pmos_slvt l=40n nfin=16}
+C {lab_pin.sym} 7120 1050 0 1 {name=l3057 lab=consx}
+C {lab_pin.sym} 7080 1080 0 0 {name=l3058 lab=pfastx}
+C {lab_pin.sym} 7120 1110 0 1 {name=l3059 lab=vdd}
+C {lab_pin.sym} 7120 1080 0 1 {name=l3060 lab=vdd}
+T {buffer bias boost, eight times Npcf at its density} 7260 1070 0 0 0.2 0.2 {}
+C {pfet.sym} 8000 1080 0 0 {name=Npcsx model=pmos_slvt l=40n nfin=16}
+C {lab_pin.sym} 8020 1050 0 1 {name=l3061 lab=consx}
+C {lab_pin.sym} 7980 1080 0 0 {name=l3062 lab=pslowx}
+C {lab_pin.sym} 8020 1110 0 1 {name=l3063 lab=vdd}
+C {lab_pin.sym} 8020 1080 0 1 {name=l3064 lab=vdd}
+T {buffer bias boost, eight times Npcs at its density} 8160 1070 0 0 0.2 0.2 {}
+C {nfet.sym} 7100 1190 0 0 {name=Ndconsx model=nmos_slvt l=40n nfin=32}
+C {lab_pin.sym} 7120 1160 0 1 {name=l3065 lab=consx}
+C {lab_pin.sym} 7080 1190 0 0 {name=l3066 lab=consx}
+C {lab_pin.sym} 7120 1220 0 1 {name=l3067 lab=vss}
+C {lab_pin.sym} 7120 1190 0 1 {name=l3068 lab=vss}
+T {boost diode, eight times Ndcons at its density, so vbn_cons stays put when the boost stops} 7260 1180 0 0 0.2 0.2 {}
+C {nfet.sym} 8000 1190 0 0 {name=Ncx model=nmos_slvt l=20n nfin=24}
+C {lab_pin.sym} 8020 1160 0 1 {name=l3069 lab=consx}
+C {lab_pin.sym} 7980 1190 0 0 {name=l3070 lab=preset}
+C {lab_pin.sym} 8020 1220 0 1 {name=l3071 lab=cons_diode}
+C {lab_pin.sym} 8020 1190 0 1 {name=l3072 lab=vss}
+T {joins the boost diode to cons_diode while preset is high; it carries no DC} 8160 1180 0 0 0.2 0.2 {}
+C {nfet.sym} 7100 1300 0 0 {name=Nbai1 model=nmos_slvt l=40n nfin=64}
+C {lab_pin.sym} 7120 1270 0 1 {name=l3073 lab=adx}
+C {lab_pin.sym} 7080 1300 0 0 {name=l3074 lab=vrep}
+C {lab_pin.sym} 7120 1330 0 1 {name=l3075 lab=acsx}
+C {lab_pin.sym} 7120 1300 0 1 {name=l3076 lab=vss}
+T {boost copy of the load bias amplifier, eight times Nai1 at its density, so the servo offset is the same with and without it} 7260 1290 0 0 0.2 0.2 {}
+C {nfet.sym} 8000 1300 0 0 {name=Nbai2 model=nmos_slvt l=40n nfin=64}
+C {lab_pin.sym} 8020 1270 0 1 {name=l3077 lab=servox}
+C {lab_pin.sym} 7980 1300 0 0 {name=l3078 lab=vlowref}
+C {lab_pin.sym} 8020 1330 0 1 {name=l3079 lab=acsx}
+C {lab_pin.sym} 8020 1300 0 1 {name=l3080 lab=vss}
+T {boost copy, eight times Nai2 at its density} 8160 1290 0 0 0.2 0.2 {}
+C {pfet.sym} 7100 1410 0 0 {name=Nbal1 model=pmos_slvt l=40n nfin=48}
+C {lab_pin.sym} 7120 1380 0 1 {name=l3081 lab=adx}
+C {lab_pin.sym} 7080 1410 0 0 {name=l3082 lab=adx}
+C {lab_pin.sym} 7120 1440 0 1 {name=l3083 lab=vdd}
+C {lab_pin.sym} 7120 1410 0 1 {name=l3084 lab=vdd}
+T {boost copy, eight times Nal1 at its density} 7260 1400 0 0 0.2 0.2 {}
+C {pfet.sym} 8000 1410 0 0 {name=Nbal2 model=pmos_slvt l=40n nfin=48}
+C {lab_pin.sym} 8020 1380 0 1 {name=l3085 lab=servox}
+C {lab_pin.sym} 7980 1410 0 0 {name=l3086 lab=adx}
+C {lab_pin.sym} 8020 1440 0 1 {name=l3087 lab=vdd}
+C {lab_pin.sym} 8020 1410 0 1 {name=l3088 lab=vdd}
+T {boost copy, eight times Nal2 at its density} 8160 1400 0 0 0.2 0.2 {}
+C {nfet.sym} 7100 1520 0 0 {name=Nbat model=nmos_slvt l=40n nfin=96}
+C {lab_pin.sym} 7120 1490 0 1 {name=l3089 lab=acsx}
+C {lab_pin.sym} 7080 1520 0 0 {name=l3090 lab=sensex}
+C {lab_pin.sym} 7120 1550 0 1 {name=l3091 lab=vss}
+C {lab_pin.sym} 7120 1520 0 1 {name=l3092 lab=vss}
+T {boost tail, eight times Nat} 7260 1510 0 0 0.2 0.2 {}
+C {nfet.sym} 8000 1520 0 0 {name=Nbtp model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 8020 1490 0 1 {name=l3093 lab=sensex}
+C {lab_pin.sym} 7980 1520 0 0 {name=l3094 lab=preset}
+C {lab_pin.sym} 8020 1550 0 1 {name=l3095 lab=sense}
+C {lab_pin.sym} 8020 1520 0 1 {name=l3096 lab=vss}
+T {passes sense to the boost tail while preset is high; one fin, which leaks about 2 nA from sense in lock} 8160 1510 0 0 0.2 0.2 {}
+C {nfet.sym} 7100 1630 0 0 {name=Nbtd model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 7120 1600 0 1 {name=l3097 lab=sensex}
+C {lab_pin.sym} 7080 1630 0 0 {name=l3098 lab=presetb}
+C {lab_pin.sym} 7120 1660 0 1 {name=l3099 lab=vss}
+C {lab_pin.sym} 7120 1630 0 1 {name=l3100 lab=vss}
+T {holds the boost tail off in lock} 7260 1620 0 0 0.2 0.2 {}
+C {nfet.sym} 8000 1630 0 0 {name=Nbo model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 8020 1600 0 1 {name=l3101 lab=servox}
+C {lab_pin.sym} 7980 1630 0 0 {name=l3102 lab=preset}
+C {lab_pin.sym} 8020 1660 0 1 {name=l3103 lab=vbp_servo}
+C {lab_pin.sym} 8020 1630 0 1 {name=l3104 lab=vss}
+T {joins the boost output to the servo output while preset is high; off, it parts the floating copy from vbp_servo} 8160 1620 0 0 0.2 0.2 {}

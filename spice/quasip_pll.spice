@@ -27,7 +27,7 @@ xpfd ref fb enable up upb dn dnb chop chopb vdd vss pfd
 xpump1 up upb dn dnb chop chopb vcp vcn dumpp dumpn vbn_cp1 vbp_cp vdd vss cp
 xpump2 up upb dn dnb vdd vss vbn_fast vbn_slow vbn_slow vbn_fast vbn_cp2 vbp_cp2 vdd vss cp
 xfilter vcp vcn dumpp dumpn vcmref preset vbn_cp1 vdd vss lpf
-xvco vcp vcn band0 band1 band2 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n
+xvco vcp vcn band0 band1 band2 preset ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n
 + vbn_fast vbn_slow vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vcmref vdd vss vco
 xloads ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n enable clkp clkn half vbias vdd vss ring_loads
 xcounter half nsel0 nsel1 nsel2 fb vdd vss tspc_div

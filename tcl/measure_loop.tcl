@@ -293,3 +293,20 @@ proc ::measure::steering_gm {controls first second} {
     set band [expr {$a + $b}]
     return [dict create ib $band k [expr {$a / $band}] gm [expr {2.0 * $band * $slope}]]
 }
+
+# Change of a waveform's mean from one window to a later one, each window
+# given as {from to}
+proc ::measure::window_drift {times values first last} {
+    foreach window [list $first $last] {
+        if {[llength $window] != 2} {
+            error "window_drift: a window is {from to}, got \"$window\""
+        }
+    }
+    lassign $first from to
+    lassign $last later end
+    if {$later < $from} {
+        error "window_drift: the last window starts at $later, before the first at $from"
+    }
+    set before [window_mean $times $values $from $to]
+    return [expr {[window_mean $times $values $later $end] - $before}]
+}

@@ -220,4 +220,21 @@ test steering-1.5 {too few, missing, repeated or garbled points fail} -body {
         [catch {measure::steering_gm {0.037 0.040 0.043} [lreplace $first 1 1 0.0] $second} five] $five
 } -match glob -result {1 {steering_gm: needs an odd number of at least 3 control voltages, got 2} 1 {steering_gm: 3 and 2 currents for 3 control voltages} 1 {steering_gm: control voltage 0.037 is given twice} 1 1 {steering_gm: a pair current is not positive (0.0, 2.35*)}}
 
+# A line that holds for 4 ns, steps by 1 mV and then ramps by 1 mV/ns
+set drift_times {0 4e-9 4.001e-9 8e-9 12e-9}
+set drift_values {0.300 0.300 0.301 0.301 0.305}
+
+test drift-1.1 {drift between two windows of a known line, and its sign} -body {
+    list [format %.4f [expr {[measure::window_drift $drift_times $drift_values {0 4e-9} {4.001e-9 8e-9}] * 1e3}]] \
+        [format %.4f [expr {[measure::window_drift $drift_times $drift_values {0 4e-9} {8e-9 12e-9}] * 1e3}]] \
+        [format %.4f [expr {[measure::window_drift $drift_times [lmap v $drift_values {expr {0.6 - $v}}] {0 4e-9} {8e-9 12e-9}] * 1e3}]]
+} -result {1.0000 3.0000 -3.0000}
+
+test drift-1.2 {a garbled window, a window outside the data, windows out of order or a missing value fail} -body {
+    list [catch {measure::window_drift $drift_times $drift_values {0} {8e-9 12e-9}} one] $one \
+        [catch {measure::window_drift $drift_times $drift_values {0 4e-9} {8e-9 13e-9}} two] $two \
+        [catch {measure::window_drift $drift_times $drift_values {8e-9 12e-9} {0 4e-9}} three] $three \
+        [catch {measure::window_drift $drift_times [lreplace $drift_values 2 2 nan] {0 4e-9} {8e-9 12e-9}}]
+} -match glob -result {1 {window_drift: a window is {from to}, got "0"} 1 {window_mean: window 8e-9 to 13e-9 lies outside the data*} 1 {window_drift: the last window starts at 0, before the first at 8e-9} 1}
+
 cleanupTests
