@@ -288,9 +288,9 @@ proc vco_start {setup band vd common stop window} {
 proc bench_vco {} {
     set setup [corner]
 
-    # The cold start runs 200 ns, because the bias filter capacitors charge
-    # through their bypass for tens of nanoseconds after the supply ramp
-    set start [vco_start $setup 0 0.0 0.457 200n 20n]
+    # The cold start runs 40 ns, because the bias filter capacitors charge
+    # through their boosted bypass for about 10 ns after the supply ramp at ss
+    set start [vco_start $setup 0 0.0 0.457 40n 10n]
     set common [dict get $start reference]
     puts stderr [format "vco common-mode reference %.4f V" $common]
     set controls {-0.12 0.0 0.12}
