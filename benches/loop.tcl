@@ -23,8 +23,9 @@ proc loop_runs {setup ndiv band kv lock rules scale {fixed ""}} {
     set tag [expr {$scale == 1.0 ? "" : "_step[format %.2f $scale]"}]
     set vd [dict get $lock vd]
     set common [dict get $lock common]
+    set shifts [bias_filter_shifts $setup $ndiv $band $vd $common $scale $tag]
     for {set attempt 1} {1} {incr attempt} {
-        set table [loop_spice $setup loop_probe$attempt$tag [loop_deck $setup $ndiv $band $vd $common 1 1 16e-9 $scale] \
+        set table [loop_spice $setup loop_probe$attempt$tag [loop_deck $setup $ndiv $band $vd $common 1 1 16e-9 $scale $shifts] \
             "v(fb) v(xpll.ph0p) v(xpll.ph0n)"]
         set frequency [ring_frequency $table 8e-9]
         if {$attempt == 1 || abs($vd - [dict get $lock vd]) > 0.5e-3} {
@@ -63,10 +64,44 @@ proc loop_runs {setup ndiv band kv lock rules scale {fixed ""}} {
     set stop [expr {$ref_delay + $cycles * 4e-9 + 1e-9}]
     set started [clock seconds]
     set table [loop_spice $setup loop_n$ndiv$tag \
-        [loop_deck $setup $ndiv $band $vd $common $enable_at $ref_delay $stop $scale] \
+        [loop_deck $setup $ndiv $band $vd $common $enable_at $ref_delay $stop $scale $shifts] \
         "v(ref) v(fb) v(vcp) v(vcn) i(vsupply) v(xpll.xvco.vbp) v(xpll.xvco.vbn_cons)"]
     puts stderr "loop run took [expr {[clock seconds] - $started}] s for $cycles cycles"
+    dict set lock levels [bias_filter_levels $setup $band $vd $common]
     return [list $table $frequency_error $lock]
+}
+
+# Offset of each bias filter line at the start of a loop run. While the
+# supply ramps, the ring's outputs rise and pull the filtered lines through
+# its loads' gate capacitance, by about 4 mV on vbp at tt, and the bypass,
+# whose gate sits above the negative start of the vdd-referred side, still
+# conducts early in the ramp. With the filters in, nothing draws that charge
+# back within a run. Short runs measure each line over their last 4 ns and
+# preset the capacitors that much lower, until both lines start within
+# 0.05 mV of their levels; the offset depends a little on the preset, so
+# this takes two or three runs.
+set loop_line_tolerance 0.05e-3
+proc bias_filter_shifts {setup ndiv band vd common scale tag} {
+    global loop_line_tolerance
+    set levels [bias_filter_levels $setup $band $vd $common]
+    set shifts [dict create vbp 0.0 vbn_cons 0.0]
+    foreach attempt {1 2 3 4} {
+        set table [loop_spice $setup loop_lines$attempt$tag [loop_deck $setup $ndiv $band $vd $common 1 1 8e-9 $scale $shifts] \
+            "v(xpll.ph0p) v(xpll.ph0n) v(xpll.xvco.vbp) v(xpll.xvco.vbn_cons)"]
+        set times [dict get $table time]
+        set worst 0.0
+        foreach line {vbp vbn_cons} {
+            set error [expr {[measure::window_mean $times [dict get $table v(xpll.xvco.$line)] 4e-9 8e-9] - [dict get $levels $line]}]
+            dict set shifts $line [expr {[dict get $shifts $line] + $error}]
+            set worst [expr {max($worst, abs($error))}]
+            puts stderr [format "loop start %d: %s settles %+.4f mV from its level %.5f V after the supply ramp" \
+                $attempt $line [expr {$error * 1e3}] [dict get $levels $line]]
+        }
+        if {$worst <= $loop_line_tolerance} {
+            return $shifts
+        }
+    }
+    error [format "the bias filter lines still start %.3f mV from their levels after 4 runs" [expr {$worst * 1e3}]]
 }
 
 # The loop's lock point at a control voltage and filter common mode: the
@@ -108,9 +143,16 @@ proc loop_spice {setup name deck vectors} {
 # Whole transistor loop deck. The run starts in ACQUIRING with the preset
 # low, so the bias filters are in from the start; their capacitors start at
 # the levels that the bias generator settles to with its preset high at the
-# same band and control, as the search leaves them.
-proc loop_deck {setup ndiv band vd common enable_at ref_delay stop {scale 1.0}} {
+# same band and control, as the search leaves them, less the shifts that
+# the supply ramp adds.
+proc loop_deck {setup ndiv band vd common enable_at ref_delay stop {scale 1.0} {shifts {}}} {
     set select [expr {$ndiv / 2 - 5}]
+    set levels [bias_filter_levels $setup $band $vd $common]
+    dict for {line shift} $shifts {
+        set side [dict get {vbp vbp_servo vbn_cons cons_diode} $line]
+        dict set levels $line [expr {[dict get $levels $line] - $shift}]
+        dict set levels $side [expr {[dict get $levels $side] - $shift}]
+    }
     set deck [deck_head $setup "* Quasip loop at N = $ndiv"]
     append deck [band_levels $band] [code_levels nsel $select]
     append deck "
@@ -120,7 +162,7 @@ rreference refsource ref 1k
 xpll ref enable preset nsel0 nsel1 nsel2 band0 band1 band2 clkp clkn fb vcp vcn vdd 0 quasip_pll
 cspinep clkp 0 40f
 cspinen clkn 0 40f
-[filter_start $common $vd][bias_filter_start xpll.xvco [bias_filter_levels $setup $band $vd $common] [dict get $setup vdd]].tran 2p $stop 0 [format %.3gp [expr {$scale * 1e12 / (50.0 * 4.5e9)}]]
+[filter_start $common $vd][bias_filter_start xpll.xvco $levels [dict get $setup vdd]].tran 2p $stop 0 [format %.3gp [expr {$scale * 1e12 / (50.0 * 4.5e9)}]]
 "
     return $deck
 }
@@ -214,7 +256,7 @@ proc bench_loop {} {
         puts stderr "loop: one whole transistor run"
         lassign [transistor_run $setup $ndiv $band $kv $lock $rules ""] table frequency_error lock
         set edges [run_edges $table $half loop]
-        bias_filter_drift $table $edges loop
+        bias_filter_drift $table $edges loop [dict get $lock levels]
         set status [judge_window $edges [dict get $rules window] $rules loop]
         measure::figure locked [dict get $status locked]
         if {[dict get $status static_phase] ne ""} {
@@ -245,7 +287,7 @@ proc bench_loop {} {
     lassign [transistor_run $setup $ndiv $band $kv $lock $rules $short] table frequency_error lock
     set final [dict get $lock final]
     set edges [run_edges $table $half short]
-    bias_filter_drift $table $edges short
+    bias_filter_drift $table $edges short [dict get $lock levels]
     set counts [measure::lock_status [dict get $edges ref] [dict get $edges fb] $short \
         [dict get $rules spread] [dict get $rules drift]]
     set offsets [lmap offset [measure::edge_offsets [dict get $edges ref] [dict get $edges fb]] {expr {$offset - $final}}]
@@ -320,13 +362,14 @@ proc run_edges {table half run} {
     return $edges
 }
 
-# Drift of the bias filter capacitors over a transistor run, from their
-# mean over its first reference cycle to that over its last. Half a
-# millivolt on vbp moves the ring by about 16 MHz at band 7 at ss, which the
-# loop follows within a run; more means that the run did not start from the
+# Start and drift of the bias filter lines over a transistor run: their
+# mean over its first reference cycle against their levels with the preset
+# high, and from there to their mean over its last cycle. Half a millivolt
+# on vbp moves the ring by about 16 MHz at band 7 at ss, which the loop
+# follows within a run; more means that the run did not start from the
 # levels that the lock holds, so the run is refused.
 set loop_filter_drift_bound 0.5e-3
-proc bias_filter_drift {table edges run} {
+proc bias_filter_drift {table edges run levels} {
     global loop_filter_drift_bound
     set ref [dict get $edges ref]
     if {[llength $ref] < 3} {
@@ -336,12 +379,18 @@ proc bias_filter_drift {table edges run} {
     set first [list [lindex $ref 0] [lindex $ref 1]]
     set last [list [lindex $ref end-1] [lindex $ref end]]
     foreach line {vbp vbn_cons} {
-        set drift [measure::window_drift $times [dict get $table v(xpll.xvco.$line)] $first $last]
-        puts stderr [format "%s: %s moved by %+.4f mV from the first reference cycle to the last" $run $line [expr {$drift * 1e3}]]
+        set values [dict get $table v(xpll.xvco.$line)]
+        set start [expr {[measure::window_mean $times $values {*}$first] - [dict get $levels $line]}]
+        set drift [measure::window_drift $times $values $first $last]
+        puts stderr [format "%s: %s starts %+.4f mV from its level and moves by %+.4f mV from the first reference cycle to the last" \
+            $run $line [expr {$start * 1e3}] [expr {$drift * 1e3}]]
+        measure::figure ${run}_start_${line}_mv [expr {$start * 1e3}]
         measure::figure ${run}_drift_${line}_mv [expr {$drift * 1e3}]
-        if {abs($drift) > $loop_filter_drift_bound} {
-            error [format "%s: the bias filter line %s drifted by %.3f mV over the run, more than %.1f mV" \
-                $run $line [expr {$drift * 1e3}] [expr {$loop_filter_drift_bound * 1e3}]]
+        foreach {what value} [list "starts off its level" $start "drifts over the run" $drift] {
+            if {abs($value) > $loop_filter_drift_bound} {
+                error [format "%s: the bias filter line %s %s by %.3f mV, more than %.1f mV" \
+                    $run $line $what [expr {$value * 1e3}] [expr {$loop_filter_drift_bound * 1e3}]]
+            }
         }
     }
 }

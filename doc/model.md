@@ -163,11 +163,11 @@ First, one transient gives the ring's partial derivative of f0 on each line with
 
 The model refuses the gains when a line's two slopes differ by more than 10 % of the largest gain, or when the two unstepped windows differ by more than 5 % of the largest gain times the step. A first development run at ss with 3 mV steps, 3 ns of lead, 1 ns windows after the same settling and a maximum step of a hundredth of the period took 58 s and gave every gain within 0.3 % of those of the same run with the shorter windows, which takes 25 s. The steps were then made 2 mV, because at ff 3 mV gave vbn_fast slopes of 44.65 and 40.22 GHz/V, 10.1 % of the largest gain apart, and the model refused them. A line at vdd, such as a band slice that is off, is stepped in the same way, and its gain is near zero.
 
-Second, one `.noise` analysis of the bias generator gives its frequency noise. The generator carries the ring's load on its lines (`ring_bias_load`, the four stages' gates lumped into one device a line) and the idle second pump on its diodes, as in lock, with its control held at the operating point. A linear controlled source sums the six line voltages weighted by their gains, and its output is the ring's frequency in MHz. The source is noiseless and draws no current, so it is a probe and not a block. Its output density S_f in Hz²/Hz is the generator's frequency noise with every correlation between the lines kept. A second generator without the second pump, on its own lines and probe, gives the generator alone, and the second pump's share is the difference, as for the other sources. The output is taken at the offset itself, so the generator's and the servo's own frequency response are kept, while the ring follows its lines with its DC gain, which holds for offsets far below f0.
+Second, one `.noise` analysis of the bias generator gives its frequency noise. The generator carries the ring's load on its lines (`ring_bias_load`, the four stages' gates lumped into one device a line) and the idle second pump on its diodes, as in lock, with its control held at the operating point and its `preset` tied low, so that its bias filters on vbp and vbn_cons are in. A linear controlled source sums the six line voltages weighted by their gains, and its output is the ring's frequency in MHz. The source is noiseless and draws no current, so it is a probe and not a block. Its output density S_f in Hz²/Hz is the generator's frequency noise with every correlation between the lines kept. A second generator without the second pump, on its own lines and probe, gives the generator alone, and the second pump's share is the difference, as for the other sources. The output is taken at the offset itself, so the generator's and the servo's own frequency response are kept, while the ring follows its lines with its DC gain, which holds for offsets far below f0.
 
 Third, the same deck breaks the term down. The voltage noise S_v of each line gives the line's own term, g² S_v, as `rj_line_..._ps`. These figures count one line at a time, as if the other lines were quiet, so they do not add up to `rj_bias_ps` and `rj_pump2_ps`, and their sum in power is larger or smaller than the bias term as the lines' noise cancels or adds. A `.noise` summary of the probe at 10 MHz gives each device's share of S_f, and the model prints the five largest. The model refuses a breakdown that does not sum to S_f within 2 %.
 
-The method is checked against the older one on the diode lines. Two oscillator runs at the operating point, built as in the oscillator bench (7 ns, frequency taken over the whole periods from 5 ns on), add a DC probe current of 1 µA into each mirror diode and then draw it out of each, and the bench records the six lines' means over the same periods. The same probe in the noise deck moves its lines at the operating point. The model compares three values of the common-mode df/dI:
+The method is checked against the older one on the diode lines. Two oscillator runs at the operating point, built as in the oscillator bench (12 ns, frequency taken over the whole periods from 10 ns on), add a DC probe current of 1 µA into each mirror diode and then draw it out of each, and the bench records the six lines' means over the same periods. The same probe in the noise deck moves its lines at the operating point. The model compares three values of the common-mode df/dI:
 
 | Figure | From |
 |---|---|
@@ -197,7 +197,7 @@ FOLDER holds `crossings.txt`, `kicks.txt` and `stage.txt` in the formats that th
 
 ### Impulse sensitivity
 
-One transient of the ring, built as in the oscillator bench with its bias generator and real loads, runs at the operating point with the trapezoidal method and a maximum step of a two-hundredth of a period. After 4 ns of settling and four unkicked periods, 20 current pulses of 4 aC (1 ps edges, 1 ps top) go into ph0p, 2.05 periods apart, so that they sweep one cycle in steps of 1/20 of a period while the amplitude recovers between them. The kicks alternate in sign, which keeps the ISF's DC value from adding up to a ramp that the ring's slow settling could imitate.
+One transient of the ring, built as in the oscillator bench with its bias generator and real loads, runs at the operating point with the trapezoidal method and a maximum step of a two-hundredth of a period. After 10 ns of settling and four unkicked periods, 20 current pulses of 4 aC (1 ps edges, 1 ps top) go into ph0p, 2.05 periods apart, so that they sweep one cycle in steps of 1/20 of a period while the amplitude recovers between them. The kicks alternate in sign, which keeps the ISF's DC value from adding up to a ramp that the ring's slow settling could imitate.
 
 The model fits every zero crossing of ph0p - ph0n, except those within 0.75 period after a kick, to a smooth clock (a cubic spline with a knot every five periods), an offset for each crossing of the two periods over which the divider's load repeats, and one step for each kick. A kick's step is its phase shift, and its phase in the cycle is taken from the rising crossing before it, so Γ(x) = -2π Δt / (T q). On a 14 ns development run of the same deck at ss without kicks, the same fit gives spurious steps of 3 to 6 fs rms, against steps of up to about 80 fs from the kicks. With a known ISF added to those crossings, the fit returns it within 5 to 9 % rms of its peak and its DC value within 1 % of the peak. In the ss run under Figures at ss, two kicks that land 0.003 of a cycle apart differ by 0.1 rad/fC, about a fifth of the peak, which is the error to expect of a single point. Such errors raise the ISF's rms by about 1 %. Linearity is checked by size: each kick is about 0.5 % of the node's swing charge and shifts the phase by at most a few mrad, so the response is taken as linear.
 
