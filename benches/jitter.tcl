@@ -1,16 +1,22 @@
 # Jitter estimate bench
 
 # Kicks into ph0p: count (even), spacing in periods, charge, settling time
-# and unkicked periods before the first kick
+# and unkicked periods before the first kick. The settling time is the
+# oscillator bench's, which the bias filter capacitors need after the
+# supply ramp.
 set jitter_kick_count 20
 set jitter_kick_spacing 2
 set jitter_kick_charge 4e-18
-set jitter_settle 4e-9
+set jitter_settle 10e-9
 set jitter_lead 4
 
 # Bias-line sensitivity run: step on each line, its first and last unstepped
-# windows, settling after each change and the span whose frequency is taken
-set jitter_line_step 2e-3
+# windows, settling after each change and the span whose frequency is taken.
+# 1 mV: the lines bias tails near weak inversion, where a 2 mV step moves
+# the current by some 6 % and the one-sided slopes apart by 11 % at ss at
+# the ring's scale of ten, while the central difference stays within a
+# fraction of a percent of the small-signal gain
+set jitter_line_step 1e-3
 set jitter_line_lead 1.5e-9
 set jitter_line_settle 0.3e-9
 set jitter_line_window 0.7e-9
@@ -537,7 +543,8 @@ proc jitter_devices {path} {
 
 # Bias generator with the second pump idle, its lines read through the
 # frequency probe, and the first pump with its filter on held control
-# lines, as in lock
+# lines, as in lock. The generator's preset is tied low, so its bias filters
+# are in, as the sequencer leaves them in ACQUIRING and LOCKED.
 proc jitter_pump_noise {setup band vd common gains folder} {
     global jitter_lines jitter_device_hz jitter_probe_hz jitter_common_probe
     set plus [expr {$common + $vd / 2.0}]
@@ -545,7 +552,7 @@ proc jitter_pump_noise {setup band vd common gains folder} {
     set deck [jitter_head $setup "* Quasip bias generator and pump noise"]
     append deck [band_levels $band]
     append deck "vholdp vcp 0 $plus\nvholdn vcn 0 $minus
-xbias vcp vcn vbn_fast vbn_slow vbn_cons vbp vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vbp1 vbp2 band0 band1 band2 kick sense vcmref vdd 0 biasgen
+xbias vcp vcn vbn_fast vbn_slow vbn_cons vbp vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vbp1 vbp2 band0 band1 band2 0 kick sense vcmref vdd 0 biasgen
 xstart kick sense vdd 0 startup
 [ring_bias_load $setup]xpump2 idleup idleupb idledn idlednb vdd vdd vbn_fast vbn_slow vbn_slow vbn_fast vbn_cp2 vbp_cp2 vdd 0 cp
 vidleup idleup 0 0\nvidleupb idleupb 0 {vdd}\nvidledn idledn 0 0\nvidlednb idlednb 0 {vdd}
@@ -561,7 +568,7 @@ gprobes_common 0 vbn_slow probe_common 0 1
     # A second bias generator without the second pump, on its own lines
     set nets {vbn_fast vbn_slow vbn_cons vbp vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vbp1 vbp2 kick sense vcmref}
     set alone [lmap net $nets {string cat $net _alone}]
-    append deck "xbiasalone vcp vcn [lrange $alone 0 10] band0 band1 band2 [lrange $alone 11 end] vdd 0 biasgen
+    append deck "xbiasalone vcp vcn [lrange $alone 0 10] band0 band1 band2 0 [lrange $alone 11 end] vdd 0 biasgen
 xstartalone kick_alone sense_alone vdd 0 startup
 [jitter_frequency_probe efreqalone freq_alone $gains _alone]vprobe_alone probe_alone 0 dc 0 ac 1
 gprobef_alone 0 vbn_fast_alone probe_alone 0 1
@@ -664,10 +671,10 @@ proc jitter_average {times values from to} {
 
 # The oscillator at the operating point with a small DC probe current added
 # into both mirror diodes and then drawn from both: its frequency and the
-# bias lines' means over the whole periods from 5 ns on. The probe current
-# is a measurement stimulus.
+# bias lines' means over the whole periods after the oscillator bench's
+# settling time. The probe current is a measurement stimulus.
 proc jitter_common_probe {setup band vd common} {
-    global jitter_common_probe jitter_lines
+    global jitter_common_probe jitter_lines vco_settle
     set vectors "v(ph0p) v(ph0n)"
     foreach line $jitter_lines {
         append vectors [expr {$line in {vbn_fast vbn_slow} ? " v($line)" : " v(xvco.$line)"}]
@@ -675,13 +682,13 @@ proc jitter_common_probe {setup band vd common} {
     set result {}
     foreach sign {1 -1} name {up down} {
         set current [expr {$sign * $jitter_common_probe}]
-        set deck [vco_deck $setup $band $vd $common 7n 4p]
-        append deck "iprobefast 0 vbn_fast dc $current\niprobeslow 0 vbn_slow dc $current\n"
+        set probe "iprobefast 0 vbn_fast dc $current\niprobeslow 0 vbn_slow dc $current\n"
+        set deck [vco_deck $setup $band $vd $common [expr {$vco_settle + 2e-9}] 4p "" idle warm $probe]
         set table [run_spice $setup jitter_common_$name $deck $vectors]
         set times [dict get $table time]
         set difference [lmap p [dict get $table v(ph0p)] n [dict get $table v(ph0n)] {expr {$p - $n}}]
-        set rises [measure::after_time [measure::crossings $times $difference 0.0 rise] 5e-9]
-        if {[llength $rises] < 3} {error "jitter_common_probe: fewer than 3 rises after 5 ns with $current A"}
+        set rises [measure::after_time [measure::crossings $times $difference 0.0 rise] $vco_settle]
+        if {[llength $rises] < 3} {error "jitter_common_probe: fewer than 3 rises after [expr {$vco_settle * 1e9}] ns with $current A"}
         set from [lindex $rises 0]
         set to [lindex $rises end]
         dict set result $name frequency [expr {([llength $rises] - 1) / ($to - $from)}]

@@ -157,17 +157,17 @@ The bias generator and the second pump give L = S_f / (2 f²), with S_f their fr
 
 The bias generator drives six lines into every ring stage: the tails of the fast and slow paths (vbn_fast and vbn_slow, the mirror diodes), the tails of the constant-delay buffers (vbn_cons), the bias halves of the symmetric loads (vbp, set by the replica servo), and the two band load slices (vbp1 and vbp2, which are vbp passed through a switch when their band bit is set, else vdd). One noise source in the generator usually moves several lines at once. A rise of the band current, for example, raises both diode lines, while the replica servo lowers vbp to hold the swing, and the ring speeds up through both. The reference branch sets the band current and the swing alike through Iu, so its noise moves the lines in ways that largely cancel in the stage delay. The estimate therefore takes the frequency noise of all six lines together, with every correlation kept, in three steps.
 
-First, one transient gives the ring's partial derivative of f0 on each line with the others held. The ring runs with its real loads, as in the oscillator bench, and the six lines and the loads' vbias are held by DC sources at their means over the last unkicked period of the ISF run. These sources are a measurement stimulus, like the ISF run's kicks. The ring starts during the run's first 1.5 ns, which hold the 1 ns supply ramp, and then each line is stepped in turn by +2 mV and by -2 mV while the other lines stay at their means. Each window is 1 ns long, and the frequency is taken over its last 0.7 ns, after 0.3 ns (1.35 periods at 4.5 GHz) of settling, as the mean of the rise-to-rise and fall-to-fall frequencies of ph0p - ph0n. An unstepped window comes first and another last. The maximum step is a fiftieth of the ISF run's period. A held ring has no slow bias loop, and in a development run at ss its period settled within 0.2 % of the step's frequency change in the first whole period after a step. The gain of each line is the central difference, and its slopes above and below the mean check that the response is linear:
+First, one transient gives the ring's partial derivative of f0 on each line with the others held. The ring runs with its real loads, as in the oscillator bench, and the six lines and the loads' vbias are held by DC sources at their means over the last unkicked period of the ISF run. These sources are a measurement stimulus, like the ISF run's kicks. The ring starts during the run's first 1.5 ns, which hold the 1 ns supply ramp, and then each line is stepped in turn by +1 mV and by -1 mV while the other lines stay at their means. Each window is 1 ns long, and the frequency is taken over its last 0.7 ns, after 0.3 ns (1.35 periods at 4.5 GHz) of settling, as the mean of the rise-to-rise and fall-to-fall frequencies of ph0p - ph0n. An unstepped window comes first and another last. The maximum step is a fiftieth of the ISF run's period. A held ring has no slow bias loop, and in a development run at ss its period settled within 0.2 % of the step's frequency change in the first whole period after a step. The gain of each line is the central difference, and its slopes above and below the mean check that the response is linear:
 
-    g = (f(+2 mV) - f(-2 mV)) / 4 mV
+    g = (f(+1 mV) - f(-1 mV)) / 2 mV
 
-The model refuses the gains when a line's two slopes differ by more than 10 % of the largest gain, or when the two unstepped windows differ by more than 5 % of the largest gain times the step. A first development run at ss with 3 mV steps, 3 ns of lead, 1 ns windows after the same settling and a maximum step of a hundredth of the period took 58 s and gave every gain within 0.3 % of those of the same run with the shorter windows, which takes 25 s. The steps were then made 2 mV, because at ff 3 mV gave vbn_fast slopes of 44.65 and 40.22 GHz/V, 10.1 % of the largest gain apart, and the model refused them. A line at vdd, such as a band slice that is off, is stepped in the same way, and its gain is near zero.
+The model refuses the gains when a line's two slopes differ by more than 10 % of the largest gain, or when the two unstepped windows differ by more than 5 % of the largest gain times the step. A first development run at ss with 3 mV steps, 3 ns of lead, 1 ns windows after the same settling and a maximum step of a hundredth of the period took 58 s and gave every gain within 0.3 % of those of the same run with the shorter windows, which takes 25 s. The steps were then made 2 mV, because at ff 3 mV gave vbn_fast slopes of 44.65 and 40.22 GHz/V, 10.1 % of the largest gain apart, and the model refused them; and then 1 mV, because with the ring scaled ten times 2 mV gave vbn_cons slopes of -14.64 and -16.37 GHz/V at ss, 11.1 % of the largest gain apart. The lines bias tails near weak inversion, where a step of a few millivolts moves the current by several percent, so the one-sided slopes part in proportion to the step while the central difference stays within a fraction of a percent of the small-signal gain. A line at vdd, such as a band slice that is off, is stepped in the same way, and its gain is near zero.
 
-Second, one `.noise` analysis of the bias generator gives its frequency noise. The generator carries the ring's load on its lines (`ring_bias_load`, the four stages' gates lumped into one device a line) and the idle second pump on its diodes, as in lock, with its control held at the operating point. A linear controlled source sums the six line voltages weighted by their gains, and its output is the ring's frequency in MHz. The source is noiseless and draws no current, so it is a probe and not a block. Its output density S_f in Hz²/Hz is the generator's frequency noise with every correlation between the lines kept. A second generator without the second pump, on its own lines and probe, gives the generator alone, and the second pump's share is the difference, as for the other sources. The output is taken at the offset itself, so the generator's and the servo's own frequency response are kept, while the ring follows its lines with its DC gain, which holds for offsets far below f0.
+Second, one `.noise` analysis of the bias generator gives its frequency noise. The generator carries the ring's load on its lines (`ring_bias_load`, the four stages' gates lumped into one device a line) and the idle second pump on its diodes, as in lock, with its control held at the operating point and its `preset` tied low, so that its bias filters on vbp and vbn_cons are in. A linear controlled source sums the six line voltages weighted by their gains, and its output is the ring's frequency in MHz. The source is noiseless and draws no current, so it is a probe and not a block. Its output density S_f in Hz²/Hz is the generator's frequency noise with every correlation between the lines kept. A second generator without the second pump, on its own lines and probe, gives the generator alone, and the second pump's share is the difference, as for the other sources. The output is taken at the offset itself, so the generator's and the servo's own frequency response are kept, while the ring follows its lines with its DC gain, which holds for offsets far below f0.
 
 Third, the same deck breaks the term down. The voltage noise S_v of each line gives the line's own term, g² S_v, as `rj_line_..._ps`. These figures count one line at a time, as if the other lines were quiet, so they do not add up to `rj_bias_ps` and `rj_pump2_ps`, and their sum in power is larger or smaller than the bias term as the lines' noise cancels or adds. A `.noise` summary of the probe at 10 MHz gives each device's share of S_f, and the model prints the five largest. The model refuses a breakdown that does not sum to S_f within 2 %.
 
-The method is checked against the older one on the diode lines. Two oscillator runs at the operating point, built as in the oscillator bench (7 ns, frequency taken over the whole periods from 5 ns on), add a DC probe current of 1 µA into each mirror diode and then draw it out of each, and the bench records the six lines' means over the same periods. The same probe in the noise deck moves its lines at the operating point. The model compares three values of the common-mode df/dI:
+The method is checked against the older one on the diode lines. Two oscillator runs at the operating point, built as in the oscillator bench (12 ns, frequency taken over the whole periods from 10 ns on), add a DC probe current of 1 µA into each mirror diode and then draw it out of each, and the bench records the six lines' means over the same periods. The same probe in the noise deck moves its lines at the operating point. The model compares three values of the common-mode df/dI:
 
 | Figure | From |
 |---|---|
@@ -197,7 +197,7 @@ FOLDER holds `crossings.txt`, `kicks.txt` and `stage.txt` in the formats that th
 
 ### Impulse sensitivity
 
-One transient of the ring, built as in the oscillator bench with its bias generator and real loads, runs at the operating point with the trapezoidal method and a maximum step of a two-hundredth of a period. After 4 ns of settling and four unkicked periods, 20 current pulses of 4 aC (1 ps edges, 1 ps top) go into ph0p, 2.05 periods apart, so that they sweep one cycle in steps of 1/20 of a period while the amplitude recovers between them. The kicks alternate in sign, which keeps the ISF's DC value from adding up to a ramp that the ring's slow settling could imitate.
+One transient of the ring, built as in the oscillator bench with its bias generator and real loads, runs at the operating point with the trapezoidal method and a maximum step of a two-hundredth of a period. After 10 ns of settling and four unkicked periods, 20 current pulses of 4 aC (1 ps edges, 1 ps top) go into ph0p, 2.05 periods apart, so that they sweep one cycle in steps of 1/20 of a period while the amplitude recovers between them. The kicks alternate in sign, which keeps the ISF's DC value from adding up to a ramp that the ring's slow settling could imitate.
 
 The model fits every zero crossing of ph0p - ph0n, except those within 0.75 period after a kick, to a smooth clock (a cubic spline with a knot every five periods), an offset for each crossing of the two periods over which the divider's load repeats, and one step for each kick. A kick's step is its phase shift, and its phase in the cycle is taken from the rising crossing before it, so Γ(x) = -2π Δt / (T q). On a 14 ns development run of the same deck at ss without kicks, the same fit gives spurious steps of 3 to 6 fs rms, against steps of up to about 80 fs from the kicks. With a known ISF added to those crossings, the fit returns it within 5 to 9 % rms of its peak and its DC value within 1 % of the peak. In the ss run under Figures at ss, two kicks that land 0.003 of a cycle apart differ by 0.1 rad/fC, about a fifth of the peak, which is the error to expect of a single point. Such errors raise the ISF's rms by about 1 %. Linearity is checked by size: each kick is about 0.5 % of the node's swing charge and shifts the phase by at most a few mrad, so the response is taken as linear.
 
@@ -237,7 +237,7 @@ These figures come from a `signoff sim` run of the model bench at ss on the benc
 
 The bias generator's two terms of 4.71 and 25.66 ps (26.09 ps together) become one of 14.91 ps. The older common-mode term referred the noise to a current into both diodes and took the replica servo's response to such a current. Most of that noise comes from the reference branch, which also sets the replica's swing through Iu, so the servo's response to it cancels much of the change in the tails. The second pump's term rises from 1.54 to 3.49 ps, because its tails' noise enters both diodes alike as well as between them, and only the part between them was counted before. Without the loop, the bias generator and the second pump give -63.1 dBc/Hz at 1 MHz, 3.6 dB above the ring. The estimate still misses the 4 ps row at ss by almost five times. Runs of the same bench on 127850c at tt and ff give `rj_ps` of 20.43 and 20.37 ps, of which the bias generator gives 16.90 and 17.27 ps and the second pump 5.63 and 6.71 ps, and their cross-checks agree within 0.1 and 0.3 %. The reference branch cancels less well there: `Nsd` gives 22.8 % of the bias generator's frequency noise at 10 MHz at tt and 20.6 % at ff.
 
-The ring's gains on its bias lines, from 2 mV steps, are:
+The ring's gains on its bias lines, from 1 mV steps, are:
 
 | Line | Mean | df/dV (GHz/V) | Above (GHz/V) | Below (GHz/V) | `rj_line_..._ps` |
 |---|---|---|---|---|---|
