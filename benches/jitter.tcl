@@ -12,12 +12,15 @@ set jitter_lead 4
 
 # Bias-line sensitivity run: step on each line, its first and last unstepped
 # windows, settling after each change and the span whose frequency is taken.
-# 1 mV: the lines bias tails near weak inversion, where a 2 mV step moves
-# the current by some 6 % and the one-sided slopes apart by 11 % at ss at
-# the ring's scale of ten, while the central difference stays within a
-# fraction of a percent of the small-signal gain
-set jitter_line_step 1e-3
-set jitter_line_lead 1.5e-9
+# 0.5 mV: the ring's frequency is curved in its lines, most of all in
+# vbn_cons at ff, where 1 mV steps parted the one-sided slopes by 16 % of
+# the largest gain at the ring's scale of ten; the parting goes with the
+# step, while the central difference stays within a fraction of a percent
+# of the small-signal gain. 3 ns of lead, because with 1.5 ns the held
+# ring still drifted by 1.1 MHz between its unstepped windows at ff, more
+# than the model takes at so small a step.
+set jitter_line_step 0.5e-3
+set jitter_line_lead 3e-9
 set jitter_line_settle 0.3e-9
 set jitter_line_window 0.7e-9
 

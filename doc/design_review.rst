@@ -360,3 +360,126 @@ Review of the revised plan
        the band slices were set for even steps, the step of 1.28 at tt and
        1.31 at ff between bands 1 and 2 left both counts outside 64 +- 7 there
        (``doc/notes/band-steps.md``).
+
+Review of the complete loop
+---------------------------
+
+The complete loop was read with its sign-off run, a transient check of the
+ring's phase-noise estimate and the run times of its benches. R36 to R40 and
+R42 are open: the loop's damping over corners and temperature and the CI's
+run time are the next piece of work, and each is listed in
+``signoff/pending`` with that reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R34
+     - Random jitter was 15.8 ps at ss against 4 ps, 14.9 ps of it from the
+       ring stages, which drew about 0.5 mW with the bias generator; about
+       70 % of a stage's differential noise came from the slow path's
+       constant-delay buffer, which adds no swing.
+     - serious
+     - A quieter stage first (the buffer's tail at 0.75 Ib, narrower pairs
+       and buffer pair, a reference branch at four times the unit current),
+       then the ring, its bias generator and the second pump scaled ten
+       times together, and the bias lines that need no speed in lock
+       filtered (``doc/notes/ring-stage-noise.md``,
+       ``doc/notes/bias-generator-noise.md``, ``doc/notes/ring-scaling.md``,
+       ``doc/notes/bias-line-filters.md``).
+     - ``random_jitter`` at ss with its breakdown by source and by bias line
+       (``model`` bench); each device's share of the stage noise before and
+       after the redesign (``make ring-noise``,
+       ``doc/results/ring-noise.md``); the transient check
+       (``make jitter-check``, ``doc/results/jitter-check.md``).
+   * - R35
+     - The estimate read the stage's white noise at 300 MHz, where the ring's
+       noise reaches the phase at f0 and 3 f0, which made it 2.3 dB high.
+     - moderate
+     - Each Fourier coefficient of the ISF takes the stage's noise at its own
+       harmonic, and flicker comes through the DC coefficient; the stage's
+       ``.noise`` sweep reaches 100 GHz.
+     - Model tests of a one-pole spectrum and an ISF of known coefficients,
+       of a spectrum that stops short of the harmonics it needs and of a
+       garbled table; the transient check.
+   * - R36
+     - The whole CI took 209 to 294 CPU-minutes, over what a 2-core machine
+       finishes within its 120 minutes.
+     - serious
+     - Open: a budget of at most 180 CPU-minutes by the ``times`` line, with
+       each fault aimed at a short bench, is the next piece of work.
+     - Not covered yet; the closing record of each CI run gives its wall and
+       CPU time.
+   * - R37
+     - The damping spreads from about 1.1 (ff) to 3.6 (ss) at N = 18,
+       because the steering pair's gm over Ib follows q / (n k T), so the
+       loop settles slowly at tt and ss.
+     - serious
+     - Open: pump currents that follow the steering pair's gm, for a damping
+       of 0.95 to 1.6 at every corner, N and capacitor spread.
+     - Not covered yet; the ``model`` bench prints zeta at both N, and
+       ``steering_gm_spread`` is listed in ``signoff/pending``.
+   * - R38
+     - The static phase offset moves with the control voltage, to about
+       +-27 ps at tt and +-49 ps at ss at the ends of the control range.
+     - serious
+     - Open after three recorded attempts.
+     - Listed in ``signoff/pending`` as ``static_phase_control_range``; a
+       pump bench row at both ends of the control range is not built yet.
+   * - R39
+     - Pump currents taken from gm_s would hold the damping but make the
+       proportional gain follow 1/T.
+     - serious
+     - Open, with R37: Icp2 follows Ib, Icp1 follows C Ib / gm_s.
+     - Not covered yet.
+   * - R40
+     - Temperature explains only part of the damping's spread; the capacitor
+       spread and the lock point's place on the steering curve add the rest.
+     - serious
+     - Open, with R37: the spread split into its terms at each corner.
+     - Not covered yet.
+   * - R41
+     - Scaling the first pump's current with the ring would lower the damping
+       3.4 times and raise the peaking to 3.6 to 6.4 dB.
+     - serious
+     - The first pump's bias mirrors keep their fins, so they take a fixed
+       share of 1/M of the scaled generator's current, and the filter
+       capacitors stay; both pumps stay one cell, the second with its chop
+       inputs tied high.
+     - ``model`` rows at every corner; the ``model`` and ``loop`` benches
+       print Icp1, Icp2, Ib and gm_s.
+   * - R42
+     - The run-time budgets added up to 204 CPU-minutes against the 180
+       ceiling and priced the loop runs too low.
+     - serious
+     - Open, with R36.
+     - Not covered yet.
+   * - R43
+     - The bias generator's noise falls only as one over the square root of
+       the scale, so a scale of ten alone leaves it above its share.
+     - moderate
+     - Low-pass filters on the two bias lines that carry most of it, the
+       ring loads' gate line and the constant-delay buffers' tail line, with
+       a bypass closed while the search runs; the steering lines, which
+       carry the control, stay unfiltered.
+     - ``random_jitter`` at ss by source and by line (``model`` bench).
+   * - S5
+     - A filtered bias line that a run starts away from its lock level
+       drifts for tens of microseconds and pulls the loop's phase along.
+     - moderate
+     - The loop bench starts both sides of each filter at the levels that
+       the bias generator settles to in lock, and refuses a run whose lines
+       start or drift more than the stated bound from them.
+     - ``loop`` at every corner and N; measurement tests of the drift bound.
+   * - S6
+     - A start-up detector that draws current after start-up adds a large
+       share of the unit current to the reference.
+     - moderate
+     - A start-up cell with one switch that turns fully off once the bias
+       has started (``doc/notes/startup-residual-current.md``).
+     - ``vco`` rows ``bias_settle`` and ``startup_residual`` at every corner.
