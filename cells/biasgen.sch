@@ -410,10 +410,10 @@ C {lab_pin.sym} 120 4670 0 1 {name=l265 lab=vdd}
 C {lab_pin.sym} 120 4640 0 1 {name=l266 lab=vdd}
 T {mirror load} 260 4630 0 0 0.2 0.2 {}
 C {cap.sym} 1000 4640 0 0 {name=Cvbp
-value=\{cscale*1000f\}}
+value=\{cscale*200f\}}
 C {lab_pin.sym} 1000 4610 0 1 {name=l267 lab=vbp_servo}
 C {lab_pin.sym} 1000 4670 0 1 {name=l268 lab=vdd}
-T {pole of the swing servo at its output; to vdd like Cvbpf, so the supply ramp moves both sides of Nbyp alike} 1160 4630 0 0 0.2 0.2 {}
+T {second pole of the swing servo, at its output, far above the first, which Rvbp and Cvbpf set; 200 fF, so that the output settles within a few nanoseconds of power-up and pushes no charge through Rvbp onto the filtered line after that (1 pF took 40 ns and moved the ring 2 MHz in the loop's first cycles); to vdd like Cvbpf, so the supply ramp moves both sides of Nbyp alike} 1160 4630 0 0 0.2 0.2 {}
 T {common-mode reference and feedback} 0 4700 0 0 0.35 0.35 {}
 C {nfet.sym} 100 4800 0 0 {name=Ncmr model=nmos_slvt l=40n nfin=8}
 C {lab_pin.sym} 120 4770 0 1 {name=l269 lab=vcmref}
