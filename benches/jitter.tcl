@@ -12,15 +12,19 @@ set jitter_lead 4
 
 # Bias-line sensitivity run: step on each line, its first and last unstepped
 # windows, settling after each change and the span whose frequency is taken.
-# 0.5 mV: the ring's frequency is curved in its lines, most of all in
-# vbn_cons at ff, where 1 mV steps parted the one-sided slopes by 16 % of
-# the largest gain at the ring's scale of ten; the parting goes with the
-# step, while the central difference stays within a fraction of a percent
-# of the small-signal gain. 3 ns of lead, because with 1.5 ns the held
-# ring still drifted by 1.1 MHz between its unstepped windows at ff, more
-# than the model takes at so small a step.
-set jitter_line_step 0.5e-3
-set jitter_line_lead 3e-9
+# The ring's frequency is curved in its lines, most of all in vbn_cons at
+# ff, where the sum of the two one-sided changes is about 5.8e12 Hz/V times
+# the step squared at the ring's scale of ten: 1 mV steps parted the
+# one-sided slopes by 16 % of the largest gain there, 0.5 mV by 10.2 %.
+# The parting also holds about 0.45 MHz that comes from the held ring's
+# settling after its start and does not shrink with the step, so the lead
+# is 6 ns, after which the held ring drifted 0.52 MHz between its
+# unstepped windows with 3 ns of lead at ff and 1.1 MHz with 1.5 ns; 0.3 mV
+# then keeps both the curvature's and the settling's share of the parting
+# small. The central difference stays within a fraction of a percent of
+# the small-signal gain.
+set jitter_line_step 0.3e-3
+set jitter_line_lead 6e-9
 set jitter_line_settle 0.3e-9
 set jitter_line_window 0.7e-9
 
@@ -402,7 +406,7 @@ xcounter half 0 0 0 fb vdd 0 tspc_div
         set below [expr {($f0 - $down) / $jitter_line_step}]
         dict set result lines $line [dict create volts [dict get $bias $line] gain $gain above $above below $below]
         lappend rows [list $line [dict get $bias $line] $gain $above $below]
-        puts stderr [format "jitter: %s at %.4f V, df/dV %+.4g Hz/V (%+.4g above, %+.4g below, step %.0f mV)" \
+        puts stderr [format "jitter: %s at %.4f V, df/dV %+.4g Hz/V (%+.4g above, %+.4g below, step %.2g mV)" \
             $line [dict get $bias $line] $gain $above $below [expr {$jitter_line_step * 1e3}]]
         incr index 2
     }
