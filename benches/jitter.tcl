@@ -107,8 +107,17 @@ proc jitter_op_values {path} {
 # The deck with every node set near the state that a supply ramp settles
 # to. The bias generator's start-up loop has more than one DC solution, and
 # at ff the operating point of the pump deck fails to converge from zero.
-proc jitter_nodeset {setup name deck settle} {
+# A preset that the deck holds low by a source of that name rises with the
+# supply in the settling run, so that filtered lines settle as well.
+proc jitter_nodeset {setup name deck settle {preset ""}} {
     set ramped [string map [list "vsupply vdd 0 {vdd}\n" "vsupply vdd 0 pwl(0 0 1n {vdd})\n"] $deck]
+    if {$preset ne ""} {
+        set held [string map [list "v$preset $preset 0 0\n" "v$preset $preset 0 pwl(0 0 1n {vdd})\n"] $ramped]
+        if {$held eq $ramped} {
+            error "jitter_nodeset: the deck holds no $preset low to raise"
+        }
+        set ramped $held
+    }
     if {$ramped eq $deck} {
         error "jitter_nodeset: the deck has no DC supply to ramp"
     }
@@ -550,8 +559,10 @@ proc jitter_devices {path} {
 
 # Bias generator with the second pump idle, its lines read through the
 # frequency probe, and the first pump with its filter on held control
-# lines, as in lock. The generator's preset is tied low, so its bias filters
-# are in, as the sequencer leaves them in ACQUIRING and LOCKED.
+# lines, as in lock. The generator's preset is held low, so its bias
+# filters are in, as the sequencer leaves them in ACQUIRING and LOCKED; the
+# settling run that sets the nodes holds it high, so that the filtered lines
+# settle through their bypass first.
 proc jitter_pump_noise {setup band vd common gains folder} {
     global jitter_lines jitter_device_hz jitter_probe_hz jitter_common_probe
     set plus [expr {$common + $vd / 2.0}]
@@ -559,7 +570,8 @@ proc jitter_pump_noise {setup band vd common gains folder} {
     set deck [jitter_head $setup "* Quasip bias generator and pump noise"]
     append deck [band_levels $band]
     append deck "vholdp vcp 0 $plus\nvholdn vcn 0 $minus
-xbias vcp vcn vbn_fast vbn_slow vbn_cons vbp vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vbp1 vbp2 band0 band1 band2 0 kick sense vcmref vdd 0 biasgen
+xbias vcp vcn vbn_fast vbn_slow vbn_cons vbp vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vbp1 vbp2 band0 band1 band2 preset kick sense vcmref vdd 0 biasgen
+vpreset preset 0 0
 xstart kick sense vdd 0 startup
 [ring_bias_load $setup]xpump2 idleup idleupb idledn idlednb vdd vdd vbn_fast vbn_slow vbn_slow vbn_fast vbn_cp2 vbp_cp2 vdd 0 cp
 vidleup idleup 0 0\nvidleupb idleupb 0 {vdd}\nvidledn idledn 0 0\nvidlednb idlednb 0 {vdd}
@@ -575,7 +587,7 @@ gprobes_common 0 vbn_slow probe_common 0 1
     # A second bias generator without the second pump, on its own lines
     set nets {vbn_fast vbn_slow vbn_cons vbp vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vbp1 vbp2 kick sense vcmref}
     set alone [lmap net $nets {string cat $net _alone}]
-    append deck "xbiasalone vcp vcn [lrange $alone 0 10] band0 band1 band2 0 [lrange $alone 11 end] vdd 0 biasgen
+    append deck "xbiasalone vcp vcn [lrange $alone 0 10] band0 band1 band2 preset [lrange $alone 11 end] vdd 0 biasgen
 xstartalone kick_alone sense_alone vdd 0 startup
 [jitter_frequency_probe efreqalone freq_alone $gains _alone]vprobe_alone probe_alone 0 dc 0 ac 1
 gprobef_alone 0 vbn_fast_alone probe_alone 0 1
@@ -620,7 +632,7 @@ setplot noise[expr {2 * $analyses - 1}]\nprint all > $summary\n"
     foreach sign {1 -1} name {up down} {
         append control "alter vprobe_common dc=[expr {$sign * $jitter_common_probe}]\nop\nwrdata [file join $dir jitter_probe_$name.txt] $vectors\n"
     }
-    jitter_spice $setup jitter_pumps [jitter_nodeset $setup jitter_pumps $deck 30e-9] $control
+    jitter_spice $setup jitter_pumps [jitter_nodeset $setup jitter_pumps $deck 30e-9 preset] $control
     set probe {}
     foreach name {up down} {
         set values [jitter_op_values [file join $dir jitter_probe_$name.txt]]

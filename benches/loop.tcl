@@ -67,7 +67,7 @@ proc loop_runs {setup ndiv band kv lock rules scale {fixed ""}} {
         [loop_deck $setup $ndiv $band $vd $common $enable_at $ref_delay $stop $scale $shifts] \
         "v(ref) v(fb) v(vcp) v(vcn) i(vsupply) v(xpll.xvco.vbp) v(xpll.xvco.vbn_cons)"]
     puts stderr "loop run took [expr {[clock seconds] - $started}] s for $cycles cycles"
-    dict set lock levels [bias_filter_levels $setup $band $vd $common]
+    dict set lock levels [bias_filter_levels $setup $band $vd $common "" idle "" low]
     return [list $table $frequency_error $lock]
 }
 
@@ -83,7 +83,7 @@ proc loop_runs {setup ndiv band kv lock rules scale {fixed ""}} {
 set loop_line_tolerance 0.05e-3
 proc bias_filter_shifts {setup ndiv band vd common scale tag} {
     global loop_line_tolerance
-    set levels [bias_filter_levels $setup $band $vd $common]
+    set levels [bias_filter_levels $setup $band $vd $common "" idle "" low]
     set shifts [dict create vbp 0.0 vbn_cons 0.0]
     foreach attempt {1 2 3 4} {
         set table [loop_spice $setup loop_lines$attempt$tag [loop_deck $setup $ndiv $band $vd $common 1 1 8e-9 $scale $shifts] \
@@ -141,13 +141,16 @@ proc loop_spice {setup name deck vectors} {
 }
 
 # Whole transistor loop deck. The run starts in ACQUIRING with the preset
-# low, so the bias filters are in from the start; their capacitors start at
-# the levels that the bias generator settles to with its preset high at the
-# same band and control, as the search leaves them, less the shifts that
-# the supply ramp adds.
+# low, so the bias filters are in from the start; both sides of each filter
+# start at the levels that the bias generator settles to with its preset
+# low at the same band and control, as in lock, less the shifts that the
+# supply ramp adds. The levels with the preset high, as the search leaves
+# them, differ by the boost copies' offset, and the servo then moves the
+# filtered line toward its level in lock over microseconds, which drifts
+# the ring through a whole run.
 proc loop_deck {setup ndiv band vd common enable_at ref_delay stop {scale 1.0} {shifts {}}} {
     set select [expr {$ndiv / 2 - 5}]
-    set levels [bias_filter_levels $setup $band $vd $common]
+    set levels [bias_filter_levels $setup $band $vd $common "" idle "" low]
     dict for {line shift} $shifts {
         set side [dict get {vbp vbp_servo vbn_cons cons_diode} $line]
         dict set levels $line [expr {[dict get $levels $line] - $shift}]

@@ -104,16 +104,20 @@ $extra"
     return $deck
 }
 
-# Settled voltages of the bias generator's filter capacitors at a band and
-# control, from an operating point of the generator with the ring's load on
-# its lines, the second pump on its diodes and the run's extra deck lines.
-# Through the bypass the capacitors charge over tens of nanoseconds after
-# power-up, far beyond the few nanoseconds that an oscillator run settles
-# for, so every warm start presets them. Each set of conditions runs once.
+# Settled voltages on both sides of the bias generator's filters at a band
+# and control, from an operating point of the generator with the ring's
+# load on its lines, the second pump on its diodes and the run's extra deck
+# lines, with the preset high (bypassed, as in the search) or low (filters
+# in, as in lock). The capacitors charge for several nanoseconds after
+# power-up, longer than an oscillator run settles for, so every warm start
+# presets them. Each set of conditions runs once.
 set bias_filter_cache [dict create]
-proc bias_filter_levels {setup band vd common {supply ""} {pump idle} {extra ""}} {
+proc bias_filter_levels {setup band vd common {supply ""} {pump idle} {extra ""} {preset high}} {
     global bias_filter_cache
-    set key [list [dict get $setup dir] $band $vd $common $supply $pump $extra]
+    if {$preset ni {high low}} {
+        error "bias_filter_levels: preset must be high or low, got \"$preset\""
+    }
+    set key [list [dict get $setup dir] $band $vd $common $supply $pump $extra $preset]
     if {[dict exists $bias_filter_cache $key]} {
         return [dict get $bias_filter_cache $key]
     }
@@ -126,17 +130,18 @@ proc bias_filter_levels {setup band vd common {supply ""} {pump idle} {extra ""}
 vholdn vcn 0 [expr {$common - $vd / 2.0}]
 xbias vcp vcn vbn_fast vbn_slow vbn_cons vbp vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vbp1 vbp2 band0 band1 band2 preset kick sense vcmref vdd 0 biasgen
 xstart kick sense vdd 0 startup
-rpreset preset vdd 1k
+[expr {$preset eq "high" ? "rpreset preset vdd 1k" : "vpreset preset 0 0"}]
 [ring_bias_load $setup]xpump2 up upb dn dnb vdd vdd vbn_fast vbn_slow vbn_slow vbn_fast vbn_cp2 vbp_cp2 vdd 0 cp
 [pump_levels $pump]$extra"
     set name bias_levels[dict size $bias_filter_cache]
     set path [file join [dict get $setup dir] $name.txt]
     file delete -force $path
-    jitter_spice $setup $name [jitter_nodeset $setup $name $deck 60e-9] \
-        "op\nwrdata $path v(vbp) v(xbias.vbp_servo) v(vbn_cons) v(xbias.cons_diode)\n"
+    jitter_spice $setup $name [jitter_nodeset $setup $name $deck 60e-9 [expr {$preset eq "low" ? "preset" : ""}]] \
+        "op\nwrdata $path v(vbp) v(xbias.vbp_servo) v(vbn_cons) v(xbias.cons_diode) v(xbias.consx)\n"
     set values [jitter_op_values $path]
     set levels [dict create vbp [dict get $values v(vbp)] vbp_servo [dict get $values v(xbias.vbp_servo)] \
-        vbn_cons [dict get $values v(vbn_cons)] cons_diode [dict get $values v(xbias.cons_diode)]]
+        vbn_cons [dict get $values v(vbn_cons)] cons_diode [dict get $values v(xbias.cons_diode)] \
+        consx [dict get $values v(xbias.consx)]]
     dict set bias_filter_cache $key $levels
     return $levels
 }
@@ -151,7 +156,7 @@ proc bias_filter_start {instance levels vdd} {
     foreach {node level} [list $instance.vbp vbp $instance.xbias.vbp_servo vbp_servo] {
         append text [format " v(%s)=%.6g" $node [expr {[dict get $levels $level] - $vdd}]]
     }
-    foreach {node level} [list $instance.vbn_cons vbn_cons $instance.xbias.cons_diode cons_diode $instance.xbias.consx cons_diode] {
+    foreach {node level} [list $instance.vbn_cons vbn_cons $instance.xbias.cons_diode cons_diode $instance.xbias.consx consx] {
         append text [format " v(%s)=%.6g" $node [dict get $levels $level]]
     }
     return "$text\n"

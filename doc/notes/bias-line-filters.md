@@ -105,3 +105,18 @@ Without a preset, the filter capacitors of a 7 ns oscillator run were far from s
 - The search's choice reaches `band` one reference cycle before `preset` falls, and with `band_force` the band changes on the same edge as `preset` falls, so the filters can open on a line that has not settled. In a scratch run at ss, a change from band 6 to band 7 4 ns before `preset` fell left vbn_cons 0.74 mV low (+11 MHz), which decays over 29 µs while the loop follows it. Holding `preset` for the search's settling cycles after the choice would remove it.
 - In lock the ring sits about 0.5 % below the frequency that the search measured, as set out above.
 - The band sense line is not filtered, because its noise no longer reaches the ring once vbp and vbn_cons are filtered (runs L2 and L3).
+
+## Scaled with the ring, and the loop's start
+With the ring scaled ten times (see the note on the ring and bias generator scaled for jitter) the filters scale like every ring-facing device: their devices, boost copies and capacitors ten times and their resistors a tenth, so that each corner, each leakage drop and the settling through the bypass stay where they were, and the resistors' noise falls with the rest. `Npass1` and `Npass2` have 240 fins and the pull-ups `Nup1` and `Nup2` 10.
+
+Two failures then showed in the transistor loop at tt, N = 18 (`signoff sim signoff/quasip.toml loop --corner tt --at ndiv=18`), where the same run without the filters (commit bca66e5) locked with a spread of 0.53 ps and a drift of +0.30 ps over its last 20 cycles:
+
+| Run | Change | Last 20 cycles | Outcome |
+|---|---|---|---|
+| merge of the filters on the scaled ring, Rvbp 5 Mohm, Cvbpf 10 pF, Cvbp 1 pF | | spread 4.59 ps, drift -4.58 ps, `step_error_pct` 15.5 | not locked: the phase fell only from +9.6 to +2.3 ps between cycles 10 and 36 |
+| commit 4cdbf0e | Cvbp 200 fF | the phase crossed zero at cycle 16 and went on to -2.6 ps at cycle 34 | not locked |
+| commit c7e6969 | Rvbp 500 kohm, Cvbpf 100 pF | see below | |
+
+The first: the swing servo's output, on `Cvbp` at 1 pF, took about 40 ns after the supply ramp to settle (from 0.49 V at 10 ns to 0.314 V, a time constant of about 12 ns, in an 80 ns free-running run of the loop deck with the detector off). While it settled it pushed charge through Rvbp onto the filtered line, which moved by +34 uV, and with vbp1 and vbp2, which follow it, that slowed the ring by 2.1 MHz over the loop's first cycles; the unfiltered design settles within a few nanoseconds. `Cvbp` is now 200 fF, which puts the servo's output pole five times higher, still far above the filter's pole, and the output settles within about 10 ns.
+
+The second: the bench starts the filtered line at the level of an operating point of the bias generator with the ring's gates as a held load. In the run the switching ring drew about 1.7 nA less than the servo's output supplied through Rvbp, so the line drifted by 0.17 mV/us (-1.65 uV every 10 ns over the whole run), and the ring by about +9 MHz/us, which the loop tracked with a phase that drifted by about -0.1 ps a cycle. In lock the servo brings the line to its level over its time constant of about 3 us, but a transistor run is far shorter. The drift goes as that current over Cvbpf, so Cvbpf is now 100 pF and Rvbp 500 kohm, the same corner: the drift is ten times smaller, the level in lock differs from the operating point's by a tenth as much, and the filter's own noise above its corner, sqrt(4kT/R) / (2 pi f C), falls by sqrt(10). The capacitor is the largest device of the generator, about the size of one side of the loop filter.
