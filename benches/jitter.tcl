@@ -12,20 +12,16 @@ set jitter_lead 4
 
 # Bias-line sensitivity run: step on each line, its first and last unstepped
 # windows, settling after each change and the span whose frequency is taken.
-# The ring's frequency is curved in its lines, most of all in vbn_cons at
-# ff, where the sum of the two one-sided changes is about 5.8e12 Hz/V times
-# the step squared at the ring's scale of ten: 1 mV steps parted the
-# one-sided slopes by 16 % of the largest gain there, 0.5 mV by 10.2 %.
-# The parting also holds about 0.45 MHz that comes from the held ring's
-# settling after its start and does not shrink with the step, so the lead
-# is 6 ns, after which the held ring drifted 0.52 MHz between its
-# unstepped windows with 3 ns of lead at ff and 1.1 MHz with 1.5 ns; 0.3 mV
-# then keeps both the curvature's and the settling's share of the parting
-# small. The central difference stays within a fraction of a percent of
-# the small-signal gain.
-set jitter_line_step 0.3e-3
+# At ff, at the ring's scale of ten, the one-sided slopes of a line parted
+# by 10 to 16 % of the largest gain with steps of 0.3 to 1 mV after 0.3 ns
+# of settling, by about as much at every step, so the parting came from
+# the ring's settling after each step rather than from the lines' curvature;
+# so each window settles for 0.8 ns. 6 ns of lead, because with 1.5 and 3 ns
+# the held ring drifted by 1.1 and 0.52 MHz between its unstepped windows
+# at ff, and with 6 ns by 0.04 MHz.
+set jitter_line_step 0.5e-3
 set jitter_line_lead 6e-9
-set jitter_line_settle 0.3e-9
+set jitter_line_settle 0.8e-9
 set jitter_line_window 0.7e-9
 
 # Lines that the bias generator drives into every ring stage

@@ -557,15 +557,15 @@ C {lab_pin.sym} 7120 230 0 1 {name=l3007 lab=vbn_cons}
 C {lab_pin.sym} 7120 200 0 1 {name=l3008 lab=vss}
 T {bypass while preset is high; 320 fins keep it well below the boosted diode} 7260 190 0 0 0.2 0.2 {}
 C {resistor.sym} 7100 310 0 0 {name=Rvbp
-value=\{rscale*500k\}}
+value=\{rscale*5meg\}}
 C {lab_pin.sym} 7100 280 0 1 {name=l3009 lab=vbp_servo}
 C {lab_pin.sym} 7100 340 0 1 {name=l3010 lab=vbp}
-T {the servo closes its loop through it, so the 2.7 nA that the ring gates leak at ss costs about 1.4 mV at the servo output and none at the line; above the corner its noise falls as 4kT/R over (2 pi f Cvbpf)^2; 500 kohm with 100 pF rather than 5 Mohm with 10 pF, the same corner, because the switching ring's gates draw about 1.7 nA more or less than the servo's output supplies until the line reaches its level in lock, which drifts the line by that current over Cvbpf} 7260 300 0 0 0.2 0.2 {}
+T {the servo closes its loop through it, so the 2.7 nA that the ring gates leak at ss costs about 14 mV at the servo output and none at the line; above the corner its noise falls as 4kT/R over (2 pi f Cvbpf)^2} 7260 300 0 0 0.2 0.2 {}
 C {cap.sym} 8000 310 0 0 {name=Cvbpf
-value=\{cscale*100p\}}
+value=\{cscale*10p\}}
 C {lab_pin.sym} 8000 280 0 1 {name=l3011 lab=vbp}
 C {lab_pin.sym} 8000 340 0 1 {name=l3012 lab=vdd}
-T {to vdd, so the PMOS gate line follows the supply beyond the servo; 100 pF against the noise of Rvbp and of the leakage and against the drift of the line while the servo moves it to its level in lock, 0.17 mV/us with 10 pF at tt, as much as the boosted servo settles within 4 ns} 8160 300 0 0 0.2 0.2 {}
+T {to vdd, so the PMOS gate line follows the supply beyond the servo; 10 pF against the noise of Rvbp and of the leakage, as much as the boosted servo settles within 4 ns} 8160 300 0 0 0.2 0.2 {}
 C {nfet.sym} 7100 420 0 0 {name=Nbyp model=nmos_slvt l=20n nfin=80}
 C {lab_pin.sym} 7120 390 0 1 {name=l3013 lab=vbp_servo}
 C {lab_pin.sym} 7080 420 0 0 {name=l3014 lab=preset}
