@@ -77,22 +77,27 @@ proc loop_runs {setup ndiv band kv lock rules scale {fixed ""}} {
 # whose gate sits above the negative start of the vdd-referred side, still
 # conducts early in the ramp. With the filters in, nothing draws that charge
 # back within a run. Short runs measure each line over their last 4 ns and
-# preset the capacitors that much lower, until both lines start within
-# 0.05 mV of their levels; the offset depends a little on the preset, so
-# this takes two or three runs.
+# preset the capacitors lower, until both lines start within 0.05 mV of
+# their levels. A line moves by less than its shift, because part of the
+# shift goes back through the bypass early in the ramp (at ff with the
+# preset low, by about 0.82 of it), so after the first run each shift takes
+# the secant of the last two runs, which settles in three or four runs.
 set loop_line_tolerance 0.05e-3
+set loop_line_runs 6
 proc bias_filter_shifts {setup ndiv band vd common scale tag} {
-    global loop_line_tolerance
+    global loop_line_tolerance loop_line_runs
     set levels [bias_filter_levels $setup $band $vd $common "" idle "" low]
     set shifts [dict create vbp 0.0 vbn_cons 0.0]
-    foreach attempt {1 2 3 4} {
+    set previous {}
+    for {set attempt 1} {$attempt <= $loop_line_runs} {incr attempt} {
         set table [loop_spice $setup loop_lines$attempt$tag [loop_deck $setup $ndiv $band $vd $common 1 1 8e-9 $scale $shifts] \
             "v(xpll.ph0p) v(xpll.ph0n) v(xpll.xvco.vbp) v(xpll.xvco.vbn_cons)"]
         set times [dict get $table time]
         set worst 0.0
+        set errors {}
         foreach line {vbp vbn_cons} {
             set error [expr {[measure::window_mean $times [dict get $table v(xpll.xvco.$line)] 4e-9 8e-9] - [dict get $levels $line]}]
-            dict set shifts $line [expr {[dict get $shifts $line] + $error}]
+            dict set errors $line $error
             set worst [expr {max($worst, abs($error))}]
             puts stderr [format "loop start %d: %s settles %+.4f mV from its level %.5f V after the supply ramp" \
                 $attempt $line [expr {$error * 1e3}] [dict get $levels $line]]
@@ -100,8 +105,27 @@ proc bias_filter_shifts {setup ndiv band vd common scale tag} {
         if {$worst <= $loop_line_tolerance} {
             return $shifts
         }
+        # Next shifts: the secant of the last two runs where it is sound,
+        # else the error itself
+        set next $shifts
+        foreach line {vbp vbn_cons} {
+            set error [dict get $errors $line]
+            set step $error
+            if {$previous ne ""} {
+                set moved [expr {[dict get $shifts $line] - [dict get $previous shifts $line]}]
+                if {$moved != 0.0} {
+                    set gain [expr {([dict get $previous errors $line] - $error) / $moved}]
+                    if {$gain > 0.2 && $gain < 2.0} {
+                        set step [expr {$error / $gain}]
+                    }
+                }
+            }
+            dict set next $line [expr {[dict get $shifts $line] + $step}]
+        }
+        set previous [dict create shifts $shifts errors $errors]
+        set shifts $next
     }
-    error [format "the bias filter lines still start %.3f mV from their levels after 4 runs" [expr {$worst * 1e3}]]
+    error [format "the bias filter lines still start %.3f mV from their levels after %d runs" [expr {$worst * 1e3}] $loop_line_runs]
 }
 
 # The loop's lock point at a control voltage and filter common mode: the

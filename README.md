@@ -2,7 +2,7 @@
 
 Quasip is the core clock PLL of a many-core accelerator on the ASAP7 predictive PDK. It multiplies a 250 MHz reference by N = 10, 12, 14, 16 or 18 to give 2.5 to 4.5 GHz at 0.7 V. The loop is self-biased in the manner of Maneatis: a second, identical charge pump injects into the bias generator's mirror diodes, so the filter resistor is the steering pair's 1/gm and the bandwidth follows the reference. The oscillator is a four-stage differential delay-interpolation ring whose fast and slow paths share one symmetric load, so the swing stays fixed while the control voltage steers current between them. A 3-bit band code scales the band current through seven thermometer slices, and load slices on two gate lines follow the band.
 
-The band current and the replica's swing come from one unit current, Iu = (vdd - vlowref) / Rref, so the stage delay goes as Rref C / k for band code k and the frequency at a fixed code barely moves with temperature. The first pump is pulsed: each tail reaches the filter only while `up` or `dn` is high and goes to a dump node held at that output's voltage between pulses, and the two common-mode sources are chopped every reference cycle. The second pump dumps into the opposite diode, so its tails stay on. The pump ratios come from the phase-domain model in `model/`.
+The band current and the replica's swing come from one unit current, 4 Iu = (vdd - vlowref) / Rref, so the stage delay goes as Rref C / k for band code k. The ring, its bias generator and the second pump are sized for jitter: every ring-facing device has ten times the fins of the stage as first drawn and Rref is a tenth, so the ring and bias draw about 6 to 13 mA over the bands, while the first pump's bias mirrors keep their fins so that Icp1, and with it the loop's damping and bandwidth, stays where the model put it (`doc/notes/ring-scaling.md`). The two bias lines that carry only DC in lock, the loads' gate line `vbp` and the constant-delay buffers' tail line `vbn_cons`, reach the ring through RC filters (5 Mohm and 10 pF, 2 Mohm and 10 pF) that switches bypass, and copies of the servo amplifier and buffer bias boost, while `preset` is high, so that the lines settle quickly while the band is searched (`doc/notes/bias-line-filters.md`). The steering lines, which carry the control, are not filtered. The first pump is pulsed: each tail reaches the filter only while `up` or `dn` is high and goes to a dump node held at that output's voltage between pulses, and the two common-mode sources are chopped every reference cycle. The second pump is the same cell with both chop inputs tied high, which turns its chopped sources off and its dump sources on; it dumps into the opposite diode, so its tails stay on. The pump ratios come from the phase-domain model in `model/`.
 
 This is a pre-layout design. Every figure below comes either from the schematic (exported leaves with 0.15 fF on every net, simulated in ngspice with the kit's BSIM-CMG models) or from the model fed with schematic measurements, as its row says.
 
@@ -39,6 +39,8 @@ The model runs in `build/venv`, which `make venv` fills from the pinned `model/r
 | `make logic` | The control logic's bench (synthesis, 54 cases around the loop model, reset test) through `signoff sim` |
 | `make coldstart` | Cold start and calibration of the logic on the model at every corner and N, written to `doc/results/coldstart.md` |
 | `make dividers`, `make pumps` | The divider, buffer, pump and detector testbenches at the corners and crossings (not part of CI) |
+| `make jitter-check` | The transient check of the ring's phase-noise estimate at ss, two seeds, written to `doc/results/jitter-check.md` (about an hour, not part of CI) |
+| `make ring-noise SECTION=after` | Each device's share of one ring stage's noise at ss, written to `doc/results/ring-noise.md` (not part of CI) |
 | `make model-test` | The model's unit tests alone |
 
 Every sign-off run writes its decks and logs under `build/signoff/`.

@@ -76,7 +76,7 @@ When `preset` falls, the bypass switches put -0.06 mV on vbp and -0.34 mV on vbn
 | Common-mode reference, steering pair, `outbuf_block` | high through 1 kohm | Ib, the steering pair and vbias do not pass a filter |
 | Noise deck of the jitter estimate | tied low | It models lock |
 | `pfdcp`, `pfd_block`, `cp_block`, the lock common mode and the settling run | the sequencer's own waveform | Where the filter's preset follows the sequencer, the generator shares it. A run that opens the filter's preset from the start holds the generator's preset high until the detector is enabled, and a run whose detector stays off holds it high throughout. The filtered lines bias only the ring's load in these benches, so no pump figure depends on it. |
-| `loop` | low, as the sequencer leaves it in ACQUIRING | The filter capacitors and both sides of each bypass start at the levels of the same operating point, and the run refuses a drift of either line by more than 0.5 mV from its first reference cycle to its last |
+| `loop` | low, as the sequencer leaves it in ACQUIRING | The filter capacitors and both sides of each bypass start at the levels of an operating point of the generator at the same band and control with its preset low, less the shift that the supply ramp adds, and the run refuses a drift of either line by more than 0.5 mV from its first reference cycle to its last |
 
 ## Attempts
 Every row but the last is a scratch run of the model bench's noise deck at the ss operating point of the run on 799ac7d (band 7, vd +0.0074 V, that run's line gains, ISF and stage tables), with the model on the result, schematic-fed estimate. Figures are in ps. The lock-state power is that of 799ac7d in every row but D1, because the filters carry no DC.
@@ -115,8 +115,9 @@ Two failures then showed in the transistor loop at tt, N = 18 (`signoff sim sign
 |---|---|---|---|
 | merge of the filters on the scaled ring, Rvbp 5 Mohm, Cvbpf 10 pF, Cvbp 1 pF | | spread 4.59 ps, drift -4.58 ps, `step_error_pct` 15.5 | not locked: the phase fell only from +9.6 to +2.3 ps between cycles 10 and 36 |
 | commit 4cdbf0e | Cvbp 200 fF | the phase crossed zero at cycle 16 and went on to -2.6 ps at cycle 34 | not locked |
-| commit c7e6969 | Rvbp 500 kohm, Cvbpf 100 pF | see below | |
+| commit c7e6969 | Rvbp 500 kohm, Cvbpf 100 pF | spread 1.55 ps, drift -1.11 ps, `step_error_pct` 4.9 | not locked, and not kept: see below |
+| commit 316b0e7 | Rvbp 5 Mohm and Cvbpf 10 pF again; the bench starts the filters at the generator's levels with its preset low | LOOP_TT_RESULT | |
 
 The first: the swing servo's output, on `Cvbp` at 1 pF, took about 40 ns after the supply ramp to settle (from 0.49 V at 10 ns to 0.314 V, a time constant of about 12 ns, in an 80 ns free-running run of the loop deck with the detector off). While it settled it pushed charge through Rvbp onto the filtered line, which moved by +34 uV, and with vbp1 and vbp2, which follow it, that slowed the ring by 2.1 MHz over the loop's first cycles; the unfiltered design settles within a few nanoseconds. `Cvbp` is now 200 fF, which puts the servo's output pole five times higher, still far above the filter's pole, and the output settles within about 10 ns.
 
-The second: the bench starts the filtered line at the level of an operating point of the bias generator with the ring's gates as a held load. In the run the switching ring drew about 1.7 nA less than the servo's output supplied through Rvbp, so the line drifted by 0.17 mV/us (-1.65 uV every 10 ns over the whole run), and the ring by about +9 MHz/us, which the loop tracked with a phase that drifted by about -0.1 ps a cycle. In lock the servo brings the line to its level over its time constant of about 3 us, but a transistor run is far shorter. The drift goes as that current over Cvbpf, so Cvbpf is now 100 pF and Rvbp 500 kohm, the same corner: the drift is ten times smaller, the level in lock differs from the operating point's by a tenth as much, and the filter's own noise above its corner, sqrt(4kT/R) / (2 pi f C), falls by sqrt(10). The capacitor is the largest device of the generator, about the size of one side of the loop filter.
+The second: the bench started the filtered lines at the levels of an operating point of the bias generator with its preset high, as the search leaves them. In lock the preset is low, the boost copies are off and the servo's offset differs, so the servo pulled the line toward its level in lock through Rvbp: it drifted by 0.17 mV/us (-1.65 uV every 10 ns over the whole run), about 1.7 nA into Cvbpf, and the ring by about +9 MHz/us, which the loop tracked with a phase that drifted by about -0.1 ps a cycle. In lock the servo brings the line to its level over its time constant of about 3 us, but a transistor run is far shorter. Ten times the capacitor at a tenth of the resistor (commit c7e6969) cut the drift to 0.04 mV/us and the phase drift to -1.11 ps over the last 20 cycles, still over the 1 ps bound, and it broke the oscillator bench's cold start (the ring and bias current had not settled within the run's 40 ns at tt and ff) and the ISF run at ss (the crossings slipped against the half-period grid), both of which settle the filtered line through the bypass. That change is not kept. Instead the loop bench now starts both sides of each filter at the generator's levels with its preset low, as in lock, and the settling run that finds those levels raises the preset with the supply, so that the filtered lines settle through their bypass before the operating point.
