@@ -12,14 +12,13 @@ set jitter_lead 4
 
 # Bias-line sensitivity run: step on each line, its first and last unstepped
 # windows, settling after each change and the span whose frequency is taken.
-# At ff, at the ring's scale of ten, the one-sided slopes of a line parted
-# by 10 to 16 % of the largest gain with steps of 0.3 to 1 mV after 0.3 ns
-# of settling, by about as much at every step, so the parting came from
-# the ring's settling after each step rather than from the lines' curvature;
-# so each window settles for 0.8 ns. 6 ns of lead, because with 1.5 and 3 ns
-# the held ring drifted by 1.1 and 0.52 MHz between its unstepped windows
-# at ff, and with 6 ns by 0.04 MHz.
-set jitter_line_step 0.5e-3
+# At the ring's scale of ten the held ring drifts by about 1 MHz over this
+# run at ff, and its frequency is curved in vbn_cons there, by about
+# 5e12 Hz/V^2; the model refuses a drift above 5 % of the largest gain
+# times the step and one-sided slopes more than 10 % of it apart, so the
+# step must lie between about 0.55 and 0.7 mV at ff. 0.6 mV. Each window
+# settles for 0.8 ns after 6 ns of lead.
+set jitter_line_step 0.6e-3
 set jitter_line_lead 6e-9
 set jitter_line_settle 0.8e-9
 set jitter_line_window 0.7e-9

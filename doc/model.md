@@ -157,11 +157,11 @@ The bias generator and the second pump give L = S_f / (2 f²), with S_f their fr
 
 The bias generator drives six lines into every ring stage: the tails of the fast and slow paths (vbn_fast and vbn_slow, the mirror diodes), the tails of the constant-delay buffers (vbn_cons), the bias halves of the symmetric loads (vbp, set by the replica servo), and the two band load slices (vbp1 and vbp2, which are vbp passed through a switch when their band bit is set, else vdd). One noise source in the generator usually moves several lines at once. A rise of the band current, for example, raises both diode lines, while the replica servo lowers vbp to hold the swing, and the ring speeds up through both. The reference branch sets the band current and the swing alike through Iu, so its noise moves the lines in ways that largely cancel in the stage delay. The estimate therefore takes the frequency noise of all six lines together, with every correlation kept, in three steps.
 
-First, one transient gives the ring's partial derivative of f0 on each line with the others held. The ring runs with its real loads, as in the oscillator bench, and the six lines and the loads' vbias are held by DC sources at their means over the last unkicked period of the ISF run. These sources are a measurement stimulus, like the ISF run's kicks. The ring starts during the run's first 6 ns, which hold the 1 ns supply ramp, and then each line is stepped in turn by +0.5 mV and by -0.5 mV while the other lines stay at their means. Each window is 1.5 ns long, and the frequency is taken over its last 0.7 ns, after 0.8 ns (3.6 periods at 4.5 GHz) of settling, as the mean of the rise-to-rise and fall-to-fall frequencies of ph0p - ph0n. An unstepped window comes first and another last. The maximum step is a fiftieth of the ISF run's period. A held ring has no slow bias loop, and in a development run at ss its period settled within 0.2 % of the step's frequency change in the first whole period after a step. The gain of each line is the central difference, and its slopes above and below the mean check that the response is linear:
+First, one transient gives the ring's partial derivative of f0 on each line with the others held. The ring runs with its real loads, as in the oscillator bench, and the six lines and the loads' vbias are held by DC sources at their means over the last unkicked period of the ISF run. These sources are a measurement stimulus, like the ISF run's kicks. The ring starts during the run's first 6 ns, which hold the 1 ns supply ramp, and then each line is stepped in turn by +0.6 mV and by -0.6 mV while the other lines stay at their means. Each window is 1.5 ns long, and the frequency is taken over its last 0.7 ns, after 0.8 ns (3.6 periods at 4.5 GHz) of settling, as the mean of the rise-to-rise and fall-to-fall frequencies of ph0p - ph0n. An unstepped window comes first and another last. The maximum step is a fiftieth of the ISF run's period. A held ring has no slow bias loop, and in a development run at ss its period settled within 0.2 % of the step's frequency change in the first whole period after a step. The gain of each line is the central difference, and its slopes above and below the mean check that the response is linear:
 
-    g = (f(+0.5 mV) - f(-0.5 mV)) / 1 mV
+    g = (f(+0.6 mV) - f(-0.6 mV)) / 1.2 mV
 
-The model refuses the gains when a line's two slopes differ by more than 10 % of the largest gain, or when the two unstepped windows differ by more than 5 % of the largest gain times the step. A first development run at ss with 3 mV steps, 3 ns of lead, 1 ns windows after the same settling and a maximum step of a hundredth of the period took 58 s and gave every gain within 0.3 % of those of the same run with the shorter windows, which takes 25 s. The steps were then made 2 mV, because at ff 3 mV gave vbn_fast slopes of 44.65 and 40.22 GHz/V, 10.1 % of the largest gain apart, and the model refused them; and then 1 mV, because with the ring scaled ten times 2 mV gave vbn_cons slopes of -14.64 and -16.37 GHz/V at ss, 11.1 % of the largest gain apart; and then the run was changed three times at ff, where 1 mV steps after 1.5 ns of lead parted the slopes of vbn_cons by 16.1 % of the largest gain (-33.48 and -39.36 GHz/V), 0.5 mV after 3 ns by 10.2 %, and 0.3 mV after 6 ns by up to 13.7 % on other lines, with the parting's sign changing from line to line. A parting that does not shrink with the step comes from the ring's settling after each step, not from the lines' curvature, so each window now settles for 0.8 ns instead of 0.3 ns, with 0.5 mV steps and 6 ns of lead, after which the held ring drifted by only 0.04 MHz between its unstepped windows at ff (1.1 MHz with 1.5 ns). The lines also bias tails near weak inversion, where a step of a few millivolts moves the current by several percent and parts the one-sided slopes in proportion to the step, while the central difference stays within a fraction of a percent of the small-signal gain. A line at vdd, such as a band slice that is off, is stepped in the same way, and its gain is near zero.
+The model refuses the gains when a line's two slopes differ by more than 10 % of the largest gain, or when the two unstepped windows differ by more than 5 % of the largest gain times the step. A first development run at ss with 3 mV steps, 3 ns of lead, 1 ns windows after the same settling and a maximum step of a hundredth of the period took 58 s and gave every gain within 0.3 % of those of the same run with the shorter windows, which takes 25 s. The steps were then made 2 mV, because at ff 3 mV gave vbn_fast slopes of 44.65 and 40.22 GHz/V, 10.1 % of the largest gain apart, and the model refused them; and then 1 mV, because with the ring scaled ten times 2 mV gave vbn_cons slopes of -14.64 and -16.37 GHz/V at ss, 11.1 % of the largest gain apart; and then the run was changed three times at ff, where 1 mV steps after 1.5 ns of lead parted the slopes of vbn_cons by 16.1 % of the largest gain (-33.48 and -39.36 GHz/V), 0.5 mV after 3 ns by 10.2 %, and 0.3 mV after 6 ns by up to 13.7 % on other lines, with the parting's sign changing from line to line. Each window's frequency turned out precise to about 0.1 MHz whether it settles for 0.3 or 0.8 ns, so the parting at ff is the curvature of the ring's frequency in vbn_cons, about 5e12 Hz/V², and the held ring drifts by about 1 MHz over the run there. The model's two bounds then leave a step between about 0.55 and 0.7 mV at ff: 0.6 mV, with 6 ns of lead and 0.8 ns of settling a window. The lines also bias tails near weak inversion, where a step of a few millivolts moves the current by several percent and parts the one-sided slopes in proportion to the step, while the central difference stays within a fraction of a percent of the small-signal gain. A line at vdd, such as a band slice that is off, is stepped in the same way, and its gain is near zero.
 
 Second, one `.noise` analysis of the bias generator gives its frequency noise. The generator carries the ring's load on its lines (`ring_bias_load`, the four stages' gates lumped into one device a line) and the idle second pump on its diodes, as in lock, with its control held at the operating point and its `preset` tied low, so that its bias filters on vbp and vbn_cons are in. A linear controlled source sums the six line voltages weighted by their gains, and its output is the ring's frequency in MHz. The source is noiseless and draws no current, so it is a probe and not a block. Its output density S_f in Hz²/Hz is the generator's frequency noise with every correlation between the lines kept. A second generator without the second pump, on its own lines and probe, gives the generator alone, and the second pump's share is the difference, as for the other sources. The output is taken at the offset itself, so the generator's and the servo's own frequency response are kept, while the ring follows its lines with its DC gain, which holds for offsets far below f0.
 
@@ -237,7 +237,7 @@ These figures come from a `signoff sim` run of the model bench at ss on the benc
 
 The bias generator's two terms of 4.71 and 25.66 ps (26.09 ps together) become one of 14.91 ps. The older common-mode term referred the noise to a current into both diodes and took the replica servo's response to such a current. Most of that noise comes from the reference branch, which also sets the replica's swing through Iu, so the servo's response to it cancels much of the change in the tails. The second pump's term rises from 1.54 to 3.49 ps, because its tails' noise enters both diodes alike as well as between them, and only the part between them was counted before. Without the loop, the bias generator and the second pump give -63.1 dBc/Hz at 1 MHz, 3.6 dB above the ring. The estimate still misses the 4 ps row at ss by almost five times. Runs of the same bench on 127850c at tt and ff give `rj_ps` of 20.43 and 20.37 ps, of which the bias generator gives 16.90 and 17.27 ps and the second pump 5.63 and 6.71 ps, and their cross-checks agree within 0.1 and 0.3 %. The reference branch cancels less well there: `Nsd` gives 22.8 % of the bias generator's frequency noise at 10 MHz at tt and 20.6 % at ff.
 
-The ring's gains on its bias lines, from 0.5 mV steps, are:
+The ring's gains on its bias lines, from 0.6 mV steps, are:
 
 | Line | Mean | df/dV (GHz/V) | Above (GHz/V) | Below (GHz/V) | `rj_line_..._ps` |
 |---|---|---|---|---|---|
