@@ -6,7 +6,7 @@
 # settling_longest cycles) and a short transistor run started at the lock
 # point serve in its place
 proc lock_rules {} {
-    return [dict create window 20 spread 4e-12 drift 1e-12 step 30e-12 longest 60 frequency 0.1e6 probes 3 \
+    return [dict create window 20 spread 4e-12 drift 1e-12 step 30e-12 longest 60 frequency 0.1e6 probes 4 \
         drift_margin 0.75 settling_longest 200 short 10]
 }
 
@@ -38,7 +38,18 @@ proc loop_runs {setup ndiv band kv lock rules scale {fixed ""}} {
         if {abs($miss) <= [dict get $rules frequency] || $attempt == [dict get $rules probes]} {
             break
         }
-        set vd [expr {$vd - $miss / $kv}]
+        # Newton's step on the oscillator's gain, then the secant of the
+        # last two probes, which holds the tuning curve's bend
+        set gain $kv
+        if {$attempt > 1 && $vd != $previous_vd} {
+            set secant [expr {($miss - $previous_miss) / ($vd - $previous_vd)}]
+            if {$secant * $kv > 0.0} {
+                set gain $secant
+            }
+        }
+        set previous_vd $vd
+        set previous_miss $miss
+        set vd [expr {$vd - $miss / $gain}]
     }
     set frequency_error [expr {$frequency - $ndiv * 250e6}]
     puts stderr [format "loop start: frequency error %+.4f MHz from N f_ref" [expr {$frequency_error / 1e6}]]
