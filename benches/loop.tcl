@@ -23,7 +23,7 @@ proc loop_runs {setup ndiv band kv lock rules scale {fixed ""}} {
     set tag [expr {$scale == 1.0 ? "" : "_step[format %.2f $scale]"}]
     set vd [dict get $lock vd]
     set common [dict get $lock common]
-    lassign [bias_filter_shifts $setup $ndiv $band $vd $common $scale $tag] shifts start_levels
+    set shifts [bias_filter_shifts $setup $ndiv $band $vd $common $scale $tag]
     for {set attempt 1} {1} {incr attempt} {
         set table [loop_spice $setup loop_probe$attempt$tag [loop_deck $setup $ndiv $band $vd $common 1 1 16e-9 $scale $shifts] \
             "v(fb) v(xpll.ph0p) v(xpll.ph0n)"]
@@ -78,74 +78,65 @@ proc loop_runs {setup ndiv band kv lock rules scale {fixed ""}} {
         [loop_deck $setup $ndiv $band $vd $common $enable_at $ref_delay $stop $scale $shifts] \
         "v(ref) v(fb) v(vcp) v(vcn) i(vsupply) v(xpll.xvco.vbp) v(xpll.xvco.vbn_cons)"]
     puts stderr "loop run took [expr {[clock seconds] - $started}] s for $cycles cycles"
-    dict set lock levels $start_levels
+    dict set lock levels [bias_filter_levels $setup $band $vd $common]
     return [list $table $frequency_error $lock]
 }
 
-# Presets of the bias filter lines for a loop run, and the levels that the
-# run's lines are then held to. While the supply ramps, the ring's outputs
-# rise and pull the filtered lines through their loads' gate capacitance,
-# and the bypass still conducts early in the ramp; with the filters in,
-# nothing draws that charge back within a run. Short runs with the detector
-# off measure each line and shift the presets until both start where they
-# stay:
-# - vbn_cons sits behind its RC alone, so its mean over 4 to 8 ns must lie
-#   within 0.05 mV of the generator's operating point with the preset low;
-# - vbp is held by the swing servo through Rvbp, and the switching ring's
-#   gates draw a few nanoamperes more or less from it than the operating
-#   point's held load, so at the operating point's level the line drifts,
-#   by about 0.25 mV/us at tt, toward a level in lock that the servo
-#   reaches only over microseconds. Its slope over 14 to 24 ns, after the
-#   servo's output has settled, must be within 0.01 mV/us of zero (about
-#   0.6 MHz/us of the ring at tt, which the loop follows well inside its
-#   lock bounds); the first step takes the servo's time constant in lock,
-#   about 3 us, and later steps the secant of the last two runs.
-# Returns the shifts and the levels: vbp's mean over 14 to 24 ns of the
-# last run, and vbn_cons's operating point.
+# Offset of each bias filter line at the start of a loop run. While the
+# supply ramps, the ring's outputs rise and pull the filtered lines through
+# its loads' gate capacitance, by about 4 mV on vbp at tt, and the bypass,
+# whose gate sits above the negative start of the vdd-referred side, still
+# conducts early in the ramp. With the filters in, nothing draws that charge
+# back within a run. Short runs measure each line over their last 4 ns and
+# preset the capacitors lower, until both lines start within 0.05 mV of
+# their levels. A line moves by less than its shift, because part of the
+# shift goes back through the bypass early in the ramp (at ff by about 0.82
+# of it), so after the first run each shift takes
+# the secant of the last two runs, which settles in three or four runs.
 set loop_line_tolerance 0.05e-3
-set loop_line_slope 10.0
 set loop_line_runs 6
-set loop_line_stop 24e-9
-set loop_servo_time 3e-6
 proc bias_filter_shifts {setup ndiv band vd common scale tag} {
-    global loop_line_tolerance loop_line_slope loop_line_runs loop_line_stop loop_servo_time
-    set levels [bias_filter_levels $setup $band $vd $common "" idle "" low]
+    global loop_line_tolerance loop_line_runs
+    set levels [bias_filter_levels $setup $band $vd $common]
     set shifts [dict create vbp 0.0 vbn_cons 0.0]
     set previous {}
     for {set attempt 1} {$attempt <= $loop_line_runs} {incr attempt} {
-        set table [loop_spice $setup loop_lines$attempt$tag [loop_deck $setup $ndiv $band $vd $common 1 1 $loop_line_stop $scale $shifts] \
+        set table [loop_spice $setup loop_lines$attempt$tag [loop_deck $setup $ndiv $band $vd $common 1 1 8e-9 $scale $shifts] \
             "v(xpll.ph0p) v(xpll.ph0n) v(xpll.xvco.vbp) v(xpll.xvco.vbn_cons)"]
         set times [dict get $table time]
-        set cons [dict get $table v(xpll.xvco.vbn_cons)]
-        set load [dict get $table v(xpll.xvco.vbp)]
-        set error [expr {[measure::window_mean $times $cons 4e-9 8e-9] - [dict get $levels vbn_cons]}]
-        set early [measure::window_mean $times $load 14e-9 18e-9]
-        set late [measure::window_mean $times $load 20e-9 24e-9]
-        set slope [expr {($late - $early) / 6e-9}]
-        set held [measure::window_mean $times $load 14e-9 24e-9]
-        puts stderr [format "loop start %d: vbn_cons settles %+.4f mV from its level %.5f V; vbp settles at %.5f V and moves %+.4f mV/us" \
-            $attempt [expr {$error * 1e3}] [dict get $levels vbn_cons] $held [expr {$slope * 1e-3}]]
-        if {abs($error) <= $loop_line_tolerance && abs($slope) <= $loop_line_slope} {
-            return [list $shifts [dict create vbp $held vbn_cons [dict get $levels vbn_cons]]]
+        set worst 0.0
+        set errors {}
+        foreach line {vbp vbn_cons} {
+            set error [expr {[measure::window_mean $times [dict get $table v(xpll.xvco.$line)] 4e-9 8e-9] - [dict get $levels $line]}]
+            dict set errors $line $error
+            set worst [expr {max($worst, abs($error))}]
+            puts stderr [format "loop start %d: %s settles %+.4f mV from its level %.5f V after the supply ramp" \
+                $attempt $line [expr {$error * 1e3}] [dict get $levels $line]]
         }
+        if {$worst <= $loop_line_tolerance} {
+            return $shifts
+        }
+        # Next shifts: the secant of the last two runs where it is sound,
+        # else the error itself
         set next $shifts
-        dict set next vbn_cons [expr {[dict get $shifts vbn_cons] + $error}]
-        # A higher shift starts vbp lower, below its level in lock, so the
-        # slope rises with the shift
-        set step [expr {-$slope * $loop_servo_time}]
-        if {$previous ne ""} {
-            set moved [expr {[dict get $shifts vbp] - [dict get $previous shift]}]
-            set change [expr {$slope - [dict get $previous slope]}]
-            if {$moved != 0.0 && $change / $moved > 0.0} {
-                set step [expr {-$slope * $moved / $change}]
+        foreach line {vbp vbn_cons} {
+            set error [dict get $errors $line]
+            set step $error
+            if {$previous ne ""} {
+                set moved [expr {[dict get $shifts $line] - [dict get $previous shifts $line]}]
+                if {$moved != 0.0} {
+                    set gain [expr {([dict get $previous errors $line] - $error) / $moved}]
+                    if {$gain > 0.2 && $gain < 2.0} {
+                        set step [expr {$error / $gain}]
+                    }
+                }
             }
+            dict set next $line [expr {[dict get $shifts $line] + $step}]
         }
-        dict set next vbp [expr {[dict get $shifts vbp] + $step}]
-        set previous [dict create shift [dict get $shifts vbp] slope $slope]
+        set previous [dict create shifts $shifts errors $errors]
         set shifts $next
     }
-    error [format "the bias filter lines do not settle in %d runs: vbn_cons starts %.4f mV from its level and vbp moves %.4f mV/us" \
-        $loop_line_runs [expr {$error * 1e3}] [expr {$slope * 1e-3}]]
+    error [format "the bias filter lines still start %.3f mV from their levels after %d runs" [expr {$worst * 1e3}] $loop_line_runs]
 }
 
 # The loop's lock point at a control voltage and filter common mode: the
@@ -185,16 +176,14 @@ proc loop_spice {setup name deck vectors} {
 }
 
 # Whole transistor loop deck. The run starts in ACQUIRING with the preset
-# low, so the bias filters are in from the start; both sides of each filter
+# low and the bias generator's preset high, as the logic holds them until it
+# claims lock, so the bias filters are bypassed; both sides of each filter
 # start at the levels that the bias generator settles to with its preset
-# low at the same band and control, as in lock, less the shifts that the
-# supply ramp adds. The levels with the preset high, as the search leaves
-# them, differ by the boost copies' offset, and the servo then moves the
-# filtered line toward its level in lock over microseconds, which drifts
-# the ring through a whole run.
+# high at the same band and control, less the shifts that the supply ramp
+# adds.
 proc loop_deck {setup ndiv band vd common enable_at ref_delay stop {scale 1.0} {shifts {}}} {
     set select [expr {$ndiv / 2 - 5}]
-    set levels [bias_filter_levels $setup $band $vd $common "" idle "" low]
+    set levels [bias_filter_levels $setup $band $vd $common]
     dict for {line shift} $shifts {
         set side [dict get {vbp vbp_servo vbn_cons cons_diode} $line]
         dict set levels $line [expr {[dict get $levels $line] - $shift}]
@@ -206,7 +195,8 @@ proc loop_deck {setup ndiv band vd common enable_at ref_delay stop {scale 1.0} {
 vreference refsource 0 pulse(0 {vdd} $ref_delay 20p 20p 1.98n 4n)
 rreference refsource ref 1k
 [driven enable [rising $enable_at]]rpreset preset 0 1k
-xpll ref enable preset nsel0 nsel1 nsel2 band0 band1 band2 clkp clkn fb vcp vcn vdd 0 quasip_pll
+xpll ref enable preset bias_preset nsel0 nsel1 nsel2 band0 band1 band2 clkp clkn fb vcp vcn vdd 0 quasip_pll
+rbiaspreset bias_preset vdd 1k
 cspinep clkp 0 40f
 cspinen clkn 0 40f
 [filter_start $common $vd][bias_filter_start xpll.xvco $levels [dict get $setup vdd]].tran 2p $stop 0 [format %.3gp [expr {$scale * 1e12 / (50.0 * 4.5e9)}]]

@@ -90,13 +90,13 @@ vsupply vdd 0 pwl(0 0 1n {vdd})
 
 # Blocks of the bench, with the four ring stages' tails and loads on the
 # bias lines. The second pump has both chop inputs tied high, which turns
-# its chopped sources off and its dump sources on, as in the loop. The bias
-# generator's preset shares the filter's preset, as in the loop, unless
-# release gives the time at which the sequencer would
-# enter ACQUIRING (never for a detector that stays off): a run that opens
-# the filter's preset from the start, to hold a control voltage, still
-# holds the bias filters bypassed until then. The filtered lines bias only
-# the ring's load here, so no pump figure depends on that choice.
+# its chopped sources off and its dump sources on, as in the loop. Without
+# release the bias generator's preset shares the filter's preset; with
+# release, the time at which the sequencer would enter ACQUIRING (or never,
+# for a detector that stays off), the generator's preset stays high
+# throughout, because the logic holds the bias filters bypassed until it
+# claims lock, which no run here reaches. The filtered lines bias only the
+# ring's load here, so no pump figure depends on that choice.
 proc pfdcp_blocks {setup band {detector 1} {release ""}} {
     set text [band_levels $band]
     if {$detector} {
@@ -112,10 +112,8 @@ xfilter vcp vcn dumpp dumpn vcmref preset vbn_cp1 vdd 0 lpf_filter
 xbias vcp vcn vbn_fast vbn_slow vbn_cons vbp vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vbp1 vbp2 band0 band1 band2 [expr {$release eq "" ? "preset" : "biaspreset"}] kick sense vcmref vdd 0 biasgen_bias
 xstart kick sense vdd 0 startup_start
 "
-    if {$release eq "never"} {
+    if {$release ne ""} {
         append text "rbiaspreset biaspreset vdd 1k\n"
-    } elseif {$release ne ""} {
-        append text [driven biaspreset "pwl(0 {vdd} $release {vdd} [expr {$release + 20e-12}] 0)"]
     }
     append text [ring_bias_load $setup]
     return $text

@@ -17,6 +17,7 @@ module quasip_ctrl #(
     // To the analog blocks
     output logic       enable,
     output logic       preset,
+    output logic       bias_preset,
     output logic [2:0] band,
     output logic [2:0] nsel,
 
@@ -101,7 +102,7 @@ module quasip_ctrl #(
     sequencer #(.WAIT(WAIT)) control (
         .clk(ref_clk), .rst_n, .run, .restart, .band_force, .band_set, .auto_recal,
         .search_band, .search_busy, .search_done, .locked, .lost, .timeout,
-        .search_start, .lock_run, .enable, .preset, .band, .state, .fail
+        .search_start, .lock_run, .enable, .preset, .bias_preset, .band, .state, .fail
     );
 
     // The duty-cycle sensor is not built; hold its inputs idle

@@ -20,6 +20,7 @@ module sequencer #(
     output logic       lock_run,
     output logic       enable,
     output logic       preset,
+    output logic       bias_preset,
     output logic [2:0] band,
     output logic [2:0] state,
     output logic       fail
@@ -125,6 +126,10 @@ module sequencer #(
     always_comb begin
         enable   = current == ACQUIRING || current == LOCKED;
         preset   = !enable;
+        // The bias generator's line filters stay bypassed until the lock
+        // detector has claimed lock, so that acquisition and every band
+        // change see the lines settle within nanoseconds
+        bias_preset = current != LOCKED;
         lock_run = enable;
         band     = current == SEARCHING ? search_band : kept;
     end

@@ -23,13 +23,15 @@ xdummy_buf3 ph3p ph3n vss tap_dummy nfin=3
 * Whole loop. Pump 1 charges the filter; pump 2 drives the mirror diodes
 * of the bias generator, which is the loop's proportional path. Both chop
 * inputs of pump 2 are tied high, which turns its chopped sources off and
-* its dump sources on.
-.subckt quasip_pll ref enable preset nsel0 nsel1 nsel2 band0 band1 band2 clkp clkn fb vcp vcn vdd vss
+* its dump sources on. The filter's preset and the bias generator's preset
+* are separate: the logic holds the bias filters bypassed until it claims
+* lock.
+.subckt quasip_pll ref enable preset bias_preset nsel0 nsel1 nsel2 band0 band1 band2 clkp clkn fb vcp vcn vdd vss
 xpfd ref fb enable up upb dn dnb chop chopb vdd vss pfd
 xpump1 up upb dn dnb chop chopb vcp vcn dumpp dumpn vbn_cp1 vbp_cp vdd vss cp
 xpump2 up upb dn dnb vdd vdd vbn_fast vbn_slow vbn_slow vbn_fast vbn_cp2 vbp_cp2 vdd vss cp
 xfilter vcp vcn dumpp dumpn vcmref preset vbn_cp1 vdd vss lpf
-xvco vcp vcn band0 band1 band2 preset ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n
+xvco vcp vcn band0 band1 band2 bias_preset ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n
 + vbn_fast vbn_slow vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vcmref vdd vss vco
 xloads ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n enable clkp clkn half vbias vdd vss ring_loads
 xcounter half nsel0 nsel1 nsel2 fb vdd vss tspc_div

@@ -17,6 +17,7 @@ module logic_tb;
     logic [7:0] rdata;
     logic       enable;
     logic       preset;
+    logic       bias_preset;
     logic [2:0] band;
     logic [2:0] nsel;
     logic       swap;
@@ -27,7 +28,7 @@ module logic_tb;
 
     quasip_ctrl dut (
         .ref_clk, .rst_n, .fb, .addr, .wdata, .write, .rdata,
-        .enable, .preset, .band, .nsel, .swap, .sample, .code
+        .enable, .preset, .bias_preset, .band, .nsel, .swap, .sample, .code
     );
 
     loop_model model (.enable, .preset, .band, .nsel, .ref_clk, .fb);
@@ -150,12 +151,15 @@ module logic_tb;
     bit     enabled_once;
     bit     broke_quiet;
     bit     false_lock;
+    bit     bias_open_early;
     int     lock_claims;
 
     always @(posedge ref_clk) begin
         if (rst_n) begin
             if (dut.state != ACQUIRING && dut.state != LOCKED && (enable || !preset))
                 broke_quiet = 1'b1;
+            if (bias_preset != (dut.state != LOCKED))
+                bias_open_early = 1'b1;
             if (enable && !enabled_once) begin
                 enabled_once = 1'b1;
                 enabled_cycle = cycle;
@@ -214,6 +218,8 @@ module logic_tb;
         real waited_s;
         check("quiet_until_acquire", !broke_quiet,
               "enable low and preset closed in every state before acquisition (R12, R30)");
+        check("bias_filters_in_lock_only", !bias_open_early,
+              "the bias filters' bypass closed in every state but LOCKED");
         if (enabled_once) begin
             waited_s = (enabled_cycle - run_cycle) / ref_hz;
             check("wait_before_detector", enabled_cycle - run_cycle >= 16 && waited_s >= settle_s(corner),
@@ -296,6 +302,7 @@ module logic_tb;
         lock_claims = 0;
         enabled_once = 1'b0;
         broke_quiet = 1'b0;
+        bias_open_early = 1'b0;
         false_lock = 1'b0;
         if (!$value$plusargs("case=%s", name)) $fatal(1, "no +case");
         if (!$value$plusargs("corner=%d", corner)) corner = 0;

@@ -16,6 +16,7 @@ module reset_tb;
     logic [7:0] rdata;
     logic       enable;
     logic       preset;
+    logic       bias_preset;
     logic [2:0] band;
     logic [2:0] nsel;
     logic       swap;
@@ -25,7 +26,7 @@ module reset_tb;
 
     quasip_ctrl dut (
         .ref_clk, .rst_n, .fb, .addr, .wdata, .write, .rdata,
-        .enable, .preset, .band, .nsel, .swap, .sample, .code
+        .enable, .preset, .bias_preset, .band, .nsel, .swap, .sample, .code
     );
 
     always #2000 ref_clk = !ref_clk;
@@ -33,10 +34,10 @@ module reset_tb;
     // Count the unknown bits of every output
     task automatic sample_outputs(input string when);
         logic [31:0] outputs;
-        outputs = {enable, preset, band, nsel, swap, sample, code};
+        outputs = {enable, preset, bias_preset, band, nsel, swap, sample, code};
         if ((^outputs) === 1'bx) begin
             $display("unknown %s outputs %b", when, outputs);
-            for (int i = 0; i < 18; i++) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknowns++;
+            for (int i = 0; i < 19; i++) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknowns++;
         end
         for (int where = 0; where < 8; where++) begin
             addr = 3'(where);

@@ -18,6 +18,7 @@ module search_tb;
     logic [7:0] rdata;
     logic       enable;
     logic       preset;
+    logic       bias_preset;
     logic [2:0] band;
     logic [2:0] nsel;
     logic       swap;
@@ -28,7 +29,7 @@ module search_tb;
 
     quasip_ctrl dut (
         .ref_clk, .rst_n, .fb, .addr, .wdata, .write, .rdata,
-        .enable, .preset, .band, .nsel, .swap, .sample, .code
+        .enable, .preset, .bias_preset, .band, .nsel, .swap, .sample, .code
     );
 
     always #2000 ref_clk = !ref_clk;
