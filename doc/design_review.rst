@@ -468,15 +468,21 @@ run time are the next piece of work, and each is listed in
        a bypass closed while the search runs; the steering lines, which
        carry the control, stay unfiltered.
      - ``random_jitter`` at ss by source and by line (``model`` bench).
-   * - S5
-     - A filtered bias line that a run starts away from its lock level
-       drifts for tens of microseconds and pulls the loop's phase along.
-     - moderate
-     - The loop bench starts both sides of each filter at the levels that
-       the bias generator settles to in lock, and refuses a run whose lines
-       start or drift more than the stated bound from them.
-     - ``loop`` at every corner and N; measurement tests of the drift bound.
    * - S6
+     - A filtered bias line that a run starts away from its level in lock
+       drifts for microseconds and pulls the loop's phase along, so a
+       transistor run with the filters in cannot show lock.
+     - moderate
+     - The logic holds the filters bypassed (``bias_preset``) in every state
+       but LOCKED, so acquisition sees the lines settle within nanoseconds;
+       the loop bench starts both sides of each filter at the generator's
+       levels and refuses a run whose lines start or drift more than 0.5 mV
+       from them (``doc/notes/bias-line-filters.md``).
+     - ``loop`` at every corner and N; logic bench check
+       ``bias_filters_in_lock_only``. The step into LOCKED, when the filters
+       come in, is not simulated at transistor level and is listed in
+       ``signoff/pending``.
+   * - S7
      - A start-up detector that draws current after start-up adds a large
        share of the unit current to the reference.
      - moderate

@@ -2,7 +2,7 @@
 
 Quasip is the core clock PLL of a many-core accelerator on the ASAP7 predictive PDK. It multiplies a 250 MHz reference by N = 10, 12, 14, 16 or 18 to give 2.5 to 4.5 GHz at 0.7 V. The loop is self-biased in the manner of Maneatis: a second, identical charge pump injects into the bias generator's mirror diodes, so the filter resistor is the steering pair's 1/gm and the bandwidth follows the reference. The oscillator is a four-stage differential delay-interpolation ring whose fast and slow paths share one symmetric load, so the swing stays fixed while the control voltage steers current between them. A 3-bit band code scales the band current through seven thermometer slices, and load slices on two gate lines follow the band.
 
-The band current and the replica's swing come from one unit current, 4 Iu = (vdd - vlowref) / Rref, so the stage delay goes as Rref C / k for band code k. The ring, its bias generator and the second pump are sized for jitter: every ring-facing device has ten times the fins of the stage as first drawn and Rref is a tenth, so the ring and bias draw about 6 to 13 mA over the bands, while the first pump's bias mirrors keep their fins so that Icp1, and with it the loop's damping and bandwidth, stays where the model put it (`doc/notes/ring-scaling.md`). The two bias lines that carry only DC in lock, the loads' gate line `vbp` and the constant-delay buffers' tail line `vbn_cons`, reach the ring through RC filters (5 Mohm and 10 pF, 2 Mohm and 10 pF) that switches bypass, and copies of the servo amplifier and buffer bias boost, while `preset` is high, so that the lines settle quickly while the band is searched (`doc/notes/bias-line-filters.md`). The steering lines, which carry the control, are not filtered. The first pump is pulsed: each tail reaches the filter only while `up` or `dn` is high and goes to a dump node held at that output's voltage between pulses, and the two common-mode sources are chopped every reference cycle. The second pump is the same cell with both chop inputs tied high, which turns its chopped sources off and its dump sources on; it dumps into the opposite diode, so its tails stay on. The pump ratios come from the phase-domain model in `model/`.
+The band current and the replica's swing come from one unit current, 4 Iu = (vdd - vlowref) / Rref, so the stage delay goes as Rref C / k for band code k. The ring, its bias generator and the second pump are sized for jitter: every ring-facing device has ten times the fins of the stage as first drawn and Rref is a tenth, so the ring and bias draw about 6 to 13 mA over the bands, while the first pump's bias mirrors keep their fins so that Icp1, and with it the loop's damping and bandwidth, stays where the model put it (`doc/notes/ring-scaling.md`). The two bias lines that carry only DC in lock, the loads' gate line `vbp` and the constant-delay buffers' tail line `vbn_cons`, reach the ring through RC filters (5 Mohm and 10 pF, 2 Mohm and 10 pF) that switches bypass, and copies of the servo amplifier and buffer bias boost, while the logic's `bias_preset` is high, in every state but LOCKED, so that the lines settle quickly while the band is searched and the loop acquires (`doc/notes/bias-line-filters.md`). The steering lines, which carry the control, are not filtered. The first pump is pulsed: each tail reaches the filter only while `up` or `dn` is high and goes to a dump node held at that output's voltage between pulses, and the two common-mode sources are chopped every reference cycle. The second pump is the same cell with both chop inputs tied high, which turns its chopped sources off and its dump sources on; it dumps into the opposite diode, so its tails stay on. The pump ratios come from the phase-domain model in `model/`.
 
 This is a pre-layout design. Every figure below comes either from the schematic (exported leaves with 0.15 fF on every net, simulated in ngspice with the kit's BSIM-CMG models) or from the model fed with schematic measurements, as its row says.
 
@@ -75,11 +75,11 @@ The control logic in `rtl/` runs on the 250 MHz reference. You write N into CTRL
 
 The bus is synchronous to the reference (addr[2:0], wdata[7:0], write, rdata[7:0]). Start-up runs through these states, whose code STATUS.state shows:
 
-1. OFF (0): the detector and output buffer are disabled and the preset is closed, so both filter nodes sit at the common-mode reference and the bias generator's filters on vbp and vbn_cons are bypassed.
+1. OFF (0): the detector and output buffer are disabled and the preset is closed, so both filter nodes sit at the common-mode reference. A second output, `bias_preset`, holds the bias generator's filters on vbp and vbn_cons bypassed in every state but LOCKED.
 2. WAITING (1): 256 reference cycles (1024 ns) for the bias to start and the pumps' common mode to settle, which takes up to 666 ns (schematic, pfdcp bench at ss in the clean-clone sign-off run of commit c731691).
 3. SEARCHING (2): three binary steps over the bands and a fourth window on the next band up, each counting feedback edges over 64 reference cycles with the control at zero. The band whose count is nearer 64 is kept if its count lies within 64 ± 7, else `search_fail` is set. A count that does not fall with the band, or no edges at all, also sets `search_fail`.
-4. ACQUIRING (3): the preset opens and the detector and output buffer are enabled. Lock is claimed when the running difference of feedback edges and reference cycles stays within one of a fixed value for 1024 cycles. No lock within 8192 cycles sets `search_fail`.
-5. LOCKED (4): a move of two in that difference is a lost lock, after which the loop acquires again, or searches again with auto_recal set.
+4. ACQUIRING (3): the preset opens and the detector and output buffer are enabled, while the bias filters stay bypassed. Lock is claimed when the running difference of feedback edges and reference cycles stays within one of a fixed value for 1024 cycles. No lock within 8192 cycles sets `search_fail`.
+5. LOCKED (4): `bias_preset` falls and the bias filters come in; the filtered lines then move to their levels in lock over a few microseconds, which the loop follows. A move of two in that difference is a lost lock, after which the loop acquires again, or searches again with auto_recal set.
 6. FAILED (5): the detector and buffer are off and the preset closed until you restart or clear enable.
 
 Yosys (`read_slang`, then `synth` and `check`) synthesises the logic to 1425 generic cells with no problem reported. The one warning it prints, ABC's note that a sub-network is combinational, carries no fault.
@@ -133,6 +133,6 @@ Plots of the tuning curves, of the lock at tt, N = 18, with the model beside it,
 
 ## Known gaps
 
-Rows that are not met and parts that are not built stand in `signoff/pending` with their figures and reasons, and `make test` prints that list. The rows still missed after three recorded attempts are the swing variation at ff and the supply pushing. The band slices were set for frequency steps of at most 1.20 (`doc/notes/band-steps.md`), so that the search finds every N at every corner, and that raised the swing variation at tt from 7.5 to 8.1 % and the pushing at 4.5 GHz from 0.40 to 0.50 %/% at tt and from 0.19 to 0.24 %/% at ff, because the 4.5 GHz lock now sits further up its band's control range. The random jitter estimate (15.8 ps at ss) is four times its row, because the ring runs at a seventh of its power budget.
+Rows that are not met and parts that are not built stand in `signoff/pending` with their figures and reasons, and `make test` prints that list. The supply pushing is still missed after three recorded attempts, though the scaled ring with its filters brought it from 0.50, 1.01 and 0.24 %/% down to about 0.4, 0.5 and 0.2 %/% at tt, ss and ff. With the ring scaled ten times and its bands re-centred, the lock points at ff sit where the tuning curves bend most: 2.5 GHz locks in the flat lower part of band 3 and 4.5 GHz near the steep middle of band 6, so the model's bandwidth at ff falls just below 6.25 MHz at N = 10 and rises above 12.5 MHz at N = 18, and the N = 10 peaking exceeds 1.5 dB there. That is the position-in-band spread of the review's finding R39, which the loop's damping work takes up next, and those rows, with the planted second-pump fault whose row they share, stand in the pending list. The redesigned ring stage also drifts far more over temperature at a fixed band than the older stage did (about 30 % at band 0 against 7 %), for a reason not yet found.
 
 At ff the loop needs more cycles than a 30-minute transistor run holds, so its lock rests on the settling run, whose oscillator and dividers are behavioural, and on ten transistor cycles. A whole transistor run there (schematic, a scratch run of the loop bench on an earlier design of the band slices, outside CI) locked in 74 cycles but took 36 minutes (`doc/notes/loop-ff-run-length.md`). The transistor loop starts at its lock point in the state that the sequencer leaves, and the cold start from zero control runs on the model only. The pump's chopped sources make the static phase offset move with the control voltage, the steering pair's gm spreads widely over corners, so the loop settles slowly at ss, and the duty-cycle sensor and the logic's flow are not built yet. Resistors and capacitors are ideal, because the kit has neither, and carry the specification's 20 % spread through `rscale` and `cscale`.

@@ -22,6 +22,7 @@ The control logic (`rtl/`, SystemVerilog) takes Quasip from reset to lock. It ru
 | `rdata[7:0]` | out | Register selected by `addr`, combinational |
 | `enable` | out | Enables the PFD and the output buffer |
 | `preset` | out | Closes the filter preset, which ties both filter nodes to the common-mode reference |
+| `bias_preset` | out | Closes the bypass of the bias generator's line filters, high in every state but LOCKED |
 | `band[2:0]` | out | Band code to the bias generator |
 | `nsel[2:0]` | out | Divider setting, N = 2 (nsel + 5) |
 | `swap`, `sample`, `code[6:0]` | out | Duty-cycle sensor controls, held low until the sensor exists |
@@ -40,14 +41,14 @@ Every register resets to zero. Writing CTRL with restart set starts the sequence
 
 ## Start-up sequence
 
-| State | Code | enable | preset | Leaves when |
-|---|---|---|---|---|
-| OFF | 0 | low | closed | CTRL.enable is set |
-| WAITING | 1 | low | closed | 256 reference cycles (1024 ns) have passed |
-| SEARCHING | 2 | low | closed | the search keeps a band, or fails |
-| ACQUIRING | 3 | high | open | lock is claimed, or 8192 cycles pass without it |
-| LOCKED | 4 | high | open | lock is lost |
-| FAILED | 5 | low | closed | restart, or CTRL.enable is cleared |
+| State | Code | enable | preset | bias_preset | Leaves when |
+|---|---|---|---|---|---|
+| OFF | 0 | low | closed | high | CTRL.enable is set |
+| WAITING | 1 | low | closed | high | 256 reference cycles (1024 ns) have passed |
+| SEARCHING | 2 | low | closed | high | the search keeps a band, or fails |
+| ACQUIRING | 3 | high | open | high | lock is claimed, or 8192 cycles pass without it |
+| LOCKED | 4 | high | open | low | lock is lost |
+| FAILED | 5 | low | closed | high | restart, or CTRL.enable is cleared |
 
 The wait covers the bias generator's start and the settling of the pumps' common mode, which the pfdcp bench measures at 233 ns (tt), 666 ns (ss) and 76 ns (ff) after power-up. During the wait and the search the detector is off and the preset holds the differential control at zero, so the search counts each band at its centre and the output buffer holds both outputs low. With band_force set the search is skipped and band_set is used. A lost lock returns to ACQUIRING, with the detector still running, or with auto_recal set to WAITING and a new search.
 
@@ -84,7 +85,7 @@ The rule judges frequency, not phase. The logic bench shows (`doc/results/coldst
 | `registers` | CTRL, BAND, STATUS, DUTY and DUTY_OFFSET |
 | `step_{tt,ss,ff}` | The loop model's response from the sequencer's hand-over at N = 18, with the band's curve straightened to its tangent at the lock point, against the Python model's response on the same loop (`python3 -m model compare`), within 5 % of the first offset |
 
-The three step cases agree within 2.3 % (tt), 1.6 % (ss) and 4.7 % (ff) of their first offset, so the Icarus model is the Python model's loop to that degree. The tangent is needed because the Python model takes kv as constant over a step: with the band's own curve the two differ by 2.5, 1.5 and 6.2 %, the most at ff, where the curve bends most over the 13 mV from zero control to the lock point. Every case also checks that `enable` stays low and the preset closed in every state before acquisition, that the detector is enabled at least 16 cycles and at least the recorded common-mode settling time after the start, and that every claim of lock follows 1024 cycles with 1024 ± 2 feedback edges.
+The three step cases agree within 2.3 % (tt), 1.6 % (ss) and 4.7 % (ff) of their first offset, so the Icarus model is the Python model's loop to that degree. The tangent is needed because the Python model takes kv as constant over a step: with the band's own curve the two differ by 2.5, 1.5 and 6.2 %, the most at ff, where the curve bends most over the 13 mV from zero control to the lock point. Every case also checks that `enable` stays low and the preset closed in every state before acquisition, that the detector is enabled at least 16 cycles and at least the recorded common-mode settling time after the start, that every claim of lock follows 1024 cycles with 1024 ± 2 feedback edges, and that `bias_preset` is high in every state but LOCKED and low in LOCKED.
 
 Where a band table cannot serve a case, the logic must still do what its rules say (end in `search_fail`), and the bench prints the case as a listed miss, which does not count as a failure. On the band tables of the design before its band slices were set for even steps, three cases were such misses: the targets midway between bands 1 and 2 at tt and at ff, and N = 12 at ff (3.0 GHz, counts 55.6 and 73.0), because the step from band 1 to band 2 (1.28 at tt, 1.31 at ff) exceeded what 64 ± 7 accepts (`doc/notes/band-steps.md`). On the present tables, whose largest step is 1.20, there are none.
 
@@ -102,4 +103,4 @@ Yosys 0.69 reads the six files with `read_slang` and synthesises `quasip_ctrl` t
 
 ## Transistor loop
 
-The loop and model benches take their band from the logic: `logic_search` in `benches/logic.tcl` runs the logic's search in Icarus (`benches/logic/search_tb.sv`) on the ring's frequencies at zero control, measuring a band with the oscillator bench only when the search first asks for it. The transistor loop then starts with that band, the preset open and the detector enabled, as the sequencer leaves them. Its control starts at the lock point rather than at zero, and the cold start from zero runs on the model (`make coldstart`), because a frequency step from zero control takes up to 962 cycles to settle at ss, far beyond a transistor run.
+The loop and model benches take their band from the logic: `logic_search` in `benches/logic.tcl` runs the logic's search in Icarus (`benches/logic/search_tb.sv`) on the ring's frequencies at zero control, measuring a band with the oscillator bench only when the search first asks for it. The transistor loop then starts with that band, the preset open, the bias filters bypassed and the detector enabled, as the sequencer leaves them in ACQUIRING. Its control starts at the lock point rather than at zero, and the cold start from zero runs on the model (`make coldstart`), because a frequency step from zero control takes up to 962 cycles to settle at ss, far beyond a transistor run.

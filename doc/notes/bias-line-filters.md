@@ -76,7 +76,7 @@ When `preset` falls, the bypass switches put -0.06 mV on vbp and -0.34 mV on vbn
 | Common-mode reference, steering pair, `outbuf_block` | high through 1 kohm | Ib, the steering pair and vbias do not pass a filter |
 | Noise deck of the jitter estimate | tied low | It models lock |
 | `pfdcp`, `pfd_block`, `cp_block`, the lock common mode and the settling run | the sequencer's own waveform | Where the filter's preset follows the sequencer, the generator shares it. A run that opens the filter's preset from the start holds the generator's preset high until the detector is enabled, and a run whose detector stays off holds it high throughout. The filtered lines bias only the ring's load in these benches, so no pump figure depends on it. |
-| `loop` | low, as the sequencer leaves it in ACQUIRING | The filter capacitors and both sides of each bypass start at the levels of an operating point of the generator at the same band and control with its preset low, less the shift that the supply ramp adds, and the run refuses a drift of either line by more than 0.5 mV from its first reference cycle to its last |
+| `loop` | high, as the logic holds it until it claims lock | The filter capacitors and both sides of each bypass start at the levels of an operating point of the generator at the same band and control with its preset high, less the shift that the supply ramp adds, and the run refuses a drift of either line by more than 0.5 mV from its first reference cycle to its last |
 
 ## Attempts
 Every row but the last is a scratch run of the model bench's noise deck at the ss operating point of the run on 799ac7d (band 7, vd +0.0074 V, that run's line gains, ISF and stage tables), with the model on the result, schematic-fed estimate. Figures are in ps. The lock-state power is that of 799ac7d in every row but D1, because the filters carry no DC.
@@ -109,15 +109,20 @@ Without a preset, the filter capacitors of a 7 ns oscillator run were far from s
 ## Scaled with the ring, and the loop's start
 With the ring scaled ten times (see the note on the ring and bias generator scaled for jitter) the filters scale like every ring-facing device: their devices, boost copies and capacitors ten times and their resistors a tenth, so that each corner, each leakage drop and the settling through the bypass stay where they were, and the resistors' noise falls with the rest. `Npass1` and `Npass2` have 240 fins and the pull-ups `Nup1` and `Nup2` 10.
 
-Two failures then showed in the transistor loop at tt, N = 18 (`signoff sim signoff/quasip.toml loop --corner tt --at ndiv=18`), where the same run without the filters (commit bca66e5) locked with a spread of 0.53 ps and a drift of +0.30 ps over its last 20 cycles:
+With the filters in from ACQUIRING on, the transistor loop at tt, N = 18 (`signoff sim signoff/quasip.toml loop --corner tt --at ndiv=18`) did not lock, where the same run without the filters (commit bca66e5) locked with a spread of 0.53 ps and a drift of +0.30 ps over its last 20 cycles:
 
 | Run | Change | Last 20 cycles | Outcome |
 |---|---|---|---|
 | merge of the filters on the scaled ring, Rvbp 5 Mohm, Cvbpf 10 pF, Cvbp 1 pF | | spread 4.59 ps, drift -4.58 ps, `step_error_pct` 15.5 | not locked: the phase fell only from +9.6 to +2.3 ps between cycles 10 and 36 |
 | commit 4cdbf0e | Cvbp 200 fF | the phase crossed zero at cycle 16 and went on to -2.6 ps at cycle 34 | not locked |
 | commit c7e6969 | Rvbp 500 kohm, Cvbpf 100 pF | spread 1.55 ps, drift -1.11 ps, `step_error_pct` 4.9 | not locked, and not kept: see below |
-| commit 316b0e7 | Rvbp 5 Mohm and Cvbpf 10 pF again; the bench starts the filters at the generator's levels with its preset low | LOOP_TT_RESULT | |
+| commit 316b0e7 | Rvbp 5 Mohm and Cvbpf 10 pF again; the bench starts the filters at the generator's levels with its preset low | spread 4.47 ps, drift -4.61 ps, `step_error_pct` 19.6; vbp drifted -0.037 mV over the run | not locked |
+| commit a4efd76 | the bench looks for the preset of vbp at which its slope over 14 to 24 ns is zero, in 24 ns runs | the slope did not settle below 0.01 mV/us in six runs (-3.19, +0.20, -0.39, -0.05, +0.07, +0.04 mV/us at tt, N = 18; at ff it swung from -8.9 to +9.4 mV/us) | refused by the bench, not kept |
+| commit 3c73afd | the logic holds the filters bypassed until it claims lock | see the Results of the loop runs below | kept |
 
 The first: the swing servo's output, on `Cvbp` at 1 pF, took about 40 ns after the supply ramp to settle (from 0.49 V at 10 ns to 0.314 V, a time constant of about 12 ns, in an 80 ns free-running run of the loop deck with the detector off). While it settled it pushed charge through Rvbp onto the filtered line, which moved by +34 uV, and with vbp1 and vbp2, which follow it, that slowed the ring by 2.1 MHz over the loop's first cycles; the unfiltered design settles within a few nanoseconds. `Cvbp` is now 200 fF, which puts the servo's output pole five times higher, still far above the filter's pole, and the output settles within about 10 ns.
 
-The second: the bench started the filtered lines at the levels of an operating point of the bias generator with its preset high, as the search leaves them. In lock the preset is low, the boost copies are off and the servo's offset differs, so the servo pulled the line toward its level in lock through Rvbp: it drifted by 0.17 mV/us (-1.65 uV every 10 ns over the whole run), about 1.7 nA into Cvbpf, and the ring by about +9 MHz/us, which the loop tracked with a phase that drifted by about -0.1 ps a cycle. In lock the servo brings the line to its level over its time constant of about 3 us, but a transistor run is far shorter. Ten times the capacitor at a tenth of the resistor (commit c7e6969) cut the drift to 0.04 mV/us and the phase drift to -1.11 ps over the last 20 cycles, still over the 1 ps bound, and it broke the oscillator bench's cold start (the ring and bias current had not settled within the run's 40 ns at tt and ff) and the ISF run at ss (the crossings slipped against the half-period grid), both of which settle the filtered line through the bypass. That change is not kept. Instead the loop bench now starts both sides of each filter at the generator's levels with its preset low, as in lock, and the settling run that finds those levels raises the preset with the supply, so that the filtered lines settle through their bypass before the operating point.
+The rest: with the filters in, the filtered load line vbp has no level that a short run can start it at. The operating point of the generator, with the preset high or low, holds the ring's gates as one lumped device with its drain at ground, and the switching ring's gates draw a few nanoamperes more or less through Rvbp, so the line drifts, by 0.17 to 0.25 mV/us at tt, toward a level in lock that the servo reaches only over its time constant of about 3 us, and the ring drifts with it by about 9 to 14 MHz/us. The loop follows, but its phase then drifts by more than the lock bound over the judging window. Ten times the capacitor at a tenth of the resistor cut the drift fourfold, but broke the oscillator bench's cold start (the ring and bias current had not settled within the run's 40 ns at tt and ff) and the ISF run at ss (the crossings slipped against the half-period grid), both of which settle the filtered line through the bypass. Looking for the zero-slope level by short runs failed because a slope of 0.01 mV/us is 0.06 uV over the 6 ns that a 24 ns run can judge, below what the runs resolve once the servo's own settling is in them.
+
+So the filters come in only once the loop is locked. The logic has a second output, `bias_preset`, high in every state but LOCKED, which drives the bias generator's preset at the loop level (`quasip_pll` has the port `bias_preset` after `preset`); the filter's own preset still falls at ACQUIRING. The search and the acquisition see the lines settle through the bypass within nanoseconds, as with no filter, and the transistor loop runs acquisition in that state. When the logic claims lock, the bypass opens and the lines move to their levels in lock over a few microseconds: at ss at the unscaled scale the load line's level in lock lay 0.86 mV above its level with the preset high and vbn_cons's 0.44 mV below (operating points above), some tens of megahertz of the ring in all, which the loop follows as a slow ramp. The jitter estimate takes the lock state, with the filters in. That step into LOCKED is not simulated at transistor level: a transistor run of the several microseconds that it takes is far beyond the bench's budget, and it is listed in `signoff/pending`. While the bypass is closed the boost copies run, so the loop's power in acquisition, which the loop bench measures, includes them (about 2.7 mW at tt); in lock they draw nothing.
+

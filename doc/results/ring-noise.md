@@ -31,27 +31,27 @@ Design of commit 6a955c3, ss corner, its 4.5 GHz operating point, band 7 at +0.0
 The stage draws 93.77 µA at this point (tails: fast 27.40 µA, slow 48.04 µA, buffer 18.33 µA). The shares are those of the differential output noise.
 
 ## After
-Design of commit 1c8115c, ss corner, its 4.5 GHz operating point, band 7 at +0.0079 V of control. The ring ran at 4.4995 GHz, and the stage's inputs cross at 0.5303 V.
+Design of commit 3c73afd, ss corner, its 4.5 GHz operating point, band 7 at -0.0090 V of control. The ring ran at 4.5018 GHz, and the stage's inputs cross at 0.5279 V.
 
 | Role | Devices, each with its share at f0 (%) | Share at f0 (%) | Share at 3 f0 (%) |
 |---|---|---|---|
 | buffer loads | Nbb1 6.2, Nbb2 6.2, Nbd1 0.6, Nbd2 0.6 | 13.5 | 4.9 |
-| buffer pair | Nc1 13.2, Nc2 13.2 | 26.4 | 9.6 |
+| buffer pair | Nc1 13.0, Nc2 13.0 | 26.1 | 9.5 |
 | buffer tail | Ntc 0.0 | 0.0 | 0.0 |
-| output loads | Nlb1 3.9, Nlb2 3.9, Nld1 0.4, Nld2 0.4 | 8.6 | 16.3 |
-| slow pair | Ns1 6.5, Ns2 6.5 | 13.0 | 24.6 |
-| fast pair | Nf1 4.2, Nf2 4.2 | 8.3 | 15.8 |
+| output loads | Nlb1 3.9, Nlb2 3.9, Nld1 0.4, Nld2 0.4 | 8.7 | 16.3 |
+| slow pair | Ns1 6.6, Ns2 6.6 | 13.2 | 24.8 |
+| fast pair | Nf1 4.1, Nf2 4.1 | 8.3 | 15.6 |
 | tails | Ntf 0.0, Nts 0.0 | 0.0 | 0.0 |
 | capacitance loads | Nk1 0.0, Nk2 0.0, Nk3 0.0, Nk4 0.0 | 0.0 | 0.0 |
-| slices on the buffer | Nba1 3.1, Nba2 3.1, Nbc1 6.2, Nbc2 6.2 | 18.5 | 6.7 |
-| slices on the outputs | Nla1 1.9, Nla2 1.9, Nlc1 3.9, Nlc2 3.9 | 11.6 | 22.0 |
+| slices on the buffer | Nba1 3.1, Nba2 3.1, Nbc1 6.2, Nbc2 6.2 | 18.6 | 6.7 |
+| slices on the outputs | Nla1 2.0, Nla2 2.0, Nlc1 3.9, Nlc2 3.9 | 11.7 | 22.1 |
 | next stage and taps | next stage and two tap dummies | 0.0 | 0.1 |
 
 | Figure | f0 | 3 f0 |
 |---|---|---|
-| Differential noise current (A²/Hz) | 1.718e-23 | 9.075e-24 |
-| Differential noise current per µA of stage current (A²/Hz) | 1.594e-25 | 8.418e-26 |
-| Common-mode noise current (A²/Hz) | 6.326e-24 | 6.379e-24 |
-| Common-mode noise current per µA of stage current (A²/Hz) | 5.868e-26 | 5.916e-26 |
+| Differential noise current (A²/Hz) | 1.716e-22 | 9.117e-23 |
+| Differential noise current per µA of stage current (A²/Hz) | 1.585e-25 | 8.42e-26 |
+| Common-mode noise current (A²/Hz) | 6.362e-23 | 6.406e-23 |
+| Common-mode noise current per µA of stage current (A²/Hz) | 5.875e-26 | 5.917e-26 |
 
-The stage draws 107.82 µA at this point (tails: fast 25.98 µA, slow 47.10 µA, buffer 34.74 µA). The shares are those of the differential output noise.
+The stage draws 1082.75 µA at this point (tails: fast 257.46 µA, slow 479.19 µA, buffer 346.10 µA). The shares are those of the differential output noise.
