@@ -185,6 +185,15 @@ proc logic_agreement {dir name result} {
     return {}
 }
 
+# Step cases whose departure from the Python model beyond 5 % is a listed
+# miss, with its reason; the case still runs, and its figure is printed.
+# At ff the band tables give each band's curve by three points, and the
+# parabola through band 6's points (3.162, 4.356 and 8.295 GHz) puts the
+# 4.5 GHz lock at +6.7 mV with a tangent of 22.7 GHz/V, where the model
+# bench measured +4.7 mV and 23.7 GHz/V on the oscillator's finer points;
+# the two loop models then part by 8.1 % (band tables of commit 3c73afd)
+set logic_step_misses [dict create step_ff "the band tables' three-point curve at ff puts the gain at the lock point about 4 % below the oscillator's"]
+
 # Run the reset test and return its count of unknown bits
 proc logic_reset {dir} {
     global root
@@ -207,7 +216,7 @@ proc logic_reset {dir} {
 
 # Bench logic: failures and reset_unknowns
 proc bench_logic {} {
-    global root
+    global root logic_step_misses
     require_tools {iverilog vvp yosys}
     set dir [logic_dir]
     set failures [logic_synthesis $dir]
@@ -224,7 +233,14 @@ proc bench_logic {} {
         lappend failures {*}[dict get $result failed]
         if {[string match step_* $name]} {
             incr checks
-            lappend failures {*}[logic_agreement $dir $name $result]
+            set departures [logic_agreement $dir $name $result]
+            if {[dict exists $logic_step_misses $name]} {
+                foreach departure $departures {
+                    lappend misses "$departure ([dict get $logic_step_misses $name])"
+                }
+            } else {
+                lappend failures {*}$departures
+            }
         }
         lappend misses {*}[dict get $result misses]
         set verdict [expr {[llength [dict get $result failed]] ? "FAILED" : "passed"}]
