@@ -125,8 +125,9 @@ def read_settings(path):
     return Settings(**{SETTINGS[name]: value for name, value in values.items()})
 
 
-def read_table(path, columns):
-    # Header of column names, then rows of finite numbers
+def table_fields(path, columns):
+    # Header of column names, then rows of that many fields, with each row's
+    # line number
     lines = [line for line in read_text(path).splitlines()
              if line.strip() and not line.lstrip().startswith("#")]
     if not lines:
@@ -139,7 +140,14 @@ def read_table(path, columns):
         fields = line.split()
         if len(fields) != len(columns):
             raise ModelError(f"{path} row {number}: {len(fields)} fields, expected {len(columns)}")
-        rows.append([finite_number(field, f"{path} row {number}") for field in fields])
+        rows.append((number, fields))
+    return rows
+
+
+def read_table(path, columns):
+    # Header of column names, then rows of finite numbers
+    rows = [[finite_number(field, f"{path} row {number}") for field in fields]
+            for number, fields in table_fields(path, columns)]
     if len(rows) < 2:
         raise ModelError(f"{path}: needs at least 2 rows, found {len(rows)}")
     return np.array(rows)
@@ -163,18 +171,8 @@ def read_spectrum(path, columns=CURRENT_COLUMNS):
 
 def read_named_rows(path, columns):
     # Header of column names, then rows of a name and finite numbers
-    lines = [line for line in read_text(path).splitlines()
-             if line.strip() and not line.lstrip().startswith("#")]
-    if not lines:
-        raise ModelError(f"{path}: empty table")
-    header = lines[0].split()
-    if header != list(columns):
-        raise ModelError(f"{path}: header '{' '.join(header)}' is not '{' '.join(columns)}'")
     rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(columns):
-            raise ModelError(f"{path} row {number}: {len(fields)} fields, expected {len(columns)}")
+    for number, fields in table_fields(path, columns):
         if not re.fullmatch(r"[A-Za-z_][\w.]*", fields[0]):
             raise ModelError(f"{path} row {number}: '{fields[0]}' is not a name")
         rows.append((fields[0], [finite_number(field, f"{path} row {number}") for field in fields[1:]]))
