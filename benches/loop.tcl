@@ -23,10 +23,9 @@ proc loop_runs {setup ndiv band kv lock rules scale {fixed ""}} {
     set tag [expr {$scale == 1.0 ? "" : "_step[format %.2f $scale]"}]
     set vd [dict get $lock vd]
     set common [dict get $lock common]
-    set shifts [bias_filter_shifts $setup $ndiv $band $vd $common $scale $tag]
     for {set attempt 1} {1} {incr attempt} {
-        set table [loop_spice $setup loop_probe$attempt$tag [loop_deck $setup $ndiv $band $vd $common 1 1 16e-9 $scale $shifts] \
-            "v(fb) v(xpll.ph0p) v(xpll.ph0n)"]
+        set table [loop_spice $setup loop_probe$attempt$tag [loop_deck $setup $ndiv $band $vd $common 1 1 16e-9 $scale] \
+            "v(fb) v(xpll.ph0p) v(xpll.ph0n) v(xpll.xvco.vbp) v(xpll.xvco.vbn_cons)"]
         set frequency [ring_frequency $table 8e-9]
         if {$attempt == 1 || abs($vd - [dict get $lock vd]) > 0.5e-3} {
             set lock [lock_point $setup $band $common $vd [dict get $lock parameters]]
@@ -53,6 +52,13 @@ proc loop_runs {setup ndiv band kv lock rules scale {fixed ""}} {
     }
     set frequency_error [expr {$frequency - $ndiv * 250e6}]
     puts stderr [format "loop start: frequency error %+.4f MHz from N f_ref" [expr {$frequency_error / 1e6}]]
+
+    # The bias filters' lines, through their bypass, over the last probe's
+    # second half: the levels that the run's lines are held to
+    set levels [dict create]
+    foreach line {vbp vbn_cons} {
+        dict set levels $line [measure::window_mean [dict get $table time] [dict get $table v(xpll.xvco.$line)] 8e-9 16e-9]
+    }
     set edges [measure::after_time [measure::crossings [dict get $table time] [dict get $table v(fb)] $half rise] 12e-9]
     if {[llength $edges] < 1} {error "the divider gave no edge in the probe run"}
     set first [lindex $edges 0]
@@ -62,7 +68,17 @@ proc loop_runs {setup ndiv band kv lock rules scale {fixed ""}} {
     set final [dict get $lock final]
     set start [expr {[dict get $rules step] + $final}]
     if {$fixed eq ""} {
-        set cycles [planned_cycles [dict get $lock parameters_file] $start $frequency_error $final $rules [dict get $rules longest]]
+        set longest [dict get $rules longest]
+        if {[catch {planned_cycles [dict get $lock parameters_file] $start $frequency_error $final $rules $longest} cycles]} {
+            if {![string match "the model does not settle*" $cycles]} {
+                return -code error -errorinfo $::errorInfo $cycles
+            }
+            # The probes' frequency error can carry a start that the model
+            # settles just within the longest run beyond it; the run then
+            # takes that many cycles and is judged on its own
+            puts stderr "loop plan: from this start the model does not settle within $longest reference cycles, so the run takes $longest"
+            set cycles $longest
+        }
         puts stderr "loop plan: $cycles reference cycles from the model's response"
     } else {
         set cycles $fixed
@@ -75,69 +91,13 @@ proc loop_runs {setup ndiv band kv lock rules scale {fixed ""}} {
     set stop [expr {$ref_delay + $cycles * 4e-9 + 1e-9}]
     set started [clock seconds]
     set table [loop_spice $setup loop_n$ndiv$tag \
-        [loop_deck $setup $ndiv $band $vd $common $enable_at $ref_delay $stop $scale $shifts] \
+        [loop_deck $setup $ndiv $band $vd $common $enable_at $ref_delay $stop $scale] \
         "v(ref) v(fb) v(vcp) v(vcn) i(vsupply) v(xpll.xvco.vbp) v(xpll.xvco.vbn_cons)"]
     puts stderr "loop run took [expr {[clock seconds] - $started}] s for $cycles cycles"
-    dict set lock levels [bias_filter_levels $setup $band $vd $common]
+    dict set lock levels $levels
     return [list $table $frequency_error $lock]
 }
 
-# Offset of each bias filter line at the start of a loop run. While the
-# supply ramps, the ring's outputs rise and pull the filtered lines through
-# its loads' gate capacitance, by about 4 mV on vbp at tt, and the bypass,
-# whose gate sits above the negative start of the vdd-referred side, still
-# conducts early in the ramp. With the filters in, nothing draws that charge
-# back within a run. Short runs measure each line over their last 4 ns and
-# preset the capacitors lower, until both lines start within 0.05 mV of
-# their levels. A line moves by less than its shift, because part of the
-# shift goes back through the bypass early in the ramp (at ff by about 0.82
-# of it), so after the first run each shift takes
-# the secant of the last two runs, which settles in three or four runs.
-set loop_line_tolerance 0.05e-3
-set loop_line_runs 6
-proc bias_filter_shifts {setup ndiv band vd common scale tag} {
-    global loop_line_tolerance loop_line_runs
-    set levels [bias_filter_levels $setup $band $vd $common]
-    set shifts [dict create vbp 0.0 vbn_cons 0.0]
-    set previous {}
-    for {set attempt 1} {$attempt <= $loop_line_runs} {incr attempt} {
-        set table [loop_spice $setup loop_lines$attempt$tag [loop_deck $setup $ndiv $band $vd $common 1 1 8e-9 $scale $shifts] \
-            "v(xpll.ph0p) v(xpll.ph0n) v(xpll.xvco.vbp) v(xpll.xvco.vbn_cons)"]
-        set times [dict get $table time]
-        set worst 0.0
-        set errors {}
-        foreach line {vbp vbn_cons} {
-            set error [expr {[measure::window_mean $times [dict get $table v(xpll.xvco.$line)] 4e-9 8e-9] - [dict get $levels $line]}]
-            dict set errors $line $error
-            set worst [expr {max($worst, abs($error))}]
-            puts stderr [format "loop start %d: %s settles %+.4f mV from its level %.5f V after the supply ramp" \
-                $attempt $line [expr {$error * 1e3}] [dict get $levels $line]]
-        }
-        if {$worst <= $loop_line_tolerance} {
-            return $shifts
-        }
-        # Next shifts: the secant of the last two runs where it is sound,
-        # else the error itself
-        set next $shifts
-        foreach line {vbp vbn_cons} {
-            set error [dict get $errors $line]
-            set step $error
-            if {$previous ne ""} {
-                set moved [expr {[dict get $shifts $line] - [dict get $previous shifts $line]}]
-                if {$moved != 0.0} {
-                    set gain [expr {([dict get $previous errors $line] - $error) / $moved}]
-                    if {$gain > 0.2 && $gain < 2.0} {
-                        set step [expr {$error / $gain}]
-                    }
-                }
-            }
-            dict set next $line [expr {[dict get $shifts $line] + $step}]
-        }
-        set previous [dict create shifts $shifts errors $errors]
-        set shifts $next
-    }
-    error [format "the bias filter lines still start %.3f mV from their levels after %d runs" [expr {$worst * 1e3}] $loop_line_runs]
-}
 
 # The loop's lock point at a control voltage and filter common mode: the
 # pumps' static offset there, from the pump bench, and the frequency that
@@ -179,16 +139,11 @@ proc loop_spice {setup name deck vectors} {
 # low and the bias generator's preset high, as the logic holds them until it
 # claims lock, so the bias filters are bypassed; both sides of each filter
 # start at the levels that the bias generator settles to with its preset
-# high at the same band and control, less the shifts that the supply ramp
-# adds.
-proc loop_deck {setup ndiv band vd common enable_at ref_delay stop {scale 1.0} {shifts {}}} {
+# high at the same band and control, and the boosted servo takes them from
+# there to the switching ring's levels within a few nanoseconds.
+proc loop_deck {setup ndiv band vd common enable_at ref_delay stop {scale 1.0}} {
     set select [expr {$ndiv / 2 - 5}]
     set levels [bias_filter_levels $setup $band $vd $common]
-    dict for {line shift} $shifts {
-        set side [dict get {vbp vbp_servo vbn_cons cons_diode} $line]
-        dict set levels $line [expr {[dict get $levels $line] - $shift}]
-        dict set levels $side [expr {[dict get $levels $side] - $shift}]
-    }
     set deck [deck_head $setup "* Quasip loop at N = $ndiv"]
     append deck [band_levels $band] [code_levels nsel $select]
     append deck "
@@ -400,11 +355,12 @@ proc run_edges {table half run} {
 }
 
 # Start and drift of the bias filter lines over a transistor run: their
-# mean over its first reference cycle against their levels with the preset
-# high, and from there to their mean over its last cycle. Half a millivolt
-# on vbp moves the ring by about 16 MHz at band 7 at ss, which the loop
-# follows within a run; more means that the run did not start from the
-# levels that the lock holds, so the run is refused.
+# mean over its first reference cycle against their levels over the second
+# half of the last probe run, which starts the same way, and from there to
+# their mean over its last cycle. Half a millivolt on vbp moves the ring by
+# about 16 MHz at band 7 at ss, which the loop follows within a run; more
+# means that the lines had not settled through the bypass, so the run is
+# refused.
 set loop_filter_drift_bound 0.5e-3
 proc bias_filter_drift {table edges run levels} {
     global loop_filter_drift_bound
