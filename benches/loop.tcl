@@ -10,9 +10,6 @@ proc lock_rules {} {
         drift_margin 0.75 settling_longest 200 short 10]
 }
 
-# Time from the supply ramp to the detector's start in a loop run
-set loop_settle 40e-9
-
 # Probes that correct the control to the loop's own lock point, then the
 # run, all at one maximum step; a collapsed time step is returned as an
 # error starting with "collapsed:". The lock point is taken again at the
@@ -62,18 +59,9 @@ proc loop_runs {setup ndiv band kv lock rules scale {fixed ""}} {
     foreach line {vbp vbn_cons} {
         dict set levels $line [measure::window_mean [dict get $table time] [dict get $table v(xpll.xvco.$line)] 8e-9 16e-9]
     }
-    set edges [measure::after_time [measure::crossings [dict get $table time] [dict get $table v(fb)] $half rise] 8e-9]
+    set edges [measure::after_time [measure::crossings [dict get $table time] [dict get $table v(fb)] $half rise] 12e-9]
     if {[llength $edges] < 1} {error "the divider gave no edge in the probe run"}
-
-    # The detector starts at the first divider edge after loop_settle, taken
-    # from the probe's last edge and the divider's period at the probe's
-    # frequency, because the bypassed lines are still settling by some
-    # hundredths of a millivolt after 12 ns, which at ss holds the loop
-    # several picoseconds off its lock point over the whole run
-    global loop_settle
-    set period [expr {double($ndiv) / $frequency}]
-    set last [lindex $edges end]
-    set first [expr {$last + ceil(($loop_settle - $last) / $period) * $period}]
+    set first [lindex $edges 0]
 
     # Plan the run from the model's response to this start: the step away
     # from the static offset
