@@ -69,15 +69,15 @@ Scaling moved the bands up, as on the older stage. They were brought back with t
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | fmin, band 0 at -0.12 V (GHz) | 1.681 | 1.886 | 1.586 |
-| fmax, band 7 at +0.12 V (GHz) | 6.321 | 4.925 | 8.685 |
+| fmax, band 7 at +0.12 V (GHz) | 6.320 | 4.925 | 8.683 |
 | Centre of band 0 / band 7 at zero control (GHz) | 2.107 / 4.814 | 2.314 / 4.529 | 1.903 / 4.903 |
 | Largest step between adjacent band centres | 1.164 | 1.127 | 1.192 |
 | Narrowest band span (fmax over fmin of one band) | 1.68 (band 7) | 1.20 (band 7) | 2.47 (band 7) |
 | Least band overlap (%) | 81.9 | 51.7 | 91.3 |
-| Swing variation (%) | 5.77 | 6.50 | 1.11 |
-| Bias settling from the supply ramp (ns) | 7.4 | 10.2 | 5.5 |
+| Swing variation (%) | 5.75 | 6.48 | 1.10 |
+| Bias settling from the supply ramp (ns) | 7.7 | 10.4 | 5.7 |
 | Ring and bias current, band 0 to band 7 at zero control, search state (mA) | 7.48 to 13.50 | 6.07 to 10.38 | 9.69 to 17.88 |
 
-The currents above are those of the search, while `preset` is high and the filters' boost copies run; in lock they draw nothing. The whole loop at tt, N = 18, draws 6.61 mW in lock (loop bench, `signoff sim ... loop --corner tt --at ndiv=18` on commit bca66e5 before the filters; the same run with the filters gives 6.61 mW), inside the 12 mW of the plan.
+The currents above are those of the search, while the bias generator's preset is high and the filters' boost copies run; in lock they draw nothing. The whole loop at tt, N = 18, drew 6.61 mW before the bias filters were added (loop bench, `signoff sim ... loop --corner tt --at ndiv=18` on commit bca66e5), and draws 9.36 mW in acquisition with the filters bypassed and their boost copies running (the same bench on commit 3c73afd), inside the 12 mW of the plan; in lock the boost copies are off.
 
 The model bench keeps the loop's path gains: at ss with N = 18 it gives Icp1 4.31 uA, Icp2 104.2 uA, Ib 525 uA and gm_s 796 uS, against 4.29 uA, 10.37 uA, 52.5 uA and 79.6 uS on the unscaled design (799ac7d), and a bandwidth of 8.59 MHz against 8.64 MHz (`signoff sim ... model --corner ss` on commit bca66e5).
