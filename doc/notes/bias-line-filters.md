@@ -118,7 +118,7 @@ With the filters in from ACQUIRING on, the transistor loop at tt, N = 18 (`signo
 | commit c7e6969 | Rvbp 500 kohm, Cvbpf 100 pF | spread 1.55 ps, drift -1.11 ps, `step_error_pct` 4.9 | not locked, and not kept: see below |
 | commit 316b0e7 | Rvbp 5 Mohm and Cvbpf 10 pF again; the bench starts the filters at the generator's levels with its preset low | spread 4.47 ps, drift -4.61 ps, `step_error_pct` 19.6; vbp drifted -0.037 mV over the run | not locked |
 | commit a4efd76 | the bench looks for the preset of vbp at which its slope over 14 to 24 ns is zero, in 24 ns runs | the slope did not settle below 0.01 mV/us in six runs (-3.19, +0.20, -0.39, -0.05, +0.07, +0.04 mV/us at tt, N = 18; at ff it swung from -8.9 to +9.4 mV/us) | refused by the bench, not kept |
-| commit 3c73afd | the logic holds the filters bypassed until it claims lock | see the Results of the loop runs below | kept |
+| commits 3c73afd and 924eaaa | the logic holds the filters bypassed until it claims lock; the bench holds the lines to their levels in its last probe | tt: locked, spread 0.48 ps, drift +0.02 ps, `step_error_pct` 4.4 (N = 18) and 5.1 (N = 10); ss: locked, spread 1.07 ps, drift -0.90 ps, static phase -10.8 ps, `step_error_pct` 26.5; ff: locked, `step_error_pct` 9.8 | kept; the ss agreement is listed in `signoff/pending` |
 
 The first: the swing servo's output, on `Cvbp` at 1 pF, took about 40 ns after the supply ramp to settle (from 0.49 V at 10 ns to 0.314 V, a time constant of about 12 ns, in an 80 ns free-running run of the loop deck with the detector off). While it settled it pushed charge through Rvbp onto the filtered line, which moved by +34 uV, and with vbp1 and vbp2, which follow it, that slowed the ring by 2.1 MHz over the loop's first cycles; the unfiltered design settles within a few nanoseconds. `Cvbp` is now 200 fF, which puts the servo's output pole five times higher, still far above the filter's pole, and the output settles within about 10 ns.
 
@@ -126,3 +126,5 @@ The rest: with the filters in, the filtered load line vbp has no level that a sh
 
 So the filters come in only once the loop is locked. The logic has a second output, `bias_preset`, high in every state but LOCKED, which drives the bias generator's preset at the loop level (`quasip_pll` has the port `bias_preset` after `preset`); the filter's own preset still falls at ACQUIRING. The search and the acquisition see the lines settle through the bypass within nanoseconds, as with no filter, and the transistor loop runs acquisition in that state. When the logic claims lock, the bypass opens and the lines move to their levels in lock over a few microseconds: at ss at the unscaled scale the load line's level in lock lay 0.86 mV above its level with the preset high and vbn_cons's 0.44 mV below (operating points above), some tens of megahertz of the ring in all, which the loop follows as a slow ramp. The jitter estimate takes the lock state, with the filters in. That step into LOCKED is not simulated at transistor level: a transistor run of the several microseconds that it takes is far beyond the bench's budget, and it is listed in `signoff/pending`. While the bypass is closed the boost copies run, so the loop's power in acquisition, which the loop bench measures, includes them (about 2.7 mW at tt); in lock they draw nothing.
 
+
+At ss the loop locks but settles about 7 ps below the pumps' static offset: once the detector runs, the bypassed load line sits about 0.04 mV below the level that the last probe measured, about 1.4 MHz of the ring, which the second pump holds with a phase offset that the overdamped loop at ss keeps through the run. Starting the detector at 40 ns instead of 12 ns (commit 78e620d, reverted) left it as it was (27.9 %), so the offset comes with the detector's and pumps' start, not with the supply ramp. The model has no such offset, so `model_agreement` at ss is 26.5 % against 20 % and is listed in `signoff/pending`.
