@@ -82,7 +82,7 @@ The bus is synchronous to the reference (addr[2:0], wdata[7:0], write, rdata[7:0
 5. LOCKED (4): `bias_preset` falls and the bias filters come in; the filtered lines then move to their levels in lock over a few microseconds, which the loop follows. A move of two in that difference is a lost lock, after which the loop acquires again, or searches again with auto_recal set.
 6. FAILED (5): the detector and buffer are off and the preset closed until you restart or clear enable.
 
-Yosys (`read_slang`, then `synth` and `check`) synthesises the logic to 1425 generic cells with no problem reported. The one warning it prints, ABC's note that a sub-network is combinational, carries no fault.
+Yosys (`read_slang`, then `synth` and `check`) synthesises the logic to 1426 generic cells with no problem reported. The one warning it prints, ABC's note that a sub-network is combinational, carries no fault.
 
 ## How the loop is run
 

@@ -85,7 +85,7 @@ The rule judges frequency, not phase. The logic bench shows (`doc/results/coldst
 | `registers` | CTRL, BAND, STATUS, DUTY and DUTY_OFFSET |
 | `step_{tt,ss,ff}` | The loop model's response from the sequencer's hand-over at N = 18, with the band's curve straightened to its tangent at the lock point, against the Python model's response on the same loop (`python3 -m model compare`), within 5 % of the first offset |
 
-The three step cases agree within 2.3 % (tt), 1.6 % (ss) and 4.7 % (ff) of their first offset, so the Icarus model is the Python model's loop to that degree. The tangent is needed because the Python model takes kv as constant over a step: with the band's own curve the two differ by 2.5, 1.5 and 6.2 %, the most at ff, where the curve bends most over the 13 mV from zero control to the lock point. Every case also checks that `enable` stays low and the preset closed in every state before acquisition, that the detector is enabled at least 16 cycles and at least the recorded common-mode settling time after the start, that every claim of lock follows 1024 cycles with 1024 ± 2 feedback edges, and that `bias_preset` is high in every state but LOCKED and low in LOCKED.
+With the band tables of the scaled ring (commit 3c73afd), the step cases agree within 3.47 % (tt) and 0.47 % (ss) of their first offset, so the Icarus model is the Python model's loop to that degree; the bench straightens the band's curve to its tangent at the lock point, because the Python model takes kv as constant over a step. At ff they part by 8.11 %, over the 5 % bound, which the bench lists as a miss rather than a failure: the parabola through band 6's three points at ff (3.162, 4.356 and 8.295 GHz) puts the 4.5 GHz lock at +6.7 mV with a tangent of 22.7 GHz/V, where the model bench measured +4.7 mV and 23.7 GHz/V on the oscillator's finer points, because the ff curves bend sharply above zero control. A band table with more points at ff would mend it. Every case also checks that `enable` stays low and the preset closed in every state before acquisition, that the detector is enabled at least 16 cycles and at least the recorded common-mode settling time after the start, that every claim of lock follows 1024 cycles with 1024 ± 2 feedback edges, and that `bias_preset` is high in every state but LOCKED and low in LOCKED.
 
 Where a band table cannot serve a case, the logic must still do what its rules say (end in `search_fail`), and the bench prints the case as a listed miss, which does not count as a failure. On the band tables of the design before its band slices were set for even steps, three cases were such misses: the targets midway between bands 1 and 2 at tt and at ff, and N = 12 at ff (3.0 GHz, counts 55.6 and 73.0), because the step from band 1 to band 2 (1.28 at tt, 1.31 at ff) exceeded what 64 ± 7 accepts (`doc/notes/band-steps.md`). On the present tables, whose largest step is 1.20, there are none.
 
@@ -99,7 +99,7 @@ The SAR is not built yet, and DUTY and DUTY_OFFSET read zero. After lock the SAR
 
 ## Synthesis
 
-Yosys 0.69 reads the six files with `read_slang` and synthesises `quasip_ctrl` to 1425 generic cells, 240 of them flops, with 0 problems from `check`. The only warning is ABC's note that a network it was given is combinational, which the bench lists as harmless.
+Yosys 0.69 reads the six files with `read_slang` and synthesises `quasip_ctrl` to 1426 generic cells, with 0 problems from `check`. The only warning is ABC's note that a network it was given is combinational, which the bench lists as harmless.
 
 ## Transistor loop
 
