@@ -221,6 +221,22 @@ Pushing is measured in the model bench at its own corner with the pushing bench'
 
 ### Figures at ss
 
+With the ring scaled ten times, its bands re-centred and the bias filters in (the design of this release), the model bench at ss in the clean-clone sign-off run of commit 2a55141 gives these figures (schematic-fed model estimate); the run's `jitter` folder holds the tables. The figures after the first table are those of the earlier run on commit 127850c, kept for the method's history.
+
+| Figure | ss, commit 2a55141 | tt, same run | Earlier at ss (127850c) |
+|---|---|---|---|
+| `rj_ps` | 3.09 ps | 2.74 ps | 19.04 ps |
+| `rj_ring_ps` | 2.65 ps | 2.21 ps | 11.31 ps |
+| `rj_bias_ps` | 1.19 ps | 1.34 ps | 14.91 ps |
+| `rj_pump2_ps` | 0.86 ps | 0.68 ps | 3.49 ps |
+| `rj_pump1_ps` | 0.61 ps | 0.57 ps | 0.48 ps |
+| `rj_divider_ps` | 0.04 ps | 0.03 ps | 0.04 ps |
+| `ring_free_l1mhz_dbc` | -78.90 dBc/Hz | -79.88 dBc/Hz | -66.68 dBc/Hz |
+| `ring_harmonics` | 9 | 9 | 6 |
+| `sj_pp_ps` | 14.2 ps | 9.8 ps | 26.3 ps |
+
+The ring's free-running noise at 1 MHz fell by 12.2 dB: the quieter stage and the scaling by ten together. The bias generator's term fell by 22 dB, of which the scaling gives 10 dB and the filters on vbp and vbn_cons the rest; the unfiltered steering lines now carry most of it (`rj_line_vbn_fast_ps` 2.27 ps and `rj_line_vbn_slow_ps` 1.75 ps, against 0.24 to 0.34 ps on the filtered and load lines, each counted alone). At 10 MHz the largest shares of the generator's frequency noise are the fast mirror diode `Ndf` 16.2 %, the second pump's tail switches 13.2 % each, the slow mirror diode `Nds` 10.8 % and the fast PMOS mirror `Npmf` 9.2 %. The line gains from 0.6 mV steps part by at most 4.4 % of the largest gain (vbn_cons), and the held ring moved by 0.09 MHz between its unstepped windows. The common-mode cross-check gives 1.602e13 Hz/A on the oscillator, 1.584e13 from the gains and 1.564e13 from the noise deck, within 2.4 %. The first pump's term, whose current stays as it was, is now close to the second pump's.
+
 These figures come from a `signoff sim` run of the model bench at ss on the benches and model of commit 127850c, with the circuits of commit 539529b (schematic-fed model estimate). The run folder's `jitter` folder holds the tables. The earlier figures come from the same bench on commit 332871d, on the same circuits, which counted the bias generator through two current probes on the mirror diodes: the current moved between them, through `dfdi_hz_per_a`, and the current into both alike, through its own df/dI of 1.43e14 Hz/A.
 
 | Figure | Earlier (332871d) | This run (127850c) |
@@ -279,7 +295,16 @@ Pushing sets the supply jitter, and at 1 %/% it gives more than six times the 4 
 
 The model bench prints the two pump currents and the bias generator's band current and steering transconductance at the operating point of N = 10 and 18 (`icp1_n18_ua`, `icp2_n18_ua`, `ib_n18_ua`, `gm_s_n18_us`, and the same with `_n10`), and the loop bench prints them at its own N without the suffix. The pump currents are those of the parameter file. Ib and gm_s come from one 10 ns transient of the bias generator alone with its start-up circuit, at the band of the operating point, with the control held about the common-mode reference through 100 ohm a side. The control sits at the operating point's vd for 6 ns and then at vd + 3 mV and vd - 3 mV for 2 ns each. The steering pair's drain currents are read from the device models' operating-point output and averaged over the last 0.5 ns of each step. Ib is their sum at vd, K is the share of the device on vcp, and gm_s = 2 Ib dK/dVd from the least-squares slope over the three points. For an ideal pair this is one device's transconductance at balance, and here it also carries the pull of the drains through the diode loads. The bench finds the pair in the netlist as the two devices whose gates are vcp and vcn, with a common source and separate drains. The run takes about a second.
 
-The ss run under Figures at ss gives:
+The clean-clone run of commit 2a55141 gives, at ss:
+
+| Figure | N = 10 (band 1, vd -0.0097 V) | N = 18 (band 7, vd -0.0090 V) |
+|---|---|---|
+| `icp1` | 2.29 µA | 4.31 µA |
+| `icp2` | 56.3 µA | 104.2 µA |
+| `ib` | 262.1 µA | 528.6 µA |
+| `gm_s` | 1479 µS | 807 µS |
+
+Icp1 keeps its value while Icp2, Ib and gm_s are ten times those of the unscaled design, so both path gains stay where they were. The earlier run on commit 127850c gave, at ss:
 
 | Figure | N = 10 (band 2, vd -0.0094 V) | N = 18 (band 7, vd +0.0446 V) |
 |---|---|---|
@@ -292,4 +317,4 @@ Note that gm_s depends strongly on the control's common mode. In two development
 
 ## Limits
 
-The model is linear in its parameters and takes kv, dfdi and both pump currents as constant over a step, so a step that moves the operating point far along the tuning curve needs parameters from that point. The loop commands give no noise figure, and the `jitter` command's figures are estimates with the omissions listed under Jitter estimate. Pump mismatch and the detector's reset pulse are not modelled. A leak of the filter at the operating point is, through `offset_s`: the model then drains the filter by the current that the pumps cancel with that offset (offset_s icp1 / T) and settles to it. The second pump's own balance is, through `balance2_s`: the model adds icp2 balance2_s / T less to the current that it moves, so in lock the ring sits df/dI icp2 (offset_s - balance2_s) / T below its open-loop frequency. Any other static phase error of the transistor loop adds to `step_error_pct`, at 1 for each percent of P.
+The model is linear in its parameters and takes kv, dfdi and both pump currents as constant over a step, so a step that moves the operating point far along the tuning curve needs parameters from that point. The loop commands give no noise figure, and the `jitter` command's figures are estimates with the omissions listed under Jitter estimate. Pump mismatch and the detector's reset pulse are not modelled. A leak of the filter at the operating point is, through `offset_s`: the model then drains the filter by the current that the pumps cancel with that offset (offset_s icp1 / T) and settles to it. The second pump's own balance is, through `balance2_s`: the model adds icp2 balance2_s / T less to the current that it moves, so in lock the ring sits df/dI icp2 (offset_s - balance2_s) / T below its open-loop frequency. Any other static phase error of the transistor loop adds to `step_error_pct`, at 1 for each percent of P. The loop's gains come from oscillator runs with the bias generator's preset high, as the logic holds it through acquisition; once the logic claims lock the bias filters freeze the swing servo on the loop's time scale, and a transistor run at tt, N = 18, with the filters in from the start (commit 61281ee, not kept) moved about a fifth less phase in its first cycles than the same run with the servo free, so in lock the proportional path is weaker than the bandwidth and peaking rows take it to be.
