@@ -99,35 +99,39 @@ The loop reports `locked = 1` only if over the last 20 reference cycles of the r
 
 ## Results
 
-Results are in the table below, from one clean-clone `signoff run` (`make test`) of commit c731691, whose circuits and logic are the ones committed here (the benches since go on in the nearest band where the logic's search fails, which happens in no run of the design, only under the planted second-pump fault), at tt (0.70 V, 25 C), ss (0.665 V, 125 C, capacitors and resistors +20 %) and ff (0.735 V, -40 C, capacitors and resistors -20 %). "Schematic" figures come from the exported leaves simulated in ngspice, "model" figures from the phase-domain model fed with schematic measurements at the same corner, and "estimate" marks the jitter figures, which come from the model with device noise from `.noise` and the ring's impulse sensitivity from a transient. Loop rows are at N = 18 unless the row says N = 10.
+Results are in the table below, from one clean-clone `signoff run` (`make test`, through `.ci/run`) of commit 2a55141, whose circuits and logic are the ones committed here, at tt (0.70 V, 25 C), ss (0.665 V, 125 C, capacitors and resistors +20 %) and ff (0.735 V, -40 C, capacitors and resistors -20 %). "Schematic" figures come from the exported leaves simulated in ngspice, "model" figures from the phase-domain model fed with schematic measurements at the same corner, and "estimate" marks the jitter figures, which come from the model with device noise from `.noise` and the ring's impulse sensitivity from a transient. Loop rows are at N = 18 unless the row says N = 10.
 
 | Row | Limit | tt | ss | ff | Source, bench | Status |
 |---|---|---|---|---|---|---|
-| output_low (fmin) | at most 2.5 GHz | 1.46 | 1.56 | 1.54 | schematic, vco | met |
-| output_high (fmax) | at least 4.5 GHz | 6.71 | 4.72 | 8.92 | schematic, vco | met |
-| band_overlap | at least 10 % | 73.7 | 42.8 | 83.1 | schematic, vco | met |
-| swing_variation | at most 10 % | 8.1 | 4.9 | 15.0 | schematic, vco | missed at ff (pending) |
-| pushing | at most 0.2 %/% | 0.50 | 1.01 | 0.24 | schematic, push | missed (pending) |
-| static_phase_mismatch (\|mean\| + 3 sigma, 30 seeds) | at most 20 ps | 17.2 | 16.3 | 18.9 | schematic, pfdcp | met |
-| bandwidth_n10 | 6.25 to 12.5 MHz | 9.95 | 8.22 | 9.64 | model, model | met |
-| bandwidth_n18 | 6.25 to 12.5 MHz | 9.06 | 7.76 | 10.31 | model, model | met |
-| peaking_n10 | at most 1.5 dB | 0.52 | 0.25 | 1.10 | model, model | met |
-| peaking_n18 | at most 1.5 dB | 0.59 | 0.15 | 1.08 | model, model | met |
+| output_low (fmin) | at most 2.5 GHz | 1.68 | 1.89 | 1.59 | schematic, vco | met |
+| output_high (fmax) | at least 4.5 GHz | 6.32 | 4.93 | 8.68 | schematic, vco | met |
+| band_overlap | at least 10 % | 81.9 | 51.7 | 91.3 | schematic, vco | met |
+| swing_variation | at most 10 % | 5.8 | 6.5 | 1.1 | schematic, vco | met |
+| band_centre_low (band 0 at zero control) | at most 2.7 GHz at ff | 2.107 | 2.314 | 1.903 | schematic, vco | met |
+| band_centre_high (band 7 at zero control) | at least 4.1 GHz at ss | 4.814 | 4.529 | 4.903 | schematic, vco | met |
+| bias_settle (cold start from the supply ramp) | at most 1024 ns | 7.7 | 10.4 | 5.7 | schematic, vco | met |
+| startup_residual | at most 1 % of Iu | 1.5e-6 | 1.2e-5 | 9.0e-7 | schematic, vco | met |
+| pushing | at most 0.2 %/% | 0.38 | 0.54 | 0.26 | schematic, push | missed (pending) |
+| static_phase_mismatch (\|mean\| + 3 sigma, 30 seeds) | at most 20 ps | 18.1 | 15.9 | 16.3 | schematic, pfdcp | met |
+| bandwidth_n10 | 6.25 to 12.5 MHz | 8.48 | 7.24 | 6.20 | model, model | missed at ff (pending) |
+| bandwidth_n18 | 6.25 to 12.5 MHz | 10.69 | 8.60 | 13.41 | model, model | missed at ff (pending) |
+| peaking_n10 | at most 1.5 dB | 0.60 | 0.27 | 1.76 | model, model | missed at ff (pending) |
+| peaking_n18 | at most 1.5 dB | 0.46 | 0.14 | 0.95 | model, model | met |
 | lock_typical, N = 10 | locked | 1 | | | schematic, loop | met |
-| lock_typical and lock, N = 18 | locked | 1 | 1 | 1 (two runs) | schematic, loop; at ff the settling run and the short run | met |
-| static_phase | at most 20 ps | +4.28 (N = 10: +3.94) | +12.02 | +2.03 (settling run) | schematic, loop | met |
-| power | at most 20 mW | 0.95 (N = 10: 0.67) | 0.82 | 1.19 (short run) | schematic, loop | met |
-| model_agreement | at most 20 % | 10.1 (N = 10: 9.4) | 6.4 | 12.2 (short run; settling run 6.3) | schematic and model, loop | met |
-| random_jitter, rms, 10 kHz to 100 MHz | at most 4 ps at ss | 16.5 | 15.8 | 15.9 | estimate, model | missed at ss (pending) |
-| random_jitter_stretch | at most 3 ps | 16.5 | 15.8 | 15.9 | estimate, model | missed (stretch) |
-| supply_jitter_stretch, peak to peak | at most 4 ps | 12.4 | 26.3 | 5.8 | estimate from schematic pushing, model | missed (stretch) |
-| logic_bench (failed checks) | 0 | 0 | | | Icarus around the model, logic | met |
+| lock_typical and lock, N = 18 | locked | 1 | 1 | FF_LOCK | schematic, loop | met |
+| static_phase | at most 20 ps | +0.49 (N = 10: +0.49) | -10.75 | FF_STATIC | schematic, loop | met |
+| power, in acquisition with the bias filters bypassed | at most 20 mW | 9.36 (N = 10: 6.29) | 7.38 | FF_POWER | schematic, loop | met |
+| model_agreement | at most 20 % | 4.4 (N = 10: 5.1) | 26.5 | FF_AGREE | schematic and model, loop | missed at ss (pending) |
+| random_jitter, rms, 10 kHz to 100 MHz | at most 4 ps at ss | 2.74 | 3.09 | 3.60 | estimate, model | met |
+| random_jitter_stretch | at most 3 ps | 2.74 | 3.09 | 3.60 | estimate, model | missed at ss and ff (stretch) |
+| supply_jitter_stretch, peak to peak | at most 4 ps | 9.8 | 14.2 | 6.3 | estimate from schematic pushing, model | missed (stretch) |
+| logic_bench (failed checks) | 0 | 0 | | | Icarus around the model, logic | met, one listed miss |
 | logic_reset (unknown output bits) | 0 | 0 | | | Icarus, logic | met |
 | duty_monitor and flow rows | | | | | | not built (pending) |
 
-The loop runs took 57 reference cycles at tt with N = 18, 35 with N = 10 and 39 at ss, as the model planned them, and settled from a start 30 ps beyond the static offset to a spread of 0.33 ps, 0.33 ps and 0.71 ps and a drift of +0.07 ps, +0.13 ps and -0.37 ps over their last 20 cycles. At ff the model needs 69 cycles, more than the 60 that fit a 30-minute transistor run, so two runs serve there: the settling run, with the detector, pumps, filter and bias generator as transistors and a behavioural oscillator and dividers fitted to the oscillator bench, locked in its 69 cycles (spread 0.76 ps, drift +0.76 ps), and the ten-cycle transistor run from the same start kept its count and corrected from +29.8 ps to -5.3 ps about the lock point. Every loop run took its band from the control logic's search. The common mode of the filter settles 234 ns (tt), 666 ns (ss) and 76 ns (ff) after power-up in the pfdcp bench, inside the sequencer's wait of 1024 ns.
+The loop runs at tt and ss took the cycles that the model planned and settled from a start 30 ps beyond the static offset: at tt, N = 18, to a spread of 0.48 ps and a drift of +0.02 ps over the last 20 cycles, at N = 10 to 0.84 and +0.76 ps, and at ss to 1.07 and -0.90 ps, about 7 ps below the pumps' static offset (`signoff/pending`, model_agreement). FF_TEXT Every loop run took its band from the control logic's search, and ran acquisition with the bias filters bypassed, as the logic leaves them until it claims lock. The common mode of the filter settles 234 ns (tt), 667 ns (ss) and 76 ns (ff) after power-up in the pfdcp bench, inside the sequencer's wait of 1024 ns.
 
-The random jitter estimate is dominated by the ring stages (14.9 ps of the 15.8 ps at ss), then the bias generator (4.7 ps), the second pump (1.5 ps), the first pump (0.5 ps) and the dividers (0.04 ps). The ring runs at about 0.5 mW, and the estimate puts 3 ps from the ring at about 25 times that power (`signoff/pending`, rows random_jitter and ring_power). The supply jitter follows the measured pushing. The logic bench ran 54 cases with 459 checks and no failure, and the cold start at every corner and N locks on the model (`doc/results/coldstart.md`). The planted faults are caught: the up and down mirror slip raises `offset_ps`, the second pump's doubled bias mirror raises the N = 18 bandwidth, and the band search with its comparison turned round fails the logic bench.
+The random jitter estimate at ss is 3.09 ps: the ring stages 2.65 ps, the bias generator 1.19 ps, the second pump 0.86 ps, the first pump 0.61 ps and the dividers 0.04 ps. The ring and its bias generator now run at ten times the current of the stage as first drawn, and the two DC bias lines are filtered in lock, so the estimate meets the 4 ps row at every corner and misses the 3 ps stretch row at ss by 0.09 ps. The loop draws 9.36 mW at tt in acquisition, inside the plan's 12 mW; the same run on the design before the bias filters were added (commit bca66e5) drew 6.61 mW, and the filters' boost copies, which make the difference, stop in lock. The supply jitter follows the measured pushing. The logic bench ran 54 cases with 512 checks and no failure; its step case at ff departs from the Python model by 8.1 % against 5 % and is a listed miss (`doc/control-logic.md`, `signoff/pending`). The planted faults: the up and down mirror slip raises `offset_ps`, the band search with its comparison turned round fails the logic bench, and the second pump's doubled bias mirror cannot be shown to fail `bandwidth_n18`, which already misses at ff without it (`signoff/pending`).
 
 Plots of the tuning curves, of the lock at tt, N = 18, with the model beside it, and of the phase noise by source at ss are in `doc/plots/`, made from that run's logs by `make plots` and `scripts/phase_noise.py`.
 
@@ -135,4 +139,4 @@ Plots of the tuning curves, of the lock at tt, N = 18, with the model beside it,
 
 Rows that are not met and parts that are not built stand in `signoff/pending` with their figures and reasons, and `make test` prints that list. The supply pushing is still missed after three recorded attempts, though the scaled ring with its filters moved it from 0.50, 1.01 and 0.24 %/% to 0.38, 0.54 and 0.26 %/% at tt, ss and ff. With the ring scaled ten times and its bands re-centred, the lock points at ff sit where the tuning curves bend most: 2.5 GHz locks in the flat lower part of band 3 and 4.5 GHz near the steep middle of band 6, so the model's bandwidth at ff falls just below 6.25 MHz at N = 10 and rises above 12.5 MHz at N = 18, and the N = 10 peaking exceeds 1.5 dB there. That is the position-in-band spread of the review's finding R39, which the loop's damping work takes up next, and those rows, with the planted second-pump fault whose row they share, stand in the pending list. The redesigned ring stage also drifts far more over temperature at a fixed band than the older stage did (about 30 % at band 0 against 7 %), for a reason not yet found.
 
-At ff the loop needs more cycles than a 30-minute transistor run holds, so its lock rests on the settling run, whose oscillator and dividers are behavioural, and on ten transistor cycles. A whole transistor run there (schematic, a scratch run of the loop bench on an earlier design of the band slices, outside CI) locked in 74 cycles but took 36 minutes (`doc/notes/loop-ff-run-length.md`). The transistor loop starts at its lock point in the state that the sequencer leaves, and the cold start from zero control runs on the model only. The pump's chopped sources make the static phase offset move with the control voltage, the steering pair's gm spreads widely over corners, so the loop settles slowly at ss, and the duty-cycle sensor and the logic's flow are not built yet. Resistors and capacitors are ideal, because the kit has neither, and carry the specification's 20 % spread through `rscale` and `cscale`.
+At ff the model needs 60 cycles from the lock point at N = 18, so the bench makes one whole transistor run of 60 cycles there, and 91 at N = 10, where the settling run, whose oscillator and dividers are behavioural, and ten transistor cycles serve; N = 10 at ff is judged by no row. The bias filters' step into LOCKED is not simulated at transistor level, the redesigned ring stage drifts about 30 % over temperature at band 0 for a reason not yet found, and the whole CI takes more CPU time than a 2-core machine finishes within its limit (`signoff/pending`). The transistor loop starts at its lock point in the state that the sequencer leaves, and the cold start from zero control runs on the model only. The pump's chopped sources make the static phase offset move with the control voltage, the steering pair's gm spreads widely over corners, so the loop settles slowly at ss, and the duty-cycle sensor and the logic's flow are not built yet. Resistors and capacitors are ideal, because the kit has neither, and carry the specification's 20 % spread through `rscale` and `cscale`.
