@@ -139,4 +139,4 @@ Plots of the tuning curves, of the lock at tt, N = 18, with the model beside it,
 
 Rows that are not met and parts that are not built stand in `signoff/pending` with their figures and reasons, and `make test` prints that list. The supply pushing is still missed after three recorded attempts, though the scaled ring with its filters moved it from 0.50, 1.01 and 0.24 %/% to 0.38, 0.54 and 0.26 %/% at tt, ss and ff. With the ring scaled ten times and its bands re-centred, the lock points at ff sit where the tuning curves bend most: 2.5 GHz locks in the flat lower part of band 3 and 4.5 GHz near the steep middle of band 6, so the model's bandwidth at ff falls just below 6.25 MHz at N = 10 and rises above 12.5 MHz at N = 18, and the N = 10 peaking exceeds 1.5 dB there. That is the position-in-band spread of the review's finding R39, which the loop's damping work takes up next, and those rows, with the planted second-pump fault whose row they share, stand in the pending list. The redesigned ring stage also drifts far more over temperature at a fixed band than the older stage did (about 30 % at band 0 against 7 %), for a reason not yet found.
 
-At ff the model needs 60 cycles from the lock point at N = 18, so the bench makes one whole transistor run of 60 cycles there, and 91 at N = 10, where the settling run, whose oscillator and dividers are behavioural, and ten transistor cycles serve; N = 10 at ff is judged by no row. The bias filters' step into LOCKED is not simulated at transistor level, the redesigned ring stage drifts about 30 % over temperature at band 0 for a reason not yet found, and the whole CI takes more CPU time than a 2-core machine finishes within its limit (`signoff/pending`). The transistor loop starts at its lock point in the state that the sequencer leaves, and the cold start from zero control runs on the model only. The pump's chopped sources make the static phase offset move with the control voltage, the steering pair's gm spreads widely over corners, so the loop settles slowly at ss, and the duty-cycle sensor and the logic's flow are not built yet. Resistors and capacitors are ideal, because the kit has neither, and carry the specification's 20 % spread through `rscale` and `cscale`.
+At ff the model needs 60 cycles from the lock point at N = 18, so the bench makes one whole transistor run of 60 cycles there. No row judges N = 10 at ff, and the sign-off run does not make it; a `signoff sim` of the loop bench at ff does, and there the model needs 91 cycles, so the settling run, whose oscillator and dividers are behavioural, and ten transistor cycles serve. The bias filters' step into LOCKED is not simulated at transistor level, the redesigned ring stage drifts about 30 % over temperature at band 0 for a reason not yet found, and the whole CI takes more CPU time than a 2-core machine finishes within its limit (`signoff/pending`). The transistor loop starts at its lock point in the state that the sequencer leaves, and the cold start from zero control runs on the model only. The pump's chopped sources make the static phase offset move with the control voltage, the steering pair's gm spreads widely over corners, so the loop settles slowly at ss, and the duty-cycle sensor and the logic's flow are not built yet. Resistors and capacitors are ideal, because the kit has neither, and carry the specification's 20 % spread through `rscale` and `cscale`.
