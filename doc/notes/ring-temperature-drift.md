@@ -44,3 +44,14 @@ The `vco` bench (schematic) against the committed figures:
 The band table still holds, but fmax at ss is down to 4.56 GHz against the 4.5 GHz limit, and the overlap at ss has halved because the upper bands spread apart hot. The swing variation at tt is close to its limit. Note that the lvt mirrors run in weak inversion, so their mismatch is larger than that of the slvt slices they replace, and neither the mismatch nor the supply pushing (`push` bench) was run with this change.
 
 This variant is not in the design. It leaves 4.5 GHz only 1.3 % below the top of band 7 at ss, where the band span needs 5 % of margin, it halves the overlap at ss, and it brings the swing variation at tt to 9.2 %. The loop, pushing and mismatch runs that a change of the ring needs were not made. The design stays as the Fix above describes, with its drift of 7.3 %, 4.1 % and 11.2 %, and the variant's devices are kept here only as the record of the attempt.
+
+## On the redesigned stage
+The redesigned ring stage (see the note on ring stage noise) drifts far more. `make drift` gives, at tt and zero control from -40 to 125 C:
+
+| Design | Band 0 | Band 4 | Band 7 |
+|---|---|---|---|
+| Older stage (the figures above) | 7.3 % | 4.1 % | 11.2 % |
+| Redesigned stage, unscaled (commit 28edd0c) | 32.5 % | 25.1 % | 11.9 % |
+| Redesigned stage scaled ten times, with the bias filters (commit 3c73afd) | 29.6 % | 21.2 % | 9.6 % |
+
+The ring runs faster hot in every band (band 0: 1.861, 2.107 and 2.485 GHz at -40, 25 and 125 C), so the redesign, not the scaling, moved it. Its cause is not yet found; the candidates are the buffer's tail at 0.75 Ib, which shifts the delay toward the slow path's buffer, and the narrower pairs, whose overdrive and thus delay change with temperature. It stays in `signoff/pending` as `temperature_drift`.
