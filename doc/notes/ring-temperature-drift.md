@@ -54,4 +54,4 @@ The redesigned ring stage (see the note on ring stage noise) drifts far more. `m
 | Redesigned stage, unscaled (commit 28edd0c) | 32.5 % | 25.1 % | 11.9 % |
 | Redesigned stage scaled ten times, with the bias filters (commit 3c73afd) | 29.6 % | 21.2 % | 9.6 % |
 
-The ring runs faster hot in every band (band 0: 1.861, 2.107 and 2.485 GHz at -40, 25 and 125 C), so the redesign, not the scaling, moved it. Its cause is not yet found; the candidates are the buffer's tail at 0.75 Ib, which shifts the delay toward the slow path's buffer, and the narrower pairs, whose overdrive and thus delay change with temperature. It stays in `signoff/pending` as `temperature_drift`.
+The ring runs faster hot in every band (band 0: 1.861, 2.107 and 2.485 GHz at -40, 25 and 125 C), so the redesign, not the scaling, moved it. Its cause is not yet found: no run has yet taken the redesign's changes (the buffer's tail, the pairs, the buffer pair, the loads and the reference branch) one at a time. It stays in `signoff/pending` as `temperature_drift`.
