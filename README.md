@@ -118,10 +118,10 @@ Results are in the table below, from one clean-clone `signoff run` (`make test`,
 | peaking_n10 | at most 1.5 dB | 0.60 | 0.27 | 1.76 | model, model | missed at ff (pending) |
 | peaking_n18 | at most 1.5 dB | 0.46 | 0.14 | 0.95 | model, model | met |
 | lock_typical, N = 10 | locked | 1 | | | schematic, loop | met |
-| lock_typical and lock, N = 18 | locked | 1 | 1 | FF_LOCK | schematic, loop | met |
-| static_phase | at most 20 ps | +0.49 (N = 10: +0.49) | -10.75 | FF_STATIC | schematic, loop | met |
-| power, in acquisition with the bias filters bypassed | at most 20 mW | 9.36 (N = 10: 6.29) | 7.38 | FF_POWER | schematic, loop | met |
-| model_agreement | at most 20 % | 4.4 (N = 10: 5.1) | 26.5 | FF_AGREE | schematic and model, loop | missed at ss (pending) |
+| lock_typical and lock, N = 18 | locked | 1 | 1 | 1 | schematic, loop | met |
+| static_phase | at most 20 ps | +0.49 (N = 10: +0.49) | -10.75 | +2.56 | schematic, loop | met |
+| power, in acquisition with the bias filters bypassed | at most 20 mW | 9.36 (N = 10: 6.29) | 7.38 | 12.92 | schematic, loop | met |
+| model_agreement | at most 20 % | 4.4 (N = 10: 5.1) | 26.5 | 9.8 | schematic and model, loop | missed at ss (pending) |
 | random_jitter, rms, 10 kHz to 100 MHz | at most 4 ps at ss | 2.74 | 3.09 | 3.60 | estimate, model | met |
 | random_jitter_stretch | at most 3 ps | 2.74 | 3.09 | 3.60 | estimate, model | missed at ss and ff (stretch) |
 | supply_jitter_stretch, peak to peak | at most 4 ps | 9.8 | 14.2 | 6.3 | estimate from schematic pushing, model | missed (stretch) |
@@ -129,7 +129,7 @@ Results are in the table below, from one clean-clone `signoff run` (`make test`,
 | logic_reset (unknown output bits) | 0 | 0 | | | Icarus, logic | met |
 | duty_monitor and flow rows | | | | | | not built (pending) |
 
-The loop runs at tt and ss took the cycles that the model planned and settled from a start 30 ps beyond the static offset: at tt, N = 18, to a spread of 0.48 ps and a drift of +0.02 ps over the last 20 cycles, at N = 10 to 0.84 and +0.76 ps, and at ss to 1.07 and -0.90 ps, about 7 ps below the pumps' static offset (`signoff/pending`, model_agreement). FF_TEXT Every loop run took its band from the control logic's search, and ran acquisition with the bias filters bypassed, as the logic leaves them until it claims lock. The common mode of the filter settles 234 ns (tt), 667 ns (ss) and 76 ns (ff) after power-up in the pfdcp bench, inside the sequencer's wait of 1024 ns.
+The loop runs at tt and ss took the cycles that the model planned and settled from a start 30 ps beyond the static offset: at tt, N = 18, to a spread of 0.48 ps and a drift of +0.02 ps over the last 20 cycles, at N = 10 to 0.84 and +0.76 ps, and at ss to 1.07 and -0.90 ps, about 7 ps below the pumps' static offset (`signoff/pending`, model_agreement). At ff, N = 18, one whole transistor run of 60 cycles settled to 0.88 ps of spread and +0.58 ps of drift. Every loop run took its band from the control logic's search, and ran acquisition with the bias filters bypassed, as the logic leaves them until it claims lock. The common mode of the filter settles 234 ns (tt), 667 ns (ss) and 76 ns (ff) after power-up in the pfdcp bench, inside the sequencer's wait of 1024 ns.
 
 The random jitter estimate at ss is 3.09 ps: the ring stages 2.65 ps, the bias generator 1.19 ps, the second pump 0.86 ps, the first pump 0.61 ps and the dividers 0.04 ps. The ring and its bias generator now run at ten times the current of the stage as first drawn, and the two DC bias lines are filtered in lock, so the estimate meets the 4 ps row at every corner and misses the 3 ps stretch row at ss by 0.09 ps. The loop draws 9.36 mW at tt in acquisition, inside the plan's 12 mW; the same run on the design before the bias filters were added (commit bca66e5) drew 6.61 mW, and the filters' boost copies, which make the difference, stop in lock. The supply jitter follows the measured pushing. The logic bench ran 54 cases with 512 checks and no failure; its step case at ff departs from the Python model by 8.1 % against 5 % and is a listed miss (`doc/control-logic.md`, `signoff/pending`). The planted faults: the up and down mirror slip raises `offset_ps`, the band search with its comparison turned round fails the logic bench, and the second pump's doubled bias mirror cannot be shown to fail `bandwidth_n18`, which already misses at ff without it (`signoff/pending`).
 
