@@ -76,7 +76,7 @@ The control logic in `rtl/` runs on the 250 MHz reference. You write N into CTRL
 The bus is synchronous to the reference (addr[2:0], wdata[7:0], write, rdata[7:0]). Start-up runs through these states, whose code STATUS.state shows:
 
 1. OFF (0): the detector and output buffer are disabled and the preset is closed, so both filter nodes sit at the common-mode reference. A second output, `bias_preset`, holds the bias generator's filters on vbp and vbn_cons bypassed in every state but LOCKED.
-2. WAITING (1): 256 reference cycles (1024 ns) for the bias to start and the pumps' common mode to settle, which takes up to 666 ns (schematic, pfdcp bench at ss in the clean-clone sign-off run of commit c731691).
+2. WAITING (1): 256 reference cycles (1024 ns) for the bias to start and the pumps' common mode to settle, which takes up to 667 ns (schematic, pfdcp bench at ss in the clean-clone sign-off run of commit 2a55141).
 3. SEARCHING (2): three binary steps over the bands and a fourth window on the next band up, each counting feedback edges over 64 reference cycles with the control at zero. The band whose count is nearer 64 is kept if its count lies within 64 ± 7, else `search_fail` is set. A count that does not fall with the band, or no edges at all, also sets `search_fail`.
 4. ACQUIRING (3): the preset opens and the detector and output buffer are enabled, while the bias filters stay bypassed. Lock is claimed when the running difference of feedback edges and reference cycles stays within one of a fixed value for 1024 cycles. No lock within 8192 cycles sets `search_fail`.
 5. LOCKED (4): `bias_preset` falls and the bias filters come in; the filtered lines then move to their levels in lock over a few microseconds, which the loop follows. A move of two in that difference is a lost lock, after which the loop acquires again, or searches again with auto_recal set.
@@ -88,7 +88,7 @@ Yosys (`read_slang`, then `synth` and `check`) synthesises the logic to 1426 gen
 
 The loop bench first measures the loop's parameters at its own corner: the band that the control logic's search keeps for the target (the logic runs in Icarus on the ring's measured frequencies at zero control), the control voltage that gives the target, Kv at that point and at both ends of the control range, both pump currents, the frequency step of the second pump, the filter capacitance, and, from the pump bench's blocks at that control voltage, the pumps' static offset and the current that the second pump moves between the diodes at that offset beyond its idle current. In lock the pumps' pulses are as wide as that offset, and the second pump's pulses raise the frequency by df/dI times that current, so the lock point sits that much below the target. The model's parameter file carries the offset and the phase at which the model's second pump moves the same current (`doc/notes/loop-second-pump-balance.md`).
 
-The bench then runs the pump bench's blocks in lock for 800 ns and starts the filter at the common mode that they settle to, extrapolated from the end of that run, because the common-mode loop takes hundreds of nanoseconds at ss (`doc/notes/loop-common-mode-in-lock.md`). It probes the ring with the detector held off and corrects the control, by Newton's step and then the secant of the last two probes (up to four), until the ring is within 0.1 MHz of the lock point; the lock point is measured again at the first probe's control and common mode, and whenever a probe moves the control by more than 0.5 mV. The reference starts 30 ps plus the static offset ahead of a divider edge, and the model is started from the same phase and frequency. The run thus starts in the state that the sequencer leaves at the end of its search (the logic's band, the preset open, the bias filters bypassed, the detector and output buffer enabled), with the control preset near the lock point rather than at zero. The bias filter capacitors start at the levels of an operating point of the bias generator at the same band and control with its preset high, the boosted servo settles them through the bypass, and the bench refuses a run in which either filtered line starts more than 0.5 mV from its level over the last probe's second half or drifts by more than that. The step into LOCKED, when the filters come in, is not simulated at transistor level. A cold start from zero control is a frequency step that takes up to 962 reference cycles to settle to 20 ps at ss (model with the logic, `make coldstart`, recorded in `doc/results/coldstart.md` with the commit that it ran on), far beyond a transistor run, so it runs on the model with the logic (`make coldstart`).
+The bench then runs the pump bench's blocks in lock for 800 ns and starts the filter at the common mode that they settle to, extrapolated from the end of that run, because the common-mode loop takes hundreds of nanoseconds at ss (`doc/notes/loop-common-mode-in-lock.md`). It probes the ring with the detector held off and corrects the control, by Newton's step and then the secant of the last two probes (up to four), until the ring is within 0.1 MHz of the lock point; the lock point is measured again at the first probe's control and common mode, and whenever a probe moves the control by more than 0.5 mV. The reference starts 30 ps plus the static offset ahead of a divider edge, and the model is started from the same phase and frequency. The run thus starts in the state that the sequencer leaves at the end of its search (the logic's band, the preset open, the bias filters bypassed, the detector and output buffer enabled), with the control preset near the lock point rather than at zero. The bias filter capacitors start at the levels of an operating point of the bias generator at the same band and control with its preset high, the boosted servo settles them through the bypass, and the bench refuses a run in which either filtered line starts more than 0.5 mV from its level over the last probe's second half or drifts by more than that. The step into LOCKED, when the filters come in, is not simulated at transistor level. A cold start from zero control is a frequency step that took up to 962 reference cycles to settle to 20 ps at ss (model with the logic, `make coldstart`, on the design before the ring was scaled, recorded in `doc/results/coldstart.md` with the commit that it ran on; not rerun on this design), far beyond a transistor run, so it runs on the model with the logic (`make coldstart`).
 
 The run length is the fewest reference cycles after which the model's own response to that start stays within 2 ps of the offset and drifts by at most 0.75 ps over its last 20 cycles. Where that is at most 60 cycles, the longest whole transistor run that fits 30 minutes, one whole transistor run is made. Where it is more (ff), two runs serve in its place, as the specification allows, and each figure names its run (`doc/notes/loop-ff-run-length.md`):
 
@@ -137,6 +137,6 @@ Plots of the tuning curves, of the lock at tt, N = 18, with the model beside it,
 
 ## Known gaps
 
-Rows that are not met and parts that are not built stand in `signoff/pending` with their figures and reasons, and `make test` prints that list. The supply pushing is still missed after three recorded attempts, though the scaled ring with its filters moved it from 0.50, 1.01 and 0.24 %/% to 0.38, 0.54 and 0.26 %/% at tt, ss and ff. With the ring scaled ten times and its bands re-centred, the lock points at ff sit where the tuning curves bend most: 2.5 GHz locks in the flat lower part of band 3 and 4.5 GHz near the steep middle of band 6, so the model's bandwidth at ff falls just below 6.25 MHz at N = 10 and rises above 12.5 MHz at N = 18, and the N = 10 peaking exceeds 1.5 dB there. That is the position-in-band spread of the review's finding R39, which the loop's damping work takes up next, and those rows, with the planted second-pump fault whose row they share, stand in the pending list. The redesigned ring stage also drifts far more over temperature at a fixed band than the older stage did (about 30 % at band 0 against 7 %), for a reason not yet found.
+Rows that are not met and parts that are not built stand in `signoff/pending` with their figures and reasons, and `make test` prints that list. The supply pushing is still missed after three recorded attempts, though the scaled ring with its filters moved it from 0.50, 1.01 and 0.24 %/% (clean-clone run of commit c731691) to 0.38, 0.54 and 0.26 %/% (this run) at tt, ss and ff, schematic, push bench. With the ring scaled ten times and its bands re-centred, the lock points at ff sit where the tuning curves bend most: 2.5 GHz locks in the flat lower part of band 3 and 4.5 GHz near the steep middle of band 6, so the model's bandwidth at ff (model fed by the schematic, this run) falls just below 6.25 MHz at N = 10 and rises above 12.5 MHz at N = 18, and the N = 10 peaking exceeds 1.5 dB there. That is the position-in-band spread of the review's finding R39, which the loop's damping work takes up next, and those rows, with the planted second-pump fault whose row they share, stand in the pending list. The redesigned ring stage also drifts far more over temperature at a fixed band than the older stage did (29.6 % at band 0 against 7.3 %, schematic, `make drift` on commit 3c73afd against the older stage's record in `doc/notes/ring-temperature-drift.md`), for a reason not yet found.
 
-At ff the model needs 60 cycles from the lock point at N = 18, so the bench makes one whole transistor run of 60 cycles there. No row judges N = 10 at ff, and the sign-off run does not make it; a `signoff sim` of the loop bench at ff does, and there the model needs 91 cycles, so the settling run, whose oscillator and dividers are behavioural, and ten transistor cycles serve. The bias filters' step into LOCKED is not simulated at transistor level, the redesigned ring stage drifts about 30 % over temperature at band 0 for a reason not yet found, and the whole CI takes more CPU time than a 2-core machine finishes within its limit (`signoff/pending`). The transistor loop starts at its lock point in the state that the sequencer leaves, and the cold start from zero control runs on the model only. The pump's chopped sources make the static phase offset move with the control voltage, the steering pair's gm spreads widely over corners, so the loop settles slowly at ss, and the duty-cycle sensor and the logic's flow are not built yet. Resistors and capacitors are ideal, because the kit has neither, and carry the specification's 20 % spread through `rscale` and `cscale`.
+At ff the model needs 60 cycles from the lock point at N = 18, so the bench makes one whole transistor run of 60 cycles there. No row judges N = 10 at ff, and the sign-off run does not make it; a `signoff sim` of the loop bench at ff does, and there the model needs 91 cycles, so the settling run, whose oscillator and dividers are behavioural, and ten transistor cycles serve. The bias filters' step into LOCKED is not simulated at transistor level, the redesigned ring stage drifts 29.6 % over temperature at band 0 (schematic, `make drift` on commit 3c73afd) for a reason not yet found, and the whole CI takes more CPU time than a 2-core machine finishes within its limit (`signoff/pending`). The transistor loop starts at its lock point in the state that the sequencer leaves, and the cold start from zero control runs on the model only. The pump's chopped sources make the static phase offset move with the control voltage, the steering pair's gm spreads widely over corners, so the loop settles slowly at ss, and the duty-cycle sensor and the logic's flow are not built yet. Resistors and capacitors are ideal, because the kit has neither, and carry the specification's 20 % spread through `rscale` and `cscale`.
