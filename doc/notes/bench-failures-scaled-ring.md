@@ -15,4 +15,4 @@ Each of these showed once the ring, its bias generator and the second pump ran a
 ## Loop runs that could not start
 **What failed.** At ss the loop bench stopped with "the model does not settle within 60 reference cycles" (c7e6969, 316b0e7): three frequency probes left the ring 0.6 to 1.5 MHz from the lock point, and the plan from that start needed more than the longest whole run. At ff the presets of the filtered lines did not come within 0.05 mV in four short runs (316b0e7: +11.8, +2.1, +0.39, +0.073 mV).
 **Cause.** Newton's step on the model's Kv undershoots where the tuning curve bends (ss converged about fivefold a probe), and a plan taken at the lock point's frequency does not allow for the probe's residual error. The line presets stopped mattering once the filters were bypassed in acquisition.
-**Fix.** Probes take the secant of the last two after the first step, up to four (2ba0381), and a start that the model settles only beyond the longest run takes that run and is judged on its own (924eaaa); with the filters bypassed in acquisition the bench no longer shifts the presets and holds the lines to their levels in the last probe (924eaaa). In the clean-clone run of 2a55141 the probes came within 0.01 MHz at tt and ss, and every loop run at tt, ss and ff locked.
+**Fix.** Probes take the secant of the last two after the first step, up to four (2ba0381), and a start that the model settles only beyond the longest run takes that run and is judged on its own (924eaaa); with the filters bypassed in acquisition the bench no longer shifts the presets and holds the lines to their levels in the last probe (924eaaa). In the clean-clone run of 2a55141 the probes ended 0.00, 0.03 and 0.00 MHz from the lock point at tt (N = 10 and 18) and ss; at ff the first attempt collapsed its time step and the rerun at a smaller step used all four probes and ended 0.50 MHz off, after which the plan took the longest run of 60 cycles. Every loop run at tt, ss and ff locked.
