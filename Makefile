@@ -8,7 +8,7 @@ VENV := build/venv
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells venv unit model-test signoff test loop vco model push drift dividers pumps plots coldstart logic jitter-check ring-noise clean
+.PHONY: all cells venv unit model-test signoff test loop vco model push drift dividers pumps plots coldstart logic jitter-check ring-noise ci-time clean
 
 all: cells venv
 
@@ -85,6 +85,14 @@ SECTION ?= after
 ring-noise: cells
 	SIGNOFF_CORNER=ss SIGNOFF_DIR=build/ring-noise/$(SECTION) RING_NOISE_SECTION=$(SECTION) \
 	    $(TCLSH) benches/quasip.tcl ring_noise
+
+# CPU time of a finished CI run by bench and corner, written to
+# doc/results/ci-time.md (CI_LOG=the saved output of .ci/run, COMMIT=the
+# commit that it ran, RUN=its sign-off folder)
+RUN ?= build/signoff/quasip
+ci-time:
+	@[ -n "$(CI_LOG)" ] && [ -n "$(COMMIT)" ] || { echo "ci-time needs CI_LOG=FILE and COMMIT=HASH"; exit 1; }
+	$(PYTHON) scripts/ci_time.py $(RUN) $(CI_LOG) --commit $(COMMIT)
 
 # Divider and buffer block testbenches at the corners and crossings; the
 # counter's start-state runs are long, so the crossings run div2 and outbuf only

@@ -1,0 +1,11 @@
+kind = "models"
+kit = "asap7"
+
+[[corner]]
+name = "tt"
+
+[[corner]]
+name = "ss"
+
+[[corner]]
+name = "ff"

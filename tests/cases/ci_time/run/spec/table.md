@@ -1,0 +1,1 @@
+made-up file of a test run tree
