@@ -77,13 +77,13 @@ proc pfdcp_netlist {setup seed} {
 }
 
 # Deck head; every run starts from a supply ramp from 0 V
-proc pfdcp_head {setup netlist title} {
+proc pfdcp_head {setup netlist title {reltol 1e-4}} {
     set cwire [expr {[info exists ::env(QUASIP_CWIRE)] ? $::env(QUASIP_CWIRE) : "0.15f"}]
     return "$title
 .include [dict get $setup header]
 .include $netlist
 .param cwire=$cwire
-.option chgtol=1e-16 reltol=1e-4 method=trap
+.option chgtol=1e-16 reltol=$reltol method=trap
 vsupply vdd 0 pwl(0 0 1n {vdd})
 "
 }
@@ -162,19 +162,34 @@ proc pfdcp_clock {name start delays} {
 # cycle. Every run starts from a supply ramp and is held for pfdcp_hold
 # reference cycles. With a start control voltage the preset stays open and
 # the filter starts at that voltage about the common-mode reference. Returns
-# the charges and the control voltage held at the release.
+# the charges and the control voltage held at the release; a probe run stops
+# at the release and returns only that voltage.
+#
+# These runs take a 100 ps maximum step at a relative tolerance of 2e-4.
+# Their cost is in the Newton iterations at the clock edges, and against a
+# 20 ps step at 1e-4 this halves it while no seed's offset moves by more
+# than 0.1 ps. A run started at a control voltage keeps 1e-4, because at
+# 2e-4 its offset at the ends of the range moved by up to 0.3 ps.
 set pfdcp_hold 3
-proc pfdcp_charges {setup netlist band phases name common {start_vd ""}} {
-    global pfdcp_hold
+set pfdcp_step 100p
+set pfdcp_reltol 2e-4
+set pfdcp_reltol_held 1e-4
+proc pfdcp_charges {setup netlist band phases name common {start_vd ""} {probe 0}} {
+    global pfdcp_hold pfdcp_step pfdcp_reltol pfdcp_reltol_held
     set delays [list [lindex $phases 0]]
     foreach phase $phases {lappend delays $phase $phase}
     set cycles [llength $delays]
     set release [expr {$pfdcp_hold * 4e-9}]
     set start [expr {$release + 0.7e-9}]
 
-    # Stop just past the last sample
-    set stop [expr {$start + (2 * [llength $phases] + 0.5) * 4e-9 + 0.2e-9}]
-    set deck [pfdcp_head $setup $netlist "* Quasip detector and pumps, $name"]
+    # Stop just past the last sample, or just past the release for a probe
+    if {$probe} {
+        set stop [expr {$release + 0.2e-9}]
+    } else {
+        set stop [expr {$start + (2 * [llength $phases] + 0.5) * 4e-9 + 0.2e-9}]
+    }
+    set reltol [expr {$start_vd eq "" ? $pfdcp_reltol : $pfdcp_reltol_held}]
+    set deck [pfdcp_head $setup $netlist "* Quasip detector and pumps, $name" $reltol]
     append deck [pfdcp_blocks $setup $band 1 [expr {$start_vd eq "" ? "" : $release}]]
     append deck [pfdcp_clock ref $start [lrepeat $cycles 0.0]]
     append deck [pfdcp_clock fb $start $delays]
@@ -185,9 +200,12 @@ proc pfdcp_charges {setup netlist band phases name common {start_vd ""}} {
         append deck "rpreset preset 0 1k\n"
         append deck [filter_start $common $start_vd]
     }
-    append deck ".tran 2p $stop 0 20p\n"
+    append deck ".tran 2p $stop 0 $pfdcp_step\n"
     set table [run_spice $setup pfdcp_$name $deck \
         "v(vcp) v(vcn) i(vfastout) i(vfastdump) i(vslowout) i(vslowdump)"]
+    if {$probe} {
+        return [dict create held [measure::value_at [dict get $table time] [filter_difference $table] $release]]
+    }
 
     # Sample between pulses, half a cycle before each edge. The second
     # pump's charge is what it moves between the diodes beyond what it
@@ -220,12 +238,13 @@ proc pump2_moved {table} {
 
 # Nominal offset with the control voltage held at vd when the detector
 # starts. The filter loses part of its start while the supply ramps, so a
-# first run measures that loss and the second starts from the corrected value.
+# probe up to the release measures that loss and the run proper starts from
+# the corrected value.
 set pfdcp_tolerance 2e-3
 proc pfdcp_offset_at {setup netlist band phases common vd} {
     global pfdcp_tolerance
     set name nominal_[string map {- m . p} $vd]
-    set first [pfdcp_charges $setup $netlist $band $phases ${name}_probe $common $vd]
+    set first [pfdcp_charges $setup $netlist $band $phases ${name}_probe $common $vd 1]
     set start [measure::start_for_target $vd $vd [dict get $first held]]
     set second [pfdcp_charges $setup $netlist $band $phases $name $common $start]
     set held [dict get $second held]
@@ -289,9 +308,11 @@ proc pfdcp_average {times values from to} {
 
 # Filter common mode from power-up with the preset held, then released with
 # the detector enabled; the time after which it stays within 5 mV of its
-# final value
+# final value. The run takes a relative tolerance of 1e-3, because the
+# 5 mV band needs no more and the 800 ns run is the bench's longest; at tt
+# it gives the same settling time as 1e-4 in half the time.
 proc pfdcp_settling {setup netlist band release stop} {
-    set deck [pfdcp_head $setup $netlist "* Quasip filter common mode from power-up"]
+    set deck [pfdcp_head $setup $netlist "* Quasip filter common mode from power-up" 1e-3]
     append deck [pfdcp_blocks $setup $band]
     set cycles [expr {int(($stop - $release) / 4e-9)}]
     append deck [pfdcp_clock ref [expr {$release + 1e-9}] [lrepeat $cycles 0.0]]
@@ -311,6 +332,15 @@ proc pfdcp_settling {setup netlist band release stop} {
         error "the filter common mode did not settle within [expr {$stop * 1e9}] ns"
     }
     return [list $settled $final]
+}
+
+# Larger magnitude of the nominal offsets at the ends of the control range
+proc pfdcp_range_offset {offsets} {
+    if {[llength $offsets] != 2} {
+        error "pfdcp_range_offset: expected the offsets at both ends of the control range, got [llength $offsets] values"
+    }
+    measure::require_numbers pfdcp_range_offset $offsets
+    return [expr {max(abs([lindex $offsets 0]), abs([lindex $offsets 1]))}]
 }
 
 # Bench pfdcp: static phase offset over the mismatch seeds
@@ -361,6 +391,7 @@ proc bench_pfdcp {} {
     measure::figure offset_nominal_ps [expr {$offset_nominal * 1e12}]
     measure::figure offset_low_ps [expr {[lindex $ends 0] * 1e12}]
     measure::figure offset_high_ps [expr {[lindex $ends 1] * 1e12}]
+    measure::figure offset_range_ps [expr {[pfdcp_range_offset $ends] * 1e12}]
     measure::figure cm_settle_ns [expr {$settled * 1e9}]
     measure::figure icp1_ua [expr {[dict get $currents icp1] * 1e6}]
     measure::figure icp2_ua [expr {[dict get $currents icp2] * 1e6}]
