@@ -157,6 +157,15 @@ proc pfdcp_clock {name start delays} {
     return [driven $name "pwl($points)"]
 }
 
+# Solver settings of the charge runs. Their cost is in the Newton
+# iterations at the clock edges; against a 20 ps step at 1e-4 these halve it
+# while no seed's offset moves by more than 0.1 ps. A run started at a
+# control voltage keeps 1e-4, because at 2e-4 its offset at the ends of the
+# range moved by up to 0.3 ps.
+set pfdcp_step 100p
+set pfdcp_reltol 2e-4
+set pfdcp_reltol_held 1e-4
+
 # Net differential charge into the filter over each pair of reference
 # cycles, with the feedback edge at each phase in turn after one lead-in
 # cycle. Every run starts from a supply ramp and is held for pfdcp_hold
@@ -164,16 +173,7 @@ proc pfdcp_clock {name start delays} {
 # the filter starts at that voltage about the common-mode reference. Returns
 # the charges and the control voltage held at the release; a probe run stops
 # at the release and returns only that voltage.
-#
-# These runs take a 100 ps maximum step at a relative tolerance of 2e-4.
-# Their cost is in the Newton iterations at the clock edges, and against a
-# 20 ps step at 1e-4 this halves it while no seed's offset moves by more
-# than 0.1 ps. A run started at a control voltage keeps 1e-4, because at
-# 2e-4 its offset at the ends of the range moved by up to 0.3 ps.
 set pfdcp_hold 3
-set pfdcp_step 100p
-set pfdcp_reltol 2e-4
-set pfdcp_reltol_held 1e-4
 proc pfdcp_charges {setup netlist band phases name common {start_vd ""} {probe 0}} {
     global pfdcp_hold pfdcp_step pfdcp_reltol pfdcp_reltol_held
     set delays [list [lindex $phases 0]]
@@ -309,8 +309,9 @@ proc pfdcp_average {times values from to} {
 # Filter common mode from power-up with the preset held, then released with
 # the detector enabled; the time after which it stays within 5 mV of its
 # final value. The run takes a relative tolerance of 1e-3, because the
-# 5 mV band needs no more and the 800 ns run is the bench's longest; at tt
-# it gives the same settling time as 1e-4 in half the time.
+# 5 mV band needs no more and the 800 ns run is the bench's longest. Against
+# 1e-4 it moves the settling time by less than 0.1 ns at every corner and
+# halves the run; a maximum step above 80 ps collapses in the supply ramp.
 proc pfdcp_settling {setup netlist band release stop} {
     set deck [pfdcp_head $setup $netlist "* Quasip filter common mode from power-up" 1e-3]
     append deck [pfdcp_blocks $setup $band]
