@@ -47,3 +47,5 @@ Results of the pfdcp bench on commit e3d1621 (`signoff sim`, one corner at a tim
 | ff | 220 s (was 410 s) | 0.082 ps | 16.244 (16.260) | -16.048, +15.692 (-16.050, +15.681) | 76.11 (76.17) |
 
 The old times are the bench's own elapsed time in that run, in which the ngspice runs are single-threaded and follow one another. At ff one seed (1085) collapsed at the 100 ps step and was rerun at 75 ps, which costs about 2 s. The loop bench's lock point moves with the new settings by 0.007 ps at Vd = +0.05 V at tt (+8.865 against +8.872 ps) and by 0.006 ps at +0.045 V at ss (+22.808 against +22.814 ps), and the second pump's moved charge there by less than 0.1 %.
+
+With the planted fault `pump_mirror_slip` applied to a clone of commit ba34ab6, the bench at tt (tclsh, the same load) took 193 s and gave `offset_ps` = 52.8 ps, so the fault still fails `static_phase_mismatch` and no run collapsed.
