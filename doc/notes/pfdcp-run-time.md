@@ -12,7 +12,7 @@ The run folders of that run split the time at tt as follows (the span of each ru
 | Nominal offset and the two ends of the control range, each end with a probe | 5 runs of 30.9 ns, 20 ps step | 36 s |
 | 30 mismatch seeds | 30 runs of 30.9 ns, 20 ps step | 254 s |
 
-At ss and ff the settling run took 124 s and the seeds 212 and 243 s. In every run ngspice spent about 90 % of its time evaluating the BSIM-CMG devices (6.2 of 6.9 s for seed 1017 at tt, 7200 Newton iterations over 2308 time points), so a run costs in proportion to its iterations. Of a seed's 30.9 ns, the supply ramp and the three held reference cycles took 32 % of the time points and the two measured windows 57 %; within the windows about three quarters of the points fall at the clock edges (about 90 at each rising edge and 45 at each falling one). The probes of the two ends ran the whole 30.9 ns although only the control voltage at the release (12 ns) was read from them.
+At ss and ff the settling run took 124 s and the seeds 212 and 243 s. In every run ngspice spent about 90 % of its time evaluating the BSIM-CMG devices (6.2 of 6.9 s for seed 1017 at tt, 7200 Newton iterations over 2308 time points), so a run costs in proportion to its iterations. Of a seed's 30.9 ns, the supply ramp and the three held reference cycles took 32 % of the time points and the two measured windows 57 %; at a 100 ps step about three quarters of the windows' points fall at the clock edges (about 90 at each rising edge and 45 at each falling one, seed 1017 at ff). The probes of the two ends ran the whole 30.9 ns although only the control voltage at the release (12 ns) was read from them.
 
 Several ways to cut the time changed the result. Each row below gives the offsets of the nominal circuit and of seeds 1017, 1357, 1221 and 1068 at tt (schematic, against +0.278, +0.705, -18.901, -9.844 and +7.211 ps from power-up with three held cycles at a 20 ps step and a relative tolerance of 1e-4, which took 35.7 s for the five runs):
 
