@@ -198,26 +198,26 @@ C {lab_pin.sym} 980 2050 0 0 {name=l124 lab=vcn}
 C {lab_pin.sym} 1020 2080 0 1 {name=l125 lab=ib}
 C {lab_pin.sym} 1020 2050 0 1 {name=l126 lab=vss}
 T {low density, steers Ib over about +-0.1 V of Vd} 1160 2040 0 0 0.2 0.2 {}
-C {pfet.sym} 100 2160 0 0 {name=Npdf model=pmos_slvt l=40n nfin=40}
+C {pfet.sym} 100 2160 0 0 {name=Npdf model=pmos_slvt l=40n nfin=120}
 C {lab_pin.sym} 120 2130 0 1 {name=l127 lab=pfast}
 C {lab_pin.sym} 80 2160 0 0 {name=l128 lab=pfast}
 C {lab_pin.sym} 120 2190 0 1 {name=l129 lab=vdd}
 C {lab_pin.sym} 120 2160 0 1 {name=l130 lab=vdd}
-T {turns the fast share around} 260 2150 0 0 0.2 0.2 {}
-C {pfet.sym} 1000 2160 0 0 {name=Npds model=pmos_slvt l=40n nfin=40}
+T {turns the fast share around; 120 fins keep its drop low enough that the steering pair stays saturated at ss, where 40 left it 60 mV of drain voltage and a quarter of its gm} 260 2150 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 2160 0 0 {name=Npds model=pmos_slvt l=40n nfin=120}
 C {lab_pin.sym} 1020 2130 0 1 {name=l131 lab=pslow}
 C {lab_pin.sym} 980 2160 0 0 {name=l132 lab=pslow}
 C {lab_pin.sym} 1020 2190 0 1 {name=l133 lab=vdd}
 C {lab_pin.sym} 1020 2160 0 1 {name=l134 lab=vdd}
-T {turns the slow share around} 1160 2150 0 0 0.2 0.2 {}
+T {turns the slow share around, sized as the fast side} 1160 2150 0 0 0.2 0.2 {}
 T {mirror diodes} 0 2220 0 0 0.35 0.35 {}
-C {pfet.sym} 100 2320 0 0 {name=Npmf model=pmos_slvt l=40n nfin=40}
+C {pfet.sym} 100 2320 0 0 {name=Npmf model=pmos_slvt l=40n nfin=120}
 C {lab_pin.sym} 120 2290 0 1 {name=l135 lab=vbn_fast}
 C {lab_pin.sym} 80 2320 0 0 {name=l136 lab=pfast}
 C {lab_pin.sym} 120 2350 0 1 {name=l137 lab=vdd}
 C {lab_pin.sym} 120 2320 0 1 {name=l138 lab=vdd}
 T {1:1 into the fast diode} 260 2310 0 0 0.2 0.2 {}
-C {pfet.sym} 1000 2320 0 0 {name=Npms model=pmos_slvt l=40n nfin=40}
+C {pfet.sym} 1000 2320 0 0 {name=Npms model=pmos_slvt l=40n nfin=120}
 C {lab_pin.sym} 1020 2290 0 1 {name=l139 lab=vbn_slow}
 C {lab_pin.sym} 980 2320 0 0 {name=l140 lab=pslow}
 C {lab_pin.sym} 1020 2350 0 1 {name=l141 lab=vdd}
@@ -236,26 +236,26 @@ C {lab_pin.sym} 1020 2460 0 1 {name=l149 lab=vss}
 C {lab_pin.sym} 1020 2430 0 1 {name=l150 lab=vss}
 T {slow diode, 1:1 with every slow tail} 1160 2420 0 0 0.2 0.2 {}
 T {slow offset caps the fast share at two thirds} 0 2490 0 0 0.35 0.35 {}
-C {pfet.sym} 100 2590 0 0 {name=Npof model=pmos_slvt l=40n nfin=20}
+C {pfet.sym} 100 2590 0 0 {name=Npof model=pmos_slvt l=40n nfin=60}
 C {lab_pin.sym} 120 2560 0 1 {name=l151 lab=vbn_slow}
 C {lab_pin.sym} 80 2590 0 0 {name=l152 lab=pfast}
 C {lab_pin.sym} 120 2620 0 1 {name=l153 lab=vdd}
 C {lab_pin.sym} 120 2590 0 1 {name=l154 lab=vdd}
 T {slow offset, half of the fast share} 260 2580 0 0 0.2 0.2 {}
-C {pfet.sym} 1000 2590 0 0 {name=Npos model=pmos_slvt l=40n nfin=20}
+C {pfet.sym} 1000 2590 0 0 {name=Npos model=pmos_slvt l=40n nfin=60}
 C {lab_pin.sym} 1020 2560 0 1 {name=l155 lab=vbn_slow}
 C {lab_pin.sym} 980 2590 0 0 {name=l156 lab=pslow}
 C {lab_pin.sym} 1020 2620 0 1 {name=l157 lab=vdd}
 C {lab_pin.sym} 1020 2590 0 1 {name=l158 lab=vdd}
 T {slow offset, half of the slow share} 1160 2580 0 0 0.2 0.2 {}
 T {buffer and pump bias, fast plus slow} 0 2650 0 0 0.35 0.35 {}
-C {pfet.sym} 100 2750 0 0 {name=Npcf model=pmos_slvt l=40n nfin=20}
+C {pfet.sym} 100 2750 0 0 {name=Npcf model=pmos_slvt l=40n nfin=60}
 C {lab_pin.sym} 120 2720 0 1 {name=l159 lab=cons_diode}
 C {lab_pin.sym} 80 2750 0 0 {name=l160 lab=pfast}
 C {lab_pin.sym} 120 2780 0 1 {name=l161 lab=vdd}
 C {lab_pin.sym} 120 2750 0 1 {name=l162 lab=vdd}
 T {buffer bias, half of the fast share} 260 2740 0 0 0.2 0.2 {}
-C {pfet.sym} 1000 2750 0 0 {name=Npcs model=pmos_slvt l=40n nfin=20}
+C {pfet.sym} 1000 2750 0 0 {name=Npcs model=pmos_slvt l=40n nfin=60}
 C {lab_pin.sym} 1020 2720 0 1 {name=l163 lab=cons_diode}
 C {lab_pin.sym} 980 2750 0 0 {name=l164 lab=pslow}
 C {lab_pin.sym} 1020 2780 0 1 {name=l165 lab=vdd}
@@ -267,42 +267,42 @@ C {lab_pin.sym} 80 2860 0 0 {name=l168 lab=cons_diode}
 C {lab_pin.sym} 120 2890 0 1 {name=l169 lab=vss}
 C {lab_pin.sym} 120 2860 0 1 {name=l170 lab=vss}
 T {buffer diode at Ib} 260 2850 0 0 0.2 0.2 {}
-C {pfet.sym} 1000 2860 0 0 {name=Np1f model=pmos_slvt l=40n nfin=2}
+C {pfet.sym} 1000 2860 0 0 {name=Np1f model=pmos_slvt l=40n nfin=6}
 C {lab_pin.sym} 1020 2830 0 1 {name=l171 lab=vbn_cp1}
 C {lab_pin.sym} 980 2860 0 0 {name=l172 lab=pfast}
 C {lab_pin.sym} 1020 2890 0 1 {name=l173 lab=vdd}
 C {lab_pin.sym} 1020 2860 0 1 {name=l174 lab=vdd}
 T {pump 1 bias, a twentieth of the fast share, so Icp1 stays as the generator scales} 1160 2850 0 0 0.2 0.2 {}
-C {pfet.sym} 100 2970 0 0 {name=Np1s model=pmos_slvt l=40n nfin=2}
+C {pfet.sym} 100 2970 0 0 {name=Np1s model=pmos_slvt l=40n nfin=6}
 C {lab_pin.sym} 120 2940 0 1 {name=l175 lab=vbn_cp1}
 C {lab_pin.sym} 80 2970 0 0 {name=l176 lab=pslow}
 C {lab_pin.sym} 120 3000 0 1 {name=l177 lab=vdd}
 C {lab_pin.sym} 120 2970 0 1 {name=l178 lab=vdd}
 T {pump 1 bias, a twentieth of the slow share, so Icp1 stays as the generator scales} 260 2960 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 2970 0 0 {name=Ndcp1 model=nmos_slvt l=40n nfin=134}
+C {nfet.sym} 1000 2970 0 0 {name=Ndcp1 model=nmos_slvt l=40n nfin=158}
 C {lab_pin.sym} 1020 2940 0 1 {name=l179 lab=vbn_cp1}
 C {lab_pin.sym} 980 2970 0 0 {name=l180 lab=vbn_cp1}
 C {lab_pin.sym} 1020 3000 0 1 {name=l181 lab=vss}
 C {lab_pin.sym} 1020 2970 0 1 {name=l182 lab=vss}
-T {134 fins on 2 + 2 of the shares keep Icp1 where the loop model put it, now that each pump tail is three 60-fin gates} 1160 2960 0 0 0.2 0.2 {}
-C {pfet.sym} 100 3080 0 0 {name=Np2f model=pmos_slvt l=40n nfin=30}
+T {158 fins on 6 + 6 of the shares set Icp1 at 0.85 of its earlier value, which the loop model chose with Icp2 to hold bandwidth and peaking at every corner once the steering pair stayed saturated at ss} 1160 2960 0 0 0.2 0.2 {}
+C {pfet.sym} 100 3080 0 0 {name=Np2f model=pmos_slvt l=40n nfin=90}
 C {lab_pin.sym} 120 3050 0 1 {name=l183 lab=vbn_cp2}
 C {lab_pin.sym} 80 3080 0 0 {name=l184 lab=pfast}
 C {lab_pin.sym} 120 3110 0 1 {name=l185 lab=vdd}
 C {lab_pin.sym} 120 3080 0 1 {name=l186 lab=vdd}
 T {pump 2 bias, three quarters of the fast share} 260 3070 0 0 0.2 0.2 {}
-C {pfet.sym} 1000 3080 0 0 {name=Np2s model=pmos_slvt l=40n nfin=30}
+C {pfet.sym} 1000 3080 0 0 {name=Np2s model=pmos_slvt l=40n nfin=90}
 C {lab_pin.sym} 1020 3050 0 1 {name=l187 lab=vbn_cp2}
 C {lab_pin.sym} 980 3080 0 0 {name=l188 lab=pslow}
 C {lab_pin.sym} 1020 3110 0 1 {name=l189 lab=vdd}
 C {lab_pin.sym} 1020 3080 0 1 {name=l190 lab=vdd}
 T {pump 2 bias, three quarters of the slow share} 1160 3070 0 0 0.2 0.2 {}
-C {nfet.sym} 100 3190 0 0 {name=Ndcp2 model=nmos_slvt l=40n nfin=69}
+C {nfet.sym} 100 3190 0 0 {name=Ndcp2 model=nmos_slvt l=40n nfin=77}
 C {lab_pin.sym} 120 3160 0 1 {name=l191 lab=vbn_cp2}
 C {lab_pin.sym} 80 3190 0 0 {name=l192 lab=vbn_cp2}
 C {lab_pin.sym} 120 3220 0 1 {name=l193 lab=vss}
 C {lab_pin.sym} 120 3190 0 1 {name=l194 lab=vss}
-T {69 fins on 30 + 30 of the shares set Icp2 for a bandwidth near 9 MHz in the loop model} 260 3180 0 0 0.2 0.2 {}
+T {77 fins on 90 + 90 of the shares set Icp2 at 0.9 of its earlier value, so the bandwidth at ff, N = 18 stays below 12.5 MHz in the loop model} 260 3180 0 0 0.2 0.2 {}
 T {pump 2 source bias, a quarter-size replica of its tail and dump source} 0 3300 0 0 0.35 0.35 {}
 C {nfet.sym} 100 3400 0 0 {name=Nq1 model=nmos_slvt l=40n nfin=15}
 C {lab_pin.sym} 120 3370 0 1 {name=lq1 lab=q1}
@@ -634,13 +634,13 @@ C {lab_pin.sym} 7980 970 0 0 {name=l3054 lab=preset}
 C {lab_pin.sym} 8020 1000 0 1 {name=l3055 lab=vdd}
 C {lab_pin.sym} 8020 970 0 1 {name=l3056 lab=vdd}
 T {holds the boost mirrors off in lock; same device for its leakage} 8160 960 0 0 0.2 0.2 {}
-C {pfet.sym} 7100 1080 0 0 {name=Npcfx model=pmos_slvt l=40n nfin=160}
+C {pfet.sym} 7100 1080 0 0 {name=Npcfx model=pmos_slvt l=40n nfin=480}
 C {lab_pin.sym} 7120 1050 0 1 {name=l3057 lab=consx}
 C {lab_pin.sym} 7080 1080 0 0 {name=l3058 lab=pfastx}
 C {lab_pin.sym} 7120 1110 0 1 {name=l3059 lab=vdd}
 C {lab_pin.sym} 7120 1080 0 1 {name=l3060 lab=vdd}
 T {buffer bias boost, eight times Npcf at its density} 7260 1070 0 0 0.2 0.2 {}
-C {pfet.sym} 8000 1080 0 0 {name=Npcsx model=pmos_slvt l=40n nfin=160}
+C {pfet.sym} 8000 1080 0 0 {name=Npcsx model=pmos_slvt l=40n nfin=480}
 C {lab_pin.sym} 8020 1050 0 1 {name=l3061 lab=consx}
 C {lab_pin.sym} 7980 1080 0 0 {name=l3062 lab=pslowx}
 C {lab_pin.sym} 8020 1110 0 1 {name=l3063 lab=vdd}
