@@ -279,12 +279,12 @@ C {lab_pin.sym} 80 2970 0 0 {name=l176 lab=pslow}
 C {lab_pin.sym} 120 3000 0 1 {name=l177 lab=vdd}
 C {lab_pin.sym} 120 2970 0 1 {name=l178 lab=vdd}
 T {pump 1 bias, a twentieth of the slow share, so Icp1 stays as the generator scales} 260 2960 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 2970 0 0 {name=Ndcp1 model=nmos_slvt l=40n nfin=158}
+C {nfet.sym} 1000 2970 0 0 {name=Ndcp1 model=nmos_slvt l=40n nfin=134}
 C {lab_pin.sym} 1020 2940 0 1 {name=l179 lab=vbn_cp1}
 C {lab_pin.sym} 980 2970 0 0 {name=l180 lab=vbn_cp1}
 C {lab_pin.sym} 1020 3000 0 1 {name=l181 lab=vss}
 C {lab_pin.sym} 1020 2970 0 1 {name=l182 lab=vss}
-T {158 fins on 6 + 6 of the shares set Icp1 at 0.85 of its earlier value, which the loop model chose with Icp2 to hold bandwidth and peaking at every corner once the steering pair stayed saturated at ss} 1160 2960 0 0 0.2 0.2 {}
+T {134 fins on 6 + 6 of the shares keep Icp1 where the pump bench holds the static offset; the filter capacitors set the integral gain} 1160 2960 0 0 0.2 0.2 {}
 C {pfet.sym} 100 3080 0 0 {name=Np2f model=pmos_slvt l=40n nfin=90}
 C {lab_pin.sym} 120 3050 0 1 {name=l183 lab=vbn_cp2}
 C {lab_pin.sym} 80 3080 0 0 {name=l184 lab=pfast}

@@ -6,15 +6,15 @@ S {}
 E {}
 T {filter capacitors} 0 -150 0 0 0.3 0.3 {}
 C {cap.sym} 0 0 0 0 {name=C1
-value=\{cscale*15p\}}
+value=\{cscale*17.6p\}}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=vcp}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=vss}
-T {15 pF per side, integral path of the loop} 70 -60 0 0 0.2 0.2 {}
+T {17.6 pF per side, integral path of the loop; raised from 15 pF so that the integral gain fell by 0.85 without a lower first-pump current, which raised the static offset} 70 -60 0 0 0.2 0.2 {}
 C {cap.sym} 360 0 0 0 {name=C2
-value=\{cscale*15p\}}
+value=\{cscale*17.6p\}}
 C {lab_pin.sym} 360 -30 0 1 {name=l3 lab=vcn}
 C {lab_pin.sym} 360 30 0 1 {name=l4 lab=vss}
-T {15 pF per side, integral path of the loop} 430 -60 0 0 0.2 0.2 {}
+T {17.6 pF per side, integral path of the loop; raised from 15 pF so that the integral gain fell by 0.85 without a lower first-pump current, which raised the static offset} 430 -60 0 0 0.2 0.2 {}
 T {preset to the common-mode reference} 0 370 0 0 0.3 0.3 {}
 C {nfet.sym} 0 520 0 0 {name=N1 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 20 490 0 1 {name=l5 lab=vcp}
