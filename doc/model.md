@@ -99,6 +99,32 @@ It starts from the least zeta that meets the first condition and raises it in st
 
 For the three examples `tt_n18`, `tt_n10` and `ff_n18`, the model gives `icp1_scale = 0.498889` and `icp2_scale = 0.968512`, which put the worst zeta at 0.950 (`ff_n18` at its high Kv) and the bandwidths between 8.10 and 9.56 MHz.
 
+In the bias generator a factor on icp2 is taken by the fins of the second pump's bias diode (Ndcp2, Icp2 goes as one over them). A factor on icp1 is taken by the filter capacitors instead, with Icp1 left where it is, because the pump bench's static offset is largely fixed charge over Icp1 and rises when Icp1 falls: icp1 at 0.85 raised it from 18.1 to 20.5 ps at tt (doc/notes/damping-over-corners.md).
+
+## Damping over the corners
+
+The damping is zeta = (dfdi icp2 / 2) sqrt(c_f / (n kv icp1)). The oscillator's gain splits as kv = (df/dK)(dK/dVd), where K is the fast share of the steering pair and dK/dVd = gm_s / 2 Ib. zeta therefore goes as the proportional step dfdi icp2, as the square root of c_f, and as the inverse square root of dK/dVd, df/dK, icp1 and n. `scripts/damping_terms.py` reads the model bench's logs and parameter files at tt, ss and ff and writes each term at both N and each term's share of the spread to doc/results/damping-terms.md.
+
+In the clean-clone run of commit 2a55141 zeta ran from 0.81 (ff, N = 10) to 3.66 (ss, N = 18). Between ss and ff at N = 18, 84 % of the spread on a log scale came from the steering slope, 0.76 /V at ss against 4.82 /V at ff, because the turnaround diodes left the steering pair in triode at ss (doc/notes/steering-pair-triode-at-ss.md). With those diodes and their mirrors at three times their fins, Icp2 at 0.9 of its value and the filter capacitors at 17.6 pF per side, the same runs on commit 1514724 (`signoff sim` at each corner) give:
+
+| Corner | zeta, N = 10 | zeta, N = 18 | f3db N = 10 (MHz) | f3db N = 18 (MHz) | Peaking N = 10 (dB) | Peaking N = 18 (dB) |
+|---|---|---|---|---|---|---|
+| tt | 1.29 | 1.31 | 6.99 | 9.37 | 0.86 | 0.84 |
+| ss | 2.05 | 1.76 | 7.40 | 8.28 | 0.39 | 0.51 |
+| ff | 0.95 | 0.99 | 9.06 | 11.80 | 1.39 | 1.32 |
+
+The spread is now 2.15 to 1 and has no dominant term. Between ss and ff at N = 10 the filter capacitance gives a factor of 1.22, the steering slope 1.20, the band slope 1.18 and the first pump's current 1.27. The bandwidth and peaking rows are met at every corner, but zeta at ss lies above the 0.95 to 1.6 window and the loop there has a slow real pole. A first-pump current that follows C Ib / gm_s would remove the capacitance, slope and Icp1 terms together; the bias generator has no such current, and the attempts are in doc/notes/damping-over-corners.md.
+
+The model's settling to 2 ps of a phase step, in reference cycles, from the same parameter files (the `step` command over 400 cycles):
+
+| Corner | 30 ps, N = 10 | 30 ps, N = 18 | 100 ps, N = 10 | 100 ps, N = 18 |
+|---|---|---|---|---|
+| tt | 54 | 41 | 103 | 80 |
+| ss | 13 | 12 | 120 | 108 |
+| ff | 43 | 34 | 62 | 51 |
+
+The aim of 42 cycles for 30 ps is missed at tt, N = 10 (the lowest bandwidth, 6.99 MHz), and the aim of 60 cycles for 100 ps is missed at tt and ss. At ss the proportional path takes most of a small step at once, and the overdamped loop's slow pole leaves a tail that only a large step carries above 2 ps.
+
 ## Jitter estimate
 
 The `jitter` command estimates the random jitter and the supply-induced jitter of the 4.5 GHz output at N = 18. Both figures are estimates. ngspice's devices make no noise in a transient, so no transistor run of the loop can show jitter, and the model instead adds up the device noise that `.noise` finds at the circuit's bias points, carried to the output phase through the ring's impulse sensitivity function (ISF) and the loop's transfers. The model bench runs every input at its own corner and prints `rj_ps` and `sj_pp_ps` with a log line that calls them estimates.
