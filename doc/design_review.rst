@@ -420,10 +420,16 @@ run time are the next piece of work, and each is listed in
        because the steering pair's gm over Ib follows q / (n k T), so the
        loop settles slowly at tt and ss.
      - serious
-     - Open: pump currents that follow the steering pair's gm, for a damping
-       of 0.95 to 1.6 at every corner, N and capacitor spread.
-     - Not covered yet; the ``model`` bench prints zeta at both N, and
-       ``steering_gm_spread`` is listed in ``signoff/pending``.
+     - The split of the spread into its terms found the steering pair in
+       triode at ss; the turnaround diodes and their mirrors have three
+       times their fins, Icp2 is at 0.9 of its value and the filter
+       capacitors at 17.6 pF, which brings zeta to 0.95 to 2.05 over tt, ss
+       and ff at both N (``doc/notes/steering-pair-triode-at-ss.md``). The
+       window of 0.95 to 1.6 is missed at ss after four recorded attempts
+       (``doc/notes/damping-over-corners.md``).
+     - zeta, its terms and the settling counts printed by the ``model``
+       bench at both N; ``doc/results/damping-terms.md``;
+       ``steering_gm_spread`` in ``signoff/pending``.
    * - R38
      - The static phase offset moves with the control voltage, to about
        +-27 ps at tt and +-49 ps at ss at the ends of the control range.
@@ -435,14 +441,24 @@ run time are the next piece of work, and each is listed in
      - Pump currents taken from gm_s would hold the damping but make the
        proportional gain follow 1/T.
      - serious
-     - Open, with R37: Icp2 follows Ib, Icp1 follows C Ib / gm_s.
-     - Not covered yet.
+     - Icp2 stays a share of Ib, so the proportional gain holds; Icp1 stays
+       a share of Ib as well, because the bias generator has no current that
+       follows C Ib / gm_s. The bandwidth rows are met at every corner
+       (6.99 to 11.80 MHz, model bench on commit 1514724).
+     - ``bandwidth_n10`` and ``bandwidth_n18`` at every corner; the
+       bandwidth at -40 and 125 C at tt is not run yet
+       (``damping_terms`` in ``signoff/pending``).
    * - R40
      - Temperature explains only part of the damping's spread; the capacitor
        spread and the lock point's place on the steering curve add the rest.
      - serious
-     - Open, with R37: the spread split into its terms at each corner.
-     - Not covered yet.
+     - Split into its terms at each corner and N
+       (``scripts/damping_terms.py``): before the change the steering slope
+       gave 84 % of the spread between ss and ff at N = 18; after it the
+       capacitance, steering slope, band slope and first pump's current
+       each give 1.18 to 1.27.
+     - ``doc/results/damping-terms.md``, regenerated from the model bench's
+       logs.
    * - R41
      - Scaling the first pump's current with the ring would lower the damping
        3.4 times and raise the peaking to 3.6 to 6.4 dB.
