@@ -68,7 +68,7 @@ vsupply vdd 0 pwl(0 0 1n {vdd})
 # Run one deck and return its table. A time step that collapses on the kit's
 # fF-scale nodes is numerical and depends on the step history, so the deck
 # runs again at a smaller maximum step, up to three times, before the
-# failure stands.
+# failure stands. A failed operating point is not retried.
 proc run_spice {setup name deck vectors {retries {0.75 0.6 0.5}} {first_step ""}} {
     set dir [dict get $setup dir]
     set table [file join $dir $name.txt]
@@ -87,7 +87,7 @@ echo quasip run complete
 "
     close $handle
     set failed [catch {exec ngspice -b [file join $dir $name.sp] > $log 2>@1}]
-    if {[llength $retries] > 0 && [file exists $log] && [collapsed $log]
+    if {[llength $retries] > 0 && [file exists $log] && [collapsed $log] && ![op_failed $log]
             && [regexp -line {^\.tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $deck line step stop start largest]} {
         if {$first_step eq ""} {
             set first_step $largest
@@ -110,6 +110,16 @@ proc collapsed {log} {
     set text [read $handle]
     close $handle
     return [expr {[string first "Timestep too small" $text] >= 0}]
+}
+
+# Whether a log shows that the operating point before a transient failed.
+# ngspice then also reports a time step too small at the first time point,
+# which a smaller step does not cure.
+proc op_failed {log} {
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    return [expr {[string first "operating point could not be simulated" $text] >= 0}]
 }
 
 # Load the bench bodies

@@ -5,6 +5,14 @@
 # capacitor back within 0.1 mV after the supply ramp disturbs it.
 set vco_settle 10e-9
 
+# Settling time of a steady start, which begins at the operating point with
+# the supply at its level. At ss the frequency taken from 0.5 ns after the
+# kick agrees within 0.01 % with that taken from 3 ns, in bands 0, 5 and 7.
+set vco_steady_settle 1e-9
+
+# Largest change of the mean period between the halves of a measured window
+set vco_drift_limit 1e-3
+
 # A three-bit code as supply-tied levels through 1 kohm
 proc code_levels {name code} {
     set text ""
@@ -67,15 +75,23 @@ proc pump_levels {state} {
 # filters are bypassed as while the band is searched: every run here that
 # takes a frequency, a swing or a DC line value (the band table, pushing,
 # the ISF and the common-mode probe of the jitter bench) depends on that.
-# A warm start presets the filter capacitors to their settled levels; extra
-# holds deck lines of the run that move those levels, such as a probe
-# current into the mirror diodes.
+# A warm start ramps the supply and presets the filter capacitors to their
+# settled levels; extra holds deck lines of the run that move those levels,
+# such as a probe current into the mirror diodes. A steady start holds the
+# supply at its level, so the run begins at the operating point with every
+# bias line and filter capacitor settled, and a charge kick across the
+# first stage's outputs starts the ring from its balanced state.
 proc vco_deck {setup band vd common stop step {supply ""} {pump idle} {start warm} {extra ""}} {
-    if {$start ni {warm cold}} {
-        error "start must be warm or cold, got \"$start\""
+    if {$start ni {warm cold steady}} {
+        error "start must be warm, cold or steady, got \"$start\""
     }
     set cold [expr {$start eq "cold"}]
     set deck [deck_head $setup "* Quasip oscillator point"]
+    if {$start eq "steady"} {
+        if {![regsub {vsupply vdd 0 pwl\(0 0 1n \{vdd\}\)} $deck "vsupply vdd 0 {vdd}" deck]} {
+            error "vco_deck: the deck head has no supply ramp to replace"
+        }
+    }
     if {$supply ne ""} {
         append deck ".param vdd=$supply\n"
     }
@@ -96,6 +112,15 @@ $extra"
         }
         append deck [vco_kick_level] [zero_current_hold]
         append deck ".tran 1p $stop 0 $step uic\n"
+    } elseif {$start eq "steady"} {
+        # Shunt every node with 1 Gohm, because without it the operating
+        # point fails at every point tried at ff and at some at tt, stuck on
+        # the MOS capacitors' internal nodes. It still fails at about one
+        # point in 24, which vco_run then takes from a warm start. The shunts
+        # raise the frequency by about 0.03 %. The kick is a stimulus of 1.5 fC.
+        append deck ".option rshunt=1e9\n"
+        append deck "istart ph0n ph0p pulse(0 100u 0 5p 5p 10p)\n"
+        append deck [filter_start $common $vd] ".tran 1p $stop 0 $step\n"
     } else {
         set levels [bias_filter_levels $setup $band $vd $common $supply $pump $extra]
         append deck [filter_start $common $vd] [bias_filter_start xvco $levels [expr {$supply eq "" ? [dict get $setup vdd] : $supply}]]
@@ -195,30 +220,96 @@ rholdhigh holdhighdrive holdhigh 1k
 "
 }
 
-# Oscillator run; run_spice repeats it at a smaller step if the time step collapses
-proc vco_run {setup name band vd common stop {supply ""} {pump idle}} {
+# Oscillator run with stop counted from a steady start; run_spice repeats
+# it at a smaller step if the time step collapses. Where the operating point
+# fails, the run is made from a warm start instead, longer by the difference
+# in settling time, and its table is shifted by that difference so that the
+# caller's window holds the same settled time. Start steady refuses that
+# fallback and start warm takes it at once, for runs whose figures are
+# compared with each other.
+proc vco_run {setup name band vd common stop {supply ""} {pump idle} {start auto}} {
+    global vco_settle vco_steady_settle
+    if {$start ni {auto steady warm}} {
+        error "vco_run: start must be auto, steady or warm, got \"$start\""
+    }
     set vectors "v(ph0p) v(ph0n) v(vcmref) i(vring)"
-    return [run_spice $setup $name [vco_deck $setup $band $vd $common $stop 4p $supply $pump] $vectors]
+    if {$start ne "warm"} {
+        set deck [vco_deck $setup $band $vd $common $stop 4p $supply $pump steady]
+        if {![catch {run_spice $setup $name $deck $vectors} table options]} {
+            return $table
+        }
+        set log [file join [dict get $setup dir] $name.log]
+        if {$start eq "steady" || ![file exists $log] || ![op_failed $log]} {
+            return -options $options $table
+        }
+    }
+    set extra [expr {$vco_settle - $vco_steady_settle}]
+    if {$start eq "auto"} {
+        puts stderr [format "%s: no operating point at full supply, rerun from the supply ramp for %.3g ns more" \
+            $name [expr {$extra * 1e9}]]
+    }
+    set deck [vco_deck $setup $band $vd $common [expr {$stop + $extra}] 4p $supply $pump warm]
+    return [vco_shift [run_spice $setup ${name}_ramp $deck $vectors] $extra]
 }
 
-# Oscillator with its real loads at one band and control voltage
+# Table with its first stretch of time dropped and the rest moved back by it
+proc vco_shift {table extra} {
+    if {$extra == 0} {
+        return $table
+    }
+    set times [dict get $table time]
+    set first [lsearch -bisect -real $times $extra]
+    if {$first < 0 || [lindex $times $first] < $extra} {incr first}
+    set shifted [dict create]
+    dict for {vector values} $table {
+        set values [lrange $values $first end]
+        if {$vector eq "time"} {
+            set values [lmap time $values {expr {$time - $extra}}]
+        }
+        dict set shifted $vector $values
+    }
+    return $shifted
+}
+
+# Frequency of the ring over the whole periods after a time, refused where
+# its period still moves
+proc vco_frequency {what times difference from} {
+    global vco_drift_limit
+    set frequency [measure::frequency $times $difference 0.0 $from]
+    set drift [measure::period_drift $times $difference 0.0 $from]
+    if {abs($drift) > $vco_drift_limit} {
+        error [format "%s: the period moves by %+.3f %% over the measured window, not settled" \
+            $what [expr {100.0 * $drift}]]
+    }
+    return $frequency
+}
+
+# Oscillator with its real loads at one band and control voltage. Each set
+# of conditions runs once in a bench.
+set vco_point_cache [dict create]
 proc vco_point {setup band vd {common 0.457} {pump idle}} {
-    global vco_settle
+    global vco_steady_settle vco_point_cache
+    set key [list $setup $band $vd $common $pump]
+    if {[dict exists $vco_point_cache $key]} {
+        return [dict get $vco_point_cache $key]
+    }
     set name vco_b${band}_[format %+.3f $vd][expr {$pump eq "idle" ? "" : "_$pump"}]
-    set table [vco_run $setup $name $band $vd $common [expr {$vco_settle + 2e-9}] "" $pump]
+    set table [vco_run $setup $name $band $vd $common [expr {$vco_steady_settle + 2e-9}] "" $pump]
     set times [dict get $table time]
     set plus [dict get $table v(ph0p)]
     set minus [dict get $table v(ph0n)]
     set difference {}
     foreach p $plus m $minus {lappend difference [expr {$p - $m}]}
-    set frequency [measure::frequency $times $difference 0.0 $vco_settle]
-    set swing [measure::swing $times $plus $minus $vco_settle]
+    set frequency [vco_frequency $name $times $difference $vco_steady_settle]
+    set swing [measure::swing $times $plus $minus $vco_steady_settle]
     set reference [lindex [dict get $table v(vcmref)] end]
     # Average the ring and bias current as the power drawn at 1 V
-    set current [measure::power $times [dict get $table i(vring)] 1.0 $vco_settle]
+    set current [measure::power $times [dict get $table i(vring)] 1.0 $vco_steady_settle]
     puts stderr [format "vco band %d vd %+.3f V: %.3f GHz, swing %.3f V, ring and bias %.0f uA" \
         $band $vd [expr {$frequency / 1e9}] $swing [expr {$current * 1e6}]]
-    return [list $frequency $swing $reference $current]
+    set result [list $frequency $swing $reference $current]
+    dict set vco_point_cache $key $result
+    return $result
 }
 
 # Oscillator started from the supply ramp with every node discharged. The
@@ -293,9 +384,10 @@ proc vco_start {setup band vd common stop window} {
 proc bench_vco {} {
     set setup [corner]
 
-    # The cold start runs 40 ns, because the bias filter capacitors charge
-    # through their boosted bypass for about 10 ns after the supply ramp at ss
-    set start [vco_start $setup 0 0.0 0.457 40n 10n]
+    # The cold start runs 30 ns, because the bias filter capacitors charge
+    # through their boosted bypass for about 10 ns after the supply ramp at
+    # ss and the last 10 ns must show the current flat
+    set start [vco_start $setup 0 0.0 0.457 30n 10n]
     set common [dict get $start reference]
     puts stderr [format "vco common-mode reference %.4f V" $common]
     set controls {-0.12 0.0 0.12}

@@ -203,6 +203,22 @@ proc ::measure::frequency {times values level {from 0}} {
     return [expr {($count - 1) / ([lindex $rises end] - [lindex $rises 0])}]
 }
 
+# Change of the mean period from the earlier to the later half of the whole
+# periods after a time, as a share of the mean period; positive where the
+# signal slows down. With an odd count the middle period is left out.
+proc ::measure::period_drift {times values level {from 0}} {
+    set rises [after_time [crossings $times $values $level rise] $from]
+    set count [llength $rises]
+    if {$count < 3} {
+        error "period_drift: needs at least 3 rising crossings of $level after $from, found $count"
+    }
+    set half [expr {($count - 1) / 2}]
+    set early [expr {([lindex $rises $half] - [lindex $rises 0]) / $half}]
+    set late [expr {([lindex $rises end] - [lindex $rises end-$half]) / $half}]
+    set mean [expr {([lindex $rises end] - [lindex $rises 0]) / ($count - 1)}]
+    return [expr {($late - $early) / $mean}]
+}
+
 proc ::measure::duty {times values level {from 0}} {
     set rises [after_time [crossings $times $values $level rise] $from]
     set falls [after_time [crossings $times $values $level fall] $from]

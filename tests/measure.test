@@ -169,6 +169,58 @@ test frequency-1.4 {fewer than 3 rising crossings} -body {
     measure::frequency $times $values 0.35 0.5e-9
 } -returnCodes error -match glob -result {frequency: needs at least 3 rising crossings*found 1}
 
+# Period drift
+
+# Triangle wave whose rising zero crossings fall at the given times
+proc triangle {rises} {
+    set times {}
+    set values {}
+    foreach start [lrange $rises 0 end-1] stop [lrange $rises 1 end] {
+        set period [expr {$stop - $start}]
+        foreach share {0.0 0.25 0.5 0.75} value {0.0 1.0 0.0 -1.0} {
+            lappend times [expr {$start + $share * $period}]
+            lappend values $value
+        }
+    }
+    lappend times [lindex $rises end]
+    lappend values 0.0
+    return [list $times $values]
+}
+
+test period-drift-1.1 {steady periods give no drift} -body {
+    lassign [triangle {0 200e-12 400e-12 600e-12 800e-12}] times values
+    near [measure::period_drift $times $values 0.0] 0.0 1e-12
+} -result 1
+
+test period-drift-1.2 {a ring that slows down drifts by the change between the halves over the mean} -body {
+    lassign [triangle {0 100e-12 300e-12 500e-12 710e-12 930e-12}] times values
+    near [measure::period_drift $times $values 0.0] [expr {15.0 / 207.5}] 1e-9
+} -result 1
+
+test period-drift-1.3 {a ring that speeds up drifts negative} -body {
+    lassign [triangle {0 100e-12 320e-12 530e-12 730e-12 930e-12}] times values
+    near [measure::period_drift $times $values 0.0] [expr {-15.0 / 207.5}] 1e-9
+} -result 1
+
+test period-drift-1.7 {an odd count leaves the middle period out} -body {
+    lassign [triangle {0 100e-12 300e-12 550e-12 760e-12}] times values
+    near [measure::period_drift $times $values 0.0] [expr {10.0 / 220.0}] 1e-9
+} -result 1
+
+test period-drift-1.4 {periods before the start time are ignored} -body {
+    lassign [triangle {0 100e-12 400e-12 600e-12 800e-12 1000e-12}] times values
+    near [measure::period_drift $times $values 0.0 250e-12] 0.0 1e-12
+} -result 1
+
+test period-drift-1.5 {fewer than 3 rising crossings} -body {
+    lassign [triangle {0 200e-12 400e-12}] times values
+    measure::period_drift $times $values 0.0 100e-12
+} -returnCodes error -match glob -result {period_drift: needs at least 3 rising crossings*found 2}
+
+test period-drift-1.6 {a waveform with fewer values than times} -body {
+    measure::period_drift {0 1e-10 2e-10} {0.0 1.0} 0.0
+} -returnCodes error -result {waveform has 3 times but 2 values}
+
 # Duty cycle
 
 test duty-1.1 {30 % square gives 30, not 70} -body {

@@ -72,7 +72,7 @@ When `preset` falls, the bypass switches put -0.06 mV on vbp and -0.34 mV on vbn
 ## How the benches set `preset`
 | Bench | `preset` | Why |
 |---|---|---|
-| Oscillator, pushing, ISF, common-mode probe, band tables (`vco`, `push`, `model`, `logic`, `drift`, `ring_noise`, `jitter_check`, `div2_block`) | high through 1 kohm | They model the search or take DC figures, and the line-gain run, which holds the lines with sources, takes its levels from the ISF run. Warm starts preset both sides of each bypass to the levels of an operating point of the generator at the same band, control, supply, second-pump state and probe, and take their figures after 10 ns instead of 5 ns, because at band 0 the servo needs about 8 ns to bring vbp back within 0.1 mV after the supply ramp. The cold start runs 40 ns. |
+| Oscillator, pushing, ISF, common-mode probe, band tables (`vco`, `push`, `model`, `logic`, `drift`, `ring_noise`, `jitter_check`, `div2_block`) | high through 1 kohm | They model the search or take DC figures, and the line-gain run, which holds the lines with sources, takes its levels from the ISF run. Warm starts preset both sides of each bypass to the levels of an operating point of the generator at the same band, control, supply, second-pump state and probe, and take their figures after 10 ns instead of 5 ns, because at band 0 the servo needs about 8 ns to bring vbp back within 0.1 mV after the supply ramp. The oscillator points and the pushing runs start instead from the operating point at full supply, where the bypassed lines are settled, and fall back to the warm start where that operating point fails (see the note on the run time of the oscillator and pushing benches). The cold start runs 30 ns. |
 | Common-mode reference, steering pair, `outbuf_block` | high through 1 kohm | Ib, the steering pair and vbias do not pass a filter |
 | Noise deck of the jitter estimate | tied low | It models lock |
 | `pfdcp`, `pfd_block`, `cp_block`, the lock common mode and the settling run | the sequencer's own waveform | Where the filter's preset follows the sequencer, the generator shares it. A run that opens the filter's preset from the start holds the generator's preset high until the detector is enabled, and a run whose detector stays off holds it high throughout. The filtered lines bias only the ring's load in these benches, so no pump figure depends on it. |
