@@ -27,13 +27,13 @@ All attempts below are scratch runs of the schematic through the bench's own dec
 ## Fix
 The oscillator points and the pushing runs start steady: the supply is held at its level, every node has a 1 Gohm shunt, and a 1.5 fC kick across ph0p and ph0n starts the ring. A point runs 3 ns and is measured from 1 ns, a pushing run 6 ns from 1 ns. No bias filter level run is needed. Where the operating point fails, the point is run from the warm start as before, 9 ns longer, and measured over the same settled window. The bench refuses a point whose mean period moves by more than 0.1 % between the halves of its window. The three pushing runs always share their start and their maximum step, and a collapse or a failed operating point in any of them reruns all three. A set of conditions that a bench has run once is not run again. The cold start runs 30 ns instead of 40, because its settling time and its residual current over the last 10 ns come out the same from the recorded waveforms cut at 25 ns at every corner (10.36 ns at ss; at 22 ns, 9.90 ns). The shunts raise the frequency by about 0.03 %, which cancels in the pushing figure because all three runs carry them.
 
-A point now takes one ngspice run of 5 to 12 s where it took 21 to 31 s in two runs (run folder spans, on a shared machine). The figures below are from the schematic: the clean-clone sign-off run of commit 2a55141 against `signoff sim` on commit b1bc37f (CPU time from `/usr/bin/time`, user and system). The pushing runs were made before the settling check compared the halves of the window rather than its first and last periods, which changes no figure.
+A point now takes one ngspice run of 5 to 12 s where it took 21 to 31 s in two runs (run folder spans, on a shared machine). The figures below are from the schematic: the clean-clone sign-off run of commit 2a55141 against `signoff sim` on commit b1bc37f (CPU time from `/usr/bin/time`, user and system). The pushing run at tt was made just before the settling check came to compare the halves of the window rather than its first and last periods, which changes no figure.
 
 | Corner | Oscillator bench before (s) | After (CPU s) | Pushing bench before (s) | After (CPU s) |
 |---|---|---|---|---|
 | tt | 624 | 207 | 200 | 69 |
-| ss | 558 | 211 | 185 | 72 |
-| ff | 744 | 223 | 240 | 69 |
+| ss | 558 | 211 | 185 | 73 |
+| ff | 744 | 223 | 240 | 70 |
 
 | Figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
