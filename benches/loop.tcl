@@ -1,28 +1,30 @@
 # Whole-loop bench
 
-# Lock bounds over the judging window
-# longest: the most cycles of a whole transistor run that fit 30 minutes;
-# beyond that the settling run (behavioural oscillator and dividers, up to
-# settling_longest cycles) and a short transistor run started at the lock
-# point serve in its place
+# Lock bounds over the judging window. A run takes the cycles that the
+# model plans from its start, at most longest; horizon bounds the model's
+# own plan, which the log gives where it needs more than a run holds.
 proc lock_rules {} {
-    return [dict create window 20 spread 4e-12 drift 1e-12 step 30e-12 longest 60 frequency 0.1e6 probes 4 \
-        drift_margin 0.75 settling_longest 200 short 10]
+    return [dict create window 20 spread 4e-12 drift 1e-12 step 30e-12 longest 46 frequency 0.1e6 probes 2 \
+        drift_margin 0.75 horizon 200 settled 2e-12]
 }
 
 # Probes that correct the control to the loop's own lock point, then the
 # run, all at one maximum step; a collapsed time step is returned as an
-# error starting with "collapsed:". The lock point is taken again at the
-# first probe's control and common mode, and again whenever a probe moves
-# the control by more than half a millivolt, because the pumps' offset moves
-# with both. Returns the run's table, the probe's frequency error and the
-# lock point that the run started from. With fixed the run has that many
-# cycles, else as many as the model plans.
-proc loop_runs {setup ndiv band kv lock rules scale {fixed ""}} {
+# error starting with "collapsed:". The first probe starts from the preset
+# on the tuning curve's parabola; a second corrects it by Newton's step on
+# the parabola's slope where the first missed the lock point by more than
+# the frequency bound, and the run starts from the last probe. The lock
+# point is taken again at the first probe's control and common mode, and
+# again whenever a probe moves the control by more than half a millivolt,
+# because the pumps' offset moves with both. Returns the run's table, the
+# probe's frequency error, the lock point that the run started from and
+# the run's cycles.
+proc loop_runs {setup ndiv band lock rules scale} {
     set half [expr {[dict get $setup vdd] / 2.0}]
     set tag [expr {$scale == 1.0 ? "" : "_step[format %.2f $scale]"}]
     set vd [dict get $lock vd]
     set common [dict get $lock common]
+    set points [dict get $lock parameters points]
     for {set attempt 1} {1} {incr attempt} {
         set table [loop_spice $setup loop_probe$attempt$tag [loop_deck $setup $ndiv $band $vd $common 1 1 16e-9 $scale] \
             "v(fb) v(xpll.ph0p) v(xpll.ph0n) v(xpll.xvco.vbp) v(xpll.xvco.vbn_cons)"]
@@ -32,23 +34,17 @@ proc loop_runs {setup ndiv band kv lock rules scale {fixed ""}} {
         }
         set target [expr {$ndiv * 250e6 - [dict get $lock shift]}]
         set miss [expr {$frequency - $target}]
-        puts stderr [format "loop probe %d: vd %+.4f V gives %.4f GHz, %+.2f MHz from the lock point" \
+        puts stderr [format "loop probe %d: vd %+.5f V gives %.4f GHz, %+.3f MHz from the lock point" \
             $attempt $vd [expr {$frequency / 1e9}] [expr {$miss / 1e6}]]
-        if {abs($miss) <= [dict get $rules frequency] || $attempt == [dict get $rules probes]} {
+        if {abs($miss) <= [dict get $rules frequency]} {
             break
         }
-        # Newton's step on the oscillator's gain, then the secant of the
-        # last two probes, which holds the tuning curve's bend
-        set gain $kv
-        if {$attempt > 1 && $vd != $previous_vd} {
-            set secant [expr {($miss - $previous_miss) / ($vd - $previous_vd)}]
-            if {$secant * $kv > 0.0} {
-                set gain $secant
-            }
+        if {$attempt == [dict get $rules probes]} {
+            puts stderr [format "loop probe %d: still %+.3f MHz from the lock point after %d probes, so the run starts there and the model takes that frequency error" \
+                $attempt [expr {$miss / 1e6}] $attempt]
+            break
         }
-        set previous_vd $vd
-        set previous_miss $miss
-        set vd [expr {$vd - $miss / $gain}]
+        set vd [expr {$vd - $miss / [measure::slope_at $points $vd]}]
     }
     set frequency_error [expr {$frequency - $ndiv * 250e6}]
     puts stderr [format "loop start: frequency error %+.4f MHz from N f_ref" [expr {$frequency_error / 1e6}]]
@@ -67,22 +63,21 @@ proc loop_runs {setup ndiv band kv lock rules scale {fixed ""}} {
     # from the static offset
     set final [dict get $lock final]
     set start [expr {[dict get $rules step] + $final}]
-    if {$fixed eq ""} {
-        set longest [dict get $rules longest]
-        if {[catch {planned_cycles [dict get $lock parameters_file] $start $frequency_error $final $rules $longest} cycles]} {
-            if {![string match "the model does not settle*" $cycles]} {
-                return -code error -errorinfo $::errorInfo $cycles
-            }
-            # The probes' frequency error can carry a start that the model
-            # settles just within the longest run beyond it; the run then
-            # takes that many cycles and is judged on its own
-            puts stderr "loop plan: from this start the model does not settle within $longest reference cycles, so the run takes $longest"
-            set cycles $longest
+    set longest [dict get $rules longest]
+    set horizon [dict get $rules horizon]
+    if {[catch {planned_cycles [dict get $lock parameters_file] $start $frequency_error $final $rules $horizon} needed]} {
+        if {![string match "the model does not settle*" $needed]} {
+            return -code error -errorinfo $::errorInfo $needed
         }
+        set needed ""
+    }
+    if {$needed ne "" && $needed <= $longest} {
+        set cycles $needed
         puts stderr "loop plan: $cycles reference cycles from the model's response"
     } else {
-        set cycles $fixed
-        puts stderr "loop plan: $cycles reference cycles, started at the lock point"
+        set cycles $longest
+        set wanted [expr {$needed eq "" ? "more than $horizon" : $needed}]
+        puts stderr "loop plan: the model needs $wanted reference cycles from this start, more than the $longest of a run, so the run takes $longest and is judged as it stands"
     }
 
     # Start the reference that far ahead of a divider edge
@@ -95,7 +90,47 @@ proc loop_runs {setup ndiv band kv lock rules scale {fixed ""}} {
         "v(ref) v(fb) v(vcp) v(vcn) i(vsupply) v(xpll.xvco.vbp) v(xpll.xvco.vbn_cons)"]
     puts stderr "loop run took [expr {[clock seconds] - $started}] s for $cycles cycles"
     dict set lock levels $levels
-    return [list $table $frequency_error $lock]
+    return [list $table $frequency_error $lock $cycles]
+}
+
+# Share of its first maximum step at which the bench's oscillator points
+# finished: a point whose time step collapsed ran again as NAME_retry at a
+# smaller step. Only decks written since the bench started count.
+proc oscillator_step_share {dir since} {
+    set share 1.0
+    set count 0
+    foreach path [glob -nocomplain -directory $dir vco_b*.sp] {
+        if {[string match *_retry* [file tail $path]] || [file mtime $path] < $since} {
+            continue
+        }
+        incr count
+        set last $path
+        set name [file rootname $path]
+        while {[file exists ${name}_retry.sp] && [file mtime ${name}_retry.sp] >= $since} {
+            set name ${name}_retry
+            set last $name.sp
+        }
+        if {$last ne $path} {
+            set first [measure::tran_largest_step [read_deck $path]]
+            set share [expr {min($share, [measure::tran_largest_step [read_deck $last]] / $first)}]
+        }
+    }
+    if {$count == 0} {
+        error "no oscillator point of this bench in $dir, so the loop's step can't be chosen"
+    }
+    return $share
+}
+
+proc read_deck {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# CPU seconds of this process and its finished children
+proc bench_cpu_seconds {} {
+    return [measure::stat_cpu_seconds [read_deck /proc/self/stat] [exec getconf CLK_TCK]]
 }
 
 
@@ -210,95 +245,81 @@ proc model_step {parameters_file step frequency_error cycles} {
 # Bench loop: preset near lock, a phase error, then settle
 proc bench_loop {} {
     global env
+    set cpu_start [bench_cpu_seconds]
+    set since [clock seconds]
     if {![info exists env(SIGNOFF_NDIV)]} {error "SIGNOFF_NDIV is not set"}
     set ndiv [measure::ndiv_setting $env(SIGNOFF_NDIV)]
     set setup [corner]
     set dir [dict get $setup dir]
     set rules [lock_rules]
     set half [expr {[dict get $setup vdd] / 2.0}]
+    set target [expr {$ndiv * 250e6}]
 
     # Measure the loop's parameters at this corner
     set common [common_reference $setup]
     set parameters [loop_parameters $setup $ndiv $common]
     bias_figures $setup $parameters $common ""
     set band [dict get $parameters band]
-    set vd [dict get $parameters vd]
-    set kv [dict get $parameters kv_hz_per_v]
+    set points [dict get $parameters points]
 
-    # The lock point at the oscillator bench's control and common mode,
-    # from which the model plans
+    # Where an oscillator point's time step collapsed, the loop starts at
+    # the step that the point needed, so that no long run is thrown away
+    set share [oscillator_step_share $dir $since]
+    if {$share < 1.0} {
+        puts stderr [format "loop: an oscillator point needed %.2f of its maximum step, so the probes and run start there" $share]
+    }
+
+    # Preset the control on the parabola through the oscillator points
+    # nearest the operating point, first at the target and then at the lock
+    # point that the pumps' offset there gives
+    set vd [measure::parabola_control $points [dict get $parameters vd] $target]
     set lock [lock_point $setup $band $common $vd $parameters]
-    set final [dict get $lock final]
-    set shift [dict get $lock shift]
-
-    # Plan from a start exactly at the lock point first: a corner whose
-    # model settles within the longest whole transistor run takes that run,
-    # and one that needs more takes the settling run and the short run
-    set step [expr {[dict get $rules step] + $final}]
-    set cycles [planned_cycles [dict get $lock parameters_file] $step [expr {-$shift}] $final $rules \
-        [dict get $rules settling_longest]]
-    puts stderr "loop: the model needs $cycles reference cycles from the lock point"
-    set whole [expr {$cycles <= [dict get $rules longest]}]
+    set vd [measure::parabola_control $points [dict get $parameters vd] [expr {$target - [dict get $lock shift]}]]
+    dict set lock vd $vd
+    puts stderr [format "loop preset: vd %+.5f V on the tuning curve's parabola, against %+.5f V interpolated" \
+        $vd [dict get $parameters vd]]
 
     # Start the filter at the common mode that the pumps settle to in lock,
     # because that loop takes up to 170 cycles from power-up at ss
-    dict set lock common [lock_common $setup $band $final $vd $common 800e-9]
+    dict set lock common [lock_common $setup $band [dict get $lock final] $vd $common 800e-9]
 
-    if {$whole} {
-        puts stderr "loop: one whole transistor run"
-        lassign [transistor_run $setup $ndiv $band $kv $lock $rules ""] table frequency_error lock
-        set edges [run_edges $table $half loop]
-        bias_filter_drift $table $edges loop [dict get $lock levels]
-        set status [judge_window $edges [dict get $rules window] $rules loop]
-        measure::figure locked [dict get $status locked]
-        if {[dict get $status static_phase] ne ""} {
-            measure::figure static_phase_ps [expr {[dict get $status static_phase] * 1e12}]
-        }
-        measure::figure power_mw [window_power $setup $table $edges [dict get $rules window]]
-        measure::figure step_error_pct [step_error $dir loop [dict get $lock parameters_file] $edges $frequency_error]
-        return
-    }
-
-    # Two runs in place of one over 30 minutes. The settling run keeps the
-    # detector, both pumps, the filter and the bias generator as transistors,
-    # with the oscillator and dividers behavioural and fitted to this corner's
-    # oscillator bench; the short run is the whole transistor loop for ten
-    # reference cycles from the lock point, which must keep its count and
-    # correct its offset. Each figure names its run.
-    puts stderr "loop: $cycles cycles do not fit a whole transistor run of [dict get $rules longest], so the settling run and the short transistor run serve"
-    set settling [settling_run $setup $ndiv $parameters [dict get $lock common] $step $final $shift $cycles]
-    set status [judge_window $settling [dict get $rules window] $rules settling]
+    lassign [transistor_run $setup $ndiv $band $lock $rules $share] table frequency_error lock cycles
+    set edges [run_edges $table $half loop]
+    bias_filter_drift $table $edges loop [dict get $lock levels]
+    set status [judge_window $edges [dict get $rules window] $rules loop]
+    measure::figure locked [dict get $status locked]
     if {[dict get $status static_phase] ne ""} {
         measure::figure static_phase_ps [expr {[dict get $status static_phase] * 1e12}]
     }
-    measure::figure settling_locked [dict get $status locked]
-    measure::figure settling_cycles $cycles
-    measure::figure settling_step_error_pct [step_error $dir settling [dict get $lock parameters_file] $settling [expr {-$shift}]]
+    measure::figure power_mw [window_power $setup $table $edges [dict get $rules window]]
+    measure::figure step_error_pct [step_error $dir loop [dict get $lock parameters_file] $edges $frequency_error]
 
-    set short [dict get $rules short]
-    lassign [transistor_run $setup $ndiv $band $kv $lock $rules $short] table frequency_error lock
-    set final [dict get $lock final]
-    set edges [run_edges $table $half short]
-    bias_filter_drift $table $edges short [dict get $lock levels]
-    set counts [measure::lock_status [dict get $edges ref] [dict get $edges fb] $short \
-        [dict get $rules spread] [dict get $rules drift]]
-    set offsets [lmap offset [measure::edge_offsets [dict get $edges ref] [dict get $edges fb]] {expr {$offset - $final}}]
-    set corrected [measure::correction_check $offsets [dict get $counts count_ref] [dict get $counts count_fb]]
-    puts stderr [format "short run: %d ref and %d fb edges over its last %d cycles, offset from the lock point %+.2f ps first and %+.2f ps last, corrected %d" \
-        [dict get $counts count_ref] [dict get $counts count_fb] $short \
-        [expr {[lindex $offsets 0] * 1e12}] [expr {[lindex $offsets end] * 1e12}] $corrected]
-    measure::figure short_corrected $corrected
-    measure::figure power_mw [window_power $setup $table $edges $short]
-    measure::figure step_error_pct [step_error $dir short [dict get $lock parameters_file] $edges $frequency_error]
-    measure::figure locked [expr {[dict get $status locked] && $corrected}]
+    # Run length, settling and the bench's own CPU time
+    measure::figure cycles $cycles
+    set settled [dict get $rules settled]
+    if {[dict get $status static_phase] eq ""} {
+        puts stderr "loop: no offset in the judging window, so no settling cycle"
+    } elseif {[catch {measure::settle_cycle [measure::match_edges [dict get $edges ref] [dict get $edges fb]] \
+            [dict get $status static_phase] $settled} settle]} {
+        puts stderr "loop: no settling cycle, because $settle"
+    } else {
+        puts stderr [format "loop: the offset stays within %.0f ps of its final mean from cycle %d" [expr {$settled * 1e12}] $settle]
+        measure::figure settle_cycles $settle
+    }
+    measure::figure run_cpu_s [expr {[bench_cpu_seconds] - $cpu_start}]
 }
 
 # Filter common mode in lock: the pump bench's blocks with the detector
 # running and the feedback edge at the static offset, the filter started at
 # the lock's control about the common-mode reference. The common mode loop
 # settles over hundreds of nanoseconds at ss, so its final value is
-# extrapolated from three samples 180 ns apart at the end of the run.
+# extrapolated from three samples 180 ns apart at the end of the run. The
+# run pauses every 80 ns from 400 ns and stops at the first pause at which
+# the last two samples already lie within the tolerance, so a corner whose
+# common mode settles early does not run to the full length.
 proc lock_common {setup band phase vd common stop} {
+    set tolerance 0.05e-3
+    set backs {360e-9 180e-9 4e-9}
     set netlist [pfdcp_netlist $setup ""]
     set deck [pfdcp_head $setup $netlist "* Quasip filter common mode in lock"]
     append deck [pfdcp_blocks $setup $band 1 1.5e-9]
@@ -309,28 +330,98 @@ proc lock_common {setup band phase vd common stop} {
     append deck [driven enable [rising 1.5e-9]]
     append deck "rpreset preset 0 1k\n"
     append deck [filter_start $common $vd]
-    append deck ".tran 2p $stop 0 80p\n"
-    set table [run_spice $setup lock_common $deck "v(vcp) v(vcn)"]
+    set pauses {}
+    for {set pause 400e-9} {$pause < $stop - 1e-12} {set pause [expr {$pause + 80e-9}]} {
+        lappend pauses $pause
+    }
+    set table [paused_spice $setup lock_common $deck "v(vcp) v(vcn)" 2p $stop 80p $pauses $backs $tolerance]
     set times [dict get $table time]
     set middle [lmap p [dict get $table v(vcp)] n [dict get $table v(vcn)] {expr {($p + $n) / 2.0}}]
     set end [lindex $times end]
 
     # Average each sample over one reference cycle, so the pulses' ripple cancels
-    set samples [lmap back {360e-9 180e-9 4e-9} {
+    set samples [lmap back $backs {
         pfdcp_average $times $middle [expr {$end - $back - 4e-9}] [expr {$end - $back}]
     }]
-    set final [measure::settled_value $samples 0.05e-3]
+    set final [measure::settled_value $samples $tolerance]
     puts stderr [format "lock common mode: from %.4f V, %.4f, %.4f and %.4f V at the end of %.0f ns, so %.4f V settled; control %+.5f V from %+.5f V" \
-        $common {*}$samples [expr {$stop * 1e9}] $final [lindex [filter_difference $table] end] $vd]
+        $common {*}$samples [expr {$end * 1e9}] $final [lindex [filter_difference $table] end] $vd]
     return $final
 }
 
-# The transistor loop's probes and run at one maximum step, moving to a
-# smaller step when the time step collapses; fixed sets the cycles, else the
-# model plans them
-proc transistor_run {setup ndiv band kv lock rules fixed} {
+# A transient that pauses at each of the given times and stops there once
+# the mean of (vcp + vcn) / 2 over the reference cycle before end - back,
+# for the last two of the backs, has moved by no more than the tolerance.
+# A collapsed time step reruns the whole deck at a smaller maximum step.
+proc paused_spice {setup name deck vectors step stop largest pauses backs tolerance} {
+    set dir [dict get $setup dir]
+    lassign [lrange $backs end-1 end] middle last
+    set check ""
+    set closing ""
+    set index 0
+    foreach pause $pauses {
+        incr index
+        append check "delete all
+stop when time > $pause
+[expr {$index == 1 ? "run" : "resume"}]
+let tend = time\[length(time)-1\]
+let from_a = tend - [expr {$middle + 4e-9}]
+let to_a = tend - $middle
+let from_b = tend - [expr {$last + 4e-9}]
+let to_b = tend - $last
+meas tran pa_$index avg v(vcp) from=\$&from_a to=\$&to_a
+meas tran na_$index avg v(vcn) from=\$&from_a to=\$&to_a
+meas tran pb_$index avg v(vcp) from=\$&from_b to=\$&to_b
+meas tran nb_$index avg v(vcn) from=\$&from_b to=\$&to_b
+let moved_$index = abs(pb_$index + nb_$index - pa_$index - na_$index) / 2
+echo pause at \$&tend: common mode moved \$&moved_$index V
+if moved_$index > $tolerance
+"
+        append closing "end\n"
+    }
+    set check [string range $check 0 end-1]
     foreach scale {1.0 0.75 0.6 0.5} {
-        set outcome [catch {loop_runs $setup $ndiv $band $kv $lock $rules $scale $fixed} result]
+        set run [expr {$scale == 1.0 ? $name : "${name}_step[format %.2f $scale]"}]
+        set table [file join $dir $run.txt]
+        set log [file join $dir $run.log]
+        file delete -force $table
+        set handle [open [file join $dir $run.sp] w]
+        puts $handle "$deck.tran $step $stop 0 [format %.3gp [expr {$scale * [measure::spice_value $largest] * 1e12}]]
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+[expr {[llength $pauses] > 0 ? "$check\ndelete all\nresume\n$closing" : "run\n"}]wrdata $table $vectors
+echo quasip run complete
+.endc
+.end
+"
+        close $handle
+        set failed [catch {exec ngspice -b [file join $dir $run.sp] > $log 2>@1}]
+        if {[file exists $log] && [collapsed $log]} {
+            puts stderr "$run: time step collapsed, rerun at a smaller step"
+            continue
+        }
+        if {$failed} {
+            error "ngspice failed on $run: see $log"
+        }
+        measure::check_paused_log $log
+        return [measure::read_table $table]
+    }
+    error "the time step of $name collapsed at every maximum step tried"
+}
+
+# The transistor loop's probes and run at one maximum step, moving to a
+# smaller step when the time step collapses; share is the step to start at
+proc transistor_run {setup ndiv band lock rules share} {
+    set scales [list $share]
+    foreach scale {0.75 0.6 0.5} {
+        if {$scale < $share} {
+            lappend scales $scale
+        }
+    }
+    foreach scale $scales {
+        set outcome [catch {loop_runs $setup $ndiv $band $lock $rules $scale} result]
         if {$outcome == 0} {
             return $result
         }
@@ -420,85 +511,6 @@ proc step_error {dir run parameters_file edges frequency_error} {
     set figures [run_model compare $parameters_file $path --phase-ps $start --freq-hz $frequency_error]
     puts stderr [format "%s: largest difference from the model %.1f %% of the start" $run [dict get $figures step_error_pct]]
     return [dict get $figures step_error_pct]
-}
-
-# Settling run: the detector, both pumps, the filter, the bias generator and
-# the ring stages' load on the bias lines as transistors, as in the pump
-# bench, with a behavioural oscillator and dividers fitted to this corner's
-# oscillator bench. The ring's frequency is the tuning curve at the band (the
-# parabola through the three points nearest the operating point) plus df/dI
-# times the current that the second pump moves between the mirror diodes
-# beyond what it moves idle. Its excess over N f_ref, integrated, is how far
-# the feedback edge runs ahead. A probe with the detector held off measures
-# the idle current and the control that the filter holds when the detector
-# starts, at the lock point's control, as the tuning curve was measured; the
-# run then starts with the feedback edge the step behind the reference.
-proc settling_run {setup ndiv parameters common step final shift cycles} {
-    set half [expr {[dict get $setup vdd] / 2.0}]
-    set target [expr {$ndiv * 250e6}]
-    set x0 [dict get $parameters vd]
-    set tuning [measure::parabola_at [dict get $parameters points] $x0]
-    lassign $tuning f0 slope curve
-    set vd $x0
-    foreach iteration {1 2 3} {
-        set u [expr {$vd - $x0}]
-        set vd [expr {$vd - ($f0 + $slope * $u + $curve * $u * $u - ($target - $shift)) / ($slope + 2.0 * $curve * $u)}]
-    }
-    puts stderr [format "settling run: tuning %.4f GHz %+.4g Hz/V %+.4g Hz/V2 about vd %+.4f V, lock point at vd %+.4f V" \
-        [expr {$f0 / 1e9}] $slope $curve $x0 $vd]
-
-    set enable_at 12e-9
-    set first [expr {$enable_at + 0.5e-9}]
-    set ref_delay [expr {$first - $step}]
-    set netlist [pfdcp_netlist $setup ""]
-    set start $vd
-    foreach attempt {1 2 3} {
-        set probe [settling_deck $setup $ndiv $parameters $netlist $tuning $common $start 0.0 1.0 $first $ref_delay $enable_at]
-        set table [run_spice $setup settling_probe${attempt}_n$ndiv $probe \
-            "v(vcp) v(vcn) i(vfastout) i(vfastdump) i(vslowout) i(vslowdump)"]
-        set times [dict get $table time]
-        set moved [pump2_moved $table]
-        set idle [pfdcp_average $times $moved [expr {$enable_at - 3e-9}] $enable_at]
-        set held [lindex [filter_difference $table] end]
-        puts stderr [format "settling probe %d: from a start at vd %+.5f V the filter holds %+.5f V, and the second pump moves %.4g A idle" \
-            $attempt $start $held $idle]
-        if {abs($held - $vd) <= 20e-6} {
-            break
-        }
-        set start [expr {$start + $vd - $held}]
-    }
-    set stop [expr {$ref_delay + $cycles * 4e-9 + 1e-9}]
-    set deck [settling_deck $setup $ndiv $parameters $netlist $tuning $common $start $idle $enable_at $first $ref_delay $stop]
-    set started [clock seconds]
-    set table [run_spice $setup settling_n$ndiv $deck "v(ref) v(fb) v(vcp) v(vcn) v(tau)"]
-    puts stderr "settling run took [expr {[clock seconds] - $started}] s for $cycles cycles"
-    return [run_edges $table $half settling]
-}
-
-# Deck of the settling run, the detector enabled at enable_at
-proc settling_deck {setup ndiv parameters netlist tuning common vd idle enable_at first ref_delay stop} {
-    lassign $tuning f0 slope curve
-    set x0 [dict get $parameters vd]
-    set scale [expr {1.0 / ($ndiv * 250e6)}]
-    set deck [pfdcp_head $setup $netlist "* Quasip settling run at N = $ndiv: transistor detector, pumps, filter and bias with a behavioural oscillator and dividers"]
-    append deck [pfdcp_blocks $setup [dict get $parameters band] 1 $enable_at]
-    append deck [format {
-* Behavioural oscillator and dividers, for the settling run alone
-btau 0 tau i = (time > %.6g) ? 1e-3 * (%.10g + %.10g * (v(vcp) - v(vcn) - %.10g) + %.10g * (v(vcp) - v(vcn) - %.10g) * (v(vcp) - v(vcn) - %.10g) + %.10g * ((i(vslowout) + i(vslowdump) - i(vfastout) - i(vfastdump)) / 2 - %.10g)) : 0
-ctau tau 0 1f
-rtau tau 0 1e12
-bcycle cycle 0 v = 250e6 * (time + v(tau) * 1e-12 - %.10g)
-bdivider fbsource 0 v = {vdd} * (min(max((v(cycle) - floor(v(cycle))) / 0.005, 0), 1) - min(max((v(cycle) - floor(v(cycle)) - 0.5) / 0.005, 0), 1))
-rdivider fbsource fb 1k
-} $enable_at [expr {$f0 * $scale - 1.0}] [expr {$slope * $scale}] $x0 [expr {$curve * $scale}] $x0 $x0 \
-        [expr {[dict get $parameters dfdi_hz_per_a] * $scale}] $idle $first]
-    append deck "vreference refsource 0 pulse(0 {vdd} $ref_delay 20p 20p 1.98n 4n)
-rreference refsource ref 1k
-[driven enable [rising $enable_at]]rpreset preset 0 1k
-[filter_start $common $vd].ic v(tau)=0
-.tran 2p $stop 0 20p
-"
-    return $deck
 }
 
 # The four stages' devices on the bias lines, lumped into one device a line

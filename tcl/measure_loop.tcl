@@ -310,3 +310,112 @@ proc ::measure::window_drift {times values first last} {
     set before [window_mean $times $values $from $to]
     return [expr {[window_mean $times $values $later $end] - $before}]
 }
+
+# Control voltage at which the parabola through the three points nearest
+# near reaches the target, by Newton's rule from near
+proc ::measure::parabola_control {points near target} {
+    require_numbers parabola_control [list $near $target]
+    lassign [parabola_at $points $near] value slope curve
+    set vd $near
+    for {set iteration 0} {$iteration < 20} {incr iteration} {
+        set offset [expr {$vd - $near}]
+        set gain [expr {$slope + 2.0 * $curve * $offset}]
+        if {$gain <= 0} {
+            error "parabola_control: the parabola about $near does not rise at $vd"
+        }
+        set move [expr {($value + $slope * $offset + $curve * $offset * $offset - $target) / $gain}]
+        set vd [expr {$vd - $move}]
+        if {abs($move) < 1e-9} {
+            return $vd
+        }
+    }
+    error "parabola_control: no control for $target on the parabola about $near"
+}
+
+# First cycle, counted from 1, from which every offset stays within bound
+# of the final value. An unmatched cycle ("") is never within.
+proc ::measure::settle_cycle {offsets final bound} {
+    if {[llength $offsets] == 0} {
+        error "settle_cycle: no offsets"
+    }
+    require_numbers settle_cycle [concat [list $final $bound] [lsearch -all -inline -not -exact $offsets ""]]
+    set first ""
+    for {set index [expr {[llength $offsets] - 1}]} {$index >= 0} {incr index -1} {
+        set offset [lindex $offsets $index]
+        if {$offset eq "" || abs($offset - $final) > $bound} {
+            break
+        }
+        set first [expr {$index + 1}]
+    }
+    if {$first eq ""} {
+        error "settle_cycle: the last offset lies more than $bound from $final"
+    }
+    return $first
+}
+
+# CPU seconds of a process and its finished children from the text of its
+# /proc/PID/stat: utime, stime, cutime and cstime in clock ticks
+proc ::measure::stat_cpu_seconds {text ticks} {
+    set close [string last ")" $text]
+    if {$close < 0} {
+        error "stat_cpu_seconds: no command name in the stat text"
+    }
+    set fields [regexp -all -inline {\S+} [string range $text [expr {$close + 1}] end]]
+    if {[llength $fields] < 15} {
+        error "stat_cpu_seconds: [llength $fields] fields after the command name, expected at least 15"
+    }
+    set times [lrange $fields 11 14]
+    foreach value $times {
+        if {![string is wideinteger -strict $value] || $value < 0} {
+            error "stat_cpu_seconds: \"$value\" is not a tick count"
+        }
+    }
+    if {![string is integer -strict $ticks] || $ticks <= 0} {
+        error "stat_cpu_seconds: \"$ticks\" is not a tick rate"
+    }
+    return [expr {[tcl::mathop::+ {*}$times] / double($ticks)}]
+}
+
+# Largest time step of a deck's one .tran line (.tran step stop start largest)
+proc ::measure::tran_largest_step {deck} {
+    set lines [regexp -all -inline -line -nocase {^\.tran\s.*$} $deck]
+    if {[llength $lines] != 1} {
+        error "tran_largest_step: the deck has [llength $lines] .tran lines, expected 1"
+    }
+    set words [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $words] < 5} {
+        error "tran_largest_step: \"[lindex $lines 0]\" gives no largest step"
+    }
+    return [spice_value [lindex $words 4]]
+}
+
+# Log check of a run that the control script paused at breakpoints and
+# resumed: the pause messages are dropped, because one of them names
+# doAnalyses, and the rest is checked as check_log does
+proc ::measure::check_paused_log {path} {
+    variable error_forms
+    variable completion_marker
+    set text [read_text log $path]
+    set complete 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set trimmed [string trim $line]
+        if {$trimmed in {"doAnalyses: pause requested" "simulation interrupted" "run simulation interrupted"}
+                || [regexp {^\d+ : condition met: stop\s+when time > \S+$} $trimmed]} {
+            continue
+        }
+        foreach form $error_forms {
+            if {[string first $form $line] >= 0} {
+                error "log $path line $number: ngspice failed: $trimmed"
+            }
+        }
+        if {$trimmed eq $completion_marker} {
+            set complete 1
+        }
+    }
+    if {!$complete} {
+        error "log $path: completion marker \"$completion_marker\" is missing, the run did not finish"
+    }
+    return 1
+}
