@@ -406,7 +406,9 @@ echo quasip run complete
             error "ngspice failed on $run: see $log"
         }
         measure::check_paused_log $log
-        return [measure::read_table $table]
+        set result [measure::read_table $table]
+        measure::check_paused_end [read_deck $log] [lindex [dict get $result time] end] [measure::spice_value $stop] $tolerance
+        return $result
     }
     error "the time step of $name collapsed at every maximum step tried"
 }

@@ -390,20 +390,30 @@ proc ::measure::tran_largest_step {deck} {
 }
 
 # Log check of a run that the control script paused at breakpoints and
-# resumed: the pause messages are dropped, because one of them names
-# doAnalyses, and the rest is checked as check_log does
+# resumed. ngspice reports each pause on the line after its "condition
+# met", as "pause requested" or, at the first pause of some decks, as "Too
+# many iterations without convergence", so that one line is not taken for a
+# failure; every other line is checked as check_log does.
 proc ::measure::check_paused_log {path} {
     variable error_forms
     variable completion_marker
     set text [read_text log $path]
     set complete 0
     set number 0
+    set paused 0
     foreach line [split $text \n] {
         incr number
         set trimmed [string trim $line]
-        if {$trimmed in {"doAnalyses: pause requested" "simulation interrupted" "run simulation interrupted"}
-                || [regexp {^\d+ : condition met: stop\s+when time > \S+$} $trimmed]} {
+        if {[regexp {\d+ : condition met: stop\s+when time > \S+$} $trimmed]} {
+            set paused 1
             continue
+        }
+        if {$paused && [string match "doAnalyses:*" $trimmed]} {
+            set paused 0
+            continue
+        }
+        if {$trimmed ne ""} {
+            set paused 0
         }
         foreach form $error_forms {
             if {[string first $form $line] >= 0} {
@@ -418,4 +428,24 @@ proc ::measure::check_paused_log {path} {
         error "log $path: completion marker \"$completion_marker\" is missing, the run did not finish"
     }
     return 1
+}
+
+# Check that a paused run's table ends where its log says it should: at its
+# stop time, or at the last pause, where the common mode had moved by no
+# more than the tolerance
+proc ::measure::check_paused_end {text end stop tolerance} {
+    require_numbers check_paused_end [list $end $stop $tolerance]
+    set pauses [regexp -all -inline -line {^pause at (\S+): common mode moved (\S+) V$} $text]
+    if {$end >= $stop - 1e-12} {
+        return $end
+    }
+    if {[llength $pauses] == 0} {
+        error "check_paused_end: the run ends at $end, before its stop at $stop, with no pause logged"
+    }
+    lassign [lrange $pauses end-1 end] time moved
+    require_numbers check_paused_end [list $time $moved]
+    if {abs($end - $time) > 1e-5 * abs($time) || $moved > $tolerance} {
+        error "check_paused_end: the run ends at $end, but its last pause was at $time with the common mode moving $moved V"
+    }
+    return $end
 }
