@@ -150,8 +150,8 @@ proc oscillator_step_share {dir since} {
             set last $name.sp
         }
         if {$last ne $path} {
-            set first [measure::tran_largest_step [read_deck $path]]
-            set share [expr {min($share, [measure::tran_largest_step [read_deck $last]] / $first)}]
+            set first [measure::tran_largest_step [measure::read_text deck $path]]
+            set share [expr {min($share, [measure::tran_largest_step [measure::read_text deck $last]] / $first)}]
         }
     }
     if {$count == 0} {
@@ -160,16 +160,9 @@ proc oscillator_step_share {dir since} {
     return $share
 }
 
-proc read_deck {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # CPU seconds of this process and its finished children
 proc bench_cpu_seconds {} {
-    return [measure::stat_cpu_seconds [read_deck /proc/self/stat] [exec getconf CLK_TCK]]
+    return [measure::stat_cpu_seconds [measure::read_text stat /proc/self/stat] [exec getconf CLK_TCK]]
 }
 
 
@@ -446,7 +439,7 @@ echo quasip run complete
         }
         measure::check_paused_log $log
         set result [measure::read_table $table]
-        measure::check_paused_end [read_deck $log] [lindex [dict get $result time] end] [measure::spice_value $stop] $tolerance
+        measure::check_paused_end [measure::read_text log $log] [lindex [dict get $result time] end] [measure::spice_value $stop] $tolerance
         return $result
     }
     error "the time step of $name collapsed at every maximum step tried"
