@@ -33,7 +33,7 @@ Schematic, `signoff sim` of the loop bench. CPU minutes are `run_cpu_s`, which a
 | ff, 18 | 407c820 | 16.1 | 46 (56) | -4.840, -0.290 | 0 | 2.82, +2.84 | +1.36 | 8.5 | 27 |
 | ss, 18 | 407c820 | 12.6 | 37 (37) | +10.062, +1.550, +0.003 | 1 | 1.09, -0.94 | -10.75 | 26.6 | 16 |
 
-The tt runs take the same path on commit 407c820, because their second probe lands within 0.1 MHz and the third-probe rule is never asked. At ff on that commit the model from the second probe's start and from the lock point both need more than 46 cycles, so no third probe is made. At ff the common-mode run stopped at 400 ns with 0.4751 V, the value that the 800 ns run gave before. At ff the model needs 56 cycles from the run's start (60 from the lock point in the run of commit 2a55141), so the 46-cycle run ends while the offset still climbs from its undershoot of -2.1 ps toward +2.7 ps, and its window drifts by +2.84 ps against the 1 ps bound.
+The tt runs take the same path on commit 407c820, because their second probe lands within 0.1 MHz and the third-probe rule is never asked. At ff on that commit the model from the second probe's start and from the lock point both need more than 46 cycles, so no third probe is made. At ff the common-mode run stopped at 400 ns with 0.4751 V, the value that the 800 ns run gave before. At ff the model needs 56 cycles from the run's start (60 from the lock point in the run of commit 2a55141), so the 46-cycle run ends while the offset still climbs from its undershoot of -2.1 ps toward the +2.7 ps at which the 60-cycle run of commit 2a55141 settled, and its window drifts by +2.84 ps against the 1 ps bound.
 
 ## Attempts that did not work
 The first version of the paused common-mode run failed at tt and ff at its first pause. ngspice reported that pause as "doAnalyses: Too many iterations without convergence", where a small RC deck reports "pause requested", and the log check took it for a failure. The tt run went on through every later pause to 800 ns and gave the samples of an unpaused run (0.4699, 0.4700 and 0.4701 V), and a copy of the ff deck paused at 401 ns, off the clock edges, gave the same message. The log check now passes the one line after each "condition met" that starts with "doAnalyses:", and fails any other.
