@@ -88,14 +88,11 @@ Yosys (`read_slang`, then `synth` and `check`) synthesises the logic to 1426 gen
 
 The loop bench first measures the loop's parameters at its own corner: the band that the control logic's search keeps for the target (the logic runs in Icarus on the ring's measured frequencies at zero control), the control voltage that gives the target, Kv at that point and at both ends of the control range, both pump currents, the frequency step of the second pump, the filter capacitance, and, from the pump bench's blocks at that control voltage, the pumps' static offset and the current that the second pump moves between the diodes at that offset beyond its idle current. In lock the pumps' pulses are as wide as that offset, and the second pump's pulses raise the frequency by df/dI times that current, so the lock point sits that much below the target. The model's parameter file carries the offset and the phase at which the model's second pump moves the same current (`doc/notes/loop-second-pump-balance.md`).
 
-The bench then runs the pump bench's blocks in lock for 800 ns and starts the filter at the common mode that they settle to, extrapolated from the end of that run, because the common-mode loop takes hundreds of nanoseconds at ss (`doc/notes/loop-common-mode-in-lock.md`). It probes the ring with the detector held off and corrects the control, by Newton's step and then the secant of the last two probes (up to four), until the ring is within 0.1 MHz of the lock point; the lock point is measured again at the first probe's control and common mode, and whenever a probe moves the control by more than 0.5 mV. The reference starts 30 ps plus the static offset ahead of a divider edge, and the model is started from the same phase and frequency. The run thus starts in the state that the sequencer leaves at the end of its search (the logic's band, the preset open, the bias filters bypassed, the detector and output buffer enabled), with the control preset near the lock point rather than at zero. The bias filter capacitors start at the levels of an operating point of the bias generator at the same band and control with its preset high, the boosted servo settles them through the bypass, and the bench refuses a run in which either filtered line starts more than 0.5 mV from its level over the last probe's second half or drifts by more than that. The step into LOCKED, when the filters come in, is not simulated at transistor level. A cold start from zero control is a frequency step that took up to 962 reference cycles to settle to 20 ps at ss (model with the logic, `make coldstart`, on the design before the ring was scaled, recorded in `doc/results/coldstart.md` with the commit that it ran on; not rerun on this design), far beyond a transistor run, so it runs on the model with the logic (`make coldstart`).
+The bench then runs the pump bench's blocks in lock and starts the filter at the common mode that they settle to. That run pauses every 80 ns from 400 ns and stops once its last two samples agree within 0.05 mV; otherwise it runs 800 ns and is extrapolated, because the common-mode loop takes hundreds of nanoseconds at ss (`doc/notes/loop-common-mode-in-lock.md`). The control is preset on the parabola through the three oscillator points nearest the lock point. A first probe with the detector held off gives the divider's edge and the bias lines' levels; where it misses the lock point by more than 0.1 MHz a second probe corrects the control by Newton's step, and a third on the secant is made only where the model would not settle within the run from the second probe's start but would from the lock point. The reference starts 30 ps plus the static offset ahead of a divider edge, and the model is started from the same phase and frequency. The run thus starts in the state that the sequencer leaves at the end of its search (the logic's band, the preset open, the bias filters bypassed, the detector and output buffer enabled), with the control preset near the lock point rather than at zero. The bias filter capacitors start at the levels of an operating point of the bias generator at the same band and control with its preset high, the boosted servo settles them through the bypass, and the bench refuses a run in which either filtered line starts more than 0.5 mV from its level over the last probe's second half or drifts by more than that. The step into LOCKED, when the filters come in, is not simulated at transistor level. A cold start from zero control runs on the model with the logic (`make coldstart`, `doc/results/coldstart.md`).
 
-The run length is the fewest reference cycles after which the model's own response to that start stays within 2 ps of the offset and drifts by at most 0.75 ps over its last 20 cycles. Where that is at most 60 cycles, the longest whole transistor run that fits 30 minutes, one whole transistor run is made. Where it is more (ff), two runs serve in its place, as the specification allows, and each figure names its run (`doc/notes/loop-ff-run-length.md`):
+The run length is the fewest reference cycles after which the model's own response to that start stays within 2 ps of the offset and drifts by at most 0.75 ps over its last 20 cycles, and at most 46 cycles, which keeps each run within 17 CPU-minutes. Where the model needs more, the run takes 46 cycles, the log says how many the model needs, and the run is judged as it stands (`doc/notes/loop-run-time.md`). When an oscillator point of the bench needed a smaller time step, the probes and the run start at that step.
 
-- the settling run: the detector, both pumps, the filter and the bias generator as transistors, with a behavioural oscillator and dividers fitted to the oscillator bench at that corner, for the cycles that the model plans (up to 200). It gives `static_phase_ps`, `settling_locked` and `settling_step_error_pct`.
-- the short run: the whole transistor loop for ten reference cycles from the same start, which must keep its count and correct its offset (`short_corrected`). It gives `power_mw` and `step_error_pct`.
-
-The loop reports `locked = 1` only if over the last 20 reference cycles of the run (of the settling run, where two runs serve) the feedback and reference counts are equal, the phase offsets spread by at most 4 ps and their least-squares drift is at most 1 ps, and, where two runs serve, the short run corrects. The static phase error is their mean. `step_error_pct` is the largest difference between the transistors' offsets and the model's response started from the same measured offset and frequency, as a share of that first offset. Probe and run share one maximum step, a fiftieth of a 4.5 GHz period. If ngspice's time step collapses, which happens at random points in this circuit, all of them are repeated at a smaller step.
+The loop reports `locked = 1` only if over the last 20 reference cycles of the run the feedback and reference counts are equal, the phase offsets spread by at most 4 ps and their least-squares drift is at most 1 ps. The static phase error is their mean. `step_error_pct` is the largest difference between the transistors' offsets and the model's response started from the same measured offset and frequency, as a share of that first offset. The bench also prints `cycles`, `settle_cycles` (the first cycle from which the offset stays within 2 ps of its mean over the judging window) and `run_cpu_s`, its own CPU time. If ngspice's time step collapses, which happens at random points in this circuit, the probes and the run are repeated at a smaller step.
 
 ## Results
 

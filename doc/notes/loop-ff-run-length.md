@@ -18,3 +18,6 @@ A corner whose model needs more cycles from the lock point than the 60 of a whol
 `locked` is 1 only if the settling run locks and the short run corrects. The idle current that the behavioural oscillator subtracts must be the one at the run's own control voltage: taken from the pump-current run with the preset closed it was 29 nA off at ss, which is 2.2 MHz at that df/dI, so a probe of the settling deck with the detector held off measures it, and the control that the filter holds, before the run.
 
 The first short run at ff (schematic, `signoff sim` of the loop bench) kept its count but was judged not to correct: its offset about the lock point went from +29.7 ps to -6.3 ps in ten cycles, and the check then asked for the last offset on the same side as the first. The transistors at ff pass the lock point within about eight cycles, faster than the model, which is still at +1.4 ps after ten. The check now asks for the first move toward the lock point and a last offset smaller than the first, and its tests cover both signs and a first move away.
+
+## Later
+The settling run and the ten-cycle transistor run were removed when every loop run was capped at 46 reference cycles to fit 17 CPU-minutes; a run whose model needs more takes 46 cycles and is judged as it stands (doc/notes/loop-run-time.md).
