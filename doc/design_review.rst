@@ -365,10 +365,11 @@ Review of the complete loop
 ---------------------------
 
 The complete loop was read with its sign-off run, a transient check of the
-ring's phase-noise estimate and the run times of its benches. R36 to R40 and
-R42 are open: the loop's damping over corners and temperature and the CI's
-run time are the next piece of work, and each is listed in
-``signoff/pending`` with that reason.
+ring's phase-noise estimate and the run times of its benches. The steering
+pair's triode at ss (R37, R40) and the run times (R36, R42) are mended; the
+damping window over every corner and temperature (R37, R39) and the static
+phase over the control range (R38) remain open with recorded attempts, and
+each is listed in ``signoff/pending`` with its figures.
 
 .. list-table::
    :header-rows: 1
@@ -411,10 +412,14 @@ run time are the next piece of work, and each is listed in
      - The whole CI took 209 to 294 CPU-minutes, over what a 2-core machine
        finishes within its 120 minutes.
      - serious
-     - Open: a budget of at most 180 CPU-minutes by the ``times`` line, with
-       each fault aimed at a short bench, is the next piece of work.
-     - Not covered yet; the closing record of each CI run gives its wall and
-       CPU time.
+     - Each bench within its budget of the plan (oscillator and push benches
+       start from their operating point, the pump bench's transients end
+       where their measurement ends, the model bench caches its oscillator
+       points, the loop run is capped at 46 cycles with fewer probes), and
+       the faults aimed at the pump and model benches, whose corner runs
+       take a few minutes.
+     - The CPU time of every bench and fault rerun from each CI run
+       (``scripts/ci_time.py``, ``doc/results/ci-time.md``).
    * - R37
      - The damping spreads from about 1.1 (ff) to 3.6 (ss) at N = 18,
        because the steering pair's gm over Ib follows q / (n k T), so the
@@ -435,8 +440,9 @@ run time are the next piece of work, and each is listed in
        +-27 ps at tt and +-49 ps at ss at the ends of the control range.
      - serious
      - Open after three recorded attempts.
-     - Listed in ``signoff/pending`` as ``static_phase_control_range``; a
-       pump bench row at both ends of the control range is not built yet.
+     - ``static_phase_range``, a row of the pump bench at both ends of the
+       control range at every corner; listed in ``signoff/pending`` with its
+       figures.
    * - R39
      - Pump currents taken from gm_s would hold the damping but make the
        proportional gain follow 1/T.
@@ -473,8 +479,12 @@ run time are the next piece of work, and each is listed in
      - The run-time budgets added up to 204 CPU-minutes against the 180
        ceiling and priced the loop runs too low.
      - serious
-     - Open, with R36.
-     - Not covered yet.
+     - Loop runs of at most 46 cycles with the 30 ps step and the control
+       preset from the oscillator points' parabola, so each fits 17
+       CPU-minutes; a run whose model needs more takes 46 cycles and is
+       judged as it stands (``doc/notes/loop-run-time.md``).
+     - ``run_cpu_s`` and ``cycles`` printed by the ``loop`` bench;
+       ``doc/results/ci-time.md``.
    * - R43
      - The bias generator's noise falls only as one over the square root of
        the scale, so a scale of ten alone leaves it above its share.
