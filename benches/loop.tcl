@@ -300,6 +300,13 @@ proc bench_loop {} {
     # Where an oscillator point's time step collapsed, the loop starts at
     # the step that the point needed, so that no long run is thrown away
     set share [oscillator_step_share $dir $since]
+
+    # The whole loop's step collapsed at the full step at ff in every run
+    # so far, with or without a collapsed oscillator point, so it starts
+    # there at three quarters of it
+    if {[string match ff* [dict get $setup name]]} {
+        set share [expr {min($share, 0.75)}]
+    }
     if {$share < 1.0} {
         puts stderr [format "loop: an oscillator point needed %.2f of its maximum step, so the probes and run start there" $share]
     }
