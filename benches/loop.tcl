@@ -3,12 +3,14 @@
 # Lock bounds over the judging window. A run takes the cycles that the
 # model plans from its start, at most longest; horizon bounds the model's
 # own plan, which the log gives where it needs more than a run holds.
-# longest is 80 cycles rather than the 46 that fit 17 CPU-minutes at
-# N = 18, because at tt the model needs about 60 (N = 18) and 74 (N = 10)
-# cycles to settle the 30 ps step within the window's margins.
+# longest is 100 cycles rather than the 46 that fit 17 CPU-minutes at
+# N = 18, because at tt the loop's slow real pole leaves a tail of about
+# 2 ps after the 30 ps step. The plan asks the model's window to drift by
+# at most 0.4 of the bound, because the transistor loop's tail at tt,
+# N = 18 drifted 1.34 ps where the model's drifted 0.69.
 proc lock_rules {} {
-    return [dict create window 20 spread 4e-12 drift 1e-12 step 30e-12 longest 80 frequency 0.1e6 probes 3 \
-        drift_margin 0.75 horizon 200 settled 2e-12]
+    return [dict create window 20 spread 4e-12 drift 1e-12 step 30e-12 longest 100 frequency 0.1e6 probes 3 \
+        drift_margin 0.4 horizon 200 settled 2e-12]
 }
 
 # Probes that correct the control to the loop's own lock point, then the
