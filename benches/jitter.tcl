@@ -684,30 +684,50 @@ proc jitter_average {times values from to} {
 }
 
 # The oscillator at the operating point with a small DC probe current added
-# into both mirror diodes and then drawn from both: its frequency and the
-# bias lines' means over the whole periods after the oscillator bench's
-# settling time. The probe current is a measurement stimulus.
+# into both mirror diodes and then drawn from both, in one run: its
+# frequency and the bias lines' means over the whole periods of a window.
+# The first window follows the oscillator bench's settling time, and the
+# probe then reverses in 20 ps; at tt the ring is within 0.1 MHz of its
+# separate run's frequency 1 ns after that. The probe current is a
+# measurement stimulus.
 proc jitter_common_probe {setup band vd common} {
-    global jitter_common_probe jitter_lines vco_settle
+    global jitter_common_probe jitter_lines vco_settle model_switch_settle model_switch_window
     set vectors "v(ph0p) v(ph0n)"
     foreach line $jitter_lines {
         append vectors [expr {$line in {vbn_fast vbn_slow} ? " v($line)" : " v(xvco.$line)"}]
     }
+    set switch [expr {$vco_settle + 2e-9}]
+    set from [expr {$switch + $model_switch_settle}]
+    set stop [expr {$from + $model_switch_window}]
+
+    # Deck with the first window's probe, whose bias levels it presets, then reversed
+    set probe "iprobefast 0 vbn_fast dc $jitter_common_probe\niprobeslow 0 vbn_slow dc $jitter_common_probe\n"
+    set deck [vco_deck $setup $band $vd $common [format %.6g $stop] 4p "" idle warm $probe]
+    set reversed [format "pwl(0 %.6g %.6g %.6g %.6g %.6g)" $jitter_common_probe $switch $jitter_common_probe \
+        [expr {$switch + 20e-12}] [expr {-$jitter_common_probe}]]
+    foreach diode {fast slow} {
+        if {![regsub -line "^(iprobe$diode 0 vbn_$diode) dc \\S+\$" $deck "\\1 $reversed" deck]} {
+            error "jitter_common_probe: the oscillator deck has no probe on vbn_$diode to reverse"
+        }
+    }
+    set table [run_spice $setup jitter_common $deck $vectors]
+    set times [dict get $table time]
+    set difference [lmap p [dict get $table v(ph0p)] n [dict get $table v(ph0n)] {expr {$p - $n}}]
+
     set result {}
-    foreach sign {1 -1} name {up down} {
-        set current [expr {$sign * $jitter_common_probe}]
-        set probe "iprobefast 0 vbn_fast dc $current\niprobeslow 0 vbn_slow dc $current\n"
-        set deck [vco_deck $setup $band $vd $common [expr {$vco_settle + 2e-9}] 4p "" idle warm $probe]
-        set table [run_spice $setup jitter_common_$name $deck $vectors]
-        set times [dict get $table time]
-        set difference [lmap p [dict get $table v(ph0p)] n [dict get $table v(ph0n)] {expr {$p - $n}}]
-        set rises [measure::after_time [measure::crossings $times $difference 0.0 rise] $vco_settle]
-        if {[llength $rises] < 3} {error "jitter_common_probe: fewer than 3 rises after [expr {$vco_settle * 1e9}] ns with $current A"}
-        set from [lindex $rises 0]
-        set to [lindex $rises end]
-        dict set result $name frequency [expr {([llength $rises] - 1) / ($to - $from)}]
+    foreach name {up down} start [list $vco_settle $from] end [list $switch $stop] sign {1 -1} {
+        set rises {}
+        foreach time [measure::crossings $times $difference 0.0 rise] {
+            if {$time >= $start && $time <= $end} {lappend rises $time}
+        }
+        if {[llength $rises] < 3} {
+            error "jitter_common_probe: fewer than 3 rises from [expr {$start * 1e9}] to [expr {$end * 1e9}] ns with [expr {$sign * $jitter_common_probe}] A"
+        }
+        set first [lindex $rises 0]
+        set last [lindex $rises end]
+        dict set result $name frequency [expr {([llength $rises] - 1) / ($last - $first)}]
         foreach line $jitter_lines vector [lrange $vectors 2 end] {
-            dict set result $name $line [jitter_average $times [dict get $table $vector] $from $to]
+            dict set result $name $line [jitter_average $times [dict get $table $vector] $first $last]
         }
     }
     set up [dict get $result up frequency]
@@ -715,6 +735,49 @@ proc jitter_common_probe {setup band vd common} {
     puts stderr [format "jitter: %.4f GHz with %.3g A into each mirror diode, %.4f GHz with it drawn out, %.4g Hz/A common mode" \
         [expr {$up / 1e9}] $jitter_common_probe [expr {$down / 1e9}] [expr {($up - $down) / (2.0 * $jitter_common_probe)}]]
     return $result
+}
+
+# Pushing at the operating point from one oscillator run: the supply at
+# its nominal value, then 1 % below and 1 % above, each step made in 20 ps.
+# The nominal window is the pushing bench's. After a step the constant-delay
+# line takes longest to follow, about 4 ns at tt, so each later window
+# starts 5 ns after its step.
+set jitter_push_settle 5e-9
+set jitter_push_window 5e-9
+
+proc jitter_pushing {setup band vd common} {
+    global vco_settle jitter_push_settle jitter_push_window
+    set vdd [dict get $setup vdd]
+    set supplies [list $vdd [expr {$vdd * 0.99}] [expr {$vdd * 1.01}]]
+
+    # Window of each supply, and the supply's steps between them
+    set windows [list [list $vco_settle [expr {$vco_settle + $jitter_push_window}]]]
+    set points "0 0 1n $vdd"
+    set level $vdd
+    foreach supply [lrange $supplies 1 end] {
+        set step [lindex $windows end 1]
+        append points [format " %.6g %.6g %.6g %.6g" $step $level [expr {$step + 20e-12}] $supply]
+        set from [expr {$step + $jitter_push_settle}]
+        lappend windows [list $from [expr {$from + $jitter_push_window}]]
+        set level $supply
+    }
+    set stop [lindex $windows end 1]
+    set deck [vco_deck $setup $band $vd $common [format %.6g $stop] 4p]
+    if {![regsub -line {^vsupply vdd 0 .*$} $deck "vsupply vdd 0 pwl($points)" deck]} {
+        error "jitter_pushing: the oscillator deck has no supply to step"
+    }
+    set table [run_spice $setup jitter_push $deck "v(ph0p) v(ph0n)"]
+    set times [dict get $table time]
+    set difference [lmap p [dict get $table v(ph0p)] n [dict get $table v(ph0n)] {expr {$p - $n}}]
+    set frequencies {}
+    foreach supply $supplies window $windows {
+        set frequency [model_window_frequency $times $difference {*}$window]
+        lappend frequencies $frequency
+        puts stderr [format "push band %d vd %+.4f V at %.4f V: %.5f GHz" $band $vd $supply [expr {$frequency / 1e9}]]
+    }
+    lassign $supplies nominal_v low_v high_v
+    lassign $frequencies nominal below above
+    return [dict create nominal $nominal pushing [measure::pushing $nominal $nominal_v $below $low_v $above $high_v]]
 }
 
 # Output inverter of a cell, the devices whose drain is its output
@@ -863,12 +926,9 @@ proc jitter_estimate {setup common parameters path} {
 
     # Pushing at this corner, at the same operating point
     set vdd [dict get $setup vdd]
-    set nominal [push_frequency $setup $band $vd $common $vdd]
-    set low [expr {$vdd * 0.99}]
-    set high [expr {$vdd * 1.01}]
-    set below [push_frequency $setup $band $vd $common $low]
-    set above [push_frequency $setup $band $vd $common $high]
-    set pushing [measure::pushing $nominal $vdd $below $low $above $high]
+    set push [jitter_pushing $setup $band $vd $common]
+    set nominal [dict get $push nominal]
+    set pushing [dict get $push pushing]
 
     set handle [open [file join $folder settings.txt] w]
     puts $handle "# Generated by benches/jitter.tcl at [dict get $setup name], band $band, vd [format %+.4f $vd] V"

@@ -120,11 +120,50 @@ proc operating_point {setup target common {ends 1} {fallback 0}} {
     return $result
 }
 
+# Settling after the second pump's inputs switch within one oscillator run,
+# and the window over which the frequency is taken after it. At tt the ring
+# is within 0.02 MHz of its separate run's frequency 2 ns after the switch.
+set model_switch_settle 3e-9
+set model_switch_window 2e-9
+
+# Frequency from the rising zero crossings in a window, as vco_point takes it
+proc model_window_frequency {times values from to} {
+    set rises {}
+    foreach time [measure::crossings $times $values 0.0 rise] {
+        if {$time >= $from && $time <= $to} {lappend rises $time}
+    }
+    if {[llength $rises] < 3} {
+        error [format "model_window_frequency: %d rising crossings from %.4g to %.4g s, expected at least 3" \
+            [llength $rises] $from $to]
+    }
+    return [expr {([llength $rises] - 1) / ([lindex $rises end] - [lindex $rises 0])}]
+}
+
 # Frequency step per ampere that the second pump moves between the diodes,
-# from the oscillator with that pump held up and then down
+# from one oscillator run with that pump held up and then down. The up
+# window is the oscillator bench's, and the inputs then switch in 20 ps
+# through the same 1 kohm as the held levels.
 proc proportional_gain {setup band vd common icp2} {
-    set up [lindex [vco_point $setup $band $vd $common up] 0]
-    set down [lindex [vco_point $setup $band $vd $common dn] 0]
+    global vco_settle model_switch_settle model_switch_window
+    set switch [expr {$vco_settle + 2e-9}]
+    set from [expr {$switch + $model_switch_settle}]
+    set stop [expr {$from + $model_switch_window}]
+    set deck [vco_deck $setup $band $vd $common [format %.6g $stop] 4p "" up]
+
+    # Drive each input from its up level to its down level
+    set high [dict get $setup vdd]
+    foreach {node up down} [list up $high 0 upb 0 $high dn 0 $high dnb $high 0] {
+        set drive [format "v%sdrive %sdrive 0 pwl(0 %s %.6g %s %.6g %s)\nr%s %s %sdrive 1k" \
+            $node $node $up $switch $up [expr {$switch + 20e-12}] $down $node $node $node]
+        if {![regsub -line "^r$node $node \\S+ 1k\$" $deck $drive deck]} {
+            error "proportional_gain: the oscillator deck holds no $node level to switch"
+        }
+    }
+    set table [run_spice $setup vco_b${band}_[format %+.3f $vd]_updn $deck "v(ph0p) v(ph0n)"]
+    set times [dict get $table time]
+    set difference [lmap p [dict get $table v(ph0p)] m [dict get $table v(ph0n)] {expr {$p - $m}}]
+    set up [model_window_frequency $times $difference $vco_settle $switch]
+    set down [model_window_frequency $times $difference $from $stop]
     if {$up <= $down} {
         error [format "the second pump held up gives %.4f GHz, not above %.4f GHz held down" [expr {$up / 1e9}] [expr {$down / 1e9}]]
     }
@@ -198,6 +237,7 @@ proc bias_figures {setup parameters common suffix} {
     measure::figure icp2${suffix}_ua [expr {[dict get $parameters icp2_a] * 1e6}]
     measure::figure ib${suffix}_ua [expr {[dict get $steering ib] * 1e6}]
     measure::figure gm_s${suffix}_us [expr {[dict get $steering gm] * 1e6}]
+    return $steering
 }
 
 # Filter capacitance on each side, read from the netlist under test
@@ -244,21 +284,71 @@ proc write_parameters {path parameters} {
     return $path
 }
 
+# Oscillator points of one run, each taken once. The band search calls
+# vco_point itself, and every search starts at band 4, so the cache wraps
+# that procedure for the rest of the run.
+set model_points [dict create]
+proc model_cache_points {} {
+    if {[info procs vco_point_run] ne ""} return
+    rename vco_point vco_point_run
+    proc vco_point {setup band vd args} {
+        global model_points
+        set key [list [dict get $setup dir] $band [format %.6g $vd] {*}$args]
+        if {[dict exists $model_points $key]} {
+            lassign [dict get $model_points $key] frequency
+            puts stderr [format "vco band %d vd %+.3f V: %.3f GHz, taken from this run's earlier point" \
+                $band $vd [expr {$frequency / 1e9}]]
+        } else {
+            dict set model_points $key [vco_point_run $setup $band $vd {*}$args]
+        }
+        return [dict get $model_points $key]
+    }
+}
+
+# Settling steps and tolerance of the model's phase-step figures
+set model_settle_steps {30 100}
+set model_settle_tolerance 2
+
+# Damping and its terms, and the cycles that the model needs to settle each
+# phase step, at one N
+proc damping_figures {path figures steering prefix} {
+    global model_settle_steps model_settle_tolerance
+    foreach name {dk_dvd_per_v df_dk_hz c_f_f icp1_a icp2_a} {
+        measure::figure ${prefix}_$name [dict get $figures $name]
+    }
+    puts stderr [format "%s damping: zeta %.3f from gm_s %.4g S, Ib %.4g A, dK/dVd %.4g /V, df/dK %.4g Hz, c_f %.4g F, icp1 %.4g A, icp2 %.4g A" \
+        $prefix [dict get $figures zeta] [dict get $steering gm] [dict get $steering ib] \
+        [dict get $figures dk_dvd_per_v] [dict get $figures df_dk_hz] [dict get $figures c_f_f] \
+        [dict get $figures icp1_a] [dict get $figures icp2_a]]
+
+    set counts [run_model settle $path --phase-ps {*}$model_settle_steps --tolerance-ps $model_settle_tolerance]
+    foreach step $model_settle_steps {
+        set count [dict get $counts settle_cycles_${step}ps]
+        if {[string is integer -strict $count]} {
+            measure::figure ${prefix}_settle${step}_cycles $count
+        } else {
+            puts stderr "${prefix}_settle${step}_cycles: the model's offset after a $step ps step does not stay within $model_settle_tolerance ps of its final value in the first half of its run, so the figure has no value"
+        }
+    }
+}
+
 # Bench model: bandwidth and peaking at N = 10 and 18
 proc bench_model {} {
     set setup [corner]
+    model_cache_points
     set common [common_reference $setup]
     foreach ndiv {10 18} {
         set parameters [loop_parameters $setup $ndiv $common 1]
         measure::figure search_fail_n$ndiv [dict get $parameters search_failed]
-        bias_figures $setup $parameters $common _n$ndiv
+        set steering [bias_figures $setup $parameters $common _n$ndiv]
         set path [write_parameters [file join [dict get $setup dir] model_n$ndiv.txt] $parameters]
-        set figures [run_model bandwidth $path]
+        set figures [run_model bandwidth $path --gm-s [dict get $steering gm] --ib [dict get $steering ib]]
         measure::figure f3db_n${ndiv}_mhz [dict get $figures f3db_mhz]
         measure::figure peaking_n${ndiv}_db [dict get $figures peaking_db]
         foreach name {zeta f3db_low_mhz f3db_high_mhz peaking_worst_db} {
             measure::figure n${ndiv}_$name [dict get $figures $name]
         }
+        damping_figures $path $figures $steering n$ndiv
     }
     jitter_estimate $setup $common $parameters $path
 }

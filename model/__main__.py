@@ -11,6 +11,7 @@ from . import jitter
 from .design import F3DB_HIGH_HZ, F3DB_LOW_HZ, ZETA_MIN, fit_scaling, loop_figures, spread
 from .loop import bandwidth_figures
 from .params import ModelError, read_loop
+from .settle import RUN_CYCLES, TOLERANCE_S, damping_terms, settle_cycles
 from .step import cycle_offsets, read_offsets, step_error_pct
 
 
@@ -32,6 +33,34 @@ def run_bandwidth(arguments):
     figures = on_file(arguments.params, lambda: bandwidth_figures(loop))
     for name, value in figures.items():
         print_value(name, value)
+
+    # Terms of the damping, where the steering pair is given
+    given = [arguments.gm_s is not None, arguments.ib is not None]
+    if any(given) and not all(given):
+        raise ModelError("--gm-s and --ib must be given together")
+    if all(given):
+        terms = damping_terms(loop, arguments.gm_s, arguments.ib)
+        for name in ("dk_dvd_per_v", "df_dk_hz", "c_f_f", "icp1_a", "icp2_a"):
+            print_value(name, terms[name])
+
+
+def phase_label(phase_ps):
+    return f"{phase_ps:g}".replace("-", "m").replace(".", "p") + "ps"
+
+
+def run_settle(arguments):
+    loop = read_loop(arguments.params)
+    tolerance = arguments.tolerance_ps * 1e-12
+    print(f"# cycles to settle within {arguments.tolerance_ps:g} ps of the final offset, "
+          f"from a {arguments.cycles}-cycle run")
+    for phase in arguments.phase_ps:
+        count = on_file(arguments.params, lambda: settle_cycles(loop, phase * 1e-12, tolerance, arguments.cycles))
+        name = f"settle_cycles_{phase_label(phase)}"
+        if count is None:
+            print(f"# a {phase:g} ps step does not settle in the first half of the run")
+            print(f"{name} = unsettled")
+        else:
+            print(f"{name} = {count}")
 
 
 def run_step(arguments):
@@ -138,7 +167,16 @@ def parser():
 
     bandwidth = commands.add_parser("bandwidth", help="bandwidth, peaking and damping")
     bandwidth.add_argument("params")
+    bandwidth.add_argument("--gm-s", type=float, help="steering pair's transconductance, S")
+    bandwidth.add_argument("--ib", type=float, help="band current through the steering pair, A")
     bandwidth.set_defaults(run=run_bandwidth)
+
+    settle = commands.add_parser("settle", help="reference cycles to settle a phase step")
+    settle.add_argument("params")
+    settle.add_argument("--phase-ps", type=float, nargs="+", required=True)
+    settle.add_argument("--tolerance-ps", type=float, default=TOLERANCE_S * 1e12)
+    settle.add_argument("--cycles", type=int, default=RUN_CYCLES)
+    settle.set_defaults(run=run_settle)
 
     step = commands.add_parser("step", help="offset at each reference edge after a step")
     step.add_argument("params")

@@ -273,6 +273,98 @@ class Compare(unittest.TestCase):
             model.step_error_pct(typical(), self.reference(), 0.0, self.freq)
 
 
+def proportional_only(share):
+    # Integrating path negligible, so each pulse removes the same share of the offset
+    loop = dataclasses.replace(typical(), kv=1e-3, kv_low=1e-3, kv_high=1e-3, icp1=1e-12)
+    return dataclasses.replace(loop, dfdi=share * loop.f_out / loop.icp2)
+
+
+class Settling(unittest.TestCase):
+    def test_geometric_decay_by_hand(self):
+        # Offsets of P (1 - share)^(k - 1): 30, 15, 7.5, 3.75, 1.875 ps
+        # and 100, 50, 25, 12.5, 6.25, 3.125, 1.5625 ps, and with 0.75 removed
+        # 100, 25, 6.25, 1.5625 ps
+        for share, phase, count in ((0.5, 30, 5), (0.5, 100, 7), (1.5, 30, 5), (0.5, -100, 7), (0.75, 100, 4)):
+            with self.subTest(share=share, phase=phase):
+                print(f"\n  checking the settling count of a {phase} ps step with {share} removed a cycle")
+                loop = proportional_only(share)
+                offsets = model.cycle_offsets(loop, phase * PS, 0.0, 8)
+                expected = phase * (1 - share) ** np.arange(8)
+                self.assertLess(np.max(np.abs(offsets / PS - expected)), 1e-6)
+                self.assertEqual(model.settle_cycles(loop, phase * PS), count)
+
+    def test_last_exit_counts(self):
+        print("\n  checking that a sequence that leaves the tolerance again counts from its last exit")
+        self.assertEqual(model.settle_index(np.array([5, 1, 3, 1, 0.5, 0, 0, 0]) * PS, 0.0, 2 * PS), 4)
+        self.assertEqual(model.settle_index(np.array([1, 0.5, 0, 0]) * PS, 0.0, 2 * PS), 1)
+        self.assertEqual(model.settle_index(np.array([9, 6.5, 5.5, 4.5]) * PS, 5 * PS, 2 * PS), 2)
+
+    def test_ringing_loop(self):
+        print("\n  checking the settling count of a ringing loop against its offsets")
+        loop = with_wn_zeta(typical(), 2.2e7, 0.5)
+        count = model.settle_cycles(loop, 100 * PS)
+        offsets = model.cycle_offsets(loop, 100 * PS, 0.0, 1000)
+        self.assertGreater(abs(offsets[count - 2]), 2 * PS)
+        self.assertLessEqual(np.max(np.abs(offsets[count - 1:])), 2 * PS)
+        self.assertTrue(np.any(offsets[:count - 1] < -2 * PS))
+
+    def test_leak_settles_to_its_offset(self):
+        print("\n  checking that a leak's static offset is the final value")
+        loop = dataclasses.replace(typical(), offset=5 * PS)
+        count = model.settle_cycles(loop, 30 * PS)
+        offsets = model.cycle_offsets(loop, 30 * PS, 0.0, 1000)
+        self.assertLessEqual(np.max(np.abs(offsets[count - 1:] - 5 * PS)), 2 * PS)
+        self.assertGreater(abs(offsets[count - 2] - 5 * PS), 2 * PS)
+        self.assertGreater(np.max(np.abs(offsets[count - 1:])), 3 * PS)
+
+    def test_slow_step_is_not_counted(self):
+        print("\n  checking that a step that does not settle in the run gives no count")
+        loop = proportional_only(1e-3)
+        self.assertIsNone(model.settle_cycles(loop, 100 * PS))
+        self.assertIsNone(model.settle_cycles(proportional_only(0.5), 100 * PS, cycles=12))
+        self.assertEqual(model.settle_cycles(proportional_only(0.5), 100 * PS, cycles=14), 7)
+
+    def test_damping_terms(self):
+        print("\n  checking dK/dVd and df/dK against a hand calculation")
+        # dK/dVd = 3.6 mS / (2 * 600 uA) = 3 /V, df/dK = 6.6 GHz/V / 3 /V = 2.2 GHz
+        terms = model.damping_terms(typical(), 3.6e-3, 600e-6)
+        self.assertAlmostEqual(terms["dk_dvd_per_v"], 3.0, places=9)
+        self.assertAlmostEqual(terms["df_dk_hz"] / 2.2e9, 1, places=9)
+        self.assertAlmostEqual(terms["zeta"], 1.0, places=6)
+        for gm_s, ib in ((0.0, 600e-6), (3.6e-3, -1e-6), (math.nan, 600e-6)):
+            with self.subTest(gm_s=gm_s, ib=ib):
+                with self.assertRaises(ModelError):
+                    model.damping_terms(typical(), gm_s, ib)
+
+
+class WindowFrequency(unittest.TestCase):
+    # The model bench's frequency over one window of a run whose frequency steps
+
+    def window(self, *arguments):
+        return subprocess.run(["tclsh", str(CASES / "window" / "window_frequency.tcl"), *map(str, arguments)],
+                              capture_output=True, text=True, timeout=60)
+
+    def test_each_side_of_a_step(self):
+        for start, stop, expected in ((1e-9, 4.9e-9, 3e9), (6e-9, 10e-9, 2e9)):
+            with self.subTest(start=start):
+                print(f"\n  checking the window from {start * 1e9:g} ns against {expected / 1e9:g} GHz")
+                result = self.window(3e9, 2e9, 5e-9, start, stop)
+                self.assertEqual(result.returncode, 0, result.stderr)
+                self.assertAlmostEqual(float(result.stdout) / expected, 1, delta=1e-4)
+
+    def test_short_window_is_refused(self):
+        print("\n  checking that a window with fewer than 3 rising crossings is refused")
+        result = self.window(3e9, 2e9, 5e-9, 6e-9, 6.8e-9)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("expected at least 3", result.stderr)
+
+    def test_usage(self):
+        print("\n  checking that the window script without its arguments stops with its usage")
+        result = self.window(3e9, 2e9)
+        self.assertEqual(result.returncode, 2)
+        self.assertIn("usage", result.stderr)
+
+
 class Commands(unittest.TestCase):
     def test_bandwidth(self):
         print("\n  checking the bandwidth command")
@@ -298,6 +390,38 @@ class Commands(unittest.TestCase):
         for line, offset in zip(lines, expected):
             k, value = line.split()
             self.assertAlmostEqual(float(value), offset / PS, places=3)
+
+    def test_bandwidth_with_damping_terms(self):
+        print("\n  checking the bandwidth command with the steering pair given")
+        result = run_model("bandwidth", CASES / "tt_n18.params", "--gm-s", "3.6e-3", "--ib", "600e-6")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+        self.assertEqual(list(figures)[-5:], ["dk_dvd_per_v", "df_dk_hz", "c_f_f", "icp1_a", "icp2_a"])
+        self.assertAlmostEqual(float(figures["dk_dvd_per_v"]), 3.0, places=6)
+        self.assertAlmostEqual(float(figures["df_dk_hz"]) / 2.2e9, 1, places=5)
+        self.assertAlmostEqual(float(figures["c_f_f"]) / 15e-12, 1, places=5)
+        self.assertAlmostEqual(float(figures["icp1_a"]) / 19.8e-6, 1, places=5)
+        self.assertAlmostEqual(float(figures["icp2_a"]) / 40e-6, 1, places=5)
+        alone = run_model("bandwidth", CASES / "tt_n18.params", "--gm-s", "3.6e-3")
+        self.assertEqual(alone.returncode, 1)
+        self.assertIn("together", alone.stderr)
+
+    def test_settle(self):
+        print("\n  checking the settle command")
+        result = run_model("settle", CASES / "tt_n18.params", "--phase-ps", "30", "100")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines() if not line.startswith("#"))
+        self.assertEqual(list(figures), ["settle_cycles_30ps", "settle_cycles_100ps"])
+        self.assertEqual(int(figures["settle_cycles_30ps"]), model.settle_cycles(typical(), 30 * PS))
+        self.assertEqual(int(figures["settle_cycles_100ps"]), model.settle_cycles(typical(), 100 * PS))
+        self.assertLess(int(figures["settle_cycles_30ps"]), int(figures["settle_cycles_100ps"]))
+
+    def test_settle_without_a_count(self):
+        print("\n  checking that the settle command prints no number for a step that does not settle")
+        result = run_model("settle", CASES / "tt_n18.params", "--phase-ps", "100", "--cycles", "40")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("settle_cycles_100ps = unsettled", result.stdout)
+        self.assertIn("does not settle", result.stdout)
 
     def test_design_meets_the_window(self):
         print("\n  checking the design command on three corners")
@@ -355,6 +479,17 @@ class BadInputs(unittest.TestCase):
             "absent.params": "cannot read",
         }
         self.assert_files_refused(cases, lambda path: run_model("bandwidth", path))
+
+    def test_bad_parameter_files_to_settle(self):
+        cases = {"garbled.params": "icp1_a", "missing.params": "icp2_a", "absent.params": "cannot read"}
+        self.assert_files_refused(cases, lambda path: run_model("settle", path, "--phase-ps", "30"))
+
+    def test_bad_settle_arguments(self):
+        print("\n  checking refused settle arguments")
+        self.assert_refused(run_model("settle", CASES / "tt_n18.params", "--phase-ps", "30",
+                                      "--tolerance-ps", "0"), "tolerance")
+        self.assert_refused(run_model("settle", CASES / "tt_n18.params", "--phase-ps", "inf"), "finite")
+        self.assert_refused(run_model("settle", CASES / "tt_n18.params"), "phase-ps")
 
     def test_bad_parameter_text(self):
         print("\n  checking refused values in parameter text")
