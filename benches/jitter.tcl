@@ -748,18 +748,22 @@ set jitter_push_window 5e-9
 proc jitter_pushing {setup band vd common} {
     global vco_settle jitter_push_settle jitter_push_window
     set vdd [dict get $setup vdd]
-    set supplies [list $vdd [expr {$vdd * 0.99}] [expr {$vdd * 1.01}]]
+    set factors {1 0.99 1.01}
+    set supplies [lmap factor $factors {expr {$vdd * $factor}}]
 
-    # Window of each supply, and the supply's steps between them
+    # Window of each supply, and the supply's steps between them. The levels
+    # stay expressions of the vdd parameter, as in the deck head's ramp: a
+    # literal 0.7 gave a nominal frequency 66 ppm lower at tt, a numerical
+    # difference that moved pushing by 2 %.
     set windows [list [list $vco_settle [expr {$vco_settle + $jitter_push_window}]]]
-    set points "0 0 1n $vdd"
-    set level $vdd
-    foreach supply [lrange $supplies 1 end] {
+    set points "0 0 1n {vdd}"
+    set level "{vdd}"
+    foreach factor [lrange $factors 1 end] {
         set step [lindex $windows end 1]
-        append points [format " %.6g %.6g %.6g %.6g" $step $level [expr {$step + 20e-12}] $supply]
+        append points [format " %.6g %s %.6g {vdd*%s}" $step $level [expr {$step + 20e-12}] $factor]
         set from [expr {$step + $jitter_push_settle}]
         lappend windows [list $from [expr {$from + $jitter_push_window}]]
-        set level $supply
+        set level "{vdd*$factor}"
     }
     set stop [lindex $windows end 1]
     set deck [vco_deck $setup $band $vd $common [format %.6g $stop] 4p]

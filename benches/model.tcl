@@ -150,11 +150,13 @@ proc proportional_gain {setup band vd common icp2} {
     set stop [expr {$from + $model_switch_window}]
     set deck [vco_deck $setup $band $vd $common [format %.6g $stop] 4p "" up]
 
-    # Drive each input from its up level to its down level
-    set high [dict get $setup vdd]
-    foreach {node up down} [list up $high 0 upb 0 $high dn 0 $high dnb $high 0] {
-        set drive [format "v%sdrive %sdrive 0 pwl(0 %s %.6g %s %.6g %s)\nr%s %s %sdrive 1k" \
-            $node $node $up $switch $up [expr {$switch + 20e-12}] $down $node $node $node]
+    # Drive each input from its up level to its down level, a high level
+    # rising with the supply as the held level does
+    set edge [expr {$switch + 20e-12}]
+    set falling [format "0 0 1n {vdd} %.6g {vdd} %.6g 0" $switch $edge]
+    set rising [format "0 0 %.6g 0 %.6g {vdd}" $switch $edge]
+    foreach {node points} [list up $falling upb $rising dn $rising dnb $falling] {
+        set drive "v${node}drive ${node}drive 0 pwl($points)\nr$node $node ${node}drive 1k"
         if {![regsub -line "^r$node $node \\S+ 1k\$" $deck $drive deck]} {
             error "proportional_gain: the oscillator deck holds no $node level to switch"
         }
