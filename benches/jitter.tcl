@@ -684,50 +684,30 @@ proc jitter_average {times values from to} {
 }
 
 # The oscillator at the operating point with a small DC probe current added
-# into both mirror diodes and then drawn from both, in one run: its
-# frequency and the bias lines' means over the whole periods of a window.
-# The first window follows the oscillator bench's settling time, and the
-# probe then reverses in 20 ps; at tt the ring is within 0.1 MHz of its
-# separate run's frequency 1 ns after that. The probe current is a
-# measurement stimulus.
+# into both mirror diodes and then drawn from both: its frequency and the
+# bias lines' means over the whole periods after the oscillator bench's
+# settling time. The probe current is a measurement stimulus.
 proc jitter_common_probe {setup band vd common} {
-    global jitter_common_probe jitter_lines vco_settle model_switch_settle model_switch_window
+    global jitter_common_probe jitter_lines vco_settle
     set vectors "v(ph0p) v(ph0n)"
     foreach line $jitter_lines {
         append vectors [expr {$line in {vbn_fast vbn_slow} ? " v($line)" : " v(xvco.$line)"}]
     }
-    set switch [expr {$vco_settle + 2e-9}]
-    set from [expr {$switch + $model_switch_settle}]
-    set stop [expr {$from + $model_switch_window}]
-
-    # Deck with the first window's probe, whose bias levels it presets, then reversed
-    set probe "iprobefast 0 vbn_fast dc $jitter_common_probe\niprobeslow 0 vbn_slow dc $jitter_common_probe\n"
-    set deck [vco_deck $setup $band $vd $common [format %.6g $stop] 4p "" idle warm $probe]
-    set reversed [format "pwl(0 %.6g %.6g %.6g %.6g %.6g)" $jitter_common_probe $switch $jitter_common_probe \
-        [expr {$switch + 20e-12}] [expr {-$jitter_common_probe}]]
-    foreach diode {fast slow} {
-        if {![regsub -line "^(iprobe$diode 0 vbn_$diode) dc \\S+\$" $deck "\\1 $reversed" deck]} {
-            error "jitter_common_probe: the oscillator deck has no probe on vbn_$diode to reverse"
-        }
-    }
-    set table [run_spice $setup jitter_common $deck $vectors]
-    set times [dict get $table time]
-    set difference [lmap p [dict get $table v(ph0p)] n [dict get $table v(ph0n)] {expr {$p - $n}}]
-
     set result {}
-    foreach name {up down} start [list $vco_settle $from] end [list $switch $stop] sign {1 -1} {
-        set rises {}
-        foreach time [measure::crossings $times $difference 0.0 rise] {
-            if {$time >= $start && $time <= $end} {lappend rises $time}
-        }
-        if {[llength $rises] < 3} {
-            error "jitter_common_probe: fewer than 3 rises from [expr {$start * 1e9}] to [expr {$end * 1e9}] ns with [expr {$sign * $jitter_common_probe}] A"
-        }
-        set first [lindex $rises 0]
-        set last [lindex $rises end]
-        dict set result $name frequency [expr {([llength $rises] - 1) / ($last - $first)}]
+    foreach sign {1 -1} name {up down} {
+        set current [expr {$sign * $jitter_common_probe}]
+        set probe "iprobefast 0 vbn_fast dc $current\niprobeslow 0 vbn_slow dc $current\n"
+        set deck [vco_deck $setup $band $vd $common [expr {$vco_settle + 2e-9}] 4p "" idle warm $probe]
+        set table [run_spice $setup jitter_common_$name $deck $vectors]
+        set times [dict get $table time]
+        set difference [lmap p [dict get $table v(ph0p)] n [dict get $table v(ph0n)] {expr {$p - $n}}]
+        set rises [measure::after_time [measure::crossings $times $difference 0.0 rise] $vco_settle]
+        if {[llength $rises] < 3} {error "jitter_common_probe: fewer than 3 rises after [expr {$vco_settle * 1e9}] ns with $current A"}
+        set from [lindex $rises 0]
+        set to [lindex $rises end]
+        dict set result $name frequency [expr {([llength $rises] - 1) / ($to - $from)}]
         foreach line $jitter_lines vector [lrange $vectors 2 end] {
-            dict set result $name $line [jitter_average $times [dict get $table $vector] $first $last]
+            dict set result $name $line [jitter_average $times [dict get $table $vector] $from $to]
         }
     }
     set up [dict get $result up frequency]
