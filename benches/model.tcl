@@ -122,7 +122,8 @@ proc operating_point {setup target common {ends 1} {fallback 0}} {
 
 # Settling after the second pump's inputs switch within one oscillator run,
 # and the window over which the frequency is taken after it. At tt the ring
-# is within 0.02 MHz of its separate run's frequency 2 ns after the switch.
+# is within 0.02 MHz of its separate run's frequency 2 ns after the switch,
+# and at ss the window reads about 0.1 % of the step above it at band 1.
 set model_switch_settle 3e-9
 set model_switch_window 2e-9
 
