@@ -54,7 +54,9 @@ Run the commands from the project root with that interpreter, and run the tests 
 | Command | Prints |
 |---|---|
 | `python3 -m model bandwidth PARAMS` | `f3db_mhz`, `peaking_db`, `zeta`, `wn_rad_s`, `tz_s`, then the lowest and highest -3 dB frequency and the largest peaking over the three Kv values (`f3db_low_mhz`, `f3db_high_mhz`, `peaking_worst_db`) |
+| `python3 -m model bandwidth PARAMS --gm-s G --ib I` | The same, then the terms of zeta: `dk_dvd_per_v`, `df_dk_hz`, `c_f_f`, `icp1_a` and `icp2_a` (see Damping terms) |
 | `python3 -m model step PARAMS --phase-ps P --freq-hz F --cycles K` | The offset fb - ref at reference edges 1 to K, one `k offset_ps` pair a line |
+| `python3 -m model settle PARAMS --phase-ps P [P ...] [--tolerance-ps T] [--cycles K]` | `settle_cycles_30ps` and the like, the reference cycles that each phase step needs to settle (see Settling of a phase step) |
 | `python3 -m model compare PARAMS OFFSETS --phase-ps P --freq-hz F` | `step_error_pct`, the largest difference between the transistor loop's offsets and the model's over every cycle of OFFSETS, in percent of abs(P) |
 | `python3 -m model design PARAMS...` | zeta, bandwidth and peaking of each file, then the scale factors of the pump currents that meet the bandwidth window at every file, and the figures after scaling |
 | `python3 -m model jitter PARAMS FOLDER` | The random and supply jitter estimate at N = 18 from the model bench's noise tables (see Jitter estimate) |
@@ -80,6 +82,18 @@ The `bandwidth` command on `tests/cases/model/tt_n18.params` gives these figures
 The `step` command runs the loop cycle by cycle as the circuit acts. In each reference cycle the pump is on from the earlier of the two edges to the later one, so the pulse lasts the offset's magnitude. During the pulse Vd ramps at icp1 / c_f and the frequency steps by dfdi icp2, and the output phase is integrated over the whole period. The feedback edge is taken as launched before its own pulse can move it, because the divider's delay exceeds a short pulse. A pulse therefore moves the following edges.
 
 A positive P means that the feedback edge is late, so the detector pumps up and the frequency rises. Cycle 1 is the first reference edge after the step, and its offset is exactly P. A positive F means that the oscillator runs fast, and it is held in Vd at the start (Vd = F / kv), so the integrating path must remove it. For the `tt_n18` example, `--phase-ps 100 --freq-hz 20e6` gives offsets of 100.000, 64.005, 33.832, 8.688 and -12.117 ps at cycles 1 to 5. The model refuses a step that moves an offset beyond one reference period, because the tri-state detector then slips a cycle.
+
+## Settling of a phase step
+
+The `settle` command counts the reference cycles that the model needs to settle a phase step. It runs the `step` model for K cycles (1000 unless given) from a phase step P with no frequency step, and the count is the first cycle from which the offset stays within T (2 ps unless given) of its final value for the rest of the run. Cycle 1 is the first reference edge after the step, as in the `step` command, so a step that starts within T counts 1. The final value is `offset_s`, the static offset at which the pumps cancel the filter's leak, and 0 when the file leaves it out. A count in the second half of the run is not shown to hold, so the command prints `unsettled` in its place with a comment that says so. For each P it prints one line, named with P in picoseconds (`settle_cycles_30ps`, with `m` for a minus sign and `p` for a decimal point).
+
+The model bench prints the counts for 30 ps and 100 ps steps to 2 ps at N = 10 and 18 (`n10_settle30_cycles`, `n10_settle100_cycles`, `n18_settle30_cycles` and `n18_settle100_cycles`). Where the command prints `unsettled`, the bench logs it and gives no figure, so a row that reads the figure fails. The loop settles slowly when it is damped well above 1, because the integrating path then leaves a slow tail. `signoff sim` runs of the model bench (model fed by the schematic) on commit 8ee3f2d at tt and on commit bda871a at ss and ff, whose loop parameters are measured alike, give:
+
+| Corner | zeta, N = 10 | 30 ps | 100 ps | zeta, N = 18 | 30 ps | 100 ps |
+|---|---|---|---|---|---|---|
+| tt | 1.60 | 36 | 102 | 1.88 | 10 | 90 |
+| ss | 2.51 | 15 | 123 | 3.66 | 13 | 17 |
+| ff | 0.81 | 60 | 77 | 1.22 | 32 | 56 |
 
 ## Comparison with the transistor loop
 
@@ -314,6 +328,44 @@ Icp1 keeps its value while Icp2, Ib and gm_s are ten times those of the unscaled
 | `gm_s` | 144.4 µS | 85.1 µS |
 
 Note that gm_s depends strongly on the control's common mode. In two development runs of the same deck at band 7 and ss, vd = +40 mV gave 127.5 µS about 0.450 V against 85.2 µS at +44.6 mV about the reference's 0.479 V.
+
+## Damping terms
+
+The model bench prints zeta at N = 10 and 18 with the terms that set it. The steering pair divides the band current Ib between the fast and slow paths, and the ring's frequency follows the fast path's share K, so Kv is the product of two factors, one from the pair and one from the ring:
+
+    kv   = df/dK dK/dVd,   dK/dVd = gm_s / (2 Ib)
+    zeta = (dfdi icp2 / 2) sqrt(c_f / (n kv icp1))
+
+| Figure | Meaning | Unit |
+|---|---|---|
+| `n18_zeta` | zeta of the parameter file | |
+| `gm_s_n18_us`, `ib_n18_ua` | The steering pair's transconductance and Ib at the lock point (see Bias figures) | µS, µA |
+| `n18_dk_dvd_per_v` | dK/dVd, the fast share's slope in the control | 1/V |
+| `n18_df_dk_hz` | df/dK = kv / (dK/dVd), the output frequency per unit of the fast share | Hz |
+| `n18_c_f_f`, `n18_icp1_a`, `n18_icp2_a` | The filter capacitance on each side and the two pump currents of the parameter file | F, A |
+
+The same figures with `n10_` are printed for N = 10, and the bench logs one line with zeta and all its terms at each N. The `bandwidth` command prints the last five terms when you give it the pair's gm_s and Ib (`--gm-s` in S and `--ib` in A). A change of zeta between corners can thus be traced to the pair (dK/dVd), to the ring (df/dK) or to the pumps. The run at tt named under Settling of a phase step gives:
+
+| Figure | N = 10 (band 2, vd +0.0018 V) | N = 18 (band 6, vd +0.0096 V) |
+|---|---|---|
+| zeta | 1.600 | 1.881 |
+| gm_s | 3488 µS | 3676 µS |
+| Ib | 338.2 µA | 594.1 µA |
+| dK/dVd | 5.158 /V | 3.093 /V |
+| df/dK | 2.020 GHz | 4.033 GHz |
+| c_f | 15 pF | 15 pF |
+| icp1 | 2.69 µA | 4.61 µA |
+| icp2 | 71.4 µA | 122.0 µA |
+
+At N = 18 the same runs give over the corners:
+
+| Corner | zeta | dK/dVd | df/dK | kv | c_f | icp1 | icp2 |
+|---|---|---|---|---|---|---|---|
+| tt | 1.88 | 3.09 /V | 4.03 GHz | 12.5 GHz/V | 15 pF | 4.61 µA | 122.0 µA |
+| ss | 3.66 | 0.764 /V | 4.15 GHz | 3.17 GHz/V | 18 pF | 4.31 µA | 104.2 µA |
+| ff | 1.22 | 4.82 /V | 4.91 GHz | 23.7 GHz/V | 12 pF | 5.78 µA | 157.8 µA |
+
+The spread of zeta comes from the steering pair: dK/dVd at ss is a quarter of its value at tt, while df/dK moves by about a fifth over the three corners.
 
 ## Limits
 
