@@ -863,11 +863,9 @@ proc jitter_estimate {setup common parameters path} {
 
     # Pushing at this corner, at the same operating point
     set vdd [dict get $setup vdd]
-    set nominal [push_frequency $setup $band $vd $common $vdd]
     set low [expr {$vdd * 0.99}]
     set high [expr {$vdd * 1.01}]
-    set below [push_frequency $setup $band $vd $common $low]
-    set above [push_frequency $setup $band $vd $common $high]
+    lassign [push_runs $setup $band $vd $common $low $high] nominal below above
     set pushing [measure::pushing $nominal $vdd $below $low $above $high]
 
     set handle [open [file join $folder settings.txt] w]

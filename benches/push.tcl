@@ -19,25 +19,15 @@ proc push_frequency {setup band vd common supply start step} {
     return $frequency
 }
 
-# Bench push: oscillator near 4.5 GHz with the supply moved by 1 %
-proc bench_push {} {
-    set setup [corner]
+# The three supplies at one band and control. They share their start and
+# maximum step, because a smaller step moves the frequency by about 0.1 %
+# at ff and a steady start's shunts by about 0.03 %, each as much as the
+# pushing figure's tolerance or more. A collapsed time step reruns all
+# three at the next smaller step, and a failed operating point all three
+# from the supply ramp. Returns the frequencies at the nominal, low and
+# high supply.
+proc push_runs {setup band vd common low high} {
     set vdd [dict get $setup vdd]
-
-    # Find the common mode, then the band and control nearest 4.5 GHz
-    set common [common_reference $setup]
-    set point [operating_point $setup 4.5e9 $common 0 1]
-    set band [dict get $point band]
-    set vd [dict get $point vd]
-
-    # Hold the control voltages and move the supply. The three runs share
-    # their start and maximum step, because a smaller step moves the
-    # frequency by about 0.1 % at ff and a steady start's shunts by about
-    # 0.03 %, each as much as the figure's tolerance or more. A collapsed
-    # time step reruns all three at the next smaller step, and a failed
-    # operating point all three from the supply ramp.
-    set low [expr {$vdd * 0.99}]
-    set high [expr {$vdd * 1.01}]
     set frequencies {}
     foreach start {steady warm} {
         foreach step {4p 3p 2.4p 2p} {
@@ -67,6 +57,23 @@ proc bench_push {} {
             break
         }
     }
-    lassign $frequencies nominal below above
+    return $frequencies
+}
+
+# Bench push: oscillator near 4.5 GHz with the supply moved by 1 %
+proc bench_push {} {
+    set setup [corner]
+    set vdd [dict get $setup vdd]
+
+    # Find the common mode, then the band and control nearest 4.5 GHz
+    set common [common_reference $setup]
+    set point [operating_point $setup 4.5e9 $common 0 1]
+    set band [dict get $point band]
+    set vd [dict get $point vd]
+
+    # Hold the control voltages and move the supply
+    set low [expr {$vdd * 0.99}]
+    set high [expr {$vdd * 1.01}]
+    lassign [push_runs $setup $band $vd $common $low $high] nominal below above
     measure::figure pushing [measure::pushing $nominal $vdd $below $low $above $high]
 }
