@@ -18,10 +18,10 @@ proc lock_rules {} {
 # error starting with "collapsed:". The first probe starts from the preset
 # on the tuning curve's parabola; a second corrects it by Newton's step on
 # the parabola's slope where the first missed the lock point by more than
-# the frequency bound. A third, on the secant of the two, is made only
-# where the start error that remains keeps the model from settling within
-# the longest run while a start at the lock point would settle there, and
-# the run starts from the last probe. The lock
+# the frequency bound, and a third on the secant of the two where the
+# second still misses, because at tt a start 1.2 MHz off the lock point
+# needs about twice the cycles of a start on it. The run starts from the
+# last probe. The lock
 # point is taken again at the first probe's control and common mode, and
 # again whenever a probe moves the control by more than half a millivolt,
 # because the pumps' offset moves with both. Returns the run's table, the
@@ -47,7 +47,7 @@ proc loop_runs {setup ndiv band lock rules scale} {
         if {abs($miss) <= [dict get $rules frequency]} {
             break
         }
-        if {$attempt == [dict get $rules probes] || ($attempt > 1 && ![start_error_demands $lock $rules $miss])} {
+        if {$attempt == [dict get $rules probes]} {
             puts stderr [format "loop probe %d: still %+.3f MHz from the lock point after %d probes, so the run starts there and the model takes that frequency error" \
                 $attempt [expr {$miss / 1e6}] $attempt]
             break
@@ -108,33 +108,6 @@ proc loop_runs {setup ndiv band lock rules scale} {
     puts stderr "loop run took [expr {[clock seconds] - $started}] s for $cycles cycles"
     dict set lock levels $levels
     return [list $table $frequency_error $lock $cycles]
-}
-
-# Whether a start that far from the lock point keeps the model from
-# settling within the longest run, while a start at the lock point settles
-# there, so that another probe pays for itself
-proc start_error_demands {lock rules miss} {
-    set final [dict get $lock final]
-    set start [expr {[dict get $rules step] + $final}]
-    set longest [dict get $rules longest]
-    set at_lock [expr {-[dict get $lock shift]}]
-    set outcomes {}
-    foreach error [list [expr {$at_lock + $miss}] $at_lock] {
-        if {[catch {planned_cycles [dict get $lock parameters_file] $start $error $final $rules $longest} cycles]} {
-            if {![string match "the model does not settle*" $cycles]} {
-                return -code error -errorinfo $::errorInfo $cycles
-            }
-            set cycles ""
-        }
-        lappend outcomes $cycles
-    }
-    lassign $outcomes from_probe from_lock
-    set demands [expr {$from_probe eq "" && $from_lock ne ""}]
-    puts stderr [format "loop probe: from %+.3f MHz off the lock point the model settles in %s cycles, from the lock point in %s, so %s" \
-        [expr {$miss / 1e6}] [expr {$from_probe eq "" ? "more than $longest" : $from_probe}] \
-        [expr {$from_lock eq "" ? "more than $longest" : $from_lock}] \
-        [expr {$demands ? "the control is corrected once more" : "no further probe is made"}]]
-    return $demands
 }
 
 # Share of its first maximum step at which the bench's oscillator points

@@ -106,20 +106,6 @@ test step-1.4 {decks older than the bench, or none at all, do not count} -body {
     oscillator_step_share [file join $cases collapsed] [expr {[clock seconds] + 10}]
 } -returnCodes error -result "no oscillator point of this bench in [file join $cases collapsed], so the loop's step can't be chosen"
 
-# The model's own environment, as the bench finds it
-set root [file normalize [file join $here ..]]
-source [file join $root benches model.tcl]
-
-test probe-1.1 {another probe only where the start error keeps the model past the run} -body {
-    set lock [dict create final -3.28e-12 shift -0.724e6 parameters_file [file join $cases ss_n18.params]]
-    lmap miss {0.0 0.3e6 -1.55e6 1.55e6} {start_error_demands $lock [lock_rules] $miss}
-} -result {0 0 1 1}
-
-test probe-1.2 {a missing parameter file fails} -body {
-    set lock [dict create final 0.0 shift 0.0 parameters_file [file join $cases no_such.params]]
-    list [catch {start_error_demands $lock [lock_rules] 1e6} message] [string match "model step failed*" $message]
-} -result {1 1}
-
 test paused-1.1 {a paused and resumed run that finished passes} -body {
     measure::check_paused_log [file join $cases paused_run.log]
 } -result 1
