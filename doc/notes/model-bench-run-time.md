@@ -11,7 +11,7 @@ In the clean-clone sign-off run of commit 2a55141 the model bench, with its jitt
 ## Cause
 Every oscillator point is a run of its own that settles for 10 ns after the supply ramp and takes its frequency over the next 2 ns, at about 20 s of CPU time with the operating point that presets its bias filters. The bench ran 23 of them at tt, and band 4, where every band search starts, ran twice.
 
-A step within a run is cheaper only where the ring follows it in a few nanoseconds. The second pump's inputs are such a step: at tt the ring was within 0.02 MHz of its separate run's frequency 2 ns after they switch. The control is not, because it reaches the filter capacitors (15 pF a side at tt) through the 100 ohm holds and vbp then follows through the replica servo. A 1 % supply step moves vbn_cons, which follows in about 4 ns at tt and with a time constant of about 2 ns at ss, where the low point was still rising by 0.04 MHz a nanosecond at the end of its window. Pushing is a difference of about 0.4 % between its points, so a residue of 0.3 MHz moves it by 1.5 %. The common-mode probe's two points are 33 MHz apart, and at ff the ring was still falling by about 0.3 MHz a nanosecond 3 to 5 ns after the probe reversed.
+A step within a run is cheaper only where the ring follows it in a few nanoseconds. The second pump's inputs are such a step: at tt the ring was within 0.02 MHz of its separate run's frequency 2 ns after they switch. The control is not, because it reaches the filter capacitors (15 pF a side at tt) through the 100 ohm holds and vbp then follows through the replica servo. A 1 % supply step moves vbn_cons, which follows in about 4 ns at tt and with a time constant of about 2 ns at ss, where the low point was still rising by 0.01 to 0.03 MHz a nanosecond at the end of its window. Pushing is a difference of 0.4 to 0.5 % between its points, so a residue of 0.3 MHz moves it by 1.5 %. The common-mode probe's two points are 33 MHz apart, and at ff the ring was still falling by about 0.3 MHz a nanosecond 3 to 5 ns after the probe reversed.
 
 At ff the one-run pushing was closer to the truth than the figure it was compared with. The nominal pushing run at ff collapses its time step at 4 ps and is rerun at 3 ps, while the runs at vdd - 1 % and vdd + 1 % stay at 4 ps. At vdd - 1 % a run at 3 ps gives 4.46017 GHz against 4.45551 GHz at 4 ps, a difference of 40 % of what the supply step itself does, so 0.256 %/% compares runs at two step sizes. Separate runs all at 3 ps give 0.198 %/% (scratch runs), and the one run gave 0.200 %/%. Pushing is run as before, so that fault stands in the model bench and the pushing bench alike.
 
