@@ -87,7 +87,7 @@ A positive P means that the feedback edge is late, so the detector pumps up and 
 
 The `settle` command counts the reference cycles that the model needs to settle a phase step. It runs the `step` model for K cycles (1000 unless given) from a phase step P with no frequency step, and the count is the first cycle from which the offset stays within T (2 ps unless given) of its final value for the rest of the run. Cycle 1 is the first reference edge after the step, as in the `step` command, so a step that starts within T counts 1. The final value is `offset_s`, the static offset at which the pumps cancel the filter's leak, and 0 when the file leaves it out. A count in the second half of the run is not shown to hold, so the command prints `unsettled` in its place with a comment that says so. For each P it prints one line, named with P in picoseconds (`settle_cycles_30ps`, with `m` for a minus sign and `p` for a decimal point).
 
-The model bench prints the counts for 30 ps and 100 ps steps to 2 ps at N = 10 and 18 (`n10_settle30_cycles`, `n10_settle100_cycles`, `n18_settle30_cycles` and `n18_settle100_cycles`). Where the command prints `unsettled`, the bench logs it and gives no figure, so a row that reads the figure fails. `signoff sim` runs of the model bench (model fed by the schematic) on commit 8ee3f2d at tt and on commit bda871a at ss and ff, whose loop parameters are measured alike, give:
+The model bench prints the counts for 30 ps and 100 ps steps to 2 ps at N = 10 and 18 (`n10_settle30_cycles`, `n10_settle100_cycles`, `n18_settle30_cycles` and `n18_settle100_cycles`). Where the command prints `unsettled`, the bench logs it and gives no figure, so a row that reads the figure fails. `signoff sim` runs of the model bench on commit 8ee3f2d (model fed by the schematic) give:
 
 | Corner | zeta, N = 10 | 30 ps | 100 ps | zeta, N = 18 | 30 ps | 100 ps |
 |---|---|---|---|---|---|---|

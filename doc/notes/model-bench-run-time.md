@@ -20,7 +20,7 @@ The literal levels' 66 ppm is numerical. The same deck with the supply ramp writ
 ## Fix
 The model bench keeps every oscillator point of its run by band, control and options, so band 4 runs once. The second pump's up and down points share one run: the inputs switch in 20 ps through the same 1 kohm after the oscillator bench's window, the levels follow the vdd parameter as the held levels do, and the down window runs from 3 to 5 ns after the switch. At ss the down point of band 1 reads 2.1951 GHz against 2.1940 GHz in its own run, 0.14 % of the step. The band-edge points, the common-mode probe and pushing stay runs of their own.
 
-The bench's figures agree with those of 2a55141 within a fraction of the limits of 1 % on the bandwidths, 0.05 dB on peaking and 2 % on `rj_ps` (`signoff sim` runs of the model bench, model fed by the schematic; tt and ss on commit 8ee3f2d, ff on commit bda871a, which differs from 8ee3f2d only in its pushing run and so leaves these figures as they are). The largest differences come from the second pump's down point and, at ff, from its up point, which 2a55141 ran at a 3 ps step after a collapse at 4 ps:
+The bench's figures agree with those of 2a55141 within a fraction of the limits of 1 % on the bandwidths, 0.05 dB on peaking and 2 % on `rj_ps` (`signoff sim` runs of the model bench, model fed by the schematic; all three on commit 8ee3f2d). The largest differences come from the second pump's down point and, at ff, from its up point, which 2a55141 ran at a 3 ps step after a collapse at 4 ps:
 
 | Corner | `f3db_n10_mhz` | `f3db_n18_mhz` | `peaking_n10_db` | `peaking_n18_db` | `rj_ps` |
 |---|---|---|---|---|---|
@@ -28,4 +28,4 @@ The bench's figures agree with those of 2a55141 within a fraction of the limits 
 | ss | 7.2370 to 7.2277 | 8.6044 to 8.6031 | 0.2733 to 0.2739 | 0.1378 to 0.1379 | 3.0867 to 3.0869 |
 | ff | 6.1987 to 6.1903 | 13.4134 to 13.3627 | 1.7585 to 1.7644 | 0.9499 to 0.9563 | 3.6027 to 3.6096 |
 
-The changes remove one oscillator point a corner and, at each N, turn two points and one bias-level run into one run 17 ns long, about 50 s of CPU time a corner at the load of the 2a55141 run. Pushing and the common-mode probe are the same runs as before, and pushing agrees to every printed digit at tt and ss. The runs took 11.6 CPU-minutes at tt and 11.0 at ss on a machine where every oscillator point took 21 to 31 s against 18 to 20 s in the 2a55141 run, so those figures overstate the bench's own time. The bench therefore stays about twice its share. Its 20 oscillator runs of 12 to 17 ns, 10 ns of each settling after the supply ramp and each with its bias-level run, take about 7.5 of its minutes at tt, and the ISF run, whose 10 ns of settling run at its fine step, another 1.5.
+The changes remove one oscillator point a corner and, at each N, turn two points and one bias-level run into one run 17 ns long, about 50 s of CPU time a corner at the load of the 2a55141 run. Pushing and the common-mode probe are the same runs as before, and pushing agrees to every printed digit at every corner. The runs took 11.6 CPU-minutes at tt, 11.0 at ss and 13.6 at ff on a machine where every oscillator point took 21 to 31 s against 18 to 20 s in the 2a55141 run, so those figures overstate the bench's own time. The bench therefore stays about twice its share. Its 20 oscillator runs of 12 to 17 ns, 10 ns of each settling after the supply ramp and each with its bias-level run, take about 7.5 of its minutes at tt, and the ISF run, whose 10 ns of settling run at its fine step, another 1.5.
