@@ -87,13 +87,15 @@ A positive P means that the feedback edge is late, so the detector pumps up and 
 
 The `settle` command counts the reference cycles that the model needs to settle a phase step. It runs the `step` model for K cycles (1000 unless given) from a phase step P with no frequency step, and the count is the first cycle from which the offset stays within T (2 ps unless given) of its final value for the rest of the run. Cycle 1 is the first reference edge after the step, as in the `step` command, so a step that starts within T counts 1. The final value is `offset_s`, the static offset at which the pumps cancel the filter's leak, and 0 when the file leaves it out. A count in the second half of the run is not shown to hold, so the command prints `unsettled` in its place with a comment that says so. For each P it prints one line, named with P in picoseconds (`settle_cycles_30ps`, with `m` for a minus sign and `p` for a decimal point).
 
-The model bench prints the counts for 30 ps and 100 ps steps to 2 ps at N = 10 and 18 (`n10_settle30_cycles`, `n10_settle100_cycles`, `n18_settle30_cycles` and `n18_settle100_cycles`). Where the command prints `unsettled`, the bench logs it and gives no figure, so a row that reads the figure fails. `signoff sim` runs of the model bench on commit 8ee3f2d (model fed by the schematic) give:
+The model bench prints the counts for 30 ps and 100 ps steps to 2 ps at N = 10 and 18 (`n10_settle30_cycles`, `n10_settle100_cycles`, `n18_settle30_cycles` and `n18_settle100_cycles`). Where the command prints `unsettled`, the bench logs it and gives no figure, so a row that reads the figure fails. The clean-clone sign-off run of commit 30a1b64 (model fed by the schematic) gives:
 
 | Corner | zeta, N = 10 | 30 ps | 100 ps | zeta, N = 18 | 30 ps | 100 ps |
 |---|---|---|---|---|---|---|
-| tt | 1.60 | 36 | 102 | 1.88 | 10 | 90 |
-| ss | 2.51 | 15 | 123 | 3.66 | 13 | 17 |
-| ff | 0.81 | 60 | 77 | 1.22 | 32 | 56 |
+| tt | 1.29 | 56 | 104 | 1.31 | 42 | 81 |
+| ss | 2.05 | 14 | 127 | 1.76 | 13 | 109 |
+| ff | 0.95 | 44 | 63 | 0.99 | 35 | 52 |
+
+The aim of 42 cycles for a 30 ps step is missed at tt, N = 10 (56) and ff, N = 10 (44), where the bandwidth is lowest and the damping least, and the aim of 60 cycles for a 100 ps step is missed at tt and ss. At ss the proportional path takes most of a small step at once, and the overdamped loop's slow real pole leaves a tail that only a large step carries above 2 ps.
 
 ## Comparison with the transistor loop
 
@@ -119,25 +121,15 @@ In the bias generator a factor on icp2 is taken by the fins of the second pump's
 
 The damping is zeta = (dfdi icp2 / 2) sqrt(c_f / (n kv icp1)). The oscillator's gain splits as kv = (df/dK)(dK/dVd), where K is the fast share of the steering pair and dK/dVd = gm_s / 2 Ib. zeta therefore goes as the proportional step dfdi icp2, as the square root of c_f, and as the inverse square root of dK/dVd, df/dK, icp1 and n. `scripts/damping_terms.py` reads the model bench's logs and parameter files at tt, ss and ff and writes each term at both N and each term's share of the spread to doc/results/damping-terms.md.
 
-In the clean-clone run of commit 2a55141 zeta ran from 0.81 (ff, N = 10) to 3.66 (ss, N = 18). Between ss and ff at N = 18, 84 % of the spread on a log scale came from the steering slope, 0.76 /V at ss against 4.82 /V at ff, because the turnaround diodes left the steering pair in triode at ss (doc/notes/steering-pair-triode-at-ss.md). With those diodes and their mirrors at three times their fins, Icp2 at 0.9 of its value and the filter capacitors at 17.6 pF per side, the same runs on commit 1514724 (`signoff sim` at each corner) give:
+In the clean-clone run of commit 2a55141 zeta ran from 0.81 (ff, N = 10) to 3.66 (ss, N = 18). Between ss and ff at N = 18, 84 % of the spread on a log scale came from the steering slope, 0.76 /V at ss against 4.82 /V at ff, because the turnaround diodes left the steering pair in triode at ss (doc/notes/steering-pair-triode-at-ss.md). With those diodes and their mirrors at three times their fins, Icp2 at 0.9 of its value and the filter capacitors at 17.6 pF per side, the clean-clone run of commit 30a1b64 gives:
 
 | Corner | zeta, N = 10 | zeta, N = 18 | f3db N = 10 (MHz) | f3db N = 18 (MHz) | Peaking N = 10 (dB) | Peaking N = 18 (dB) |
 |---|---|---|---|---|---|---|
-| tt | 1.29 | 1.31 | 6.99 | 9.37 | 0.86 | 0.84 |
-| ss | 2.05 | 1.76 | 7.40 | 8.28 | 0.39 | 0.51 |
+| tt | 1.29 | 1.31 | 6.97 | 9.36 | 0.86 | 0.84 |
+| ss | 2.05 | 1.76 | 7.39 | 8.28 | 0.39 | 0.51 |
 | ff | 0.95 | 0.99 | 9.06 | 11.80 | 1.39 | 1.32 |
 
-The spread is now 2.15 to 1 and has no dominant term. Between ss and ff at N = 10 the filter capacitance gives a factor of 1.22, the steering slope 1.20, the band slope 1.18 and the first pump's current 1.27. The bandwidth and peaking rows are met at every corner, but zeta at ss lies above the 0.95 to 1.6 window and the loop there has a slow real pole. A first-pump current that follows C Ib / gm_s would remove the capacitance, slope and Icp1 terms together; the bias generator has no such current, and the attempts are in doc/notes/damping-over-corners.md.
-
-The model's settling to 2 ps of a phase step, in reference cycles, from the same parameter files (the `step` command over 400 cycles):
-
-| Corner | 30 ps, N = 10 | 30 ps, N = 18 | 100 ps, N = 10 | 100 ps, N = 18 |
-|---|---|---|---|---|
-| tt | 54 | 41 | 103 | 80 |
-| ss | 13 | 12 | 120 | 108 |
-| ff | 43 | 34 | 62 | 51 |
-
-The aim of 42 cycles for 30 ps is missed at tt, N = 10 (the lowest bandwidth, 6.99 MHz), and the aim of 60 cycles for 100 ps is missed at tt and ss. At ss the proportional path takes most of a small step at once, and the overdamped loop's slow pole leaves a tail that only a large step carries above 2 ps.
+The spread is now 2.15 to 1 and has no dominant term. Between ss and ff at N = 10 the filter capacitance gives a factor of 1.22, the steering slope 1.20, the band slope 1.18 and the first pump's current 1.27 (doc/results/damping-terms.md, from `signoff sim` runs of commit 1514724 with the same circuits). The bandwidth and peaking rows are met at every corner, but zeta at ss lies above the 0.95 to 1.6 window and the loop there has a slow real pole. A first-pump current that follows C Ib / gm_s would remove the capacitance, slope and Icp1 terms together; the bias generator has no such current, and the attempts are in doc/notes/damping-over-corners.md. At the tt process and 0.70 V the model's bandwidth at N = 10 falls to 5.10 MHz at -40 C, where 2.5 GHz locks in the flat lower part of band 3, and stays in the window at N = 18 (10.48 MHz) and at 125 C (7.03 and 9.19 MHz), from development runs of the model bench with the corner's temperature set on commit c985484; the bench does not print these figures of its own.
 
 ## Jitter estimate
 
@@ -335,16 +327,16 @@ Pushing sets the supply jitter, and at 1 %/% it gives more than six times the 4 
 
 The model bench prints the two pump currents and the bias generator's band current and steering transconductance at the operating point of N = 10 and 18 (`icp1_n18_ua`, `icp2_n18_ua`, `ib_n18_ua`, `gm_s_n18_us`, and the same with `_n10`), and the loop bench prints them at its own N without the suffix. The pump currents are those of the parameter file. Ib and gm_s come from one 10 ns transient of the bias generator alone with its start-up circuit, at the band of the operating point, with the control held about the common-mode reference through 100 ohm a side. The control sits at the operating point's vd for 6 ns and then at vd + 3 mV and vd - 3 mV for 2 ns each. The steering pair's drain currents are read from the device models' operating-point output and averaged over the last 0.5 ns of each step. Ib is their sum at vd, K is the share of the device on vcp, and gm_s = 2 Ib dK/dVd from the least-squares slope over the three points. For an ideal pair this is one device's transconductance at balance, and here it also carries the pull of the drains through the diode loads. The bench finds the pair in the netlist as the two devices whose gates are vcp and vcn, with a common source and separate drains. The run takes about a second.
 
-The clean-clone run of commit 2a55141 gives, at ss:
+The clean-clone run of commit 30a1b64 gives, at ss:
 
-| Figure | N = 10 (band 1, vd -0.0097 V) | N = 18 (band 7, vd -0.0090 V) |
+| Figure | N = 10 (band 0, vd +0.0100 V) | N = 18 (band 6, vd +0.0011 V) |
 |---|---|---|
-| `icp1` | 2.29 µA | 4.31 µA |
-| `icp2` | 56.3 µA | 104.2 µA |
-| `ib` | 262.1 µA | 528.6 µA |
-| `gm_s` | 1479 µS | 807 µS |
+| `icp1` | 2.12 µA | 4.14 µA |
+| `icp2` | 47.4 µA | 94.1 µA |
+| `ib` | 234.8 µA | 485.6 µA |
+| `gm_s` | 2229 µS | 3437 µS |
 
-Icp1 keeps its value while Icp2, Ib and gm_s are ten times those of the unscaled design, so both path gains stay where they were. The earlier run on commit 127850c gave, at ss:
+The clean-clone run of commit 2a55141, before the turnaround diodes were widened, gave 1479 and 807 µS for gm_s at ss with the pair in triode (doc/notes/steering-pair-triode-at-ss.md). Icp1 keeps its value while Icp2, Ib and gm_s are ten times those of the unscaled design, so both path gains stay where they were. The earlier run on commit 127850c gave, at ss:
 
 | Figure | N = 10 (band 2, vd -0.0094 V) | N = 18 (band 7, vd +0.0446 V) |
 |---|---|---|
@@ -370,28 +362,18 @@ The model bench prints zeta at N = 10 and 18 with the terms that set it. The ste
 | `n18_df_dk_hz` | df/dK = kv / (dK/dVd), the output frequency per unit of the fast share | Hz |
 | `n18_c_f_f`, `n18_icp1_a`, `n18_icp2_a` | The filter capacitance on each side and the two pump currents of the parameter file | F, A |
 
-The same figures with `n10_` are printed for N = 10, and the bench logs one line with zeta and all its terms at each N. The `bandwidth` command prints the last five terms when you give it the pair's gm_s and Ib (`--gm-s` in S and `--ib` in A). A change of zeta between corners can thus be traced to the pair (dK/dVd), to the ring (df/dK) or to the pumps. The run at tt named under Settling of a phase step gives:
+The same figures with `n10_` are printed for N = 10, and the bench logs one line with zeta and all its terms at each N. The `bandwidth` command prints the last five terms when you give it the pair's gm_s and Ib (`--gm-s` in S and `--ib` in A). A change of zeta between corners can thus be traced to the pair (dK/dVd), to the ring (df/dK) or to the pumps. The clean-clone run of commit 30a1b64 gives:
 
-| Figure | N = 10 (band 2, vd +0.0018 V) | N = 18 (band 6, vd +0.0096 V) |
-|---|---|---|
-| zeta | 1.600 | 1.881 |
-| gm_s | 3488 µS | 3676 µS |
-| Ib | 338.2 µA | 594.1 µA |
-| dK/dVd | 5.158 /V | 3.093 /V |
-| df/dK | 2.020 GHz | 4.033 GHz |
-| c_f | 15 pF | 15 pF |
-| icp1 | 2.69 µA | 4.61 µA |
-| icp2 | 71.4 µA | 122.0 µA |
+| Corner, N | zeta | gm_s (µS) | Ib (µA) | dK/dVd (1/V) | df/dK (GHz) | c_f (pF) | icp1 (µA) | icp2 (µA) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 10 | 1.288 | 3933 | 338.6 | 5.81 | 2.06 | 17.6 | 2.73 | 65.4 |
+| tt, 18 | 1.312 | 5570 | 596.3 | 4.67 | 4.42 | 17.6 | 4.71 | 114.1 |
+| ss, 10 | 2.047 | 2229 | 234.8 | 4.75 | 2.00 | 21.1 | 2.12 | 47.4 |
+| ss, 18 | 1.756 | 3437 | 485.6 | 3.54 | 3.97 | 21.1 | 4.14 | 94.1 |
+| ff, 10 | 0.954 | 5953 | 434.9 | 6.84 | 2.76 | 14.1 | 3.39 | 82.5 |
+| ff, 18 | 0.993 | 8459 | 768.0 | 5.51 | 5.39 | 14.1 | 5.88 | 145.0 |
 
-At N = 18 the same runs give over the corners:
-
-| Corner | zeta | dK/dVd | df/dK | kv | c_f | icp1 | icp2 |
-|---|---|---|---|---|---|---|---|
-| tt | 1.88 | 3.09 /V | 4.03 GHz | 12.5 GHz/V | 15 pF | 4.61 µA | 122.0 µA |
-| ss | 3.66 | 0.764 /V | 4.15 GHz | 3.17 GHz/V | 18 pF | 4.31 µA | 104.2 µA |
-| ff | 1.22 | 4.82 /V | 4.91 GHz | 23.7 GHz/V | 12 pF | 5.78 µA | 157.8 µA |
-
-The spread of zeta comes from the steering pair: dK/dVd at ss is a quarter of its value at tt, while df/dK moves by about a fifth over the three corners.
+The steering slope dK/dVd now moves by less than two over the corners, where it moved by more than six in the clean-clone run of commit 2a55141 (0.76 /V at ss, N = 18, against 4.82 /V at ff), and no single term dominates the remaining spread (see Damping over the corners).
 
 ## Limits
 
