@@ -39,3 +39,17 @@ The tt runs take the same path on commit 407c820, because their second probe lan
 The first version of the paused common-mode run failed at tt and ff at its first pause. ngspice reported that pause as "doAnalyses: Too many iterations without convergence", where a small RC deck reports "pause requested", and the log check took it for a failure. The tt run went on through every later pause to 800 ns and gave the samples of an unpaused run (0.4699, 0.4700 and 0.4701 V), and a copy of the ff deck paused at 401 ns, off the clock edges, gave the same message. The log check now passes the one line after each "condition met" that starts with "doAnalyses:", and fails any other.
 
 With two probes at most (commit f5d88b5), the run at ss started 1.55 MHz from the lock point: the first probe missed by +10.06 MHz, and Newton's step on the parabola's slope of 3.17 GHz/V, against about 2.7 GHz/V in the loop, left that much. From that start the model did not settle within 200 cycles, so the run was stopped before it ended. That is why the third probe is made where the start error, and not the loop, keeps the model from settling within 46 cycles.
+
+## Runs with the saturated steering pair
+With the bias of commit 1514724 (the steering pair saturated at ss, Icp2 at 0.9 and the filter capacitors at 17.6 pF) the loop at tt has a damping of 1.29 to 1.31 and a bandwidth of 6.97 to 9.36 MHz, and its slow real pole leaves a tail of about 2 ps after the 30 ps step. At 46 cycles the run at tt, N = 18 did not lock (drift +1.82 ps over the last 20 cycles, `signoff sim` on commit 3497337), nor at 60 cycles (drift +1.34 ps, commit 0384710), where the model's window had drifted 0.69 ps. The transistor loop's tail drifts about twice the model's there. The bench therefore plans for a model window that drifts by at most 0.4 of the 1 ps bound, allows up to 100 cycles, probes a third time whenever the second probe still misses the lock point by more than 0.1 MHz (at tt, N = 10 a start 1.2 MHz off needed 151 cycles), and at ff starts the probes and run at three quarters of the maximum step, because the whole loop's step collapsed there at the full step with or without a collapsed oscillator point.
+
+In the clean-clone sign-off run of commit 30a1b64 every run locked:
+
+| Corner, N | Cycles | CPU minutes (`run_cpu_s`) | Spread, drift (ps) | Static phase (ps) | Step error (%) |
+|---|---|---|---|---|---|
+| tt, 10 | 100 (the model needs 101) | 18.1 | 0.31, +0.19 | +0.24 | 6.0 |
+| tt, 18 | 37 | 11.4 | 0.89, +0.92 | -0.48 | 4.6 |
+| ss, 18 | 39 | 9.8 | 1.05, +0.99 | -6.65 | 19.6 |
+| ff, 18 | 72 | 18.3 | 0.43, -0.30 | +2.64 | 9.9 |
+
+Two runs exceed the 17 CPU-minutes of the plan, by 1.1 and 1.3 minutes, because at tt, N = 10 and at ff the model needs more than 46 cycles to settle the step within the window's margins. The runs at tt, N = 18 and ss lock with a drift of 0.92 and 0.99 ps against the 1 ps bound.
