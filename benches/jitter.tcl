@@ -49,10 +49,11 @@ set jitter_common_probe 1e-6
 # and the sparse solver, because KLU breaks .noise
 proc jitter_head {setup title} {
     set deck [deck_head $setup $title]
-    # A shunt of 1 Tohm on every node and more DC iterations, because under
-    # the sign-off's own settings the pump deck's operating point fails at ff
-    # even from the settled state
-    if {![regsub {vsupply vdd 0 pwl\(0 0 1n \{vdd\}\)} $deck "vsupply vdd 0 {vdd}\n.option sparse\n.option rshunt=1e12 itl1=400" deck]} {
+    # A shunt of 1 Gohm on every node, as the oscillator points have, and
+    # more DC iterations, because the pump deck's operating point with the
+    # common-mode probe current fails at ff with 1 Tohm. Each shunt's noise
+    # current, 4kT/R, is about 1.6e-29 A^2/Hz, far below the devices'.
+    if {![regsub {vsupply vdd 0 pwl\(0 0 1n \{vdd\}\)} $deck "vsupply vdd 0 {vdd}\n.option sparse\n.option rshunt=1e9 itl1=400" deck]} {
         error "jitter_head: the deck head has no supply ramp to replace"
     }
     return $deck

@@ -176,25 +176,6 @@ proc ::measure::gate_devices {netlist cell nets} {
     return $result
 }
 
-# Whether a short run started in lock kept its count and corrected its
-# offset: the first move is toward the lock point and the last offset is
-# smaller than the first. A fast loop may pass the lock point within the
-# run, so the last offset may lie on either side.
-proc ::measure::correction_check {offsets ref_count fb_count} {
-    if {[llength $offsets] < 2} {
-        error "correction_check: needs at least 2 offsets, got [llength $offsets]"
-    }
-    require_numbers correction_check [concat $offsets [list $ref_count $fb_count]]
-    set first [lindex $offsets 0]
-    set second [lindex $offsets 1]
-    set last [lindex $offsets end]
-    if {$first == 0} {
-        error "correction_check: the run starts with no offset, so no correction can be seen"
-    }
-    set toward [expr {($second - $first) * $first < 0 && abs($last) < abs($first)}]
-    return [expr {$ref_count == $fb_count && $toward}]
-}
-
 # Final value of an exponential settling from three samples equally spaced
 # in time (Aitken's extrapolation). Steps below the tolerance count as
 # settled and give the last sample; a step that does not shrink, or changes

@@ -122,29 +122,6 @@ test gates-1.2 {a device without its fin count fails} -body {
     measure::gate_devices "$stage\n.subckt bad a vss\nN1 a a vss vss nmos_slvt l=40n\n.ends\n" bad {a}
 } -returnCodes error -match glob -result {gate_devices: no l or nfin on*}
 
-test correction-1.1 {a falling offset of either sign is a correction} -body {
-    list [measure::correction_check {20e-12 15e-12 9e-12} 10 10] \
-        [measure::correction_check {-20e-12 -15e-12 -9e-12} 10 10]
-} -result {1 1}
-
-test correction-1.2 {a growing offset, an overshoot or a wrong count is not} -body {
-    list [measure::correction_check {9e-12 15e-12 20e-12} 10 10] \
-        [measure::correction_check {20e-12 -30e-12 -25e-12} 10 10] \
-        [measure::correction_check {20e-12 15e-12 9e-12} 10 11]
-} -result {0 0 0}
-
-test correction-1.4 {passing the lock point and ending nearer it is a correction, a first move away is not} -body {
-    list [measure::correction_check {30e-12 22e-12 3e-12 -6e-12} 10 10] \
-        [measure::correction_check {-30e-12 -22e-12 -3e-12 6e-12} 10 10] \
-        [measure::correction_check {20e-12 25e-12 10e-12} 10 10] \
-        [measure::correction_check {-20e-12 -25e-12 -10e-12} 10 10]
-} -result {1 1 0 0}
-
-test correction-1.3 {too few or garbled offsets fail} -body {
-    list [catch {measure::correction_check {20e-12} 1 1} one] $one \
-        [catch {measure::correction_check {20e-12 x} 2 2}]
-} -result {1 {correction_check: needs at least 2 offsets, got 1} 1}
-
 test settled-1.1 {an exponential's final value, rising or falling} -body {
     set rising [lmap t {100 280 460} {expr {0.485 - 0.006 * exp(-$t / 750.0)}}]
     set falling [lmap t {100 280 460} {expr {0.470 + 0.004 * exp(-$t / 300.0)}}]
