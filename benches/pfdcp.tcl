@@ -313,15 +313,25 @@ proc pfdcp_average {times values from to} {
 # 1e-4 it moves the settling time by less than 0.1 ns at every corner and
 # halves the run; a maximum step above 80 ps collapses in the supply ramp.
 proc pfdcp_settling {setup netlist band release stop} {
-    set deck [pfdcp_head $setup $netlist "* Quasip filter common mode from power-up" 1e-3]
-    append deck [pfdcp_blocks $setup $band]
-    set cycles [expr {int(($stop - $release) / 4e-9)}]
-    append deck [pfdcp_clock ref [expr {$release + 1e-9}] [lrepeat $cycles 0.0]]
-    append deck [pfdcp_clock fb [expr {$release + 1e-9}] [lrepeat $cycles 0.0]]
-    append deck [driven enable [rising $release]]
-    append deck [pfdcp_preset $release]
-    append deck ".tran 2p $stop 0 80p\n"
-    set table [run_spice $setup pfdcp_settling $deck "v(vcp) v(vcn)"]
+    # A run whose step collapses at every step at the loose tolerance runs
+    # again at the tight one, as a pump with its up tail halved did at ss
+    foreach reltol {1e-3 1e-4} name {pfdcp_settling pfdcp_settling_tight} {
+        set deck [pfdcp_head $setup $netlist "* Quasip filter common mode from power-up" $reltol]
+        append deck [pfdcp_blocks $setup $band]
+        set cycles [expr {int(($stop - $release) / 4e-9)}]
+        append deck [pfdcp_clock ref [expr {$release + 1e-9}] [lrepeat $cycles 0.0]]
+        append deck [pfdcp_clock fb [expr {$release + 1e-9}] [lrepeat $cycles 0.0]]
+        append deck [driven enable [rising $release]]
+        append deck [pfdcp_preset $release]
+        append deck ".tran 2p $stop 0 80p\n"
+        if {![catch {run_spice $setup $name $deck "v(vcp) v(vcn)"} table options]} {
+            break
+        }
+        if {$reltol == 1e-4} {
+            return -options $options $table
+        }
+        puts stderr "$name: no run at reltol $reltol ($table), so it runs again at 1e-4"
+    }
     set times [dict get $table time]
     set common [lmap p [dict get $table v(vcp)] n [dict get $table v(vcn)] {expr {($p + $n) / 2.0}}]
     set final [lindex $common end]
