@@ -8,7 +8,7 @@ VENV := build/venv
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells venv unit model-test signoff test loop vco model push drift dividers pumps plots coldstart logic jitter-check ring-noise ci-time clean
+.PHONY: all cells venv unit model-test signoff test loop vco model push drift dividers pumps plots coldstart logic jitter-check ring-noise ci-time wires clean
 
 all: cells venv
 
@@ -93,6 +93,25 @@ RUN ?= build/signoff/quasip
 ci-time:
 	@[ -n "$(CI_LOG)" ] && [ -n "$(COMMIT)" ] || { echo "ci-time needs CI_LOG=FILE and COMMIT=HASH"; exit 1; }
 	$(PYTHON) scripts/ci_time.py $(RUN) $(CI_LOG) --commit $(COMMIT)
+
+# Whole sign-off run with 0.30 fF on every net in place of 0.15 fF, into
+# build/wires/0.30f, and the margins of both runs written to
+# doc/wire-loads.md (not part of CI). WIRE_BASE is the report.json of a run
+# at 0.15 fF, such as a clean-clone CI run; without it the run at 0.15 fF
+# is made first, into build/wires/0.15f. WIRE_BASE_NAME and WIRE_NAME name
+# the two runs in the report.
+WIRE_BASE ?=
+WIRE_BASE_NAME ?= sign-off run at 0.15 fF (make wires)
+WIRE_NAME ?= sign-off run at 0.30 fF (make wires)
+wires: cells venv
+	@base="$(WIRE_BASE)"; \
+	if [ -z "$$base" ]; then \
+	    signoff run $(CONFIG) -D cwire=0.15f --out build/wires/0.15f; \
+	    base=build/wires/0.15f/report.json; \
+	fi; \
+	signoff run $(CONFIG) -D cwire=0.30f --out build/wires/0.30f; \
+	$(VENV)/bin/python3 scripts/wire_loads.py "$$base" build/wires/0.30f/report.json \
+	    --base-name "$(WIRE_BASE_NAME)" --name "$(WIRE_NAME)" --output doc/wire-loads.md
 
 # Divider and buffer block testbenches at the corners and crossings; the
 # counter's start-state runs are long, so the crossings run div2 and outbuf only
