@@ -479,10 +479,12 @@ each is listed in ``signoff/pending`` with its figures.
      - The run-time budgets added up to 204 CPU-minutes against the 180
        ceiling and priced the loop runs too low.
      - serious
-     - Loop runs of at most 46 cycles with the 30 ps step and the control
-       preset from the oscillator points' parabola, so each fits 17
-       CPU-minutes; a run whose model needs more takes 46 cycles and is
-       judged as it stands (``doc/notes/loop-run-time.md``).
+     - Loop runs with the 30 ps step and the control preset from the
+       oscillator points' parabola, planned from the model's response and
+       capped at 100 cycles. The model's slow tail at tt and ff needs 73 to
+       100 cycles, so three runs take 19 to 20 CPU-minutes against the 17
+       planned, and the whole CI took 162.7 CPU-minutes in the clean-clone
+       run of commit 6e85e41 (``doc/notes/loop-run-time.md``).
      - ``run_cpu_s`` and ``cycles`` printed by the ``loop`` bench;
        ``doc/results/ci-time.md``.
    * - R43

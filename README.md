@@ -98,44 +98,47 @@ The loop reports `locked = 1` only if over the last 20 reference cycles of the r
 
 ## Results
 
-Results are in the table below, from one clean-clone `signoff run` (`make test`, through `.ci/run`) of commit 2a55141, whose circuits and logic are the ones committed here, at tt (0.70 V, 25 C), ss (0.665 V, 125 C, capacitors and resistors +20 %) and ff (0.735 V, -40 C, capacitors and resistors -20 %). "Schematic" figures come from the exported leaves simulated in ngspice, "model" figures from the phase-domain model fed with schematic measurements at the same corner, and "estimate" marks the jitter figures, which come from the model with device noise from `.noise` and the ring's impulse sensitivity from a transient. Loop rows are at N = 18 unless the row says N = 10.
+Results are in the table below, from one clean-clone `signoff run` (`make test`, through `.ci/run`) of commit 6e85e41, whose circuits and logic are the ones committed here, at tt (0.70 V, 25 C), ss (0.665 V, 125 C, capacitors and resistors +20 %) and ff (0.735 V, -40 C, capacitors and resistors -20 %). "Schematic" figures come from the exported leaves simulated in ngspice, "model" figures from the phase-domain model fed with schematic measurements at the same corner, and "estimate" marks the jitter figures, which come from the model with device noise from `.noise` and the ring's impulse sensitivity from a transient. Loop rows are at N = 18 unless the row says N = 10.
 
 | Row | Limit | tt | ss | ff | Source, bench | Status |
 |---|---|---|---|---|---|---|
-| output_low (fmin) | at most 2.5 GHz | 1.68 | 1.89 | 1.59 | schematic, vco | met |
-| output_high (fmax) | at least 4.5 GHz | 6.32 | 4.93 | 8.68 | schematic, vco | met |
-| band_overlap | at least 10 % | 81.9 | 51.7 | 91.3 | schematic, vco | met |
-| swing_variation | at most 10 % | 5.8 | 6.5 | 1.1 | schematic, vco | met |
-| band_centre_low (band 0 at zero control) | at most 2.7 GHz at ff | 2.107 | 2.314 | 1.903 | schematic, vco | met |
-| band_centre_high (band 7 at zero control) | at least 4.1 GHz at ss | 4.814 | 4.529 | 4.903 | schematic, vco | met |
-| bias_settle (cold start from the supply ramp) | at most 1024 ns | 7.7 | 10.4 | 5.7 | schematic, vco | met |
-| startup_residual | at most 1 % of Iu | 1.5e-6 | 1.2e-5 | 9.0e-7 | schematic, vco | met |
-| pushing | at most 0.2 %/% | 0.38 | 0.54 | 0.26 | schematic, push | missed (pending) |
-| static_phase_mismatch (\|mean\| + 3 sigma, 30 seeds) | at most 20 ps | 18.1 | 15.9 | 16.3 | schematic, pfdcp | met |
-| bandwidth_n10 | 6.25 to 12.5 MHz | 8.48 | 7.24 | 6.20 | model, model | missed at ff (pending) |
-| bandwidth_n18 | 6.25 to 12.5 MHz | 10.69 | 8.60 | 13.41 | model, model | missed at ff (pending) |
-| peaking_n10 | at most 1.5 dB | 0.60 | 0.27 | 1.76 | model, model | missed at ff (pending) |
-| peaking_n18 | at most 1.5 dB | 0.46 | 0.14 | 0.95 | model, model | met |
+| output_low (fmin) | at most 2.5 GHz | 1.72 | 1.86 | 1.62 | schematic, vco | met |
+| output_high (fmax) | at least 4.5 GHz | 8.71 | 6.69 | 10.93 | schematic, vco | met |
+| band_overlap | at least 10 % | 90.6 | 87.1 | 92.6 | schematic, vco | met |
+| swing_variation | at most 10 % | 5.9 | 9.9 | 1.2 | schematic, vco | met |
+| band_centre_low (band 0 at zero control) | at most 2.7 GHz at ff | 2.147 | 2.389 | 1.939 | schematic, vco | met |
+| band_centre_high (band 7 at zero control) | at least 4.1 GHz at ss | 5.008 | 4.835 | 5.039 | schematic, vco | met |
+| bias_settle (cold start from the supply ramp) | at most 1024 ns | 7.7 | 10.3 | 5.9 | schematic, vco | met |
+| startup_residual | at most 1 % of Iu | 3.6e-8 | 1.2e-5 | 1.1e-6 | schematic, vco | met |
+| pushing | at most 0.2 %/% | 0.125 | 0.344 | 0.090 | schematic, push | missed at ss (pending) |
+| static_phase_mismatch (\|mean\| + 3 sigma, 30 seeds) | at most 20 ps | 18.1 | 15.5 | 16.5 | schematic, pfdcp | met |
+| static_phase_range (nominal offset at Vd = -0.12 and +0.12 V) | at most 20 ps | 22.5 | 48.4 | 15.6 | schematic, pfdcp | missed at tt and ss (pending) |
+| bandwidth_n10 | 6.25 to 12.5 MHz | 6.97 | 7.39 | 9.06 | model, model | met |
+| bandwidth_n18 | 6.25 to 12.5 MHz | 9.36 | 8.28 | 11.80 | model, model | met |
+| peaking_n10 | at most 1.5 dB | 0.86 | 0.39 | 1.39 | model, model | met |
+| peaking_n18 | at most 1.5 dB | 0.84 | 0.51 | 1.32 | model, model | met |
 | lock_typical, N = 10 | locked | 1 | | | schematic, loop | met |
 | lock_typical and lock, N = 18 | locked | 1 | 1 | 1 | schematic, loop | met |
-| static_phase | at most 20 ps | +0.49 (N = 10: +0.49) | -10.75 | +2.56 | schematic, loop | met |
-| power, in acquisition with the bias filters bypassed | at most 20 mW | 9.36 (N = 10: 6.29) | 7.38 | 12.92 | schematic, loop | met |
-| model_agreement | at most 20 % | 4.4 (N = 10: 5.1) | 26.5 | 9.8 | schematic and model, loop | missed at ss (pending) |
-| random_jitter, rms, 10 kHz to 100 MHz | at most 4 ps at ss | 2.74 | 3.09 | 3.60 | estimate, model | met |
-| random_jitter_stretch | at most 3 ps | 2.74 | 3.09 | 3.60 | estimate, model | missed at ss and ff (stretch) |
-| supply_jitter_stretch, peak to peak | at most 4 ps | 9.8 | 14.2 | 6.3 | estimate from schematic pushing, model | missed (stretch) |
+| static_phase | at most 20 ps | +1.45 (N = 10: +0.25) | -6.65 | +2.81 | schematic, loop | met |
+| power, in acquisition with the bias filters bypassed | at most 20 mW | 9.62 (N = 10: 6.36) | 7.36 | 13.12 | schematic, loop | met |
+| model_agreement | at most 20 % | 7.0 (N = 10: 6.3) | 19.5 | 10.0 | schematic and model, loop | met |
+| random_jitter, rms, 10 kHz to 100 MHz | at most 4 ps at ss | 2.92 | 3.02 | no figure | estimate, model | met |
+| random_jitter_stretch | at most 3 ps | 2.92 | 3.02 | no figure | estimate, model | missed at ss by 0.02 ps (stretch) |
+| supply_jitter_stretch, peak to peak | at most 4 ps | 3.13 | 9.02 | no figure | estimate from schematic pushing, model | missed at ss (stretch) |
 | logic_bench (failed checks) | 0 | 0 | | | Icarus around the model, logic | met, one listed miss |
 | logic_reset (unknown output bits) | 0 | 0 | | | Icarus, logic | met |
 | duty_monitor and flow rows | | | | | | not built (pending) |
 
-The loop runs at tt and ss took the cycles that the model planned and settled from a start 30 ps beyond the static offset: at tt, N = 18, to a spread of 0.48 ps and a drift of +0.02 ps over the last 20 cycles, at N = 10 to 0.84 and +0.76 ps, and at ss to 1.07 and -0.90 ps, about 7 ps below the pumps' static offset (`signoff/pending`, model_agreement). At ff, N = 18, one whole transistor run of 60 cycles settled to 0.88 ps of spread and +0.58 ps of drift. Every loop run took its band from the control logic's search, and ran acquisition with the bias filters bypassed, as the logic leaves them until it claims lock. The common mode of the filter settles 234 ns (tt), 667 ns (ss) and 76 ns (ff) after power-up in the pfdcp bench, inside the sequencer's wait of 1024 ns.
+The damping of the model over the corners is 1.29, 2.05 and 0.95 at N = 10 and 1.31, 1.76 and 0.99 at N = 18 (tt, ss, ff, model fed by the schematic, same run), so the loop is overdamped at ss against the plan's window of 0.95 to 1.6 (`doc/model.md`, Damping over the corners). Every loop run took its band from the control logic's search, started 30 ps beyond the pumps' static offset, ran acquisition with the bias filters bypassed, as the logic leaves them until it claims lock, and ran for the cycles that the model planned for a window drifting at most 0.4 ps: 100 cycles at tt, N = 10 (spread 0.26 ps, drift +0.09 ps over the last 20 cycles), 88 at tt, N = 18 (0.65, +0.47), 39 at ss (1.07, +0.99) and 73 at ff (0.74, -0.27). The common mode of the filter settles 282 ns (tt), 723 ns (ss) and 94 ns (ff) after power-up in the pfdcp bench, inside the sequencer's wait of 1024 ns.
 
-The random jitter estimate at ss is 3.09 ps: the ring stages 2.65 ps, the bias generator 1.19 ps, the second pump 0.86 ps, the first pump 0.61 ps and the dividers 0.04 ps. The ring and its bias generator now run at ten times the current of the stage as first drawn, and the two DC bias lines are filtered in lock, so the estimate meets the 4 ps row at every corner and misses the 3 ps stretch row at ss by 0.09 ps. The loop draws 9.36 mW at tt in acquisition, inside the plan's 12 mW; the same run on the design before the bias filters were added (commit bca66e5) drew 6.61 mW, and the filters' boost copies, which make the difference, stop in lock. The supply jitter follows the measured pushing. The logic bench ran 54 cases with 512 checks and no failure; its step case at ff departs from the Python model by 8.1 % against 5 % and is a listed miss (`doc/control-logic.md`, `signoff/pending`). The planted faults: the up and down mirror slip raises `offset_ps`, the band search with its comparison turned round fails the logic bench, and the second pump's doubled bias mirror cannot be shown to fail `bandwidth_n18`, which already misses at ff without it (`signoff/pending`).
+The random jitter estimate at ss is 3.02 ps: the ring stages 2.46 ps, the bias generator 1.41 ps, the second pump 0.83 ps, the first pump 0.62 ps and the dividers 0.04 ps. At ff the model refuses the line gains of the jitter estimate (one bias line's frequency gain differs by 12.6 % above and below its level), so the model bench prints no jitter figure there and the two stretch rows are not measured at ff (`signoff/pending`, jitter_estimate_ff). The supply jitter follows the measured pushing. The logic bench ran 54 cases with 512 checks and no failure; its step case at ff departs from the Python model by 5.06 % against 5 % and is a listed miss (`doc/control-logic.md`, `signoff/pending`). The three planted faults are caught: the up and down mirror slip raises the pfdcp bench's offset, the band search with its comparison turned round fails the logic bench, and the second pump's doubled bias mirror moves the model's bandwidth rows out of their window.
+
+The whole CI took 2229 s on 8 cores and 162.7 CPU-minutes by its `times` line, inside the 180 of a 2-core machine (`doc/results/ci-time.md`).
 
 Plots of the tuning curves, of the lock at tt, N = 18, with the model beside it, and of the phase noise by source at ss are in `doc/plots/`, made from that run's logs by `make plots` and `scripts/phase_noise.py`.
 
 ## Known gaps
 
-Rows that are not met and parts that are not built stand in `signoff/pending` with their figures and reasons, and `make test` prints that list. The supply pushing is still missed after three recorded attempts, though the scaled ring with its filters moved it from 0.50, 1.01 and 0.24 %/% (clean-clone run of commit c731691) to 0.38, 0.54 and 0.26 %/% (this run) at tt, ss and ff, schematic, push bench. With the ring scaled ten times and its bands re-centred, the lock points at ff sit where the tuning curves bend most: 2.5 GHz locks in the flat lower part of band 3 and 4.5 GHz near the steep middle of band 6, so the model's bandwidth at ff (model fed by the schematic, this run) falls just below 6.25 MHz at N = 10 and rises above 12.5 MHz at N = 18, and the N = 10 peaking exceeds 1.5 dB there. That is the position-in-band spread of the review's finding R39, which the loop's damping work takes up next, and those rows, with the planted second-pump fault whose row they share, stand in the pending list. The redesigned ring stage also drifts far more over temperature at a fixed band than the older stage did (29.6 % at band 0 against 7.3 %, schematic, `make drift` on commit 3c73afd against the older stage's record in `doc/notes/ring-temperature-drift.md`), for a reason not yet found.
+Rows that are not met and parts that are not built stand in `signoff/pending` with their figures and reasons, and `make test` prints that list. The supply pushing misses at ss (0.344 %/% against 0.2, schematic, push bench, the run above) after three recorded attempts. The pump's chopped sources make the nominal static phase offset move with the control voltage, so `static_phase_range` misses at tt and ss (22.5 and 48.4 ps against 20, schematic, pfdcp bench). The damping spreads from 0.95 to 2.05 over the corners and N (model fed by the schematic), so the loop is overdamped at ss and settles a 100 ps step in more cycles than the plan's aim at tt and ss; four recorded attempts leave it (`doc/notes/damping-over-corners.md`). The redesigned ring stage drifts 29.6 % over temperature at band 0 at a fixed band and zero control (schematic, `make drift` on commit 3c73afd) for a reason not yet found.
 
-At ff the model needs 60 cycles from the lock point at N = 18, so the bench makes one whole transistor run of 60 cycles there. No row judges N = 10 at ff, and the sign-off run does not make it; a `signoff sim` of the loop bench at ff does, and there the model needs 91 cycles, so the settling run, whose oscillator and dividers are behavioural, and ten transistor cycles serve. The bias filters' step into LOCKED is not simulated at transistor level, the redesigned ring stage drifts 29.6 % over temperature at band 0 (schematic, `make drift` on commit 3c73afd) for a reason not yet found, and the whole CI takes more CPU time than a 2-core machine finishes within its limit (`signoff/pending`). The transistor loop starts at its lock point in the state that the sequencer leaves, and the cold start from zero control runs on the model only. The pump's chopped sources make the static phase offset move with the control voltage, the steering pair's gm spreads widely over corners, so the loop settles slowly at ss, and the duty-cycle sensor and the logic's flow are not built yet. Resistors and capacitors are ideal, because the kit has neither, and carry the specification's 20 % spread through `rscale` and `cscale`.
+The loop runs at tt, N = 10 and 18, and at ff need more than the 46 cycles (17 CPU-minutes) of the plan, because the model's slow real pole leaves a tail that the window must see settle (`doc/notes/loop-run-time.md`). The bias filters' step into LOCKED is not simulated at transistor level. The transistor loop starts at its lock point in the state that the sequencer leaves, and the cold start from zero control runs on the model only (`doc/results/coldstart.md`). At ff the model refuses the jitter estimate's inputs, so no jitter figure is printed there. The duty-cycle sensor and the logic's flow are not built yet. Resistors and capacitors are ideal, because the kit has neither, and carry the specification's 20 % spread through `rscale` and `cscale`.

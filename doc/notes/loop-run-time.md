@@ -53,3 +53,14 @@ In the clean-clone sign-off run of commit 30a1b64 every run locked:
 | ff, 18 | 72 | 18.3 | 0.43, -0.30 | +2.64 | 9.9 |
 
 Two runs exceed the 17 CPU-minutes of the plan, by 1.1 and 1.3 minutes, because at tt, N = 10 and at ff the model needs more than 46 cycles to settle the step within the window's margins. The runs at tt, N = 18 and ss lock with a drift of 0.92 and 0.99 ps against the 1 ps bound.
+
+In the clean-clone sign-off run of commit 6e85e41, which changed no circuit, every run locked again:
+
+| Corner, N | Cycles | CPU minutes (`run_cpu_s`) | Spread, drift (ps) | Static phase (ps) | Step error (%) |
+|---|---|---|---|---|---|
+| tt, 10 | 100 | 19.3 | 0.26, +0.09 | +0.25 | 6.3 |
+| tt, 18 | 88 | 20.3 | 0.65, +0.47 | +1.45 | 7.0 |
+| ss, 18 | 39 | 10.9 | 1.07, +0.99 | -6.65 | 19.5 |
+| ff, 18 | 73 | 20.2 | 0.74, -0.27 | +2.81 | 10.0 |
+
+At tt, N = 18 the search kept band 6 this time, with a gain of 20.6 GHz/V at the lock point, and the model's response from the run's start undershoots to -2.4 ps by cycle 20 and then climbs back with a time constant of about 30 cycles (-1.94 ps at cycle 40, -0.99 at 60, -0.47 at 80). The window's drift falls to 0.4 ps only at cycle 88, so the plan took 88 cycles where the run of commit 30a1b64 took 37. The transistor loop followed the same tail (-2.68 ps at cycle 21, -1.33 ps at cycle 36). Three of the four runs therefore exceed 17 CPU-minutes, by 2.3 to 3.3 minutes, and the whole CI still fits its budget (162.7 CPU-minutes). Shorter runs need a loop without the slow real pole, that is a damping nearer 1 at tt, which the damping's recorded attempts did not reach.
