@@ -21,25 +21,23 @@ class TimeError(Exception):
     pass
 
 
-def read_config(path):
-    # Join the configuration and its includes, which are relative to the project's root
-    path = pathlib.Path(path)
-    root = path.resolve().parent.parent
+def read_toml(path):
     try:
-        config = tomllib.loads(path.read_text(encoding="utf-8"))
+        return tomllib.loads(path.read_text(encoding="utf-8"))
     except OSError as error:
         raise TimeError(f"{path}: cannot read: {error.strerror}") from None
     except tomllib.TOMLDecodeError as error:
         raise TimeError(f"{path}: not TOML: {error}") from None
+
+
+def read_config(path):
+    # Join the configuration and its includes, which are relative to the project's root
+    path = pathlib.Path(path)
+    root = path.resolve().parent.parent
+    config = read_toml(path)
     includes = config.pop("include", [])
     for include in [includes] if isinstance(includes, str) else includes:
-        part = root / include
-        try:
-            extra = tomllib.loads(part.read_text(encoding="utf-8"))
-        except OSError as error:
-            raise TimeError(f"{part}: cannot read: {error.strerror}") from None
-        except tomllib.TOMLDecodeError as error:
-            raise TimeError(f"{part}: not TOML: {error}") from None
+        extra = read_toml(root / include)
         for key, value in extra.items():
             if isinstance(value, list) and isinstance(config.get(key), list):
                 config[key] = config[key] + value
