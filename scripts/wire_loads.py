@@ -11,6 +11,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CAUSES = ROOT / "doc" / "wire-loads-causes.toml"
+CONFIG = ROOT / "signoff" / "quasip.toml"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 NO_FIGURE = "no figure"
@@ -45,8 +46,39 @@ def read_limit(text, where):
     return bounds.get("least"), bounds.get("most")
 
 
-def read_table(path):
-    # Read rows, limits and status from the run's table
+def read_toml(path):
+    try:
+        return tomllib.loads(pathlib.Path(path).read_text(encoding="utf-8"))
+    except OSError as error:
+        raise WireError(f"{path}: cannot read: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise WireError(f"{path}: not TOML: {error}") from None
+
+
+def read_labels(path):
+    # Map table labels to row names, because spec/table.md shows a row's about text in place of its name
+    # where the row has one
+    path = pathlib.Path(path)
+    print(f"reading {path}")
+    config = read_toml(path)
+    rows = config.get("spec", [])
+    includes = config.get("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        rows = rows + read_toml(path.resolve().parent.parent / include).get("spec", [])
+    labels = {}
+    for row in rows:
+        if not isinstance(row, dict) or not isinstance(row.get("name"), str):
+            raise WireError(f"{path}: a specification row without a name")
+        label = row.get("about", row["name"])
+        if label in labels:
+            raise WireError(f"{path}: two specification rows have the label '{label}'")
+        labels[label] = row["name"]
+    print(f"  {len(labels)} specification rows")
+    return labels
+
+
+def read_table(path, labels):
+    # Read rows, limits and status from the run's table, whose first column holds each row's label
     rows = {}
     try:
         lines = path.read_text(encoding="utf-8").splitlines()
@@ -59,9 +91,10 @@ def read_table(path):
         where = f"{path}, line {line_number}"
         if len(row) != len(TABLE_HEADER):
             raise WireError(f"{where}: {len(row)} columns, expected {len(TABLE_HEADER)}")
-        name, limit, worst, unit, _, _, _, status = row
+        label, limit, worst, unit, _, _, _, status = row
+        name = labels.get(label, label)
         if not name or name in rows:
-            raise WireError(f"{where}: empty or repeated row name '{name}'")
+            raise WireError(f"{where}: empty or repeated row '{label}'")
         low, high = read_limit(limit, where)
         stretch = status.endswith("(stretch)")
         measured = not status.startswith("not measured")
@@ -93,14 +126,14 @@ def read_values(path, rows):
             raise WireError(f"{where}: row {name} is not in the specification table")
         if not point or not netlist:
             raise WireError(f"{where}: row {name} has no point or netlist")
-        key = (name, point if netlist == "schematic" else f"{point} ({netlist})")
+        key = (name, point if netlist in ("schematic", "configured") else f"{point} ({netlist})")
         if key in points:
             raise WireError(f"{where}: row {name} at {point} is repeated")
         points[key] = number(value, where)
     for name, row in rows.items():
         if row["measured"] and not any(key[0] == name for key in points):
             raise WireError(f"{path}: row {name} has a worst figure in the table but no value")
-    return points, {record[4] for record in records[1:]}
+    return points, {record[4] for record in records[1:]} - {"configured"}
 
 
 def read_cwire(spec):
@@ -116,7 +149,7 @@ def read_cwire(spec):
     return loads
 
 
-def read_run(report):
+def read_run(report, labels):
     # Read the report, then the tables beside it. The report holds only each row's worst figure, so the
     # figures at every corner and point come from spec/values.csv.
     report = pathlib.Path(report)
@@ -135,7 +168,7 @@ def read_run(report):
     except (KeyError, TypeError):
         raise WireError(f"{report}: no spec check with named items whose status and text are given") from None
 
-    rows = read_table(report.parent / "spec" / "table.md")
+    rows = read_table(report.parent / "spec" / "table.md", labels)
     points, netlists = read_values(report.parent / "spec" / "values.csv", rows)
     unjudged = [name for name, row in rows.items() if not row["stretch"] and name not in verdicts]
     unknown = [name for name in verdicts if name not in rows]
@@ -151,12 +184,7 @@ def read_run(report):
 
 def read_causes(path):
     print(f"reading {path}")
-    try:
-        data = tomllib.loads(pathlib.Path(path).read_text(encoding="utf-8"))
-    except OSError as error:
-        raise WireError(f"{path}: cannot read: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise WireError(f"{path}: not TOML: {error}") from None
+    data = read_toml(path)
     causes = data.get("causes")
     if set(data) != {"causes"} or not isinstance(causes, dict):
         raise WireError(f"{path}: expected one [causes] table and nothing else")
@@ -168,15 +196,18 @@ def read_causes(path):
 
 
 def margin(value, row):
-    # Measure the distance inside the nearer limit
+    # Measure the distance inside the nearer limit. Between two limits the nearer is the one with the smaller
+    # share, so the share changes smoothly where the nearer limit changes sides.
     sides = []
     if row["min"] is not None:
         sides.append((value - row["min"], row["min"]))
     if row["max"] is not None:
         sides.append((row["max"] - value, row["max"]))
-    distance, limit = min(sides)
-    share = 100 * distance / abs(limit) if limit else None
-    return distance, share
+    if any(limit == 0 for _, limit in sides):
+        distance, limit = min(sides)
+        return distance, None, limit
+    share, distance, limit = min((100 * distance / abs(limit), distance, limit) for distance, limit in sides)
+    return distance, share, limit
 
 
 def compare(base, doubled):
@@ -193,14 +224,14 @@ def compare(base, doubled):
             line = {"row": name, "where": key[1]}
             for label, run in (("base", base), ("doubled", doubled)):
                 row = run["rows"].get(name)
-                entry = {"row": row, "value": None, "margin": None, "share": None}
+                entry = {"row": row, "value": None, "margin": None, "share": None, "limit": None}
                 if row is None:
                     entry["result"] = NOT_IN_RUN
                 elif key not in run["points"]:
                     entry["result"] = NO_FIGURE
                 else:
                     entry["value"] = run["points"][key]
-                    entry["margin"], entry["share"] = margin(entry["value"], row)
+                    entry["margin"], entry["share"], entry["limit"] = margin(entry["value"], row)
                     entry["result"] = "pass" if entry["margin"] >= 0 else "fail"
                 line[label] = entry
             lines.append(line)
@@ -212,16 +243,22 @@ def losses(lines):
     worst = {}
     for line in lines:
         base, doubled = line["base"], line["doubled"]
-        if base["margin"] is None or doubled["margin"] is None or doubled["margin"] >= base["margin"]:
+        if base["margin"] is None or doubled["margin"] is None:
             continue
-        loss = base["margin"] - doubled["margin"]
-        share = None if base["share"] is None or doubled["share"] is None else base["share"] - doubled["share"]
-        rank = (share is not None, share if share is not None else loss, loss)
+        if base["share"] is not None and doubled["share"] is not None:
+            share = base["share"] - doubled["share"]
+            rank = (1, share)
+        else:
+            share = None
+            rank = (0, base["margin"] - doubled["margin"])
+        if rank[1] <= 0:
+            continue
+        loss = base["margin"] - doubled["margin"] if base["limit"] == doubled["limit"] else None
         entry = worst.setdefault(line["row"], {"count": 0})
         entry["count"] += 1
         if "rank" not in entry or rank > entry["rank"]:
             entry.update(rank=rank, line=line, loss=loss, share=share)
-    return sorted(worst.items(), key=lambda item: (tuple(-part for part in item[1]["rank"]), item[0]))
+    return sorted(worst.items(), key=lambda item: (-item[1]["rank"][0], -item[1]["rank"][1], item[0]))
 
 
 def figure(value):
@@ -261,7 +298,7 @@ def render(base, doubled, base_name, name, causes):
             "with the wire load on every net (cwire) at 0.15 fF in the first run and at 0.30 fF in the second. "
             "The margin is the distance from the figure to its limit, in the row's unit and as a percentage of "
             "the limit, and it is positive when the figure is inside the limit. A row with two limits is "
-            "judged by the nearer one. A stretch row gates nothing.", "",
+            "judged by the one with the smaller margin as a percentage. A stretch row gates nothing.", "",
             f"Generated by scripts/wire_loads.py from {base['path']} and {doubled['path']}; do not edit by hand.",
             ""]
     if not base["cwire"]:
@@ -286,7 +323,7 @@ def render(base, doubled, base_name, name, causes):
         for row, entry in lost:
             line = entry["line"]
             unit = (line["base"]["row"] or line["doubled"]["row"])["unit"]
-            loss = f"{entry['loss']:.4g} {unit}".strip()
+            loss = "nearer limit changed" if entry["loss"] is None else f"{entry['loss']:.4g} {unit}".strip()
             share = "n/a" if entry["share"] is None else f"{entry['share']:.1f} %"
             cause = causes.get(row, "cause not yet analysed")
             text.append(f"| {row_label(line)} | {line['where']} | {loss} | {share} | {entry['count']} | {cause} |")
@@ -328,12 +365,14 @@ def main(argv):
     parser.add_argument("--base-name", required=True, help="the run at 0.15 fF, in words")
     parser.add_argument("--name", required=True, help="the run at 0.30 fF, in words")
     parser.add_argument("--causes", default=str(CAUSES), help="TOML file of causes of lost margin, by row")
+    parser.add_argument("--config", default=str(CONFIG), help="the sign-off configuration, for the rows' labels")
     parser.add_argument("--output", required=True)
     arguments = parser.parse_args(argv)
 
     # Read both runs and the causes
-    base = read_run(arguments.base)
-    doubled = read_run(arguments.doubled)
+    labels = read_labels(arguments.config)
+    base = read_run(arguments.base, labels)
+    doubled = read_run(arguments.doubled, labels)
     if base["cwire"] - {0.15}:
         raise WireError(f"{arguments.base}: the benches ran with cwire other than 0.15 fF")
     if doubled["cwire"] != {0.30}:

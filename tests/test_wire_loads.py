@@ -11,6 +11,7 @@ import unittest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "wires"
 SCRIPT = ROOT / "scripts" / "wire_loads.py"
+CONFIG = CASES / "signoff" / "quasip.toml"
 SPEC = importlib.util.spec_from_file_location("wire_loads", SCRIPT)
 wire_loads = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(wire_loads)
@@ -18,15 +19,17 @@ SPEC.loader.exec_module(wire_loads)
 
 def run_script(base, doubled, output, causes=CASES / "causes.toml"):
     return subprocess.run([sys.executable, str(SCRIPT), str(base), str(doubled), "--base-name", "base case",
-                           "--name", "doubled case", "--causes", str(causes), "--output", str(output)],
+                           "--name", "doubled case", "--causes", str(causes), "--config", str(CONFIG),
+                           "--output", str(output)],
                           capture_output=True, text=True, cwd=ROOT)
 
 
-def page(base=CASES / "base", doubled=CASES / "doubled", causes=CASES / "causes.toml"):
+def page(base=CASES / "base", doubled=CASES / "doubled", causes=CASES / "causes.toml", config=CONFIG):
     with tempfile.TemporaryDirectory() as folder:
         output = pathlib.Path(folder) / "wire-loads.md"
         wire_loads.main([str(base / "report.json"), str(doubled / "report.json"), "--base-name", "base case",
-                         "--name", "doubled case", "--causes", str(causes), "--output", str(output)])
+                         "--name", "doubled case", "--causes", str(causes), "--config", str(config),
+                         "--output", str(output)])
         return output.read_text(encoding="utf-8")
 
 
@@ -69,8 +72,9 @@ def reverse_rows(path, header_lines):
 
 class MarginTest(unittest.TestCase):
     def setUp(self):
-        base = wire_loads.read_run(CASES / "base" / "report.json")
-        doubled = wire_loads.read_run(CASES / "doubled" / "report.json")
+        labels = wire_loads.read_labels(CONFIG)
+        base = wire_loads.read_run(CASES / "base" / "report.json", labels)
+        doubled = wire_loads.read_run(CASES / "doubled" / "report.json", labels)
         self.lines = {(line["row"], line["where"]): line for line in wire_loads.compare(base, doubled)}
 
     def check(self, row, where, run, margin, share, result):
@@ -97,9 +101,11 @@ class MarginTest(unittest.TestCase):
         self.check("static_phase", "ff ndiv=18", "base", 12, 60, "pass")
 
     def test_two_limits(self):
-        print("wire loads: a row with two limits is judged by the nearer one")
-        self.check("bandwidth_n10", "tt", "base", 2.75, 44, "pass")
+        print("wire loads: a row with two limits is judged by the smaller share")
+        self.check("bandwidth_n10", "tt", "base", 3.5, 28, "pass")
         self.check("bandwidth_n10", "tt", "doubled", 1, 8, "pass")
+        self.check("bandwidth_n10", "ss", "base", 0.75, 12, "pass")
+        self.check("bandwidth_n10", "ss", "doubled", 0.5, 4, "pass")
 
     def test_zero_limit(self):
         print("wire loads: a zero limit has a margin but no share")
@@ -112,7 +118,7 @@ class MarginTest(unittest.TestCase):
                     "| 4.4 | -0.1 | -2.2 % | fail |",
                     "| static_phase | tt ndiv=18 | ps | at most 20 | 12 | +8 | +40.0 % | pass "
                     "| 15 | +5 | +25.0 % | pass |",
-                    "| bandwidth_n10 | tt | MHz | at least 6.25, at most 12.5 | 9 | +2.75 | +44.0 % | pass "
+                    "| bandwidth_n10 | tt | MHz | at least 6.25, at most 12.5 | 9 | +3.5 | +28.0 % | pass "
                     "| 11.5 | +1 | +8.0 % | pass |",
                     "| logic_bench | tt |  | at most 0 | 0 | +0 | n/a | pass | 0 | +0 | n/a | pass |"):
             self.assertIn(row + "\n", text)
@@ -138,6 +144,7 @@ class PageTest(unittest.TestCase):
         lost = section(text, "Rows that lose margin")
         self.assertIn("| static_phase | tt ndiv=18 | 3 ps | 15.0 % | 3 | Made-up cause of the test case. |", lost)
         self.assertIn("| output_high | ss | 0.3 GHz | 6.7 % | 2 | cause not yet analysed |", lost)
+        self.assertIn("| bandwidth_n10 | tt | 2.5 MHz | 20.0 % | 2 | cause not yet analysed |", lost)
         self.assertNotIn("logic_bench", lost)
 
     def test_loss_order_in_both_orders(self):
@@ -149,6 +156,16 @@ class PageTest(unittest.TestCase):
             reversed_text = page(base, doubled)
         self.assertEqual(lost_rows(reversed_text), lost_rows(page()))
         self.assertNotEqual(reversed_text, page())
+
+    def test_nearer_limit_changes(self):
+        print("wire loads: a loss where the nearer limit changes sides has no loss in the unit")
+        labels = wire_loads.read_labels(CONFIG)
+        lines = wire_loads.compare(wire_loads.read_run(CASES / "base" / "report.json", labels),
+                                   wire_loads.read_run(CASES / "doubled" / "report.json", labels))
+        lines = [line for line in lines if line["where"] == "ss" and line["row"] == "bandwidth_n10"]
+        lost = dict(wire_loads.losses(lines))
+        self.assertIsNone(lost["bandwidth_n10"]["loss"])
+        self.assertAlmostEqual(lost["bandwidth_n10"]["share"], 8, places=6)
 
     def test_failures(self):
         print("wire loads: rows that fail at 0.30 fF are listed, a failed bench as no figure")
@@ -266,6 +283,17 @@ class BrokenInputTest(unittest.TestCase):
             table.write_text(table.read_text(encoding="utf-8").replace("at most 20", "below 20"), encoding="utf-8")
             with self.assertRaisesRegex(wire_loads.WireError, "cannot read the limit 'below 20'"):
                 page(base=run)
+
+    def test_unknown_label_fails(self):
+        print("wire loads: a table label that the configuration does not give fails at its values")
+        with tempfile.TemporaryDirectory() as folder:
+            signoff = pathlib.Path(folder) / "signoff"
+            shutil.copytree(CASES / "signoff", signoff)
+            limits = signoff / "quasip.limits.toml"
+            limits.write_text(limits.read_text(encoding="utf-8").replace(
+                'about = "highest frequency of the highest band"\n', ""), encoding="utf-8")
+            with self.assertRaisesRegex(wire_loads.WireError, "row output_high is not in the specification table"):
+                page(config=signoff / "quasip.toml")
 
     def test_cause_of_unknown_row_fails(self):
         print("wire loads: a cause given for a row in neither run fails")

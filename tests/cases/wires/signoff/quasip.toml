@@ -1,0 +1,9 @@
+# Made-up configuration for the wire-load tests
+include = "signoff/quasip.limits.toml"
+
+[[spec]]
+name = "static_phase_range"
+figure = "pfdcp.offset_range_ps"
+max = 20
+unit = "ps"
+about = "static phase offset at either end of the control range"
