@@ -75,9 +75,11 @@ coldstart:
 jitter-check: cells venv
 	SIGNOFF_CORNER=ss SIGNOFF_DIR=build/jitter-check $(TCLSH) benches/quasip.tcl jitter_check
 
-# Datasheet plots from the last sign-off run's logs
+# Datasheet plots from the last sign-off run's logs, with RUN_NAME on each
+# plot (such as RUN_NAME="clean-clone sign-off run of commit 1234abc")
 plots: venv
-	$(VENV)/bin/python3 scripts/plots.py build/signoff/quasip/spec doc/plots
+	@[ -n "$(RUN_NAME)" ] || { echo "plots needs RUN_NAME=NAME, the name of the sign-off run in build/signoff/quasip"; exit 1; }
+	$(VENV)/bin/python3 scripts/plots.py build/signoff/quasip/spec doc/plots "$(RUN_NAME)"
 
 # One ring stage's noise by device at ss, written as one section of
 # doc/results/ring-noise.md (SECTION=before or after)

@@ -104,7 +104,7 @@ proc loop_runs {setup ndiv band lock rules scale} {
     set started [clock seconds]
     set table [loop_spice $setup loop_n$ndiv$tag \
         [loop_deck $setup $ndiv $band $vd $common $enable_at $ref_delay $stop $scale] \
-        "v(ref) v(fb) v(vcp) v(vcn) i(vsupply) v(xpll.xvco.vbp) v(xpll.xvco.vbn_cons)"]
+        "v(ref) v(fb) v(vcp) v(vcn) i(vsupply) v(xpll.xvco.vbp) v(xpll.xvco.vbn_cons) [meter_vectors]"]
     puts stderr "loop run took [expr {[clock seconds] - $started}] s for $cycles cycles"
     dict set lock levels $levels
     return [list $table $frequency_error $lock $cycles]
@@ -190,18 +190,178 @@ proc loop_deck {setup ndiv band vd common enable_at ref_delay stop {scale 1.0}} 
     set select [expr {$ndiv / 2 - 5}]
     set levels [bias_filter_levels $setup $band $vd $common]
     set deck [deck_head $setup "* Quasip loop at N = $ndiv"]
+    append deck ".include [metered_netlist $setup]\n"
     append deck [band_levels $band] [code_levels nsel $select]
     append deck "
 vreference refsource 0 pulse(0 {vdd} $ref_delay 20p 20p 1.98n 4n)
 rreference refsource ref 1k
 [driven enable [rising $enable_at]]rpreset preset 0 1k
-xpll ref enable preset bias_preset nsel0 nsel1 nsel2 band0 band1 band2 clkp clkn fb vcp vcn vdd 0 quasip_pll
+xpll ref enable preset bias_preset nsel0 nsel1 nsel2 band0 band1 band2 clkp clkn fb vcp vcn vdd 0 quasip_pll_metered
 rbiaspreset bias_preset vdd 1k
 cspinep clkp 0 40f
 cspinen clkn 0 40f
 [filter_start $common $vd][bias_filter_start xpll.xvco $levels [dict get $setup vdd]].tran 2p $stop 0 [format %.3gp [expr {$scale * 1e12 / (50.0 * 4.5e9)}]]
 "
     return $deck
+}
+
+# Blocks whose supply pins the loop deck meters, by instance path in
+# quasip_pll. The tap dummies have no supply pin and the ring stages charge
+# their gates, so their load counts in vco.
+set loop_power_blocks {
+    pfd xpfd
+    pump1 xpump1
+    pump2 xpump2
+    lpf xfilter
+    vco xvco
+    div2 xloads.xdivider
+    outbuf xloads.xbuffer
+    tspc_div xcounter
+}
+
+# Metered loop level, written again for every deck from
+# spice/quasip_pll.spice and the cells' port lists, so it follows both
+proc metered_netlist {setup} {
+    global root loop_power_blocks
+    set ports [dict create]
+    foreach path [list [dict get $setup netlist] [file join $root spice vco.spice]] {
+        dict for {cell body} [pfdcp_subckts [measure::read_text netlist $path]] {
+            dict set ports $cell [subckt_ports [lindex $body 0]]
+        }
+    }
+    set source [file join $root spice quasip_pll.spice]
+    set text [metered_pll [measure::read_text netlist $source] $ports $loop_power_blocks]
+    set path [file join [dict get $setup dir] quasip_pll_metered.spice]
+    set handle [open $path w]
+    puts $handle "* Written by the loop bench from $source, with a meter on each block's supply\n"
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# Port names of a .subckt line, without its parameters
+proc subckt_ports {line} {
+    set ports {}
+    foreach word [lrange [regexp -all -inline {\S+} $line] 2 end] {
+        if {![string match *=* $word]} {
+            lappend ports [string tolower $word]
+        }
+    }
+    return $ports
+}
+
+# Copy of quasip_pll, named quasip_pll_metered, in which each block's
+# supply pin is reached from vdd through its own 0 V source vmeter_BLOCK.
+# A subckt on the way to a block is copied as NAME_metered. text holds
+# quasip_pll and the subckts under it, ports the port names of the cells
+# defined elsewhere, and blocks the block names with their instance paths.
+# A block that is not found is an error, and so is any other instance or
+# element that draws from vdd, because its power would go unmetered.
+proc metered_pll {text ports blocks} {
+    set cells [pfdcp_subckts $text]
+    if {![dict exists $cells quasip_pll]} {
+        error "metered_pll: no subckt quasip_pll"
+    }
+    dict for {cell body} $cells {
+        dict set ports $cell [subckt_ports [lindex $body 0]]
+    }
+    set wanted [dict create]
+    foreach {block path} $blocks {
+        if {[dict exists $wanted [string tolower $path]]} {
+            error "metered_pll: $path is given for two blocks"
+        }
+        dict set wanted [string tolower $path] $block
+    }
+    set found {}
+    set result [metered_subckt $cells $ports $wanted quasip_pll "" found]
+    foreach {block path} $blocks {
+        if {$block ni $found} {
+            error "metered_pll: no instance $path for block $block"
+        }
+    }
+    return $result
+}
+
+# One subckt's metered copy, followed by the copies of those under it
+proc metered_subckt {cells ports wanted cell prefix found_name} {
+    upvar 1 $found_name found
+    set body [dict get $cells $cell]
+    if {"vdd" ni [dict get $ports $cell]} {
+        error "metered_pll: subckt $cell has no vdd port"
+    }
+    regsub -nocase {^\.subckt\s+\S+} [lindex $body 0] ".subckt ${cell}_metered" text
+    append text \n
+    set below ""
+    foreach line [lrange $body 1 end-1] {
+        set words [regexp -all -inline {\S+} $line]
+        set name [string tolower [lindex $words 0]]
+        if {$name eq "" || [string match {[*.]*} $name]} {
+            append text $line\n
+            continue
+        }
+
+        # Elements of the level itself have no meter
+        if {![string match x* $name]} {
+            if {"vdd" in [string tolower [lrange $words 1 end]]} {
+                error "metered_pll: $cell has the element $name on vdd, which no meter covers"
+            }
+            append text $line\n
+            continue
+        }
+
+        # Split an instance into its nodes, cell and parameters
+        set last [llength $words]
+        while {$last > 1 && [string match *=* [lindex $words $last-1]]} {
+            incr last -1
+        }
+        set nodes [lrange $words 1 $last-2]
+        set child [string tolower [lindex $words $last-1]]
+        set parameters [lrange $words $last end]
+        set path [expr {$prefix eq "" ? $name : "$prefix.$name"}]
+        if {![dict exists $ports $child]} {
+            error "metered_pll: no port list for $child, the cell of $path"
+        }
+        set pins [dict get $ports $child]
+        if {[llength $nodes] != [llength $pins]} {
+            error "metered_pll: $path has [llength $nodes] nodes and its cell $child [llength $pins] ports"
+        }
+        set pin [lsearch -exact $pins vdd]
+        set on_supply [expr {$pin >= 0 && [string tolower [lindex $nodes $pin]] eq "vdd"}]
+        set inside [lsearch -glob [dict keys $wanted] $path.*]
+
+        if {[dict exists $wanted $path]} {
+            set block [dict get $wanted $path]
+            if {!$on_supply} {
+                error "metered_pll: the block $block ($path) has no supply pin on vdd"
+            }
+            lset nodes $pin vdd_$block
+            append text [join [list [lindex $words 0] {*}$nodes $child {*}$parameters]] \n
+            append text "vmeter_$block vdd_$block vdd 0\n"
+            lappend found $block
+        } elseif {$inside >= 0} {
+            if {![dict exists $cells $child]} {
+                error "metered_pll: $path leads to a block, but its cell $child is not in the text"
+            }
+            append below [metered_subckt $cells $ports $wanted $child $path found]
+            append text [join [list [lindex $words 0] {*}$nodes ${child}_metered {*}$parameters]] \n
+        } elseif {$on_supply} {
+            error "metered_pll: $path ($child) draws from vdd, but is not a metered block"
+        } else {
+            append text $line\n
+        }
+    }
+    append text ".ends ${cell}_metered\n"
+    return $text$below
+}
+
+# Current vectors of the blocks' meters
+proc meter_vector {block path} {
+    return "i([join [list v xpll {*}[lrange [split $path .] 0 end-1] vmeter_$block] .])"
+}
+
+proc meter_vectors {} {
+    global loop_power_blocks
+    return [join [lmap {block path} $loop_power_blocks {meter_vector $block $path}]]
 }
 
 # Ring frequency over a window of a run
@@ -308,7 +468,13 @@ proc bench_loop {} {
     if {[dict get $status static_phase] ne ""} {
         measure::figure static_phase_ps [expr {[dict get $status static_phase] * 1e12}]
     }
-    measure::figure power_mw [window_power $setup $table $edges [dict get $rules window]]
+    set power [window_power $setup $table $edges [dict get $rules window]]
+    measure::figure power_mw $power
+    set blocks [block_power $setup $table $edges [dict get $rules window]]
+    dict for {block value} $blocks {
+        measure::figure power_${block}_uw $value
+    }
+    power_balance $blocks $power
     measure::figure step_error_pct [step_error $dir loop [dict get $lock parameters_file] $edges $frequency_error]
 
     # Run length, settling and the bench's own CPU time
@@ -508,11 +674,46 @@ proc judge_window {edges window rules run} {
     return $status
 }
 
-# Supply power in mW over a run's last cycles
-proc window_power {setup table edges cycles} {
+# Supply power in mW over a run's last cycles, of the whole supply or of
+# one meter
+proc window_power {setup table edges cycles {vector i(vsupply)}} {
     set ref [dict get $edges ref]
-    return [expr {[measure::power [dict get $table time] [dict get $table i(vsupply)] [dict get $setup vdd] \
+    if {![dict exists $table $vector]} {
+        error "the run's table has no $vector"
+    }
+    return [expr {[measure::power [dict get $table time] [dict get $table $vector] [dict get $setup vdd] \
         [lindex $ref end-$cycles] [lindex $ref end]] * 1e3}]
+}
+
+# Each block's supply power in uW over the same cycles
+proc block_power {setup table edges cycles} {
+    global loop_power_blocks
+    set powers [dict create]
+    foreach {block path} $loop_power_blocks {
+        dict set powers $block [expr {1e3 * [window_power $setup $table $edges $cycles [meter_vector $block $path]]}]
+    }
+    return $powers
+}
+
+# The blocks' sum against the whole supply's power. More than 1 % apart is
+# an error, because a block whose supply missed its meter would otherwise
+# go unseen.
+proc power_balance {powers total_mw} {
+    if {[dict size $powers] == 0} {
+        error "loop power: no block was metered"
+    }
+    if {![measure::is_finite $total_mw] || $total_mw <= 0.0} {
+        error "loop power: the whole supply's power \"$total_mw\" mW is not a positive number"
+    }
+    set sum [expr {[tcl::mathop::+ {*}[dict values $powers]] / 1e3}]
+    set share [expr {100.0 * ($sum - $total_mw) / $total_mw}]
+    puts stderr [format "loop power: the blocks add up to %.4f mW against %.4f mW from the supply (%+.3f %%)" \
+        $sum $total_mw $share]
+    if {abs($share) > 1.0} {
+        error [format "loop power: the blocks add up to %.4f mW, %+.2f %% off the supply's %.4f mW, more than 1 %%" \
+            $sum $share $total_mw]
+    }
+    return $share
 }
 
 # Largest difference between a run's response and the model's from the

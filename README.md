@@ -96,6 +96,21 @@ The run length is the fewest reference cycles after which the model's own respon
 
 The loop reports `locked = 1` only if over the last 20 reference cycles of the run the feedback and reference counts are equal, the phase offsets spread by at most 4 ps and their least-squares drift is at most 1 ps. The static phase error is their mean. `step_error_pct` is the largest difference between the transistors' offsets and the model's response started from the same measured offset and frequency, as a share of that first offset. The bench also prints `cycles`, `settle_cycles` (the first cycle from which the offset stays within 2 ps of its mean over the judging window) and `run_cpu_s`, its own CPU time. If ngspice's time step collapses, which happens at random points in this circuit, the probes and the run are repeated at a smaller step.
 
+`power_mw` is the whole supply's power over the judging window. The bench also gives each block's share of it over the same window, in µW, because its deck holds a copy of `quasip_pll` in which each block's `vdd` pin is reached from the common supply through its own 0 V source. The copy is written for every deck from the text of `spice/quasip_pll.spice` and the cells' port lists, and differs from it only by those sources, so the loop is the same circuit. ngspice's result still moves with the deck's text: with the meters in, the first probe at tt, N = 18 gave a ring frequency 87 ppm above the same probe without them (4.50392 against 4.50353 GHz at the same control, schematic; the metered probe from a `signoff sim` development run, the other the same deck run again without the meters, which gave the CI run of commit 6e85e41 to the last digit), the same order as other changes of text that change no value, and the probes then take the start to the lock point as before. Each figure is vdd times the mean current into that pin, so current that passes from one block to another counts where it leaves the supply. The second pump's sources, which feed the mirror diodes, count in `power_pump2_uw`, and the first pump's tails, which draw from the filter's dump nodes between pulses, in `power_lpf_uw`. The bench stops with an error if the blocks add up to more than 1 % above or below `power_mw`. Any other instance or element in the loop level that draws from `vdd` also stops the bench, because a small block left off the meters would move the sum by less than that.
+
+| Figure | Block | Instance |
+|---|---|---|
+| `power_pfd_uw` | Detector | `xpfd` |
+| `power_pump1_uw` | First pump, into the filter | `xpump1` |
+| `power_pump2_uw` | Second pump, into the mirror diodes | `xpump2` |
+| `power_lpf_uw` | Filter, with the two amplifiers that hold the dump nodes at the outputs | `xfilter` |
+| `power_vco_uw` | Ring, bias generator and start-up | `xvco` |
+| `power_div2_uw` | Divider on ring tap 0 | `xloads.xdivider` |
+| `power_tspc_div_uw` | Counter | `xcounter` |
+| `power_outbuf_uw` | Output buffer with the two 40 fF spine loads | `xloads.xbuffer` |
+
+The tap dummies have only a `vss` pin. The ring stages charge their gates, so their load is part of `power_vco_uw`.
+
 ## Results
 
 Results are in the table below, from one clean-clone `signoff run` (`make test`, through `.ci/run`) of commit 2a55141, whose circuits and logic are the ones committed here, at tt (0.70 V, 25 C), ss (0.665 V, 125 C, capacitors and resistors +20 %) and ff (0.735 V, -40 C, capacitors and resistors -20 %). "Schematic" figures come from the exported leaves simulated in ngspice, "model" figures from the phase-domain model fed with schematic measurements at the same corner, and "estimate" marks the jitter figures, which come from the model with device noise from `.noise` and the ring's impulse sensitivity from a transient. Loop rows are at N = 18 unless the row says N = 10.
@@ -132,7 +147,7 @@ The loop runs at tt and ss took the cycles that the model planned and settled fr
 
 The random jitter estimate at ss is 3.09 ps: the ring stages 2.65 ps, the bias generator 1.19 ps, the second pump 0.86 ps, the first pump 0.61 ps and the dividers 0.04 ps. The ring and its bias generator now run at ten times the current of the stage as first drawn, and the two DC bias lines are filtered in lock, so the estimate meets the 4 ps row at every corner and misses the 3 ps stretch row at ss by 0.09 ps. The loop draws 9.36 mW at tt in acquisition, inside the plan's 12 mW; the same run on the design before the bias filters were added (commit bca66e5) drew 6.61 mW, and the filters' boost copies, which make the difference, stop in lock. The supply jitter follows the measured pushing. The logic bench ran 54 cases with 512 checks and no failure; its step case at ff departs from the Python model by 8.1 % against 5 % and is a listed miss (`doc/control-logic.md`, `signoff/pending`). The planted faults: the up and down mirror slip raises `offset_ps`, the band search with its comparison turned round fails the logic bench, and the second pump's doubled bias mirror cannot be shown to fail `bandwidth_n18`, which already misses at ff without it (`signoff/pending`).
 
-Plots of the tuning curves, of the lock at tt, N = 18, with the model beside it, and of the phase noise by source at ss are in `doc/plots/`, made from that run's logs by `make plots` and `scripts/phase_noise.py`.
+Plots of the tuning curves, of the lock at tt, N = 18, with the model beside it, and of the phase noise by source at ss are in `doc/plots/`, made from that run's logs by `make plots` and `scripts/phase_noise.py`. The plot of each block's supply power in the loop bench's runs is made there by `make plots` from a run with the block figures, which that run predates.
 
 ## Known gaps
 
