@@ -108,10 +108,10 @@ WIRE_NAME ?= sign-off run at 0.30 fF (make wires)
 wires: cells venv
 	@base="$(WIRE_BASE)"; \
 	if [ -z "$$base" ]; then \
-	    signoff run $(CONFIG) -D cwire=0.15f --out build/wires/0.15f; \
+	    signoff run $(CONFIG) --out build/wires/0.15f; \
 	    base=build/wires/0.15f/report.json; \
 	fi; \
-	signoff run $(CONFIG) -D cwire=0.30f --out build/wires/0.30f; \
+	signoff run $(CONFIG) -D wires=-wires2x --out build/wires/0.30f; \
 	$(VENV)/bin/python3 scripts/wire_loads.py "$$base" build/wires/0.30f/report.json \
 	    --base-name "$(WIRE_BASE_NAME)" --name "$(WIRE_NAME)" --output doc/wire-loads.md
 

@@ -131,17 +131,20 @@ foreach part [lsort [glob -nocomplain -directory [file join $root benches] *.tcl
 set bench [lindex $argv 0]
 if {$bench eq "" || [info procs bench_$bench] eq ""} {
     set names [lmap name [lsort [info procs bench_*]] {string range $name 6 end}]
-    puts stderr "usage: quasip.tcl [join $names |] ?cwire=VALUE?"
+    puts stderr "usage: quasip.tcl [join $names |] ?wires=VARIANT?"
     exit 2
 }
 
-# Take the wire load from the command line, as the sign-off configuration's
-# cwire entry gives it
+# Take the wire load from the sign-off configuration's wires entry: empty
+# for 0.15 fF on every net, -wires2x for 0.30 fF
 foreach setting [lrange $argv 1 end] {
-    if {![regexp {^cwire=([0-9.]+(?:e-?[0-9]+)?f)$} $setting -> value]} {
-        puts stderr "quasip.tcl: unknown setting $setting, expected cwire=VALUE in fF such as 0.15f"
-        exit 2
+    switch -- $setting {
+        wires= {set env(QUASIP_CWIRE) 0.15f}
+        wires=-wires2x {set env(QUASIP_CWIRE) 0.30f}
+        default {
+            puts stderr "quasip.tcl: unknown setting $setting, expected wires= or wires=-wires2x"
+            exit 2
+        }
     }
-    set env(QUASIP_CWIRE) $value
 }
 bench_$bench

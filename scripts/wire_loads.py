@@ -17,6 +17,8 @@ TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "
 NO_FIGURE = "no figure"
 NOT_IN_RUN = "not in run"
 CWIRE = re.compile(r"\bcwire=([0-9.]+(?:e-?[0-9]+)?)f\b")
+VARIANT = re.compile(r"\bwires=([^\s'\"]*)")
+VARIANT_LOADS = {"": "0.15", "-wires2x": "0.30"}
 
 
 class WireError(Exception):
@@ -146,6 +148,10 @@ def read_cwire(spec):
             raise WireError(f"{path}: cannot read: {error.strerror}") from None
         for value in CWIRE.findall(command):
             loads.add(number(value, path))
+        for variant in VARIANT.findall(command):
+            if variant not in VARIANT_LOADS:
+                raise WireError(f"{path}: unknown wires variant {variant}")
+            loads.add(number(VARIANT_LOADS[variant], path))
     return loads
 
 

@@ -205,6 +205,16 @@ class PageTest(unittest.TestCase):
         self.assertNotIn("give no cwire", page())
 
 
+    def test_variant_names_the_load(self):
+        print("wire loads: the configuration's wires variant gives the load of each run")
+        with RunCopy("base") as base, RunCopy("doubled") as doubled:
+            set_cwire(base, " cwire=0.15f", " wires=")
+            set_cwire(doubled, " cwire=0.30f", " wires=-wires2x")
+            text = page(base, doubled)
+        expected = page()
+        self.assertEqual(text[text.index("\n|"):], expected[expected.index("\n|"):])
+
+
 class BrokenInputTest(unittest.TestCase):
     def test_swapped_runs_fail(self):
         print("wire loads: the runs given in the wrong order fail")
@@ -216,6 +226,13 @@ class BrokenInputTest(unittest.TestCase):
         with RunCopy("doubled") as run:
             set_cwire(run, " cwire=0.30f", "")
             with self.assertRaisesRegex(wire_loads.WireError, "did not all run with cwire=0.30f"):
+                page(doubled=run)
+
+    def test_unknown_variant_fails(self):
+        print("wire loads: an unknown wires variant fails")
+        with RunCopy("doubled") as run:
+            set_cwire(run, " cwire=0.30f", " wires=-wires3x")
+            with self.assertRaisesRegex(wire_loads.WireError, "unknown wires variant -wires3x"):
                 page(doubled=run)
 
     def test_mixed_cwire_fails(self):

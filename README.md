@@ -43,6 +43,7 @@ The model runs in `build/venv`, which `make venv` fills from the pinned `model/r
 | `make dividers`, `make pumps` | The divider, buffer, pump and detector testbenches at the corners and crossings (not part of CI) |
 | `make jitter-check` | The transient check of the ring's phase-noise estimate at ss, two seeds, written to `doc/results/jitter-check.md` (about an hour, not part of CI) |
 | `make ring-noise SECTION=after` | Each device's share of one ring stage's noise at ss, written to `doc/results/ring-noise.md` (not part of CI) |
+| `make wires` | The whole sign-off run with 0.30 fF in place of 0.15 fF on every net (the configuration's `wires` entry at `-wires2x`, which names the run `quasip-wires2x`), and `doc/wire-loads.md` written from it and a run at 0.15 fF (WIRE_BASE=its report.json, or a run made first) by `scripts/wire_loads.py`; outside CI |
 | `make model-test` | The model's unit tests alone |
 
 Every sign-off run writes its decks and logs under `build/signoff/`.
