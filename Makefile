@@ -8,7 +8,7 @@ VENV := build/venv
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells venv unit model-test signoff test loop vco model push drift dividers pumps plots coldstart logic jitter-check ring-noise ci-time wires clean
+.PHONY: all cells venv unit model-test signoff test loop vco model push drift dividers pumps crossings plots coldstart logic jitter-check ring-noise ci-time wires clean
 
 all: cells venv
 
@@ -153,6 +153,17 @@ pumps: cells
 	done; \
 	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi; \
 	echo "every detector and pump bench ran"
+
+# Each block's shortest bench once at each of the four crossings, three at
+# a time, each in build/crossings/CROSSING/BENCH, then doc/crossings.md (not
+# part of CI). Fails if any run did not run to the end.
+crossings: cells
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@git describe --always --dirty --abbrev=7 > build/crossings/commit
+	@set -o pipefail; status=0; \
+	$(PYTHON) scripts/crossings.py --list | TCLSH=$(TCLSH) xargs -P 3 -L 1 scripts/crossing_run.sh || status=1; \
+	$(PYTHON) scripts/crossings.py build/crossings --output doc/crossings.md || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -79,10 +79,14 @@ proc compliance_offset {setup netlist band common vd tag} {
     return [measure::zero_phase $phases $charges]
 }
 
-# Bench cp_block: first pump currents and offset over the control range
+# Bench cp_block: first pump currents and offset over the control range.
+# Each pulse must move the control its own way at every point, up and dn
+# currents above zero.
 proc bench_cp_block {} {
     global compliance_points
     set setup [corner]
+    set label "[dict get $setup name], [dict get $setup vdd] V, [dict get $setup temp] C"
+    set failures 0
     set netlist [pfdcp_netlist $setup ""]
     set common [common_reference $setup]
     puts stderr [format "cp_block: %s, %.3f V, %s C" [dict get $setup name] [dict get $setup vdd] [dict get $setup temp]]
@@ -101,6 +105,10 @@ proc bench_cp_block {} {
             lappend results [list $band $vd [dict get $currents vd] $up $dn $offset]
             puts stderr [format "cp_block: band %d vd %+.3f V (held %+.4f V at the first pulse): up %.3f uA, dn %.3f uA, offset %+.2f ps" \
                 $band $vd [dict get $currents vd] [expr {$up * 1e6}] [expr {$dn * 1e6}] [expr {$offset * 1e12}]]
+            if {$up <= 0 || $dn <= 0} {
+                puts stderr "cp_block: band $band vd $vd, a pulse does not move the control its own way"
+                incr failures
+            }
         }
     }
 
@@ -122,4 +130,7 @@ proc bench_cp_block {} {
         measure::figure band${band}_up_dn_mismatch_pct [expr {$mismatch * 100}]
         measure::figure band${band}_worst_offset_ps [expr {$offset * 1e12}]
     }
+    puts stderr "cp_block at $label: $failures failures"
+    measure::figure failures $failures
+    if {$failures > 0} {exit 1}
 }

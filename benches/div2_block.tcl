@@ -149,6 +149,8 @@ proc bench_div2_block {} {
     }
     if {$lowest ne ""} {
         puts stderr [format "div2 on the ring at %s: divides from %.3f to %.3f GHz" $label [expr {$lowest / 1e9}] [expr {$highest / 1e9}]]
+        measure::figure ring_low_ghz [expr {$lowest / 1e9}]
+        measure::figure ring_high_ghz [expr {$highest / 1e9}]
     }
 
     # Sweep the driven input at the narrowest and widest ring swing
@@ -184,6 +186,9 @@ proc bench_div2_block {} {
                 }
             }
             puts stderr [format "div2 driven at swing %.2f V: divides at every step from %.2f to %.2f GHz (sweep 1 to 12 GHz)" $swing [expr {$low / 1e9}] [expr {$high / 1e9}]]
+            set millivolts [format %.0f [expr {$swing * 1e3}]]
+            measure::figure driven_low_ghz_${millivolts}mv [expr {$low / 1e9}]
+            measure::figure driven_high_ghz_${millivolts}mv [expr {$high / 1e9}]
         } else {
             puts stderr [format "div2 driven at swing %.2f V: fails inside 2 to 7 GHz" $swing]
             incr failures
@@ -194,8 +199,10 @@ proc bench_div2_block {} {
     foreach mode {apart equal} {
         set result [div2_driven_case $setup 4.5e9 0.25 $mode]
         puts stderr "div2 with inputs held $mode: [dict get $result toggles] output edges"
+        measure::figure held_${mode}_edges [dict get $result toggles]
         if {[dict get $result toggles] > 1} {incr failures}
     }
     puts stderr "div2 block bench at $label: $failures failures"
+    measure::figure failures $failures
     if {$failures > 0} {exit 1}
 }

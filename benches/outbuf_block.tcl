@@ -65,13 +65,19 @@ proc bench_outbuf_block {} {
     set label "[dict get $setup name], [dict get $setup vdd] V, [dict get $setup temp] C"
     puts stderr "outbuf block bench at $label"
     set failures 0
+    set held 0.0
+    set following 0
     foreach swing {0.15 0.35} {
         foreach frequency {2.0e9 4.5e9 7.0e9} {
             set result [outbuf_case $setup $frequency $swing]
+            set held [expr {max($held, [dict get $result held])}]
             if {[dict get $result held] > 0.1 * [dict get $setup vdd]} {incr failures}
-            if {![dict get $result follows]} {incr failures}
+            if {[dict get $result follows]} {incr following} else {incr failures}
         }
     }
     puts stderr "outbuf block bench at $label: $failures failures"
+    measure::figure held_max_v $held
+    measure::figure following_cases $following
+    measure::figure failures $failures
     if {$failures > 0} {exit 1}
 }

@@ -36,17 +36,39 @@ proc pfd_block_run {setup netlist band period tag} {
     return [dict create fraction [expr {($up - $dn) / ($up + $dn)}] pulses $pulses toggles $toggles quiet $quiet]
 }
 
-# Bench pfd_block: frequency detection, chop toggle and disable
+# Bench pfd_block: frequency detection, chop toggle and disable. The net
+# output must take the sign of the frequency error, chop must change at
+# every reset pulse (one edge of slack for a pulse at the window's ends),
+# and the outputs must stay below a tenth of the supply while disabled.
 proc bench_pfd_block {} {
     set setup [corner]
+    set label "[dict get $setup name], [dict get $setup vdd] V, [dict get $setup temp] C"
     dict set setup common [common_reference $setup]
     set netlist [pfdcp_netlist $setup ""]
-    foreach {name period} {slow 5e-9 fast 3.333e-9} {
+    set failures 0
+    foreach {name period sign} {slow 5e-9 1 fast 3.333e-9 -1} {
         set result [pfd_block_run $setup $netlist 4 $period $name]
         puts stderr [format "pfd_block: feedback %s, net up fraction %+.3f, %d reset pulses, %d chop edges, %.3f V while disabled" \
             $name [dict get $result fraction] [dict get $result pulses] [dict get $result toggles] [dict get $result quiet]]
         measure::figure ${name}_net_up_fraction [dict get $result fraction]
         measure::figure ${name}_chop_edges_per_reset [expr {double([dict get $result toggles]) / max(1, [dict get $result pulses])}]
         measure::figure ${name}_disabled_max_v [dict get $result quiet]
+
+        # Check detection, chop and disable
+        if {$sign * [dict get $result fraction] <= 0} {
+            puts stderr "pfd_block: feedback $name, the net output has the wrong sign"
+            incr failures
+        }
+        if {[dict get $result pulses] == 0 || abs([dict get $result toggles] - [dict get $result pulses]) > 1} {
+            puts stderr "pfd_block: feedback $name, chop does not change at every reset pulse"
+            incr failures
+        }
+        if {[dict get $result quiet] > 0.1 * [dict get $setup vdd]} {
+            puts stderr "pfd_block: feedback $name, an output rose while disabled"
+            incr failures
+        }
     }
+    puts stderr "pfd_block at $label: $failures failures"
+    measure::figure failures $failures
+    if {$failures > 0} {exit 1}
 }

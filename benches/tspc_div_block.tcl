@@ -69,13 +69,22 @@ proc tspc_settling {setup name selects states frequency} {
     return $results
 }
 
+# Output periods a counter may take to settle
+set tspc_allowed 3
+
+# Counter's top input frequency
+proc tspc_top_frequency {} {
+    global env
+    return [expr {[info exists env(QUASIP_COUNTER_GHZ)] ? $env(QUASIP_COUNTER_GHZ) * 1e9 : 3.5e9}]
+}
+
 # Bench tspc_div_block: every start state, then the speed sweep
 proc bench_tspc_div_block {} {
-    global env
+    global tspc_allowed
     set setup [corner]
     set label "[dict get $setup name], [dict get $setup vdd] V, [dict get $setup temp] C"
-    set frequency [expr {[info exists env(QUASIP_COUNTER_GHZ)] ? $env(QUASIP_COUNTER_GHZ) * 1e9 : 3.5e9}]
-    set allowed 3
+    set frequency [tspc_top_frequency]
+    set allowed $tspc_allowed
     set failures 0
     puts stderr "tspc_div block bench at $label"
 
@@ -102,7 +111,18 @@ proc bench_tspc_div_block {} {
         }
     }
 
-    # Sweep the clock from state 0, every select in one run
+    incr failures [tspc_sweep $setup $frequency $allowed]
+    puts stderr "tspc_div block bench at $label: $failures failures"
+    measure::figure failures $failures
+    if {$failures > 0} {exit 1}
+}
+
+# Clock sweep from state 0, every select in one run; a select that fails at
+# or below the counter's top frequency is a failure
+proc tspc_sweep {setup frequency allowed} {
+    set failures 0
+    set top 0.0
+    set unbroken 1
     foreach sweep {0.75e9 3.5e9 5.0e9 7.0e9 9.0e9} {
         set results [tspc_settling $setup tspc_speed_[format %.2f [expr {$sweep / 1e9}]] {0 1 2 3 4} {0 0 0 0 0} $sweep]
         set text {}
@@ -110,8 +130,25 @@ proc bench_tspc_div_block {} {
             lappend text [expr {$settled >= 0 && $settled <= $allowed ? "/[expr {5 + $nsel}] ok" : "/[expr {5 + $nsel}] fails"}]
         }
         puts stderr [format "tspc_div at %.2f GHz: %s" [expr {$sweep / 1e9}] [join $text {, }]]
-        if {$sweep <= $frequency && [string match "*fails*" $text]} {incr failures}
+        if {[string match "*fails*" $text]} {
+            set unbroken 0
+            if {$sweep <= $frequency} {incr failures}
+        } elseif {$unbroken} {
+            set top $sweep
+        }
     }
-    puts stderr "tspc_div block bench at $label: $failures failures"
+    measure::figure top_ghz [expr {$top / 1e9}]
+    return $failures
+}
+
+# Bench tspc_div_sweep: the clock sweep alone, the counter's short check
+proc bench_tspc_div_sweep {} {
+    global tspc_allowed
+    set setup [corner]
+    set label "[dict get $setup name], [dict get $setup vdd] V, [dict get $setup temp] C"
+    puts stderr "tspc_div sweep bench at $label"
+    set failures [tspc_sweep $setup [tspc_top_frequency] $tspc_allowed]
+    puts stderr "tspc_div sweep bench at $label: $failures failures"
+    measure::figure failures $failures
     if {$failures > 0} {exit 1}
 }

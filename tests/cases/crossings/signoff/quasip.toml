@@ -1,0 +1,13 @@
+include = "signoff/quasip.limits.toml"
+
+[[spec]]
+name = "band_centre_low"
+figure = "vco.centre_low_ghz"
+max = 2.7
+unit = "GHz"
+corners = ["ff"]
+
+[[spec]]
+name = "lock"
+figure = "loop.locked"
+min = 1

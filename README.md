@@ -41,6 +41,7 @@ The model runs in `build/venv`, which `make venv` fills from the pinned `model/r
 | `make logic` | The control logic's bench (synthesis, 54 cases around the loop model, reset test) through `signoff sim` |
 | `make coldstart` | Cold start and calibration of the logic on the model at every corner and N, written to `doc/results/coldstart.md` |
 | `make dividers`, `make pumps` | The divider, buffer, pump and detector testbenches at the corners and crossings (not part of CI) |
+| `make crossings` | Each block's shortest bench, the oscillator and pfdcp benches among them, at the four crossings of the specification's ranges, three runs at a time, written to `doc/crossings.md` (not part of CI) |
 | `make jitter-check` | The transient check of the ring's phase-noise estimate at ss, two seeds, written to `doc/results/jitter-check.md` (about an hour, not part of CI) |
 | `make ring-noise SECTION=after` | Each device's share of one ring stage's noise at ss, written to `doc/results/ring-noise.md` (not part of CI) |
 | `make model-test` | The model's unit tests alone |
