@@ -19,6 +19,21 @@ cfeedback fb 0 {cscale*1.5f}
     return $deck
 }
 
+# Ring edges from the start up to the divider's first edge. That edge is
+# looked for from the start itself, not 0.1 ns later as the counts are,
+# because above 8 GHz 0.1 ns is most of a ring period and skipping it can
+# drop the first edge and count three ring edges before a working divider.
+proc div2_lead {ring_edges divider_edges start} {
+    set first [lindex [measure::after_time $divider_edges $start] 0]
+    if {$first eq ""} {
+        error "div2_lead: no divider edge after [format %.4g $start] s"
+    }
+    if {$first == $start} {
+        return 0
+    }
+    return [measure::edge_counts $ring_edges [list $start $first]]
+}
+
 # Divide ratio of the ring-driven divider and the buffer's levels
 proc div2_ring_case {setup band vd common nsel} {
     set start 5e-9
@@ -65,7 +80,7 @@ proc div2_ring_case {setup band vd common nsel} {
     set divides [expr {[measure::settled_from $counts 2 0.5] == 0}]
 
     # Fail a divider that stays silent for the first ring periods
-    set lead [measure::edge_counts $ring_edges [list $start [lindex $edges 0]]]
+    set lead [div2_lead $ring_edges [measure::crossings $times [dict get $table v(half)] [expr {$vdd / 2}] rise] $start]
     if {$lead > 2} {set divides 0}
 
     # Check the buffer holds low before enable and toggles after it

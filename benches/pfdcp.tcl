@@ -157,6 +157,44 @@ proc pfdcp_clock {name start delays} {
     return [driven $name "pwl($points)"]
 }
 
+# Run a deck whose filter starts from .ic. Where the operating point fails,
+# ngspice falls back on a transient operating point that drops the .ic, so
+# the filter starts near 0 V and its common mode is still rising when the
+# charges are taken (seed 1204 with ff transistors and capacitors and
+# resistors at +20 %). Such a deck runs again from uic, which starts every
+# other node at 0 V, as they are anyway at the start of the supply ramp.
+proc pfdcp_run {setup name deck vectors} {
+    if {![regexp {\.ic v\(vcp\)=(\S+) v\(vcn\)=(\S+)} $deck -> plus minus]} {
+        error "pfdcp_run: $name sets no initial filter voltages"
+    }
+    set table [run_spice $setup $name $deck $vectors]
+    if {[pfdcp_started $table $plus $minus]} {
+        return $table
+    }
+    puts stderr [format "%s: the filter started at %.4f and %.4f V, not at its initial condition, so it runs again from uic" \
+        $name [lindex [dict get $table v(vcp)] 0] [lindex [dict get $table v(vcn)] 0]]
+    if {![regsub -line {^(\.tran\s.*\S)\s*$} $deck {\1 uic} deck]} {
+        error "pfdcp_run: $name has no .tran line"
+    }
+    set table [run_spice $setup ${name}_uic $deck $vectors]
+    if {![pfdcp_started $table $plus $minus]} {
+        error "pfdcp_run: $name does not start at its initial filter voltages even from uic"
+    }
+    return $table
+}
+
+# Whether both filter nodes start within 1 mV of their initial conditions
+proc pfdcp_started {table plus minus} {
+    foreach vector {v(vcp) v(vcn)} level [list $plus $minus] {
+        set first [lindex [dict get $table $vector] 0]
+        measure::require_numbers "$vector at the start" [list $first $level]
+        if {abs($first - $level) > 1e-3} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # Solver settings of the charge runs. Their cost is in the Newton
 # iterations at the clock edges; against a 20 ps step at 1e-4 these halve it
 # while no seed's offset moves by more than 0.1 ps. A run started at a
@@ -201,7 +239,7 @@ proc pfdcp_charges {setup netlist band phases name common {start_vd ""} {probe 0
         append deck [filter_start $common $start_vd]
     }
     append deck ".tran 2p $stop 0 $pfdcp_step\n"
-    set table [run_spice $setup pfdcp_$name $deck \
+    set table [pfdcp_run $setup pfdcp_$name $deck \
         "v(vcp) v(vcn) i(vfastout) i(vfastdump) i(vslowout) i(vslowdump)"]
     if {$probe} {
         return [dict create held [measure::value_at [dict get $table time] [filter_difference $table] $release]]
@@ -274,7 +312,7 @@ proc pump_currents {setup band {common ""}} {
     append deck "rdn dn 0 1k\nrdnb dnb vdd 1k\nrchop chop vdd 1k\nrchopb chopb 0 1k\n"
     append deck [pfdcp_preset 7e-9]
     append deck ".ic v(vcp)=$common v(vcn)=$common\n.tran 2p 9.4n 0 20p\n"
-    set table [run_spice $setup pfdcp_currents_b$band $deck \
+    set table [pfdcp_run $setup pfdcp_currents_b$band $deck \
         "v(vcp) v(vcn) i(vfastout) i(vfastdump) i(vslowout) i(vslowdump)"]
 
     # Compare the up window with the idle window before it

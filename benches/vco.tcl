@@ -294,12 +294,21 @@ proc vco_point {setup band vd {common 0.457} {pump idle}} {
         return [dict get $vco_point_cache $key]
     }
     set name vco_b${band}_[format %+.3f $vd][expr {$pump eq "idle" ? "" : "_$pump"}]
-    set table [vco_run $setup $name $band $vd $common [expr {$vco_steady_settle + 2e-9}] "" $pump]
-    set times [dict get $table time]
-    set plus [dict get $table v(ph0p)]
-    set minus [dict get $table v(ph0n)]
-    set difference {}
-    foreach p $plus m $minus {lappend difference [expr {$p - $m}]}
+
+    # Measure over 2 ns, or over 4 ns where the ring gives fewer than three
+    # rising edges in 2 ns, as band 0 at Vd = -0.12 V does at 1.1 GHz with
+    # ff transistors and capacitors and resistors at +20 %
+    foreach window {2e-9 4e-9} suffix {"" _long} {
+        set table [vco_run $setup $name$suffix $band $vd $common [expr {$vco_steady_settle + $window}] "" $pump]
+        set times [dict get $table time]
+        set plus [dict get $table v(ph0p)]
+        set minus [dict get $table v(ph0n)]
+        set difference {}
+        foreach p $plus m $minus {lappend difference [expr {$p - $m}]}
+        set rises [measure::after_time [measure::crossings $times $difference 0.0 rise] $vco_steady_settle]
+        if {[llength $rises] >= 3} break
+        puts stderr "$name: [llength $rises] rising edges in [expr {$window * 1e9}] ns, so the point runs for longer"
+    }
     set frequency [vco_frequency $name $times $difference $vco_steady_settle]
     set swing [measure::swing $times $plus $minus $vco_steady_settle]
     set reference [lindex [dict get $table v(vcmref)] end]

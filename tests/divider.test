@@ -6,6 +6,7 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. tcl]
 package require quasip::measure 1.0
+source [file join $here .. benches div2_block.tcl]
 
 # Output edges of a clock divided by a ratio
 proc divided_edges {ratio period count} {
@@ -125,5 +126,29 @@ test divider-3.4 {a garbled level is refused} -body {
 test divider-3.5 {unequal lengths are refused} -body {
     measure::level_range {0 1 2} {0.5 0.6} 0 2
 } -returnCodes error -match glob -result "*2 values*"
+
+puts "ring edges before the divider's first edge"
+
+# Ring and divider edges of the ring-driven divider at band 7, Vd = +0.12 V,
+# ff transistors, 125 C and 0.665 V (8.44 GHz), in ns
+set ring_edges {5.09379 5.21233 5.33087 5.44942 5.56797 5.68650 5.80504}
+set divider_edges {5.19311 5.43035 5.66724}
+
+test divider-2.1 {a divider edge one ring period after the start gives a lead of 1} -body {
+    div2_lead $ring_edges $divider_edges 5.09379
+} -result 1
+
+test divider-2.2 {a divider edge 0.1 ns after the start is not skipped} -body {
+    list [div2_lead $ring_edges $divider_edges 5.09379] \
+        [div2_lead $ring_edges [measure::after_time $divider_edges [expr {5.09379 + 0.1}]] 5.09379]
+} -result {1 3}
+
+test divider-2.3 {a divider silent for four ring periods gives a lead of 4} -body {
+    div2_lead $ring_edges {5.56797 5.80504} 5.09379
+} -result 4
+
+test divider-2.4 {a divider with no edge after the start fails} -body {
+    div2_lead $ring_edges {4.9 5.0} 5.09379
+} -returnCodes error -match glob -result {*no divider edge after*}
 
 cleanupTests

@@ -34,4 +34,32 @@ test pfdcp-1.6 {a garbled end fails} -body {
     pfdcp_range_offset {-23.2e-12 nan}
 } -returnCodes error -match glob -result {*not a finite number*}
 
+puts "filter start from its initial condition"
+
+test pfdcp-2.1 {a filter at its initial voltages has started} -body {
+    pfdcp_started [dict create time {0 1e-12} v(vcp) {0.4928 0.4929} v(vcn) {0.4928 0.4927}] 0.4928 0.4928
+} -result 1
+
+test pfdcp-2.2 {a filter near 0 V after a failed operating point has not started} -body {
+    pfdcp_started [dict create time {0 1e-12} v(vcp) {0.0030 0.0031} v(vcn) {0.0030 0.0031}] 0.4928 0.4928
+} -result 0
+
+test pfdcp-2.3 {each side is held to its own level, so swapped sides fail} -body {
+    list [pfdcp_started [dict create v(vcp) {0.5528} v(vcn) {0.4328}] 0.5528 0.4328] \
+        [pfdcp_started [dict create v(vcp) {0.4328} v(vcn) {0.5528}] 0.5528 0.4328]
+} -result {1 0}
+
+test pfdcp-2.4 {one side 2 mV off fails, 0.5 mV off passes} -body {
+    list [pfdcp_started [dict create v(vcp) {0.4948} v(vcn) {0.4928}] 0.4928 0.4928] \
+        [pfdcp_started [dict create v(vcp) {0.4928} v(vcn) {0.4933}] 0.4928 0.4928]
+} -result {0 1}
+
+test pfdcp-2.5 {a garbled start fails} -body {
+    pfdcp_started [dict create v(vcp) {nan} v(vcn) {0.4928}] 0.4928 0.4928
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test pfdcp-2.6 {a table without the filter nodes fails} -body {
+    pfdcp_started [dict create time {0}] 0.4928 0.4928
+} -returnCodes error -match glob -result {*v(vcp)*}
+
 cleanupTests
