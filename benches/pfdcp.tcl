@@ -173,14 +173,19 @@ proc pfdcp_run {setup name deck vectors} {
     }
     puts stderr [format "%s: the filter started at %.4f and %.4f V, not at its initial condition, so it runs again from uic" \
         $name [lindex [dict get $table v(vcp)] 0] [lindex [dict get $table v(vcn)] 0]]
-    if {![regsub -line {^(\.tran\s.*\S)\s*$} $deck {\1 uic} deck]} {
-        error "pfdcp_run: $name has no .tran line"
-    }
-    set table [run_spice $setup ${name}_uic $deck $vectors]
+    set table [run_spice $setup ${name}_uic [pfdcp_uic_deck $deck] $vectors]
     if {![pfdcp_started $table $plus $minus]} {
         error "pfdcp_run: $name does not start at its initial filter voltages even from uic"
     }
     return $table
+}
+
+# The deck with uic on its .tran line
+proc pfdcp_uic_deck {deck} {
+    if {[regsub -all -line {^(\.tran[ \t].*[^ \t])[ \t]*$} $deck {\1 uic} deck] != 1} {
+        error "pfdcp_uic_deck: the deck needs exactly one .tran line"
+    }
+    return $deck
 }
 
 # Whether both filter nodes start within 1 mV of their initial conditions

@@ -62,4 +62,16 @@ test pfdcp-2.6 {a table without the filter nodes fails} -body {
     pfdcp_started [dict create time {0}] 0.4928 0.4928
 } -returnCodes error -match glob -result {*v(vcp)*}
 
+test pfdcp-2.7 {uic goes on the .tran line, and the lines after it stay} -body {
+    pfdcp_uic_deck "* title\n.ic v(vcp)=0.49 v(vcn)=0.49\n.tran 2p 30n 0 100p\n.control\nrun\n.endc\n"
+} -result "* title\n.ic v(vcp)=0.49 v(vcn)=0.49\n.tran 2p 30n 0 100p uic\n.control\nrun\n.endc\n"
+
+test pfdcp-2.8 {trailing blanks on the .tran line are dropped} -body {
+    pfdcp_uic_deck ".tran 2p 30n 0 100p  \n.end\n"
+} -result ".tran 2p 30n 0 100p uic\n.end\n"
+
+test pfdcp-2.9 {a deck without a .tran line fails} -body {
+    pfdcp_uic_deck "* title\n.op\n"
+} -returnCodes error -match glob -result {*exactly one .tran line*}
+
 cleanupTests

@@ -15,4 +15,4 @@ The first `make crossings` run (commit a0b3904, schematic) stopped or failed thr
 ## One mismatch seed started with the filter at 0 V
 **What failed.** At ff_rc_high seed 1204 of `pfdcp` gave an offset of +428 ps, while the other 29 seeds stayed within 21 ps, so offset_ps read 249.7 ps.
 **Cause.** The operating point of that seed's deck failed (gmin and source stepping), and ngspice fell back on a transient operating point, which drops the `.ic` of the filter nodes. The filter then started at 3 mV in place of the common-mode reference of 0.493 V, and its common mode was still at 0.2 V when the charges were taken.
-**Fix.** `pfdcp_run` checks that both filter nodes start within 1 mV of their `.ic` and otherwise runs the deck again from `uic`, which starts every other node at 0 V, as it is anyway at the start of the supply ramp. From `uic` the same seed starts at 0.4928 V and its common mode stays within 0.2 mV of it. The pfdcp bench's charge runs and pump current runs go through `pfdcp_run`.
+**Fix.** `pfdcp_run` checks that both filter nodes start within 1 mV of their `.ic` and otherwise runs the deck again from `uic`, which starts every other node at 0 V, as it is anyway at the start of the supply ramp. From `uic` the same seed starts at 0.4928 V, its common mode stays within 0.2 mV of it, and its offset is +2.7 ps. The pfdcp bench's charge runs and pump current runs go through `pfdcp_run`.
