@@ -27,7 +27,10 @@ Plan review
        first ss and ff runs. The ring is biased from a beta multiplier, so its
        spread over corners is measured, not assumed.
      - ``vco`` bench rows ``output_low``, ``output_high`` and ``band_overlap`` at
-       tt, ss and ff. The crossing runs are not done yet.
+       tt, ss and ff, and at the four crossings (``make crossings``,
+       ``doc/crossings.md``), where the range stays covered but the outer
+       bands' centres miss their rows
+       (``doc/notes/band-centre-hot-fast-passives.md``).
    * - R2
      - A three-step search against a count of 64 can stop in a band whose reach
        ends below the target (2.5 GHz in band 0 at tt), with no failure raised.

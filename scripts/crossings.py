@@ -311,7 +311,8 @@ def render(commit, crossings, corners, rows, benches, results):
              f"Each block's shortest testbench was run once at each crossing below by `make crossings` on commit "
              f"{name}{state}. Every figure comes from the schematic: the exported leaves with 0.15 fF on every net, "
              f"simulated in ngspice with the kit's BSIM-CMG models. The runs that wrote a log took "
-             f"{cpu / 60:.1f} CPU-minutes in all. The loop bench is not a block bench and was not run at the "
+             f"{cpu / 60:.1f} CPU-minutes in all, and each run's log and decks are in "
+             f"`build/crossings/CROSSING/BENCH`. The loop bench is not a block bench and was not run at the "
              f"crossings.", "",
              "| Crossing | Transistors | Supply (V) | Temperature (C) | C scale | R scale |",
              "|---|---|---|---|---|---|"]
@@ -337,9 +338,10 @@ def render(commit, crossings, corners, rows, benches, results):
     if restricted:
         lines += ["", "## Rows judged at some corners only", "",
                   "Rows of the specification are held to their limits at every crossing, except a row that the "
-                  "sign-off configuration judges at some corners only. A band's centre at a fixed code goes as "
-                  "1/(R C), so such a row is judged at the crossings whose resistors and capacitors are scaled as "
-                  "at its corners, and its figure is shown without a verdict elsewhere.", "",
+                  "sign-off configuration judges at some corners only. The stage delay goes as R C / k for band "
+                  "code k, so the passives more than the transistors decide where a band's centre lies. Such a "
+                  "row is therefore judged at the crossings whose resistors and capacitors are scaled as at its "
+                  "corners, and its figure is shown without a verdict elsewhere.", "",
                   "| Row | Corners in the configuration | Judged at |", "|---|---|---|"]
         for row in restricted:
             judged = [crossing["name"] for crossing in crossings if judged_at(row, crossing, corners)]

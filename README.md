@@ -139,4 +139,6 @@ Plots of the tuning curves, of the lock at tt, N = 18, with the model beside it,
 
 Rows that are not met and parts that are not built stand in `signoff/pending` with their figures and reasons, and `make test` prints that list. The supply pushing is still missed after three recorded attempts, though the scaled ring with its filters moved it from 0.50, 1.01 and 0.24 %/% (clean-clone run of commit c731691) to 0.38, 0.54 and 0.26 %/% (this run) at tt, ss and ff, schematic, push bench. With the ring scaled ten times and its bands re-centred, the lock points at ff sit where the tuning curves bend most: 2.5 GHz locks in the flat lower part of band 3 and 4.5 GHz near the steep middle of band 6, so the model's bandwidth at ff (model fed by the schematic, this run) falls just below 6.25 MHz at N = 10 and rises above 12.5 MHz at N = 18, and the N = 10 peaking exceeds 1.5 dB there. That is the position-in-band spread of the review's finding R39, which the loop's damping work takes up next, and those rows, with the planted second-pump fault whose row they share, stand in the pending list. The redesigned ring stage also drifts far more over temperature at a fixed band than the older stage did (29.6 % at band 0 against 7.3 %, schematic, `make drift` on commit 3c73afd against the older stage's record in `doc/notes/ring-temperature-drift.md`), for a reason not yet found.
 
+At the four crossings of the specification's ranges every block works and the output range stays covered (schematic, `make crossings` on commit dfb1be8, `doc/crossings.md`), but four rows miss. The outer bands' centres miss where the passives are set against the transistors: band 0 sits at 3.172 GHz at ss with fast passives and band 7 at 3.755 GHz at ff with slow passives, so the band search would fail for 2.5 GHz and 4.5 GHz there (`doc/notes/band-centre-hot-fast-passives.md`). The pumps' static_phase_mismatch reaches 36.7 and 27.0 ps at the two cold crossings with slow passives (`doc/notes/pump-offset-spread-cold.md`), and static_phase_range misses at every crossing, as it does at tt and ss. The loop bench was not run at the crossings.
+
 At ff the model needs 60 cycles from the lock point at N = 18, so the bench makes one whole transistor run of 60 cycles there. No row judges N = 10 at ff, and the sign-off run does not make it; a `signoff sim` of the loop bench at ff does, and there the model needs 91 cycles, so the settling run, whose oscillator and dividers are behavioural, and ten transistor cycles serve. The bias filters' step into LOCKED is not simulated at transistor level, the redesigned ring stage drifts 29.6 % over temperature at band 0 (schematic, `make drift` on commit 3c73afd) for a reason not yet found, and the whole CI takes more CPU time than a 2-core machine finishes within its limit (`signoff/pending`). The transistor loop starts at its lock point in the state that the sequencer leaves, and the cold start from zero control runs on the model only. The pump's chopped sources make the static phase offset move with the control voltage, the steering pair's gm spreads widely over corners, so the loop settles slowly at ss, and the duty-cycle sensor and the logic's flow are not built yet. Resistors and capacitors are ideal, because the kit has neither, and carry the specification's 20 % spread through `rscale` and `cscale`.
