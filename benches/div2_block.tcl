@@ -19,6 +19,21 @@ cfeedback fb 0 {cscale*1.5f}
     return $deck
 }
 
+# Ring edges from the start up to the divider's first edge. That edge is
+# looked for from the start itself, not 0.1 ns later as the counts are,
+# because above 8 GHz 0.1 ns is most of a ring period and skipping it can
+# drop the first edge and count three ring edges before a working divider.
+proc div2_lead {ring_edges divider_edges start} {
+    set first [lindex [measure::after_time $divider_edges $start] 0]
+    if {$first eq ""} {
+        error "div2_lead: no divider edge after [format %.4g $start] s"
+    }
+    if {$first == $start} {
+        return 0
+    }
+    return [measure::edge_counts $ring_edges [list $start $first]]
+}
+
 # Divide ratio of the ring-driven divider and the buffer's levels
 proc div2_ring_case {setup band vd common nsel} {
     set start 5e-9
@@ -65,7 +80,7 @@ proc div2_ring_case {setup band vd common nsel} {
     set divides [expr {[measure::settled_from $counts 2 0.5] == 0}]
 
     # Fail a divider that stays silent for the first ring periods
-    set lead [measure::edge_counts $ring_edges [list $start [lindex $edges 0]]]
+    set lead [div2_lead $ring_edges [measure::crossings $times [dict get $table v(half)] [expr {$vdd / 2}] rise] $start]
     if {$lead > 2} {set divides 0}
 
     # Check the buffer holds low before enable and toggles after it
@@ -149,6 +164,8 @@ proc bench_div2_block {} {
     }
     if {$lowest ne ""} {
         puts stderr [format "div2 on the ring at %s: divides from %.3f to %.3f GHz" $label [expr {$lowest / 1e9}] [expr {$highest / 1e9}]]
+        measure::figure ring_low_ghz [expr {$lowest / 1e9}]
+        measure::figure ring_high_ghz [expr {$highest / 1e9}]
     }
 
     # Sweep the driven input at the narrowest and widest ring swing
@@ -184,6 +201,9 @@ proc bench_div2_block {} {
                 }
             }
             puts stderr [format "div2 driven at swing %.2f V: divides at every step from %.2f to %.2f GHz (sweep 1 to 12 GHz)" $swing [expr {$low / 1e9}] [expr {$high / 1e9}]]
+            set millivolts [format %.0f [expr {$swing * 1e3}]]
+            measure::figure driven_low_ghz_${millivolts}mv [expr {$low / 1e9}]
+            measure::figure driven_high_ghz_${millivolts}mv [expr {$high / 1e9}]
         } else {
             puts stderr [format "div2 driven at swing %.2f V: fails inside 2 to 7 GHz" $swing]
             incr failures
@@ -194,8 +214,10 @@ proc bench_div2_block {} {
     foreach mode {apart equal} {
         set result [div2_driven_case $setup 4.5e9 0.25 $mode]
         puts stderr "div2 with inputs held $mode: [dict get $result toggles] output edges"
+        measure::figure held_${mode}_edges [dict get $result toggles]
         if {[dict get $result toggles] > 1} {incr failures}
     }
     puts stderr "div2 block bench at $label: $failures failures"
+    measure::figure failures $failures
     if {$failures > 0} {exit 1}
 }

@@ -41,6 +41,7 @@ The model runs in `build/venv`, which `make venv` fills from the pinned `model/r
 | `make logic` | The control logic's bench (synthesis, 54 cases around the loop model, reset test) through `signoff sim` |
 | `make coldstart` | Cold start and calibration of the logic on the model at every corner and N, written to `doc/results/coldstart.md` |
 | `make dividers`, `make pumps` | The divider, buffer, pump and detector testbenches at the corners and crossings (not part of CI) |
+| `make crossings` | Each block's shortest bench, the oscillator and pfdcp benches among them, at the four crossings of the specification's ranges, three runs at a time, written to `doc/crossings.md` (not part of CI) |
 | `make jitter-check` | The transient check of the ring's phase-noise estimate at ss, two seeds, written to `doc/results/jitter-check.md` (about an hour, not part of CI) |
 | `make ring-noise SECTION=after` | Each device's share of one ring stage's noise at ss, written to `doc/results/ring-noise.md` (not part of CI) |
 | `make wires` | The whole sign-off run with 0.30 fF in place of 0.15 fF on every net (the configuration's `wires` entry at `-wires2x`, which names the run `quasip-wires2x`), and `doc/wire-loads.md` written from it and a run at 0.15 fF (WIRE_BASE=its report.json, or a run made first) by `scripts/wire_loads.py`; outside CI |
@@ -158,3 +159,7 @@ Plots of the tuning curves, of the lock at tt, N = 18, with the model beside it,
 Rows that are not met and parts that are not built stand in `signoff/pending` with their figures and reasons, and `make test` prints that list. The supply pushing misses at ss (0.344 %/% against 0.2, schematic, push bench, the run above) after three recorded attempts. The pump's chopped sources make the nominal static phase offset move with the control voltage, so `static_phase_range` misses at tt and ss (22.5 and 48.4 ps against 20, schematic, pfdcp bench). The damping spreads from 0.95 to 2.05 over the corners and N (model fed by the schematic), so the loop is overdamped at ss and settles a 100 ps step in more cycles than the plan's aim at tt and ss; four recorded attempts leave it (`doc/notes/damping-over-corners.md`). The redesigned ring stage drifts 29.6 % over temperature at band 0 at a fixed band and zero control (schematic, `make drift` on commit 3c73afd) for a reason not yet found.
 
 The loop runs at tt, N = 10 and 18, and at ff need more than the 46 cycles (17 CPU-minutes) of the plan, because the model's slow real pole leaves a tail that the window must see settle (`doc/notes/loop-run-time.md`). The bias filters' step into LOCKED is not simulated at transistor level. The transistor loop starts at its lock point in the state that the sequencer leaves, and the cold start from zero control runs on the model only (`doc/results/coldstart.md`). At ff the model refuses the jitter estimate's inputs, so no jitter figure is printed there. The duty-cycle sensor and the logic's flow are not built yet. Resistors and capacitors are ideal, because the kit has neither, and carry the specification's 20 % spread through `rscale` and `cscale`.
+
+At the four crossings of the specification's ranges every block works and the output range stays covered (schematic, `make crossings` on commit dfb1be8, `doc/crossings.md`), but four rows miss. The outer bands' centres miss where the passives are set against the transistors: band 0 sits at 3.172 GHz at ss with fast passives and band 7 at 3.755 GHz at ff with slow passives, so the band search would fail for 2.5 GHz and 4.5 GHz there (`doc/notes/band-centre-hot-fast-passives.md`). The pumps' static_phase_mismatch reaches 36.7 and 27.0 ps at the two cold crossings with slow passives (`doc/notes/pump-offset-spread-cold.md`), and static_phase_range misses at every crossing, as it does at tt and ss. The loop bench was not run at the crossings.
+
+With 0.30 fF in place of 0.15 fF on every net (schematic, sign-off run of commit ed49daa against the CI run of commit 6e85e41, `doc/wire-loads.md`), the ring slows by about 1 % and most rows move by a few percent of their limit, but five rows fail that pass at 0.15 fF. The pump's chopped sources move more charge, so `static_phase_mismatch` reaches 20.5 ps at tt and the offset range grows by about two thirds. The loop at ss ends its planned run still drifting (1.56 ps over the window) and departs from the model by 27.8 %. At ss the slower ring makes the band search choose band 1 for 2.5 GHz, where the bandwidth at N = 10 is 6.08 MHz, and the model refuses the jitter estimate's line gains at ss. These misses stand in `signoff/pending` under the run's name, `quasip-wires2x`.
