@@ -115,7 +115,7 @@ The tap dummies have only a `vss` pin. The ring stages charge their gates, so th
 
 ## Results
 
-Results are in the table below, from one clean-clone `signoff run` (`make test`, through `.ci/run`) of commit 6e85e41, whose circuits and logic are the ones committed here, at tt (0.70 V, 25 C), ss (0.665 V, 125 C, capacitors and resistors +20 %) and ff (0.735 V, -40 C, capacitors and resistors -20 %). "Schematic" figures come from the exported leaves simulated in ngspice, "model" figures from the phase-domain model fed with schematic measurements at the same corner, and "estimate" marks the jitter figures, which come from the model with device noise from `.noise` and the ring's impulse sensitivity from a transient. Loop rows are at N = 18 unless the row says N = 10.
+Results are in the table below, from one clean-clone `signoff run` (`make test`, through `.ci/run`) of commit 56c8869, whose circuits and logic are the ones committed here, at tt (0.70 V, 25 C), ss (0.665 V, 125 C, capacitors and resistors +20 %) and ff (0.735 V, -40 C, capacitors and resistors -20 %). "Schematic" figures come from the exported leaves simulated in ngspice, "model" figures from the phase-domain model fed with schematic measurements at the same corner, and "estimate" marks the jitter figures, which come from the model with device noise from `.noise` and the ring's impulse sensitivity from a transient. Loop rows are at N = 18 unless the row says N = 10.
 
 | Row | Limit | tt | ss | ff | Source, bench | Status |
 |---|---|---|---|---|---|---|
@@ -136,9 +136,9 @@ Results are in the table below, from one clean-clone `signoff run` (`make test`,
 | peaking_n18 | at most 1.5 dB | 0.84 | 0.51 | 1.32 | model, model | met |
 | lock_typical, N = 10 | locked | 1 | | | schematic, loop | met |
 | lock_typical and lock, N = 18 | locked | 1 | 1 | 1 | schematic, loop | met |
-| static_phase | at most 20 ps | +1.45 (N = 10: +0.25) | -6.65 | +2.81 | schematic, loop | met |
+| static_phase | at most 20 ps | +1.60 (N = 10: +0.10) | -6.66 | +2.91 | schematic, loop | met |
 | power, in acquisition with the bias filters bypassed | at most 20 mW | 9.62 (N = 10: 6.36) | 7.36 | 13.12 | schematic, loop | met |
-| model_agreement | at most 20 % | 7.0 (N = 10: 6.3) | 19.5 | 10.0 | schematic and model, loop | met |
+| model_agreement | at most 20 % | 8.0 (N = 10: 6.0) | 19.6 | 10.3 | schematic and model, loop | met |
 | random_jitter, rms, 10 kHz to 100 MHz | at most 4 ps at ss | 2.92 | 3.02 | no figure | estimate, model | met |
 | random_jitter_stretch | at most 3 ps | 2.92 | 3.02 | no figure | estimate, model | missed at ss by 0.02 ps (stretch) |
 | supply_jitter_stretch, peak to peak | at most 4 ps | 3.13 | 9.02 | no figure | estimate from schematic pushing, model | missed at ss (stretch) |
@@ -146,13 +146,21 @@ Results are in the table below, from one clean-clone `signoff run` (`make test`,
 | logic_reset (unknown output bits) | 0 | 0 | | | Icarus, logic | met |
 | duty_monitor and flow rows | | | | | | not built (pending) |
 
-The damping of the model over the corners is 1.29, 2.05 and 0.95 at N = 10 and 1.31, 1.76 and 0.99 at N = 18 (tt, ss, ff, model fed by the schematic, same run), so the loop is overdamped at ss against the plan's window of 0.95 to 1.6 (`doc/model.md`, Damping over the corners). Every loop run took its band from the control logic's search, started 30 ps beyond the pumps' static offset, ran acquisition with the bias filters bypassed, as the logic leaves them until it claims lock, and ran for the cycles that the model planned for a window drifting at most 0.4 ps: 100 cycles at tt, N = 10 (spread 0.26 ps, drift +0.09 ps over the last 20 cycles), 88 at tt, N = 18 (0.65, +0.47), 39 at ss (1.07, +0.99) and 73 at ff (0.74, -0.27). The common mode of the filter settles 282 ns (tt), 723 ns (ss) and 94 ns (ff) after power-up in the pfdcp bench, inside the sequencer's wait of 1024 ns.
+The damping of the model over the corners is 1.29, 2.05 and 0.95 at N = 10 and 1.31, 1.76 and 0.99 at N = 18 (tt, ss, ff, model fed by the schematic, same run), so the loop is overdamped at ss against the plan's window of 0.95 to 1.6 (`doc/model.md`, Damping over the corners). Every loop run took its band from the control logic's search, started 30 ps beyond the pumps' static offset, ran acquisition with the bias filters bypassed, as the logic leaves them until it claims lock, and ran for the cycles that the model planned for a window drifting at most 0.4 ps: 100 cycles at tt, N = 10 (spread 0.73 ps, drift +0.61 ps over the last 20 cycles), 86 at tt, N = 18 (0.36, +0.16), 39 at ss (1.04, +0.99) and 74 at ff (0.58, +0.16). The common mode of the filter settles 282 ns (tt), 723 ns (ss) and 94 ns (ff) after power-up in the pfdcp bench, inside the sequencer's wait of 1024 ns.
 
 The random jitter estimate at ss is 3.02 ps: the ring stages 2.46 ps, the bias generator 1.41 ps, the second pump 0.83 ps, the first pump 0.62 ps and the dividers 0.04 ps. At ff the model refuses the line gains of the jitter estimate (one bias line's frequency gain differs by 12.6 % above and below its level), so the model bench prints no jitter figure there and the two stretch rows are not measured at ff (`signoff/pending`, jitter_estimate_ff). The supply jitter follows the measured pushing. The logic bench ran 54 cases with 512 checks and no failure; its step case at ff departs from the Python model by 5.06 % against 5 % and is a listed miss (`doc/control-logic.md`, `signoff/pending`). The three planted faults are caught: the up and down mirror slip raises the pfdcp bench's offset, the band search with its comparison turned round fails the logic bench, and the second pump's doubled bias mirror moves the model's bandwidth rows out of their window.
 
-The whole CI took 2229 s on 8 cores and 162.7 CPU-minutes by its `times` line, inside the 180 of a 2-core machine (`doc/results/ci-time.md`).
+The whole CI took 2572 s on 8 cores and 174.0 CPU-minutes by its `times` line, inside the 180 of a 2-core machine (`doc/results/ci-time.md`). Other simulations shared the machine during that run; the same benches took 162.7 CPU-minutes in the clean-clone run of commit 6e85e41 on a quieter machine, so the margin to 180 is thin.
 
-Plots of the tuning curves, of the lock at tt, N = 18, with the model beside it, and of the phase noise by source at ss are in `doc/plots/`, made from that run's logs by `make plots` and `scripts/phase_noise.py`. The plot of each block's supply power in the loop bench's runs is made there by `make plots` from a run with the block figures, which that run predates.
+Plots of the tuning curves, of the lock at tt, N = 18, with the model beside it, of the power by block in each loop run and of the phase noise by source at ss are in `doc/plots/`, made from that run's logs by `make plots` and `scripts/phase_noise.py`.
+
+![Tuning curves](doc/plots/tuning.png)
+
+![Lock at tt, N = 18](doc/plots/lock_tt_n18.png)
+
+![Power by block](doc/plots/power_by_block.png)
+
+![Phase noise by source at ss](doc/plots/phase_noise_ss.png)
 
 ## Known gaps
 
