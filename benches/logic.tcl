@@ -10,7 +10,7 @@ proc harmless_warnings {} {
 
 proc logic_sources {} {
     global root
-    set names {fb_counter gray_sync band_search lock_detect sequencer quasip_ctrl}
+    set names {fb_counter gray_sync band_search lock_detect sequencer duty_sar quasip_ctrl}
     return [lmap name $names {file join $root rtl $name.sv}]
 }
 
@@ -97,6 +97,18 @@ proc logic_cases {} {
     foreach name {railed coincident slip fixed dead restart recal force registers} {
         lappend cases [list $name +case=$name +corner=0 +n=18]
     }
+
+    # Duty-cycle readings: codes that set and clear every bit, then offsets
+    foreach code {0 1 42 63 64 85 126 127} {
+        lappend cases [list duty_d$code +case=duty +corner=0 +n=18 +duty=$code +offset=0]
+    }
+    foreach {offset code} {3 85 -5 42 3 124 -5 5} {
+        set label [expr {$offset < 0 ? "m[expr {-$offset}]" : "p$offset"}]
+        lappend cases [list offset_${label}_d$code +case=duty +corner=0 +n=18 +duty=$code +offset=$offset]
+    }
+    lappend cases [list duty_after_lock +case=duty_after_lock +corner=0 +n=18 +duty=85 +offset=0]
+    lappend cases [list duty_restart +case=duty_restart +corner=0 +n=18 +duty=85 +offset=3]
+    lappend cases [list duty_slip +case=duty_slip +corner=0 +n=18 +duty=42 +offset=-5]
     return $cases
 }
 

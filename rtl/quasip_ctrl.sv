@@ -21,7 +21,8 @@ module quasip_ctrl #(
     output logic [2:0] band,
     output logic [2:0] nsel,
 
-    // To the duty-cycle sensor
+    // Duty-cycle sensor
+    input  logic       result,
     output logic       swap,
     output logic       sample,
     output logic [6:0] code
@@ -51,6 +52,10 @@ module quasip_ctrl #(
     logic             timeout;
     logic [2:0]       state;
     logic             fail;
+    logic             duty_run;
+    logic [7:0]       duty;
+    logic [7:0]       duty_offset;
+    logic             duty_ready;
 
     // Registers
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -79,9 +84,9 @@ module quasip_ctrl #(
         case (addr)
             CTRL:        rdata = {1'b0, auto_recal, band_force, nsel, 1'b0, run};
             BAND:        rdata = {2'b0, band, band_set};
-            STATUS:      rdata = {2'b0, state, fail, state == 3'd2, state == 3'd4};
-            DUTY:        rdata = '0;
-            DUTY_OFFSET: rdata = '0;
+            STATUS:      rdata = {1'b0, duty_ready, state, fail, state == 3'd2, state == 3'd4};
+            DUTY:        rdata = duty;
+            DUTY_OFFSET: rdata = duty_offset;
             default:     rdata = '0;
         endcase
     end
@@ -102,12 +107,13 @@ module quasip_ctrl #(
     sequencer #(.WAIT(WAIT)) control (
         .clk(ref_clk), .rst_n, .run, .restart, .band_force, .band_set, .auto_recal,
         .search_band, .search_busy, .search_done, .locked, .lost, .timeout,
-        .search_start, .lock_run, .enable, .preset, .bias_preset, .band, .state, .fail
+        .search_start, .lock_run, .duty_run, .enable, .preset, .bias_preset, .band, .state, .fail
     );
 
-    // The duty-cycle sensor is not built; hold its inputs idle
-    assign swap   = 1'b0;
-    assign sample = 1'b0;
-    assign code   = '0;
+    // Duty-cycle reading in every lock
+    duty_sar reader (
+        .clk(ref_clk), .rst_n, .run(duty_run), .result, .swap, .sample, .code,
+        .duty, .offset(duty_offset), .ready(duty_ready)
+    );
 
 endmodule

@@ -18,6 +18,7 @@ module sequencer #(
     input  logic       timeout,
     output logic       search_start,
     output logic       lock_run,
+    output logic       duty_run,
     output logic       enable,
     output logic       preset,
     output logic       bias_preset,
@@ -131,6 +132,7 @@ module sequencer #(
         // change see the lines settle within nanoseconds
         bias_preset = current != LOCKED;
         lock_run = enable;
+        duty_run = current == LOCKED;
         band     = current == SEARCHING ? search_band : kept;
     end
 

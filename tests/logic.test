@@ -57,6 +57,6 @@ test logic-1.9 {every case has a name and a case plusarg} -body {
         if {[llength $case] < 2 || ![string match +case=* [lindex $case 1]]} {incr bad}
     }
     list [llength [logic_cases]] $bad
-} -result {54 0}
+} -result {69 0}
 
 cleanupTests

@@ -1,7 +1,8 @@
 // Logic bench: the control logic around the loop model
 //
 // One case a run, chosen by +case=NAME with +corner=0|1|2 (tt, ss, ff),
-// +n=N and +pair=B. Every check prints one line, "check CASE NAME pass|fail
+// +n=N and +pair=B, and the duty-cycle sensor's code and offset by +duty=D
+// and +offset=K. Every check prints one line, "check CASE NAME pass|fail
 // DETAIL"; a case that a band table can't serve prints "miss CASE DETAIL";
 // the run ends with "case CASE done".
 
@@ -23,12 +24,13 @@ module logic_tb;
     logic       swap;
     logic       sample;
     logic [6:0] code;
+    logic       result;
     logic       ref_clk;
     logic       fb;
 
     quasip_ctrl dut (
         .ref_clk, .rst_n, .fb, .addr, .wdata, .write, .rdata,
-        .enable, .preset, .bias_preset, .band, .nsel, .swap, .sample, .code
+        .enable, .preset, .bias_preset, .band, .nsel, .result, .swap, .sample, .code
     );
 
     loop_model model (.enable, .preset, .band, .nsel, .ref_clk, .fb);
@@ -37,6 +39,7 @@ module logic_tb;
 
     localparam int OFF = 0, WAITING = 1, SEARCHING = 2, ACQUIRING = 3, LOCKED = 4, FAILED = 5;
     localparam int HOLD = 1024, TIMEOUT = 8192, WINDOW = 64, ACCEPT = 7;
+    localparam int SENSOR_SETTLE = 64, READING = 953;
 
     string  name;
     int     corner;
@@ -90,6 +93,45 @@ module logic_tb;
             return -1;
         return rises_at[(cycle - 1) % 4096] - rises_at[(cycle - 1 - cycles) % 4096];
     endfunction
+
+    // Duty-cycle sensor: the duty cycle sits midway in code duty_code, and
+    // the offset moves the swap-high comparison up and the swap-low one down.
+    // The comparator's output is unknown for 6 ns after the sample's rise.
+    int      duty_code;
+    int      duty_offset;
+    int      samples;
+    longint  first_sample_cycle;
+    realtime changed_at;
+    realtime sample_rise;
+    realtime shortest_settle_ps;
+    bit      bad_pulse;
+    bit      active_outside_lock;
+    int      state_before;
+
+    always @(code or swap) changed_at = $realtime;
+
+    always @(posedge sample) begin
+        logic decision;
+        samples++;
+        sample_rise = $realtime;
+        if (samples == 1) first_sample_cycle = cycle;
+        if ($realtime - changed_at < shortest_settle_ps) shortest_settle_ps = $realtime - changed_at;
+        decision = real'(duty_code) + 0.5 + (swap ? duty_offset : -duty_offset) > real'(code);
+        result = 1'bx;
+        #6000;
+        result = decision;
+    end
+
+    always @(negedge sample)
+        if (samples > 0 && $realtime - sample_rise < 0.5 * model.ref_period_ps || $realtime - sample_rise > 1.5 * model.ref_period_ps)
+            bad_pulse = 1'b1;
+
+    // The sensor rests outside lock; its inputs clear one cycle after leaving it
+    always @(posedge ref_clk) begin
+        if (rst_n && dut.state != LOCKED && state_before != LOCKED && (sample || swap || code != '0))
+            active_outside_lock = 1'b1;
+        state_before = dut.state;
+    end
 
     // Feedback edges close to a sampling edge, on either side of it
     realtime last_fb_edge, last_ref_edge;
@@ -227,6 +269,35 @@ module logic_tb;
                             enabled_cycle - run_cycle, waited_s * 1e9, settle_s(corner) * 1e9));
         end
         check("no_false_lock", !false_lock, "every lock claim followed 1024 +- 2 feedback edges in 1024 cycles");
+        check("sensor_rests_outside_lock", !active_outside_lock, "swap, sample and code low in every state but LOCKED");
+        if (samples == 0)
+            check("sensor_settles", !bad_pulse, "no sample pulses");
+        else
+            check("sensor_settles", !bad_pulse && shortest_settle_ps >= SENSOR_SETTLE * model.ref_period_ps - 1.0,
+                  $sformatf("%0d sample pulses of one cycle, each at least %.0f cycles after a change of code or swap",
+                            samples, shortest_settle_ps / model.ref_period_ps));
+    endtask
+
+    // Wait for a duty-cycle reading to complete
+    task automatic wait_reading(input longint limit, output bit reached);
+        reached = 1'b0;
+        for (longint i = 0; i < limit && !reached; i++) begin
+            @(posedge ref_clk);
+            if (dut.duty_ready) reached = 1'b1;
+        end
+    endtask
+
+    // DUTY, DUTY_OFFSET and STATUS.duty_ready against a sensor's code and offset
+    task automatic check_reading(input string what, input int wanted_code, input int wanted_offset);
+        logic [7:0] duty, offset, status;
+        bus_read(3'd3, duty);
+        bus_read(3'd4, offset);
+        bus_read(3'd2, status);
+        check({what, "_duty"}, duty == 8'(2 * wanted_code),
+              $sformatf("DUTY %0d, twice the code %0d expected", duty, wanted_code));
+        check({what, "_offset"}, $signed(offset) == 2 * wanted_offset,
+              $sformatf("DUTY_OFFSET %0d, twice the offset %0d expected", $signed(offset), wanted_offset));
+        check({what, "_ready"}, status[6], $sformatf("STATUS 0x%02h", status));
     endtask
 
     // Cold start to lock, and lock held
@@ -308,6 +379,17 @@ module logic_tb;
         if (!$value$plusargs("corner=%d", corner)) corner = 0;
         if (!$value$plusargs("n=%d", n)) n = 18;
         if (!$value$plusargs("pair=%d", pair)) pair = 0;
+        if (!$value$plusargs("duty=%d", duty_code)) duty_code = 64;
+        if (!$value$plusargs("offset=%d", duty_offset)) duty_offset = 0;
+        result = 1'b0;
+        samples = 0;
+        first_sample_cycle = 0;
+        changed_at = 0.0;
+        sample_rise = 0.0;
+        shortest_settle_ps = 1e12;
+        bad_pulse = 1'b0;
+        active_outside_lock = 1'b0;
+        state_before = OFF;
         load_corner(corner);
         last_fb_edge = 0.0;
         last_ref_edge = 0.0;
@@ -504,12 +586,89 @@ module logic_tb;
             bus_read(3'd2, value);
             check("status_searching", value[1] && value[5:3] == SEARCHING, $sformatf("STATUS 0x%02h", value));
             bus_read(3'd3, value);
-            check("duty_zero", value == 8'h00, $sformatf("DUTY 0x%02h (no sensor)", value));
+            check("duty_zero", value == 8'h00, $sformatf("DUTY 0x%02h before the first reading", value));
             bus_read(3'd4, value);
-            check("duty_offset_zero", value == 8'h00, $sformatf("DUTY_OFFSET 0x%02h (no sensor)", value));
+            check("duty_offset_zero", value == 8'h00, $sformatf("DUTY_OFFSET 0x%02h before the first reading", value));
             bus_write(3'd0, 8'h00);
             wait_cycles(2);
             check("disable", dut.state == OFF && !enable && preset, $sformatf("state %0d after disable", dut.state));
+
+        // Duty-cycle reading with a sensor of known code and offset
+        end else if (name == "duty") begin
+            start(250e6, 1'b0, 1'b0);
+            wait_state(LOCKED, 2000 + TIMEOUT, reached);
+            check("locks", reached, "lock reached");
+            wait_reading(2 * READING, reached);
+            check("reading_done", reached, $sformatf("%0d sample pulses", samples));
+            check_reading("reading", duty_code, duty_offset);
+            check_sequence(250e6);
+
+        // The reading starts only once lock is claimed
+        end else if (name == "duty_after_lock") begin
+            longint lock_cycle;
+            start(250e6, 1'b0, 1'b0);
+            wait_state(LOCKED, 2000 + TIMEOUT, reached);
+            lock_cycle = cycle;
+            check("locks", reached, "lock reached");
+            check("no_sample_before_lock", samples == 0, $sformatf("%0d sample pulses before lock", samples));
+            bus_read(3'd3, value);
+            check("duty_zero_in_lock", value == 8'h00, $sformatf("DUTY 0x%02h before the first reading ends", value));
+            bus_read(3'd2, value);
+            check("not_ready_in_lock", !value[6], $sformatf("STATUS 0x%02h before the first reading ends", value));
+            wait_reading(2 * READING, reached);
+            check("first_sample_after_lock", samples > 0 && first_sample_cycle - lock_cycle >= SENSOR_SETTLE,
+                  $sformatf("first sample pulse %0d cycles after the claim of lock", first_sample_cycle - lock_cycle));
+            check("reading_time", reached && cycle - lock_cycle >= READING - 2 && cycle - lock_cycle <= READING + 2,
+                  $sformatf("reading done %0d cycles after the claim of lock, %0d expected", cycle - lock_cycle, READING));
+            check("reading_pulses", samples == 14, $sformatf("%0d sample pulses in one reading, 14 expected", samples));
+            check_reading("reading", duty_code, duty_offset);
+            check_sequence(250e6);
+
+        // A restart that locks again reads the sensor again
+        end else if (name == "duty_restart") begin
+            int first_code;
+            first_code = duty_code;
+            start(250e6, 1'b0, 1'b0);
+            wait_state(LOCKED, 2000 + TIMEOUT, reached);
+            check("locks", reached, "first lock");
+            wait_reading(2 * READING, reached);
+            check_reading("first", duty_code, duty_offset);
+            duty_code = 42;
+            duty_offset = -duty_offset;
+            bus_write(3'd0, ctrl_word(1'b1, 1'b1, 1'b0, 1'b0));
+            wait_cycles(2);
+            bus_read(3'd3, value);
+            check("reading_kept", value == 8'(2 * first_code),
+                  $sformatf("DUTY %0d after restart, the first reading %0d expected", value, 2 * first_code));
+            bus_read(3'd2, value);
+            check("ready_cleared", !value[6] && value[5:3] == WAITING, $sformatf("STATUS 0x%02h after restart", value));
+            wait_state(LOCKED, 2000 + TIMEOUT, reached);
+            check("locks_again", reached, "second lock");
+            wait_reading(2 * READING, reached);
+            check("second_reading", reached && samples == 28, $sformatf("%0d sample pulses over both locks, 28 expected", samples));
+            check_reading("second", duty_code, duty_offset);
+            check_sequence(250e6);
+
+        // A lost lock drops a reading half made, and the next lock reads again
+        end else if (name == "duty_slip") begin
+            start(250e6, 1'b0, 1'b0);
+            wait_state(LOCKED, 2000 + TIMEOUT, reached);
+            check("locks", reached, "lock reached");
+            wait (samples == 5);
+            model.stall_from_ps = model.now_ps + 1000.0;
+            model.stall_ps = 3 * model.ref_period_ps;
+            wait_state(ACQUIRING, 16, reached);
+            check("slip_caught", reached, "lock dropped during the reading");
+            wait_cycles(2);
+            bus_read(3'd3, value);
+            check("nothing_stored", value == 8'h00 && !dut.duty_ready && code == '0 && !swap,
+                  $sformatf("DUTY 0x%02h, code %0d, swap %b after the reading was dropped", value, code, swap));
+            wait_state(LOCKED, TIMEOUT, reached);
+            check("locks_again", reached, "lock regained");
+            wait_reading(2 * READING, reached);
+            check("read_again", reached && samples == 19, $sformatf("%0d sample pulses, 5 dropped and 14 expected", samples));
+            check_reading("reading", duty_code, duty_offset);
+            check_sequence(250e6);
 
         end else begin
             $fatal(1, "unknown case %s", name);

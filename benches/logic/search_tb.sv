@@ -29,7 +29,7 @@ module search_tb;
 
     quasip_ctrl dut (
         .ref_clk, .rst_n, .fb, .addr, .wdata, .write, .rdata,
-        .enable, .preset, .bias_preset, .band, .nsel, .swap, .sample, .code
+        .enable, .preset, .bias_preset, .band, .nsel, .result(1'b0), .swap, .sample, .code
     );
 
     always #2000 ref_clk = !ref_clk;
