@@ -66,15 +66,15 @@ Every sign-off run writes its decks and logs under `build/signoff/`.
 
 ## Control logic
 
-The control logic in `rtl/` runs on the 250 MHz reference. You write N into CTRL.nsel and set CTRL.enable, and the sequencer takes the loop from reset to lock. Its guide, with the band search, the lock rule and the bench's cases, is `doc/control-logic.md`.
+The control logic in `rtl/` runs on the 250 MHz reference. You write N into CTRL.nsel and set CTRL.enable, and the sequencer takes the loop from reset to lock. In each lock a SAR then reads the duty-cycle sensor twice, with its sides swapped and not, and stores the duty cycle and the sensor's offset. Its guide, with the band search, the lock rule and the bench's cases, is `doc/control-logic.md`.
 
 | Register | Address | Bits |
 |---|---|---|
 | CTRL | 0 | 0 enable, 1 restart (reads 0), 4:2 nsel (N = 2 nsel + 10), 5 band_force, 6 auto_recal |
 | BAND | 1 | 2:0 band_set (used with band_force), 5:3 band in use (read only) |
-| STATUS | 2 | 0 lock, 1 searching, 2 search_fail, 5:3 state |
-| DUTY | 3 | duty[7:0] in half-LSB units, reads 0 until the duty-cycle sensor exists |
-| DUTY_OFFSET | 4 | signed offset in half-LSB units, reads 0 until the duty-cycle sensor exists |
+| STATUS | 2 | 0 lock, 1 searching, 2 search_fail, 5:3 state, 6 duty_ready (DUTY and DUTY_OFFSET hold a reading of the present lock) |
+| DUTY | 3 | Duty cycle in half-LSB units of the sensor's code, the sum of the swap-high and swap-low readings, 0 until the first reading |
+| DUTY_OFFSET | 4 | Sensor offset in half-LSB units, swap-high reading less swap-low reading in two's complement, 0 until the first reading |
 
 The bus is synchronous to the reference (addr[2:0], wdata[7:0], write, rdata[7:0]). Start-up runs through these states, whose code STATUS.state shows:
 
@@ -82,10 +82,10 @@ The bus is synchronous to the reference (addr[2:0], wdata[7:0], write, rdata[7:0
 2. WAITING (1): 256 reference cycles (1024 ns) for the bias to start and the pumps' common mode to settle, which takes up to 667 ns (schematic, pfdcp bench at ss in the clean-clone sign-off run of commit 2a55141).
 3. SEARCHING (2): three binary steps over the bands and a fourth window on the next band up, each counting feedback edges over 64 reference cycles with the control at zero. The band whose count is nearer 64 is kept if its count lies within 64 ± 7, else `search_fail` is set. A count that does not fall with the band, or no edges at all, also sets `search_fail`.
 4. ACQUIRING (3): the preset opens and the detector and output buffer are enabled, while the bias filters stay bypassed. Lock is claimed when the running difference of feedback edges and reference cycles stays within one of a fixed value for 1024 cycles. No lock within 8192 cycles sets `search_fail`.
-5. LOCKED (4): `bias_preset` falls and the bias filters come in; the filtered lines then move to their levels in lock over a few microseconds, which the loop follows. A move of two in that difference is a lost lock, after which the loop acquires again, or searches again with auto_recal set.
+5. LOCKED (4): `bias_preset` falls and the bias filters come in; the filtered lines then move to their levels in lock over a few microseconds, which the loop follows. The duty-cycle reading takes 953 cycles (3.81 µs) and sets STATUS.duty_ready when it ends. A move of two in that difference is a lost lock, after which the loop acquires again, or searches again with auto_recal set.
 6. FAILED (5): the detector and buffer are off and the preset closed until you restart or clear enable.
 
-Yosys (`read_slang`, then `synth` and `check`) synthesises the logic to 1426 generic cells with no problem reported. The one warning it prints, ABC's note that a sub-network is combinational, carries no fault.
+Yosys (`read_slang`, then `synth` and `check`) synthesises the logic to 1669 generic cells with no problem reported. The one warning it prints, ABC's note that a sub-network is combinational, carries no fault.
 
 ## How the loop is run
 
@@ -147,7 +147,7 @@ Results are in the table below, from one clean-clone `signoff run` (`make test`,
 
 The damping of the model over the corners is 1.29, 2.05 and 0.95 at N = 10 and 1.31, 1.76 and 0.99 at N = 18 (tt, ss, ff, model fed by the schematic, same run), so the loop is overdamped at ss against the plan's window of 0.95 to 1.6 (`doc/model.md`, Damping over the corners). Every loop run took its band from the control logic's search, started 30 ps beyond the pumps' static offset, ran acquisition with the bias filters bypassed, as the logic leaves them until it claims lock, and ran for the cycles that the model planned for a window drifting at most 0.4 ps: 100 cycles at tt, N = 10 (spread 0.26 ps, drift +0.09 ps over the last 20 cycles), 88 at tt, N = 18 (0.65, +0.47), 39 at ss (1.07, +0.99) and 73 at ff (0.74, -0.27). The common mode of the filter settles 282 ns (tt), 723 ns (ss) and 94 ns (ff) after power-up in the pfdcp bench, inside the sequencer's wait of 1024 ns.
 
-The random jitter estimate at ss is 3.02 ps: the ring stages 2.46 ps, the bias generator 1.41 ps, the second pump 0.83 ps, the first pump 0.62 ps and the dividers 0.04 ps. At ff the model refuses the line gains of the jitter estimate (one bias line's frequency gain differs by 12.6 % above and below its level), so the model bench prints no jitter figure there and the two stretch rows are not measured at ff (`signoff/pending`, jitter_estimate_ff). The supply jitter follows the measured pushing. The logic bench ran 54 cases with 512 checks and no failure; its step case at ff departs from the Python model by 5.06 % against 5 % and is a listed miss (`doc/control-logic.md`, `signoff/pending`). The three planted faults are caught: the up and down mirror slip raises the pfdcp bench's offset, the band search with its comparison turned round fails the logic bench, and the second pump's doubled bias mirror moves the model's bandwidth rows out of their window.
+The random jitter estimate at ss is 3.02 ps: the ring stages 2.46 ps, the bias generator 1.41 ps, the second pump 0.83 ps, the first pump 0.62 ps and the dividers 0.04 ps. At ff the model refuses the line gains of the jitter estimate (one bias line's frequency gain differs by 12.6 % above and below its level), so the model bench prints no jitter figure there and the two stretch rows are not measured at ff (`signoff/pending`, jitter_estimate_ff). The supply jitter follows the measured pushing. The logic bench ran 54 cases with 512 checks and no failure in that run; its step case at ff departs from the Python model by 5.06 % against 5 % and is a listed miss (`doc/control-logic.md`, `signoff/pending`). The three planted faults are caught: the up and down mirror slip raises the pfdcp bench's offset, the band search with its comparison turned round fails the logic bench, and the second pump's doubled bias mirror moves the model's bandwidth rows out of their window. With the duty-cycle SAR the logic bench has 69 cases and 797 checks, which passed with no failure and the same listed miss in a `make logic` run on commit faa9300.
 
 The whole CI took 2229 s on 8 cores and 162.7 CPU-minutes by its `times` line, inside the 180 of a 2-core machine (`doc/results/ci-time.md`).
 
@@ -157,4 +157,4 @@ Plots of the tuning curves, of the lock at tt, N = 18, with the model beside it,
 
 Rows that are not met and parts that are not built stand in `signoff/pending` with their figures and reasons, and `make test` prints that list. The supply pushing misses at ss (0.344 %/% against 0.2, schematic, push bench, the run above) after three recorded attempts. The pump's chopped sources make the nominal static phase offset move with the control voltage, so `static_phase_range` misses at tt and ss (22.5 and 48.4 ps against 20, schematic, pfdcp bench). The damping spreads from 0.95 to 2.05 over the corners and N (model fed by the schematic), so the loop is overdamped at ss and settles a 100 ps step in more cycles than the plan's aim at tt and ss; four recorded attempts leave it (`doc/notes/damping-over-corners.md`). The redesigned ring stage drifts 29.6 % over temperature at band 0 at a fixed band and zero control (schematic, `make drift` on commit 3c73afd) for a reason not yet found.
 
-The loop runs at tt, N = 10 and 18, and at ff need more than the 46 cycles (17 CPU-minutes) of the plan, because the model's slow real pole leaves a tail that the window must see settle (`doc/notes/loop-run-time.md`). The bias filters' step into LOCKED is not simulated at transistor level. The transistor loop starts at its lock point in the state that the sequencer leaves, and the cold start from zero control runs on the model only (`doc/results/coldstart.md`). At ff the model refuses the jitter estimate's inputs, so no jitter figure is printed there. The duty-cycle sensor and the logic's flow are not built yet. Resistors and capacitors are ideal, because the kit has neither, and carry the specification's 20 % spread through `rscale` and `cscale`.
+The loop runs at tt, N = 10 and 18, and at ff need more than the 46 cycles (17 CPU-minutes) of the plan, because the model's slow real pole leaves a tail that the window must see settle (`doc/notes/loop-run-time.md`). The bias filters' step into LOCKED is not simulated at transistor level. The transistor loop starts at its lock point in the state that the sequencer leaves, and the cold start from zero control runs on the model only (`doc/results/coldstart.md`). At ff the model refuses the jitter estimate's inputs, so no jitter figure is printed there. The duty-cycle sensor and the logic's flow are not built yet. The logic's SAR that reads the sensor is tested only against a behavioural sensor in the logic bench, and its settling time of 64 cycles awaits the dcm bench. Resistors and capacitors are ideal, because the kit has neither, and carry the specification's 20 % spread through `rscale` and `cscale`.

@@ -1,6 +1,6 @@
 # Control logic
 
-The control logic (`rtl/`, SystemVerilog) takes Quasip from reset to lock. It runs on the reference clock, apart from a 9-bit counter of feedback edges that runs on the feedback clock and crosses into the reference domain in Gray code through two flops. The logic starts when you set CTRL.enable, after you have written N into CTRL.nsel.
+The control logic (`rtl/`, SystemVerilog) takes Quasip from reset to lock. It runs on the reference clock, apart from a 9-bit counter of feedback edges that runs on the feedback clock and crosses into the reference domain in Gray code through two flops. The logic starts when you set CTRL.enable, after you have written N into CTRL.nsel. Once it claims lock, it reads the output's duty cycle through the duty-cycle sensor `dcm`.
 
 | File | Block |
 |---|---|
@@ -10,6 +10,7 @@ The control logic (`rtl/`, SystemVerilog) takes Quasip from reset to lock. It ru
 | `band_search.sv` | Band search over 64-cycle counting windows |
 | `lock_detect.sv` | Lock and loss of lock from the running edge difference |
 | `sequencer.sv` | Start-up state machine |
+| `duty_sar.sv` | Successive approximation of the duty-cycle sensor's code |
 
 ## Ports
 
@@ -25,7 +26,10 @@ The control logic (`rtl/`, SystemVerilog) takes Quasip from reset to lock. It ru
 | `bias_preset` | out | Closes the bypass of the bias generator's line filters, high in every state but LOCKED |
 | `band[2:0]` | out | Band code to the bias generator |
 | `nsel[2:0]` | out | Divider setting, N = 2 (nsel + 5) |
-| `swap`, `sample`, `code[6:0]` | out | Duty-cycle sensor controls, held low until the sensor exists |
+| `result` | in | Duty-cycle sensor's comparator, 1 when the duty cycle is above the DAC's level |
+| `swap` | out | Exchanges the sensor's clock and DAC sides |
+| `sample` | out | One-cycle pulse on which the sensor's comparator decides |
+| `code[6:0]` | out | Sensor's DAC code |
 
 ## Registers
 
@@ -33,11 +37,11 @@ The control logic (`rtl/`, SystemVerilog) takes Quasip from reset to lock. It ru
 |---|---|---|
 | CTRL | 0 | 0 enable, 1 restart (reads 0), 4:2 nsel, 5 band_force, 6 auto_recal |
 | BAND | 1 | 2:0 band_set (used with band_force), 5:3 band in use (read only) |
-| STATUS | 2 | 0 lock, 1 searching, 2 search_fail, 5:3 state |
-| DUTY | 3 | duty[7:0] in half-LSB units; reads 0 until the duty-cycle sensor exists |
-| DUTY_OFFSET | 4 | signed offset in half-LSB units; reads 0 until the duty-cycle sensor exists |
+| STATUS | 2 | 0 lock, 1 searching, 2 search_fail, 5:3 state, 6 duty_ready |
+| DUTY | 3 | Duty cycle in half-LSB units of the sensor's code, r_high + r_low (read only) |
+| DUTY_OFFSET | 4 | Sensor offset in half-LSB units, r_high - r_low in two's complement (read only) |
 
-Every register resets to zero. Writing CTRL with restart set starts the sequence again from the wait, whatever the state. Clearing enable returns the logic to OFF.
+Every register resets to zero, and DUTY and DUTY_OFFSET read 0 until the first duty-cycle reading completes. Writing CTRL with restart set starts the sequence again from the wait, whatever the state. Clearing enable returns the logic to OFF.
 
 ## Start-up sequence
 
@@ -70,7 +74,7 @@ The rule judges frequency, not phase. The logic bench shows (`doc/results/coldst
 
 ## Logic bench
 
-`make logic` runs the bench through `signoff sim`; `signoff run` runs it as the `logic` bench. It synthesises the logic with Yosys (`read_slang`, `synth`, `check -assert`) and fails on any warning but the one listed in `benches/logic.tcl`. It then runs 54 cases in Icarus, each from reset, around the loop model in `benches/logic/loop_model.sv`: the step equations of the phase-domain model, event by event, with the band tables of tt, ss and ff recorded from the oscillator bench and the pump currents, df/dI and filter capacitance recorded from the model bench (`doc/results/band-tables.txt`, turned into `benches/logic/bands.svh` by `scripts/band_tables.py`). Each check prints a line, and the bench prints `failures`, the count of failed checks, with every case that does not finish, any unparsed line and any synthesis warning counted as a failure.
+`make logic` runs the bench through `signoff sim`; `signoff run` runs it as the `logic` bench. It synthesises the logic with Yosys (`read_slang`, `synth`, `check -assert`) and fails on any warning but the one listed in `benches/logic.tcl`. It then runs 69 cases in Icarus, each from reset, around the loop model in `benches/logic/loop_model.sv`: the step equations of the phase-domain model, event by event, with the band tables of tt, ss and ff recorded from the oscillator bench and the pump currents, df/dI and filter capacitance recorded from the model bench (`doc/results/band-tables.txt`, turned into `benches/logic/bands.svh` by `scripts/band_tables.py`). Each check prints a line, and the bench prints `failures`, the count of failed checks, with every case that does not finish, any unparsed line and any synthesis warning counted as a failure.
 
 | Cases | What they check |
 |---|---|
@@ -82,10 +86,17 @@ The rule judges frequency, not phase. The logic bench shows (`doc/results/coldst
 | `slip` | Three edges lost in lock drop the lock, which returns without a new search |
 | `fixed`, `dead` | A feedback clock that ignores the band, and no feedback edges, end in `search_fail` |
 | `restart`, `recal`, `force` | Restart from lock, a new search after a lost lock with auto_recal, and a forced band |
-| `registers` | CTRL, BAND, STATUS, DUTY and DUTY_OFFSET |
+| `registers` | CTRL, BAND, STATUS, DUTY and DUTY_OFFSET before the first reading |
+| `duty_d{0,1,42,63,64,85,126,127}` | A sensor at code D without offset reads DUTY = 2D, DUTY_OFFSET = 0 and STATUS.duty_ready |
+| `offset_p3_d{85,124}`, `offset_m5_d{5,42}` | A sensor offset of k = +3 or -5 LSB reads DUTY = 2D and DUTY_OFFSET = 2k |
+| `duty_after_lock` | No sample pulse before lock, DUTY 0 and duty_ready low in lock until the reading ends, the first pulse at least 64 cycles after the claim, 14 pulses and 953 ± 2 cycles for the reading |
+| `duty_restart` | A restart keeps the last reading and clears duty_ready, and the next lock reads the sensor again with a new code and offset |
+| `duty_slip` | A lock lost after five pulses drops the reading, stores nothing and reads again after lock returns |
 | `step_{tt,ss,ff}` | The loop model's response from the sequencer's hand-over at N = 18, with the band's curve straightened to its tangent at the lock point, against the Python model's response on the same loop (`python3 -m model compare`), within 5 % of the first offset |
 
-With the band tables of the scaled ring (commit 3c73afd), the step cases agree within 3.47 % (tt) and 0.47 % (ss) of their first offset, so the Icarus model is the Python model's loop to that degree; the bench straightens the band's curve to its tangent at the lock point, because the Python model takes kv as constant over a step. At ff they part by 8.11 %, over the 5 % bound, which the bench lists as a miss rather than a failure: the parabola through band 6's three points at ff (3.162, 4.356 and 8.295 GHz) puts the 4.5 GHz lock at +6.7 mV with a tangent of 22.7 GHz/V, where the model bench measured +4.7 mV and 23.7 GHz/V on the oscillator's finer points, because the ff curves bend sharply above zero control. A band table with more points at ff would mend it. Every case also checks that `enable` stays low and the preset closed in every state before acquisition, that the detector is enabled at least 16 cycles and at least the recorded common-mode settling time after the start, that every claim of lock follows 1024 cycles with 1024 ± 2 feedback edges, and that `bias_preset` is high in every state but LOCKED and low in LOCKED.
+With the band tables of the scaled ring (commit 3c73afd), the step cases agree within 3.47 % (tt) and 0.47 % (ss) of their first offset, so the Icarus model is the Python model's loop to that degree; the bench straightens the band's curve to its tangent at the lock point, because the Python model takes kv as constant over a step. At ff they part by 8.11 %, over the 5 % bound, which the bench lists as a miss rather than a failure: the parabola through band 6's three points at ff (3.162, 4.356 and 8.295 GHz) puts the 4.5 GHz lock at +6.7 mV with a tangent of 22.7 GHz/V, where the model bench measured +4.7 mV and 23.7 GHz/V on the oscillator's finer points, because the ff curves bend sharply above zero control. A band table with more points at ff would mend it. Every case also checks that `enable` stays low and the preset closed in every state before acquisition, that the detector is enabled at least 16 cycles and at least the recorded common-mode settling time after the start, that every claim of lock follows 1024 cycles with 1024 ± 2 feedback edges, that `bias_preset` is high in every state but LOCKED and low in LOCKED, that `swap`, `sample` and `code` are low in every state but LOCKED from one cycle after leaving it, and that every `sample` pulse lasts one cycle and rises at least 64 cycles after the last change of `code` or `swap`.
+
+The duty-cycle cases run at tt with N = 18 around a behavioural sensor in `logic_tb.sv`, set by `+duty=D` and `+offset=K`. Its duty cycle lies midway in code D, so that no comparison ties, and it adds K LSB to the comparison with `swap` high and subtracts K with `swap` low. Its `result` is unknown for 6 ns after each rise of `sample`. Every other case runs with D = 64 and no offset, and the sensor checks above cover the readings made in its locks. The bench has no model of the transistor sensor yet.
 
 Where a band table cannot serve a case, the logic must still do what its rules say (end in `search_fail`), and the bench prints the case as a listed miss, which does not count as a failure. On the band tables of the design before its band slices were set for even steps, three cases were such misses: the targets midway between bands 1 and 2 at tt and at ff, and N = 12 at ff (3.0 GHz, counts 55.6 and 73.0), because the step from band 1 to band 2 (1.28 at tt, 1.31 at ff) exceeded what 64 ± 7 accepts (`doc/notes/band-steps.md`). On the present tables, whose largest step is 1.20, there are none.
 
@@ -95,11 +106,26 @@ The reset test (`benches/logic/reset_tb.sv`) holds reset with the feedback clock
 
 ## Duty-cycle reading
 
-The SAR is not built yet, and DUTY and DUTY_OFFSET read zero. After lock the SAR reads the duty-cycle sensor once with `swap` high and once with `swap` low and stores the offset. It then keeps converting with `swap` low, subtracts the stored offset and updates DUTY after every conversion, so that DUTY follows the output as the part warms up. The logic bench must change the duty cycle after lock and check that DUTY follows.
+The SAR (`duty_sar.sv`) starts one cycle after the sequencer enters LOCKED. It finds the sensor's 7-bit code twice, MSB first, first with `swap` high and then with `swap` low. For each bit it sets the trial code, waits for the sensor to settle, pulses `sample` for one cycle and keeps the bit if `result` is 1. The two codes found are r_high (swap high) and r_low (swap low), and both registers are written together when the second code is found.
+
+| Step | Reference cycles |
+|---|---|
+| Claim of lock to the first trial code | 1 |
+| Change of code or swap to the rise of `sample` (SETTLE) | 64 |
+| `sample` high | 1 |
+| Fall of `sample` to the read of `result` (DECIDE) | 3 |
+| One bit | 68 |
+| Whole reading, 14 bits | 953 (3.81 µs) |
+
+SETTLE is a parameter of `duty_sar`, and its final value will be set by the dcm bench. The default of 64 cycles (256 ns) suits a sensor that averages `clkp` on a node with a time constant between 26 and 46 ns. The 5.5 time constants needed to come within half an LSB after a full-scale step, as when `swap` changes, then fit in 256 ns, and the ripple of a 2.5 GHz clock on that node stays below half an LSB. `result` passes through two flops, so the comparator has two cycles (8 ns) from the rise of `sample` to decide. The sensor must hold `result` from its decision until the next pulse, and it must give 1 for a duty cycle above the DAC's level at both settings of `swap`.
+
+DUTY is r_high + r_low, the mean of the two readings in half-LSB units, so a duty cycle at code D reads 2D and the half LSB is kept. Because `swap` exchanges the sensor's clock and DAC sides, an offset of the comparator or the DAC that moves one reading up by k LSB moves the other down by k, and cancels in DUTY. DUTY_OFFSET is r_high - r_low. An offset that raises the swap-high reading by k LSB and lowers the swap-low reading by k therefore reads 2k, and a negative DUTY_OFFSET means the swap-low reading is the higher one. Each reading is limited to codes 0 to 127, so the offset cancels only while D - |k| and D + |k| both lie in that range.
+
+The reading is taken once in each lock. A lost lock, a restart or a cleared CTRL.enable drops a reading in progress and sets `swap`, `sample` and `code` low, and the next claim of lock starts a new reading. DUTY and DUTY_OFFSET keep the last complete reading until a new one completes. STATUS.duty_ready is high while they hold a reading taken in the present lock, and it falls whenever the logic leaves LOCKED. To read the duty cycle again, for example after the part has warmed up, write CTRL with restart set and wait for lock and duty_ready.
 
 ## Synthesis
 
-Yosys 0.69 reads the six files with `read_slang` and synthesises `quasip_ctrl` to 1426 generic cells, with 0 problems from `check`. The only warning is ABC's note that a network it was given is combinational, which the bench lists as harmless.
+Yosys 0.69 reads the seven files with `read_slang` and synthesises `quasip_ctrl` to 1669 generic cells, with 0 problems from `check`. The only warning is ABC's note that a network it was given is combinational, which the bench lists as harmless.
 
 ## Transistor loop
 
