@@ -33,7 +33,7 @@ proc corner {} {
         close $handle
         set netlist [file join $dir cells.spice]
         set handle [open $netlist w]
-        foreach cell {pfd cp lpf biasgen startup vco_stage div2 tspc_div outbuf} {
+        foreach cell {pfd cp lpf biasgen startup vco_stage div2 tspc_div outbuf dcm} {
             set path [file join $root build cells $cell.spice]
             if {![file exists $path]} {error "missing $path: run make cells first"}
             set source [open $path]

@@ -374,7 +374,8 @@ proc ::measure::tran_largest_step {deck} {
 # resumed. ngspice reports each pause on the line after its "condition
 # met", as "pause requested" or, at the first pause of some decks, as "Too
 # many iterations without convergence", so that one line is not taken for a
-# failure; every other line is checked as check_log does.
+# failure; every other line is checked as check_log does. From the tenth
+# pause on, ngspice drops the space before the colon of "condition met".
 proc ::measure::check_paused_log {path} {
     variable error_forms
     variable completion_marker
@@ -385,7 +386,7 @@ proc ::measure::check_paused_log {path} {
     foreach line [split $text \n] {
         incr number
         set trimmed [string trim $line]
-        if {[regexp {\d+ : condition met: stop\s+when time > \S+$} $trimmed]} {
+        if {[regexp {\d+\s*: condition met: stop\s+when time > \S+$} $trimmed]} {
             set paused 1
             continue
         }
