@@ -304,7 +304,8 @@ proc bench_dcm {} {
                 [dict get $case error] $power]
         }
     }
-    puts stderr "dcm: run took [expr {[clock seconds] - $started}] s"
+    puts stderr [format "dcm: run took %d s, %.1f CPU-seconds with its simulations" \
+        [expr {[clock seconds] - $started}] [bench_cpu_seconds]]
 
     measure::figure error_pct [dcm_worst $errors]
     measure::figure offset_lsb [dcm_worst $offsets]

@@ -196,9 +196,10 @@ proc loop_deck {setup ndiv band vd common enable_at ref_delay stop {scale 1.0}} 
 vreference refsource 0 pulse(0 {vdd} $ref_delay 20p 20p 1.98n 4n)
 rreference refsource ref 1k
 [driven enable [rising $enable_at]]rpreset preset 0 1k
-xpll ref enable preset bias_preset nsel0 nsel1 nsel2 band0 band1 band2 clkp clkn fb vcp vcn vdd 0 quasip_pll_metered
+xpll ref enable preset bias_preset nsel0 nsel1 nsel2 band0 band1 band2 clkp clkn fb vcp vcn
++ swap sample code0 code1 code2 code3 code4 code5 code6 result vdd 0 quasip_pll_metered
 rbiaspreset bias_preset vdd 1k
-cspinep clkp 0 40f
+[dcm_idle]cspinep clkp 0 40f
 cspinen clkn 0 40f
 [filter_start $common $vd][bias_filter_start xpll.xvco $levels [dict get $setup vdd]].tran 2p $stop 0 [format %.3gp [expr {$scale * 1e12 / (50.0 * 4.5e9)}]]
 "
@@ -217,6 +218,18 @@ set loop_power_blocks {
     div2 xloads.xdivider
     outbuf xloads.xbuffer
     tspc_div xcounter
+    dcm xmonitor
+}
+
+# Duty-cycle sensor held idle through 1 kohm, as the logic holds it until
+# lock: sample and swap low, and every code bit low, so that its ladder
+# draws nothing
+proc dcm_idle {} {
+    set text "rswap swap 0 1k\nrsample sample 0 1k\n"
+    foreach bit {0 1 2 3 4 5 6} {
+        append text "rcode$bit code$bit 0 1k\n"
+    }
+    return $text
 }
 
 # Metered loop level, written again for every deck from

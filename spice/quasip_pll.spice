@@ -25,8 +25,11 @@ xdummy_buf3 ph3p ph3n vss tap_dummy nfin=3
 * inputs of pump 2 are tied high, which turns its chopped sources off and
 * its dump sources on. The filter's preset and the bias generator's preset
 * are separate: the logic holds the bias filters bypassed until it claims
-* lock.
-.subckt quasip_pll ref enable preset bias_preset nsel0 nsel1 nsel2 band0 band1 band2 clkp clkn fb vcp vcn vdd vss
+* lock. The duty-cycle sensor sits on clkp at the output buffer; the logic
+* drives its swap, sample and code inputs after lock and holds sample low
+* otherwise.
+.subckt quasip_pll ref enable preset bias_preset nsel0 nsel1 nsel2 band0 band1 band2 clkp clkn fb vcp vcn
++ swap sample code0 code1 code2 code3 code4 code5 code6 result vdd vss
 xpfd ref fb enable up upb dn dnb chop chopb vdd vss pfd
 xpump1 up upb dn dnb chop chopb vcp vcn dumpp dumpn vbn_cp1 vbp_cp vdd vss cp
 xpump2 up upb dn dnb vdd vdd vbn_fast vbn_slow vbn_slow vbn_fast vbn_cp2 vbp_cp2 vdd vss cp
@@ -35,4 +38,5 @@ xvco vcp vcn band0 band1 band2 bias_preset ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph
 + vbn_fast vbn_slow vbn_cp1 vbn_cp2 vbp_cp vbp_cp2 vbias vcmref vdd vss vco
 xloads ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n enable clkp clkn half vbias vdd vss ring_loads
 xcounter half nsel0 nsel1 nsel2 fb vdd vss tspc_div
+xmonitor clkp swap code6 code5 code4 code3 code2 code1 code0 sample result vdd vss dcm
 .ends quasip_pll

@@ -36,6 +36,7 @@ set cell_ports {
     div2 {inp inn out vbias vdd vss}
     outbuf {inp inn enable clkp clkn vbias vdd vss}
     tspc_div {in nsel0 nsel1 nsel2 out vdd vss}
+    dcm {clkp swap code6 code5 code4 code3 code2 code1 code0 sample result vdd vss}
 }
 dict for {cell body} [pfdcp_subckts [measure::read_text vco [file join $root spice vco.spice]]] {
     dict set cell_ports $cell [subckt_ports [lindex $body 0]]
@@ -83,7 +84,7 @@ test meter-1.8 {a text without quasip_pll fails} -body {
 test meter-2.1 {the project's loop level meters every block once} -body {
     set metered [metered_pll $pll_text $cell_ports $loop_power_blocks]
     lsort [regexp -all -inline -line {^vmeter_\S+} $metered]
-} -result {vmeter_div2 vmeter_lpf vmeter_outbuf vmeter_pfd vmeter_pump1 vmeter_pump2 vmeter_tspc_div vmeter_vco}
+} -result {vmeter_dcm vmeter_div2 vmeter_lpf vmeter_outbuf vmeter_pfd vmeter_pump1 vmeter_pump2 vmeter_tspc_div vmeter_vco}
 
 test meter-2.2 {with its meters taken out, the copy is the project's loop level} -body {
     set metered [metered_pll $pll_text $cell_ports $loop_power_blocks]
