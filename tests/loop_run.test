@@ -110,6 +110,13 @@ test paused-1.1 {a paused and resumed run that finished passes} -body {
     measure::check_paused_log [file join $cases paused_run.log]
 } -result 1
 
+test paused-1.2b {from the tenth pause on, the pause line has no space before its colon} -body {
+    set text [read_case paused_tenth.log]
+    set failed [makeFile [string map {"10: condition met" "10: condition met: stop  when time >"} $text] paused_tenth_failed.log]
+    list [measure::check_paused_log [file join $cases paused_tenth.log]] \
+        [catch {measure::check_paused_log $failed} message] [string match "*ngspice failed: doAnalyses: pause requested*" $message]
+} -result {1 1 1}
+
 test paused-1.3 {the pause message at a first pause may name iterations, but not elsewhere} -body {
     list [measure::check_paused_log [file join $cases paused_first.log]] \
         [catch {measure::check_paused_log [file join $cases paused_failed.log]} message] \

@@ -87,6 +87,24 @@ The bus is synchronous to the reference (addr[2:0], wdata[7:0], write, rdata[7:0
 
 Yosys (`read_slang`, then `synth` and `check`) synthesises the logic to 1426 generic cells with no problem reported. The one warning it prints, ABC's note that a sub-network is combinational, carries no fault.
 
+## Duty-cycle sensor
+
+The duty-cycle sensor `dcm` sits on `clkp` at the output buffer and compares the mean of `clkp` with a 7-bit DAC. Three RC sections (80 kohm and 5 fF each) take `clkp` to the clock side, which settles at the duty cycle times vdd with about 0.5 mV of ripple peak to peak (0.1 LSB) at 4.5 GHz at tt. An R-2R ladder (40 and 80 kohm), whose legs inverters switch between the rails from `code[6:0]`, gives code/128 times vdd on the DAC side. Both sides are referred to the same supply, so the reading does not move with vdd. A strobed latch comparator decides on each rising edge of `sample`, and a NAND latch holds `result` until the next. `result` is 1 when the duty cycle of `clkp` is above code/128.
+
+With `swap` high, four transmission gates exchange the clock side and the DAC side at the comparator's inputs, and the output takes the latch's other side, so both readings measure `clkp` while the comparator's offset enters them with opposite signs. The logic runs the successive approximation once with `swap` high and once low and gives DUTY = r_high + r_low and DUTY_OFFSET = r_high - r_low in half-LSB units. A resistor of 255 times the clock side's resistance lifts it towards vdd, and one of 255 times the ladder's lowers the DAC side towards vss, which puts the two sides half an LSB apart, so each reading is rounded rather than truncated.
+
+| Port | Direction | Use |
+|---|---|---|
+| `clkp` | in | Clock whose duty cycle is read |
+| `swap` | in | Exchanges the clock side and the DAC side |
+| `code6` to `code0` | in | DAC code, MSB first |
+| `sample` | in | Comparator strobe, decides on its rising edge, resets while low |
+| `result` | out | 1 where the duty cycle is above code/128, held from the decision to the next rising edge of `sample` |
+
+The bench applies each code 1.6 ns before `sample` rises and holds `sample` high for 0.8 ns, and the logic must give at least as much. The clock side's slowest time constant is 2.9 ns at ss, so it settles to 0.1 LSB within about 20 ns of the buffer's start and a reading after lock finds it settled. While `sample` is low the comparator draws nothing, and with every code bit low the ladder draws nothing. The sensor reads the mean of the voltage of `clkp`, which equals the duty cycle at vdd/2 only where the rising and falling edges have the same shape, and the bench keeps that difference inside its figure because it compares with the duty cycle measured on `clkp` at vdd/2.
+
+The `dcm` bench drives outbuf's inputs behind 1 kohm with 30 ps edges at 4.5 GHz and duty cycles of 40, 50 and 60 %, with `clkp` on its 40 fF spine load, and gives every device of outbuf and dcm a threshold offset of 20 mV / sqrt(nfin) times a Gaussian draw for each of three fixed seeds. Each case is one run, in which the control script pauses at every decision, reads `result` and sets the next code as the logic's successive approximation does, and the bench then replays the decisions from the run's table and stops if a code departs from them. `error_pct` is the largest difference of the corrected reading, (r_high + r_low) / 2 in LSB of 1/128, from the duty cycle of `clkp` at vdd/2 over the decisions.
+
 ## How the loop is run
 
 The loop bench first measures the loop's parameters at its own corner: the band that the control logic's search keeps for the target (the logic runs in Icarus on the ring's measured frequencies at zero control), the control voltage that gives the target, Kv at that point and at both ends of the control range, both pump currents, the frequency step of the second pump, the filter capacitance, and, from the pump bench's blocks at that control voltage, the pumps' static offset and the current that the second pump moves between the diodes at that offset beyond its idle current. In lock the pumps' pulses are as wide as that offset, and the second pump's pulses raise the frequency by df/dI times that current, so the lock point sits that much below the target. The model's parameter file carries the offset and the phase at which the model's second pump moves the same current (`doc/notes/loop-second-pump-balance.md`).
@@ -109,6 +127,7 @@ The loop reports `locked = 1` only if over the last 20 reference cycles of the r
 | `power_div2_uw` | Divider on ring tap 0 | `xloads.xdivider` |
 | `power_tspc_div_uw` | Counter | `xcounter` |
 | `power_outbuf_uw` | Output buffer with the two 40 fF spine loads | `xloads.xbuffer` |
+| `power_dcm_uw` | Duty-cycle sensor, held idle | `xmonitor` |
 
 The tap dummies have only a `vss` pin. The ring stages charge their gates, so their load is part of `power_vco_uw`.
 
