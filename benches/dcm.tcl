@@ -8,16 +8,23 @@ set dcm_duties {0.40 0.50 0.60}
 set dcm_seeds {2101 2203 2309}
 set dcm_sigma 0.020
 
-# Successive approximation timing. Each decision applies its code, lets the
-# DAC side settle for dcm_code_settle and raises sample for dcm_strobe; the
-# decision is read when sample falls, and the next code follows at once. A
-# reading starts with one spare decision period, because swap moves both
-# comparator inputs. The clock side starts at the level of the set duty
-# cycle and settles the rest in dcm_settle.
+# Successive approximation timing, in periods of the clock. Each decision
+# applies its code, lets the DAC side settle for dcm_code_cycles and raises
+# sample for dcm_strobe_cycles; the decision is read when sample falls, and
+# the next code follows at once. A reading starts with one spare decision
+# period, because swap moves both comparator inputs. The clock side starts
+# at the level of the set duty cycle and settles the rest in
+# dcm_settle_cycles. Every edge of swap and sample lies dcm_phase after the
+# start of an input clock period, at least 15 ps from the input's own
+# breakpoints at every duty cycle, because at ff a sample edge within a few
+# picoseconds of one collapsed the time step.
 set dcm_bits 7
-set dcm_code_settle 1.6e-9
-set dcm_strobe 0.8e-9
-set dcm_settle 6e-9
+set dcm_code_cycles 8
+set dcm_strobe_cycles 3
+set dcm_settle_cycles 18
+set dcm_clock_start 0.1e-9
+set dcm_phase 183e-12
+set dcm_edge 20e-12
 set dcm_step 5p
 
 # Instances of the bench and the cell each one uses
@@ -48,25 +55,28 @@ proc dcm_sar_next {code bit result} {
     return $code
 }
 
-# Decision times of one run: for each reading, the code times and the
-# read times of its decisions
+# Decision times of one run: for each reading, the swap time and the
+# bit, sample rise and read time of each decision
 proc dcm_schedule {} {
-    global dcm_bits dcm_code_settle dcm_strobe dcm_settle
-    set period [expr {$dcm_code_settle + $dcm_strobe}]
+    global dcm_bits dcm_code_cycles dcm_strobe_cycles dcm_settle_cycles dcm_frequency dcm_clock_start dcm_phase
+    set period [expr {1.0 / $dcm_frequency}]
+    set cycle $dcm_settle_cycles
     set schedule {}
-    set time $dcm_settle
     foreach swap {1 0} {
-        set swap_at $time
-        set time [expr {$time + $period}]
+        set swap_at [expr {$dcm_clock_start + $dcm_phase + $cycle * $period}]
+        incr cycle [expr {$dcm_code_cycles + $dcm_strobe_cycles}]
         set reads {}
         for {set bit [expr {$dcm_bits - 1}]} {$bit >= 0} {incr bit -1} {
-            set rise [expr {$time + $dcm_code_settle}]
-            set time [expr {$rise + $dcm_strobe}]
-            lappend reads [list $bit $rise $time]
+            incr cycle $dcm_code_cycles
+            set rise [expr {$dcm_clock_start + $dcm_phase + $cycle * $period}]
+            incr cycle $dcm_strobe_cycles
+            lappend reads [list $bit $rise [expr {$dcm_clock_start + $dcm_phase + $cycle * $period}]]
         }
         lappend schedule [dict create swap $swap at $swap_at reads $reads]
     }
-    return [dict create readings $schedule stop [expr {$time + 0.2e-9}]]
+    set last [lindex $reads end 2]
+    return [dict create readings $schedule stop [expr {$last + $dcm_strobe_cycles * $period}] \
+        settle [expr {$dcm_clock_start + $dcm_settle_cycles * $period}]]
 }
 
 # Netlist of one seed: a copy of outbuf and of dcm, with a threshold offset
@@ -100,8 +110,11 @@ proc dcm_netlist {setup seed} {
 # the supply behind 1 kohm with 30 ps edges, at the set duty cycle of their
 # crossings. Its tail is biased from a diode that a resistor feeds, near the
 # bias generator's 10 uA a fin. clkp carries its 40 fF spine load and dcm.
+# The runs integrate with gear, because with trap the comparator's
+# decisions at ff collapsed the time step in more than half of the cases,
+# each of which then ran again at a smaller step.
 proc dcm_deck {setup netlist duty schedule} {
-    global dcm_frequency dcm_step
+    global dcm_frequency dcm_step dcm_clock_start dcm_edge
     set vdd [dict get $setup vdd]
     set cwire [expr {[info exists ::env(QUASIP_CWIRE)] ? $::env(QUASIP_CWIRE) : "0.15f"}]
     set period [expr {1.0 / $dcm_frequency}]
@@ -116,10 +129,10 @@ proc dcm_deck {setup netlist duty schedule} {
 .include [dict get $setup header]
 .include $netlist
 .param cwire=$cwire
-.option chgtol=1e-16
+.option chgtol=1e-16 method=gear
 vsupply vdd 0 {vdd}
-vdrivep sourcep 0 pulse($low $vdd 0.1n $edge $edge $width $period)
-vdriven sourcen 0 pulse($vdd $low 0.1n $edge $edge $width $period)
+vdrivep sourcep 0 pulse($low $vdd $dcm_clock_start $edge $edge $width $period)
+vdriven sourcen 0 pulse($vdd $low $dcm_clock_start $edge $edge $width $period)
 rdrivep sourcep inp 1k
 rdriven sourcen inn 1k
 renable enable vdd 1k
@@ -140,10 +153,10 @@ cresult result 0 1f
     foreach reading [dict get $schedule readings] {
         set at [dict get $reading at]
         set level [expr {[dict get $reading swap] * $vdd}]
-        append swap_points [format " %.6e %s %.6e %s" $at [lindex $swap_points end] [expr {$at + 20e-12}] $level]
+        append swap_points [format " %.6e %s %.6e %s" $at [lindex $swap_points end] [expr {$at + $dcm_edge}] $level]
         foreach read [dict get $reading reads] {
             lassign $read bit rise fall
-            append sample_points [format " %.6e 0 %.6e %s %.6e %s %.6e 0" $rise [expr {$rise + 20e-12}] $vdd $fall $vdd [expr {$fall + 20e-12}]]
+            append sample_points [format " %.6e 0 %.6e %s %.6e %s %.6e 0" $rise [expr {$rise + $dcm_edge}] $vdd $fall $vdd [expr {$fall + $dcm_edge}]]
         }
     }
     append deck [driven swap "pwl($swap_points)"]
@@ -163,6 +176,7 @@ proc dcm_control {setup schedule} {
     set half [expr {$vdd / 2.0}]
     set text ""
     set first 1
+    set last [lindex [dict get $schedule readings] end]
     foreach reading [dict get $schedule readings] {
         foreach read [dict get $reading reads] {
             lassign $read bit rise fall
@@ -172,7 +186,7 @@ proc dcm_control {setup schedule} {
             append text "if level < $half\nalter vcode$bit dc = 0\nend\n"
             if {$bit > 0} {
                 append text "alter vcode[expr {$bit - 1}] dc = $vdd\n"
-            } else {
+            } elseif {$reading ne $last} {
                 # Start the next reading from the trial code of the MSB
                 append text "alter vcode6 dc = $vdd\n"
                 for {set other 0} {$other < 6} {incr other} {
@@ -284,7 +298,7 @@ proc dcm_worst {errors} {
 
 # Bench dcm: readings over set duty cycles and mismatch seeds
 proc bench_dcm {} {
-    global dcm_duties dcm_seeds dcm_sigma dcm_frequency dcm_settle
+    global dcm_duties dcm_seeds dcm_sigma dcm_frequency
     set setup [corner]
     set vdd [dict get $setup vdd]
     set started [clock seconds]
@@ -304,10 +318,10 @@ proc bench_dcm {} {
             set times [dict get $table time]
 
             # Reference duty cycle on clkp over the decisions
-            set reference [measure::duty $times [dict get $table v(clkp)] [expr {$vdd / 2.0}] $dcm_settle]
+            set reference [measure::duty $times [dict get $table v(clkp)] [expr {$vdd / 2.0}] [dict get $schedule settle]]
             set readings [dcm_readings $table $schedule $vdd]
             set case [dcm_case [dict get $readings 1] [dict get $readings 0] $reference]
-            set power [expr {1e6 * [measure::power $times [dict get $table i(vmeter)] $vdd $dcm_settle]}]
+            set power [expr {1e6 * [measure::power $times [dict get $table i(vmeter)] $vdd [dict get $schedule settle]]}]
             lappend errors [dict get $case error]
             lappend offsets [dict get $case offset]
             lappend powers $power

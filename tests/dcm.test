@@ -67,17 +67,44 @@ test sar-1.2 {a garbled code, bit or result fails} -body {
         [catch {dcm_sar_next 32 6 1} message] $message [catch {dcm_sar_next "" 6 1}]
 } -result {1 1 1 1 {dcm_sar_next: code 32 has no trial bit 6} 1}
 
-test schedule-1.1 {two readings of seven decisions, a decision period apart} -body {
+test schedule-1.1 {two readings of seven decisions, eleven clock periods apart} -body {
     set schedule [dcm_schedule]
     set readings [dict get $schedule readings]
     set first [dict get [lindex $readings 0] reads]
     set second [dict get [lindex $readings 1] reads]
+    set period [expr {1.0 / 4.5e9}]
     list [llength $readings] [dict get [lindex $readings 0] swap] [dict get [lindex $readings 1] swap] \
         [lmap read $first {lindex $read 0}] \
-        [near [expr {[lindex $first 1 2] - [lindex $first 0 2]}] 2.4e-9 1e-15] \
-        [near [expr {[lindex $second 0 2] - [lindex $first end 2]}] 4.8e-9 1e-15] \
-        [near [expr {[lindex $first 0 2] - [lindex $first 0 1]}] 0.8e-9 1e-15]
-} -result {2 1 0 {6 5 4 3 2 1 0} 1 1 1}
+        [near [expr {[lindex $first 1 2] - [lindex $first 0 2]}] [expr {11 * $period}] 1e-15] \
+        [near [expr {[lindex $second 0 2] - [lindex $first end 2]}] [expr {22 * $period}] 1e-15] \
+        [near [expr {[lindex $first 0 2] - [lindex $first 0 1]}] [expr {3 * $period}] 1e-15] \
+        [near [dict get $schedule settle] [expr {0.1e-9 + 18 * $period}] 1e-15]
+} -result {2 1 0 {6 5 4 3 2 1 0} 1 1 1 1}
+
+test schedule-1.3 {every swap and sample edge keeps 15 ps from the input clock's breakpoints} -body {
+    set schedule [dcm_schedule]
+    set period [expr {1.0 / 4.5e9}]
+    set edges {}
+    foreach reading [dict get $schedule readings] {
+        lappend edges [dict get $reading at]
+        foreach read [dict get $reading reads] {
+            lappend edges [lindex $read 1] [lindex $read 2]
+        }
+    }
+    set closest 1.0
+    foreach duty {0.40 0.50 0.60} {
+        set width [expr {$duty * $period - 30e-12}]
+        foreach edge $edges {
+            foreach start [list $edge [expr {$edge + 20e-12}]] {
+                set phase [expr {fmod($start - 0.1e-9, $period)}]
+                foreach point [list 0.0 30e-12 [expr {30e-12 + $width}] [expr {60e-12 + $width}] $period] {
+                    set closest [expr {min($closest, abs($phase - $point), abs($phase - $point + $period))}]
+                }
+            }
+        }
+    }
+    list [expr {$closest >= 15e-12}] [expr {$closest < 25e-12}]
+} -result {1 1}
 
 test schedule-1.2 {the control script pauses at every read and sets the next trial bit} -body {
     set control [dcm_control [dict create vdd 0.7] [dcm_schedule]]

@@ -101,7 +101,7 @@ With `swap` high, four transmission gates exchange the clock side and the DAC si
 | `sample` | in | Comparator strobe, decides on its rising edge, resets while low |
 | `result` | out | 1 where the duty cycle is above code/128, held from the decision to the next rising edge of `sample` |
 
-The bench applies each code 1.6 ns before `sample` rises and holds `sample` high for 0.8 ns. The figures hold for that timing only: the comparator's kickback leaves a residue on the clock side, which recovers far more slowly than the ladder, so a different strobe width moves both readings alike, by up to about one LSB in development runs at ff (`doc/notes/dcm-kickback-residue.md`). The clock side's slowest time constant is 2.9 ns at ss, so it settles to 0.1 LSB within about 20 ns of the buffer's start and a reading after lock finds it settled. While `sample` is low the comparator draws nothing, and with every code bit low the ladder draws nothing, so the idle sensor in the loop draws only leakage. The sensor reads the mean of the voltage of `clkp`, which equals the duty cycle at vdd/2 only where the rising and falling edges have the same shape, and the bench keeps that difference inside its figure because it compares with the duty cycle measured on `clkp` at vdd/2.
+The bench applies each code eight clock periods (1.78 ns) before `sample` rises and holds `sample` high for three (0.67 ns). The figures hold for that timing only: the comparator's kickback leaves a residue on the clock side, which recovers far more slowly than the ladder, so a different strobe width moves both readings alike, by up to about one LSB in development runs at ff (`doc/notes/dcm-kickback-residue.md`). The clock side's slowest time constant is 2.9 ns at ss, so it settles to 0.1 LSB within about 20 ns of the buffer's start and a reading after lock finds it settled. While `sample` is low the comparator draws nothing, and with every code bit low the ladder draws nothing, so the idle sensor in the loop draws only leakage. It adds 64 transistors to the loop deck's 503, all of them static while it is idle, and only resistors hang on `clkp`. The sensor reads the mean of the voltage of `clkp`, which equals the duty cycle at vdd/2 only where the rising and falling edges have the same shape, and the bench keeps that difference inside its figure because it compares with the duty cycle measured on `clkp` at vdd/2.
 
 The `dcm` bench drives outbuf's inputs behind 1 kohm with 30 ps edges at 4.5 GHz and duty cycles of 40, 50 and 60 %, with `clkp` on its 40 fF spine load and the buffer's tail biased from a diode that a resistor feeds, in place of the bias generator, to keep the runs short. It gives every device of outbuf and dcm a threshold offset of 20 mV / sqrt(nfin) times a Gaussian draw for each of three fixed seeds. Each case is one run, in which the control script pauses at every decision, reads `result` and sets the next code as the logic's successive approximation does, and the bench then replays the decisions from the run's table and stops if a code departs from them. `error_pct` is the largest difference of the corrected reading, (r_high + r_low) / 2 in LSB of 1/128, from the duty cycle of `clkp` at vdd/2 over the decisions.
 
