@@ -110,9 +110,6 @@ proc dcm_netlist {setup seed} {
 # the supply behind 1 kohm with 30 ps edges, at the set duty cycle of their
 # crossings. Its tail is biased from a diode that a resistor feeds, near the
 # bias generator's 10 uA a fin. clkp carries its 40 fF spine load and dcm.
-# The runs integrate with gear, because with trap the comparator's
-# decisions at ff collapsed the time step in more than half of the cases,
-# each of which then ran again at a smaller step.
 proc dcm_deck {setup netlist duty schedule} {
     global dcm_frequency dcm_step dcm_clock_start dcm_edge
     set vdd [dict get $setup vdd]
@@ -129,7 +126,7 @@ proc dcm_deck {setup netlist duty schedule} {
 .include [dict get $setup header]
 .include $netlist
 .param cwire=$cwire
-.option chgtol=1e-16 method=gear
+.option chgtol=1e-16
 vsupply vdd 0 {vdd}
 vdrivep sourcep 0 pulse($low $vdd $dcm_clock_start $edge $edge $width $period)
 vdriven sourcen 0 pulse($vdd $low $dcm_clock_start $edge $edge $width $period)

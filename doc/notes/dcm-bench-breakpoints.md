@@ -1,10 +1,10 @@
 # dcm bench time step collapsed at ff
 
 ## What failed
-At ff, five of the nine cases of the dcm bench collapsed their time step at least once, so the bench reran them at a smaller maximum step and took 421 CPU-seconds against its budget of 240 (signoff sim run at ff).
+At ff, five of the nine cases of the dcm bench collapsed their time step at least once, so the bench reran them at a smaller maximum step and took 421 CPU-seconds against its budget of 240 (signoff sim run at ff). At tt and ss no case collapsed.
 
 ## Cause
-Every collapse came within 30 ps after a rising edge of `sample`, while the comparator decides, which at -40 C takes about 10 ps. The decision period of 2.4 ns was not a whole number of clock periods, so the edges of `sample` also drifted through the input clock's phase and some fell within a few picoseconds of the input's breakpoints. Keeping every edge of `swap` and `sample` 183 ps after the start of an input period, at least 15 ps from those breakpoints, did not stop the collapses (two of the first three cases), and neither did a 50 ps edge on `sample`, so the breakpoints were not the cause. With trap integration the fast decision itself was.
+Every collapse came within 30 ps after a rising edge of `sample`, while the comparator decides, which at -40 C takes about 10 ps. The decision period of 2.4 ns was not a whole number of clock periods, so the edges of `sample` also drifted through the input clock's phase and some fell within a few picoseconds of the input's breakpoints. Keeping every edge of `swap` and `sample` 183 ps after the start of an input period, at least 15 ps from those breakpoints, did not stop the collapses, and neither did a 50 ps edge on `sample`, so the breakpoints were not the cause. The cause inside the decision is not found.
 
-## Fix
-The dcm bench's runs integrate with gear, with which the case that had collapsed at 5 ps and 3.75 ps ran through at 5 ps. The schedule still counts in clock periods (eight for the code to settle and three for the strobe), which also puts every decision at the same phase of `clkp`, as in the product, where the logic's clock and `clkp` come from the same loop.
+## Attempts
+Gear integration let the case that had collapsed at 5 ps and 3.75 ps run through at 5 ps, but over the whole bench two of the nine cases still collapsed at tt and at ff, and the bench took 326 CPU-seconds at tt and 370 at ff (signoff sim runs), against about 200 at tt with trap. The bench therefore stays with trap and reruns a collapsed case at a smaller step. The schedule still counts in clock periods (eight for the code to settle and three for the strobe), which puts every decision at the same phase of `clkp`, as in the product, where the logic's clock and `clkp` come from the same loop.
