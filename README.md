@@ -105,6 +105,14 @@ The bench applies each code eight clock periods (1.78 ns) before `sample` rises 
 
 The `dcm` bench drives outbuf's inputs behind 1 kohm with 30 ps edges at 4.5 GHz and duty cycles of 40, 50 and 60 %, with `clkp` on its 40 fF spine load and the buffer's tail biased from a diode that a resistor feeds, in place of the bias generator, to keep the runs short. It gives every device of outbuf and dcm a threshold offset of 20 mV / sqrt(nfin) times a Gaussian draw for each of three fixed seeds. Each case is one run, in which the control script pauses at every decision, reads `result` and sets the next code as the logic's successive approximation does, and the bench then replays the decisions from the run's table and stops if a code departs from them. `error_pct` is the largest difference of the corrected reading, (r_high + r_low) / 2 in LSB of 1/128, from the duty cycle of `clkp` at vdd/2 over the decisions.
 
+The figures below come from `signoff sim` runs of the dcm bench on commit d5a5a3a, schematic. The per-case readings are in each run's log. At ff four of the nine cases collapsed their time step at the comparator's decision and ran again at 3.75 ps, which took the bench over its budget of 240 CPU-seconds there (`doc/notes/dcm-bench-breakpoints.md`).
+
+| Corner | error_pct (at most 2) | Largest offset, LSB | Largest power during readings, uW | CPU-seconds |
+|---|---|---|---|---|
+| tt | 0.656 | 6.0 | 7.2 | 232 |
+| ss | 0.686 | 7.5 | 7.4 | 184 |
+| ff | 0.993 | 6.0 | 9.6 | 354 |
+
 ## How the loop is run
 
 The loop bench first measures the loop's parameters at its own corner: the band that the control logic's search keeps for the target (the logic runs in Icarus on the ring's measured frequencies at zero control), the control voltage that gives the target, Kv at that point and at both ends of the control range, both pump currents, the frequency step of the second pump, the filter capacitance, and, from the pump bench's blocks at that control voltage, the pumps' static offset and the current that the second pump moves between the diodes at that offset beyond its idle current. In lock the pumps' pulses are as wide as that offset, and the second pump's pulses raise the frequency by df/dI times that current, so the lock point sits that much below the target. The model's parameter file carries the offset and the phase at which the model's second pump moves the same current (`doc/notes/loop-second-pump-balance.md`).
@@ -162,7 +170,8 @@ Results are in the table below, from one clean-clone `signoff run` (`make test`,
 | supply_jitter_stretch, peak to peak | at most 4 ps | 3.13 | 9.02 | no figure | estimate from schematic pushing, model | missed at ss (stretch) |
 | logic_bench (failed checks) | 0 | 0 | | | Icarus around the model, logic | met, one listed miss |
 | logic_reset (unknown output bits) | 0 | 0 | | | Icarus, logic | met |
-| duty_monitor and flow rows | | | | | | not built (pending) |
+| duty_monitor (largest error after zeroing) | at most 2 % | 0.656 | 0.686 | 0.993 | schematic, dcm (signoff sim runs of commit d5a5a3a, not this run) | met |
+| flow rows | | | | | | not built (pending) |
 
 The damping of the model over the corners is 1.29, 2.05 and 0.95 at N = 10 and 1.31, 1.76 and 0.99 at N = 18 (tt, ss, ff, model fed by the schematic, same run), so the loop is overdamped at ss against the plan's window of 0.95 to 1.6 (`doc/model.md`, Damping over the corners). Every loop run took its band from the control logic's search, started 30 ps beyond the pumps' static offset, ran acquisition with the bias filters bypassed, as the logic leaves them until it claims lock, and ran for the cycles that the model planned for a window drifting at most 0.4 ps: 100 cycles at tt, N = 10 (spread 0.26 ps, drift +0.09 ps over the last 20 cycles), 88 at tt, N = 18 (0.65, +0.47), 39 at ss (1.07, +0.99) and 73 at ff (0.74, -0.27). The common mode of the filter settles 282 ns (tt), 723 ns (ss) and 94 ns (ff) after power-up in the pfdcp bench, inside the sequencer's wait of 1024 ns.
 
