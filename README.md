@@ -171,7 +171,7 @@ Results are in the table below, from one clean-clone `signoff run` (`make test`,
 | supply_jitter_stretch, peak to peak | at most 4 ps | 3.13 | 9.02 | no figure | estimate from schematic pushing, model | missed at ss (stretch) |
 | logic_bench (failed checks) | 0 | 0 | | | Icarus around the model, logic | met, one listed miss |
 | logic_reset (unknown output bits) | 0 | 0 | | | Icarus, logic | met |
-| duty_monitor (largest error after zeroing) | at most 2 % | 0.656 | 0.686 | 0.993 | schematic, dcm (signoff sim runs of commit d5a5a3a, not this run) | met |
+| duty_monitor (largest error after zeroing, 3 duty cycles x 3 seeds) | at most 2 % | 0.656 | 0.686 | 0.993 | schematic, dcm (clean-clone run of commit a69c3fb, as in signoff sim runs of commit d5a5a3a) | met |
 | flow rows | | | | | | not built (pending) |
 
 The damping of the model over the corners is 1.29, 2.05 and 0.95 at N = 10 and 1.31, 1.76 and 0.99 at N = 18 (tt, ss, ff, model fed by the schematic, same run), so the loop is overdamped at ss against the plan's window of 0.95 to 1.6 (`doc/model.md`, Damping over the corners). Every loop run took its band from the control logic's search, started 30 ps beyond the pumps' static offset, ran acquisition with the bias filters bypassed, as the logic leaves them until it claims lock, and ran for the cycles that the model planned for a window drifting at most 0.4 ps: 100 cycles at tt, N = 10 (spread 0.73 ps, drift +0.61 ps over the last 20 cycles), 86 at tt, N = 18 (0.36, +0.16), 39 at ss (1.04, +0.99) and 74 at ff (0.58, +0.16). The common mode of the filter settles 282 ns (tt), 723 ns (ss) and 94 ns (ff) after power-up in the pfdcp bench, inside the sequencer's wait of 1024 ns.

@@ -99,6 +99,7 @@ The figures below come from the clean-clone sign-off run of commit 56c8869 (`mak
 | Random jitter, rms, 10 kHz to 100 MHz | at most 4 ps at ss (3 ps stretch) | 2.92 | 3.02 | no figure | estimate, model bench |
 | Supply-tone jitter, peak to peak | 4 ps (stretch) | 3.13 | 9.02 | no figure | estimate from schematic pushing, model bench |
 | Bias start-up from the supply ramp | at most 1024 ns | 7.7 | 10.3 | 5.9 | schematic, vco bench |
+| Duty-cycle monitor, largest error after zeroing (40, 50 and 60 %, three mismatch seeds) | at most 2 % | 0.66 | 0.69 | 0.99 | schematic, dcm bench (clean-clone sign-off run of commit a69c3fb) |
 
 The random jitter at ss is 3.02 ps: the ring stages 2.46 ps, the bias generator 1.41 ps, the second pump 0.83 ps, the first pump 0.62 ps and the dividers 0.04 ps. At ff the model refuses the jitter estimate's inputs, so no jitter figure is given there.
 
