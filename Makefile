@@ -8,7 +8,7 @@ VENV := build/venv
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells venv unit model-test signoff test loop vco model push drift dividers pumps plots coldstart logic jitter-check ring-noise ci-time wires clean
+.PHONY: all cells venv unit model-test signoff test loop vco model push drift dividers pumps plots coldstart logic flow jitter-check ring-noise ci-time wires clean
 
 all: cells venv
 
@@ -69,6 +69,11 @@ logic:
 
 coldstart:
 	$(TCLSH) benches/quasip.tcl coldstart
+
+# Control logic through the OpenROAD flow, with its slacks at the kit's slow
+# and fast corners and the route violations
+flow:
+	signoff sim $(CONFIG) flow
 
 # Transient check of the ring's phase-noise estimate at ss, written to
 # doc/results/jitter-check.md (not part of CI)
