@@ -15,7 +15,7 @@ import subprocess
 import sys
 
 STAGE = pathlib.Path("results", "asap7", "quasip_ctrl", "base")
-PIXELS = 1200
+PIXELS = 600
 
 # Metal layers drawn, lowest first: name, GDS layer, colour, KLayout dither
 # pattern (0 solid, 5 and 9 hatched)
@@ -41,6 +41,7 @@ def render(gds, png):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-show-ruler", "false")
+    view.set_config("grid-visible", "false")
     view.load_layout(str(gds), True)
     view.clear_layers()
     for name, layer, colour, dither in METALS:
@@ -96,6 +97,12 @@ def draw(run_dir, out, name):
     figure.tight_layout()
     figure.savefig(out, dpi=100)
     plt.close(figure)
+
+    # Keep the file small with a palette of 64 colours
+    from PIL import Image
+
+    with Image.open(out) as image:
+        image.convert("RGB").quantize(64).save(out, optimize=True)
     print(f"flow_layout: wrote {out}")
 
 

@@ -22,7 +22,7 @@ This is a pre-layout design. Every figure below comes either from the schematic 
 
 ## Set-up and use
 
-The project needs the tools of this machine image: ngspice 45 with the OSDI BSIM-CMG model, xschem, Tcl 8.6, Python 3 with `venv`, Icarus Verilog, Yosys with `read_slang` built in, the ASAP7 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification from the project's benches. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
+The project needs the tools of this machine image: ngspice 45 with the OSDI BSIM-CMG model, xschem, Tcl 8.6, Python 3 with `venv`, Icarus Verilog, Yosys with `read_slang` built in, OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD and KLayout, the ASAP7 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification from the project's benches. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
 
 On a fresh machine two commands do all set-up:
 
@@ -40,6 +40,7 @@ The model runs in `build/venv`, which `make venv` fills from the pinned `model/r
 | `make drift` | The oscillator at fixed bands from -40 to 125 C, written to `doc/results/drift.md` |
 | `make logic` | The control logic's bench (synthesis, 54 cases around the loop model, reset test) through `signoff sim` |
 | `make coldstart` | Cold start and calibration of the logic on the model at every corner and N, written to `doc/results/coldstart.md` |
+| `make flow` | The control logic through the OpenROAD flow to a routed layout, with its slacks at the kit's slow and fast corners and the route violations, through `signoff sim` (about 6 CPU-minutes) |
 | `make dividers`, `make pumps` | The divider, buffer, pump and detector testbenches at the corners and crossings (not part of CI) |
 | `make jitter-check` | The transient check of the ring's phase-noise estimate at ss, two seeds, written to `doc/results/jitter-check.md` (about an hour, not part of CI) |
 | `make ring-noise SECTION=after` | Each device's share of one ring stage's noise at ss, written to `doc/results/ring-noise.md` (not part of CI) |
@@ -54,12 +55,13 @@ Every sign-off run writes its decks and logs under `build/signoff/`.
 |---|---|
 | `cells/` | Leaf schematics (xschem), one block a file, with the reason for each size beside the device |
 | `rtl/` | The control logic in synthesisable SystemVerilog (`quasip_ctrl` and its blocks) |
+| `flow/` | The control logic's configuration, constraints and report hook for the OpenROAD flow, and `run.tcl`, which runs the flow |
 | `cells/symbols/` | The project's own `nfet`, `pfet`, `cap` and `resistor` symbols |
 | `spice/` | The levels above the leaves: `vco.spice` and `quasip_pll.spice` |
 | `benches/` | `quasip.tcl`, the command-bench script that `signoff` runs, with one file of bench procedures for each bench and block testbench; `benches/logic/` holds the logic's testbenches and loop model |
 | `tcl/` | Measurement library (edges, frequency, swing, lock, power, tuning curves, pump offset) |
 | `model/` | The phase-domain loop model in Python (`python3 -m model bandwidth`, `step`, `compare`, `design`) |
-| `scripts/` | `export_cells.tcl`, which netlists the leaves and adds the wire load, `plots.py`, which draws the plots in `doc/plots/` from a sign-off run's logs, and `band_tables.py`, which records the band tables of a sign-off run and generates the logic bench's `bands.svh` from them |
+| `scripts/` | `export_cells.tcl`, which netlists the leaves and adds the wire load, `plots.py`, which draws the plots in `doc/plots/` from a sign-off run's logs, `flow_layout.py`, which draws the logic's routed layout, and `band_tables.py`, which records the band tables of a sign-off run and generates the logic bench's `bands.svh` from them |
 | `signoff/` | Configuration, the locked limits and the pending list |
 | `tests/` | Unit tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | Design review table, the model's guide, design notes and recorded results |
@@ -86,6 +88,8 @@ The bus is synchronous to the reference (addr[2:0], wdata[7:0], write, rdata[7:0
 6. FAILED (5): the detector and buffer are off and the preset closed until you restart or clear enable.
 
 Yosys (`read_slang`, then `synth` and `check`) synthesises the logic to 1426 generic cells with no problem reported. The one warning it prints, ABC's note that a sub-network is combinational, carries no fault.
+
+The flow bench takes the logic through the stock OpenROAD flow on asap7 to a routed layout of 28 um on a side, timed at the kit's slow (0.63 V, 100 C) and fast (0.77 V, 0 C) Liberty corners with a 5 % derate, the reference at 4 ns and the feedback clock at 1.653 ns. In its `signoff sim` run on commit 42392fc the extracted layout has 1.065 ns of setup slack and 0.027 ns of hold slack at the worse corner and no route violation, with 1936 cells in 251 um2 (`doc/flow.md`, with the layout in `doc/plots/flow_layout.png`).
 
 ## How the loop is run
 
@@ -143,11 +147,14 @@ Results are in the table below, from one clean-clone `signoff run` (`make test`,
 | supply_jitter_stretch, peak to peak | at most 4 ps | 3.13 | 9.02 | no figure | estimate from schematic pushing, model | missed at ss (stretch) |
 | logic_bench (failed checks) | 0 | 0 | | | Icarus around the model, logic | met, one listed miss |
 | logic_reset (unknown output bits) | 0 | 0 | | | Icarus, logic | met |
-| duty_monitor and flow rows | | | | | | not built (pending) |
+| duty_monitor | | | | | | not built (pending) |
+| setup_slack, hold_slack, route_violations | at least 0 ns, at least 0 ns, 0 | | | | extracted layout, flow | not in this run (see below) |
 
 The damping of the model over the corners is 1.29, 2.05 and 0.95 at N = 10 and 1.31, 1.76 and 0.99 at N = 18 (tt, ss, ff, model fed by the schematic, same run), so the loop is overdamped at ss against the plan's window of 0.95 to 1.6 (`doc/model.md`, Damping over the corners). Every loop run took its band from the control logic's search, started 30 ps beyond the pumps' static offset, ran acquisition with the bias filters bypassed, as the logic leaves them until it claims lock, and ran for the cycles that the model planned for a window drifting at most 0.4 ps: 100 cycles at tt, N = 10 (spread 0.26 ps, drift +0.09 ps over the last 20 cycles), 88 at tt, N = 18 (0.65, +0.47), 39 at ss (1.07, +0.99) and 73 at ff (0.74, -0.27). The common mode of the filter settles 282 ns (tt), 723 ns (ss) and 94 ns (ff) after power-up in the pfdcp bench, inside the sequencer's wait of 1024 ns.
 
 The random jitter estimate at ss is 3.02 ps: the ring stages 2.46 ps, the bias generator 1.41 ps, the second pump 0.83 ps, the first pump 0.62 ps and the dividers 0.04 ps. At ff the model refuses the line gains of the jitter estimate (one bias line's frequency gain differs by 12.6 % above and below its level), so the model bench prints no jitter figure there and the two stretch rows are not measured at ff (`signoff/pending`, jitter_estimate_ff). The supply jitter follows the measured pushing. The logic bench ran 54 cases with 512 checks and no failure; its step case at ff departs from the Python model by 5.06 % against 5 % and is a listed miss (`doc/control-logic.md`, `signoff/pending`). The three planted faults are caught: the up and down mirror slip raises the pfdcp bench's offset, the band search with its comparison turned round fails the logic bench, and the second pump's doubled bias mirror moves the model's bandwidth rows out of their window.
+
+The flow bench was added after that run. Its `signoff sim` run on commit 42392fc gives 1.065 ns of setup slack (slow corner) and 0.027 ns of hold slack (fast corner) on the extracted layout, with no route violation (`doc/flow.md`).
 
 The whole CI took 2229 s on 8 cores and 162.7 CPU-minutes by its `times` line, inside the 180 of a 2-core machine (`doc/results/ci-time.md`).
 
@@ -157,4 +164,4 @@ Plots of the tuning curves, of the lock at tt, N = 18, with the model beside it,
 
 Rows that are not met and parts that are not built stand in `signoff/pending` with their figures and reasons, and `make test` prints that list. The supply pushing misses at ss (0.344 %/% against 0.2, schematic, push bench, the run above) after three recorded attempts. The pump's chopped sources make the nominal static phase offset move with the control voltage, so `static_phase_range` misses at tt and ss (22.5 and 48.4 ps against 20, schematic, pfdcp bench). The damping spreads from 0.95 to 2.05 over the corners and N (model fed by the schematic), so the loop is overdamped at ss and settles a 100 ps step in more cycles than the plan's aim at tt and ss; four recorded attempts leave it (`doc/notes/damping-over-corners.md`). The redesigned ring stage drifts 29.6 % over temperature at band 0 at a fixed band and zero control (schematic, `make drift` on commit 3c73afd) for a reason not yet found.
 
-The loop runs at tt, N = 10 and 18, and at ff need more than the 46 cycles (17 CPU-minutes) of the plan, because the model's slow real pole leaves a tail that the window must see settle (`doc/notes/loop-run-time.md`). The bias filters' step into LOCKED is not simulated at transistor level. The transistor loop starts at its lock point in the state that the sequencer leaves, and the cold start from zero control runs on the model only (`doc/results/coldstart.md`). At ff the model refuses the jitter estimate's inputs, so no jitter figure is printed there. The duty-cycle sensor and the logic's flow are not built yet. Resistors and capacitors are ideal, because the kit has neither, and carry the specification's 20 % spread through `rscale` and `cscale`.
+The loop runs at tt, N = 10 and 18, and at ff need more than the 46 cycles (17 CPU-minutes) of the plan, because the model's slow real pole leaves a tail that the window must see settle (`doc/notes/loop-run-time.md`). The bias filters' step into LOCKED is not simulated at transistor level. The transistor loop starts at its lock point in the state that the sequencer leaves, and the cold start from zero control runs on the model only (`doc/results/coldstart.md`). At ff the model refuses the jitter estimate's inputs, so no jitter figure is printed there. The duty-cycle sensor is not built yet. The flow bench takes about 6 CPU-minutes a run, and CI runs it twice, once under its planted fault, which has not yet been measured in a whole CI run; the routed logic is judged by the router's own rule checks only (`doc/flow.md`, Limits of the flow). Resistors and capacitors are ideal, because the kit has neither, and carry the specification's 20 % spread through `rscale` and `cscale`.

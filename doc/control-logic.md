@@ -101,6 +101,10 @@ The SAR is not built yet, and DUTY and DUTY_OFFSET read zero. After lock the SAR
 
 Yosys 0.69 reads the six files with `read_slang` and synthesises `quasip_ctrl` to 1426 generic cells, with 0 problems from `check`. The only warning is ABC's note that a network it was given is combinational, which the bench lists as harmless.
 
+## Layout
+
+The flow bench (`make flow`) takes the logic through the OpenROAD flow to a routed layout on asap7, timed at the kit's slow and fast Liberty corners with a 5 % derate, with the reference at 4 ns and the feedback clock at 1.653 ns. In the `signoff sim` run of the flow bench on commit 42392fc the extracted layout has 1.065 ns of setup slack and 0.027 ns of hold slack at the worse corner and no route violation, with 1936 cells in 251 um2. The constraints, corners, floorplan and figures are described in `doc/flow.md`.
+
 ## Transistor loop
 
 The loop and model benches take their band from the logic: `logic_search` in `benches/logic.tcl` runs the logic's search in Icarus (`benches/logic/search_tb.sv`) on the ring's frequencies at zero control, measuring a band with the oscillator bench only when the search first asks for it. The transistor loop then starts with that band, the preset open, the bias filters bypassed and the detector enabled, as the sequencer leaves them in ACQUIRING. Its control starts at the lock point rather than at zero, and the cold start from zero runs on the model (`make coldstart`), because a frequency step from zero control takes up to 962 cycles to settle at ss, far beyond a transistor run.
