@@ -1,6 +1,6 @@
 # Flow bench: the control logic through the OpenROAD flow
 
-# Liberty corners that the flow times, as named in flow/config.mk
+# Corners as named in flow/config.mk
 set flow_corners {slow fast}
 
 proc flow_dir {} {
@@ -10,7 +10,7 @@ proc flow_dir {} {
     return [file normalize $dir]
 }
 
-# Reports and logs that the bench reads from one flow run
+# Locate the reports of one run
 proc flow_paths {work} {
     set stage [file join asap7 quasip_ctrl base]
     set reports [file join $work reports $stage]
@@ -33,8 +33,8 @@ proc flow_read {what path} {
     return $text
 }
 
-# Worst setup and hold slack of each corner, in ps: the least slack printed
-# under each corner's heading, one path for each path group
+# Read each corner's worst setup and hold slack in ps. Each heading is
+# followed by one path for each path group, so the least slack is the worst.
 proc flow_corner_slacks {path corners} {
     set text [flow_read "corner report" $path]
     set slacks [dict create]
@@ -80,7 +80,7 @@ proc flow_corner_slacks {path corners} {
     return $worst
 }
 
-# Worst setup slack of the flow's own final report, in ps
+# Read the final report's worst setup slack
 proc flow_finish_setup {path} {
     set text [flow_read "final report" $path]
     if {![regexp -line {^worst slack max (-?\d+\.\d+)$} $text -> value]} {
@@ -89,8 +89,9 @@ proc flow_finish_setup {path} {
     return $value
 }
 
-# Violations left by the detailed router: the entries of its DRC report,
-# which must equal the count that its log gives after the last iteration
+# Count the router's violations. The DRC report is empty after a clean
+# route, so its entries must also match the log's count after the last
+# iteration.
 proc flow_violations {report log} {
     set text [flow_read "route DRC report" $report]
     set entries 0
@@ -113,7 +114,7 @@ proc flow_violations {report log} {
     return $entries
 }
 
-# Cell area, utilization and cell count without fill and tap cells
+# Read area, utilization and cells without fill and tap cells
 proc flow_area {log} {
     set text [flow_read "final report log" $log]
     if {![regexp -line {^Design area (\d+(?:\.\d+)?) um\^2 (\d+(?:\.\d+)?)% utilization\.$} $text -> area utilization]} {
@@ -130,7 +131,7 @@ proc flow_area {log} {
     return [dict create area_um2 $area utilization_pct $utilization cells $cells]
 }
 
-# Every figure of one finished run
+# Gather the figures of one run
 proc flow_figures {paths} {
     global flow_corners
     set slacks [flow_corner_slacks [dict get $paths corners] $flow_corners]
@@ -145,7 +146,7 @@ proc flow_figures {paths} {
         dict set figures ${check}_slack_ns [expr {[tcl::mathfunc::min {*}$values] / 1000.0}]
     }
 
-    # The corners' worst setup must be the flow's own
+    # Check the worst setup against the flow's own
     set finish [flow_finish_setup [dict get $paths finish]]
     if {abs($finish / 1000.0 - [dict get $figures setup_slack_ns]) > 0.01e-3} {
         error "the corner report's worst setup slack [dict get $figures setup_slack_ns] ns is not the final report's $finish ps"
@@ -155,7 +156,7 @@ proc flow_figures {paths} {
     return [dict merge $figures [flow_area [dict get $paths report_log]]]
 }
 
-# CPU time of the flow's steps, from each step's log
+# Sum the CPU time of the steps
 proc flow_cpu_seconds {work} {
     set total 0.0
     foreach log [glob -nocomplain -directory [file join $work logs asap7 quasip_ctrl base] *.log] {
@@ -167,7 +168,7 @@ proc flow_cpu_seconds {work} {
     return $total
 }
 
-# Bench flow: slacks over the slow and fast corners and the route violations
+# Bench flow: slacks at the slow and fast corners, route violations
 proc bench_flow {} {
     global root env
     require_tools {make yosys openroad klayout}

@@ -121,7 +121,10 @@ Plan review
        over 10, and use a counter of at least 9 bits.
      - The feedback counter has 9 bits, and the logic bench case ``below_ff``
        counts about 284 edges in its first window without wrapping. The
-       ``flow`` slack rows are not built yet.
+       flow bench times the feedback clock at 1.653 ns (1.2 times 5.04 GHz
+       over 10), and in its ``signoff sim`` run on commit 42392fc the
+       extracted layout meets it with 1.065 ns of setup slack at the slow
+       Liberty corner, with a least feedback period of 0.589 ns.
    * - R14
      - The static phase budget summed to exactly 20 ps with a three-sigma from
        30 seeds.
