@@ -200,37 +200,7 @@ proc dcm_control {setup schedule} {
 # collapses on the buffer's fF-scale nodes is numerical, as in run_spice,
 # so the deck runs again at a smaller maximum step, up to three times.
 proc dcm_spice {setup name deck control vectors {retries {0.75 0.6 0.5}} {first_step ""}} {
-    set dir [dict get $setup dir]
-    set table [file join $dir $name.txt]
-    set log [file join $dir $name.log]
-    file delete -force $table
-    set handle [open [file join $dir $name.sp] w]
-    puts $handle "$deck.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=10
-${control}wrdata $table $vectors
-echo quasip run complete
-.endc
-.end
-"
-    close $handle
-    set failed [catch {exec ngspice -b [file join $dir $name.sp] > $log 2>@1}]
-    if {[llength $retries] > 0 && [file exists $log] && [collapsed $log] && ![op_failed $log]
-            && [regexp -line {^\.tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $deck line step stop start largest]} {
-        if {$first_step eq ""} {
-            set first_step $largest
-        }
-        set smaller [format %.3gp [expr {[measure::spice_value $first_step] * [lindex $retries 0] * 1e12}]]
-        puts stderr "$name: time step collapsed at a $largest maximum step, rerun at $smaller"
-        regsub -line {^\.tran\s+.*$} $deck ".tran $step $stop $start $smaller" deck
-        return [dcm_spice $setup ${name}_retry $deck $control $vectors [lrange $retries 1 end] $first_step]
-    }
-    if {$failed} {
-        error "ngspice failed on $name: see $log"
-    }
-    measure::check_paused_log $log
-    return [measure::read_table $table]
+    return [run_spice $setup $name $deck $vectors $retries $first_step $control measure::check_paused_log]
 }
 
 # Logic level of a waveform at one time, which must lie within a fifth of

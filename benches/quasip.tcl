@@ -69,7 +69,7 @@ vsupply vdd 0 pwl(0 0 1n {vdd})
 # fF-scale nodes is numerical and depends on the step history, so the deck
 # runs again at a smaller maximum step, up to three times, before the
 # failure stands. A failed operating point is not retried.
-proc run_spice {setup name deck vectors {retries {0.75 0.6 0.5}} {first_step ""}} {
+proc run_spice {setup name deck vectors {retries {0.75 0.6 0.5}} {first_step ""} {control "run\n"} {check measure::check_log}} {
     set dir [dict get $setup dir]
     set table [file join $dir $name.txt]
     set log [file join $dir $name.log]
@@ -79,8 +79,7 @@ proc run_spice {setup name deck vectors {retries {0.75 0.6 0.5}} {first_step ""}
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-run
-wrdata $table $vectors
+${control}wrdata $table $vectors
 echo quasip run complete
 .endc
 .end
@@ -95,12 +94,12 @@ echo quasip run complete
         set smaller [format %.3gp [expr {[measure::spice_value $first_step] * [lindex $retries 0] * 1e12}]]
         puts stderr "$name: time step collapsed at a $largest maximum step, rerun at $smaller"
         regsub -line {^\.tran\s+.*$} $deck ".tran $step $stop $start $smaller" deck
-        return [run_spice $setup ${name}_retry $deck $vectors [lrange $retries 1 end] $first_step]
+        return [run_spice $setup ${name}_retry $deck $vectors [lrange $retries 1 end] $first_step $control $check]
     }
     if {$failed} {
         error "ngspice failed on $name: see $log"
     }
-    measure::check_log $log
+    $check $log
     return [measure::read_table $table]
 }
 

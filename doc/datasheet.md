@@ -100,7 +100,7 @@ The figures below come from the clean-clone sign-off run of commit 56c8869 (`mak
 | Supply-tone jitter, peak to peak | 4 ps (stretch) | 3.13 | 9.02 | no figure | estimate from schematic pushing, model bench |
 | Bias start-up from the supply ramp | at most 1024 ns | 7.7 | 10.3 | 5.9 | schematic, vco bench |
 | Duty-cycle monitor, largest error after zeroing (40, 50 and 60 %, three mismatch seeds) | at most 2 % | 0.66 | 0.69 | 0.99 | schematic, dcm bench (clean-clone sign-off run of commit a69c3fb) |
-| Control logic, worst setup and hold slack after routing, route violations | at least 0 ns, 0 | setup 1.071 ns (slow Liberty corner), hold 0.023 ns (fast), 0 violations | | | extracted layout of the logic, flow bench run alone (not yet in the sign-off run) |
+| Control logic, worst setup and hold slack after routing, route violations | at least 0 ns, 0 | setup 1.071 ns (slow Liberty corner), hold 0.023 ns (fast), 0 violations | | | extracted layout of the logic, flow bench run alone through `signoff sim` on a merge of the flow with commit a69c3fb (not yet in the sign-off run) |
 
 The random jitter at ss is 3.02 ps: the ring stages 2.46 ps, the bias generator 1.41 ps, the second pump 0.83 ps, the first pump 0.62 ps and the dividers 0.04 ps. At ff the model refuses the jitter estimate's inputs, so no jitter figure is given there.
 
@@ -130,7 +130,7 @@ The loop bench meters each block's supply pin over its lock window, in acquisiti
 
 ## Wire loads and crossings
 
-With every net's wire load doubled to 0.30 fF, the ring slows by about 1 % and most rows move by a few percent of their limit, but the pump's mismatch offset reaches 20.5 ps at tt, the loop at ss ends its planned run still drifting, and at ss the band search picks a band where the N = 10 bandwidth is 6.08 MHz (`doc/wire-loads.md`). At the crossings of the operating ranges (ss cold, ff hot at low supply, and the passives against the transistors) every block works and the output range stays covered, but with fast passives on slow transistors band 0's centre rises to 3.17 GHz, and with slow passives on fast transistors band 7's centre falls to 3.76 GHz, so the band search would not find 2.5 or 4.5 GHz there (`doc/crossings.md`).
+With every net's wire load doubled to 0.30 fF (schematic, sign-off run of commit ed49daa against the clean-clone run of commit 6e85e41), the ring slows by about 1 % and most rows move by a few percent of their limit, but the pump's mismatch offset reaches 20.5 ps at tt, the loop at ss ends its planned run still drifting, and at ss the band search picks a band where the N = 10 bandwidth is 6.08 MHz (`doc/wire-loads.md`). At the crossings of the operating ranges (schematic, `make crossings` on commit dfb1be8; ss cold, ff hot at low supply, and the passives against the transistors) every block works and the output range stays covered, but with fast passives on slow transistors band 0's centre rises to 3.17 GHz, and with slow passives on fast transistors band 7's centre falls to 3.76 GHz, so the band search would not find 2.5 or 4.5 GHz there (`doc/crossings.md`).
 
 ## Known gaps
 
