@@ -870,7 +870,7 @@ proc jitter_estimate {setup common parameters path} {
     set vdd [dict get $setup vdd]
     set low [expr {$vdd * 0.99}]
     set high [expr {$vdd * 1.01}]
-    lassign [push_runs $setup $band $vd $common $low $high] nominal below above
+    lassign [lmap point [push_runs $setup $band $vd $common $low $high] {dict get $point frequency}] nominal below above
     set pushing [measure::pushing $nominal $vdd $below $low $above $high]
 
     set handle [open [file join $folder settings.txt] w]

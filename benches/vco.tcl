@@ -227,14 +227,18 @@ rholdhigh holdhighdrive holdhigh 1k
 # caller's window holds the same settled time. Start steady refuses that
 # fallback and start warm takes it at once, for runs whose figures are
 # compared with each other.
-proc vco_run {setup name band vd common stop {supply ""} {pump idle} {start auto}} {
+proc vco_run {setup name band vd common stop {supply ""} {pump idle} {start auto} {probed 0}} {
     global vco_settle vco_steady_settle
     if {$start ni {auto steady warm}} {
         error "vco_run: start must be auto, steady or warm, got \"$start\""
     }
     set vectors "v(ph0p) v(ph0n) v(vcmref) i(vring)"
+    if {$probed} {
+        append vectors " [probe_vectors]"
+    }
     if {$start ne "warm"} {
         set deck [vco_deck $setup $band $vd $common $stop 4p $supply $pump steady]
+        if {$probed} {set deck [probe_deck $setup $deck]}
         if {![catch {run_spice $setup $name $deck $vectors} table options]} {
             return $table
         }
@@ -249,7 +253,69 @@ proc vco_run {setup name band vd common stop {supply ""} {pump idle} {start auto
             $name [expr {$extra * 1e9}]]
     }
     set deck [vco_deck $setup $band $vd $common [expr {$stop + $extra}] 4p $supply $pump warm]
+    if {$probed} {set deck [probe_deck $setup $deck]}
     return [vco_shift [run_spice $setup ${name}_ramp $deck $vectors] $extra]
+}
+
+# Meters of the probed copies: in stage 0 the drivers of outn and bufn, so
+# that each meter carries the current into its node's gates, capacitors and
+# wire, and the three tails; in the bias generator the steering pair's
+# current into the band slices and the diodes of the share mirrors and of
+# the unit current
+set probe_stage_meters {
+    {out outn node {Nld2 Nlb2 Nla2 Nlc2 Nf1 Ns1}}
+    {buf bufn node {Nbd2 Nbb2 Nba2 Nbc2 Nc1}}
+    {tail_fast vss source Ntf}
+    {tail_slow vss source Nts}
+    {tail_buffer vss source Ntc}
+}
+set probe_bias_meters {
+    {band ib source {Nsf Nss}}
+    {mirror_fast vss source Ndf}
+    {mirror_slow vss source Nds}
+    {mirror_buffer vss source Ndcons}
+    {unit vss source Nsd}
+}
+
+# Probed copies of stage 0 and the bias generator, and an oscillator level
+# that uses them, written from the netlist under test for each corner
+set probe_cache [dict create]
+proc probe_cells {setup} {
+    global root probe_cache probe_stage_meters probe_bias_meters
+    set netlist [dict get $setup netlist]
+    if {[dict exists $probe_cache $netlist]} {
+        return [dict get $probe_cache $netlist]
+    }
+    set cells [measure::read_text netlist $netlist]
+    set level [measure::read_text netlist [file join $root spice vco.spice]]
+    set text "* Probed copies: every meter is a 0 V source\n"
+    append text [measure::probe_subckt $cells vco_stage vco_stage_probe $probe_stage_meters]
+    append text [measure::probe_subckt $cells biasgen biasgen_probe $probe_bias_meters]
+    append text [measure::swap_cells $level vco vco_probe {xstage0 vco_stage_probe xbias biasgen_probe}]
+    dict set probe_cache $netlist $text
+    return $text
+}
+
+# Oscillator deck with the probed level in place of the plain one
+proc probe_deck {setup deck} {
+    if {![regsub {\nxvco ([^\n]*) vco\n} $deck "\nxvco \\1 vco_probe\n" deck]} {
+        error "probe_deck: the deck has no oscillator instance xvco"
+    }
+    return "$deck[probe_cells $setup]"
+}
+
+# Vectors of the probed copies
+proc probe_vectors {} {
+    global probe_stage_meters probe_bias_meters
+    set vectors "v(ph3p) v(ph3n) v(xvco.xstage0.bufp) v(xvco.xstage0.bufn) v(vdd)
+        v(xvco.xbias.vlowref) v(xvco.xbias.ib) v(xvco.xbias.pfast) v(xvco.xbias.pslow)"
+    foreach meter $probe_stage_meters {
+        append vectors " i(v.xvco.xstage0.v[lindex $meter 0])"
+    }
+    foreach meter $probe_bias_meters {
+        append vectors " i(v.xvco.xbias.v[lindex $meter 0])"
+    }
+    return [join [regexp -all -inline {\S+} $vectors]]
 }
 
 # Table with its first stretch of time dropped and the rest moved back by it
@@ -433,12 +499,114 @@ proc bench_vco {} {
     measure::figure startup_current_pct [dict get $start startup_pct]
 }
 
-# Bench drift: fixed bands and zero control at tt process and 0.70 V over temperature
+# Window of the drift runs after the steady start's settling, long enough
+# for three whole edges of every node at band 0 cold
+set drift_window 3e-9
+
+# Vector of a probed run's table
+proc probe_vector {table name} {
+    if {![dict exists $table $name]} {
+        error "the probed run's table has no vector $name"
+    }
+    return [dict get $table $name]
+}
+
+# One fixed band at zero control in the probed oscillator: frequency,
+# currents, swings, edge charges and crossing delays of stage 0 and the
+# bias generator over the whole periods after the settling time
+proc drift_point {setup band common} {
+    global vco_steady_settle drift_window
+    set name drift_b$band
+    set table [vco_run $setup $name $band 0.0 $common [expr {$vco_steady_settle + $drift_window}] "" idle auto 1]
+    set point [drift_measure $name $table]
+    puts stderr [format "drift band %d: %.4f GHz, tails %.1f + %.1f uA, buffer tail %.1f uA, Iu %.1f uA, buffer %.3f V and %.2f fC, output %.3f V and %.2f fC" \
+        $band [expr {[dict get $point frequency] / 1e9}] [expr {[dict get $point tail_fast] * 1e6}] [expr {[dict get $point tail_slow] * 1e6}] \
+        [expr {[dict get $point tail_buffer] * 1e6}] [expr {[dict get $point unit] * 1e6}] \
+        [dict get $point buf_swing] [expr {[dict get $point buf_charge] * 1e15}] \
+        [dict get $point out_swing] [expr {[dict get $point out_charge] * 1e15}]]
+    return $point
+}
+
+# Figures of one probed drift run from its table
+proc drift_measure {name table} {
+    global vco_steady_settle
+    set times [probe_vector $table time]
+    set stage xvco.xstage0
+    set bias xvco.xbias
+    set ph0p [probe_vector $table v(ph0p)]
+    set ph0n [probe_vector $table v(ph0n)]
+    set bufp [probe_vector $table v($stage.bufp)]
+    set bufn [probe_vector $table v($stage.bufn)]
+    set output [lmap p $ph0p n $ph0n {expr {$p - $n}}]
+    set buffer [lmap p $bufp n $bufn {expr {$p - $n}}]
+    set input [lmap p [probe_vector $table v(ph3p)] n [probe_vector $table v(ph3n)] {expr {$n - $p}}]
+
+    # Average over the whole periods
+    set frequency [vco_frequency $name $times $output $vco_steady_settle]
+    set rises [measure::after_time [measure::crossings $times $output 0.0 rise] $vco_steady_settle]
+    set from [lindex $rises 0]
+    set to [lindex $rises end]
+    set point [dict create frequency $frequency]
+    foreach {key vector} [list tail_fast i(v.$stage.vtail_fast) tail_slow i(v.$stage.vtail_slow) \
+            tail_buffer i(v.$stage.vtail_buffer) band i(v.$bias.vband) mirror_fast i(v.$bias.vmirror_fast) \
+            mirror_slow i(v.$bias.vmirror_slow) mirror_buffer i(v.$bias.vmirror_buffer) unit i(v.$bias.vunit)] {
+        dict set point $key [measure::window_mean $times [probe_vector $table $vector] $from $to]
+    }
+    set drop [lmap high [probe_vector $table v(vdd)] low [probe_vector $table v($bias.vlowref)] {expr {$high - $low}}]
+    dict set point dc_swing [measure::window_mean $times $drop $from $to]
+
+    # Take the swings at speed, edge charges and crossing delays
+    dict set point out_swing [expr {([measure::node_swing $times $ph0p $from] + [measure::node_swing $times $ph0n $from]) / 2.0}]
+    dict set point buf_swing [expr {([measure::node_swing $times $bufp $from] + [measure::node_swing $times $bufn $from]) / 2.0}]
+    dict set point out_charge [measure::edge_charge $times $ph0n [probe_vector $table i(v.$stage.vout)] $from]
+    dict set point buf_charge [measure::edge_charge $times $bufn [probe_vector $table i(v.$stage.vbuf)] $from]
+    dict set point buf_delay [measure::crossing_delay $times $input $buffer $from]
+    dict set point stage_delay [measure::crossing_delay $times $input $output $from]
+    foreach key {tail_fast tail_slow tail_buffer band mirror_fast mirror_slow mirror_buffer unit out_charge buf_charge} {
+        if {[dict get $point $key] <= 0} {
+            error [format "%s: %s is %.4g, not positive" $name $key [dict get $point $key]]
+        }
+    }
+    return $point
+}
+
+# Share of the stage delay that passes before the buffer crosses, taken as
+# at most the whole delay
+proc drift_buffer_share {point} {
+    return [expr {min(1.0, [dict get $point buf_delay] / [dict get $point stage_delay])}]
+}
+
+# Splits of the frequency ratio between two points of one band: the
+# buffer node, the output node, and both with the buffer's share of the
+# stage delay, averaged over the two points, as the buffer's weight
+proc drift_splits {reference point} {
+    set nodes {}
+    foreach {node current swing charge} {buffer tail_buffer buf_swing buf_charge output tails out_swing out_charge} {
+        set states {}
+        foreach state [list $reference $point] {
+            dict set state tails [expr {[dict get $state tail_fast] + [dict get $state tail_slow]}]
+            lappend states [dict create current [dict get $state $current] swing [dict get $state $swing] \
+                charge [dict get $state $charge]]
+        }
+        dict set nodes $node [measure::ratio_split {*}$states]
+    }
+    set weight [expr {([drift_buffer_share $reference] + [drift_buffer_share $point]) / 2.0}]
+    dict set nodes both [measure::weighted_split [list [dict get $nodes buffer] [dict get $nodes output]] \
+        [list $weight [expr {1.0 - $weight}]]]
+    dict set nodes weight $weight
+    return $nodes
+}
+
+# Bench drift: fixed bands and zero control at tt process and 0.70 V over
+# temperature, with the frequency ratios split into their terms
 proc bench_drift {} {
     global env root
     set bands {0 4 7}
     set temperatures {-40 25 125}
     set base [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [file join $root build run drift]}]
+    if {[catch {exec git -C $root describe --always --dirty --abbrev=7} commit]} {
+        error "drift: cannot name the commit under test: $commit"
+    }
     set env(SIGNOFF_CORNER) tt
     set env(SIGNOFF_VDD) 0.70
     set results {}
@@ -450,27 +618,162 @@ proc bench_drift {} {
         # Take the common mode at this temperature, as the filter's feedback would
         set common [lindex [vco_point $setup [lindex $bands 0] 0.0] 2]
         foreach band $bands {
-            set frequency [lindex [vco_point $setup $band 0.0 $common] 0]
-            dict set results $band $temperature $frequency
+            dict set results $band $temperature [drift_point $setup $band $common]
         }
     }
+    set folder [expr {[string first $root $base] == 0 ? [string range $base [expr {[string length $root] + 1}] end] : [file tail $base]}]
+    set page [drift_page $results $bands $temperatures $commit $folder]
+    set handle [open [file join $root doc results drift.md] w]
+    puts $handle [dict get $page text]
+    close $handle
+    measure::figure drift_pct [dict get $page worst]
+}
 
-    # Write the result page
+# Drift page from the points of every band and temperature
+proc drift_page {results bands temperatures commit folder} {
     set lines [list "# Frequency drift over temperature" "" \
-        "Generated by `make drift` (bench_drift in benches/vco.tcl), which runs the oscillator with its bias generator and real loads from the schematic (exported leaves with 0.15 fF on every net) at tt process, 0.70 V, band code fixed and zero differential control, with the control common mode taken from the common-mode reference at each temperature. Decks and logs are in `[expr {[string first $root $base] == 0 ? [string range $base [expr {[string length $root] + 1}] end] : [file tail $base]}]`. Do not edit this page by hand." "" \
-        "| Band | -40 C (GHz) | 25 C (GHz) | 125 C (GHz) | Drift (%) |" "|---|---|---|---|---|"]
+        "This page is generated by `make drift` (bench_drift in `benches/vco.tcl`) on commit $commit. It runs the oscillator with its bias generator and real loads from the schematic (exported leaves with 0.15 fF on every net) at tt process, 0.70 V, a fixed band code and zero differential control, with the control common mode taken from the common-mode reference at each temperature. Stage 0 and the bias generator are probed copies, written from the exported cells for each run, in which every ammeter is a 0 V source, so every figure below, the frequency among them, is that of the probed ring. Decks and logs are in `$folder`. Do not edit this page by hand." ""]
+
+    # Tabulate the frequency and drift
+    lappend lines "## Frequency" "" "| Band | -40 C (GHz) | 25 C (GHz) | 125 C (GHz) | Drift (%) |" "|---|---|---|---|---|"
     set worst 0.0
     foreach band $bands {
-        set frequencies [lmap temperature $temperatures {dict get $results $band $temperature}]
-        set drift [measure::drift [dict get $results $band 25] $frequencies]
+        set frequencies [lmap temperature $temperatures {dict get $results $band $temperature frequency}]
+        set drift [measure::drift [dict get $results $band 25 frequency] $frequencies]
         set worst [expr {max($worst, $drift)}]
         lappend lines [format "| %d | %.3f | %.3f | %.3f | %.1f |" $band \
             {*}[lmap frequency $frequencies {expr {$frequency / 1e9}}] $drift]
         puts stderr [format "drift band %d: %.1f %%" $band $drift]
     }
-    lappend lines "" "Drift is the spread of the three frequencies as a share of the 25 C frequency. The limit is 5 %. The worst band here gives [format %.1f $worst] %."
-    set handle [open [file join $root doc results drift.md] w]
-    puts $handle [join $lines \n]
-    close $handle
-    measure::figure drift_pct $worst
+    lappend lines "" "Drift is the spread of the three frequencies as a share of the 25 C frequency. The limit is 5 %. The worst band here gives [format %.1f $worst] %." ""
+
+    # List the currents and their chain of ratios
+    lappend lines "## Currents" "" \
+        "The tails are those of stage 0: the fast path's `Ntf`, the slow path's `Nts` and the constant-delay buffer's `Ntc`. The band current flows from the steering pair into the band slices, the mirror diodes are `Ndf`, `Nds` and `Ndcons`, and Iu is the current of the unit diode `Nsd`, which the reference resistor sets. Every current is the mean over the whole periods of the run." "" \
+        "| Band | Temperature (C) | Ntf (uA) | Nts (uA) | Ntf + Nts (uA) | Ntc (uA) | Iu (uA) | Band current (uA) | Ndf (uA) | Nds (uA) | Ndcons (uA) |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|"
+    foreach band $bands {
+        foreach temperature $temperatures {
+            set point [dict get $results $band $temperature]
+            set values [lmap key {tail_fast tail_slow tails tail_buffer unit band mirror_fast mirror_slow mirror_buffer} {
+                expr {1e6 * ($key eq "tails" ? [dict get $point tail_fast] + [dict get $point tail_slow] : [dict get $point $key])}
+            }]
+            lappend lines [format "| %d | %d | %.1f | %.1f | %.1f | %.1f | %.1f | %.1f | %.1f | %.1f | %.1f |" $band $temperature {*}$values]
+        }
+    }
+    lappend lines "" "The chain of current ratios shows where the ring current's change comes from: the band slices against Iu, the two mirror diodes of the stage's tails against the band current, and the tails against those diodes, with the buffer's diode and tail beside them. The last row of each band is the ratio of 125 C to -40 C." "" \
+        "| Band | Temperature (C) | Band / Iu | (Ndf + Nds) / band | (Ntf + Nts) / (Ndf + Nds) | (Ntf + Nts) / Iu | Ndcons / band | Ntc / Ndcons |" \
+        "|---|---|---|---|---|---|---|---|"
+    foreach band $bands {
+        set chains {}
+        foreach temperature $temperatures {
+            set point [dict get $results $band $temperature]
+            set tails [expr {[dict get $point tail_fast] + [dict get $point tail_slow]}]
+            set mirrors [expr {[dict get $point mirror_fast] + [dict get $point mirror_slow]}]
+            set chain [list [expr {[dict get $point band] / [dict get $point unit]}] [expr {$mirrors / [dict get $point band]}] \
+                [expr {$tails / $mirrors}] [expr {$tails / [dict get $point unit]}] \
+                [expr {[dict get $point mirror_buffer] / [dict get $point band]}] \
+                [expr {[dict get $point tail_buffer] / [dict get $point mirror_buffer]}]]
+            dict set chains $temperature $chain
+            lappend lines [format "| %d | %d | %.3f | %.3f | %.3f | %.3f | %.3f | %.3f |" $band $temperature {*}$chain]
+        }
+        set ratios [lmap hot [dict get $chains 125] cold [dict get $chains -40] {expr {$hot / $cold}}]
+        lappend lines [format "| %d | 125 / -40 | %.3f | %.3f | %.3f | %.3f | %.3f | %.3f |" $band {*}$ratios]
+    }
+    lappend lines ""
+
+    # List the swings and charges
+    lappend lines "## Swing and charge" "" \
+        "The DC swing is the one that the replica sets, vdd less `vlowref`, which is Iu times the reference resistor. The swings at speed are peak to peak and single-ended, the mean of the two outputs of stage 0 (`ph0p`, `ph0n`) and of its two buffer outputs (`bufp`, `bufn`). The charge of a node is the current of its drivers (the loads and the pair drains on `ph0n`, the loads and `Nc1` on `bufn`) integrated over a rising edge, from the node's lowest point to its next highest, and averaged over the edges. It is the charge that the drivers put into everything else on the node (the gates it drives, its MOS capacitor and its wire), so the drivers' own drain and gate capacitance is counted in their current. The capacitance is that charge over the swing at speed. The buffer's share is the time from the stage input's zero crossing to the buffer's, over the stage delay from the input's crossing to the output's." "" \
+        "| Band | Temperature (C) | DC swing (V) | Output swing (V) | Buffer swing (V) | Output charge (fC) | Buffer charge (fC) | Output capacitance (fF) | Buffer capacitance (fF) | Stage delay (ps) | Buffer's share |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|"
+    foreach band $bands {
+        foreach temperature $temperatures {
+            set point [dict get $results $band $temperature]
+            lappend lines [format "| %d | %d | %.3f | %.3f | %.3f | %.2f | %.2f | %.1f | %.1f | %.2f | %.3f |" $band $temperature \
+                [dict get $point dc_swing] [dict get $point out_swing] [dict get $point buf_swing] \
+                [expr {[dict get $point out_charge] * 1e15}] [expr {[dict get $point buf_charge] * 1e15}] \
+                [expr {[dict get $point out_charge] / [dict get $point out_swing] * 1e15}] \
+                [expr {[dict get $point buf_charge] / [dict get $point buf_swing] * 1e15}] \
+                [expr {[dict get $point stage_delay] * 1e12}] \
+                [expr {[dict get $point buf_delay] / [dict get $point stage_delay]}]]
+        }
+    }
+    lappend lines ""
+
+    # Split the frequency ratios
+    lappend lines "## Split of the frequency ratio" "" \
+        "A node that a current I charges through a swing V on a capacitance C takes a time that goes as C V / I, so the ratio of two frequencies splits into a current term (the ratio of the currents), a swing term (the inverse ratio of the swings at speed) and a capacitance term (the inverse ratio of the capacitances), whose product is the inverse ratio of the edge charges times the ratio of the currents. The buffer node is charged by `Ntc`, the output node by `Ntf` and `Nts`. The row for both nodes takes the geometric mean of the two nodes' terms, weighted by the buffer's share of the stage delay (averaged over the two temperatures, and at most 1) and the output's share, the rest. The split agrees when its product lies within 2 % of the frequency ratio." "" \
+        "| Band | Ratio | Node | Weight | Current term | Swing term | Capacitance term | Product | Frequency ratio | Product / ratio - 1 (%) | Within 2 % |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|"
+    set agreed [dict create buffer 0 output 0 both 0]
+    set misses [dict create buffer 0.0 output 0.0 both 0.0]
+    set count 0
+    set largest {}
+    foreach band $bands {
+        set reference [dict get $results $band -40]
+        foreach temperature {25 125} {
+            set point [dict get $results $band $temperature]
+            set splits [drift_splits $reference $point]
+            set ratio [expr {[dict get $point frequency] / [dict get $reference frequency]}]
+            set weight [dict get $splits weight]
+            incr count
+            foreach node {buffer output both} label {"buffer" "output" "both"} node_weight [list 1 1 $weight] {
+                set split [dict get $splits $node]
+                set miss [expr {100.0 * ([dict get $split product] / $ratio - 1.0)}]
+                set within [expr {abs($miss) <= 2.0}]
+                if {$within} {dict incr agreed $node}
+                if {abs($miss) >= abs([dict get $misses $node])} {
+                    dict set misses $node $miss
+                    dict set largest $node [list $band $temperature]
+                }
+                lappend lines [format "| %d | %d / -40 | %s | %s | %.4f | %.4f | %.4f | %.4f | %.4f | %+.1f | %s |" \
+                    $band $temperature $label [expr {$node eq "both" ? [format %.3f $node_weight] : ""}] \
+                    [dict get $split current] [dict get $split swing] [dict get $split capacitance] \
+                    [dict get $split product] $ratio $miss [expr {$within ? "yes" : "no"}]]
+                if {$node eq "both" && $temperature == 125} {
+                    dict set terms $band [dict create current [dict get $split current] swing [dict get $split swing] \
+                        capacitance [dict get $split capacitance]]
+                }
+            }
+        }
+    }
+    lappend lines ""
+
+    # State the closure and the largest term
+    set summary {}
+    foreach node {both buffer output} label {"The split of both nodes" "The buffer node alone" "The output node alone"} {
+        lassign [dict get $largest $node] band temperature
+        lappend summary [format "%s agrees within 2 %% in %d of %d ratios, and its largest miss is %+.1f %% (band %d, %d C against -40 C)." \
+            $label [dict get $agreed $node] $count [dict get $misses $node] $band $temperature]
+    }
+    set closing {}
+    foreach node {both buffer output} label {"both nodes" "the buffer node" "the output node"} {
+        if {[dict get $agreed $node] == $count} {lappend closing $label}
+    }
+    if {[llength $closing] == 0} {
+        lappend summary "No split on this page closes within 2 % in every band."
+    } else {
+        lappend summary "The split of [join $closing { and of }] closes within 2 % in every band."
+    }
+    set terms_text {}
+    set drops [lmap band $bands {
+        expr {100.0 * (1.0 - [dict get $results $band 125 buf_swing] / [dict get $results $band -40 buf_swing])}
+    }]
+    lappend terms_text [format "From -40 C to 125 C the replica's DC swing falls by %.1f %%, while the buffer's swing at speed falls by %.1f to %.1f %% over these bands." \
+        [expr {100.0 * (1.0 - [dict get $results [lindex $bands 0] 125 dc_swing] / [dict get $results [lindex $bands 0] -40 dc_swing])}] \
+        [tcl::mathfunc::min {*}$drops] [tcl::mathfunc::max {*}$drops]]
+    foreach band $bands {
+        set sizes [dict create]
+        dict for {term value} [dict get $terms $band] {
+            dict set sizes $term [expr {abs(log($value))}]
+        }
+        set order [lsort -real -decreasing -stride 2 -index 1 $sizes]
+        set values [dict get $terms $band]
+        lappend terms_text [format "In band %d, from -40 C to 125 C, the %s term is the largest (%.3f), then the %s term (%.3f) and the %s term (%.3f)." \
+            $band [lindex $order 0] [dict get $values [lindex $order 0]] [lindex $order 2] [dict get $values [lindex $order 2]] \
+            [lindex $order 4] [dict get $values [lindex $order 4]]]
+    }
+    lappend lines [join $summary " "] "" [join $terms_text " "]
+    return [dict create text [join $lines \n] worst $worst]
 }

@@ -76,7 +76,7 @@ The model runs in `build/venv`, which `make venv` fills from the pinned `model/r
 | `make vco`, `make model` | The oscillator bench or the model bench at tt through `signoff sim` |
 | `make push CORNER=ss` | The pushing bench at one corner |
 | `make pump-offset CORNER=ss` | The pumps bench at one corner: both pump currents and the nominal static phase offset at zero control and at both ends of the control range, without mismatch |
-| `make drift` | The oscillator at fixed bands from -40 to 125 C, written to `doc/results/drift.md` |
+| `make drift` | The oscillator at fixed bands from -40 to 125 C with probed copies of stage 0 and the bias generator, written to `doc/results/drift.md` with the currents, swings and edge charges and each frequency ratio split into a current, a swing and a capacitance term |
 | `make logic` | The control logic's bench (synthesis, 69 cases around the loop model, reset test) through `signoff sim` |
 | `make coldstart` | Cold start and calibration of the logic on the model at every corner and N, written to `doc/results/coldstart.md` |
 | `make flow` | The control logic through the OpenROAD flow to a routed layout, with its slacks at the kit's slow and fast corners and the route violations, through `signoff sim` (about 4.5 CPU-minutes) |
@@ -92,7 +92,7 @@ Every sign-off run writes its decks and logs under `build/signoff/`. The sign-of
 | Bench | What it runs | Corners |
 |---|---|---|
 | `vco` | Ring, bias generator and start-up with their real loads, every band over the control range, and a cold start | tt, ss, ff |
-| `push` | The same near 4.5 GHz with the supply moved by 1 % each way | tt, ss, ff |
+| `push` | The same near 4.5 GHz with the supply moved by 1 % each way, with probed copies of stage 0 and the bias generator that give each bias branch's share of the ring current's excess over the unit current | tt, ss, ff |
 | `pumps` | Detector, both pumps, filter and bias generator without mismatch: pump currents and the nominal offset at zero control and at both ends of the control range | tt, ss, ff |
 | `pfdcp` | The same from power-up, and over 30 mismatch seeds | tt, ss, ff |
 | `model` | The loop model's block benches at N = 10 and 18, then the jitter estimate | tt, ss, ff |
