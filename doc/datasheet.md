@@ -147,7 +147,7 @@ The items below are not met. Each stands in `signoff/pending` with its figures a
 - Supply pushing misses at ss (0.344 %/% against 0.2, schematic, push bench, the clean-clone CI run of commit cdd6fde) after three recorded attempts, so the supply-tone jitter at ss is 9.0 ps (estimate, model bench, same run).
 - The chopped pump sources move the static phase offset with the control voltage, by up to 48.4 ps at ss at the ends of the control range (schematic, pumps bench, the clean-clone CI run of commit cdd6fde).
 - The damping spreads from 0.95 to 2.05 over the corners (model fed by the schematic, model bench, the clean-clone CI run of commit cdd6fde), so the loop is overdamped and slow to settle at ss.
-- A fixed band drifts by up to 29.6 % over temperature at zero control (schematic, `make drift` on commit 3c73afd), for a reason not yet found, which is what narrows the crossings.
+- A fixed band drifts by up to 30.7 % over temperature at zero control (schematic, `make drift` on commit 4dd4cec), which is what narrows the crossings. The buffer node's swing at speed, which falls hot, gives the largest term of the drift, but its split does not close in every band (`doc/results/drift.md`).
 - At the crossings of passives against transistors, the outer bands' centres leave the band search's window.
 - The bias filters' step into LOCKED is not simulated at transistor level, and no figure bounds the phase step it causes.
 - At ff no jitter estimate is given.
