@@ -4,7 +4,7 @@
 
 Quasip is the core clock PLL of a many-core accelerator on the ASAP7 predictive PDK. It multiplies a 250 MHz reference by N = 10, 12, 14, 16 or 18 to give 2.5 to 4.5 GHz at 0.7 V. The loop is self-biased in the manner of Maneatis: a second, identical charge pump injects into the bias generator's mirror diodes, so the filter resistor is the steering pair's 1/gm and the bandwidth follows the reference. The oscillator is a four-stage differential delay-interpolation ring whose fast and slow paths share one symmetric load, so the swing stays fixed while the control voltage steers current between them. A 3-bit band code scales the band current through seven thermometer slices, and load slices on two gate lines follow the band.
 
-The band current and the replica's swing come from one unit current, 4 Iu = (vdd - vlowref) / Rref, so the stage delay goes as Rref C / k for band code k. The ring, its bias generator and the second pump are sized for jitter: every ring-facing device has ten times the fins of the stage as first drawn and Rref is a tenth, so the ring and bias draw about 6 to 13 mA over the bands, while the first pump's bias mirrors keep their fins so that Icp1, and with it the loop's damping and bandwidth, stays where the model put it (`doc/notes/ring-scaling.md`). The two bias lines that carry only DC in lock, the loads' gate line `vbp` and the constant-delay buffers' tail line `vbn_cons`, reach the ring through RC filters (5 Mohm and 10 pF, 2 Mohm and 10 pF) that switches bypass, and copies of the servo amplifier and buffer bias boost, while the logic's `bias_preset` is high, in every state but LOCKED, so that the lines settle quickly while the band is searched and the loop acquires (`doc/notes/bias-line-filters.md`). The steering lines, which carry the control, are not filtered. The first pump is pulsed: each tail reaches the filter only while `up` or `dn` is high and goes to a dump node held at that output's voltage between pulses, and the two common-mode sources are chopped every reference cycle. The second pump is the same cell with both chop inputs tied high, which turns its chopped sources off and its dump sources on; it dumps into the opposite diode, so its tails stay on. The pump ratios come from the phase-domain model in `model/`.
+The band current and the replica's swing come from one unit current, Iu = (vdd - vlowref) / Rref (about 213 uA at tt and 25 C), so the stage delay goes as Rref C / k for band code k. The ring, its bias generator and the second pump are sized for jitter: every ring-facing device has ten times the fins of the stage as first drawn and Rref is a tenth, so the ring and bias draw about 6 to 13 mA over the bands, while the first pump's bias mirrors keep their fins so that Icp1, and with it the loop's damping and bandwidth, stays where the model put it (`doc/notes/ring-scaling.md`). The two bias lines that carry only DC in lock, the loads' gate line `vbp` and the constant-delay buffers' tail line `vbn_cons`, reach the ring through RC filters (5 Mohm and 10 pF, 2 Mohm and 10 pF) that switches bypass, and copies of the servo amplifier and buffer bias boost, while the logic's `bias_preset` is high, in every state but LOCKED, so that the lines settle quickly while the band is searched and the loop acquires (`doc/notes/bias-line-filters.md`). The steering lines, which carry the control, are not filtered. The first pump is pulsed: each tail reaches the filter only while `up` or `dn` is high and goes to a dump node held at that output's voltage between pulses, and the two common-mode sources are chopped every reference cycle. The second pump is the same cell with both chop inputs tied high, which turns its chopped sources off and its dump sources on; it dumps into the opposite diode, so its tails stay on. The pump ratios come from the phase-domain model in `model/`.
 
 The steering pair's shares are turned around through PMOS diodes with three times the fins first drawn, so the pair stays saturated at ss and its slope dK/dVd at the lock points stays between 3.5 and 6.8 /V over the corners (`doc/notes/steering-pair-triode-at-ss.md`). The filter capacitors are 17.6 pF a side, and the second pump's current was set with the loop model so that the bandwidth and peaking rows hold at every corner (`doc/model.md`, Damping over the corners).
 
