@@ -554,13 +554,27 @@ supply and on the loop's margins, and each is listed in ``signoff/pending``.
    * - R45
      - A fixed band runs 29.6 % faster at 125 C than at -40 C in band 0.
      - serious
-     - Open.
-     - ``temperature_drift`` in ``signoff/pending``; ``make drift``.
+     - Open. ``make drift`` now splits each band's drift into the ring
+       current, the swing at speed and the node charge from probed copies
+       of stage 0 and the bias generator: the current rises 16.5 % against
+       the unit current at band 0 (mirrors at unmatched drain voltages)
+       and the constant-delay buffer loses 11 % of its swing at speed
+       hot. Five scratch attempts are recorded
+       (``doc/notes/drift-current-and-swing-terms.md``); those that cure
+       the swing term also lower the frequency gain.
+     - ``temperature_drift`` in ``signoff/pending``; ``make drift`` and
+       ``doc/results/drift.md``.
    * - R46
      - Pushing is 0.344 %/% at ss against 0.2.
      - serious
-     - Open after three recorded attempts.
-     - ``pushing`` at every corner.
+     - Open after three recorded attempts. The push bench prints the ring
+       current's excess over the unit current by branch (share mirrors,
+       band slices, tails), the load term and the steering pair's drain
+       voltage at every corner; diagnosis runs with single branches held
+       at matched drain voltages are recorded
+       (``doc/notes/pushing-branch-diagnosis.md``).
+     - ``pushing`` at every corner; the push bench's ``excess_*``,
+       ``load_term`` and ``steering_vds_v`` figures.
    * - R47
      - The loop runs end away from the pump bench's offset and still
        moving, so ``static_phase`` and ``model_agreement`` at ss measure a
@@ -632,5 +646,6 @@ supply and on the loop's margins, and each is listed in ``signoff/pending``.
      - A series cascode under the steering pair would put it in triode at
        ss.
      - serious
-     - Open, with R46.
-     - ``pushing`` and the model's damping at ss.
+     - Open, with R46. The push bench prints the steering pair's drain
+       voltage at every corner (0.156 V at ss).
+     - ``pushing`` and the model's damping at ss; ``push.steering_vds_v``.
