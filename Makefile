@@ -166,10 +166,12 @@ pumps: cells
 	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi; \
 	echo "every detector and pump bench ran"
 
-# Each block's shortest bench once at each of the four crossings, three at
-# a time, each in build/crossings/CROSSING/BENCH, then doc/crossings.md (not
-# part of CI). Fails if any run did not run to the end.
-crossings: cells
+# Each block's shortest bench once at each of the four crossings and the
+# loop bench at ss_rc_low (N = 10) and ff_rc_high (N = 18), three at a time,
+# each in build/crossings/CROSSING/BENCH, then the logic's band search on
+# each crossing's band table and doc/crossings.md (not part of CI). Fails if
+# any run or search did not run to the end.
+crossings: cells venv
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@git describe --always --dirty --abbrev=7 > build/crossings/commit
 	@set -o pipefail; status=0; \

@@ -422,6 +422,11 @@ proc bench_vco {} {
             [expr {$centre / 1e9}] [expr {max($low, $high) / 1e9}]]
     }
 
+    # Log the largest step between adjacent band centres
+    lassign [measure::largest_step [lmap row $table {lindex $row 2}]] step lower
+    puts stderr [format "vco largest step between band centres at %s: %.4f, band %d to band %d" \
+        [dict get $setup name] $step $lower [expr {$lower + 1}]]
+
     measure::figure fmin_ghz [expr {[lindex $bands 0 0] / 1e9}]
     measure::figure fmax_ghz [expr {[lindex $bands end 1] / 1e9}]
     measure::figure overlap_pct [measure::band_overlap $bands]
@@ -429,6 +434,7 @@ proc bench_vco {} {
     measure::figure swing_var_pct [measure::swing_variation $swings]
     measure::figure centre_low_ghz [expr {[lindex $table 0 2] / 1e9}]
     measure::figure centre_high_ghz [expr {[lindex $table end 2] / 1e9}]
+    measure::figure largest_step $step
     measure::figure bias_settle_ns [dict get $start settle_ns]
     measure::figure startup_current_pct [dict get $start startup_pct]
 }

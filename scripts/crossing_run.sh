@@ -20,7 +20,7 @@ echo "running $bench at $crossing"
     echo "== bench $bench"
     echo "== settings $*"
 } > "$log"
-env -u SIGNOFF_VDD -u SIGNOFF_TEMP -u SIGNOFF_CSCALE -u SIGNOFF_RSCALE -u SIGNOFF_HEADER -u SIGNOFF_NETLIST \
+env -u SIGNOFF_VDD -u SIGNOFF_TEMP -u SIGNOFF_CSCALE -u SIGNOFF_RSCALE -u SIGNOFF_NDIV -u SIGNOFF_HEADER -u SIGNOFF_NETLIST \
     -u QUASIP_CWIRE -u QUASIP_COUNTER_GHZ "$@" SIGNOFF_DIR="$folder" "${TCLSH:-tclsh}" benches/quasip.tcl "$bench" >> "$log" 2>&1
 status=$?
 

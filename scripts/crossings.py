@@ -9,6 +9,9 @@ import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import crossing_search  # noqa: E402
+
 CONFIG = ROOT / "signoff" / "quasip.toml"
 RUNS = ROOT / "build" / "crossings"
 OUTPUT = ROOT / "doc" / "crossings.md"
@@ -36,6 +39,26 @@ BENCHES = [
     ("oscillator with its bias generator and start-up", "vco", "rows"),
     ("filter with the pumps and detector", "pfdcp", "rows"),
 ]
+
+# The loop bench at the two crossings whose passives move a band's centre
+# away from the end of the range that it must reach
+LOOP_RUNS = [("ss_rc_low", 10), ("ff_rc_high", 18)]
+
+# Largest ratio of adjacent band centres. With one count of sampling error
+# the nearer of two bands keeps a target between them within 64 +- 7 for
+# steps up to about 1.21.
+STEP_LIMIT = 1.20
+
+# Figures that the page reads besides the rows' own
+PAGE_FIGURES = {"vco": ["centre_low_ghz", "centre_high_ghz", "largest_step"]}
+
+STEP_LINE = re.compile(r"^vco largest step between band centres at \w+: (\S+), band (\d) to band (\d)$")
+SETTLE_LINES = [
+    re.compile(r"^loop: the offset stays within \d+ ps of its final mean from cycle (\d+)$"),
+    re.compile(r"^loop: no settling cycle, because (.*)$"),
+    re.compile(r"^loop: no offset in the judging window, so no settling cycle$"),
+]
+SEARCH_FAIL = re.compile(r"^the logic's band search found no band for (\S+) GHz: (.*)$")
 
 # Heading and description of each bench's section
 SECTIONS = {
@@ -77,7 +100,8 @@ SECTIONS = {
               "currents and the nominal static phase offset at Vd = 0 and at both ends of the control range."),
     "vco": ("Oscillator with its bias generator and start-up",
             "The ring with its bias generator, start-up cell, idle second pump and real loads runs at every band "
-            "with Vd = -0.12, 0 and +0.12 V, after a cold start from the supply ramp."),
+            "with Vd = -0.12, 0 and +0.12 V, after a cold start from the supply ramp. largest_step is the largest "
+            "ratio of a band's centre to the centre of the band below, at zero control."),
     "pfdcp": ("Filter with the pumps and detector",
               "The detector, both pumps, the filter and the bias generator give the common mode's settling from "
               "power-up and the static phase offset over 30 mismatch seeds."),
@@ -129,11 +153,15 @@ def read_config(path):
     if not corners:
         raise CrossingError(f"{path}: no [[corner]]")
 
-    # Specification rows of the benches run here
+    # Specification rows of the benches run here, and every row's limits by name
     names = {bench for _, bench, _ in BENCHES}
     rows = []
+    limits = {}
     for spec in config.get("spec", []):
         bench, _, figure = spec.get("figure", "").partition(".")
+        if "name" in spec and ("min" in spec or "max" in spec):
+            limits[spec["name"]] = {"name": spec["name"], "min": spec.get("min"), "max": spec.get("max"),
+                                    "unit": spec.get("unit", "")}
         if bench not in names:
             continue
         if "min" not in spec and "max" not in spec:
@@ -144,7 +172,13 @@ def read_config(path):
         rows.append({"name": spec["name"], "bench": bench, "figure": figure, "min": spec.get("min"),
                      "max": spec.get("max"), "unit": spec.get("unit", ""), "corners": spec.get("corners", []),
                      "stretch": bool(spec.get("stretch", False))})
-    return corners, rows
+    return corners, rows, limits
+
+
+def row_limit(limits, name):
+    if name not in limits:
+        raise CrossingError(f"the configuration has no row {name}, whose limit the page holds its figure to")
+    return limits[name]
 
 
 def crossing_table(corners, crossings=CROSSINGS):
@@ -189,7 +223,24 @@ def parse_log(path, crossing, bench):
     figures = {}
     lines = text.splitlines()
     error = ""
+    step = None
+    settle = None
     for index, line in enumerate(lines):
+        match = STEP_LINE.match(line)
+        if match:
+            if step is not None:
+                return {"status": "garbled", "reason": f"line {index + 1}: a second largest step line"}
+            if not NUMBER.match(match[1]):
+                return {"status": "garbled", "reason": f"line {index + 1}: largest step {match[1]!r} is not a number"}
+            step = (float(match[1]), int(match[2]), int(match[3]))
+            continue
+        for pattern in SETTLE_LINES:
+            match = pattern.match(line)
+            if match:
+                if settle is not None:
+                    return {"status": "garbled", "reason": f"line {index + 1}: a second settling line"}
+                settle = line.removeprefix("loop: ")
+                break
         match = RUNNER_LINE.match(line)
         if match:
             key, value = match.groups()
@@ -220,7 +271,8 @@ def parse_log(path, crossing, bench):
     if not NUMBER.match(runner["cpu_s"]):
         return {"status": "garbled", "reason": f"CPU time {runner['cpu_s']!r} is not a number"}
     return {"status": "parsed", "exit": int(runner["exit"]), "cpu_s": float(runner["cpu_s"]),
-            "figures": figures, "error": error}
+            "figures": figures, "error": error, "settings": runner.get("settings", "").split(),
+            "step": step, "settle": settle}
 
 
 def judge_run(run, kind, required):
@@ -244,6 +296,18 @@ def judge_run(run, kind, required):
     return dict(run, status="ran", works=True)
 
 
+def judge_step(run):
+    # The largest step's log line must name the step that the figure gives
+    if run["step"] is None:
+        return dict(run, status="stopped", reason="no largest step line")
+    step, lower, upper = run["step"]
+    figure = run["figures"]["largest_step"][0]
+    if upper != lower + 1 or abs(step - figure) > 1e-4 * figure:
+        return dict(run, status="garbled",
+                    reason=f"the largest step line gives {step:g} from band {lower} to {upper}, the figure {figure:g}")
+    return run
+
+
 def read_runs(folder, corners, rows, crossings, benches):
     # Every expected run, read and judged
     results = {}
@@ -251,8 +315,11 @@ def read_runs(folder, corners, rows, crossings, benches):
         for block, bench, kind in benches:
             required = ["failures"] if kind == "block" else []
             required += [row["figure"] for row in rows if row["bench"] == bench]
+            required += [name for name in PAGE_FIGURES.get(bench, []) if name not in required]
             path = folder / crossing["name"] / bench / LOG_NAME
             run = judge_run(parse_log(path, crossing["name"], bench), kind, required)
+            if bench == "vco" and run["status"] == "ran":
+                run = judge_step(run)
             misses = []
             if run["status"] == "ran":
                 for row in rows:
@@ -265,6 +332,74 @@ def read_runs(folder, corners, rows, crossings, benches):
             detail = f", misses {', '.join(misses)}" if misses else ""
             detail += f": {run['reason']}" if "reason" in run else ""
             print(f"crossings: {bench} at {crossing['name']}: {state}{detail}")
+    return results
+
+
+def read_searches(folder, crossings, results):
+    # The logic's search on each crossing's band table, where its oscillator ran
+    searches = {}
+    for crossing in crossings:
+        name = crossing["name"]
+        vco = results.get((name, "vco"))
+        if vco is None:
+            continue
+        if vco["status"] != "ran":
+            searches[name] = {"status": "stopped", "reason": "the oscillator run that gives its band table did not run"}
+            print(f"crossings: search at {name}: not run, because its oscillator run did not run")
+            continue
+        log = folder / name / "vco" / LOG_NAME
+        try:
+            source = log.resolve().relative_to(ROOT)
+        except ValueError:
+            source = log
+        try:
+            table, targets = crossing_search.search(folder / name / "search", name, log, source)
+        except crossing_search.SearchError as error:
+            searches[name] = {"status": "stopped", "reason": str(error)}
+            print(f"crossings: search at {name}: did not run: {error}")
+            continue
+        searches[name] = {"status": "ran", "table": table, "targets": targets}
+    return searches
+
+
+def judge_loop(run, ndiv):
+    # A loop run ends in its figures, or in the logic's search_fail before the loop starts
+    if run["status"] != "parsed":
+        return run
+    if f"SIGNOFF_NDIV={ndiv}" not in run["settings"]:
+        return dict(run, status="garbled", reason=f"the log is not of N = {ndiv}: settings {' '.join(run['settings'])}")
+    figures = run["figures"]
+    if "locked" in figures:
+        if run["exit"] != 0:
+            return dict(run, status="stopped", reason=f"exit status {run['exit']} after its figures: {run['error']}")
+        absent = [name for name in ("run_cpu_s", "cycles") if name not in figures]
+        if figures["locked"][0] == 1 and "static_phase_ps" not in figures:
+            absent.append("static_phase_ps")
+        if run["settle"] is None:
+            absent.append("its settling line")
+        if absent:
+            return dict(run, status="stopped", reason=f"stopped before it printed {', '.join(absent)}")
+        if figures["locked"][0] not in (0, 1):
+            return dict(run, status="garbled", reason=f"locked = {figures['locked'][1]}")
+        return dict(run, status="ran", outcome="locked" if figures["locked"][0] == 1 else "not locked")
+    match = SEARCH_FAIL.match(run["error"])
+    if match and run["exit"] != 0 and not figures:
+        windows = re.findall(r"window band (\d) count (\d+)", match[2])
+        if windows:
+            return dict(run, status="ran", outcome="search_fail",
+                        windows=[(int(band), int(count)) for band, count in windows])
+    reason = run["error"] or f"exit status {run['exit']}"
+    return dict(run, status="stopped", reason=f"stopped before it printed locked: {reason}")
+
+
+def read_loops(folder, loops):
+    results = {}
+    for name, ndiv in loops:
+        run = judge_loop(parse_log(folder / name / "loop" / LOG_NAME, name, "loop"), ndiv)
+        results[name] = dict(run, ndiv=ndiv)
+        state = run.get("outcome", run["status"])
+        detail = f": {run['reason']}" if "reason" in run else ""
+        print(f"crossings: loop at {name}, N = {ndiv}: {state}{detail}")
     return results
 
 
@@ -304,19 +439,160 @@ def summary_cell(run):
     return "works"
 
 
-def render(commit, crossings, corners, rows, benches, results):
+def loop_summary(run):
+    if run["status"] != "ran":
+        return "did not run"
+    if run["outcome"] == "locked":
+        return "locked"
+    if run["outcome"] == "not locked":
+        return "misses lock"
+    return "misses lock, search_fail"
+
+
+def search_summary(search):
+    if search["status"] != "ran":
+        return "did not run"
+    targets = search["targets"]
+    missed = [target["label"] for target in targets if not target["found"]]
+    if not missed:
+        return f"finds {len(targets)} of {len(targets)}"
+    return f"finds {len(targets) - len(missed)} of {len(targets)}, misses {', '.join(missed)}"
+
+
+def verdict(value, text, row):
+    return f"{text} ({'met' if meets(row, value) else 'missed'})"
+
+
+def window_text(windows):
+    return ", ".join(f"{band}: {count}" for band, count in windows)
+
+
+def render_bands(crossings, results, searches, limits):
+    # Band centres, steps and tables from each crossing's oscillator run
+    names = [crossing["name"] for crossing in crossings]
+    low = row_limit(limits, "band_centre_low")
+    high = row_limit(limits, "band_centre_high")
+    step_row = {"name": "largest step", "min": None, "max": STEP_LIMIT, "unit": ""}
+    lines = ["", "## Band centres and steps", "",
+             "The band search needs 2.5 GHz within 64 +- 7 counts of band 0's centre, 4.5 GHz within 64 +- 7 of "
+             "band 7's, and adjacent centres near enough that a target between them lies within 64 +- 7 of the "
+             "nearer. Here band 0's and band 7's centres at zero control are therefore held at every crossing to "
+             "the limits of band_centre_low and band_centre_high. The largest step, the largest ratio of a band's "
+             f"centre to the centre of the band below, is held to {STEP_LIMIT:.2f}, because with one count of "
+             "sampling error the nearer band stays within the window for steps up to about 1.21.", "",
+             "| Figure | Limit | " + " | ".join(names) + " |",
+             "|---|---|" + "---|" * len(names)]
+    cells = {"centre_low": [], "centre_high": [], "step": []}
+    for name in names:
+        run = results.get((name, "vco"))
+        if run is None or run["status"] != "ran":
+            for key in cells:
+                cells[key].append("did not run")
+            continue
+        figures = run["figures"]
+        cells["centre_low"].append(verdict(figures["centre_low_ghz"][0], figures["centre_low_ghz"][1], low))
+        cells["centre_high"].append(verdict(figures["centre_high_ghz"][0], figures["centre_high_ghz"][1], high))
+        step, lower, upper = run["step"]
+        cells["step"].append(verdict(figures["largest_step"][0],
+                                     f"{figures['largest_step'][1]}, bands {lower} to {upper}", step_row))
+    lines.append(table_row(["band 0 centre (GHz)", limit_text(low)] + cells["centre_low"]))
+    lines.append(table_row(["band 7 centre (GHz)", limit_text(high)] + cells["centre_high"]))
+    lines.append(table_row(["largest step", f"at most {STEP_LIMIT:.2f}"] + cells["step"]))
+
+    # Band tables that the search ran on
+    tables = {name: search["table"] for name, search in searches.items() if search["status"] == "ran"}
+    if tables:
+        shown = [name for name in names if name in tables]
+        lines += ["", "The band tables that the search ran on, written from each crossing's oscillator log, give "
+                  "each band at -0.12, 0 and +0.12 V of differential control in GHz.", "",
+                  "| Band | " + " | ".join(shown) + " |", "|---|" + "---|" * len(shown)]
+        for band in range(8):
+            lines.append(table_row([str(band)] + [" / ".join(f"{value / 1e9:.3f}" for value in tables[name][band])
+                                                  for name in shown]))
+    return lines
+
+
+def render_searches(crossings, searches):
+    lines = ["", "## Band search", "",
+             "The control logic's search ran in Icarus on each crossing's band table, in the logic bench's test "
+             "bench and loop model (`benches/logic/logic_tb.sv`, case `search`). The targets lie midway between "
+             "adjacent band centres (their geometric mean) at N = 14 with the reference moved, as in the logic "
+             "bench's midway cases, and at 2.5 GHz with N = 10 and 4.5 GHz with N = 18 from the 250 MHz reference. "
+             "The windows give each counting window's band and count in the order the search counted them. A "
+             "target is found when the search keeps a band whose control range, from -0.12 to +0.12 V, holds it. "
+             "The table, the test bench's header and each target's log are in `build/crossings/CROSSING/search`."]
+    for crossing in crossings:
+        name = crossing["name"]
+        search = searches.get(name)
+        if search is None:
+            continue
+        lines += ["", f"### {name}", ""]
+        if search["status"] != "ran":
+            lines.append(f"The search did not run: {search['reason']}.")
+            continue
+        table = search["table"]
+        lines += ["| Target | GHz | N | Windows (band: count) | Search | Kept band's range (GHz) | Found |",
+                  "|---|---|---|---|---|---|---|"]
+        for target in search["targets"]:
+            if target["outcome"] == "kept":
+                band = target["band"]
+                outcome = f"kept band {band}"
+                reach = f"{min(table[band]) / 1e9:.3f} to {max(table[band]) / 1e9:.3f}"
+            else:
+                outcome, reach = "search_fail", "-"
+            lines.append(table_row([target["label"], f"{target['target'] / 1e9:.4f}", str(target["ndiv"]),
+                                    window_text(target["windows"]), outcome, reach,
+                                    "yes" if target["found"] else "no (miss)"]))
+    return lines
+
+
+def render_loops(loops, limits):
+    phase = row_limit(limits, "static_phase")
+    lines = ["", "## Loop", "",
+             "The loop bench ran once at each crossing below with the N given. It takes its band from the "
+             "logic's search on the ring at zero control, presets the control near the lock point and starts "
+             "with a 30 ps phase step, as at the corners (`doc/design.md`, How the loop is run). A search that "
+             "ends in search_fail stops the bench before the loop is simulated, as the logic would never enable "
+             "the detector, and the loop then misses lock. The static phase is held to the limit of the "
+             "static_phase row in magnitude, and the settling is the bench's own line, the first cycle from "
+             "which the offset stays within 2 ps of its final mean.", "",
+             "| Crossing | N | Outcome | Static phase (ps) | Settling | Cycles | CPU-minutes |",
+             "|---|---|---|---|---|---|---|"]
+    for name, run in loops.items():
+        cpu = f"{run['cpu_s'] / 60:.1f}" if "cpu_s" in run else "-"
+        if run["status"] != "ran":
+            lines.append(table_row([name, str(run["ndiv"]), f"did not run: {run['reason']}", "-", "-", "-", cpu]))
+        elif run["outcome"] == "search_fail":
+            lines.append(table_row([name, str(run["ndiv"]),
+                                    f"search_fail (windows {window_text(run['windows'])}), the loop did not start, "
+                                    "so lock is missed", "-", "-", "-", cpu]))
+        else:
+            figures = run["figures"]
+            static = figures.get("static_phase_ps")
+            static_cell = "-" if static is None else verdict(abs(static[0]), static[1], phase)
+            lines.append(table_row([name, str(run["ndiv"]),
+                                    "locked" if run["outcome"] == "locked" else "not locked (miss)",
+                                    static_cell, run["settle"], figures["cycles"][1], cpu]))
+    return lines
+
+
+def render(commit, crossings, corners, rows, limits, benches, results, searches, loops):
     name, dirty = commit
     state = " with changes not yet committed" if dirty else ""
-    cpu = sum(run.get("cpu_s", 0.0) for run in results.values())
+    cpu = sum(run.get("cpu_s", 0.0) for run in [*results.values(), *loops.values()])
     names = [crossing["name"] for crossing in crossings]
+    loop_text = " and ".join(f"at {crossing} with N = {run['ndiv']}" for crossing, run in loops.items())
     lines = ["# Crossing runs", "",
              "Generated by scripts/crossings.py; do not edit by hand.", "",
              f"Each block's shortest testbench was run once at each crossing below by `make crossings` on commit "
-             f"{name}{state}. Every figure comes from the schematic: the exported leaves with 0.15 fF on every net, "
+             f"{name}{state}"
+             + (f", and the loop bench {loop_text}" if loops else "")
+             + ". Every figure comes from the schematic: the exported leaves with 0.15 fF on every net, "
              f"simulated in ngspice with the kit's BSIM-CMG models. The runs that wrote a log took "
              f"{cpu / 60:.1f} CPU-minutes in all, and each run's log and decks are in "
-             f"`build/crossings/CROSSING/BENCH`. The loop bench is not a block bench and was not run at the "
-             f"crossings.", "",
+             f"`build/crossings/CROSSING/BENCH`."
+             + (" The control logic's band search ran in Icarus on the band table of each crossing's oscillator "
+                "run." if searches else ""), "",
              "| Crossing | Transistors | Supply (V) | Temperature (C) | C scale | R scale |",
              "|---|---|---|---|---|---|"]
     for crossing in crossings:
@@ -330,11 +606,21 @@ def render(commit, crossings, corners, rows, benches, results):
     for block, bench, _ in benches:
         cells = [summary_cell(results[(crossing, bench)]) for crossing in names]
         lines.append(f"| {block} | `{bench}` | " + " | ".join(cells) + " |")
+    if searches:
+        cells = [search_summary(searches[crossing]) if crossing in searches else "-" for crossing in names]
+        lines.append("| band search on the oscillator's band table | `logic_tb` search | " + " | ".join(cells) + " |")
+    if loops:
+        cells = [f"N = {loops[crossing]['ndiv']}: {loop_summary(loops[crossing])}" if crossing in loops else "-"
+                 for crossing in names]
+        lines.append("| loop | `loop` | " + " | ".join(cells) + " |")
     lines += ["",
               "A block bench works when it runs to the end and every check of its own passes, which it counts in "
               "its `failures` figure. The oscillator, the pumps without mismatch and the filter with the pumps "
               "work when their benches run to the end, and a row that they miss is named. A run whose log is "
-              "missing or cannot be read, or which stopped before its last figure, did not run."]
+              "missing or cannot be read, or which stopped before its last figure, did not run."
+              + (" The band search is described in its own section below." if searches else "")
+              + (" The loop is described in its own section below, and a dash marks a crossing where it was not "
+                 "run." if loops else "")]
 
     # Rule for rows restricted to some corners
     restricted = [row for row in rows if row["corners"]]
@@ -395,13 +681,23 @@ def render(commit, crossings, corners, rows, benches, results):
                     cells.append(value[1])
             lines.append(table_row([figure, label, limit] + cells))
 
+    if any(bench == "vco" for _, bench, _ in benches):
+        lines += render_bands(crossings, results, searches, limits)
+    if searches:
+        lines += render_searches(crossings, searches)
+    if loops:
+        lines += render_loops(loops, limits)
+
     # Runs that did not finish
     lines += ["", "## Runs that did not run to the end", ""]
     stopped = [(crossing, bench, results[(crossing, bench)]) for _, bench, _ in benches for crossing in names
                if results[(crossing, bench)]["status"] != "ran"]
+    stopped += [(crossing, "logic_tb search", search) for crossing, search in searches.items()
+                if search["status"] != "ran"]
+    stopped += [(crossing, "loop", run) for crossing, run in loops.items() if run["status"] != "ran"]
     if stopped:
         for crossing, bench, run in stopped:
-            lines.append(f"- `{bench}` at {crossing}: {run['reason']}.")
+            lines.append(f"- `{bench}` at {crossing}: {run['reason'].rstrip('.')}.")
     else:
         lines.append("Every run ran to the end.")
     return "\n".join(lines) + "\n"
@@ -424,16 +720,24 @@ def main(argv=None):
     parser.add_argument("--output", default=str(OUTPUT), help="page to write")
     parser.add_argument("--list", action="store_true", help="print each run as CROSSING BENCH SETTING... and stop")
     parser.add_argument("--crossing", action="append", default=[], help="one crossing only (repeatable)")
-    parser.add_argument("--bench", action="append", default=[], help="one bench only (repeatable)")
+    parser.add_argument("--bench", action="append", default=[],
+                        help="one bench only, or loop for the loop runs (repeatable)")
     arguments = parser.parse_args(argv)
 
     try:
         crossings = select(CROSSINGS, arguments.crossing, "crossing")
-        benches = select(BENCHES, arguments.bench, "bench")
-        corners, rows = read_config(arguments.config)
+        named = [bench for bench in arguments.bench if bench != "loop"]
+        benches = select(BENCHES, named, "bench") if named or not arguments.bench else []
+        chosen = [crossing[0] for crossing in crossings]
+        loops = [(name, ndiv) for name, ndiv in LOOP_RUNS
+                 if name in chosen and (not arguments.bench or "loop" in arguments.bench)]
+        corners, rows, limits = read_config(arguments.config)
         table = crossing_table(corners, crossings)
+        settings = {crossing["name"]: crossing["settings"] for crossing in table}
         if arguments.list:
-            # List the longest benches first, so that runs three at a time end together
+            # List the longest runs first, so that runs three at a time end together
+            for name, ndiv in loops:
+                print(name, "loop", *settings[name], f"SIGNOFF_NDIV={ndiv}")
             for _, bench, _ in reversed(benches):
                 for crossing in table:
                     print(crossing["name"], bench, *crossing["settings"])
@@ -442,7 +746,9 @@ def main(argv=None):
         print(f"crossings: reading {folder} with the rows of {arguments.config}")
         commit = read_commit(folder)
         results = read_runs(folder, corners, rows, table, benches)
-        page = render(commit, table, corners, rows, benches, results)
+        searches = read_searches(folder, table, results) if any(bench == "vco" for _, bench, _ in benches) else {}
+        loop_runs = read_loops(folder, loops)
+        page = render(commit, table, corners, rows, limits, benches, results, searches, loop_runs)
     except CrossingError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 2
@@ -452,6 +758,8 @@ def main(argv=None):
     output.write_text(page, encoding="utf-8")
     print(f"crossings: wrote {output}")
     failed = [f"{bench} at {crossing}" for (crossing, bench), run in results.items() if run["status"] != "ran"]
+    failed += [f"search at {crossing}" for crossing, search in searches.items() if search["status"] != "ran"]
+    failed += [f"loop at {crossing}" for crossing, run in loop_runs.items() if run["status"] != "ran"]
     if failed:
         print(f"crossings: {len(failed)} runs did not run to the end: {', '.join(failed)}", file=sys.stderr)
         return 1

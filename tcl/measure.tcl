@@ -5,7 +5,7 @@ package require Tcl 8.6
 namespace eval ::measure {
     namespace export read_table check_log crossings frequency duty swing \
         edge_offsets trend lock_status power worst_max worst_min band_overlap \
-        swing_variation check_ndiv require_pdk figure
+        largest_step swing_variation check_ndiv require_pdk figure
 
     variable error_forms {
         Error ERROR error: {simulation(s) aborted} {Timestep too small}
@@ -511,6 +511,34 @@ proc ::measure::band_overlap {bands} {
         lappend overlaps [expr {100.0 * ($fmax - $next_fmin) / ($fmax - $fmin)}]
     }
     return [tcl::mathfunc::min {*}$overlaps]
+}
+
+# Largest ratio of a band centre to the one below, and the lower band of
+# that pair. A centre that falls gives a ratio below 1, which is kept as it
+# is rather than turned round.
+proc ::measure::largest_step {centres} {
+    if {[llength $centres] < 2} {
+        error "largest_step: needs at least 2 band centres, got [llength $centres]"
+    }
+    require_numbers largest_step $centres
+    set index 0
+    foreach centre $centres {
+        if {$centre <= 0} {
+            error "largest_step: band $index has centre $centre, not above zero"
+        }
+        incr index
+    }
+    set largest ""
+    set band 0
+    foreach lower [lrange $centres 0 end-1] upper [lrange $centres 1 end] {
+        set step [expr {double($upper) / $lower}]
+        if {$largest eq "" || $step > $largest} {
+            set largest $step
+            set at $band
+        }
+        incr band
+    }
+    return [list $largest $at]
 }
 
 proc ::measure::swing_variation {swings} {

@@ -422,6 +422,35 @@ test bands-1.6 {inverted band} -body {
     measure::band_overlap {{2.0e9 3.0e9} {3.5e9 2.5e9}}
 } -returnCodes error -match glob -result {band_overlap: band 1 has fmax*not above fmin*}
 
+# Largest step between band centres
+
+test step-1.1 {largest ratio and its lower band} -body {
+    lassign [measure::largest_step {2.0e9 2.4e9 3.0e9 3.3e9}] step band
+    list [near $step 1.25 1e-12] $band
+} -result {1 1}
+
+test step-1.2 {first of two equal steps} -body {
+    lassign [measure::largest_step {1.0 1.2 1.44}] step band
+    list [near $step 1.2 1e-12] $band
+} -result {1 0}
+
+test step-1.3 {falling centres give a step below 1} -body {
+    lassign [measure::largest_step {3.0e9 2.0e9 1.0e9}] step band
+    list [near $step [expr {2.0 / 3.0}] 1e-12] $band
+} -result {1 0}
+
+test step-1.4 {one band} -body {
+    measure::largest_step {2.0e9}
+} -returnCodes error -result {largest_step: needs at least 2 band centres, got 1}
+
+test step-1.5 {centre at zero} -body {
+    measure::largest_step {2.0e9 0.0 3.0e9}
+} -returnCodes error -result {largest_step: band 1 has centre 0.0, not above zero}
+
+test step-1.6 {centre that is not a number} -body {
+    measure::largest_step {2.0e9 nan 3.0e9}
+} -returnCodes error -result {largest_step: "nan" is not a finite number}
+
 # Swing variation
 
 test variation-1.1 {range over mean in both orders} -body {

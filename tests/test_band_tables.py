@@ -62,5 +62,18 @@ class RecordTest(unittest.TestCase):
             band_tables.vco_bands(log, "test log")
 
 
+class SearchHeaderTest(unittest.TestCase):
+    def test_search_header(self):
+        print("band tables: one crossing's table as corner 0, without pumps, filter or settling time")
+        table = {band: (1.5e9 * 1.1 ** band, 2.0e9 * 1.1 ** band, 3.0e9 * 1.1 ** band) for band in range(8)}
+        text = band_tables.search_header("ss_rc_low", table, "a test log")
+        self.assertIn("localparam int CORNERS = 1;", text)
+        self.assertIn("model.f_low[0] = 1.5e+09; model.f_mid[0] = 2e+09; model.f_high[0] = 3e+09;", text)
+        self.assertEqual(text.count("model.f_mid["), 8)
+        self.assertNotIn("icp1", text)
+        self.assertIn("has no settling time", text)
+        self.assertIn("// Band table of ss_rc_low from a test log", text)
+
+
 if __name__ == "__main__":
     unittest.main()

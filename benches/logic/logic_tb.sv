@@ -1,8 +1,8 @@
 // Logic bench: the control logic around the loop model
 //
 // One case a run, chosen by +case=NAME with +corner=0|1|2 (tt, ss, ff),
-// +n=N and +pair=B, and the duty-cycle sensor's code and offset by +duty=D
-// and +offset=K. Every check prints one line, "check CASE NAME pass|fail
+// +n=N, +pair=B and +target=HZ, and the duty-cycle sensor's code and offset
+// by +duty=D and +offset=K. Every check prints one line, "check CASE NAME pass|fail
 // DETAIL"; a case that a band table can't serve prints "miss CASE DETAIL";
 // the run ends with "case CASE done".
 
@@ -186,6 +186,12 @@ module logic_tb;
             outcome = 2;
         if (far - near >= 2.0 && !step_edge) other = wanted;
     endtask
+
+    // Each counting window of the search, in the search case only
+    bit show_windows;
+    always @(posedge ref_clk)
+        if (show_windows && dut.search.phase == 2'd3)
+            $display("info %s window band %0d count %0d", name, dut.search.band, dut.search.count);
 
     // Sequence rules that hold in every case
     longint run_cycle;
@@ -375,6 +381,7 @@ module logic_tb;
         broke_quiet = 1'b0;
         bias_open_early = 1'b0;
         false_lock = 1'b0;
+        show_windows = 1'b0;
         if (!$value$plusargs("case=%s", name)) $fatal(1, "no +case");
         if (!$value$plusargs("corner=%d", corner)) corner = 0;
         if (!$value$plusargs("n=%d", n)) n = 18;
@@ -672,6 +679,26 @@ module logic_tb;
             check("read_again", reached && samples == 19, $sformatf("%0d sample pulses, 5 dropped and 14 expected", samples));
             check_reading("reading", duty_code, duty_offset);
             check_sequence(250e6);
+
+        // The search alone, for a target at +target=HZ with the reference
+        // moved to target / N. The case ends when the search does, so the
+        // table needs no pump currents or filter.
+        end else if (name == "search") begin
+            real target;
+            if (!$value$plusargs("target=%f", target)) $fatal(1, "no +target");
+            show_windows = 1'b1;
+            start(target / n, 1'b0, 1'b0);
+            reached = 1'b0;
+            for (int i = 0; i < 2000 && !reached; i++) begin
+                @(posedge ref_clk);
+                if (dut.state == ACQUIRING || dut.state == FAILED) reached = 1'b1;
+            end
+            check("search_ends", reached && (dut.state == ACQUIRING || dut.fail),
+                  $sformatf("state %0d, fail %b after the search", dut.state, dut.fail));
+            if (dut.state == ACQUIRING)
+                $display("info %s kept band %0d for %.6g Hz", name, dut.band, target);
+            else if (dut.state == FAILED)
+                $display("info %s search_fail for %.6g Hz", name, target);
 
         end else begin
             $fatal(1, "unknown case %s", name);

@@ -81,7 +81,7 @@ The model runs in `build/venv`, which `make venv` fills from the pinned `model/r
 | `make coldstart` | Cold start and calibration of the logic on the model at every corner and N, written to `doc/results/coldstart.md` |
 | `make flow` | The control logic through the OpenROAD flow to a routed layout, with its slacks at the kit's slow and fast corners and the route violations, through `signoff sim` (about 4.5 CPU-minutes) |
 | `make dividers`, `make pumps` | The divider, buffer, pump and detector testbenches at the corners and crossings (not part of CI) |
-| `make crossings` | Each block's shortest bench, the oscillator, pumps and pfdcp benches among them, at the four crossings of the specification's ranges, three runs at a time, written to `doc/crossings.md` (not part of CI) |
+| `make crossings` | Each block's shortest bench, the oscillator, pumps and pfdcp benches among them, at the four crossings of the specification's ranges, the control logic's band search on each crossing's band table, and the loop bench at ss_rc_low with N = 10 and at ff_rc_high with N = 18, three runs at a time, written to `doc/crossings.md` (about 70 CPU-minutes, not part of CI) |
 | `make jitter-check` | The transient check of the ring's phase-noise estimate at ss, two seeds, written to `doc/results/jitter-check.md` (about an hour, not part of CI) |
 | `make ring-noise SECTION=after` | Each device's share of one ring stage's noise at ss, written to `doc/results/ring-noise.md` (not part of CI) |
 | `make wires` | The whole sign-off run with 0.30 fF in place of 0.15 fF on every net (the configuration's `wires` entry at `-wires2x`, which names the run `quasip-wires2x`), and `doc/wire-loads.md` written from it and a run at 0.15 fF (WIRE_BASE=its report.json, or a run made first) by `scripts/wire_loads.py`; outside CI |

@@ -64,7 +64,7 @@ Each window waits 16 reference cycles for the ring to settle in the new band and
 2. A fourth window counts the next band up, or the kept band itself where it has no count yet (band 0 when every trial was too fast). There is no fourth window when band 7 is kept.
 3. Of the kept band and the next band up, the one whose count is nearer 64 is chosen, and it is accepted if its count lies within 64 ± 7.
 
-The search ends in `search_fail` if neither count is within 64 ± 7, if a window counts no edges, or if a count fails to fall by at least two when the band falls from one window to the next (or to rise by two when it rises). Two counts is half of the smallest band step measured near 64 (about 3.5 counts, ss, band 6 to band 7), rounded up, and more than the window's own quantisation of one count. A feedback clock that does not follow the band, such as a self-oscillating `div2` on a dead ring, is caught by that rule.
+The search ends in `search_fail` if neither count is within 64 ± 7, if a window counts no edges, or if a count fails to fall by at least two when the band falls from one window to the next (or to rise by two when it rises). Two counts is half of the smallest band step measured near 64 (about 3.5 counts, ss, band 6 to band 7), rounded up, and more than the window's own quantisation of one count. A feedback clock that does not follow the band, such as a self-oscillating `div2` on a dead ring, is caught by that rule. On the present tables the step from band 1 to band 2 is only about 2.7 counts near 2.5 GHz at tt, so 2.5 GHz at N = 10 ends in `search_fail` for some phases of the feedback edges (`doc/notes/search-rise-rule-small-step.md`).
 
 ## Lock detection
 
@@ -101,6 +101,8 @@ The duty-cycle cases run at tt with N = 18 around a behavioural sensor in `logic
 Where a band table cannot serve a case, the logic must still do what its rules say (end in `search_fail`), and the bench prints the case as a listed miss, which does not count as a failure. On the band tables of the design before its band slices were set for even steps, three cases were such misses: the targets midway between bands 1 and 2 at tt and at ff, and N = 12 at ff (3.0 GHz, counts 55.6 and 73.0), because the step from band 1 to band 2 (1.28 at tt, 1.31 at ff) exceeded what 64 ± 7 accepts (`doc/notes/band-steps.md`). On the present tables, whose largest step is 1.20, there are none.
 
 The railed case pins the output frequency itself. A control voltage railed 1 % short is not enough, because the second pump's pulses then lengthen until its current makes up the difference, and the loop locks in frequency with a static phase error of a few hundred picoseconds.
+
+The test bench also has a `search` case, which the logic bench does not run. It runs the search alone for a target given as `+target=HZ` at `+n=N`, with the reference at the target divided by N, prints each counting window's band and count and then the band kept or `search_fail`, and ends with the search. `make crossings` runs it on the band table of each crossing's oscillator run, through a header that `scripts/band_tables.py` writes with that table alone (`doc/crossings.md`).
 
 The reset test (`benches/logic/reset_tb.sv`) holds reset with the feedback clock stopped, releases it and clocks the logic for 300 cycles, reading every output and every register address four times. It prints `reset_unknowns`, the count of output bits that are x or z.
 
