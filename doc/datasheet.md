@@ -138,7 +138,7 @@ The loop bench meters each block's supply pin over its lock window, in acquisiti
 
 ## Wire loads and crossings
 
-With every net's wire load doubled to 0.30 fF (schematic, sign-off run of commit ed49daa against the clean-clone run of commit 6e85e41), the ring slows by about 1 % and most rows move by a few percent of their limit, but the pump's mismatch offset reaches 20.5 ps at tt, the loop at ss ends its planned run still drifting, and at ss the band search picks a band where the N = 10 bandwidth is 6.08 MHz (`doc/wire-loads.md`). At the crossings of the operating ranges (schematic, `make crossings` on commit dfb1be8; ss cold, ff hot at low supply, and the passives against the transistors) every block works and the output range stays covered, but with fast passives on slow transistors band 0's centre rises to 3.17 GHz, and with slow passives on fast transistors band 7's centre falls to 3.76 GHz, so the band search would not find 2.5 or 4.5 GHz there (`doc/crossings.md`).
+With every net's wire load doubled to 0.30 fF (schematic, sign-off run of commit ed49daa against the clean-clone run of commit 6e85e41), the ring slows by about 1 % and most rows move by a few percent of their limit, but the pump's mismatch offset reaches 20.5 ps at tt, the loop at ss ends its planned run still drifting, and at ss the band search picks a band where the N = 10 bandwidth is 6.08 MHz (`doc/wire-loads.md`). At the crossings of the operating ranges (schematic, `make crossings` on commit 7506db6; ss cold, ff hot at low supply, and the passives against the transistors) every block works and the output range stays covered, but with fast passives on slow transistors band 0's centre rises to 3.17 GHz, and with slow passives on fast transistors band 7's centre falls to 3.76 GHz. The logic's band search, run in Icarus on each crossing's band table, then ends in `search_fail` for 2.5 GHz at N = 10 and for 4.5 GHz at N = 18 respectively, so the loop does not start there. It finds every target midway between two band centres at every crossing (`doc/crossings.md`).
 
 ## Known gaps
 
