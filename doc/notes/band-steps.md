@@ -90,3 +90,16 @@ The oscillator bench on the committed circuit (scratch `signoff sim` runs of the
 The clean-clone sign-off run of commit c731691 then found the pushing at 4.5 GHz up from 0.40 to 0.50 %/% at tt and from 0.19 to 0.24 %/% at ff (push bench, schematic), because the lock at 4.5 GHz moved from +0.005 V to +0.013 V of control at tt and from +0.000 V to +0.013 V at ff, where band 5's and band 4's currents fell. Pushing was already missed at tt and ss, and the band search's reach at every N is worth more than those figures.
 
 The drift run over temperature (`doc/results/drift.md`) was made on the recorded slices. Its bands 0 and 7 keep their currents, and band 4 now runs at 24 fins in place of 26.
+
+## Geometric slices on the redesigned ring
+The slices of variant A2 were fitted to the older stage, where the band1 load slice sped the ring up by itself. On the redesigned and scaled ring the frequency follows the band current almost in proportion at tt (0.0132 to 0.0135 GHz a fin of band current over all eight bands and all three load states, clean-clone CI run of commit 4115064, vco bench at tt), so the smallest slice (`Ns1`, 10 fins) left a step of only 1.044 from band 1 to band 2 at tt. Near 2.5 GHz that step is about 2.7 counts of the search's window, and the search's rule wants a rise of two counts, so 2.5 GHz at N = 10 ended in `search_fail` for some phases of the feedback edges (`doc/notes/search-rise-rule-small-step.md`).
+
+The slices now make the band currents a geometric series from 160 to 380 fins, a ratio of 1.1315 a band: `Ns0` to `Ns6` at 21, 24, 27, 31, 34, 39 and 44 fins, with their switches scaled with them (`Nw0a` to `Nw0c` 21, `Nw1a` and `Nw1b` 48, `Nw2a` 18, `Nw2b` and `Nw2c` 36, `Nw3` 21, `Nw4a` to `Nw4c` 34, `Nw5a` and `Nw5b` 39, `Nw6a` to `Nw6c` 66). Bands 0 and 7 keep their currents, so the range is unchanged. The oscillator bench on the schematic (scratch runs of the vco bench on the exported cells of commit 68b1ab9):
+
+| Corner | Steps 0-1 to 6-7 | Largest | fmin (GHz) | fmax (GHz) | Overlap (%) | Swing variation (%) |
+|---|---|---|---|---|---|---|
+| tt | 1.136 1.125 1.137 1.132 1.127 1.126 1.118 | 1.137 | 1.722 | 8.706 | 92.3 | 5.93 |
+| ss | 1.104 1.122 1.106 1.117 1.096 1.107 1.087 | 1.122 | 1.866 | 6.687 | 89.0 | 7.85 |
+| ff | 1.147 1.133 1.154 1.150 1.149 1.149 1.142 | 1.154 | 1.620 | 10.932 | 93.9 | 1.17 |
+
+Against the clean-clone CI run of commit 4115064 (largest step 1.166, 1.136 and 1.196 at tt, ss and ff; smallest 1.044, 1.058 and 1.043), fmin and fmax are unchanged, the overlap rises by 1.7, 1.9 and 1.3 points and the swing variation at ss falls from 9.91 to 7.85 %. The logic's band search on these three tables (`scripts/crossing_search.py`, the RTL in Icarus) finds every target midway between two band centres and 2.5 GHz at N = 10 and 4.5 GHz at N = 18 at every corner; 2.5 GHz at tt now lands in band 1 with counts of 63 and 70 in bands 1 and 2.

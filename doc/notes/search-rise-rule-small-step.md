@@ -11,4 +11,4 @@ The search refuses a window whose count does not rise by at least two when the b
 The logic bench expects this case to lie near the edge of its rules and accepts `search_fail` there as a listed miss, so it does not fail.
 
 ## Fix
-Not mended here, because the RTL and the ring are outside this work. Either the band 1 to band 2 step must give at least about 3.5 counts near 64 (a step of about 1.055), or the rule must accept a rise of one count where both counts lie within 64 ± 7.
+The band slices now make the band currents a geometric series, so every step between band centres is 1.09 to 1.15 at tt, ss and ff (`doc/notes/band-steps.md`, commit 68b1ab9). Near 64 counts the smallest step is then about 5.5 counts, and the search on the tt, ss and ff tables of that circuit keeps band 1 for 2.5 GHz at N = 10 at tt with counts of 63 and 70. The search's rule is unchanged.
