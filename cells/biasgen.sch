@@ -41,79 +41,79 @@ C {lab_pin.sym} 80 520 0 0 {name=l20 lab=sense}
 C {lab_pin.sym} 120 550 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 120 520 0 1 {name=l22 lab=vss}
 T {160 fins of Iu/30 give band 0} 260 510 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 520 0 0 {name=Ns0 model=nmos_slvt l=40n nfin=21}
+C {nfet.sym} 1000 520 0 0 {name=Ns0 model=nmos_slvt l=40n nfin=20}
 C {lab_pin.sym} 1020 490 0 1 {name=l23 lab=s0}
 C {lab_pin.sym} 980 520 0 0 {name=l24 lab=sense}
 C {lab_pin.sym} 1020 550 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 1020 520 0 1 {name=l26 lab=vss}
-T {band slice at Iu/30 per fin, band currents 160, 181, 193, 221, 253, 293, 336 and 380 fins, near-equal ratios because at tt the ring follows its current in proportion} 1160 510 0 0 0.2 0.2 {}
-C {nfet.sym} 100 630 0 0 {name=Nw0a model=nmos_slvt l=20n nfin=21}
+T {band slice at Iu/30 per fin, fins set from the measured frequency steps} 1160 510 0 0 0.2 0.2 {}
+C {nfet.sym} 100 630 0 0 {name=Nw0a model=nmos_slvt l=20n nfin=20}
 C {lab_pin.sym} 120 600 0 1 {name=l27 lab=ib}
 C {lab_pin.sym} 80 630 0 0 {name=l28 lab=band0}
 C {lab_pin.sym} 120 660 0 1 {name=l29 lab=s0}
 C {lab_pin.sym} 120 630 0 1 {name=l30 lab=vss}
 T {slice switch, low density keeps its drop small} 260 620 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 630 0 0 {name=Nw0b model=nmos_slvt l=20n nfin=21}
+C {nfet.sym} 1000 630 0 0 {name=Nw0b model=nmos_slvt l=20n nfin=20}
 C {lab_pin.sym} 1020 600 0 1 {name=l31 lab=ib}
 C {lab_pin.sym} 980 630 0 0 {name=l32 lab=band1}
 C {lab_pin.sym} 1020 660 0 1 {name=l33 lab=s0}
 C {lab_pin.sym} 1020 630 0 1 {name=l34 lab=vss}
 T {slice switch, low density keeps its drop small} 1160 620 0 0 0.2 0.2 {}
-C {nfet.sym} 100 740 0 0 {name=Nw0c model=nmos_slvt l=20n nfin=21}
+C {nfet.sym} 100 740 0 0 {name=Nw0c model=nmos_slvt l=20n nfin=20}
 C {lab_pin.sym} 120 710 0 1 {name=l35 lab=ib}
 C {lab_pin.sym} 80 740 0 0 {name=l36 lab=band2}
 C {lab_pin.sym} 120 770 0 1 {name=l37 lab=s0}
 C {lab_pin.sym} 120 740 0 1 {name=l38 lab=vss}
 T {slice switch, low density keeps its drop small} 260 730 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 740 0 0 {name=Ns1 model=nmos_slvt l=40n nfin=12}
+C {nfet.sym} 1000 740 0 0 {name=Ns1 model=nmos_slvt l=40n nfin=10}
 C {lab_pin.sym} 1020 710 0 1 {name=l39 lab=s1}
 C {lab_pin.sym} 980 740 0 0 {name=l40 lab=sense}
 C {lab_pin.sym} 1020 770 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 1020 740 0 1 {name=l42 lab=vss}
-T {smaller step to band 2 (193 fins), so 2.5 GHz at ff locks 6 % above band 2's centre, where the damping keeps peaking under 1.5 dB} 1160 730 0 0 0.2 0.2 {}
-C {nfet.sym} 100 850 0 0 {name=Nw1a model=nmos_slvt l=20n nfin=24}
+T {the smallest slice, because band 2 also turns the band1 load slice on, which speeds the ring by itself} 1160 730 0 0 0.2 0.2 {}
+C {nfet.sym} 100 850 0 0 {name=Nw1a model=nmos_slvt l=20n nfin=20}
 C {lab_pin.sym} 120 820 0 1 {name=l43 lab=ib}
 C {lab_pin.sym} 80 850 0 0 {name=l44 lab=band1}
 C {lab_pin.sym} 120 880 0 1 {name=l45 lab=s1}
 C {lab_pin.sym} 120 850 0 1 {name=l46 lab=vss}
 T {slice switch, low density keeps its drop small} 260 840 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 850 0 0 {name=Nw1b model=nmos_slvt l=20n nfin=24}
+C {nfet.sym} 1000 850 0 0 {name=Nw1b model=nmos_slvt l=20n nfin=20}
 C {lab_pin.sym} 1020 820 0 1 {name=l47 lab=ib}
 C {lab_pin.sym} 980 850 0 0 {name=l48 lab=band2}
 C {lab_pin.sym} 1020 880 0 1 {name=l49 lab=s1}
 C {lab_pin.sym} 1020 850 0 1 {name=l50 lab=vss}
 T {slice switch, low density keeps its drop small} 1160 840 0 0 0.2 0.2 {}
-C {nfet.sym} 100 960 0 0 {name=Ns2 model=nmos_slvt l=40n nfin=28}
+C {nfet.sym} 100 960 0 0 {name=Ns2 model=nmos_slvt l=40n nfin=30}
 C {lab_pin.sym} 120 930 0 1 {name=l51 lab=s2}
 C {lab_pin.sym} 80 960 0 0 {name=l52 lab=sense}
 C {lab_pin.sym} 120 990 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 120 960 0 1 {name=l54 lab=vss}
-T {band slice at Iu/30 per fin, band currents 160, 181, 193, 221, 253, 293, 336 and 380 fins, near-equal ratios because at tt the ring follows its current in proportion} 260 950 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 960 0 0 {name=Nw2a model=nmos_slvt l=20n nfin=19}
+T {band slice at Iu/30 per fin, fins set from the measured frequency steps} 260 950 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 960 0 0 {name=Nw2a model=nmos_slvt l=20n nfin=20}
 C {lab_pin.sym} 1020 930 0 1 {name=l55 lab=ib}
 C {lab_pin.sym} 980 960 0 0 {name=l56 lab=band2}
 C {lab_pin.sym} 1020 990 0 1 {name=l57 lab=s2}
 C {lab_pin.sym} 1020 960 0 1 {name=l58 lab=vss}
 T {slice switch, low density keeps its drop small} 1160 950 0 0 0.2 0.2 {}
-C {nfet.sym} 100 1070 0 0 {name=Nw2b model=nmos_slvt l=20n nfin=38}
+C {nfet.sym} 100 1070 0 0 {name=Nw2b model=nmos_slvt l=20n nfin=40}
 C {lab_pin.sym} 120 1040 0 1 {name=l59 lab=ib}
 C {lab_pin.sym} 80 1070 0 0 {name=l60 lab=band1}
 C {lab_pin.sym} 120 1100 0 1 {name=l61 lab=w2}
 C {lab_pin.sym} 120 1070 0 1 {name=l62 lab=vss}
 T {slice switch, low density keeps its drop small} 260 1060 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 1070 0 0 {name=Nw2c model=nmos_slvt l=20n nfin=38}
+C {nfet.sym} 1000 1070 0 0 {name=Nw2c model=nmos_slvt l=20n nfin=40}
 C {lab_pin.sym} 1020 1040 0 1 {name=l63 lab=w2}
 C {lab_pin.sym} 980 1070 0 0 {name=l64 lab=band0}
 C {lab_pin.sym} 1020 1100 0 1 {name=l65 lab=s2}
 C {lab_pin.sym} 1020 1070 0 1 {name=l66 lab=vss}
 T {slice switch, low density keeps its drop small} 1160 1060 0 0 0.2 0.2 {}
-C {nfet.sym} 100 1180 0 0 {name=Ns3 model=nmos_slvt l=40n nfin=32}
+C {nfet.sym} 100 1180 0 0 {name=Ns3 model=nmos_slvt l=40n nfin=30}
 C {lab_pin.sym} 120 1150 0 1 {name=l67 lab=s3}
 C {lab_pin.sym} 80 1180 0 0 {name=l68 lab=sense}
 C {lab_pin.sym} 120 1210 0 1 {name=l69 lab=vss}
 C {lab_pin.sym} 120 1180 0 1 {name=l70 lab=vss}
-T {band slice at Iu/30 per fin, band currents 160, 181, 193, 221, 253, 293, 336 and 380 fins, near-equal ratios because at tt the ring follows its current in proportion} 260 1170 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 1180 0 0 {name=Nw3 model=nmos_slvt l=20n nfin=21}
+T {band slice at Iu/30 per fin, fins set from the measured frequency steps} 260 1170 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 1180 0 0 {name=Nw3 model=nmos_slvt l=20n nfin=20}
 C {lab_pin.sym} 1020 1150 0 1 {name=l71 lab=ib}
 C {lab_pin.sym} 980 1180 0 0 {name=l72 lab=band2}
 C {lab_pin.sym} 1020 1210 0 1 {name=l73 lab=s3}
@@ -124,62 +124,62 @@ C {lab_pin.sym} 120 1260 0 1 {name=l75 lab=s4}
 C {lab_pin.sym} 80 1290 0 0 {name=l76 lab=sense}
 C {lab_pin.sym} 120 1320 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 120 1290 0 1 {name=l78 lab=vss}
-T {band slice at Iu/30 per fin, band currents 160, 181, 193, 221, 253, 293, 336 and 380 fins, near-equal ratios because at tt the ring follows its current in proportion} 260 1280 0 0 0.2 0.2 {}
+T {band slice at Iu/30 per fin, fins set from the measured frequency steps} 260 1280 0 0 0.2 0.2 {}
 C {nfet.sym} 1000 1290 0 0 {name=Nw4a model=nmos_slvt l=20n nfin=40}
 C {lab_pin.sym} 1020 1260 0 1 {name=l79 lab=w4}
 C {lab_pin.sym} 980 1290 0 0 {name=l80 lab=band2}
 C {lab_pin.sym} 1020 1320 0 1 {name=l81 lab=s4}
 C {lab_pin.sym} 1020 1290 0 1 {name=l82 lab=vss}
-T {slice switch, as wide as its slice to keep the drop} 1160 1280 0 0 0.2 0.2 {}
+T {slice switch, widened with its 40-fin slice to keep the drop} 1160 1280 0 0 0.2 0.2 {}
 C {nfet.sym} 100 1400 0 0 {name=Nw4b model=nmos_slvt l=20n nfin=40}
 C {lab_pin.sym} 120 1370 0 1 {name=l83 lab=ib}
 C {lab_pin.sym} 80 1400 0 0 {name=l84 lab=band1}
 C {lab_pin.sym} 120 1430 0 1 {name=l85 lab=w4}
 C {lab_pin.sym} 120 1400 0 1 {name=l86 lab=vss}
-T {slice switch, as wide as its slice to keep the drop} 260 1390 0 0 0.2 0.2 {}
+T {slice switch, widened with its 40-fin slice to keep the drop} 260 1390 0 0 0.2 0.2 {}
 C {nfet.sym} 1000 1400 0 0 {name=Nw4c model=nmos_slvt l=20n nfin=40}
 C {lab_pin.sym} 1020 1370 0 1 {name=l87 lab=ib}
 C {lab_pin.sym} 980 1400 0 0 {name=l88 lab=band0}
 C {lab_pin.sym} 1020 1430 0 1 {name=l89 lab=w4}
 C {lab_pin.sym} 1020 1400 0 1 {name=l90 lab=vss}
-T {slice switch, as wide as its slice to keep the drop} 1160 1390 0 0 0.2 0.2 {}
-C {nfet.sym} 100 1510 0 0 {name=Ns5 model=nmos_slvt l=40n nfin=43}
+T {slice switch, widened with its 40-fin slice to keep the drop} 1160 1390 0 0 0.2 0.2 {}
+C {nfet.sym} 100 1510 0 0 {name=Ns5 model=nmos_slvt l=40n nfin=50}
 C {lab_pin.sym} 120 1480 0 1 {name=l91 lab=s5}
 C {lab_pin.sym} 80 1510 0 0 {name=l92 lab=sense}
 C {lab_pin.sym} 120 1540 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 120 1510 0 1 {name=l94 lab=vss}
-T {band slice at Iu/30 per fin, band currents 160, 181, 193, 221, 253, 293, 336 and 380 fins, near-equal ratios because at tt the ring follows its current in proportion} 260 1500 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 1510 0 0 {name=Nw5a model=nmos_slvt l=20n nfin=43}
+T {band slice at Iu/30 per fin, fins set from the measured frequency steps} 260 1500 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 1510 0 0 {name=Nw5a model=nmos_slvt l=20n nfin=50}
 C {lab_pin.sym} 1020 1480 0 1 {name=l95 lab=w5}
 C {lab_pin.sym} 980 1510 0 0 {name=l96 lab=band2}
 C {lab_pin.sym} 1020 1540 0 1 {name=l97 lab=s5}
 C {lab_pin.sym} 1020 1510 0 1 {name=l98 lab=vss}
-T {slice switch, as wide as its slice to keep the drop} 1160 1500 0 0 0.2 0.2 {}
-C {nfet.sym} 100 1620 0 0 {name=Nw5b model=nmos_slvt l=20n nfin=43}
+T {slice switch, widened with its 50-fin slice to keep the drop} 1160 1500 0 0 0.2 0.2 {}
+C {nfet.sym} 100 1620 0 0 {name=Nw5b model=nmos_slvt l=20n nfin=50}
 C {lab_pin.sym} 120 1590 0 1 {name=l99 lab=ib}
 C {lab_pin.sym} 80 1620 0 0 {name=l100 lab=band1}
 C {lab_pin.sym} 120 1650 0 1 {name=l101 lab=w5}
 C {lab_pin.sym} 120 1620 0 1 {name=l102 lab=vss}
-T {slice switch, as wide as its slice to keep the drop} 260 1610 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 1620 0 0 {name=Ns6 model=nmos_slvt l=40n nfin=44}
+T {slice switch, widened with its 50-fin slice to keep the drop} 260 1610 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 1620 0 0 {name=Ns6 model=nmos_slvt l=40n nfin=40}
 C {lab_pin.sym} 1020 1590 0 1 {name=l103 lab=s6}
 C {lab_pin.sym} 980 1620 0 0 {name=l104 lab=sense}
 C {lab_pin.sym} 1020 1650 0 1 {name=l105 lab=vss}
 C {lab_pin.sym} 1020 1620 0 1 {name=l106 lab=vss}
-T {band slice at Iu/30 per fin, band currents 160, 181, 193, 221, 253, 293, 336 and 380 fins, near-equal ratios because at tt the ring follows its current in proportion} 1160 1610 0 0 0.2 0.2 {}
-C {nfet.sym} 100 1730 0 0 {name=Nw6a model=nmos_slvt l=20n nfin=66}
+T {band slice at Iu/30 per fin, fins set from the measured frequency steps} 1160 1610 0 0 0.2 0.2 {}
+C {nfet.sym} 100 1730 0 0 {name=Nw6a model=nmos_slvt l=20n nfin=60}
 C {lab_pin.sym} 120 1700 0 1 {name=l107 lab=w6a}
 C {lab_pin.sym} 80 1730 0 0 {name=l108 lab=band2}
 C {lab_pin.sym} 120 1760 0 1 {name=l109 lab=s6}
 C {lab_pin.sym} 120 1730 0 1 {name=l110 lab=vss}
 T {slice switch, low density keeps its drop small} 260 1720 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 1730 0 0 {name=Nw6b model=nmos_slvt l=20n nfin=66}
+C {nfet.sym} 1000 1730 0 0 {name=Nw6b model=nmos_slvt l=20n nfin=60}
 C {lab_pin.sym} 1020 1700 0 1 {name=l111 lab=w6b}
 C {lab_pin.sym} 980 1730 0 0 {name=l112 lab=band1}
 C {lab_pin.sym} 1020 1760 0 1 {name=l113 lab=w6a}
 C {lab_pin.sym} 1020 1730 0 1 {name=l114 lab=vss}
 T {slice switch, low density keeps its drop small} 1160 1720 0 0 0.2 0.2 {}
-C {nfet.sym} 100 1840 0 0 {name=Nw6c model=nmos_slvt l=20n nfin=66}
+C {nfet.sym} 100 1840 0 0 {name=Nw6c model=nmos_slvt l=20n nfin=60}
 C {lab_pin.sym} 120 1810 0 1 {name=l115 lab=ib}
 C {lab_pin.sym} 80 1840 0 0 {name=l116 lab=band0}
 C {lab_pin.sym} 120 1870 0 1 {name=l117 lab=w6b}

@@ -91,15 +91,18 @@ The clean-clone sign-off run of commit c731691 then found the pushing at 4.5 GHz
 
 The drift run over temperature (`doc/results/drift.md`) was made on the recorded slices. Its bands 0 and 7 keep their currents, and band 4 now runs at 24 fins in place of 26.
 
-## Geometric slices on the redesigned ring
-The slices of variant A2 were fitted to the older stage, where the band1 load slice sped the ring up by itself. On the redesigned and scaled ring the frequency follows the band current almost in proportion at tt (0.0132 to 0.0135 GHz a fin of band current over all eight bands and all three load states, clean-clone CI run of commit 4115064, vco bench at tt), so the smallest slice (`Ns1`, 10 fins) left a step of only 1.044 from band 1 to band 2 at tt. Near 2.5 GHz that step is about 2.7 counts of the search's window, and the search's rule wants a rise of two counts, so 2.5 GHz at N = 10 ended in `search_fail` for some phases of the feedback edges (`doc/notes/search-rise-rule-small-step.md`).
+## Slices for the redesigned ring
+The slices of variant A2 were fitted to the older stage, where the band1 load slice sped the ring up by itself. On the redesigned and scaled ring the frequency follows the band current almost in proportion at tt (0.0132 to 0.0135 GHz a fin of band current over all eight bands and all three load states, clean-clone CI run of commit 4115064, vco bench at tt), so the smallest slice (`Ns1`, 10 fins) leaves a step of only 1.044 from band 1 to band 2 at tt (1.058 at ss, 1.043 at ff). Near 2.5 GHz that step is about 2.7 counts of the search's window, and the search's rule wants a rise of two counts, so 2.5 GHz at N = 10 at tt ends in `search_fail` for some phases of the feedback edges (`doc/notes/search-rise-rule-small-step.md`).
 
-The slices now make the band currents a geometric series from 160 to 380 fins, a ratio of 1.1315 a band: `Ns0` to `Ns6` at 21, 24, 27, 31, 34, 39 and 44 fins, with their switches scaled with them (`Nw0a` to `Nw0c` 21, `Nw1a` and `Nw1b` 48, `Nw2a` 18, `Nw2b` and `Nw2c` 36, `Nw3` 21, `Nw4a` to `Nw4c` 34, `Nw5a` and `Nw5b` 39, `Nw6a` to `Nw6c` 66). Bands 0 and 7 keep their currents, so the range is unchanged. The oscillator bench on the schematic (scratch runs of the vco bench on the exported cells of commit 68b1ab9):
+Two sets of slices were run and neither is kept. Bands 0 and 7 keep their currents in both, so the range is unchanged, and every switch is scaled with its slice. The figures come from scratch runs of the vco, model and pfdcp benches on the schematic with the slices changed in the exported bias generator (commits 68b1ab9 and 7e9c0cc carried them, and the design returned to the recorded slices after them).
 
-| Corner | Steps 0-1 to 6-7 | Largest | fmin (GHz) | fmax (GHz) | Overlap (%) | Swing variation (%) |
+| Set | Band currents (fins) | Largest step tt / ss / ff | Smallest step tt / ss / ff | Swing variation tt / ss / ff (%) | peaking_n10 at ff (dB) | What breaks |
 |---|---|---|---|---|---|---|
-| tt | 1.136 1.125 1.137 1.132 1.127 1.126 1.118 | 1.137 | 1.722 | 8.706 | 92.3 | 5.93 |
-| ss | 1.104 1.122 1.106 1.117 1.096 1.107 1.087 | 1.122 | 1.866 | 6.687 | 89.0 | 7.85 |
-| ff | 1.147 1.133 1.154 1.150 1.149 1.149 1.142 | 1.154 | 1.620 | 10.932 | 93.9 | 1.17 |
+| recorded | 160 180 190 220 250 290 340 380 | 1.166 / 1.136 / 1.196 | 1.044 / 1.058 / 1.043 | 5.93 / 9.91 / 1.17 | 1.39 | the search at tt, N = 10 for some phases |
+| geometric | 160 181 205 232 262 297 336 380 | 1.137 / 1.122 / 1.154 | 1.118 / 1.087 / 1.133 | 5.93 / 7.85 / 1.17 | 1.73 | peaking_n10 at ff; the logic bench's step case at ss departs by 23.3 % |
+| band 2 low | 160 181 193 221 253 293 336 380 | 1.157 / 1.126 / 1.185 | 1.055 / 1.067 / 1.056 | 5.91 / 9.97 / 1.20 | 1.45 | nothing, but the step from band 1 to band 2 at tt is only about 3.5 counts near 64 |
 
-Against the clean-clone CI run of commit 4115064 (largest step 1.166, 1.136 and 1.196 at tt, ss and ff; smallest 1.044, 1.058 and 1.043), fmin and fmax are unchanged, the overlap rises by 1.7, 1.9 and 1.3 points and the swing variation at ss falls from 9.91 to 7.85 %. The logic's band search on these three tables (`scripts/crossing_search.py`, the RTL in Icarus) finds every target midway between two band centres and 2.5 GHz at N = 10 and 4.5 GHz at N = 18 at every corner; 2.5 GHz at tt now lands in band 1 with counts of 63 and 70 in bands 1 and 2.
+The geometric set makes every step 1.09 to 1.15, and the logic's band search (`scripts/crossing_search.py`, the RTL in Icarus) on its tt, ss and ff tables finds every target midway between two band centres and both ends of the range at every corner. But 2.5 GHz at ff then locks at band 2's centre (vd = -0.003 V, 16.6 GHz/V) instead of 7 % above it (+0.007 V, 18.9 GHz/V), and with the larger band current there the model's damping at N = 10 falls from 0.95 to 0.82 and the peaking rises to 1.73 dB against 1.5. With its band tables the logic bench's step case at ss also departs from the Python model by 23.3 % of a first offset of only -69 ps. Keeping band 2 low (third set) brings ff back to 1.45 dB, but it leaves the step from band 1 to band 2 at 1.055, the least that the search's rise rule needs, and raises the swing variation at ss to 9.97 % against 10.
+
+## Fix
+Not fixed. Equal steps need the damping at ff, N = 10 to hold at every position in a band (the damping work, review findings R37 and R40), or a search rule that tolerates a small step. The hazard at tt stays in `signoff/pending` as `search_small_step_tt`.

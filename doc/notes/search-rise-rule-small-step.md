@@ -11,4 +11,4 @@ The search refuses a window whose count does not rise by at least two when the b
 The logic bench expects this case to lie near the edge of its rules and accepts `search_fail` there as a listed miss, so it does not fail.
 
 ## Fix
-The band slices now make the band currents a geometric series, so every step between band centres is 1.09 to 1.15 at tt, ss and ff (`doc/notes/band-steps.md`, commit 68b1ab9). Near 64 counts the smallest step is then about 5.5 counts, and the search on the tt, ss and ff tables of that circuit keeps band 1 for 2.5 GHz at N = 10 at tt with counts of 63 and 70. The search's rule is unchanged.
+Not mended. Slices that make the steps equal take 2.5 GHz at tt into band 1 with counts of 63 and 70, but they move the lock point of 2.5 GHz at ff to the middle of band 2, where the peaking at N = 10 rises to 1.73 dB (`doc/notes/band-steps.md`). The search's rule and the recorded slices are unchanged, and the hazard is listed in `signoff/pending` as `search_small_step_tt`.
