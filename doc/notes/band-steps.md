@@ -98,8 +98,8 @@ Two sets of slices were run and neither is kept. Bands 0 and 7 keep their curren
 
 | Set | Band currents (fins) | Largest step tt / ss / ff | Smallest step tt / ss / ff | Swing variation tt / ss / ff (%) | peaking_n10 at ff (dB) | What breaks |
 |---|---|---|---|---|---|---|
-| recorded | 160 180 190 220 250 290 340 380 | 1.166 / 1.136 / 1.196 | 1.044 / 1.058 / 1.043 | 5.93 / 9.91 / 1.17 | 1.39 | the search at tt, N = 10 for some phases |
-| geometric | 160 181 205 232 262 297 336 380 | 1.137 / 1.122 / 1.154 | 1.118 / 1.087 / 1.133 | 5.93 / 7.85 / 1.17 | 1.73 | peaking_n10 at ff; the logic bench's step case at ss departs by 23.3 % |
+| recorded | 160 180 190 220 250 290 340 380 | 1.166 / 1.136 / 1.196 | 1.044 / 1.058 / 1.043 | 5.92 / 9.91 / 1.23 | 1.39 | the search at tt, N = 10 for some phases |
+| geometric | 160 181 205 232 263 297 336 380 | 1.137 / 1.122 / 1.154 | 1.118 / 1.087 / 1.133 | 5.93 / 7.85 / 1.17 | 1.73 | peaking_n10 at ff; the logic bench's step case at ss departs by 23.3 % |
 | band 2 low | 160 181 193 221 253 293 336 380 | 1.157 / 1.126 / 1.185 | 1.055 / 1.067 / 1.056 | 5.91 / 9.97 / 1.20 | 1.45 | nothing, but the step from band 1 to band 2 at tt is only about 3.5 counts near 64 |
 
 The geometric set makes every step 1.09 to 1.15, and the logic's band search (`scripts/crossing_search.py`, the RTL in Icarus) on its tt, ss and ff tables finds every target midway between two band centres and both ends of the range at every corner. But 2.5 GHz at ff then locks at band 2's centre (vd = -0.003 V, 16.6 GHz/V) instead of 7 % above it (+0.007 V, 18.9 GHz/V), and with the larger band current there the model's damping at N = 10 falls from 0.95 to 0.82 and the peaking rises to 1.73 dB against 1.5. With its band tables the logic bench's step case at ss also departs from the Python model by 23.3 % of a first offset of only -69 ps. Keeping band 2 low (third set) brings ff back to 1.45 dB, but it leaves the step from band 1 to band 2 at 1.055, the least that the search's rise rule needs, and raises the swing variation at ss to 9.97 % against 10.
