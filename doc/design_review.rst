@@ -548,9 +548,13 @@ supply and on the loop's margins, and each is listed in ``signoff/pending``.
        and at ff with passives at +20 % none for 4.5 GHz.
      - serious
      - Open: the drift over temperature and the band steps are to be cured
-       first.
+       first. ``make crossings`` now prints band 0's and band 7's centres
+       and the largest step at every crossing, runs the logic's band
+       search on each crossing's band table and runs the loop bench at
+       ss_rc_low with N = 10 and at ff_rc_high with N = 18; both loop runs
+       end in the search's ``search_fail``.
      - ``crossing_band_centres`` and ``crossing_loop`` in
-       ``signoff/pending``.
+       ``signoff/pending``; ``doc/crossings.md``.
    * - R45
      - A fixed band runs 29.6 % faster at 125 C than at -40 C in band 0.
      - serious
@@ -640,8 +644,15 @@ supply and on the loop's margins, and each is listed in ``signoff/pending``.
      - Unequal band steps put the largest near 1.25 to 1.28 cold, where a
        target midway between bands fails the search.
      - serious
-     - Open, with R44.
-     - ``crossing_band_centres`` in ``signoff/pending``.
+     - Open, with R44. The oscillator bench prints the largest step
+       (``vco.largest_step``). Slices with equal steps were run and not
+       kept, because they move the lock point of 2.5 GHz at ff to band 2's
+       centre, where the peaking at N = 10 exceeds 1.5 dB
+       (``doc/notes/band-steps.md``); the small step from band 1 to band 2
+       at tt, which the search's rise rule can miss, is listed.
+     - ``crossing_band_centres`` and ``search_small_step_tt`` in
+       ``signoff/pending``; the band search on each crossing's table in
+       ``make crossings``.
    * - R56
      - A series cascode under the steering pair would put it in triode at
        ss.
