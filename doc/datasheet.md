@@ -144,7 +144,7 @@ With every net's wire load doubled to 0.30 fF (schematic, sign-off run of commit
 
 The items below are not met. Each stands in `signoff/pending` with its figures and reasons.
 
-- Supply pushing misses at ss (0.346 %/% against 0.2, schematic, push bench, the clean-clone CI run of commit 5ceff22) after three recorded attempts, so the supply-tone jitter at ss is 9.0 ps (estimate, model bench, same run).
+- Supply pushing misses at ss (0.346 %/% against 0.2, schematic, push bench, the clean-clone CI run of commit 5ceff22) after four recorded attempts (the fourth, share mirrors with regulated drains, reached 0.198 %/% at ss in scratch runs but raised the frequency gain and the fast-step sensitivity, `doc/notes/pushing-share-mirror-regulation.md`), so the supply-tone jitter at ss is 9.0 ps (estimate, model bench, same run).
 - The chopped pump sources move the static phase offset with the control voltage, by up to 48.4 ps at ss at the ends of the control range (schematic, pumps bench, the clean-clone CI run of commit cdd6fde).
 - The damping spreads from 0.95 to 2.05 over the corners (model fed by the schematic, model bench, the clean-clone CI run of commit cdd6fde), so the loop is overdamped and slow to settle at ss.
 - A fixed band drifts by up to 30.7 % over temperature at zero control (schematic, `make drift` on commit 4dd4cec), which is what narrows the crossings. The buffer node's swing at speed, which falls hot, gives the largest term of the drift, but its split does not close in every band (`doc/results/drift.md`).

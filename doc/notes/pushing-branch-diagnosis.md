@@ -31,4 +31,4 @@ The load term is the frequency's fall when the ring's levels rise with the suppl
 In the design the load term offsets most of the excess cold and little of it hot. Removing the share mirrors' excess alone leaves ss at +0.14 and takes ff to -0.22. Removing the load term as well leaves the tails' excess, which at ss is larger (+0.33) than what the load term gave back. No single branch brings all three corners inside 0.2 %/%: the mirrors', the tails' and the load term's shares have to go together, or the supply must be kept from the ring's levels.
 
 ## Fix
-Not fixed. A transistor-level regulation of the share mirrors' outputs is the next attempt (`doc/notes/pushing-share-mirror-regulation.md` where it is recorded). The row stays in the pending list as `quasip:spec:pushing`.
+Not fixed. A transistor-level regulation of the share mirrors' drains, the fourth recorded attempt (`doc/notes/pushing-share-mirror-regulation.md`, scratch runs of the schematic), gave 0.110, 0.198 and 0.177 %/% at tt, ss and ff: the mirrors' own excess goes, ss sits at the limit within what the runs resolve, the frequency gain rises by 6 to 17 % and a fast supply step moves the ring several times more than in the design, so it is not kept. The tails' excess and the load term remain. The row stays in the pending list as `quasip:spec:pushing`.
