@@ -571,7 +571,7 @@ supply and on the loop's margins, and each is listed in ``signoff/pending``.
    * - R46
      - Pushing is 0.344 %/% at ss against 0.2.
      - serious
-     - Open after three recorded attempts. The push bench prints the ring
+     - Open after four recorded attempts (the fourth, share mirrors with regulated drains, in ``doc/notes/pushing-share-mirror-regulation.md``). The push bench prints the ring
        current's excess over the unit current by branch (share mirrors,
        band slices, tails), the load term and the steering pair's drain
        voltage at every corner; diagnosis runs with single branches held
