@@ -56,7 +56,7 @@ The table gives every row of the specification and the project's own rows at tt 
 
 The four planted faults are caught in that run: the first pump's up mirror with half its fins raises `static_phase_nominal` to 27.3 to 44.9 ps, the second pump's doubled bias mirror raises `loopmodel_bandwidth_n18` to 14.8 to 30.7 MHz, the band search with its comparison turned round fails 128 checks of the logic bench, and the feedback clock constrained without its divide-by-N leaves -0.402 ns of setup slack. The thinnest margins are the swing variation at ss, the model's agreement with the transistors at ss (the slow tail of the loop at ss, whose window drifted 0.97 ps against its 1 ps bound), the bandwidth at N = 18 at ff and the peaking at N = 10 at ff.
 
-That run took 1784 s on 8 cores and 157.3 CPU-minutes by its `times` line, inside the 180 that a 2-core machine finishes within 120 minutes, and the four loop runs took 73.9 of them. The clean-clone CI run of commit 725839e, the same but for the dcm bench's time step at ff, gave the same figures but that of the duty monitor at ff (0.993 %) and took 177.1 CPU-minutes, and two later runs of the same code took 173.1 and 181.4, so the CPU time of a whole run varies by up to 15 % from run to run on this machine. Since then the `loopmodel` row is judged at ff alone, where the bandwidth at N = 18 lies nearest its upper limit, and the model bench stops the jitter estimate as soon as the model refuses the bias lines' gains, as it does at ff (`doc/notes/ci-budget-with-sensor.md`). With both, the clean-clone CI run of commit c35b9c0 gave the same figures and took 1788 s and 154.9 CPU-minutes, 77.1 of them in the loop runs (`doc/results/ci-time.md`). The figures, design and plots are described in the datasheet (`doc/datasheet.md`), and the design's detail, the duty-cycle sensor and the way the loop bench runs the loop in the design guide (`doc/design.md`). The clean-clone CI run of commit 5ceff22, whose circuit is unchanged and whose push bench runs probed copies of stage 0 and the bias generator, gave the same figures but the pushing (0.127, 0.346 and 0.079 %/%) and took 2203 s and 169.0 CPU-minutes by its `times` line, with scratch simulations sharing the machine's cores for most of the run.
+That run took 1784 s on 8 cores and 157.3 CPU-minutes by its `times` line, inside the 180 that a 2-core machine finishes within 120 minutes, and the four loop runs took 73.9 of them. The clean-clone CI run of commit 725839e, the same but for the dcm bench's time step at ff, gave the same figures but that of the duty monitor at ff (0.993 %) and took 177.1 CPU-minutes, and two later runs of the same code took 173.1 and 181.4, so the CPU time of a whole run varies by up to 15 % from run to run on this machine. Since then the `loopmodel` row is judged at ff alone, where the bandwidth at N = 18 lies nearest its upper limit, and the model bench stops the jitter estimate as soon as the model refuses the bias lines' gains, as it does at ff (`doc/notes/ci-budget-with-sensor.md`). With both, the clean-clone CI run of commit c35b9c0 gave the same figures and took 1788 s and 154.9 CPU-minutes, 77.1 of them in the loop runs (`doc/results/ci-time.md`). The figures, design and plots are described in the datasheet (`doc/datasheet.md`), and the design's detail, the duty-cycle sensor and the way the loop bench runs the loop in the design guide (`doc/design.md`). The clean-clone CI run of commit 5ceff22, whose circuit is unchanged and whose push bench runs probed copies of stage 0 and the bias generator, gave the same figures but the pushing (0.127, 0.346 and 0.079 %/%), and that of commit eed62dc, with the same code, took 1941 s on 8 cores and 163.4 CPU-minutes by its `times` line, the loop runs 81.5 of them (`doc/results/ci-time.md`).
 
 ## Set-up and use
 
