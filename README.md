@@ -127,7 +127,7 @@ Rows that are not met and parts not yet built stand in `signoff/pending` with th
 - The pump's chopped sources make the nominal static phase offset move with the control voltage, so `static_phase_range` misses at tt and ss (22.5 and 48.4 ps against 20, schematic, pumps bench, the clean-clone CI run of commit cdd6fde) after three recorded attempts.
 - The damping spreads from 0.95 to 2.05 over the corners and N (model fed by the schematic, model bench, the clean-clone CI run of commit cdd6fde), so the loop is overdamped at ss; four recorded attempts leave it (`doc/notes/damping-over-corners.md`).
 - A fixed band drifts by up to 30.7 % over temperature at zero control (schematic with probed copies of stage 0 and the bias generator, `make drift` on commit 4dd4cec, `doc/results/drift.md`) against the plan's 5 %. The ring current rises 16.5 % against the unit current at band 0, and the swing that the buffer node reaches at speed falls by 17 to 18 % from -40 to 125 C against 6.5 % for the replica's DC swing; the split into current, swing and capacitance terms closes within 2 % in only 3 of 6 ratios (`doc/notes/drift-split-closure.md`), and the scratch attempts that cure the swing term also lower the ring's frequency gain (`doc/notes/drift-current-and-swing-terms.md`). With the band steps of about 1.13, this is why the logic's band search finds no band for 2.5 GHz at ss with fast passives (ss_rc_low, band 0 counts 82 against 64 ± 7) and for 4.5 GHz at ff with slow passives (ff_rc_high, band 7 counts 53), so the loop bench stops at its own search at both and the transistor loop does not start there. At ff_rc_high the largest step between band centres is also 1.228 against the 1.20 that the search needs, though the target midway across it is still found (logic in Icarus on the schematic's band tables, `make crossings` on commit 7506db6, `doc/crossings.md`).
-- At tt the step from band 1 to band 2 is only 1.044, about 2.7 counts of the band search's window near 2.5 GHz, so the search's rule, which wants a rise of two counts, ends 2.5 GHz at N = 10 in `search_fail` for some phases of the feedback edges (4 of 20 on the recorded tt table, logic in Icarus, `doc/notes/search-rise-rule-small-step.md`). Slices with equal steps cure it but raise the peaking at ff, N = 10 to 1.73 dB, so they wait for the damping work (`doc/notes/band-steps.md`).
+- At tt the step from band 1 to band 2 is only 1.044 (schematic, vco bench, the clean-clone CI run of commit 4115064), about 2.7 counts of the band search's window near 2.5 GHz, so the search's rule, which wants a rise of two counts, ends 2.5 GHz at N = 10 in `search_fail` for some phases of the feedback edges (4 of 20 on the recorded tt table, logic in Icarus, `doc/notes/search-rise-rule-small-step.md`). Slices with equal steps cure it but raise the peaking at ff, N = 10 to 1.73 dB (model fed by scratch schematic runs, `doc/notes/band-steps.md`), so they wait for the damping work (`doc/notes/band-steps.md`).
 - The loop runs at tt, N = 10 and 18, and at ff take 76 to 100 cycles and 20 to 23 CPU-minutes (schematic, loop bench, the clean-clone CI run of commit cdd6fde), against the plan's 46 cycles and 17 CPU-minutes, because the model's slow real pole leaves a tail after the 30 ps step; the transistor loop's static phase is taken on that tail, and its run at ss ends 0.03 ps inside its drift bound (same run).
 - The bias filters' step into LOCKED is not simulated at transistor level and no row bounds it. The cold start from zero control runs on the model only (`doc/results/coldstart.md`).
 - At ff the model refuses the jitter estimate's line gains, so no jitter figure is printed there.

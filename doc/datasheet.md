@@ -148,7 +148,7 @@ The items below are not met. Each stands in `signoff/pending` with its figures a
 - The chopped pump sources move the static phase offset with the control voltage, by up to 48.4 ps at ss at the ends of the control range (schematic, pumps bench, the clean-clone CI run of commit cdd6fde).
 - The damping spreads from 0.95 to 2.05 over the corners (model fed by the schematic, model bench, the clean-clone CI run of commit cdd6fde), so the loop is overdamped and slow to settle at ss.
 - A fixed band drifts by up to 30.7 % over temperature at zero control (schematic, `make drift` on commit 4dd4cec), which is what narrows the crossings. The buffer node's swing at speed, which falls hot, gives the largest term of the drift, but its split does not close in every band (`doc/results/drift.md`).
-- At tt the step from band 1 to band 2 is only 1.044, about 2.7 counts of the band search's window near 2.5 GHz, so the search's rule, which wants a rise of two counts, ends 2.5 GHz at N = 10 in `search_fail` for some phases of the feedback edges (4 of 20 on the recorded tt table, logic in Icarus, `doc/notes/search-rise-rule-small-step.md`). Slices with equal steps cure it but raise the peaking at ff, N = 10 to 1.73 dB, so they wait for the damping work (`doc/notes/band-steps.md`).
+- At tt the step from band 1 to band 2 is only 1.044 (schematic, vco bench, the clean-clone CI run of commit 4115064), about 2.7 counts of the band search's window near 2.5 GHz, so the search's rule, which wants a rise of two counts, ends 2.5 GHz at N = 10 in `search_fail` for some phases of the feedback edges (4 of 20 on the recorded tt table, logic in Icarus, `doc/notes/search-rise-rule-small-step.md`). Slices with equal steps cure it but raise the peaking at ff, N = 10 to 1.73 dB (model fed by scratch schematic runs, `doc/notes/band-steps.md`), so they wait for the damping work (`doc/notes/band-steps.md`).
 - At the crossings of passives against transistors, the outer bands' centres leave the band search's window.
 - The bias filters' step into LOCKED is not simulated at transistor level, and no figure bounds the phase step it causes.
 - At ff no jitter estimate is given.
