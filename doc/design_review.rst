@@ -660,3 +660,9 @@ supply and on the loop's margins, and each is listed in ``signoff/pending``.
      - Open, with R46. The push bench prints the steering pair's drain
        voltage at every corner (0.156 V at ss).
      - ``pushing`` and the model's damping at ss; ``push.steering_vds_v``.
+   * - R57
+     - Pushing also fails at 125 C with tt and ff transistors, by more at
+       tt than at ss; the push bench runs tt at 25 C only.
+     - serious
+     - Open, with R46.
+     - ``pushing`` in ``signoff/pending``.

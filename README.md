@@ -26,7 +26,7 @@ The table gives every row of the specification and the project's own rows at tt 
 | output_high (highest frequency) | at least 4.5 GHz | 8.71 | 6.69 | 10.93 | 49 % | schematic, vco |
 | band_overlap | at least 10 % | 90.6 | 87.1 | 92.6 | large | schematic, vco |
 | swing_variation | at most 10 % | 5.9 | 9.91 | 1.2 | 0.9 % | schematic, vco |
-| pushing (clean-clone CI run of commit 5ceff22, probed push decks) | at most 0.2 %/% | 0.127 | 0.346 | 0.079 | -73 % (missed at ss) | schematic, push |
+| pushing (clean-clone CI run of commit 5ceff22, probed push decks) | at most 0.2 %/% | 0.127 | 0.346 | 0.079 | -73 % (missed at ss; fails by more at tt, 125 C) | schematic, push |
 | static_phase_mismatch (\|mean\| + 3 sigma, 30 seeds) | at most 20 ps | 18.1 | 15.5 | 16.5 | 9.6 % | schematic, pfdcp |
 | bandwidth_n10 | 6.25 to 12.5 MHz | 6.97 | 7.39 | 9.06 | 11.5 % | model, model |
 | bandwidth_n18 | 6.25 to 12.5 MHz | 9.36 | 8.28 | 11.80 | 5.6 % | model, model |
@@ -123,7 +123,7 @@ Every sign-off run writes its decks and logs under `build/signoff/`. The sign-of
 
 Rows that are not met and parts not yet built stand in `signoff/pending` with their figures and reasons, and `make test` prints that list. Nothing else is skipped.
 
-- Supply pushing misses at ss (0.346 %/% against 0.2, schematic, push bench, the clean-clone CI run of commit 5ceff22) after four recorded attempts (the fourth, share mirrors with regulated drains, reached 0.198 %/% at ss in scratch runs but raised the frequency gain and the fast-step sensitivity, `doc/notes/pushing-share-mirror-regulation.md`), so the supply-tone jitter at ss is 9.0 ps against the 4 ps stretch row (estimate from schematic pushing, model bench, same run).
+- Supply pushing misses at ss (0.346 %/% against 0.2, schematic, push bench, the clean-clone CI run of commit 5ceff22), and it also fails at 125 C with tt and ff transistors, by more at tt than at ss, after four recorded attempts (the fourth, share mirrors with regulated drains, reached 0.198 %/% at ss in scratch runs but raised the frequency gain and the fast-step sensitivity, `doc/notes/pushing-share-mirror-regulation.md`), so the supply-tone jitter at ss is 9.0 ps against the 4 ps stretch row (estimate from schematic pushing, model bench, same run).
 - The pump's chopped sources make the nominal static phase offset move with the control voltage, so `static_phase_range` misses at tt and ss (22.5 and 48.4 ps against 20, schematic, pumps bench, the clean-clone CI run of commit cdd6fde) after three recorded attempts.
 - The damping spreads from 0.95 to 2.05 over the corners and N (model fed by the schematic, model bench, the clean-clone CI run of commit cdd6fde), so the loop is overdamped at ss; four recorded attempts leave it (`doc/notes/damping-over-corners.md`).
 - A fixed band drifts by up to 30.7 % over temperature at zero control (schematic with probed copies of stage 0 and the bias generator, `make drift` on commit 4dd4cec, `doc/results/drift.md`) against the plan's 5 %. The ring current rises 16.5 % against the unit current at band 0, and the swing that the buffer node reaches at speed falls by 17 to 18 % from -40 to 125 C against 6.5 % for the replica's DC swing; the split into current, swing and capacitance terms closes within 2 % in only 3 of 6 ratios (`doc/notes/drift-split-closure.md`), and the scratch attempts that cure the swing term also lower the ring's frequency gain (`doc/notes/drift-current-and-swing-terms.md`). With the band steps of about 1.13, this is why the logic's band search finds no band for 2.5 GHz at ss with fast passives (ss_rc_low, band 0 counts 82 against 64 ± 7) and for 4.5 GHz at ff with slow passives (ff_rc_high, band 7 counts 53), so the loop bench stops at its own search at both and the transistor loop does not start there. At ff_rc_high the largest step between band centres is also 1.228 against the 1.20 that the search needs, though the target midway across it is still found (logic in Icarus on the schematic's band tables, `make crossings` on commit 7506db6, `doc/crossings.md`).

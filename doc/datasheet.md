@@ -83,7 +83,7 @@ The figures below come from the clean-clone CI run of commit cdd6fde (`make test
 | Highest output frequency (band 7, highest control) | at least 4.5 GHz | 8.71 | 6.69 | 10.93 | 49 % | schematic, vco bench |
 | Overlap of adjacent bands | at least 10 % | 90.6 | 87.1 | 92.6 | large | schematic, vco bench |
 | Ring swing variation over the bands | at most 10 % | 5.9 | 9.9 | 1.2 | 0.9 % | schematic, vco bench |
-| Supply pushing near 4.5 GHz | at most 0.2 %/% | 0.127 | 0.346 | 0.079 | missed at ss | schematic, push bench (clean-clone CI run of commit 5ceff22) |
+| Supply pushing near 4.5 GHz | at most 0.2 %/% | 0.127 | 0.346 | 0.079 | missed at ss; fails by more at tt, 125 C | schematic, push bench (clean-clone CI run of commit 5ceff22) |
 | Static phase offset, mismatch, \|mean\| + 3 sigma of 30 seeds | at most 20 ps | 18.1 | 15.5 | 16.5 | 9.6 % | schematic, pfdcp bench |
 | Static phase offset without mismatch at zero control | at most 20 ps | 0.32 | 0.35 | 0.22 | 98 % | schematic, pumps bench |
 | Static phase offset at the ends of the control range | at most 20 ps | 22.5 | 48.4 | 15.6 | missed at tt and ss | schematic, pumps bench |
@@ -144,7 +144,7 @@ With every net's wire load doubled to 0.30 fF (schematic, sign-off run of commit
 
 The items below are not met. Each stands in `signoff/pending` with its figures and reasons.
 
-- Supply pushing misses at ss (0.346 %/% against 0.2, schematic, push bench, the clean-clone CI run of commit 5ceff22) after four recorded attempts (the fourth, share mirrors with regulated drains, reached 0.198 %/% at ss in scratch runs but raised the frequency gain and the fast-step sensitivity, `doc/notes/pushing-share-mirror-regulation.md`), so the supply-tone jitter at ss is 9.0 ps (estimate, model bench, same run).
+- Supply pushing misses at ss (0.346 %/% against 0.2, schematic, push bench, the clean-clone CI run of commit 5ceff22), and it also fails at 125 C with tt and ff transistors, by more at tt than at ss, after four recorded attempts (the fourth, share mirrors with regulated drains, reached 0.198 %/% at ss in scratch runs but raised the frequency gain and the fast-step sensitivity, `doc/notes/pushing-share-mirror-regulation.md`), so the supply-tone jitter at ss is 9.0 ps (estimate, model bench, same run).
 - The chopped pump sources move the static phase offset with the control voltage, by up to 48.4 ps at ss at the ends of the control range (schematic, pumps bench, the clean-clone CI run of commit cdd6fde).
 - The damping spreads from 0.95 to 2.05 over the corners (model fed by the schematic, model bench, the clean-clone CI run of commit cdd6fde), so the loop is overdamped and slow to settle at ss.
 - A fixed band drifts by up to 30.7 % over temperature at zero control (schematic, `make drift` on commit 4dd4cec), which is what narrows the crossings. The buffer node's swing at speed, which falls hot, gives the largest term of the drift, but its split does not close in every band (`doc/results/drift.md`).
